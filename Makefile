@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# Makefile    builds grillquad from source and runs its checks
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+BENCH    ?= loop
+CORNER   ?= tt
+
+LEAVES    = gm_cell cap_bank varactor cml_div2 tspc_div2 pfd cp loop_filter bias outbuf
+TABLES    = $(wildcard xschem/*.table)
+DRAWN     = $(TABLES:.table=.sch)
+NETLISTS  = $(patsubst xschem/%.table,build/xschem/%.spice,$(TABLES))
+
+.PHONY: all netlists schematics packages test sim loop plots clean
+
+all: netlists packages
+
+# ------------------------------------------------------------ packages ---
+
+packages: build/packages.stamp
+
+build/packages.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# ---------------------------------------------------------- schematics ---
+
+schematics: $(DRAWN)
+
+xschem/%.sch: xschem/%.table tools/draw_schematic.py
+	$(PYTHON) tools/draw_schematic.py $< $@
+
+# ------------------------------------------------------------ netlists ---
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(CURDIR)/build/xschem' $<
+	@test -s $@
+
+# --------------------------------------------------------------- tests ---
+
+test: netlists packages
+	$(PYTHON) -m pytest -q tests
+
+# ----------------------------------------------------------- benches ---
+
+sim: netlists packages
+	signoff sim signoff/grillquad.toml $(BENCH) --corner $(CORNER)
+
+loop: netlists packages
+	signoff sim signoff/grillquad.toml loop --corner tt
+
+# --------------------------------------------------------------- plots ---
+
+LOOP_RUN = build/signoff/grillquad.sim.loop/spec/loop/tt
+
+plots: doc/lock_settling.png doc/lock_transistor.png
+
+doc/lock_settling.png: $(LOOP_RUN)/closing.raw tools/plot_lock.py
+	$(PYTHON) tools/plot_lock.py $< $@ "settling run, behavioural oscillator and divider, tt" v(fb) v(vctrl)
+
+doc/lock_transistor.png: $(LOOP_RUN)/loop.raw tools/plot_lock.py
+	$(PYTHON) tools/plot_lock.py $< $@ "whole transistor deck from lock, schematic, tt"
+
+clean:
+	rm -rf build

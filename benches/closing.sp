@@ -1,0 +1,70 @@
+grillquad settling run with behavioural oscillator and divider
+* ----------------------------------------------------------------------------
+* closing.sp    loop settling, behavioural oscillator and divider
+* ----------------------------------------------------------------------------
+
+* oscillator fit at tt (the loop bench refits at each corner)
+.param fcentre = 4.8e9
+.param kvco    = 182e6
+.param vcentre = 0.81
+.param cload   = 0.89p
+.param ratio   = 32
+
+* stimulus timing (the stop time in .control is first + cycles × period)
+.param period  = {1/150e6}
+.param first   = 6n
+.param step    = 0.5n
+.param edge    = 100p
+.param cycles  = 150
+
+* supplies
+vsupply vdd   0 {vdd}
+vbench  vbnch 0 {vdd}
+
+* reference through a source impedance and a kit driver
+vrefsrc refsrc 0 pulse(0 {vdd} {first-edge/2} {edge} {edge} {period/2-edge} {period})
+rrefsrc refsrc refin 50
+xrefdrv refin 0 0 vbnch vbnch ref sky130_fd_sc_hd__buf_2
+
+* static controls
+vtrim1 trim1 0 0
+vtrim0 trim0 0 {vdd}
+vhold  hold  0 0
+ven    en    0 {vdd}
+
+* bias, detector, pump and filter on transistors
+xbias vdd 0 en en en ivco icml irep ibuf bias
+xpfd  vdd 0 ref fb up upb dn dnb pfd
+xcp   vdd 0 up upb dn dnb irep trim1 trim0 hold vcp cp
+xlf   vdd 0 vcp vctrl loop_filter
+
+
+* bias loads
+xivco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xicml icml icml 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xibuf ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+
+* behavioural oscillator and divider
+* The feedback phase is integrated in cycles on a 1 F capacitor and started so
+* that the first feedback edge trails the first reference edge by the step,
+* which needs the first reference edge within one period of the start. The
+* varactors' load on vctrl is the fitted capacitance cload. The feedback edge
+* goes through the same kit driver as the reference, because a slow edge into
+* the detector's flop reads as about 19 ps of static offset.
+cvctrl vctrl 0 {cload}
+bphase 0 phase i = {fcentre/ratio} + {kvco/ratio}*(v(vctrl)-{vcentre})
+cphase phase 0 1
+bfb    fbraw 0 v = {vdd}/2*(1+tanh(20*sin(2*pi*v(phase))))
+rfb    fbraw fbin 50
+xfbdrv fbin 0 0 vbnch vbnch fb sky130_fd_sc_hd__buf_2
+
+.ic v(phase)={1-(first+step)*fcentre/ratio} v(vctrl)={vcentre} v(vcp)={vcentre} v(xlf.zero)={vcentre} v(xpfd.clearb)=0
+
+.options method=trap
+.control
+set num_threads=1
+set filetype=binary
+tran 20p 1.006u 0 20p
+write closing.raw v(ref) v(fb) v(vctrl) i(vsupply)
+.endc
+.end

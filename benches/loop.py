@@ -1,0 +1,319 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# loop.py    whole synthesizer loop, settling and transistor runs
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+import measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A",
+                         "libs.ref", "sky130_fd_sc_hd", "spice",
+                         "sky130_fd_sc_hd.spice")
+LEVELS = ["qvco", "divider", "oscillator_path", "grillquad_analog"]
+
+REFERENCE_HZ   = 150e6
+RATIO          = 32
+TARGET_HZ      = REFERENCE_HZ * RATIO
+REFERENCE_EDGE = 100e-12
+TAIL           = 10
+TRIM           = (0, 1)
+
+# fit run windows
+START          = 5e-9
+WINDOW         = 6e-9
+RECOVERY       = 3.5e-9
+SWING          = 0.15
+
+# transistor run, with the reference edge leading the first feedback edge
+OFFSET         = 400e-12
+LEAD           = 0.2e-9
+
+# Band code and control voltage preset at each corner, from the qvco bench.
+PRESET = {
+    "tt": (14, 0.82),
+    "ss": (9,  0.81),
+    "ff": (21, 0.94),
+}
+
+FIT_SAVED  = ["v(xpath.i_p)", "v(xpath.i_n)", "v(fb)", "v(vctrl)", "i(vsweep)"]
+LOOP_SAVED = ["v(ref)", "v(xdut.fb)", "v(xdut.xpath.i_p)", "v(xdut.xpath.i_n)",
+              "v(clk_i)", "v(clk_q)", "v(xdut.vctrl)", "i(vsupply)"]
+
+
+# ----------------------------------------------------------- deck parts ---
+
+def kit_subcircuits(names):
+    text = open(KIT_CELLS).read()
+    blocks = []
+    for name in names:
+        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
+        if not found:
+            raise SystemExit(f"loop: kit cell {name} not found")
+        blocks.append(found.group(0))
+    return "\n".join(blocks)
+
+
+def preamble(title):
+    lines = [title,
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             kit_subcircuits(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_1"])]
+    lines += [f".include {ROOT}/spice/{level}.spice" for level in LEVELS]
+    return lines
+
+
+def statics(vdd, code, extra):
+    """Static controls, each through a kit driver."""
+    bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
+    levels = dict(zip(["band4", "band3", "band2", "band1", "band0"], bits))
+    levels.update(extra)
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"v{name} {name}_in 0 {vdd if level else 0}")
+        lines.append(f"x{name} {name}_in 0 0 vbnch vbnch {name} sky130_fd_sc_hd__buf_1")
+    return lines
+
+
+def transient(stop, saved, raw, tick):
+    return [".options method=trap",
+            f".save {' '.join(saved)}",
+            ".control",
+            "set num_threads=1",
+            "set filetype=binary",
+            f"tran {tick:.4g} {stop:.6g} 0 {tick:.4g}",
+            f"write {raw} {' '.join(saved)}",
+            ".endc",
+            ".end"]
+
+
+def simulate(folder, name, text):
+    path = os.path.join(folder, f"{name}.sp")
+    open(path, "w").write(text)
+    run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
+    open(os.path.join(folder, f"{name}.log"), "w").write(run.stdout + run.stderr)
+    raw = os.path.join(folder, f"{name}.raw")
+    if run.returncode != 0 or not os.path.exists(raw):
+        raise measure.MeasureError(f"ngspice failed on {name} (exit {run.returncode}), see {name}.log")
+    return raw
+
+
+# -------------------------------------------------------------- fit run ---
+
+def fit(folder, vdd, code, preset):
+    """Oscillator frequency at two control voltages and the first feedback edge."""
+    tick = 1 / (TARGET_HZ * 50)
+    switch = START + WINDOW
+    stop = switch + RECOVERY + WINDOW
+    lines = preamble("grillquad oscillator fit at the preset band")
+    lines += [
+        "",
+        "* supplies",
+        f"vsupply vdd   0 {vdd}",
+        f"vbench  vbnch 0 {vdd}",
+        "",
+        "* bias and oscillator path",
+        "xbias vdd 0 en_bias en_vco en_div ivco icml irep ibuf bias",
+        "xpath vdd 0 vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_div",
+        "+ fb tap75 clk_i clk_q oscillator_path",
+        "xirep irep irep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "",
+        "* controls",
+        *statics(vdd, code, {"en_bias": 1, "en_vco": 1, "en_div": 1}),
+        f"vsweep sweep 0 pwl(0 {preset} {switch:.6g} {preset}"
+        f" {switch + 100e-12:.6g} {preset + SWING})",
+        "rsweep sweep vctrl 1k",
+        "",
+        "* loads",
+        "cclk_i clk_i 0 20f",
+        "cclk_q clk_q 0 20f",
+        "xtap75 tap75 0 0 vbnch vbnch tap75_load sky130_fd_sc_hd__buf_1",
+        "xfb    fb    0 0 vbnch vbnch fb_load    sky130_fd_sc_hd__buf_1",
+        "",
+        f".ic v(xpath.i_p)={vdd / 2 + 0.1:.3f} v(xpath.i_n)={vdd / 2 - 0.1:.3f}",
+        *transient(stop, FIT_SAVED, "fit.raw", tick),
+    ]
+    raw = simulate(folder, "fit", "\n".join(lines) + "\n")
+    waves = measure.read_raw(raw, ["time"] + FIT_SAVED)
+    t = waves["time"]
+    edges = measure.crossings(t, waves["v(xpath.i_p)"] - waves["v(xpath.i_n)"], 0.0)
+    first = edges[(edges > START + 1e-9) & (edges < switch)]
+    second = edges[edges > switch + RECOVERY]
+    low, high = measure.frequency(first), measure.frequency(second)
+    kvco = (high - low) / SWING
+    if kvco <= 0:
+        raise measure.MeasureError(f"oscillator gain {kvco:.3g} Hz/V is not positive")
+    feedback = measure.crossings(t, waves["v(fb)"], vdd / 2)
+    if feedback.size == 0 or feedback[0] > switch:
+        raise measure.MeasureError("no feedback edge before the control step")
+
+    # vctrl load from the charge that the control step took
+    step = (t >= switch) & (t <= switch + RECOVERY)
+    charge = -measure.average(t, waves["i(vsweep)"], switch, switch + RECOVERY) * RECOVERY
+    moved = waves["v(vctrl)"][step][-1] - waves["v(vctrl)"][step][0]
+    if moved < 0.5 * SWING:
+        raise measure.MeasureError(f"vctrl moved {moved:.3g} V of a {SWING} V step")
+    return {"f_low": low, "f_high": high, "kvco": kvco, "cload": charge / moved,
+            "vlock": preset + (TARGET_HZ - low) / kvco, "first_feedback": feedback[0]}
+
+
+# --------------------------------------------------------- settling run ---
+
+def settle(folder, vdd, fitted):
+    """The behavioural settling deck with this corner's oscillator fit."""
+    text = open(os.path.join(ROOT, "benches", "closing.sp")).read()
+    values = {"fcentre": TARGET_HZ, "kvco": fitted["kvco"], "vcentre": fitted["vlock"],
+              "cload": fitted["cload"]}
+    for name, value in values.items():
+        text, count = re.subn(rf"^\.param {name}\s*=.*$", f".param {name} = {value:.6g}",
+                              text, flags=re.M)
+        if count != 1:
+            raise measure.MeasureError(f"closing.sp has {count} lines for {name}")
+    title, _, body = text.partition("\n")
+    lines = preamble(title)[1:]
+    text = "\n".join([title, *lines, body])
+    raw = simulate(folder, "closing", text)
+    waves = measure.read_raw(raw, ["time", "v(ref)", "v(fb)", "v(vctrl)"])
+    t = waves["time"]
+    period = 1 / REFERENCE_HZ
+    reference = measure.crossings(t, waves["v(ref)"], vdd / 2)
+    feedback = measure.crossings(t, waves["v(fb)"], vdd / 2)
+    return measure.step_response(reference, feedback, period, (t, waves["v(vctrl)"]), TAIL)
+
+
+# ------------------------------------------------------- transistor run ---
+
+def transistor(folder, vdd, code, fitted):
+    """Ten reference cycles of the whole transistor deck, started in lock."""
+    period = 1 / REFERENCE_HZ
+    tick = 1 / (TARGET_HZ * 50)
+    first_reference = max(fitted["first_feedback"] - OFFSET, LEAD)
+    if fitted["first_feedback"] - first_reference < 100e-12:
+        raise measure.MeasureError(f"first feedback edge at {fitted['first_feedback']:.3g} s, too early to lead")
+    stop = first_reference + (TAIL + 1.5) * period
+    vlock = fitted["vlock"]
+    lines = preamble("grillquad whole loop on transistors, started in lock")
+    lines += [
+        "",
+        "* supplies",
+        f"vsupply vdd   0 {vdd}",
+        f"vbench  vbnch 0 {vdd}",
+        "",
+        "* synthesizer",
+        "xdut vdd 0 ref clk_i clk_q clk75 tap75 band4 band3 band2 band1 band0",
+        "+ trim1 trim0 en_bias en_vco en_div hold grillquad_analog",
+        "",
+        "* reference through a source impedance and a kit driver",
+        f"vrefsrc refsrc 0 pulse(0 {vdd} {first_reference - REFERENCE_EDGE / 2:.6g}"
+        f" {REFERENCE_EDGE:g} {REFERENCE_EDGE:g} {period / 2 - REFERENCE_EDGE:.6g} {period:.6g})",
+        "rrefsrc refsrc refin 50",
+        "xrefdrv refin 0 0 vbnch vbnch ref sky130_fd_sc_hd__buf_2",
+        "",
+        "* static controls",
+        *statics(vdd, code, {"trim1": TRIM[0], "trim0": TRIM[1], "en_bias": 1,
+                             "en_vco": 1, "en_div": 1, "hold": 0}),
+        "",
+        "* loads",
+        "cclk_i clk_i 0 20f",
+        "cclk_q clk_q 0 20f",
+        "xclk75 clk75 0 0 vbnch vbnch clk75_load sky130_fd_sc_hd__buf_1",
+        "xtap75 tap75 0 0 vbnch vbnch tap75_load sky130_fd_sc_hd__buf_1",
+        "",
+        "* preset state",
+        f".ic v(xdut.vctrl)={vlock:.4f} v(xdut.vcp)={vlock:.4f} v(xdut.xlf.zero)={vlock:.4f}",
+        f".ic v(xdut.xpath.i_p)={vdd / 2 + 0.1:.3f} v(xdut.xpath.i_n)={vdd / 2 - 0.1:.3f}",
+        ".ic v(xdut.xpfd.clearb)=0",
+        *transient(stop, LOOP_SAVED, "loop.raw", tick),
+    ]
+    raw = simulate(folder, "loop", "\n".join(lines) + "\n")
+    waves = measure.read_raw(raw, ["time"] + LOOP_SAVED)
+    t = waves["time"]
+    half = vdd / 2
+
+    reference = measure.crossings(t, waves["v(ref)"], half)
+    feedback = measure.crossings(t, waves["v(xdut.fb)"], half)
+    oscillator = measure.crossings(t, waves["v(xdut.xpath.i_p)"] - waves["v(xdut.xpath.i_n)"], 0.0)
+    reference = reference[reference > feedback[0] - period / 2]
+    errors = measure.phase_errors(reference, feedback, period)
+    if len(errors) < TAIL + 1:
+        raise measure.MeasureError(f"{len(errors)} locked cycles of {TAIL + 1}")
+    count = measure.count_error(reference[:TAIL + 1], oscillator, RATIO, TAIL)
+    window = (reference[0], reference[TAIL])
+    current = -measure.average(t, waves["i(vsupply)"], *window)
+
+    clock_i = measure.crossings(t, waves["v(clk_i)"], half)
+    clock_q = measure.crossings(t, waves["v(clk_q)"], half)
+    lag = measure.quadrature_lag(clock_i, clock_q, reference[TAIL - 1], reference[TAIL])
+    inside = t > window[0]
+    levels_ok = all([waves["v(clk_i)"][inside].min() < 0.1 * vdd,
+                     waves["v(clk_q)"][inside].min() < 0.1 * vdd,
+                     waves["v(clk_i)"][inside].max() > 0.9 * vdd,
+                     waves["v(clk_q)"][inside].max() > 0.9 * vdd])
+    cycles = measure.cycles_per_reference(reference[:TAIL + 1], oscillator, TAIL)
+    control = np.interp(reference[:len(errors)], t, waves["v(xdut.vctrl)"])
+    return {"errors": errors, "count": count, "cycles": cycles,
+            "sign": measure.correction_sign(errors, control),
+            "power": current * vdd, "lag": lag, "levels_ok": int(levels_ok)}
+
+
+# ----------------------------------------------------------------- main ---
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    folder = os.environ.get("SIGNOFF_DIR", os.getcwd())
+    if corner not in PRESET:
+        print(f"loop: no preset for corner {corner}", file=sys.stderr)
+        return 2
+    code, preset = PRESET[corner]
+    times = {}
+    try:
+        started = time.time()
+        fitted = fit(folder, vdd, code, preset)
+        times["fit"] = time.time() - started
+
+        started = time.time()
+        settling = settle(folder, vdd, fitted)
+        times["settling"] = time.time() - started
+
+        started = time.time()
+        locked = transistor(folder, vdd, code, fitted)
+        times["transistor"] = time.time() - started
+    except measure.MeasureError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    print(f"loop: fit run, transistor oscillator path at band {code}")
+    print(f"fit_f_low_ghz = {fitted['f_low'] / 1e9:.6g}")
+    print(f"fit_kvco_mhz_per_v = {fitted['kvco'] / 1e6:.6g}")
+    print(f"fit_vctrl_lock_v = {fitted['vlock']:.6g}")
+    print(f"fit_vctrl_load_pf = {fitted['cload'] * 1e12:.6g}")
+    print("loop: settling run, behavioural oscillator and divider with that fit")
+    print(f"step_ps = {settling['step'] * 1e12:.6g}")
+    print(f"settle_phase_ps = {abs(settling['settle']) * 1e12:.6g}")
+    print(f"settle_signed_ps = {settling['settle'] * 1e12:.6g}")
+    print(f"hold_drift_ps = {settling['drift'] * 1e12:.6g}")
+    print(f"settling_cycles = {len(settling['errors'])}")
+    print("loop: transistor run, whole deck from lock for ten reference cycles")
+    print(f"transistor_step_ps = {locked['errors'][0] * 1e12:.6g}")
+    print(f"transistor_last_ps = {locked['errors'][-1] * 1e12:.6g}")
+    print(f"count_cycles = {locked['cycles']:.6g}")
+    print(f"count_error = {locked['count']}")
+    print(f"correction_sign_ok = {locked['sign']}")
+    print(f"power_mw = {locked['power'] * 1e3:.6g}")
+    print(f"clk_quad_error_deg = {locked['lag'] - 90:.6g}")
+    print(f"clk_levels_ok = {locked['levels_ok']}")
+    for name, seconds in times.items():
+        print(f"{name}_run_s = {seconds:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
