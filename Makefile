@@ -13,7 +13,7 @@ TABLES    = $(wildcard xschem/*.table)
 DRAWN     = $(TABLES:.table=.sch)
 NETLISTS  = $(patsubst xschem/%.table,build/xschem/%.spice,$(TABLES))
 
-.PHONY: all netlists schematics packages test sim loop plots clean
+.PHONY: all netlists schematics packages test sim loop plots tuning clean
 
 all: netlists packages
 
@@ -67,6 +67,13 @@ doc/lock_settling.png: $(LOOP_RUN)/closing.raw tools/plot_lock.py
 
 doc/lock_transistor.png: $(LOOP_RUN)/loop.raw tools/plot_lock.py
 	$(PYTHON) tools/plot_lock.py $< $@ "whole transistor deck from lock, schematic, tt"
+
+# The tuning sweep takes about 40 CPU minutes at tt, so plots leaves it out.
+TUNING_RUN = build/signoff/grillquad.sim.tuning/spec/tuning/tt
+
+tuning: netlists packages
+	signoff sim signoff/grillquad.toml tuning --corner tt
+	$(PYTHON) tools/plot_tuning.py $(TUNING_RUN)/tuning.txt doc/tuning_curves.png
 
 clean:
 	rm -rf build

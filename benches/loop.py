@@ -11,6 +11,7 @@ import time
 
 import numpy as np
 
+import closing
 import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -82,6 +83,10 @@ def statics(vdd, code, extra):
     return lines
 
 
+def supplies(vdd):
+    return ["", "* supplies", f"vsupply vdd   0 {vdd}", f"vbench  vbnch 0 {vdd}", ""]
+
+
 def transient(stop, saved, raw, tick):
     return [".options method=trap",
             f".save {' '.join(saved)}",
@@ -112,13 +117,8 @@ def fit(folder, vdd, code, preset):
     tick = 1 / (TARGET_HZ * 50)
     switch = START + WINDOW
     stop = switch + RECOVERY + WINDOW
-    lines = preamble("grillquad oscillator fit at the preset band")
+    lines = preamble("grillquad oscillator fit at the preset band") + supplies(vdd)
     lines += [
-        "",
-        "* supplies",
-        f"vsupply vdd   0 {vdd}",
-        f"vbench  vbnch 0 {vdd}",
-        "",
         "* bias and oscillator path",
         "xbias vdd 0 en_bias en_vco en_div ivco icml irep ibuf bias",
         "xpath vdd 0 vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_div",
@@ -179,13 +179,7 @@ def settle(folder, vdd, fitted):
     title, _, body = text.partition("\n")
     lines = preamble(title)[1:]
     text = "\n".join([title, *lines, body])
-    raw = simulate(folder, "closing", text)
-    waves = measure.read_raw(raw, ["time", "v(ref)", "v(fb)", "v(vctrl)"])
-    t = waves["time"]
-    period = 1 / REFERENCE_HZ
-    reference = measure.crossings(t, waves["v(ref)"], vdd / 2)
-    feedback = measure.crossings(t, waves["v(fb)"], vdd / 2)
-    return measure.step_response(reference, feedback, period, (t, waves["v(vctrl)"]), TAIL)
+    return closing.settling(simulate(folder, "closing", text), vdd)
 
 
 # ------------------------------------------------------- transistor run ---
@@ -199,13 +193,8 @@ def transistor(folder, vdd, code, fitted):
         raise measure.MeasureError(f"first feedback edge at {fitted['first_feedback']:.3g} s, too early to lead")
     stop = first_reference + (TAIL + 1.5) * period
     vlock = fitted["vlock"]
-    lines = preamble("grillquad whole loop on transistors, started in lock")
+    lines = preamble("grillquad whole loop on transistors, started in lock") + supplies(vdd)
     lines += [
-        "",
-        "* supplies",
-        f"vsupply vdd   0 {vdd}",
-        f"vbench  vbnch 0 {vdd}",
-        "",
         "* synthesizer",
         "xdut vdd 0 ref clk_i clk_q clk75 tap75 band4 band3 band2 band1 band0",
         "+ trim1 trim0 en_bias en_vco en_div hold grillquad_analog",
@@ -296,11 +285,7 @@ def main():
     print(f"fit_vctrl_lock_v = {fitted['vlock']:.6g}")
     print(f"fit_vctrl_load_pf = {fitted['cload'] * 1e12:.6g}")
     print("loop: settling run, behavioural oscillator and divider with that fit")
-    print(f"step_ps = {settling['step'] * 1e12:.6g}")
-    print(f"settle_phase_ps = {abs(settling['settle']) * 1e12:.6g}")
-    print(f"settle_signed_ps = {settling['settle'] * 1e12:.6g}")
-    print(f"hold_drift_ps = {settling['drift'] * 1e12:.6g}")
-    print(f"settling_cycles = {len(settling['errors'])}")
+    closing.report(settling)
     print("loop: transistor run, whole deck from lock for ten reference cycles")
     print(f"transistor_step_ps = {locked['errors'][0] * 1e12:.6g}")
     print(f"transistor_last_ps = {locked['errors'][-1] * 1e12:.6g}")

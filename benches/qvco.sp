@@ -17,7 +17,7 @@ Ibuf    vdd_load  ibuf       100u
 
 * control voltage, 1 kOhm source
 Vtune   tune  0  0.9
-Xtune   tune  vctrl  0  sky130_fd_pr__res_high_po  W=0.35 L=0.92
+Xtune   tune  vctrl  0  sky130_fd_pr__res_high_po  W=0.69 L=1.0
 
 * band bits through kit drivers, code 16 at start-up
 Vcode4  code4  0  {vdd}

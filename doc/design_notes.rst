@@ -57,6 +57,32 @@ switch on late. A nor2_2 brought the offset to 8 ps at tt.
 **Replica amplifier offset.** Unequal drain voltages in the L = 1 um load
 mirrors gave 30 mV. L = 4 um brought it to 9 mV.
 
+**Dummy node pushed off vout by source mismatch.** Between pulses both pump
+currents flow into the dummy node, so the follower that held it had to sink
+their 2.5% difference and sat 45 mV above vout at tt. The switch sources then
+charged to the wrong voltage at every steering edge, which gave 27 ps of
+static offset at vout = 0.81 V. An error amplifier with a 2 pF integrator now
+trims a ten-unit PMOS beside the UP source until the dummy carries no follower
+current, so UP equals DN at vout's voltage. The dummy now stays within 3 mV of
+vout from 0.5 to 1.1 V at every corner.
+
+**Integrator fixed by an initial condition.** An .ic on the dummy node left
+the new integrator's output undetermined at the start, and a scratch deck read
+-110 ps at tt. No initial condition is set on the dummy, so the operating
+point settles the amplifier.
+
+**Icp·R1 low at ss after the fix.** With UP now equal to DN the delivered
+charge fell to 10.9% below its design at ss. The DN reference diode was
+narrowed from 7.5 to 7.1 um, which brought it to -5.8%.
+
+**Skewed switch drivers set aside.** Gates with one strong and one weak pull
+kept the DN switch source still, but their extra load put UP and DN 25 ps
+apart and gave -17 to -23 ps of offset. The kit gates stay.
+
+**Offset at ff above its target (open).** The DN steering gates cross near mid
+rail, where neither NMOS switch conducts, so the DN switch source dips from
+0.67 V to about 0.3 V at each edge. The offset is 17 to 19 ps at ff.
+
 1.4 Quadrature VCO
 ------------------
 
@@ -89,9 +115,21 @@ nodes start at 0 V and dip to about -0.6 V until the 100 kOhm bias recharges
 them. The cap_bank cell has no supply port for a pull-up, so the fix needs an
 interface change.
 
-**Kvco low at the ends (open).** Over 0.47 to 1.33 V the mean gain is 131 MHz/V
-at tt against the 145 MHz/V planned, while the local gain at 4.8 GHz is near
-180 MHz/V. The tuning curve is not yet held within ±10%.
+**Slow frequency tail after a vctrl step (open).** The 3.3 kOhm gate feeds run
+into the bias divider with its 0.5 pF decoupling. The gate nodes recover in 1
+to 2 ns, but 10 ns after a 0.2 V step the frequency still rose by about
+0.5 MHz a nanosecond. Its effect on the loop has not been checked.
+
+**Bench source resistor twice its value.** A res_high_po of W = 0.35 um and
+L = 0.92 um, meant as 1 kOhm, measured 1.88 kOhm because its two heads alone
+come to about 1 kOhm. The vctrl sources in the benches use W = 0.69 um and
+L = 1.0 um, which measures 996 Ohm.
+
+**Kvco above plan near 4.8 GHz (open).** The tuning sweep at tt reads
+185 MHz/V near 4.8 GHz against the 145 MHz/V planned, 157 to 229 MHz/V
+across the bank, and 90 to 130 MHz/V above 1.3 V. The band span near 4.8 GHz
+is about 150 MHz over 0.5 to 1.3 V and the step a code 32.7 MHz. The tuning
+gain is not yet held within ±10% over the used range.
 
 **Reversed quadrature mode (open).** Kicked with Q 52 ps ahead of I, the
 oscillator stays in the reversed mode at 4.625 GHz with 0.87 V amplitude, where
@@ -128,16 +166,20 @@ The third pole fell from 22.4 MHz to about 7 MHz and the margin collapsed. The
 design script now takes the varactor load, and the filter was redesigned with
 R3 = 7.04 kOhm, C3 = 0.10 pF, C1 = 43.3 pF and C2 = 0.26 pF.
 
-**Kvco is not the planned one.** The mean gain over 0.47 to 1.33 V is
-131 MHz/V, while the loop bench's fit at the 4.8 GHz point reads about
-180 MHz/V. The loop runs at the nominal trim code 01, and the loop gain is
-about 1.26 times the design value at tt until the tuning curve is flattened.
+**Kvco is not the planned one (open).** The filter was redesigned for the
+131 MHz/V that the qvco bench first read over 0.47 to 1.33 V, with its vctrl
+source resistor at twice its value. The tuning sweep and the loop bench's fit
+both read about 185 MHz/V near 4.8 GHz, so at the nominal trim code 01 the
+loop gain is about 1.28 times its design at tt. The filter and trim are to be
+re-centred once the model gives bandwidth and margin over every band.
 
-**Settled phase error past 50 ps.** The behavioural settling run settled at
--51 ps, flat to 0.1 ps over its last ten cycles. A cycle-level fit of the run
-puts a static offset of about 48 ps in the detector and pump, because the
-replica amplifier leaves the dummy node about 60 mV above vout in lock, so
-charge is shared into vout at every switching event.
+**Settled phase error past 50 ps.** The behavioural settling run first
+settled at -51 ps at tt, flat to 0.1 ps over its last ten cycles. Two causes
+were found. The pump's own static offset was 27 ps at vout = 0.81 V (see the
+dummy node above), and the settling deck fed its behavioural feedback edge
+straight into the detector's flop through 1 kOhm and 10 fF, which read as
+about 19 ps more. The feedback edge now goes through the same kit driver as
+the reference, and the run settles at -24 ps at tt.
 
 **Detector started with DN set.** At ff the operating point of the detector
 came out with DN asserted, and a .nodeset on the flop outputs did not hold it

@@ -117,14 +117,16 @@ schematic at the shortest bench that shows it, and each held.
        (pending).
    * - R10
      - No row observed clk_i and clk_q, so dead or skewed output buffers would
-       pass. A buffer pair adds 2.5 ps of skew at tt early in a run, and at ss
-       a 0.2 V input does not toggle the buffer chain.
+       pass while the loop, taken ahead of the buffers, still locked. At ss a
+       0.2 V input does not toggle the buffer chain, and 1 ps of buffer
+       mismatch is 1.7° at 4.8 GHz.
      - Serious
-     - The loop bench checks that both outputs reach 10% and 90% of vdd and
-       reports the quadrature error at the buffer outputs. The mismatch bench
-       is to include both loaded buffers.
-     - Bench ``loop`` (clk_levels_ok, clk_quad_error_deg). Row quadrature
-       with buffers and mismatch (pending).
+     - The loop bench's transistor run checks that both outputs pass 10% and
+       90% of vdd into 20 fF, and measures the lag of clk_q behind clk_i at
+       the buffer outputs. The mismatch bench is to include both loaded
+       buffers.
+     - Rows clock_levels and clock_quadrature at every corner (schematic, no
+       mismatch). Row quadrature with buffers and mismatch (pending).
    * - R11
      - At a fixed code and vctrl the oscillator drifts from 4.840 GHz at
        -40 °C to 4.782 GHz at 105 °C, 58 MHz, and by 21 MHz from 1.71 to
