@@ -8,12 +8,10 @@ PYTHON   ?= python3
 BENCH    ?= loop
 CORNER   ?= tt
 
-LEAVES    = gm_cell cap_bank varactor cml_div2 tspc_div2 pfd cp loop_filter bias outbuf
-TABLES    = $(wildcard xschem/*.table)
-DRAWN     = $(TABLES:.table=.sch)
-NETLISTS  = $(patsubst xschem/%.table,build/xschem/%.spice,$(TABLES))
+SCHEMATICS = $(wildcard xschem/*.sch)
+NETLISTS   = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists schematics packages test sim loop plots tuning clean
+.PHONY: all netlists packages test sim loop plots tuning clean
 
 all: netlists packages
 
@@ -25,13 +23,6 @@ build/packages.stamp: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
-
-# ---------------------------------------------------------- schematics ---
-
-schematics: $(DRAWN)
-
-xschem/%.sch: xschem/%.table tools/draw_schematic.py
-	$(PYTHON) tools/draw_schematic.py $< $@
 
 # ------------------------------------------------------------ netlists ---
 

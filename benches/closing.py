@@ -7,9 +7,7 @@ import os
 import sys
 
 import measure
-
-REFERENCE_HZ = 150e6
-TAIL         = 10
+from measure import REFERENCE_HZ, TAIL
 
 
 def settling(raw, vdd):

@@ -13,6 +13,7 @@ import numpy as np
 
 import closing
 import measure
+from measure import RATIO, REFERENCE_HZ, TAIL, TARGET_HZ
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A",
@@ -20,11 +21,7 @@ KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A",
                          "sky130_fd_sc_hd.spice")
 LEVELS = ["qvco", "divider", "oscillator_path", "grillquad_analog"]
 
-REFERENCE_HZ   = 150e6
-RATIO          = 32
-TARGET_HZ      = REFERENCE_HZ * RATIO
 REFERENCE_EDGE = 100e-12
-TAIL           = 10
 TRIM           = (0, 1)
 
 # fit run windows

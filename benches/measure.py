@@ -4,6 +4,12 @@
 
 import numpy as np
 
+# synthesizer constants
+REFERENCE_HZ = 150e6
+RATIO        = 32
+TARGET_HZ    = REFERENCE_HZ * RATIO
+TAIL         = 10
+
 
 class MeasureError(Exception):
     pass

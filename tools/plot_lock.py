@@ -13,8 +13,7 @@ import matplotlib.pyplot as plot
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure
-
-REFERENCE_HZ = 150e6
+from measure import REFERENCE_HZ
 
 
 def main(raw, out, title, node="v(xdut.fb)", control="v(xdut.vctrl)"):

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cap_bank: drawn by tools/draw_schematic.py from xschem/cap_bank.table, which is the source} 0 -160 0 0 0.4 0.4 {}
+T {cap_bank.sch    first-cut labelled drawing, to be redrawn as a circuit} 0 -160 0 0 0.4 0.4 {}
 C {iopin.sym} -400 0 0 0 {name=p0 lab=outp}
 C {iopin.sym} -400 40 0 0 {name=p1 lab=outn}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=b4}

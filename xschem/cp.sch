@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cp: drawn by tools/draw_schematic.py from xschem/cp.table, which is the source} 0 -160 0 0 0.4 0.4 {}
+T {cp.sch    first-cut labelled drawing, to be redrawn as a circuit} 0 -160 0 0 0.4 0.4 {}
 C {iopin.sym} -400 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p1 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=up}
