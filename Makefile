@@ -11,7 +11,7 @@ CORNER   ?= tt
 SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS   = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists packages test sim loop plots tuning clean
+.PHONY: all netlists packages test sim loop plots tuning crossings clean
 
 all: netlists packages
 
@@ -65,6 +65,19 @@ TUNING_RUN = build/signoff/grillquad.sim.tuning/spec/tuning/tt
 tuning: netlists packages
 	signoff sim signoff/grillquad.toml tuning --corner tt
 	$(PYTHON) tools/plot_tuning.py $(TUNING_RUN)/tuning.txt doc/tuning_curves.png
+
+# Crossings run outside CI, each bench once at each corner of crossings.toml.
+CROSSING_CORNERS = ss_cold ff_hot_low tt_passives_high tt_passives_low ss_passives_low ff_passives_high
+CROSSING_BENCHES = bias pump divider outbuf
+CROSSING_RUNS    = $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench)))
+
+crossings: $(addsuffix /run.log,$(CROSSING_RUNS)) tools/crossing_table.py
+	$(PYTHON) tools/crossing_table.py $(CROSSING_RUNS) > doc/crossings.rst
+
+build/crossings/%/run.log: netlists packages
+	@mkdir -p $(@D)
+	signoff sim crossings/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
+	  --out $(@D)/out -j 1 > $@ 2>&1; echo "exit $$?" >> $@
 
 clean:
 	rm -rf build

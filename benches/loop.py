@@ -35,11 +35,16 @@ OFFSET         = 400e-12
 LEAD           = 0.2e-9
 
 # Band code and control voltage preset at each corner, from the qvco bench.
+# The fit run checks them: a lock voltage more than PRESET_TOLERANCE from the
+# preset, or outside the usable control range, means the oscillator has moved
+# since they were read and fails the bench.
 PRESET = {
     "tt": (14, 0.82),
     "ss": (9,  0.81),
     "ff": (21, 0.94),
 }
+PRESET_TOLERANCE = 0.10
+USABLE_RANGE     = (0.5, 1.3)
 
 FIT_SAVED  = ["v(xpath.i_p)", "v(xpath.i_n)", "v(fb)", "v(vctrl)", "i(vsweep)"]
 LOOP_SAVED = ["v(ref)", "v(xdut.fb)", "v(xdut.xpath.i_p)", "v(xdut.xpath.i_n)",
@@ -157,8 +162,20 @@ def fit(folder, vdd, code, preset):
     moved = waves["v(vctrl)"][step][-1] - waves["v(vctrl)"][step][0]
     if moved < 0.5 * SWING:
         raise measure.MeasureError(f"vctrl moved {moved:.3g} V of a {SWING} V step")
+    vlock = preset + (TARGET_HZ - low) / kvco
+    check_preset(preset, vlock)
     return {"f_low": low, "f_high": high, "kvco": kvco, "cload": charge / moved,
-            "vlock": preset + (TARGET_HZ - low) / kvco, "first_feedback": feedback[0]}
+            "vlock": vlock, "first_feedback": feedback[0]}
+
+
+def check_preset(preset, vlock):
+    """Fail on a preset that the fitted lock voltage no longer supports."""
+    if abs(vlock - preset) > PRESET_TOLERANCE:
+        raise measure.MeasureError(f"stale preset: the fit locks at {vlock:.3f} V, "
+                                   f"{vlock - preset:+.3f} V from the preset {preset} V")
+    if not USABLE_RANGE[0] <= vlock <= USABLE_RANGE[1]:
+        raise measure.MeasureError(f"stale preset: the fit locks at {vlock:.3f} V, "
+                                   f"outside the usable range {USABLE_RANGE}")
 
 
 # --------------------------------------------------------- settling run ---
