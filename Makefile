@@ -11,7 +11,7 @@ CORNER   ?= tt
 SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS   = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists packages test sim loop plots tuning crossings clean
+.PHONY: all netlists packages test sim loop logic model plots tuning crossings clean
 
 all: netlists packages
 
@@ -46,6 +46,17 @@ sim: netlists packages
 
 loop: netlists packages
 	signoff sim signoff/grillquad.toml loop --corner tt
+
+logic: packages
+	signoff sim signoff/grillquad.toml logic --out build/signoff/logic
+	signoff sim signoff/grillquad.toml reset --out build/signoff/reset
+
+# The model at tt on the design-value parameters of tests/cases, about
+# 25 CPU seconds (bandwidth and margin, step, lock from reset, drift).
+MODEL_PARAMS ?= tests/cases/model_params_tt.json
+
+model: packages
+	$(PYTHON) -m model.run $(MODEL_PARAMS) build/model
 
 # --------------------------------------------------------------- plots ---
 

@@ -1,0 +1,431 @@
+# ----------------------------------------------------------------------------
+# test_model.py    known answers for the real-number model
+# ----------------------------------------------------------------------------
+
+import copy
+import json
+import math
+import os
+import stat
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import loop, params, run  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+TYPICAL = os.path.join(CASES, "model_params_tt.json")
+
+
+def typical():
+    return params.load(TYPICAL)
+
+
+def written(tmp_path, raw):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(raw))
+    return path
+
+
+# ------------------------------------------------------------- params ---
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_params_cases_load(corner):
+    loaded = params.load(os.path.join(CASES, f"model_params_{corner}.json"))
+    assert loaded["corner"] == corner
+    assert len(loaded["qvco"]["f_hz"]) == 32
+
+
+@pytest.mark.parametrize("section, key", [(None, "reference_hz"), ("pump", "up_a"),
+                                          ("filter", "c1_f"), ("qvco", "tuning"),
+                                          ("pfd", "reset_pulse_s"), (None, "noise")])
+def test_params_missing_key_fails(tmp_path, section, key):
+    raw = json.load(open(TYPICAL))
+    del (raw[section] if section else raw)[key]
+    with pytest.raises(params.ParamsError, match="missing key"):
+        params.load(written(tmp_path, raw))
+
+
+@pytest.mark.parametrize("value", ["200u", None, float("nan"), -1e-4, True, [2e-4]])
+def test_params_garbled_value_fails(tmp_path, value):
+    raw = json.load(open(TYPICAL))
+    raw["pump"]["up_a"] = value
+    with pytest.raises(params.ParamsError):
+        params.load(written(tmp_path, raw))
+
+
+def test_params_garbled_tables_fail(tmp_path):
+    raw = json.load(open(TYPICAL))
+    short = copy.deepcopy(raw)
+    short["qvco"]["f_hz"] = short["qvco"]["f_hz"][:31]
+    falling = copy.deepcopy(raw)
+    falling["qvco"]["tuning"]["f_hz"][3] = falling["qvco"]["tuning"]["f_hz"][2]
+    one_ratio = copy.deepcopy(raw)
+    one_ratio["qvco"]["ratios"] = one_ratio["qvco"]["ratios"][:1]
+    for broken in (short, falling, one_ratio):
+        with pytest.raises(params.ParamsError):
+            params.load(written(tmp_path, broken))
+    (tmp_path / "cut.json").write_text(json.dumps(raw)[:-40])
+    with pytest.raises(params.ParamsError):
+        params.load(tmp_path / "cut.json")
+
+
+def test_tank_fit_reproduces_its_tables():
+    loaded = typical()
+    tank = params.fit(loaded)
+    tuning = loaded["qvco"]["tuning"]
+    for vctrl, f in zip(tuning["vctrl_v"], tuning["f_hz"]):
+        assert params.tank_frequency(tank, tuning["code"], vctrl) == pytest.approx(f, rel=1e-9)
+    low, high = loaded["qvco"]["vctrl_v"]
+    for code in (0, 9, 31):
+        pair = loaded["qvco"]["f_hz"][code]
+        assert params.tank_frequency(tank, code, low) == pytest.approx(pair[0], rel=1e-9)
+        assert params.tank_frequency(tank, code, high) == pytest.approx(pair[1], rel=1e-9)
+    assert tank["kf"] == pytest.approx(1 / 22, rel=1e-3)
+
+
+# --------------------------------------------------------------- loop ---
+
+def second_order(icp, kvco, n, r1, c1):
+    """Crossover, margin and -3 dB bandwidth of K (1 + s tau) / (C1 s^2)."""
+    k, tau = icp * kvco / n, r1 * c1
+    omega = math.sqrt((k**2 * tau**2 + math.sqrt(k**4 * tau**4 + 4 * c1**2 * k**2)) / (2 * c1**2))
+    natural = math.sqrt(k / c1)
+    zeta = tau * natural / 2
+    a = 1 + 2 * zeta**2
+    bandwidth = natural * math.sqrt(a + math.sqrt(a**2 + 1))
+    return omega / (2 * math.pi), math.degrees(math.atan(omega * tau)), bandwidth / (2 * math.pi)
+
+
+@pytest.mark.parametrize("r1, c1", [(13.4e3, 43.3e-12), (6.7e3, 86.6e-12), (26.8e3, 43.3e-12)])
+def test_second_order_loop_closed_form(r1, c1):
+    crossover, margin, bandwidth = loop.figures((r1, c1, 0.0, 0.0, 0.0), 200e-6, 185e6, 32)
+    expected = second_order(200e-6, 185e6, 32, r1, c1)
+    assert crossover == pytest.approx(expected[0], rel=2e-3)
+    assert margin == pytest.approx(expected[1], abs=0.1)
+    assert bandwidth == pytest.approx(expected[2], rel=2e-3)
+
+
+def test_second_order_gain_error_caught():
+    crossover, _, bandwidth = loop.figures((13.4e3, 43.3e-12, 0.0, 0.0, 0.0), 400e-6, 185e6, 32)
+    expected = second_order(200e-6, 185e6, 32, 13.4e3, 43.3e-12)
+    assert bandwidth > 1.3 * expected[2]
+    assert crossover > 1.3 * expected[0]
+
+
+def test_typical_bands_and_their_gain():
+    loaded = typical()
+    results = loop.bandwidth_margin(loaded)
+    codes = [code for code, _, _ in results]
+    assert 14 in codes and codes == sorted(codes)
+    points = {code: kvco for code, _, kvco in loop.lock_points(loaded)}
+    assert points[14] == pytest.approx(185e6, rel=0.01)
+
+    # bandwidth rises with the band's gain
+    gains = [points[code] for code in codes]
+    widths = [width for _, width, _ in results]
+    assert np.argmax(gains) == np.argmax(widths)
+
+    # a detector delay costs margin, about 360 f_c delay degrees
+    delayed = loop.bandwidth_margin(loaded, delay=1 / 300e6)
+    assert all(late[2] < early[2] - 2.0 for late, early in zip(delayed, results))
+
+
+PLACEHOLDER_OFFSETS = list(np.logspace(3, 8, 51))
+
+
+def placeholder_noise(vco_1mhz=-300.0, reference=-300.0, pump=0.0, r1=0.0):
+    """A made-up noise section for the known answers, not the budget's keys' values."""
+    grid = np.array(PLACEHOLDER_OFFSETS)
+    return {
+        "offset_hz": PLACEHOLDER_OFFSETS,
+        "vco":       {"l_dbc_hz": list(vco_1mhz + 20 * np.log10(1e6 / grid))},
+        "reference": {"l_dbc_hz": [reference] * grid.size},
+        "divider":   {"l_dbc_hz": [-300.0] * grid.size},
+        "pump":      {"current_a2_hz": [pump] * grid.size},
+        "filter":    {"r1_v2_hz": r1, "r3_v2_hz": 0.0},
+    }
+
+
+def second_order_params(r1=13.4e3, c1=43.3e-12):
+    loaded = typical()
+    loaded["filter"].update({"r1_ohm": r1, "c1_f": c1, "c2_f": 0.0, "r3_ohm": 0.0,
+                             "c3_f": 0.0, "cload_f": 0.0})
+    return loaded
+
+
+def natural_and_damping(loaded):
+    code, vlock = loop.locking_code(loaded)
+    kvco = params.tank_gain(params.fit(loaded), code, vlock)
+    k = loop.pump_current(loaded) * kvco / loaded["ratio"]
+    natural = math.sqrt(k / loaded["filter"]["c1_f"])
+    return natural, loaded["filter"]["r1_ohm"] * loaded["filter"]["c1_f"] * natural / 2
+
+
+def test_jitter_of_oscillator_noise_closed_form():
+    loaded = second_order_params()
+    natural, zeta = natural_and_damping(loaded)
+    level = 1e-12                                   # L = 1e-12 (1 MHz / f)^2
+    a = 2 * level * 1e12                            # S_phi = a / f^2
+    # integral of (a / f^2) |s^2 / (s^2 + 2 zeta wn s + wn^2)|^2 over all f,
+    # less the tail past 40 MHz where the high pass is one
+    total = a * 2 * math.pi * math.pi / (4 * zeta * natural) - a / 40e6
+    expected = math.sqrt(total) / (2 * math.pi * 4.8e9)
+    rms, spectra = loop.jitter(loaded, placeholder_noise(vco_1mhz=-120.0))
+    assert rms == pytest.approx(expected, rel=0.01)
+    assert spectra["rms_s"]["vco"] == pytest.approx(rms, rel=1e-6)
+
+
+def test_jitter_of_reference_noise_closed_form():
+    loaded = second_order_params()
+    natural, zeta = natural_and_damping(loaded)
+    level = -150.0
+    s_phi = 2 * 10 ** (level / 10)
+    # N^2 S times the noise bandwidth of H, less the parts below 10 kHz
+    # (where H is one) and past 40 MHz (where H falls as 2 zeta fn / f)
+    width = natural / 2 * (zeta + 1 / (4 * zeta))
+    tail = (2 * zeta * natural / (2 * math.pi)) ** 2 / 40e6
+    expected = math.sqrt(32**2 * s_phi * (width - tail - 10e3)) / (2 * math.pi * 4.8e9)
+    rms, _ = loop.jitter(loaded, placeholder_noise(reference=level))
+    assert rms == pytest.approx(expected, rel=0.01)
+
+
+def test_jitter_missing_or_garbled_noise_fails():
+    loaded = typical()
+    noise = placeholder_noise()
+    del noise["filter"]
+    with pytest.raises(loop.LoopError):
+        loop.jitter(loaded, noise)
+    noise = placeholder_noise()
+    noise["vco"]["l_dbc_hz"] = noise["vco"]["l_dbc_hz"][:10]
+    with pytest.raises(loop.LoopError):
+        loop.jitter(loaded, noise)
+    noise = placeholder_noise()
+    noise["offset_hz"] = list(np.logspace(5, 8, 51))
+    with pytest.raises(loop.LoopError):
+        loop.jitter(loaded, noise)
+
+
+# ------------------------------------------------------ SystemVerilog ---
+
+def balanced(loaded):
+    """Equal pump currents, no offset and no leakage, so a pulse's charge is exact."""
+    loaded["pump"].update({"up_a": 200e-6, "down_a": 200e-6, "offset_s": 0.0, "leak_a": 0.0})
+    return loaded
+
+
+def pulse_charge(tmp_path, loaded, width, extra=()):
+    compiled = run.compile(tmp_path, "pump")
+    lines, _ = run.simulate(compiled, loaded, tmp_path, [f"+width_s={width}", *extra], "pump")
+    found = [line.split()[1] for line in lines if line.startswith("charge ")]
+    assert len(found) == 1
+    return float(found[0])
+
+
+@pytest.mark.parametrize("width", [100e-12, 300e-12])
+def test_pump_charge_is_current_times_width(tmp_path, width):
+    loaded = balanced(typical())
+    assert pulse_charge(tmp_path, loaded, width) == pytest.approx(200e-6 * width, rel=0.01)
+    assert pulse_charge(tmp_path, loaded, width, ["+down"]) == pytest.approx(-200e-6 * width, rel=0.01)
+    trimmed = pulse_charge(tmp_path, loaded, width, ["+trim=3"])
+    assert trimmed == pytest.approx(1.22 * 200e-6 * width, rel=0.01)
+
+
+def test_pump_drops_pulse_inside_dead_zone(tmp_path):
+    loaded = balanced(typical())
+    assert abs(pulse_charge(tmp_path, loaded, 30e-12)) < 1e-18
+
+
+def oscillator(tmp_path, loaded, arguments):
+    compiled = run.compile(tmp_path, "qvco")
+    lines, _ = run.simulate(compiled, loaded, tmp_path, arguments, "qvco")
+    values = {line.split()[0]: line.split() for line in lines if line.startswith(("frequency", "fb "))}
+    return float(values["frequency"][1]), int(values["frequency"][3]), float(values["fb"][1])
+
+
+def test_vco_frequency_from_tank_equation(tmp_path):
+    loaded = typical()
+    tuning = loaded["qvco"]["tuning"]
+    vctrl, f = tuning["vctrl_v"][7], tuning["f_hz"][7]
+    frequency, wanted, feedback = oscillator(tmp_path, loaded, [f"+vctrl={vctrl}", f"+band={tuning['code']}"])
+    assert frequency == pytest.approx(f, rel=1e-9)
+    assert wanted == 1
+    assert feedback == pytest.approx(f / 32, rel=1e-6)
+
+    # between table points, 1/f^2 = A + S B from the fit
+    tank = params.fit(loaded)
+    frequency, _, _ = oscillator(tmp_path, loaded, ["+vctrl=1.234", "+band=3"])
+    assert frequency == pytest.approx(params.tank_frequency(tank, 3, 1.234), rel=1e-9)
+
+
+def test_vco_reversed_start_and_detune(tmp_path):
+    loaded = typical()
+    tuning = loaded["qvco"]["tuning"]
+    base = [f"+vctrl={tuning['vctrl_v'][7]}", f"+band={tuning['code']}"]
+    f = tuning["f_hz"][7]
+    frequency, wanted, _ = oscillator(tmp_path, loaded, base + ["+reversed_starts=1"])
+    assert wanted == 0
+    assert frequency == pytest.approx(f - 138e6, rel=1e-9)
+    frequency, _, _ = oscillator(tmp_path, loaded, base + ["+detune=0.002"])
+    assert frequency == pytest.approx(f * 1.002, rel=1e-9)
+    frequency, _, _ = oscillator(tmp_path, loaded, base + ["+coupling=0.38"])
+    assert frequency == pytest.approx(f * (1 + (math.atan(0.38) - math.atan(0.126)) / 22), rel=1e-4)
+
+
+@pytest.mark.parametrize("step", [200e-12, -150e-12])
+def test_step_response_decays_with_right_sign(tmp_path, step):
+    loaded = typical()
+    offset = loaded["pump"]["offset_s"]
+    errors = run.step_response(loaded, step, 100, tmp_path) - offset
+    assert len(errors) == 101
+    assert errors[0] == pytest.approx(step, abs=1e-13)
+    assert np.sign(errors[5]) == np.sign(step) and abs(errors[5]) < abs(step)
+    assert abs(errors[30]) < 0.15 * abs(step)
+
+    # the linear loop on the same parameters, and a gain error of 2 caught
+    linear = loop.step_linear(loaded, step, 100)
+    assert np.max(np.abs(errors - linear)) < 0.05 * abs(step)
+    doubled = loop.step_linear(loaded, step, 100, scale=2.0)
+    assert np.max(np.abs(errors - doubled)) > 0.15 * abs(step)
+
+
+# ------------------------------------------------------- run failures ---
+
+def fake_tool(folder, name, text):
+    path = folder / name
+    path.write_text("#!/bin/sh\n" + text)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+
+
+def test_run_fails_without_icarus(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(run.RunError, match="not installed"):
+        run.step_response(typical(), 100e-12, 10, tmp_path / "run")
+
+
+def test_run_fails_on_crash_and_on_missing_result(tmp_path, monkeypatch):
+    compiled = run.compile(tmp_path, "step")
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake_tool(tools, "vvp", "echo 'ref 1e-9 0.9 25'\nexit 0\n")
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    with pytest.raises(run.RunError, match="no result line"):
+        run.simulate(compiled, typical(), tmp_path, [], "step")
+    fake_tool(tools, "vvp", "echo 'result done'\nkill -SEGV $$\n")
+    with pytest.raises(run.RunError, match="exited"):
+        run.simulate(compiled, typical(), tmp_path, [], "step")
+
+
+def test_run_fails_on_missing_parameter(tmp_path):
+    loaded = typical()
+    compiled = run.compile(tmp_path, "step")
+    original = params.write_text
+
+    def without_delay(values, path):
+        original(values, path)
+        lines = open(path).read().splitlines()
+        open(path, "w").write("\n".join(line for line in lines if not line.startswith("divider_delay_s")))
+        return path
+
+    try:
+        params.write_text = without_delay
+        with pytest.raises(run.RunError):
+            run.simulate(compiled, loaded, tmp_path, ["+cycles=5"], "step")
+    finally:
+        params.write_text = original
+
+
+# ------------------------------------------------------- measurements ---
+
+PERIOD = 1 / 150e6
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_nearest_errors_known_answer(sign):
+    reference = np.arange(10) * PERIOD + 1e-9
+    shifts = sign * np.array([300, 120, 40, 10, -5, 2, 0, 0, 4e3, 0]) * 1e-12
+    feedback = reference + shifts
+    errors = run.nearest_errors(reference, feedback, PERIOD)
+    assert errors[:8] == pytest.approx(shifts[:8], abs=1e-16)
+    assert np.isnan(errors[8])
+
+    # a feedback edge past half a period belongs to the next reference edge
+    late = run.nearest_errors(reference[:2], reference[:2] + 0.6 * PERIOD, PERIOD)
+    assert late[1] == pytest.approx(-0.4 * PERIOD)
+    assert np.all(np.isnan(run.nearest_errors(reference, np.array([]), PERIOD)))
+
+
+@pytest.mark.parametrize("excursion", [80e-12, -80e-12])
+def test_settled_lock_known_answer(excursion):
+    times = np.arange(100) * PERIOD
+    errors = np.full(100, 10e-12)
+    errors[:30] = np.nan
+    errors[37] += excursion
+    errors[38] += 0.7 * excursion
+    errors[39] += 0.65 * excursion
+    lock, settled = run.settled_lock(times, errors)
+    assert settled == pytest.approx(10e-12)
+    assert lock == pytest.approx(times[40])
+
+
+def test_settled_lock_fails_unsettled_or_short():
+    times = np.arange(100) * PERIOD
+    moving = np.linspace(0, 1e-9, 100)
+    with pytest.raises(run.RunError, match="still moving"):
+        run.settled_lock(times, moving)
+    with pytest.raises(run.RunError, match="at least"):
+        run.settled_lock(times[:30], np.zeros(30))
+    late = np.zeros(100)
+    late[79] = 1e-9
+    with pytest.raises(run.RunError, match="too close"):
+        run.settled_lock(times, late)
+    lost = np.zeros(100)
+    lost[-1] = np.nan
+    with pytest.raises(run.RunError, match="not locked"):
+        run.settled_lock(times, lost)
+
+
+# --------------------------------------------------- drift and guards ---
+
+def test_drift_case_follows_the_tank(tmp_path):
+    loaded = typical()
+    result = run.drift_case(loaded, tmp_path, ramp_s=2e-6)
+    assert result["holds"]
+
+    # vctrl when hot is the tank's lock voltage with the drift applied
+    tank = params.fit(loaded)
+    hot = (1 + tank["drift_per_c"] * (105 - loaded["temp"])) * (1 + result["detune"])
+    low, high = 0.0, 1.8
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if params.tank_frequency(tank, result["code"], middle) * hot < 4.8e9:
+            low = middle
+        else:
+            high = middle
+    assert result["vctrl_max"] == pytest.approx(low, abs=5e-3)
+    assert result["vctrl_max"] - result["vctrl_start"] > 0.1
+
+
+def test_assertion_of_divider_rate(tmp_path):
+    loaded = typical()
+    loaded["divider"]["max_input_hz"] = 4.7e9
+    with pytest.raises(run.RunError, match="divider input"):
+        run.step_response(loaded, 0.0, 5, tmp_path)
+
+
+def test_assertion_of_reset_pulse_against_dead_zone(tmp_path):
+    loaded = typical()
+    loaded["pfd"]["dead_zone_s"] = 0.3e-9
+    with pytest.raises(run.RunError, match="reset pulse"):
+        run.step_response(loaded, 0.0, 5, tmp_path)
+
+
+def test_assertion_of_bias_before_oscillator(tmp_path):
+    loaded = typical()
+    loaded["bias"]["startup_s"] = 1.5e-6
+    with pytest.raises(run.RunError, match="before the bias was valid"):
+        run.lock_run(loaded, tmp_path, stop_s=2e-6)
