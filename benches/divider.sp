@@ -44,6 +44,23 @@ ctap    tap vss 5f
 set num_threads=1
 save v(vdd) v(fb) v(tap) v(rstb) v(phase) v(frequency) i(vchain)
 
+* every node of the divider's own devices, for the range rows
+set nodes = ( ibias xdut.div2 xdut.div4 xdut.div8 xdut.div16 fb tap )
+set nodes = ( $nodes xdut.div4b xdut.div8b xdut.div16b xdut.fbb xdut.tapb )
+set nodes = ( $nodes xdut.xprescale.clockp xdut.xprescale.clockn xdut.xprescale.disable )
+set nodes = ( $nodes xdut.xprescale.master_p xdut.xprescale.master_n xdut.xprescale.master_sense )
+set nodes = ( $nodes xdut.xprescale.master_hold xdut.xprescale.master_foot xdut.xprescale.slave_p )
+set nodes = ( $nodes xdut.xprescale.slave_n xdut.xprescale.slave_sense xdut.xprescale.slave_hold )
+set nodes = ( $nodes xdut.xprescale.slave_foot xdut.xprescale.shift_p xdut.xprescale.shift_n )
+set nodes = ( $nodes xdut.xprescale.follow_foot xdut.xprescale.header xdut.xprescale.mirror )
+set nodes = ( $nodes xdut.xprescale.convert xdut.xprescale.restore )
+foreach stage xstage1 xstage2 xstage3 xstage4 xstage5
+  foreach node sample_top a b eval state hold foot
+    set nodes = ( $nodes xdut.{$stage}.{$node} )
+  end
+end
+save $nodes
+
 * sweep plan
 let sweep_start   = 4.4e9
 let sweep_stop    = 6.4e9
@@ -64,6 +81,10 @@ let release_input_cycles = 0
 let confirmed = 0
 let confirm_frequency = 0
 let fb_times = vector(4)
+let node_high_v = -99
+let node_low_v = 99
+let node_missing = 0
+let broken = 0
 let run = 0
 
 * run 0 sweeps, runs 1 to 3 confirm, run 4 releases at 4.8 GHz
@@ -98,6 +119,36 @@ while run < 5
   alterparam release    = $&release_now
   reset
   tran $&step $&stop_now 0 $&max_step
+
+  * A missing signal leaves signals at 0 and the bench without figures.
+  let signals = 0
+  let signals = length(v(fb))*length(v(tap))*length(v(rstb))*length(v(phase))*length(v(frequency))*length(i(vchain))
+  if signals = 0
+    let broken = 1
+    break
+  end
+
+  * Node range from the third fb period of the release run on, the steady state.
+  if run = 4
+    let window = time ge (release_now + 2*32/release_run)
+    foreach node $nodes
+      let peak = -99
+      let dip  = 99
+      let peak = vecmax(v($node)*window - 99*(1 - window))
+      let dip  = vecmin(v($node)*window + 99*(1 - window))
+      if (peak < -98) | (dip > 98)
+        let node_missing = node_missing + 1
+      end
+      if (peak > node_high_v) & (peak < 98)
+        let node_high_v = peak
+        set node_high_at = $node
+      end
+      if (dip < node_low_v) & (dip > -98)
+        let node_low_v = dip
+        set node_low_at = $node
+      end
+    end
+  end
 
   linearize v(vdd) v(fb) v(tap) v(rstb) v(phase) v(frequency) i(vchain)
   let samples = length(time)
@@ -209,6 +260,18 @@ end
 * A confirmation that fails three times leaves no rate at all.
 let max_tspc_ghz = confirmed/2e9
 let sweep_tspc_ghz = max_input/2e9
-print max_tspc_ghz sweep_tspc_ghz i_ma first_edge_ns release_input_cycles
+if broken = 1
+  echo "divider signals missing, no figures"
+else
+  print max_tspc_ghz sweep_tspc_ghz i_ma first_edge_ns release_input_cycles
+
+  * A node that is not found leaves the range rows without figures.
+  if (node_missing = 0) & (node_high_v > -98)
+    print node_high_v node_low_v
+    echo "highest node $node_high_at, lowest node $node_low_at"
+  else
+    echo "node range not measured, $&node_missing nodes missing"
+  end
+end
 .endc
 .end

@@ -41,6 +41,14 @@ rrq  ref_q  0  1k
 set num_threads=1
 option method=trap
 
+* every node of the buffers' own devices, for the range rows
+set nodes = ( ibuf clk_i clk_q )
+foreach side xi xq
+  foreach node gate_p gate_n one_p one_n two_p two_n three_p three_n four_p four_n five_p five_n dummy
+    set nodes = ( $nodes {$side}.{$node} )
+  end
+end
+
 * cases of common mode, single-ended peak and frequency
 set cms = ( 0.6 1.5 0.6 1.5 1.05 1.05 )
 compose amps values 0.2   0.2   0.45  0.4   0.2   0.2
@@ -54,6 +62,9 @@ let skew_ps      = 0
 let delay_ps     = 0
 let i_ma         = 0
 let measure_ok   = 1
+let node_high_v  = -99
+let node_low_v   = 99
+let node_missing = 0
 let failed       = 0
 let k            = 0
 
@@ -154,6 +165,26 @@ foreach cm $cms
         let i_ma = current
       end
       echo "case cm=$cm amp=$&a f=$&f duty_i=$&duty_i duty_q=$&duty_q skew=$&skew delay=$&delay"
+
+      * node range over the same steady-state window
+      let window = time ge start
+      foreach node $nodes
+        let peak = -99
+        let dip  = 99
+        let peak = vecmax(v($node)*window - 99*(1 - window))
+        let dip  = vecmin(v($node)*window + 99*(1 - window))
+        if (peak < -98) | (dip > 98)
+          let node_missing = node_missing + 1
+        end
+        if (peak > node_high_v) & (peak < 98)
+          let node_high_v = peak
+          set node_high_at = $node
+        end
+        if (dip < node_low_v) & (dip > -98)
+          let node_low_v = dip
+          set node_low_at = $node
+        end
+      end
     end
     let pass = pass + 1
   end
@@ -178,6 +209,13 @@ if (failed = 0) & (measure_ok = 1)
   echo "delay_ps = $&delay_ps"
   echo "i_ma = $&i_ma"
   echo "cin_ff = $&cin_ff"
+end
+
+* A node that is not found leaves the range rows without figures.
+if (failed = 0) & (measure_ok = 1) & (node_missing = 0) & (node_high_v > -98)
+  echo "node_high_v = $&node_high_v"
+  echo "node_low_v = $&node_low_v"
+  echo "highest node $node_high_at, lowest node $node_low_at"
 end
 echo "measure_ok = $&measure_ok"
 echo "failed = $&failed"

@@ -4,285 +4,451 @@ K {}
 V {}
 S {}
 E {}
-T {cml_div2.sch    first-cut labelled drawing, to be redrawn as a circuit} 0 -160 0 0 0.4 0.4 {}
-C {iopin.sym} -400 0 0 0 {name=p0 lab=vdd}
-C {iopin.sym} -400 40 0 0 {name=p1 lab=vss}
-C {ipin.sym} -400 80 0 0 {name=p2 lab=inp}
-C {ipin.sym} -400 120 0 0 {name=p3 lab=inn}
-C {ipin.sym} -400 160 0 0 {name=p4 lab=ibias}
-C {ipin.sym} -400 200 0 0 {name=p5 lab=en}
-C {opin.sym} -400 240 0 0 {name=p6 lab=out}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 model=nfet_01v8_lvt spiceprefix=X W=2.52 L=0.15 nf=3}
-C {lab_pin.sym} 20 -30 0 0 {name=lM1_d lab=ibias}
-C {lab_pin.sym} -20 0 0 0 {name=lM1_g lab=ibias}
-C {lab_pin.sym} 20 30 0 0 {name=lM1_s lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=lM1_b lab=vss}
-T {50 uA diode, three clock fingers} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=12 L=12 MF=1}
-C {lab_pin.sym} 360 -30 0 0 {name=lC1_c0 lab=ibias}
-C {lab_pin.sym} 360 30 0 0 {name=lC1_c1 lab=vss}
-T {0.3 pF, quiets the clock bias} 320 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=M2 model=pfet_01v8 spiceprefix=X W=0.84 L=0.15}
-C {lab_pin.sym} 740 30 0 0 {name=lM2_d lab=disable}
-C {lab_pin.sym} 700 0 0 0 {name=lM2_g lab=en}
-C {lab_pin.sym} 740 -30 0 0 {name=lM2_s lab=vdd}
-C {lab_pin.sym} 740 0 0 0 {name=lM2_b lab=vdd}
-T {enable inverter} 680 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=M3 model=nfet_01v8 spiceprefix=X W=0.42 L=0.15}
-C {lab_pin.sym} 1100 -30 0 0 {name=lM3_d lab=disable}
-C {lab_pin.sym} 1060 0 0 0 {name=lM3_g lab=en}
-C {lab_pin.sym} 1100 30 0 0 {name=lM3_s lab=vss}
-C {lab_pin.sym} 1100 0 0 0 {name=lM3_b lab=vss}
-T {enable inverter} 1040 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 0 0 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=7 L=7 MF=1}
-C {lab_pin.sym} 1440 -30 0 0 {name=lC2_c0 lab=clockp}
-C {lab_pin.sym} 1440 30 0 0 {name=lC2_c1 lab=inp}
-T {0.1 pF, passes 0.9 of the swing} 1400 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=7 L=7 MF=1}
-C {lab_pin.sym} 1800 -30 0 0 {name=lC3_c0 lab=clockn}
-C {lab_pin.sym} 1800 30 0 0 {name=lC3_c1 lab=inn}
-T {0.1 pF, passes 0.9 of the swing} 1760 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 260 0 0 {name=R1 model=res_xhigh_po spiceprefix=X W=0.35 L=3}
-C {lab_pin.sym} 0 230 0 0 {name=lR1_p lab=clockp}
-C {lab_pin.sym} 0 290 0 0 {name=lR1_m lab=ibias}
-C {lab_pin.sym} -20 260 0 0 {name=lR1_b lab=vss}
-T {22 kOhm, corner near 70 MHz} -40 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 360 260 0 0 {name=R2 model=res_xhigh_po spiceprefix=X W=0.35 L=3}
-C {lab_pin.sym} 360 230 0 0 {name=lR2_p lab=clockn}
-C {lab_pin.sym} 360 290 0 0 {name=lR2_m lab=ibias}
-C {lab_pin.sym} 340 260 0 0 {name=lR2_b lab=vss}
-T {22 kOhm, corner near 70 MHz} 320 310 0 0 0.2 0.2 {}
-C {capa.sym} 720 260 0 0 {name=C4 value=5f}
-C {lab_pin.sym} 720 230 0 0 {name=lC4_p lab=inp}
-C {lab_pin.sym} 720 290 0 0 {name=lC4_m lab=vss}
-T {wire load estimate} 680 310 0 0 0.2 0.2 {}
-C {capa.sym} 1080 260 0 0 {name=C5 value=5f}
-C {lab_pin.sym} 1080 230 0 0 {name=lC5_p lab=inn}
-C {lab_pin.sym} 1080 290 0 0 {name=lC5_m lab=vss}
-T {wire load estimate} 1040 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 260 0 0 {name=M4 model=nfet_01v8 spiceprefix=X W=6 L=0.15 nf=3}
-C {lab_pin.sym} 1460 230 0 0 {name=lM4_d lab=master_foot}
-C {lab_pin.sym} 1420 260 0 0 {name=lM4_g lab=en}
-C {lab_pin.sym} 1460 290 0 0 {name=lM4_s lab=vss}
-C {lab_pin.sym} 1460 260 0 0 {name=lM4_b lab=vss}
-T {foot switch, 50 mV at full current} 1400 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 260 0 0 {name=M5 model=nfet_01v8_lvt spiceprefix=X W=7.56 L=0.15 nf=9}
-C {lab_pin.sym} 1820 230 0 0 {name=lM5_d lab=master_sense}
-C {lab_pin.sym} 1780 260 0 0 {name=lM5_g lab=clockp}
-C {lab_pin.sym} 1820 290 0 0 {name=lM5_s lab=master_foot}
-C {lab_pin.sym} 1820 260 0 0 {name=lM5_b lab=vss}
-T {three diodes, near class B} 1760 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 520 0 0 {name=M6 model=nfet_01v8_lvt spiceprefix=X W=7.56 L=0.15 nf=9}
-C {lab_pin.sym} 20 490 0 0 {name=lM6_d lab=master_hold}
-C {lab_pin.sym} -20 520 0 0 {name=lM6_g lab=clockn}
-C {lab_pin.sym} 20 550 0 0 {name=lM6_s lab=master_foot}
-C {lab_pin.sym} 20 520 0 0 {name=lM6_b lab=vss}
-T {three diodes, near class B} -40 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 520 0 0 {name=M7 model=nfet_01v8_lvt spiceprefix=X W=2 L=0.15 nf=2}
-C {lab_pin.sym} 380 490 0 0 {name=lM7_d lab=master_n}
-C {lab_pin.sym} 340 520 0 0 {name=lM7_g lab=slave_n}
-C {lab_pin.sym} 380 550 0 0 {name=lM7_s lab=master_sense}
-C {lab_pin.sym} 380 520 0 0 {name=lM7_b lab=vss}
-T {sense pair, takes the inverted slave} 320 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 520 0 0 {name=M8 model=nfet_01v8_lvt spiceprefix=X W=2 L=0.15 nf=2}
-C {lab_pin.sym} 740 490 0 0 {name=lM8_d lab=master_p}
-C {lab_pin.sym} 700 520 0 0 {name=lM8_g lab=slave_p}
-C {lab_pin.sym} 740 550 0 0 {name=lM8_s lab=master_sense}
-C {lab_pin.sym} 740 520 0 0 {name=lM8_b lab=vss}
-T {sense pair, takes the inverted slave} 680 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 520 0 0 {name=M9 model=nfet_01v8_lvt spiceprefix=X W=2 L=0.15 nf=2}
-C {lab_pin.sym} 1100 490 0 0 {name=lM9_d lab=master_n}
-C {lab_pin.sym} 1060 520 0 0 {name=lM9_g lab=master_p}
-C {lab_pin.sym} 1100 550 0 0 {name=lM9_s lab=master_hold}
-C {lab_pin.sym} 1100 520 0 0 {name=lM9_b lab=vss}
-T {cross pair} 1040 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 520 0 0 {name=M10 model=nfet_01v8_lvt spiceprefix=X W=2 L=0.15 nf=2}
-C {lab_pin.sym} 1460 490 0 0 {name=lM10_d lab=master_p}
-C {lab_pin.sym} 1420 520 0 0 {name=lM10_g lab=master_n}
-C {lab_pin.sym} 1460 550 0 0 {name=lM10_s lab=master_hold}
-C {lab_pin.sym} 1460 520 0 0 {name=lM10_b lab=vss}
-T {cross pair} 1400 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 520 0 0 {name=R3 model=res_high_po spiceprefix=X W=0.69 L=3.2}
-C {lab_pin.sym} 1800 490 0 0 {name=lR3_p lab=vdd}
-C {lab_pin.sym} 1800 550 0 0 {name=lR3_m lab=master_p}
-C {lab_pin.sym} 1780 520 0 0 {name=lR3_b lab=vss}
-T {2.0 kOhm, 0.5 V swing at 4.8 GHz} 1760 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=R4 model=res_high_po spiceprefix=X W=0.69 L=3.2}
-C {lab_pin.sym} 0 750 0 0 {name=lR4_p lab=vdd}
-C {lab_pin.sym} 0 810 0 0 {name=lR4_m lab=master_n}
-C {lab_pin.sym} -20 780 0 0 {name=lR4_b lab=vss}
-T {2.0 kOhm, 0.5 V swing at 4.8 GHz} -40 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 780 0 0 {name=M11 model=nfet_01v8 spiceprefix=X W=6 L=0.15 nf=3}
-C {lab_pin.sym} 380 750 0 0 {name=lM11_d lab=slave_foot}
-C {lab_pin.sym} 340 780 0 0 {name=lM11_g lab=en}
-C {lab_pin.sym} 380 810 0 0 {name=lM11_s lab=vss}
-C {lab_pin.sym} 380 780 0 0 {name=lM11_b lab=vss}
-T {foot switch, 50 mV at full current} 320 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 780 0 0 {name=M12 model=nfet_01v8_lvt spiceprefix=X W=7.56 L=0.15 nf=9}
-C {lab_pin.sym} 740 750 0 0 {name=lM12_d lab=slave_sense}
-C {lab_pin.sym} 700 780 0 0 {name=lM12_g lab=clockn}
-C {lab_pin.sym} 740 810 0 0 {name=lM12_s lab=slave_foot}
-C {lab_pin.sym} 740 780 0 0 {name=lM12_b lab=vss}
-T {three diodes, near class B} 680 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 780 0 0 {name=M13 model=nfet_01v8_lvt spiceprefix=X W=7.56 L=0.15 nf=9}
-C {lab_pin.sym} 1100 750 0 0 {name=lM13_d lab=slave_hold}
-C {lab_pin.sym} 1060 780 0 0 {name=lM13_g lab=clockp}
-C {lab_pin.sym} 1100 810 0 0 {name=lM13_s lab=slave_foot}
-C {lab_pin.sym} 1100 780 0 0 {name=lM13_b lab=vss}
-T {three diodes, near class B} 1040 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 780 0 0 {name=M14 model=nfet_01v8_lvt spiceprefix=X W=2 L=0.15 nf=2}
-C {lab_pin.sym} 1460 750 0 0 {name=lM14_d lab=slave_n}
-C {lab_pin.sym} 1420 780 0 0 {name=lM14_g lab=master_p}
-C {lab_pin.sym} 1460 810 0 0 {name=lM14_s lab=slave_sense}
-C {lab_pin.sym} 1460 780 0 0 {name=lM14_b lab=vss}
-T {sense pair} 1400 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 780 0 0 {name=M15 model=nfet_01v8_lvt spiceprefix=X W=2 L=0.15 nf=2}
-C {lab_pin.sym} 1820 750 0 0 {name=lM15_d lab=slave_p}
-C {lab_pin.sym} 1780 780 0 0 {name=lM15_g lab=master_n}
-C {lab_pin.sym} 1820 810 0 0 {name=lM15_s lab=slave_sense}
-C {lab_pin.sym} 1820 780 0 0 {name=lM15_b lab=vss}
-T {sense pair} 1760 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1040 0 0 {name=M16 model=nfet_01v8_lvt spiceprefix=X W=2 L=0.15 nf=2}
-C {lab_pin.sym} 20 1010 0 0 {name=lM16_d lab=slave_n}
-C {lab_pin.sym} -20 1040 0 0 {name=lM16_g lab=slave_p}
-C {lab_pin.sym} 20 1070 0 0 {name=lM16_s lab=slave_hold}
-C {lab_pin.sym} 20 1040 0 0 {name=lM16_b lab=vss}
-T {cross pair} -40 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 1040 0 0 {name=M17 model=nfet_01v8_lvt spiceprefix=X W=2 L=0.15 nf=2}
-C {lab_pin.sym} 380 1010 0 0 {name=lM17_d lab=slave_p}
-C {lab_pin.sym} 340 1040 0 0 {name=lM17_g lab=slave_n}
-C {lab_pin.sym} 380 1070 0 0 {name=lM17_s lab=slave_hold}
-C {lab_pin.sym} 380 1040 0 0 {name=lM17_b lab=vss}
-T {cross pair} 320 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 1040 0 0 {name=R5 model=res_high_po spiceprefix=X W=0.69 L=3.2}
-C {lab_pin.sym} 720 1010 0 0 {name=lR5_p lab=vdd}
-C {lab_pin.sym} 720 1070 0 0 {name=lR5_m lab=slave_p}
-C {lab_pin.sym} 700 1040 0 0 {name=lR5_b lab=vss}
-T {2.0 kOhm, 0.5 V swing at 4.8 GHz} 680 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 1040 0 0 {name=R6 model=res_high_po spiceprefix=X W=0.69 L=3.2}
-C {lab_pin.sym} 1080 1010 0 0 {name=lR6_p lab=vdd}
-C {lab_pin.sym} 1080 1070 0 0 {name=lR6_m lab=slave_n}
-C {lab_pin.sym} 1060 1040 0 0 {name=lR6_b lab=vss}
-T {2.0 kOhm, 0.5 V swing at 4.8 GHz} 1040 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1040 0 0 {name=M18 model=nfet_01v8 spiceprefix=X W=0.42 L=1}
-C {lab_pin.sym} 1460 1010 0 0 {name=lM18_d lab=master_p}
-C {lab_pin.sym} 1420 1040 0 0 {name=lM18_g lab=disable}
-C {lab_pin.sym} 1460 1070 0 0 {name=lM18_s lab=vss}
-C {lab_pin.sym} 1460 1040 0 0 {name=lM18_b lab=vss}
-T {weak, starts the master at 0 on release} 1400 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1040 0 0 {name=M19 model=nfet_01v8 spiceprefix=X W=0.42 L=1}
-C {lab_pin.sym} 1820 1010 0 0 {name=lM19_d lab=slave_p}
-C {lab_pin.sym} 1780 1040 0 0 {name=lM19_g lab=disable}
-C {lab_pin.sym} 1820 1070 0 0 {name=lM19_s lab=vss}
-C {lab_pin.sym} 1820 1040 0 0 {name=lM19_b lab=vss}
-T {weak, starts the slave at 0 on release} 1760 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M20 model=nfet_01v8 spiceprefix=X W=2 L=0.15}
-C {lab_pin.sym} 20 1270 0 0 {name=lM20_d lab=follow_foot}
-C {lab_pin.sym} -20 1300 0 0 {name=lM20_g lab=en}
-C {lab_pin.sym} 20 1330 0 0 {name=lM20_s lab=vss}
-C {lab_pin.sym} 20 1300 0 0 {name=lM20_b lab=vss}
-T {follower sinks off in reset} -40 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 1300 0 0 {name=M21 model=nfet_01v8_lvt spiceprefix=X W=4 L=0.15 nf=2}
-C {lab_pin.sym} 380 1270 0 0 {name=lM21_d lab=vdd}
-C {lab_pin.sym} 340 1300 0 0 {name=lM21_g lab=slave_p}
-C {lab_pin.sym} 380 1330 0 0 {name=lM21_s lab=shift_p}
-C {lab_pin.sym} 380 1300 0 0 {name=lM21_b lab=vss}
-T {wide follower, low overdrive keeps the shift small} 320 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1300 0 0 {name=M22 model=nfet_01v8_lvt spiceprefix=X W=4 L=0.15 nf=2}
-C {lab_pin.sym} 740 1270 0 0 {name=lM22_d lab=vdd}
-C {lab_pin.sym} 700 1300 0 0 {name=lM22_g lab=slave_n}
-C {lab_pin.sym} 740 1330 0 0 {name=lM22_s lab=shift_n}
-C {lab_pin.sym} 740 1300 0 0 {name=lM22_b lab=vss}
-T {wide follower, low overdrive keeps the shift small} 680 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 1300 0 0 {name=M23 model=nfet_01v8_lvt spiceprefix=X W=2.52 L=0.15 nf=3}
-C {lab_pin.sym} 1100 1270 0 0 {name=lM23_d lab=shift_p}
-C {lab_pin.sym} 1060 1300 0 0 {name=lM23_g lab=ibias}
-C {lab_pin.sym} 1100 1330 0 0 {name=lM23_s lab=follow_foot}
-C {lab_pin.sym} 1100 1300 0 0 {name=lM23_b lab=vss}
-T {50 uA sink, one diode} 1040 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 1300 0 0 {name=M24 model=nfet_01v8_lvt spiceprefix=X W=2.52 L=0.15 nf=3}
-C {lab_pin.sym} 1460 1270 0 0 {name=lM24_d lab=shift_n}
-C {lab_pin.sym} 1420 1300 0 0 {name=lM24_g lab=ibias}
-C {lab_pin.sym} 1460 1330 0 0 {name=lM24_s lab=follow_foot}
-C {lab_pin.sym} 1460 1300 0 0 {name=lM24_b lab=vss}
-T {50 uA sink, one diode} 1400 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1300 0 0 {name=M25 model=pfet_01v8 spiceprefix=X W=4 L=0.15 nf=2}
-C {lab_pin.sym} 1820 1330 0 0 {name=lM25_d lab=header}
-C {lab_pin.sym} 1780 1300 0 0 {name=lM25_g lab=disable}
-C {lab_pin.sym} 1820 1270 0 0 {name=lM25_s lab=vdd}
-C {lab_pin.sym} 1820 1300 0 0 {name=lM25_b lab=vdd}
-T {cuts the converter in reset} 1760 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=M26 model=pfet_01v8 spiceprefix=X W=3 L=0.15 nf=2}
-C {lab_pin.sym} 20 1590 0 0 {name=lM26_d lab=mirror}
-C {lab_pin.sym} -20 1560 0 0 {name=lM26_g lab=mirror}
-C {lab_pin.sym} 20 1530 0 0 {name=lM26_s lab=header}
-C {lab_pin.sym} 20 1560 0 0 {name=lM26_b lab=vdd}
-T {mirror diode} -40 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1560 0 0 {name=M27 model=pfet_01v8 spiceprefix=X W=3 L=0.15 nf=2}
-C {lab_pin.sym} 380 1590 0 0 {name=lM27_d lab=convert}
-C {lab_pin.sym} 340 1560 0 0 {name=lM27_g lab=mirror}
-C {lab_pin.sym} 380 1530 0 0 {name=lM27_s lab=header}
-C {lab_pin.sym} 380 1560 0 0 {name=lM27_b lab=vdd}
-T {mirror output, raises convert} 320 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1560 0 0 {name=M28 model=nfet_01v8_lvt spiceprefix=X W=2 L=0.15 nf=2}
-C {lab_pin.sym} 740 1530 0 0 {name=lM28_d lab=mirror}
-C {lab_pin.sym} 700 1560 0 0 {name=lM28_g lab=shift_p}
-C {lab_pin.sym} 740 1590 0 0 {name=lM28_s lab=vss}
-C {lab_pin.sym} 740 1560 0 0 {name=lM28_b lab=vss}
-T {off at the low shifted level, no tail for headroom} 680 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 1560 0 0 {name=M29 model=nfet_01v8_lvt spiceprefix=X W=2 L=0.15 nf=2}
-C {lab_pin.sym} 1100 1530 0 0 {name=lM29_d lab=convert}
-C {lab_pin.sym} 1060 1560 0 0 {name=lM29_g lab=shift_n}
-C {lab_pin.sym} 1100 1590 0 0 {name=lM29_s lab=vss}
-C {lab_pin.sym} 1100 1560 0 0 {name=lM29_b lab=vss}
-T {off at the low shifted level, no tail for headroom} 1040 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1560 0 0 {name=M30 model=nfet_01v8 spiceprefix=X W=0.42 L=0.15}
-C {lab_pin.sym} 1460 1530 0 0 {name=lM30_d lab=convert}
-C {lab_pin.sym} 1420 1560 0 0 {name=lM30_g lab=disable}
-C {lab_pin.sym} 1460 1590 0 0 {name=lM30_s lab=vss}
-C {lab_pin.sym} 1460 1560 0 0 {name=lM30_b lab=vss}
-T {holds out low in reset} 1400 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1560 0 0 {name=M31 model=pfet_01v8 spiceprefix=X W=1.5 L=0.15}
-C {lab_pin.sym} 1820 1590 0 0 {name=lM31_d lab=restore}
-C {lab_pin.sym} 1780 1560 0 0 {name=lM31_g lab=convert}
-C {lab_pin.sym} 1820 1530 0 0 {name=lM31_s lab=vdd}
-C {lab_pin.sym} 1820 1560 0 0 {name=lM31_b lab=vdd}
-T {restores the rails} 1760 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=M32 model=nfet_01v8 spiceprefix=X W=0.75 L=0.15}
-C {lab_pin.sym} 20 1790 0 0 {name=lM32_d lab=restore}
-C {lab_pin.sym} -20 1820 0 0 {name=lM32_g lab=convert}
-C {lab_pin.sym} 20 1850 0 0 {name=lM32_s lab=vss}
-C {lab_pin.sym} 20 1820 0 0 {name=lM32_b lab=vss}
-T {restores the rails} -40 1870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1820 0 0 {name=M33 model=pfet_01v8 spiceprefix=X W=4 L=0.15 nf=2}
-C {lab_pin.sym} 380 1850 0 0 {name=lM33_d lab=out}
-C {lab_pin.sym} 340 1820 0 0 {name=lM33_g lab=restore}
-C {lab_pin.sym} 380 1790 0 0 {name=lM33_s lab=vdd}
-C {lab_pin.sym} 380 1820 0 0 {name=lM33_b lab=vdd}
-T {drives the first TSPC clock} 320 1870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1820 0 0 {name=M34 model=nfet_01v8 spiceprefix=X W=2 L=0.15}
-C {lab_pin.sym} 740 1790 0 0 {name=lM34_d lab=out}
-C {lab_pin.sym} 700 1820 0 0 {name=lM34_g lab=restore}
-C {lab_pin.sym} 740 1850 0 0 {name=lM34_s lab=vss}
-C {lab_pin.sym} 740 1820 0 0 {name=lM34_b lab=vss}
-T {drives the first TSPC clock} 680 1870 0 0 0.2 0.2 {}
-C {capa.sym} 1080 1820 0 0 {name=C6 value=2f}
-C {lab_pin.sym} 1080 1790 0 0 {name=lC6_p lab=master_p}
-C {lab_pin.sym} 1080 1850 0 0 {name=lC6_m lab=vss}
-T {wire load estimate} 1040 1870 0 0 0.2 0.2 {}
-C {capa.sym} 1440 1820 0 0 {name=C7 value=2f}
-C {lab_pin.sym} 1440 1790 0 0 {name=lC7_p lab=master_n}
-C {lab_pin.sym} 1440 1850 0 0 {name=lC7_m lab=vss}
-T {wire load estimate} 1400 1870 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1820 0 0 {name=C8 value=2f}
-C {lab_pin.sym} 1800 1790 0 0 {name=lC8_p lab=slave_p}
-C {lab_pin.sym} 1800 1850 0 0 {name=lC8_m lab=vss}
-T {wire load estimate} 1760 1870 0 0 0.2 0.2 {}
-C {capa.sym} 0 2080 0 0 {name=C9 value=2f}
-C {lab_pin.sym} 0 2050 0 0 {name=lC9_p lab=slave_n}
-C {lab_pin.sym} 0 2110 0 0 {name=lC9_m lab=vss}
-T {wire load estimate} -40 2130 0 0 0.2 0.2 {}
-C {capa.sym} 360 2080 0 0 {name=C10 value=3f}
-C {lab_pin.sym} 360 2050 0 0 {name=lC10_p lab=out}
-C {lab_pin.sym} 360 2110 0 0 {name=lC10_m lab=vss}
-T {wire load estimate} 320 2130 0 0 0.2 0.2 {}
+T {------------------------------------------------------------------------
+cml_div2.sch    CML divide-by-two prescaler with CMOS output
+------------------------------------------------------------------------} -60 -760 0 0 0.4 0.4 {}
+B 4 -60 -540 980 120 {dash=4 fill=false}
+B 4 -60 140 620 440 {dash=4 fill=false}
+B 4 1100 -560 2780 340 {dash=4 fill=false}
+B 4 2800 -560 4480 340 {dash=4 fill=false}
+B 4 4500 -560 5140 140 {dash=4 fill=false}
+B 4 5160 -560 5960 140 {dash=4 fill=false}
+B 4 5980 -560 6780 140 {dash=4 fill=false}
+T {clock bias and AC coupling} -50 -530 0 0 0.3 0.3 {layer=4}
+T {enable inverter} -50 150 0 0 0.3 0.3 {layer=4}
+T {master latch} 1110 -550 0 0 0.3 0.3 {layer=4}
+T {slave latch} 2810 -550 0 0 0.3 0.3 {layer=4}
+T {level-shifting followers} 4510 -550 0 0 0.3 0.3 {layer=4}
+T {comparator to CMOS} 5170 -550 0 0 0.3 0.3 {layer=4}
+T {restore and output drive} 5990 -550 0 0 0.3 0.3 {layer=4}
+C {iopin.sym} -20 -460 0 0 {name=p0 lab=vdd}
+C {iopin.sym} -20 -420 0 0 {name=p1 lab=vss}
+C {ipin.sym} 0 -90 0 0 {name=p2 lab=inp}
+C {ipin.sym} 0 10 0 0 {name=p3 lab=inn}
+C {ipin.sym} 0 -300 0 0 {name=p4 lab=ibias}
+C {ipin.sym} 0 280 0 0 {name=p5 lab=en}
+C {opin.sym} 6720 -220 0 0 {name=p6 lab=out}
+
+N 0 -300 120 -300 {lab=ibias}
+N 120 -300 400 -300 {lab=ibias}
+N 400 -300 700 -300 {lab=ibias}
+N 120 -300 120 -260 {lab=ibias}
+N 120 -260 120 -230 {lab=ibias}
+N 120 -260 60 -260 {lab=ibias}
+N 60 -260 60 -200 {lab=ibias}
+N 60 -200 80 -200 {lab=ibias}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -200 0 0 {name=M1 L=0.15 W=2.52 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 -200 0 1 {name=l1 lab=vss}
+N 120 -170 120 -150 {lab=vss}
+C {lab_pin.sym} 120 -150 0 1 {name=l2 lab=vss}
+T {50 uA diode,
+three clock fingers} 20 -140 0 0 0.15 0.15 {}
+N 240 -300 240 -270 {lab=ibias}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -240 0 0 {name=C1 W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 240 -210 0 1 {name=l3 lab=vss}
+T {0.3 pF, quiets
+the clock bias} 260 -200 0 0 0.15 0.15 {}
+
+N 400 -300 400 -270 {lab=ibias}
+C {sky130_fd_pr/res_xhigh_po.sym} 400 -240 2 0 {name=R1 W=0.35 L=3 mult=1 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 420 -240 0 1 {name=l4 lab=vss}
+T {22 kOhm, corner
+near 70 MHz} 450 -280 0 0 0.15 0.15 {}
+N 400 -210 400 -180 {lab=clockp}
+N 400 -180 560 -180 {lab=clockp}
+C {lab_pin.sym} 560 -180 0 1 {name=l5 lab=clockp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -150 0 0 {name=C2 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.1 pF, passes
+0.9 of the swing} 420 -140 0 0 0.15 0.15 {}
+N 400 -120 400 -90 {lab=inp}
+N 0 -90 400 -90 {lab=inp}
+C {capa.sym} 300 -60 0 0 {name=C4 m=1 value=5f}
+C {lab_pin.sym} 300 -30 0 1 {name=l6 lab=vss}
+T {wire load estimate} 180 -40 0 0 0.15 0.15 {}
+
+N 700 -300 700 -270 {lab=ibias}
+C {sky130_fd_pr/res_xhigh_po.sym} 700 -240 2 0 {name=R2 W=0.35 L=3 mult=1 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 720 -240 0 1 {name=l7 lab=vss}
+T {22 kOhm, corner
+near 70 MHz} 750 -280 0 0 0.15 0.15 {}
+N 700 -210 700 -180 {lab=clockn}
+N 700 -180 860 -180 {lab=clockn}
+C {lab_pin.sym} 860 -180 0 1 {name=l8 lab=clockn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -150 0 0 {name=C3 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.1 pF, passes
+0.9 of the swing} 720 -140 0 0 0.15 0.15 {}
+N 700 -120 700 10 {lab=inn}
+N 0 10 700 10 {lab=inn}
+C {capa.sym} 600 40 0 0 {name=C5 m=1 value=5f}
+C {lab_pin.sym} 600 70 0 1 {name=l9 lab=vss}
+T {wire load estimate} 480 90 0 0 0.15 0.15 {}
+
+N 0 280 260 280 {lab=en}
+N 260 220 260 280 {lab=en}
+N 260 280 260 340 {lab=en}
+N 260 220 280 220 {lab=en}
+N 260 340 280 340 {lab=en}
+C {sky130_fd_pr/pfet_01v8.sym} 300 220 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 320 170 320 190 {lab=vdd}
+C {lab_pin.sym} 320 170 0 1 {name=l10 lab=vdd}
+C {lab_pin.sym} 320 220 0 1 {name=l11 lab=vdd}
+T {enable inverter} 430 200 0 0 0.15 0.15 {}
+N 320 250 320 280 {lab=disable}
+N 320 280 320 310 {lab=disable}
+N 320 280 560 280 {lab=disable}
+C {lab_pin.sym} 560 280 0 1 {name=l12 lab=disable}
+C {sky130_fd_pr/nfet_01v8.sym} 300 340 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 340 0 1 {name=l13 lab=vss}
+N 320 370 320 390 {lab=vss}
+C {lab_pin.sym} 320 390 0 1 {name=l14 lab=vss}
+T {enable inverter} 430 360 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/res_high_po.sym} 1220 -400 0 0 {name=R4 W=0.69 L=3.2 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1220 -430 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 1200 -400 0 0 {name=l16 lab=vss}
+T {2.0 kOhm, 0.5 V
+swing at 4.8 GHz} 1300 -420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1550 -440 0 0 {name=R3 W=0.69 L=3.2 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1550 -470 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 1530 -440 0 0 {name=l18 lab=vss}
+T {2.0 kOhm, 0.5 V
+swing at 4.8 GHz} 1630 -460 0 0 0.15 0.15 {}
+N 1220 -370 1220 -300 {lab=master_n}
+N 1220 -300 1220 -230 {lab=master_n}
+N 1220 -300 2400 -300 {lab=master_n}
+N 1880 -300 1880 -230 {lab=master_n}
+C {lab_wire.sym} 1760 -300 0 0 {name=l19 lab=master_n}
+N 1550 -410 1550 -340 {lab=master_p}
+N 1550 -340 1550 -230 {lab=master_p}
+N 1550 -340 2620 -340 {lab=master_p}
+N 2210 -340 2210 -230 {lab=master_p}
+C {lab_wire.sym} 2320 -340 0 0 {name=l20 lab=master_p}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=M7 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -200 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 1180 -200 0 0 {name=l22 lab=slave_n}
+T {sense pair, takes
+the inverted slave} 1300 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1530 -200 0 0 {name=M8 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1550 -200 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 1510 -200 0 0 {name=l24 lab=slave_p}
+T {sense pair, takes
+the inverted slave} 1630 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 -200 0 0 {name=M9 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1880 -200 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 1840 -200 0 0 {name=l26 lab=master_p}
+T {cross pair} 1960 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2190 -200 0 0 {name=M10 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2210 -200 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 2170 -200 0 0 {name=l28 lab=master_n}
+T {cross pair} 2290 -250 0 0 0.15 0.15 {}
+N 1220 -170 1220 -140 {lab=master_sense}
+N 1550 -170 1550 -140 {lab=master_sense}
+N 1220 -140 1550 -140 {lab=master_sense}
+N 1385 -140 1385 -110 {lab=master_sense}
+C {lab_wire.sym} 1300 -140 0 0 {name=l29 lab=master_sense}
+N 1880 -170 1880 -140 {lab=master_hold}
+N 2210 -170 2210 -140 {lab=master_hold}
+N 1880 -140 2210 -140 {lab=master_hold}
+N 2045 -140 2045 -110 {lab=master_hold}
+C {lab_wire.sym} 1960 -140 0 0 {name=l30 lab=master_hold}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1365 -80 0 0 {name=M5 L=0.15 W=7.56 nf=9 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1385 -80 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 1345 -80 0 0 {name=l32 lab=clockp}
+T {three diodes,
+near class B} 1490 -100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2025 -80 0 0 {name=M6 L=0.15 W=7.56 nf=9 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2045 -80 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 2005 -80 0 0 {name=l34 lab=clockn}
+T {three diodes,
+near class B} 2150 -100 0 0 0.15 0.15 {}
+N 1385 -50 1385 -20 {lab=master_foot}
+N 2045 -50 2045 -20 {lab=master_foot}
+N 1385 -20 2045 -20 {lab=master_foot}
+N 1715 -20 1715 10 {lab=master_foot}
+C {lab_wire.sym} 1600 -20 0 0 {name=l35 lab=master_foot}
+C {sky130_fd_pr/nfet_01v8.sym} 1695 40 0 0 {name=M4 L=0.15 W=6 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1715 40 0 1 {name=l36 lab=vss}
+N 1715 70 1715 90 {lab=vss}
+C {lab_pin.sym} 1715 90 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 1675 40 0 0 {name=l38 lab=en}
+T {foot switch, 50 mV
+at full current} 1820 20 0 0 0.15 0.15 {}
+N 2400 -300 2400 -270 {lab=master_n}
+C {capa.sym} 2400 -240 0 0 {name=C7 m=1 value=2f}
+C {lab_pin.sym} 2400 -210 0 1 {name=l39 lab=vss}
+N 2480 -340 2480 -310 {lab=master_p}
+C {capa.sym} 2480 -280 0 0 {name=C6 m=1 value=2f}
+C {lab_pin.sym} 2480 -250 0 1 {name=l40 lab=vss}
+T {wire load
+estimates} 2400 -180 0 0 0.15 0.15 {}
+N 2620 -340 2620 -230 {lab=master_p}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -200 0 0 {name=M18 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -200 0 1 {name=l41 lab=vss}
+N 2620 -170 2620 -150 {lab=vss}
+C {lab_pin.sym} 2620 -150 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 2580 -200 0 0 {name=l43 lab=disable}
+T {weak, starts the
+master at 0 on release} 2600 -110 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/res_high_po.sym} 2920 -400 0 0 {name=R6 W=0.69 L=3.2 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2920 -430 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 2900 -400 0 0 {name=l45 lab=vss}
+T {2.0 kOhm, 0.5 V
+swing at 4.8 GHz} 3000 -420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 3250 -440 0 0 {name=R5 W=0.69 L=3.2 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 3250 -470 0 1 {name=l46 lab=vdd}
+C {lab_pin.sym} 3230 -440 0 0 {name=l47 lab=vss}
+T {2.0 kOhm, 0.5 V
+swing at 4.8 GHz} 3330 -460 0 0 0.15 0.15 {}
+N 2920 -370 2920 -300 {lab=slave_n}
+N 2920 -300 2920 -230 {lab=slave_n}
+N 2920 -300 4100 -300 {lab=slave_n}
+N 3580 -300 3580 -230 {lab=slave_n}
+C {lab_wire.sym} 3460 -300 0 0 {name=l48 lab=slave_n}
+N 3250 -410 3250 -340 {lab=slave_p}
+N 3250 -340 3250 -230 {lab=slave_p}
+N 3250 -340 4320 -340 {lab=slave_p}
+N 3910 -340 3910 -230 {lab=slave_p}
+C {lab_wire.sym} 4020 -340 0 0 {name=l49 lab=slave_p}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 -200 0 0 {name=M14 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2920 -200 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 2880 -200 0 0 {name=l51 lab=master_p}
+T {sense pair} 3000 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3230 -200 0 0 {name=M15 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3250 -200 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 3210 -200 0 0 {name=l53 lab=master_n}
+T {sense pair} 3330 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 -200 0 0 {name=M16 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3580 -200 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 3540 -200 0 0 {name=l55 lab=slave_p}
+T {cross pair} 3660 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3890 -200 0 0 {name=M17 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3910 -200 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 3870 -200 0 0 {name=l57 lab=slave_n}
+T {cross pair} 3990 -250 0 0 0.15 0.15 {}
+N 2920 -170 2920 -140 {lab=slave_sense}
+N 3250 -170 3250 -140 {lab=slave_sense}
+N 2920 -140 3250 -140 {lab=slave_sense}
+N 3085 -140 3085 -110 {lab=slave_sense}
+C {lab_wire.sym} 3000 -140 0 0 {name=l58 lab=slave_sense}
+N 3580 -170 3580 -140 {lab=slave_hold}
+N 3910 -170 3910 -140 {lab=slave_hold}
+N 3580 -140 3910 -140 {lab=slave_hold}
+N 3745 -140 3745 -110 {lab=slave_hold}
+C {lab_wire.sym} 3660 -140 0 0 {name=l59 lab=slave_hold}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3065 -80 0 0 {name=M12 L=0.15 W=7.56 nf=9 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3085 -80 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 3045 -80 0 0 {name=l61 lab=clockn}
+T {three diodes,
+near class B} 3190 -100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3725 -80 0 0 {name=M13 L=0.15 W=7.56 nf=9 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3745 -80 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 3705 -80 0 0 {name=l63 lab=clockp}
+T {three diodes,
+near class B} 3850 -100 0 0 0.15 0.15 {}
+N 3085 -50 3085 -20 {lab=slave_foot}
+N 3745 -50 3745 -20 {lab=slave_foot}
+N 3085 -20 3745 -20 {lab=slave_foot}
+N 3415 -20 3415 10 {lab=slave_foot}
+C {lab_wire.sym} 3300 -20 0 0 {name=l64 lab=slave_foot}
+C {sky130_fd_pr/nfet_01v8.sym} 3395 40 0 0 {name=M11 L=0.15 W=6 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3415 40 0 1 {name=l65 lab=vss}
+N 3415 70 3415 90 {lab=vss}
+C {lab_pin.sym} 3415 90 0 1 {name=l66 lab=vss}
+C {lab_pin.sym} 3375 40 0 0 {name=l67 lab=en}
+T {foot switch, 50 mV
+at full current} 3520 20 0 0 0.15 0.15 {}
+N 4100 -300 4100 -270 {lab=slave_n}
+C {capa.sym} 4100 -240 0 0 {name=C9 m=1 value=2f}
+C {lab_pin.sym} 4100 -210 0 1 {name=l68 lab=vss}
+N 4180 -340 4180 -310 {lab=slave_p}
+C {capa.sym} 4180 -280 0 0 {name=C8 m=1 value=2f}
+C {lab_pin.sym} 4180 -250 0 1 {name=l69 lab=vss}
+T {wire load
+estimates} 4100 -180 0 0 0.15 0.15 {}
+N 4320 -340 4320 -230 {lab=slave_p}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 -200 0 0 {name=M19 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4320 -200 0 1 {name=l70 lab=vss}
+N 4320 -170 4320 -150 {lab=vss}
+C {lab_pin.sym} 4320 -150 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 4280 -200 0 0 {name=l72 lab=disable}
+T {weak, starts the
+slave at 0 on release} 4300 -110 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 -250 0 0 {name=M21 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 4620 -300 4620 -280 {lab=vdd}
+C {lab_pin.sym} 4620 -300 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 4620 -250 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} 4580 -250 0 0 {name=l75 lab=slave_p}
+T {wide follower, low
+overdrive keeps
+the shift small} 4640 -340 0 0 0.15 0.15 {}
+N 4620 -220 4620 -190 {lab=shift_p}
+N 4620 -190 4620 -160 {lab=shift_p}
+C {lab_wire.sym} 4620 -190 0 1 {name=l76 lab=shift_p}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 -130 0 0 {name=M23 L=0.15 W=2.52 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4620 -130 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 4580 -130 0 0 {name=l78 lab=ibias}
+T {50 uA sink,
+one diode} 4640 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4930 -250 0 0 {name=M22 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 4950 -300 4950 -280 {lab=vdd}
+C {lab_pin.sym} 4950 -300 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 4950 -250 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 4910 -250 0 0 {name=l81 lab=slave_n}
+T {wide follower, low
+overdrive keeps
+the shift small} 4970 -340 0 0 0.15 0.15 {}
+N 4950 -220 4950 -190 {lab=shift_n}
+N 4950 -190 4950 -160 {lab=shift_n}
+C {lab_wire.sym} 4950 -190 0 1 {name=l82 lab=shift_n}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4930 -130 0 0 {name=M24 L=0.15 W=2.52 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4950 -130 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 4910 -130 0 0 {name=l84 lab=ibias}
+T {50 uA sink,
+one diode} 4970 -60 0 0 0.15 0.15 {}
+N 4620 -100 4620 -70 {lab=follow_foot}
+N 4950 -100 4950 -70 {lab=follow_foot}
+N 4620 -70 4950 -70 {lab=follow_foot}
+N 4785 -70 4785 -30 {lab=follow_foot}
+C {lab_wire.sym} 4700 -70 0 0 {name=l85 lab=follow_foot}
+C {sky130_fd_pr/nfet_01v8.sym} 4765 0 0 0 {name=M20 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4785 0 0 1 {name=l86 lab=vss}
+N 4785 30 4785 50 {lab=vss}
+C {lab_pin.sym} 4785 50 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 4745 0 0 0 {name=l88 lab=en}
+T {follower sinks
+off in reset} 4870 20 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 5445 -420 0 0 {name=M25 L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+N 5465 -470 5465 -450 {lab=vdd}
+C {lab_pin.sym} 5465 -470 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 5465 -420 0 1 {name=l90 lab=vdd}
+C {lab_pin.sym} 5425 -420 0 0 {name=l91 lab=disable}
+T {cuts the converter
+in reset} 5580 -440 0 0 0.15 0.15 {}
+N 5465 -390 5465 -340 {lab=header}
+N 5320 -340 5650 -340 {lab=header}
+N 5320 -340 5320 -310 {lab=header}
+N 5650 -340 5650 -310 {lab=header}
+C {lab_wire.sym} 5400 -340 0 0 {name=l92 lab=header}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 -280 0 0 {name=M26 L=0.15 W=3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5320 -280 0 1 {name=l93 lab=vdd}
+T {mirror diode} 5200 -330 0 0 0.15 0.15 {}
+N 5280 -280 5250 -280 {lab=mirror}
+N 5250 -280 5250 -220 {lab=mirror}
+N 5250 -220 5320 -220 {lab=mirror}
+N 5320 -250 5320 -220 {lab=mirror}
+N 5320 -220 5320 -190 {lab=mirror}
+N 5320 -220 5580 -220 {lab=mirror}
+N 5580 -280 5580 -220 {lab=mirror}
+N 5580 -280 5610 -280 {lab=mirror}
+C {lab_wire.sym} 5450 -220 0 0 {name=l94 lab=mirror}
+C {sky130_fd_pr/pfet_01v8.sym} 5630 -280 0 0 {name=M27 L=0.15 W=3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5650 -280 0 1 {name=l95 lab=vdd}
+T {mirror output,
+raises convert} 5740 -320 0 0 0.15 0.15 {}
+N 5650 -250 5650 -220 {lab=convert}
+N 5650 -220 5650 -190 {lab=convert}
+N 5650 -220 5800 -220 {lab=convert}
+N 5800 -220 6060 -220 {lab=convert}
+N 5800 -220 5800 -190 {lab=convert}
+C {lab_wire.sym} 5940 -220 0 0 {name=l96 lab=convert}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5300 -160 0 0 {name=M28 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5320 -160 0 1 {name=l97 lab=vss}
+N 5320 -130 5320 -110 {lab=vss}
+C {lab_pin.sym} 5320 -110 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 5280 -160 0 0 {name=l99 lab=shift_p}
+T {off at the low shifted level,
+no tail for headroom} 5200 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5630 -160 0 0 {name=M29 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5650 -160 0 1 {name=l100 lab=vss}
+N 5650 -130 5650 -110 {lab=vss}
+C {lab_pin.sym} 5650 -110 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 5610 -160 0 0 {name=l102 lab=shift_n}
+T {off at the low shifted level,
+no tail for headroom} 5530 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5780 -160 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5800 -160 0 1 {name=l103 lab=vss}
+N 5800 -130 5800 -110 {lab=vss}
+C {lab_pin.sym} 5800 -110 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} 5760 -160 0 0 {name=l105 lab=disable}
+T {holds out low
+in reset} 5820 -40 0 0 0.15 0.15 {}
+
+N 6060 -280 6060 -220 {lab=convert}
+N 6060 -220 6060 -160 {lab=convert}
+C {sky130_fd_pr/pfet_01v8.sym} 6080 -280 0 0 {name=M31 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 6100 -330 6100 -310 {lab=vdd}
+C {lab_pin.sym} 6100 -330 0 1 {name=l106 lab=vdd}
+C {lab_pin.sym} 6100 -280 0 1 {name=l107 lab=vdd}
+T {restores the rails} 6210 -300 0 0 0.15 0.15 {}
+N 6100 -250 6100 -220 {lab=restore}
+N 6100 -220 6100 -190 {lab=restore}
+N 6100 -220 6360 -220 {lab=restore}
+C {lab_wire.sym} 6240 -220 0 0 {name=l108 lab=restore}
+C {sky130_fd_pr/nfet_01v8.sym} 6080 -160 0 0 {name=M32 L=0.15 W=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6100 -160 0 1 {name=l109 lab=vss}
+N 6100 -130 6100 -110 {lab=vss}
+C {lab_pin.sym} 6100 -110 0 1 {name=l110 lab=vss}
+T {restores the rails} 6210 -150 0 0 0.15 0.15 {}
+N 6360 -280 6360 -220 {lab=restore}
+N 6360 -220 6360 -160 {lab=restore}
+C {sky130_fd_pr/pfet_01v8.sym} 6380 -280 0 0 {name=M33 L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+N 6400 -330 6400 -310 {lab=vdd}
+C {lab_pin.sym} 6400 -330 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 6400 -280 0 1 {name=l112 lab=vdd}
+T {drives the first
+TSPC clock} 6510 -300 0 0 0.15 0.15 {}
+N 6400 -250 6400 -220 {lab=out}
+N 6400 -220 6400 -190 {lab=out}
+N 6400 -220 6720 -220 {lab=out}
+C {sky130_fd_pr/nfet_01v8.sym} 6380 -160 0 0 {name=M34 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6400 -160 0 1 {name=l113 lab=vss}
+N 6400 -130 6400 -110 {lab=vss}
+C {lab_pin.sym} 6400 -110 0 1 {name=l114 lab=vss}
+T {drives the first
+TSPC clock} 6510 -150 0 0 0.15 0.15 {}
+C {capa.sym} 6620 -190 0 0 {name=C10 m=1 value=3f}
+C {lab_pin.sym} 6620 -160 0 1 {name=l115 lab=vss}
+T {wire load estimate} 6600 -120 0 0 0.15 0.15 {}
+
+T {output bleeders} 2160 150 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 240 0 0 {name=M35 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 2220 190 2220 210 {lab=master_p}
+C {lab_pin.sym} 2220 190 0 1 {name=l116 lab=master_p}
+C {lab_pin.sym} 2220 240 0 1 {name=l117 lab=vss}
+N 2220 270 2220 290 {lab=vss}
+C {lab_pin.sym} 2220 290 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 2180 240 0 0 {name=l119 lab=ibias}
+T {17 uA, holds the output
+below 1.95 V at ff} 2320 220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 240 0 0 {name=M36 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 2520 190 2520 210 {lab=master_n}
+C {lab_pin.sym} 2520 190 0 1 {name=l120 lab=master_n}
+C {lab_pin.sym} 2520 240 0 1 {name=l121 lab=vss}
+N 2520 270 2520 290 {lab=vss}
+C {lab_pin.sym} 2520 290 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 2480 240 0 0 {name=l123 lab=ibias}
+T {17 uA, holds the output
+below 1.95 V at ff} 2620 220 0 0 0.15 0.15 {}
+
+T {output bleeders} 3860 150 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 240 0 0 {name=M37 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 3920 190 3920 210 {lab=slave_p}
+C {lab_pin.sym} 3920 190 0 1 {name=l124 lab=slave_p}
+C {lab_pin.sym} 3920 240 0 1 {name=l125 lab=vss}
+N 3920 270 3920 290 {lab=vss}
+C {lab_pin.sym} 3920 290 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} 3880 240 0 0 {name=l127 lab=ibias}
+T {17 uA, holds the output
+below 1.95 V at ff} 4020 220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 240 0 0 {name=M38 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N 4220 190 4220 210 {lab=slave_n}
+C {lab_pin.sym} 4220 190 0 1 {name=l128 lab=slave_n}
+C {lab_pin.sym} 4220 240 0 1 {name=l129 lab=vss}
+N 4220 270 4220 290 {lab=vss}
+C {lab_pin.sym} 4220 290 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} 4180 240 0 0 {name=l131 lab=ibias}
+T {17 uA, holds the output
+below 1.95 V at ff} 4320 220 0 0 0.15 0.15 {}

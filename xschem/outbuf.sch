@@ -4,206 +4,327 @@ K {}
 V {}
 S {}
 E {}
-T {outbuf.sch    first-cut labelled drawing, to be redrawn as a circuit} 0 -160 0 0 0.4 0.4 {}
-C {iopin.sym} -400 0 0 0 {name=p0 lab=vdd}
-C {iopin.sym} -400 40 0 0 {name=p1 lab=vss}
-C {ipin.sym} -400 80 0 0 {name=p2 lab=inp}
-C {ipin.sym} -400 120 0 0 {name=p3 lab=inn}
-C {ipin.sym} -400 160 0 0 {name=p4 lab=ibias}
-C {opin.sym} -400 200 0 0 {name=p5 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 model=nfet_01v8 spiceprefix=X W=4 L=0.5}
-C {lab_pin.sym} 20 -30 0 0 {name=lM1_d lab=ibias}
-C {lab_pin.sym} -20 0 0 0 {name=lM1_g lab=ibias}
-C {lab_pin.sym} 20 30 0 0 {name=lM1_s lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=lM1_b lab=vss}
-T {50 uA consumer diode} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=8 L=8 MF=1}
-C {lab_pin.sym} 360 -30 0 0 {name=lC1_c0 lab=inp}
-C {lab_pin.sym} 360 30 0 0 {name=lC1_c1 lab=gate_p}
-T {0.13 pF, 16x the first gate} 320 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=8 L=8 MF=1}
-C {lab_pin.sym} 720 -30 0 0 {name=lC2_c0 lab=inn}
-C {lab_pin.sym} 720 30 0 0 {name=lC2_c1 lab=gate_n}
-T {0.13 pF, 16x the first gate} 680 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1080 0 0 0 {name=R1 model=res_xhigh_po spiceprefix=X W=0.35 L=17.5}
-C {lab_pin.sym} 1080 -30 0 0 {name=lR1_p lab=gate_p}
-C {lab_pin.sym} 1080 30 0 0 {name=lR1_m lab=one_p}
-C {lab_pin.sym} 1060 0 0 0 {name=lR1_b lab=vss}
-T {100 kOhm, holds the first gate at its trip} 1040 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1440 0 0 0 {name=R2 model=res_xhigh_po spiceprefix=X W=0.35 L=17.5}
-C {lab_pin.sym} 1440 -30 0 0 {name=lR2_p lab=gate_n}
-C {lab_pin.sym} 1440 30 0 0 {name=lR2_m lab=one_n}
-C {lab_pin.sym} 1420 0 0 0 {name=lR2_b lab=vss}
-T {100 kOhm, holds the first gate at its trip} 1400 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M1pp model=pfet_01v8 spiceprefix=X W=6 L=0.15}
-C {lab_pin.sym} 1820 30 0 0 {name=lM1pp_d lab=one_p}
-C {lab_pin.sym} 1780 0 0 0 {name=lM1pp_g lab=gate_p}
-C {lab_pin.sym} 1820 -30 0 0 {name=lM1pp_s lab=vdd}
-C {lab_pin.sym} 1820 0 0 0 {name=lM1pp_b lab=vdd}
-T {self-biased gain stage, 3:1 sets trip near vdd/2} 1760 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M1pn model=nfet_01v8 spiceprefix=X W=2 L=0.15}
-C {lab_pin.sym} 20 230 0 0 {name=lM1pn_d lab=one_p}
-C {lab_pin.sym} -20 260 0 0 {name=lM1pn_g lab=gate_p}
-C {lab_pin.sym} 20 290 0 0 {name=lM1pn_s lab=vss}
-C {lab_pin.sym} 20 260 0 0 {name=lM1pn_b lab=vss}
-T {self-biased gain stage, 3:1 sets trip near vdd/2} -40 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 260 0 0 {name=M1np model=pfet_01v8 spiceprefix=X W=6 L=0.15}
-C {lab_pin.sym} 380 290 0 0 {name=lM1np_d lab=one_n}
-C {lab_pin.sym} 340 260 0 0 {name=lM1np_g lab=gate_n}
-C {lab_pin.sym} 380 230 0 0 {name=lM1np_s lab=vdd}
-C {lab_pin.sym} 380 260 0 0 {name=lM1np_b lab=vdd}
-T {self-biased gain stage, 3:1 sets trip near vdd/2} 320 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 260 0 0 {name=M1nn model=nfet_01v8 spiceprefix=X W=2 L=0.15}
-C {lab_pin.sym} 740 230 0 0 {name=lM1nn_d lab=one_n}
-C {lab_pin.sym} 700 260 0 0 {name=lM1nn_g lab=gate_n}
-C {lab_pin.sym} 740 290 0 0 {name=lM1nn_s lab=vss}
-C {lab_pin.sym} 740 260 0 0 {name=lM1nn_b lab=vss}
-T {self-biased gain stage, 3:1 sets trip near vdd/2} 680 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 260 0 0 {name=M2pp model=pfet_01v8 spiceprefix=X W=6 L=0.15}
-C {lab_pin.sym} 1100 290 0 0 {name=lM2pp_d lab=two_p}
-C {lab_pin.sym} 1060 260 0 0 {name=lM2pp_g lab=one_p}
-C {lab_pin.sym} 1100 230 0 0 {name=lM2pp_s lab=vdd}
-C {lab_pin.sym} 1100 260 0 0 {name=lM2pp_b lab=vdd}
-T {fanout 1 gain stage} 1040 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 260 0 0 {name=M2pn model=nfet_01v8 spiceprefix=X W=2 L=0.15}
-C {lab_pin.sym} 1460 230 0 0 {name=lM2pn_d lab=two_p}
-C {lab_pin.sym} 1420 260 0 0 {name=lM2pn_g lab=one_p}
-C {lab_pin.sym} 1460 290 0 0 {name=lM2pn_s lab=vss}
-C {lab_pin.sym} 1460 260 0 0 {name=lM2pn_b lab=vss}
-T {fanout 1 gain stage} 1400 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 260 0 0 {name=M2np model=pfet_01v8 spiceprefix=X W=6 L=0.15}
-C {lab_pin.sym} 1820 290 0 0 {name=lM2np_d lab=two_n}
-C {lab_pin.sym} 1780 260 0 0 {name=lM2np_g lab=one_n}
-C {lab_pin.sym} 1820 230 0 0 {name=lM2np_s lab=vdd}
-C {lab_pin.sym} 1820 260 0 0 {name=lM2np_b lab=vdd}
-T {fanout 1 gain stage} 1760 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M2nn model=nfet_01v8 spiceprefix=X W=2 L=0.15}
-C {lab_pin.sym} 20 490 0 0 {name=lM2nn_d lab=two_n}
-C {lab_pin.sym} -20 520 0 0 {name=lM2nn_g lab=one_n}
-C {lab_pin.sym} 20 550 0 0 {name=lM2nn_s lab=vss}
-C {lab_pin.sym} 20 520 0 0 {name=lM2nn_b lab=vss}
-T {fanout 1 gain stage} -40 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 520 0 0 {name=M3pp model=pfet_01v8 spiceprefix=X W=6 L=0.15}
-C {lab_pin.sym} 380 550 0 0 {name=lM3pp_d lab=three_p}
-C {lab_pin.sym} 340 520 0 0 {name=lM3pp_g lab=two_p}
-C {lab_pin.sym} 380 490 0 0 {name=lM3pp_s lab=vdd}
-C {lab_pin.sym} 380 520 0 0 {name=lM3pp_b lab=vdd}
-T {fanout 1 gain stage} 320 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 520 0 0 {name=M3pn model=nfet_01v8 spiceprefix=X W=2 L=0.15}
-C {lab_pin.sym} 740 490 0 0 {name=lM3pn_d lab=three_p}
-C {lab_pin.sym} 700 520 0 0 {name=lM3pn_g lab=two_p}
-C {lab_pin.sym} 740 550 0 0 {name=lM3pn_s lab=vss}
-C {lab_pin.sym} 740 520 0 0 {name=lM3pn_b lab=vss}
-T {fanout 1 gain stage} 680 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 520 0 0 {name=M3np model=pfet_01v8 spiceprefix=X W=6 L=0.15}
-C {lab_pin.sym} 1100 550 0 0 {name=lM3np_d lab=three_n}
-C {lab_pin.sym} 1060 520 0 0 {name=lM3np_g lab=two_n}
-C {lab_pin.sym} 1100 490 0 0 {name=lM3np_s lab=vdd}
-C {lab_pin.sym} 1100 520 0 0 {name=lM3np_b lab=vdd}
-T {fanout 1 gain stage} 1040 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 520 0 0 {name=M3nn model=nfet_01v8 spiceprefix=X W=2 L=0.15}
-C {lab_pin.sym} 1460 490 0 0 {name=lM3nn_d lab=three_n}
-C {lab_pin.sym} 1420 520 0 0 {name=lM3nn_g lab=two_n}
-C {lab_pin.sym} 1460 550 0 0 {name=lM3nn_s lab=vss}
-C {lab_pin.sym} 1460 520 0 0 {name=lM3nn_b lab=vss}
-T {fanout 1 gain stage} 1400 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 520 0 0 {name=M4pp model=pfet_01v8 spiceprefix=X W=8 L=0.15}
-C {lab_pin.sym} 1820 550 0 0 {name=lM4pp_d lab=four_p}
-C {lab_pin.sym} 1780 520 0 0 {name=lM4pp_g lab=three_p}
-C {lab_pin.sym} 1820 490 0 0 {name=lM4pp_s lab=vdd}
-C {lab_pin.sym} 1820 520 0 0 {name=lM4pp_b lab=vdd}
-T {first taper step} 1760 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=M4pn model=nfet_01v8 spiceprefix=X W=3 L=0.15}
-C {lab_pin.sym} 20 750 0 0 {name=lM4pn_d lab=four_p}
-C {lab_pin.sym} -20 780 0 0 {name=lM4pn_g lab=three_p}
-C {lab_pin.sym} 20 810 0 0 {name=lM4pn_s lab=vss}
-C {lab_pin.sym} 20 780 0 0 {name=lM4pn_b lab=vss}
-T {first taper step} -40 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 780 0 0 {name=M4np model=pfet_01v8 spiceprefix=X W=8 L=0.15}
-C {lab_pin.sym} 380 810 0 0 {name=lM4np_d lab=four_n}
-C {lab_pin.sym} 340 780 0 0 {name=lM4np_g lab=three_n}
-C {lab_pin.sym} 380 750 0 0 {name=lM4np_s lab=vdd}
-C {lab_pin.sym} 380 780 0 0 {name=lM4np_b lab=vdd}
-T {first taper step} 320 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 780 0 0 {name=M4nn model=nfet_01v8 spiceprefix=X W=3 L=0.15}
-C {lab_pin.sym} 740 750 0 0 {name=lM4nn_d lab=four_n}
-C {lab_pin.sym} 700 780 0 0 {name=lM4nn_g lab=three_n}
-C {lab_pin.sym} 740 810 0 0 {name=lM4nn_s lab=vss}
-C {lab_pin.sym} 740 780 0 0 {name=lM4nn_b lab=vss}
-T {first taper step} 680 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 780 0 0 {name=M5pp model=pfet_01v8 spiceprefix=X W=10 L=0.15}
-C {lab_pin.sym} 1100 810 0 0 {name=lM5pp_d lab=five_p}
-C {lab_pin.sym} 1060 780 0 0 {name=lM5pp_g lab=four_p}
-C {lab_pin.sym} 1100 750 0 0 {name=lM5pp_s lab=vdd}
-C {lab_pin.sym} 1100 780 0 0 {name=lM5pp_b lab=vdd}
-T {second taper step, cross-coupled} 1040 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 780 0 0 {name=M5pn model=nfet_01v8 spiceprefix=X W=4 L=0.15}
-C {lab_pin.sym} 1460 750 0 0 {name=lM5pn_d lab=five_p}
-C {lab_pin.sym} 1420 780 0 0 {name=lM5pn_g lab=four_p}
-C {lab_pin.sym} 1460 810 0 0 {name=lM5pn_s lab=vss}
-C {lab_pin.sym} 1460 780 0 0 {name=lM5pn_b lab=vss}
-T {second taper step, cross-coupled} 1400 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 780 0 0 {name=M5np model=pfet_01v8 spiceprefix=X W=10 L=0.15}
-C {lab_pin.sym} 1820 810 0 0 {name=lM5np_d lab=five_n}
-C {lab_pin.sym} 1780 780 0 0 {name=lM5np_g lab=four_n}
-C {lab_pin.sym} 1820 750 0 0 {name=lM5np_s lab=vdd}
-C {lab_pin.sym} 1820 780 0 0 {name=lM5np_b lab=vdd}
-T {second taper step, cross-coupled} 1760 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=M5nn model=nfet_01v8 spiceprefix=X W=4 L=0.15}
-C {lab_pin.sym} 20 1010 0 0 {name=lM5nn_d lab=five_n}
-C {lab_pin.sym} -20 1040 0 0 {name=lM5nn_g lab=four_n}
-C {lab_pin.sym} 20 1070 0 0 {name=lM5nn_s lab=vss}
-C {lab_pin.sym} 20 1040 0 0 {name=lM5nn_b lab=vss}
-T {second taper step, cross-coupled} -40 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1040 0 0 {name=MXpp model=pfet_01v8 spiceprefix=X W=3 L=0.15}
-C {lab_pin.sym} 380 1070 0 0 {name=lMXpp_d lab=five_p}
-C {lab_pin.sym} 340 1040 0 0 {name=lMXpp_g lab=five_n}
-C {lab_pin.sym} 380 1010 0 0 {name=lMXpp_s lab=vdd}
-C {lab_pin.sym} 380 1040 0 0 {name=lMXpp_b lab=vdd}
-T {a third of stage 5} 320 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1040 0 0 {name=MXpn model=nfet_01v8 spiceprefix=X W=1 L=0.15}
-C {lab_pin.sym} 740 1010 0 0 {name=lMXpn_d lab=five_p}
-C {lab_pin.sym} 700 1040 0 0 {name=lMXpn_g lab=five_n}
-C {lab_pin.sym} 740 1070 0 0 {name=lMXpn_s lab=vss}
-C {lab_pin.sym} 740 1040 0 0 {name=lMXpn_b lab=vss}
-T {a third of stage 5} 680 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1040 0 0 {name=MXnp model=pfet_01v8 spiceprefix=X W=3 L=0.15}
-C {lab_pin.sym} 1100 1070 0 0 {name=lMXnp_d lab=five_n}
-C {lab_pin.sym} 1060 1040 0 0 {name=lMXnp_g lab=five_p}
-C {lab_pin.sym} 1100 1010 0 0 {name=lMXnp_s lab=vdd}
-C {lab_pin.sym} 1100 1040 0 0 {name=lMXnp_b lab=vdd}
-T {a third of stage 5} 1040 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1040 0 0 {name=MXnn model=nfet_01v8 spiceprefix=X W=1 L=0.15}
-C {lab_pin.sym} 1460 1010 0 0 {name=lMXnn_d lab=five_n}
-C {lab_pin.sym} 1420 1040 0 0 {name=lMXnn_g lab=five_p}
-C {lab_pin.sym} 1460 1070 0 0 {name=lMXnn_s lab=vss}
-C {lab_pin.sym} 1460 1040 0 0 {name=lMXnn_b lab=vss}
-T {a third of stage 5} 1400 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1040 0 0 {name=M6pp model=pfet_01v8 spiceprefix=X W=14 L=0.15}
-C {lab_pin.sym} 1820 1070 0 0 {name=lM6pp_d lab=out}
-C {lab_pin.sym} 1780 1040 0 0 {name=lM6pp_g lab=five_p}
-C {lab_pin.sym} 1820 1010 0 0 {name=lM6pp_s lab=vdd}
-C {lab_pin.sym} 1820 1040 0 0 {name=lM6pp_b lab=vdd}
-T {20 fF load in 15 ps} 1760 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M6pn model=nfet_01v8 spiceprefix=X W=6 L=0.15}
-C {lab_pin.sym} 20 1270 0 0 {name=lM6pn_d lab=out}
-C {lab_pin.sym} -20 1300 0 0 {name=lM6pn_g lab=five_p}
-C {lab_pin.sym} 20 1330 0 0 {name=lM6pn_s lab=vss}
-C {lab_pin.sym} 20 1300 0 0 {name=lM6pn_b lab=vss}
-T {20 fF load in 15 ps} -40 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1300 0 0 {name=M6np model=pfet_01v8 spiceprefix=X W=14 L=0.15}
-C {lab_pin.sym} 380 1330 0 0 {name=lM6np_d lab=dummy}
-C {lab_pin.sym} 340 1300 0 0 {name=lM6np_g lab=five_n}
-C {lab_pin.sym} 380 1270 0 0 {name=lM6np_s lab=vdd}
-C {lab_pin.sym} 380 1300 0 0 {name=lM6np_b lab=vdd}
-T {balances the latch load} 320 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1300 0 0 {name=M6nn model=nfet_01v8 spiceprefix=X W=6 L=0.15}
-C {lab_pin.sym} 740 1270 0 0 {name=lM6nn_d lab=dummy}
-C {lab_pin.sym} 700 1300 0 0 {name=lM6nn_g lab=five_n}
-C {lab_pin.sym} 740 1330 0 0 {name=lM6nn_s lab=vss}
-C {lab_pin.sym} 740 1300 0 0 {name=lM6nn_b lab=vss}
-T {balances the latch load} 680 1350 0 0 0.2 0.2 {}
-C {capa.sym} 1080 1300 0 0 {name=C3 value=5f}
-C {lab_pin.sym} 1080 1270 0 0 {name=lC3_p lab=out}
-C {lab_pin.sym} 1080 1330 0 0 {name=lC3_m lab=vss}
-T {wire load estimate} 1040 1350 0 0 0.2 0.2 {}
+T {------------------------------------------------------------------------
+outbuf.sch    CML-to-CMOS output buffer into the PHY load
+------------------------------------------------------------------------} -40 -1000 0 0 0.4 0.4 {}
+B 4 -40 -840 660 240 {dash=4 fill=false}
+B 4 680 -840 1760 240 {dash=4 fill=false}
+B 4 1780 -840 2160 400 {dash=4 fill=false}
+B 4 2180 -840 2780 240 {dash=4 fill=false}
+B 4 -40 260 660 480 {dash=4 fill=false}
+T {AC coupling and self-biased first stage} -30 -830 0 0 0.3 0.3 {layer=4}
+T {gain and taper chain} 690 -830 0 0 0.3 0.3 {layer=4}
+T {weak cross latch} 1790 -830 0 0 0.3 0.3 {layer=4}
+T {output driver and dummy} 2190 -830 0 0 0.3 0.3 {layer=4}
+T {bias consumer} -30 270 0 0 0.3 0.3 {layer=4}
+C {iopin.sym} 20 -760 0 0 {name=p0 lab=vdd}
+C {iopin.sym} 20 -720 0 0 {name=p1 lab=vss}
+C {ipin.sym} 0 -400 0 0 {name=p2 lab=inp}
+C {ipin.sym} 0 -40 0 0 {name=p3 lab=inn}
+C {ipin.sym} 0 340 0 0 {name=p4 lab=ibias}
+C {opin.sym} 2740 -400 0 0 {name=p5 lab=out}
+
+N 0 340 60 340 {lab=ibias}
+N 60 340 60 400 {lab=ibias}
+N 60 400 80 400 {lab=ibias}
+N 60 340 120 340 {lab=ibias}
+N 120 340 120 370 {lab=ibias}
+C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=M1 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 400 0 1 {name=l1 lab=vss}
+N 120 430 120 450 {lab=vss}
+C {lab_pin.sym} 120 450 0 1 {name=l2 lab=vss}
+T {50 uA consumer diode} 230 380 0 0 0.15 0.15 {}
+
+N 0 -400 170 -400 {lab=inp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -400 3 0 {name=C1 W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.13 pF, 16x
+the first gate} 160 -470 0 0 0.15 0.15 {}
+N 230 -400 300 -400 {lab=gate_p}
+N 300 -400 380 -400 {lab=gate_p}
+N 300 -600 300 -400 {lab=gate_p}
+N 300 -600 370 -600 {lab=gate_p}
+C {lab_wire.sym} 270 -400 0 0 {name=l3 lab=gate_p}
+C {sky130_fd_pr/res_xhigh_po.sym} 400 -600 3 0 {name=R1 W=0.35 L=17.5 mult=1 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 400 -580 0 1 {name=l4 lab=vss}
+T {100 kOhm, holds the
+first gate at its trip} 340 -680 0 0 0.15 0.15 {}
+N 430 -600 560 -600 {lab=one_p}
+N 560 -600 560 -400 {lab=one_p}
+
+N 0 -40 170 -40 {lab=inn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -40 3 0 {name=C2 W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.13 pF, 16x
+the first gate} 160 -110 0 0 0.15 0.15 {}
+N 230 -40 300 -40 {lab=gate_n}
+N 300 -40 380 -40 {lab=gate_n}
+N 300 -40 300 160 {lab=gate_n}
+N 300 160 370 160 {lab=gate_n}
+C {lab_wire.sym} 270 -40 0 0 {name=l5 lab=gate_n}
+C {sky130_fd_pr/res_xhigh_po.sym} 400 160 3 0 {name=R2 W=0.35 L=17.5 mult=1 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 400 180 0 1 {name=l6 lab=vss}
+T {100 kOhm, holds the
+first gate at its trip} 340 195 0 0 0.15 0.15 {}
+N 430 160 560 160 {lab=one_n}
+N 560 160 560 -40 {lab=one_n}
+
+N 380 -460 380 -400 {lab=gate_p}
+N 380 -400 380 -340 {lab=gate_p}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -460 0 0 {name=M1pp L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 420 -510 420 -490 {lab=vdd}
+C {lab_pin.sym} 420 -510 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 420 -460 0 1 {name=l8 lab=vdd}
+T {self-biased gain stage,
+3:1 sets trip near vdd/2} 430 -550 0 0 0.15 0.15 {}
+N 420 -430 420 -400 {lab=one_p}
+N 420 -400 420 -370 {lab=one_p}
+N 420 -400 560 -400 {lab=one_p}
+N 560 -400 680 -400 {lab=one_p}
+C {lab_wire.sym} 620 -400 0 0 {name=l9 lab=one_p}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -340 0 0 {name=M1pn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -340 0 1 {name=l10 lab=vss}
+N 420 -310 420 -290 {lab=vss}
+C {lab_pin.sym} 420 -290 0 1 {name=l11 lab=vss}
+T {self-biased gain stage,
+3:1 sets trip near vdd/2} 430 -280 0 0 0.15 0.15 {}
+
+N 380 -100 380 -40 {lab=gate_n}
+N 380 -40 380 20 {lab=gate_n}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M1np L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 420 -150 420 -130 {lab=vdd}
+C {lab_pin.sym} 420 -150 0 1 {name=l12 lab=vdd}
+C {lab_pin.sym} 420 -100 0 1 {name=l13 lab=vdd}
+T {self-biased gain stage,
+3:1 sets trip near vdd/2} 430 -190 0 0 0.15 0.15 {}
+N 420 -70 420 -40 {lab=one_n}
+N 420 -40 420 -10 {lab=one_n}
+N 420 -40 560 -40 {lab=one_n}
+N 560 -40 680 -40 {lab=one_n}
+C {lab_wire.sym} 620 -40 0 0 {name=l14 lab=one_n}
+C {sky130_fd_pr/nfet_01v8.sym} 400 20 0 0 {name=M1nn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 20 0 1 {name=l15 lab=vss}
+N 420 50 420 70 {lab=vss}
+C {lab_pin.sym} 420 70 0 1 {name=l16 lab=vss}
+T {self-biased gain stage,
+3:1 sets trip near vdd/2} 430 80 0 0 0.15 0.15 {}
+
+N 680 -460 680 -400 {lab=one_p}
+N 680 -400 680 -340 {lab=one_p}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -460 0 0 {name=M2pp L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 720 -510 720 -490 {lab=vdd}
+C {lab_pin.sym} 720 -510 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 720 -460 0 1 {name=l18 lab=vdd}
+T {fanout 1 gain stage} 730 -550 0 0 0.15 0.15 {}
+N 720 -430 720 -400 {lab=two_p}
+N 720 -400 720 -370 {lab=two_p}
+N 720 -400 980 -400 {lab=two_p}
+C {lab_wire.sym} 920 -400 0 0 {name=l19 lab=two_p}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -340 0 0 {name=M2pn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -340 0 1 {name=l20 lab=vss}
+N 720 -310 720 -290 {lab=vss}
+C {lab_pin.sym} 720 -290 0 1 {name=l21 lab=vss}
+T {fanout 1 gain stage} 730 -280 0 0 0.15 0.15 {}
+
+N 680 -100 680 -40 {lab=one_n}
+N 680 -40 680 20 {lab=one_n}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=M2np L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 720 -150 720 -130 {lab=vdd}
+C {lab_pin.sym} 720 -150 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 720 -100 0 1 {name=l23 lab=vdd}
+T {fanout 1 gain stage} 730 -190 0 0 0.15 0.15 {}
+N 720 -70 720 -40 {lab=two_n}
+N 720 -40 720 -10 {lab=two_n}
+N 720 -40 980 -40 {lab=two_n}
+C {lab_wire.sym} 920 -40 0 0 {name=l24 lab=two_n}
+C {sky130_fd_pr/nfet_01v8.sym} 700 20 0 0 {name=M2nn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 20 0 1 {name=l25 lab=vss}
+N 720 50 720 70 {lab=vss}
+C {lab_pin.sym} 720 70 0 1 {name=l26 lab=vss}
+T {fanout 1 gain stage} 730 80 0 0 0.15 0.15 {}
+
+N 980 -460 980 -400 {lab=two_p}
+N 980 -400 980 -340 {lab=two_p}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -460 0 0 {name=M3pp L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1020 -510 1020 -490 {lab=vdd}
+C {lab_pin.sym} 1020 -510 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 1020 -460 0 1 {name=l28 lab=vdd}
+T {fanout 1 gain stage} 1030 -550 0 0 0.15 0.15 {}
+N 1020 -430 1020 -400 {lab=three_p}
+N 1020 -400 1020 -370 {lab=three_p}
+N 1020 -400 1280 -400 {lab=three_p}
+C {lab_wire.sym} 1220 -400 0 0 {name=l29 lab=three_p}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -340 0 0 {name=M3pn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -340 0 1 {name=l30 lab=vss}
+N 1020 -310 1020 -290 {lab=vss}
+C {lab_pin.sym} 1020 -290 0 1 {name=l31 lab=vss}
+T {fanout 1 gain stage} 1030 -280 0 0 0.15 0.15 {}
+
+N 980 -100 980 -40 {lab=two_n}
+N 980 -40 980 20 {lab=two_n}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=M3np L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1020 -150 1020 -130 {lab=vdd}
+C {lab_pin.sym} 1020 -150 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 1020 -100 0 1 {name=l33 lab=vdd}
+T {fanout 1 gain stage} 1030 -190 0 0 0.15 0.15 {}
+N 1020 -70 1020 -40 {lab=three_n}
+N 1020 -40 1020 -10 {lab=three_n}
+N 1020 -40 1280 -40 {lab=three_n}
+C {lab_wire.sym} 1220 -40 0 0 {name=l34 lab=three_n}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 20 0 0 {name=M3nn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 20 0 1 {name=l35 lab=vss}
+N 1020 50 1020 70 {lab=vss}
+C {lab_pin.sym} 1020 70 0 1 {name=l36 lab=vss}
+T {fanout 1 gain stage} 1030 80 0 0 0.15 0.15 {}
+
+N 1280 -460 1280 -400 {lab=three_p}
+N 1280 -400 1280 -340 {lab=three_p}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -460 0 0 {name=M4pp L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1320 -510 1320 -490 {lab=vdd}
+C {lab_pin.sym} 1320 -510 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1320 -460 0 1 {name=l38 lab=vdd}
+T {first taper step} 1330 -550 0 0 0.15 0.15 {}
+N 1320 -430 1320 -400 {lab=four_p}
+N 1320 -400 1320 -370 {lab=four_p}
+N 1320 -400 1580 -400 {lab=four_p}
+C {lab_wire.sym} 1520 -400 0 0 {name=l39 lab=four_p}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -340 0 0 {name=M4pn L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -340 0 1 {name=l40 lab=vss}
+N 1320 -310 1320 -290 {lab=vss}
+C {lab_pin.sym} 1320 -290 0 1 {name=l41 lab=vss}
+T {first taper step} 1330 -280 0 0 0.15 0.15 {}
+
+N 1280 -100 1280 -40 {lab=three_n}
+N 1280 -40 1280 20 {lab=three_n}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=M4np L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1320 -150 1320 -130 {lab=vdd}
+C {lab_pin.sym} 1320 -150 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 1320 -100 0 1 {name=l43 lab=vdd}
+T {first taper step} 1330 -190 0 0 0.15 0.15 {}
+N 1320 -70 1320 -40 {lab=four_n}
+N 1320 -40 1320 -10 {lab=four_n}
+N 1320 -40 1580 -40 {lab=four_n}
+C {lab_wire.sym} 1520 -40 0 0 {name=l44 lab=four_n}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 20 0 0 {name=M4nn L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 20 0 1 {name=l45 lab=vss}
+N 1320 50 1320 70 {lab=vss}
+C {lab_pin.sym} 1320 70 0 1 {name=l46 lab=vss}
+T {first taper step} 1330 80 0 0 0.15 0.15 {}
+
+N 1580 -460 1580 -400 {lab=four_p}
+N 1580 -400 1580 -340 {lab=four_p}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -460 0 0 {name=M5pp L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1620 -510 1620 -490 {lab=vdd}
+C {lab_pin.sym} 1620 -510 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 1620 -460 0 1 {name=l48 lab=vdd}
+T {second taper step,
+cross-coupled} 1630 -560 0 0 0.15 0.15 {}
+N 1620 -430 1620 -400 {lab=five_p}
+N 1620 -400 1620 -370 {lab=five_p}
+N 1620 -400 1980 -400 {lab=five_p}
+N 1980 -400 2380 -400 {lab=five_p}
+C {lab_wire.sym} 1760 -400 0 0 {name=l49 lab=five_p}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -340 0 0 {name=M5pn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -340 0 1 {name=l50 lab=vss}
+N 1620 -310 1620 -290 {lab=vss}
+C {lab_pin.sym} 1620 -290 0 1 {name=l51 lab=vss}
+T {second taper step,
+cross-coupled} 1630 -280 0 0 0.15 0.15 {}
+
+N 1580 -100 1580 -40 {lab=four_n}
+N 1580 -40 1580 20 {lab=four_n}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=M5np L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1620 -150 1620 -130 {lab=vdd}
+C {lab_pin.sym} 1620 -150 0 1 {name=l52 lab=vdd}
+C {lab_pin.sym} 1620 -100 0 1 {name=l53 lab=vdd}
+T {second taper step,
+cross-coupled} 1630 -200 0 0 0.15 0.15 {}
+N 1620 -70 1620 -40 {lab=five_n}
+N 1620 -40 1620 -10 {lab=five_n}
+N 1620 -40 1980 -40 {lab=five_n}
+N 1980 -40 2380 -40 {lab=five_n}
+C {lab_wire.sym} 1760 -40 0 0 {name=l54 lab=five_n}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 20 0 0 {name=M5nn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 20 0 1 {name=l55 lab=vss}
+N 1620 50 1620 70 {lab=vss}
+C {lab_pin.sym} 1620 70 0 1 {name=l56 lab=vss}
+T {second taper step,
+cross-coupled} 1630 80 0 0 0.15 0.15 {}
+
+N 1880 -760 1880 -700 {lab=five_n}
+N 1880 -700 1880 -640 {lab=five_n}
+C {lab_pin.sym} 1840 -700 0 0 {name=l57 lab=five_n}
+N 1840 -700 1880 -700 {lab=five_n}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -760 0 0 {name=MXpp L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1920 -810 1920 -790 {lab=vdd}
+C {lab_pin.sym} 1920 -810 0 1 {name=l58 lab=vdd}
+C {lab_pin.sym} 1920 -760 0 1 {name=l59 lab=vdd}
+T {a third of stage 5} 2000 -790 0 0 0.15 0.15 {}
+N 1920 -730 1920 -700 {lab=five_p}
+N 1920 -700 1920 -670 {lab=five_p}
+N 1920 -700 1980 -700 {lab=five_p}
+N 1980 -700 1980 -400 {lab=five_p}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -640 0 0 {name=MXpn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -640 0 1 {name=l60 lab=vss}
+N 1920 -610 1920 -590 {lab=vss}
+C {lab_pin.sym} 1920 -590 0 1 {name=l61 lab=vss}
+T {a third of stage 5} 2000 -620 0 0 0.15 0.15 {}
+
+N 1880 200 1880 260 {lab=five_p}
+N 1880 260 1880 320 {lab=five_p}
+C {lab_pin.sym} 1840 260 0 0 {name=l62 lab=five_p}
+N 1840 260 1880 260 {lab=five_p}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 200 0 0 {name=MXnp L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1920 150 1920 170 {lab=vdd}
+C {lab_pin.sym} 1920 150 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 1920 200 0 1 {name=l64 lab=vdd}
+T {a third of stage 5} 2000 170 0 0 0.15 0.15 {}
+N 1920 230 1920 260 {lab=five_n}
+N 1920 260 1920 290 {lab=five_n}
+N 1920 260 1980 260 {lab=five_n}
+N 1980 260 1980 -40 {lab=five_n}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 320 0 0 {name=MXnn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 320 0 1 {name=l65 lab=vss}
+N 1920 350 1920 370 {lab=vss}
+C {lab_pin.sym} 1920 370 0 1 {name=l66 lab=vss}
+T {a third of stage 5} 2000 340 0 0 0.15 0.15 {}
+
+N 2380 -460 2380 -400 {lab=five_p}
+N 2380 -400 2380 -340 {lab=five_p}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -460 0 0 {name=M6pp L=0.15 W=14 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2420 -510 2420 -490 {lab=vdd}
+C {lab_pin.sym} 2420 -510 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 2420 -460 0 1 {name=l68 lab=vdd}
+T {20 fF load in 15 ps} 2430 -550 0 0 0.15 0.15 {}
+N 2420 -430 2420 -400 {lab=out}
+N 2420 -400 2420 -370 {lab=out}
+N 2420 -400 2740 -400 {lab=out}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -340 0 0 {name=M6pn L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -340 0 1 {name=l69 lab=vss}
+N 2420 -310 2420 -290 {lab=vss}
+C {lab_pin.sym} 2420 -290 0 1 {name=l70 lab=vss}
+T {20 fF load in 15 ps} 2430 -280 0 0 0.15 0.15 {}
+C {capa.sym} 2620 -370 0 0 {name=C3 m=1 value=5f}
+C {lab_pin.sym} 2620 -340 0 1 {name=l71 lab=vss}
+T {wire load estimate} 2600 -320 0 0 0.15 0.15 {}
+
+N 2380 -100 2380 -40 {lab=five_n}
+N 2380 -40 2380 20 {lab=five_n}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -100 0 0 {name=M6np L=0.15 W=14 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 2420 -150 2420 -130 {lab=vdd}
+C {lab_pin.sym} 2420 -150 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 2420 -100 0 1 {name=l73 lab=vdd}
+T {balances the latch load} 2430 -190 0 0 0.15 0.15 {}
+N 2420 -70 2420 -40 {lab=dummy}
+N 2420 -40 2420 -10 {lab=dummy}
+N 2420 -40 2560 -40 {lab=dummy}
+C {lab_wire.sym} 2520 -40 0 0 {name=l74 lab=dummy}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 20 0 0 {name=M6nn L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 20 0 1 {name=l75 lab=vss}
+N 2420 50 2420 70 {lab=vss}
+C {lab_pin.sym} 2420 70 0 1 {name=l76 lab=vss}
+T {balances the latch load} 2430 80 0 0 0.15 0.15 {}
+N 2560 -40 2620 -40 {lab=dummy}
+N 2620 -40 2620 -20 {lab=dummy}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 10 0 0 {name=C4 W=2.2 L=2.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2620 40 0 1 {name=l77 lab=vss}
+T {10 fF, keeps the dummy
+output below 1.95 V} 2640 50 0 0 0.15 0.15 {}

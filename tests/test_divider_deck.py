@@ -1,0 +1,133 @@
+# ----------------------------------------------------------------------------
+# test_divider_deck.py    known answers for the divider bench's measurements
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+CASE = os.path.join(ROOT, "tests", "cases", "divider_ideal.sp")
+BENCH = os.path.join(ROOT, "benches", "divider.sp")
+
+# The bench's sweep runs from 4.4 GHz, so a stop inside it is a known rate.
+FB_STOP = 5.6e9
+TAP_STOP = 5.3e9
+
+
+# ------------------------------------------------------------------ runs ---
+
+def measurement():
+    text = open(BENCH).read()
+    start = text.index(".control")
+    end = text.index(".endc") + len(".endc")
+    return text[start:end]
+
+
+def run(tmp_path, lines=(), drop=()):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    case = open(CASE).read()
+    for line in lines:
+        name = line.split("=")[0].split()[1]
+        case, count = re.subn(rf"^\.param {name}\s+=.*$", line, case, flags=re.M)
+        assert count == 1, name
+    for prefix in drop:
+        case, count = re.subn(rf"^{re.escape(prefix)}.*\n(\+.*\n)*", "", case, flags=re.M)
+        assert count == 1, prefix
+    deck = tmp_path / "deck.sp"
+    deck.write_text(case + "\n" + measurement() + "\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True,
+                            text=True, cwd=tmp_path, timeout=600)
+    return result.stdout + result.stderr
+
+
+def figure(output, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, flags=re.M)
+    assert found, f"{name} not printed"
+    return float(found[-1])
+
+
+def param(name, value):
+    return f".param {name} = {value}"
+
+
+# ------------------------------------------------------------------ rate ---
+
+def test_rate_of_a_divider_that_stops(tmp_path):
+    output = run(tmp_path, [param("fb_stop", FB_STOP), param("tap_stop", 9e9)])
+    # One fb period of the sweep moves the input by about 63 MHz.
+    assert figure(output, "max_tspc_ghz") == pytest.approx(FB_STOP / 2e9, abs=0.035)
+    assert figure(output, "max_tspc_ghz") < FB_STOP / 2e9
+    assert figure(output, "sweep_tspc_ghz") == pytest.approx(FB_STOP / 2e9, abs=0.035)
+
+
+def test_rate_takes_the_worse_output_in_both_orders(tmp_path):
+    tap_first = run(tmp_path, [param("fb_stop", FB_STOP), param("tap_stop", TAP_STOP)])
+    fb_first = run(tmp_path, [param("fb_stop", TAP_STOP), param("tap_stop", FB_STOP)])
+    # The last good tap edge can lie one tap period, about 63 MHz, before the stop.
+    assert TAP_STOP / 2e9 - 0.065 < figure(tap_first, "max_tspc_ghz") < TAP_STOP / 2e9
+    assert figure(fb_first, "max_tspc_ghz") == pytest.approx(TAP_STOP / 2e9, abs=0.035)
+    assert figure(fb_first, "max_tspc_ghz") < TAP_STOP / 2e9
+
+
+def test_rate_of_a_wrong_ratio_is_zero(tmp_path):
+    output = run(tmp_path, [param("fb_ratio", 16), param("tap_ratio", 32)])
+    assert figure(output, "max_tspc_ghz") == 0
+
+
+def test_rate_above_the_sweep_is_its_top(tmp_path):
+    output = run(tmp_path, [param("fb_stop", 9e9), param("tap_stop", 9e9)])
+    assert figure(output, "max_tspc_ghz") == pytest.approx(3.2, abs=0.01)
+
+
+# ------------------------------------------------------- release and load ---
+
+def test_release_delay_current_and_edge(tmp_path):
+    output = run(tmp_path, [param("load", "1.2k")])
+    # fb rises 16 input cycles after release, and the bench counts from the
+    # middle of the 50 ps reset ramp.
+    assert figure(output, "release_input_cycles") == pytest.approx(16 - 4.8e9 * 25e-12, abs=0.05)
+    assert figure(output, "first_edge_ns") == pytest.approx(16 / 4.8 - 0.025, abs=0.01)
+    assert figure(output, "i_ma") == pytest.approx(1.8 / 1.2, rel=0.01)
+
+
+# ------------------------------------------------------------ node range ---
+
+def test_node_range_in_both_orders(tmp_path):
+    first = run(tmp_path, [param("prescale_peak", 1.93), param("stage_peak", 1.91),
+                           param("prescale_dip", -0.02), param("stage_dip", -0.05)])
+    second = run(tmp_path, [param("prescale_peak", 1.91), param("stage_peak", 1.93),
+                            param("prescale_dip", -0.05), param("stage_dip", -0.02)])
+    for output in (first, second):
+        # The decoys of 3 V and -1 V lie before the steady-state window.
+        assert figure(output, "node_high_v") == pytest.approx(1.93, abs=2e-3)
+        assert figure(output, "node_low_v") == pytest.approx(-0.05, abs=2e-3)
+    assert "highest node xdut.xprescale.master_p" in first
+    assert "highest node xdut.xstage5.foot" in second
+
+
+def test_node_range_inside_the_rails(tmp_path):
+    output = run(tmp_path, [param("prescale_peak", 0.9), param("stage_peak", 0.9),
+                            param("prescale_dip", 0.9), param("stage_dip", 0.9)])
+    # Then the ideal fb and tap set the range.
+    assert figure(output, "node_high_v") == pytest.approx(1.8, abs=2e-3)
+    assert figure(output, "node_low_v") == pytest.approx(0, abs=2e-3)
+
+
+# --------------------------------------------------------------- missing ---
+
+def test_missing_node_prints_no_range(tmp_path):
+    output = run(tmp_path, drop=["xfoot"])
+    assert not re.search(r"^node_high_v\s*=", output, flags=re.M)
+    assert not re.search(r"^node_low_v\s*=", output, flags=re.M)
+    assert "5 nodes missing" in output
+
+
+def test_missing_tap_prints_no_rate(tmp_path):
+    output = run(tmp_path, drop=["btap", "rtap"])
+    assert not re.search(r"^max_tspc_ghz\s*=", output, flags=re.M)
+    assert "divider signals missing" in output

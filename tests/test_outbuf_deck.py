@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------------
+# test_outbuf_deck.py    known answers for the outbuf bench's measurements
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+CASE = os.path.join(ROOT, "tests", "cases", "outbuf_ideal.sp")
+BENCH = os.path.join(ROOT, "benches", "outbuf.sp")
+
+
+# ------------------------------------------------------------------ runs ---
+
+def measurement():
+    text = open(BENCH).read()
+    start = text.index(".control")
+    end = text.index(".endc") + len(".endc")
+    return text[start:end]
+
+
+def run(tmp_path, lines=(), drop=(), swap=()):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    case = open(CASE).read()
+    for old, new in swap:
+        assert case.count(old) == 1, old
+        case = case.replace(old, new)
+    for line in lines:
+        name = line.split("=")[0].split()[1]
+        case, count = re.subn(rf"^\.param {name}\s+=.*$", line, case, flags=re.M)
+        assert count == 1, name
+    for prefix in drop:
+        case, count = re.subn(rf"^{re.escape(prefix)}\s.*\n", "", case, flags=re.M)
+        assert count == 1, prefix
+    deck = tmp_path / "deck.sp"
+    deck.write_text(case + "\n" + measurement() + "\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True,
+                            text=True, cwd=tmp_path, timeout=600)
+    return result.stdout + result.stderr
+
+
+def figure(output, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, flags=re.M)
+    assert found, f"{name} not printed"
+    return float(found[-1])
+
+
+def param(name, value):
+    return f".param {name} = {value}"
+
+
+# ---------------------------------------------------------------- levels ---
+
+@pytest.mark.parametrize("level", [0.1, -0.1])
+def test_levels_take_the_worst_case_in_both_orders(tmp_path, level):
+    output = run(tmp_path, [param("level", level)])
+    # The common mode runs 0.6 to 1.5 V, so the worst levels are 0.045 V in.
+    assert figure(output, "vlow_v") == pytest.approx(-0.03 + 0.045, abs=2e-3)
+    assert figure(output, "vhigh_v") == pytest.approx(1.83 - 0.045, abs=2e-3)
+
+
+# ------------------------------------------------------------ duty, skew ---
+
+@pytest.mark.parametrize("duty_i, duty_q", [(0.45, 0.52), (0.52, 0.45)])
+def test_duty_of_both_outputs_in_both_orders(tmp_path, duty_i, duty_q):
+    output = run(tmp_path, [param("duty_i", duty_i), param("duty_q", duty_q)])
+    assert figure(output, "duty_min_pct") == pytest.approx(45, abs=0.3)
+    assert figure(output, "duty_max_pct") == pytest.approx(52, abs=0.3)
+
+
+@pytest.mark.parametrize("skew, answer", [("1p", 11), ("-1p", -11)])
+def test_skew_keeps_the_largest_with_its_sign(tmp_path, skew, answer):
+    output = run(tmp_path, [param("skew", skew)])
+    assert figure(output, "skew_ps") == pytest.approx(answer, abs=0.3)
+
+
+# ------------------------------------------------- delay, current, input ---
+
+def test_delay_current_and_input_capacitance(tmp_path):
+    output = run(tmp_path, [param("delay", "40p"), param("load", 750), param("cin", "8f")])
+    # The 8 fF on ip delays its crossing with in by about 0.4 ps.
+    assert figure(output, "delay_ps") == pytest.approx(40, abs=1)
+    assert figure(output, "i_ma") == pytest.approx(1.8 / 750 / 2 * 1e3, rel=0.01)
+    assert figure(output, "cin_ff") == pytest.approx(8, rel=0.02)
+
+
+# ------------------------------------------------------------ node range ---
+
+@pytest.mark.parametrize("i_peak, q_peak, i_dip, q_dip",
+                         [(1.94, 1.92, -0.09, -0.11), (1.92, 1.94, -0.11, -0.09)])
+def test_node_range_in_both_orders(tmp_path, i_peak, q_peak, i_dip, q_dip):
+    output = run(tmp_path, [param("i_peak", i_peak), param("q_peak", q_peak),
+                            param("i_dip", i_dip), param("q_dip", q_dip)])
+    # The decoys of 3 V and -1 V lie before the steady-state window.
+    assert figure(output, "node_high_v") == pytest.approx(1.94, abs=2e-3)
+    assert figure(output, "node_low_v") == pytest.approx(-0.11, abs=2e-3)
+
+
+# --------------------------------------------------------------- missing ---
+
+def test_missing_output_prints_no_figures(tmp_path):
+    output = run(tmp_path, drop=["vclkq"])
+    assert figure(output, "failed") == 1
+    for name in ("vlow_v", "duty_min_pct", "skew_ps", "node_high_v"):
+        assert not re.search(rf"^{name}\s*=", output, flags=re.M)
+
+
+def test_missing_inner_node_prints_no_range(tmp_path):
+    output = run(tmp_path, drop=["xdummy"])
+    assert figure(output, "failed") == 0
+    assert not re.search(r"^node_high_v\s*=", output, flags=re.M)
+    assert not re.search(r"^node_low_v\s*=", output, flags=re.M)
+
+
+def test_garbled_check_signal_prints_no_figures(tmp_path):
+    # A check signal of 45% duty in place of 40% must stop every figure.
+    output = run(tmp_path, swap=[("{0.4/f0-10p} {1/f0})\nvrq", "{0.45/f0-10p} {1/f0})\nvrq")])
+    assert figure(output, "measure_ok") == 0
+    for name in ("vlow_v", "duty_min_pct", "node_high_v", "node_low_v"):
+        assert not re.search(rf"^{name}\s*=", output, flags=re.M)
