@@ -36,6 +36,23 @@ xdbuf2  ibuf_load  ibuf_load  vss  vss  sky130_fd_pr__nfet_01v8  W=4  L=0.5  nf=
 set num_threads=1
 option method=trap
 tran 10n 40u uic
+set failed = 0
+
+* every measure starts at a value no run can give
+let ivco_a         = 1e30
+let icml_a         = 1e30
+let irep_a         = 1e30
+let ibuf_a         = 1e30
+let idd_a          = 1e30
+let kick_v         = 1e30
+let ivco_gated_a   = 1e30
+let icml_gated_a   = 1e30
+let ioff_vco       = 1e30
+let ioff_cml       = 1e30
+let ioff_rep       = 1e30
+let ioff_buf       = 1e30
+let idd_off        = 1e30
+let ivco_restart_a = 1e30
 
 * steady state after the ramp
 meas tran ivco_a  avg i(vmvco)      from=18u to=19u
@@ -59,30 +76,49 @@ meas tran idd_off   avg i(vsupply)  from=34u to=35u
 * restart on enable
 meas tran ivco_restart_a  avg i(vmvco)  from=39u to=40u
 
-* figures
-let ivco_ua          = ivco_a * 1e6
-let icml_ua          = icml_a * 1e6
-let irep_ua          = irep_a * 1e6
-let ibuf_ua          = ibuf_a * 1e6
-let icore_ua         = (-idd_a - ivco_a - icml_a - irep_a - ibuf_a) * 1e6
-let ivco_gated_ua    = ivco_gated_a * 1e6
-let icml_gated_ua    = icml_gated_a * 1e6
-let ioff_ua          = (abs(ioff_vco) + abs(ioff_cml) + abs(ioff_rep) + abs(ioff_buf)) * 1e6
-let idd_off_ua       = -idd_off * 1e6
-let ivco_restart_ua  = ivco_restart_a * 1e6
-
-* The core counts as started above 5 uA, a tenth of its nominal draw and far
-* above the nanoamps of the zero state, with the start-up path released.
-let startup_ok = 0
-if (icore_ua > 5) & (kick_v < 0.1)
-  let startup_ok = 1
+* measures present
+if ivco_a > 1e29 or icml_a > 1e29 or irep_a > 1e29 or ibuf_a > 1e29 or idd_a > 1e29 or kick_v > 1e29
+  echo bias: a steady-state measure failed
+  set failed = 1
 end
-let restart_ok = 0
-if ivco_restart_ua > 0.5 * ivco_ua
-  let restart_ok = 1
+if ivco_gated_a > 1e29 or icml_gated_a > 1e29 or ivco_restart_a > 1e29
+  echo bias: a gated or restart measure failed
+  set failed = 1
+end
+if ioff_vco > 1e29 or ioff_cml > 1e29 or ioff_rep > 1e29 or ioff_buf > 1e29 or idd_off > 1e29
+  echo bias: an off-state measure failed
+  set failed = 1
 end
 
-print ivco_ua icml_ua irep_ua ibuf_ua icore_ua startup_ok
-print ivco_gated_ua icml_gated_ua ioff_ua idd_off_ua ivco_restart_ua restart_ok
+if $failed = 0
+
+  * figures
+  let ivco_ua          = ivco_a * 1e6
+  let icml_ua          = icml_a * 1e6
+  let irep_ua          = irep_a * 1e6
+  let ibuf_ua          = ibuf_a * 1e6
+  let icore_ua         = (-idd_a - ivco_a - icml_a - irep_a - ibuf_a) * 1e6
+  let ivco_gated_ua    = ivco_gated_a * 1e6
+  let icml_gated_ua    = icml_gated_a * 1e6
+  let ioff_ua          = (abs(ioff_vco) + abs(ioff_cml) + abs(ioff_rep) + abs(ioff_buf)) * 1e6
+  let idd_off_ua       = -idd_off * 1e6
+  let ivco_restart_ua  = ivco_restart_a * 1e6
+
+  * The core counts as started above 5 uA, a tenth of its nominal draw and far
+  * above the nanoamps of the zero state, with the start-up path released.
+  let startup_ok = 0
+  if (icore_ua > 5) & (kick_v < 0.1)
+    let startup_ok = 1
+  end
+  let restart_ok = 0
+  if ivco_restart_ua > 0.5 * ivco_ua
+    let restart_ok = 1
+  end
+
+  print ivco_ua icml_ua irep_ua ibuf_ua icore_ua startup_ok
+  print ivco_gated_ua icml_gated_ua ioff_ua idd_off_ua ivco_restart_ua restart_ok
+else
+  echo bias: figures withheld because a measure failed
+end
 .endc
 .end

@@ -10,7 +10,8 @@ grillquad settling run with behavioural oscillator and divider
 .param cload   = 0.89p
 .param ratio   = 32
 
-* stimulus timing (the stop time in .control is first + cycles × period)
+* stimulus timing (each stop time in .control is first + cycles × period,
+* with 50 cycles after the phase step and 150 in lock)
 .param period  = {1/150e6}
 .param first   = 6n
 .param step    = 0.5n
@@ -60,10 +61,25 @@ xfbdrv fbin 0 0 vbnch vbnch fb sky130_fd_sc_hd__buf_2
 
 .ic v(phase)={1-(first+step)*fcentre/ratio} v(vctrl)={vcentre} v(vcp)={vcentre} v(xlf.zero)={vcentre} v(xpfd.clearb)=0
 
-.options method=trap
+* The pump's net charge a cycle needs trtol=1 at this 20 ps step. At the
+* default it came out 0.9 fC high near lock, which moved the locked error by
+* about 4 ps, and with trtol=1 it is within 0.03 fC of a 2 ps step.
+.options method=trap trtol=1
+
+* The settled error comes from a second run started in lock, because a
+* phase step leaves a tail that decays with the slow closed-loop pole at the
+* filter zero, about 0.5 us at tt, still 8 ps of a 0.5 ns step after 1 us.
 .control
 set num_threads=1
 set filetype=binary
+
+* phase step, for the correction
+tran 20p 339.4n 0 20p
+write closing_step.raw v(ref) v(fb) v(vctrl)
+
+* started in lock, for the settled error
+alterparam step = 0
+reset
 tran 20p 1.006u 0 20p
 write closing.raw v(ref) v(fb) v(vctrl) i(vsupply)
 .endc
