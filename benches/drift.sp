@@ -1,0 +1,389 @@
+* qvco drift over temperature and supply
+* ----------------------------------------------------------------------------
+* drift.sp    QVCO drift at a fixed code and vctrl
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/qvco.spice
+
+* supplies
+Vvco    vdd_vco   0  {vdd}
+Vload   vdd_load  0  {vdd}
+Vdig    vdd_dig   0  {vdd}
+
+* bias currents, each shared by two consumer diodes
+Ivco    vdd_load  ibias_vco  100u
+Icml    vdd_load  icml       100u
+Ibuf    vdd_load  ibuf       100u
+
+* control voltage at the search voltage, 1 kOhm source
+Vtune   tune  0  {vdd/2}
+Xtune   tune  vctrl  0  sky130_fd_pr__res_high_po  W=0.69 L=1.0
+
+* band bits through kit drivers, code 16 at start-up
+Vcode4  code4  0  {vdd}
+Vcode3  code3  0  0
+Vcode2  code2  0  0
+Vcode1  code1  0  0
+Vcode0  code0  0  0
+Xbit4   code4  0  0  vdd_dig  vdd_dig  b4  sky130_fd_sc_hd__buf_2
+Xbit3   code3  0  0  vdd_dig  vdd_dig  b3  sky130_fd_sc_hd__buf_2
+Xbit2   code2  0  0  vdd_dig  vdd_dig  b2  sky130_fd_sc_hd__buf_2
+Xbit1   code1  0  0  vdd_dig  vdd_dig  b1  sky130_fd_sc_hd__buf_2
+Xbit0   code0  0  0  vdd_dig  vdd_dig  b0  sky130_fd_sc_hd__buf_2
+
+* oscillator
+Xvco    vdd_vco  0  vctrl  b4 b3 b2 b1 b0  ibias_vco  i_p i_n q_p q_n  qvco
+
+* loads, divider and buffer on I, matched dummy and buffer on Q
+Xdiv    vdd_load  0  i_p  i_n  icml  vdd_dig  div_out  cml_div2
+Xdummy  vdd_load  0  q_p  q_n  icml  vdd_dig  dummy_out  cml_div2
+Xbufi   vdd_load  0  i_p  i_n  ibuf  clk_i  outbuf
+Xbufq   vdd_load  0  q_p  q_n  ibuf  clk_q  outbuf
+
+* order detector, off after the order check as in lock
+Xorder  vdd_load  0  i_p  i_n  q_p  q_n  icml  0  order_ok  order_det
+
+* estimated output loads, a TSPC clock input and the 20 fF clock wire
+Cdiv    div_out    0  5f
+Cdummy  dummy_out  0  5f
+Cclki   clk_i      0  20f
+Cclkq   clk_q      0  20f
+
+.ic v(i_p)=1.1 v(i_n)=0.9
+.options method=trap
+.save v(i_p) v(i_n) v(q_p) v(q_n) v(tune) v(vdd_dig)
++ v(xvco.xbanki.x0p) v(xvco.xbanki.x0n) v(xvco.xbanki.x1p) v(xvco.xbanki.x1n)
++ v(xvco.xbanki.x2p) v(xvco.xbanki.x2n) v(xvco.xbanki.x3p) v(xvco.xbanki.x3n)
++ v(xvco.xbanki.x4p) v(xvco.xbanki.x4n)
++ v(xvco.xbankq.x0p) v(xvco.xbankq.x0n) v(xvco.xbankq.x1p) v(xvco.xbankq.x1n)
++ v(xvco.xbankq.x2p) v(xvco.xbankq.x2n) v(xvco.xbankq.x3p) v(xvco.xbankq.x3n)
++ v(xvco.xbankq.x4p) v(xvco.xbankq.x4n)
+
+.control
+set num_threads=1
+
+* schedule
+* The landing run finds the band at 25 C and the corner's supply. The tuning
+* curve is then taken at that code over seven points 0.15 V apart centred on
+* the search voltage, each a run from its operating point, because a bit that
+* turns off leaves its switch nodes near ground for tens of ns. Each end of
+* temperature and supply is a run of its own from its operating point at that
+* code and the search voltage.
+let startup   = 4.5n
+let codewait  = 2n
+let count     = 1n
+let endstop   = 5.5n
+let tick      = 1/(4.8e9*50)
+let f48       = 4.8e9
+let vstep     = 0.15
+let landing   = 35
+let limit     = 0.1
+let fsweep    = vector(7)*0
+let fends     = vector(4)*0 - 1
+let kvco      = vector(6)*0
+let node_high = -10
+let node_low  = 10
+let failed    = 0
+let code      = 16
+let vsup      = 0
+let vsearch   = 0
+let best_low  = -1
+let best_high = -1
+let best_span = -1
+let best_mean = 0
+let corner    = 0
+let step      = 0
+let stage     = 0
+let point     = 0
+let vset      = 0
+let tnow      = startup
+set nodes = ( i_p i_n q_p q_n xvco.xbanki.x0p xvco.xbanki.x0n xvco.xbanki.x1p xvco.xbanki.x1n xvco.xbanki.x2p xvco.xbanki.x2n xvco.xbanki.x3p xvco.xbanki.x3n xvco.xbanki.x4p xvco.xbanki.x4n xvco.xbankq.x0p xvco.xbankq.x0n xvco.xbankq.x1p xvco.xbankq.x1n xvco.xbankq.x2p xvco.xbankq.x2n xvco.xbankq.x3p xvco.xbankq.x3n xvco.xbankq.x4p xvco.xbankq.x4n )
+
+* landing run at 25 C
+option temp=25
+stop when time = $&tnow
+tran $&tick 20n 0 $&tick
+let vsup    = v(vdd_dig)[0]
+let vsearch = v(tune)[0]
+
+while failed = 0 & stage < 4 & step < 5
+
+  * frequency over three periods at the end of the window
+  let vd = v(i_p) - v(i_n)
+  let tw = tnow - count
+  let n1 = -1
+  let n4 = -1
+  meas tran n1 when vd=0 rise=1 from=$&tw
+  meas tran n4 when vd=0 rise=4 from=$&tw
+  if n1 < tw | n4 <= n1 | n4 > tnow
+    echo "error: no frequency count in landing step $&step"
+    let failed = 1
+    break
+  end
+  let fnow = 3/(n4 - n1)
+
+  * the nearer of two codes around a straight line of 1/f^2
+  if stage = 3
+    let stage = 4
+    if abs(fnow - f48) > abs(flast - f48)
+      let code = clast
+    end
+  end
+  if stage = 2
+    let slope = (1/fnow^2 - 1/fnear^2)/(code - cnear)
+    let clast = code
+    let flast = fnow
+    let code  = min(max(floor(code + (1/f48^2 - 1/fnow^2)/slope + 0.5), 0), 31)
+    let stage = 3
+    if code = clast
+      let stage = 4
+    end
+  end
+  if stage = 1
+    let slope = (1/fnow^2 - 1/ffirst^2)/(code - 16)
+    let cnear = code
+    let fnear = fnow
+    let code  = min(max(floor(16 + (1/f48^2 - 1/ffirst^2)/slope + 0.5), 0), 31)
+    if abs(code - 16) < abs(code - cnear) | code = cnear
+      let cnear = 16
+      let fnear = ffirst
+    end
+    if code = 16
+      let cnear = 8
+      let fnear = fnow
+      if ffirst > f48
+        let cnear = 24
+      end
+    end
+    let stage = 2
+  end
+  if stage = 0
+    let ffirst = fnow
+    let code   = 8
+    if fnow > f48
+      let code = 24
+    end
+    let stage = 1
+  end
+
+  * next code
+  if stage < 4
+    let b4v = vsup*floor(code/16)
+    let b3v = vsup*(floor(code/8) - 2*floor(code/16))
+    let b2v = vsup*(floor(code/4) - 2*floor(code/8))
+    let b1v = vsup*(floor(code/2) - 2*floor(code/4))
+    let b0v = vsup*(code - 2*floor(code/2))
+    alter vcode4 dc = $&b4v
+    alter vcode3 dc = $&b3v
+    alter vcode2 dc = $&b2v
+    alter vcode1 dc = $&b1v
+    alter vcode0 dc = $&b0v
+    let tnow = tnow + codewait
+    stop when time = $&tnow
+    resume
+  end
+  let step = step + 1
+end
+if failed = 0 & stage < 4
+  echo "error: no landing after $&step steps"
+  let failed = 1
+end
+
+* static tuning curve at the landed code
+* The gate feeds and bias nodes lag a vctrl step by several ns, so each point
+* of the curve is a run of its own from its operating point.
+let point = 0
+while failed = 0 & point < 7
+  destroy all
+  delete all
+  let b4v  = vsup*floor(code/16)
+  let b3v  = vsup*(floor(code/8) - 2*floor(code/16))
+  let b2v  = vsup*(floor(code/4) - 2*floor(code/8))
+  let b1v  = vsup*(floor(code/2) - 2*floor(code/4))
+  let b0v  = vsup*(code - 2*floor(code/2))
+  let vset = vsearch + (point - 3)*vstep
+  alter vcode4 dc = $&b4v
+  alter vcode3 dc = $&b3v
+  alter vcode2 dc = $&b2v
+  alter vcode1 dc = $&b1v
+  alter vcode0 dc = $&b0v
+  alter vtune dc = $&vset
+  tran $&tick $&endstop 0 $&tick
+
+  * frequency over three periods at the end of the run
+  let tw = endstop - count
+  let vd = v(i_p) - v(i_n)
+  let n1 = -1
+  let n4 = -1
+  meas tran n1 when vd=0 rise=1 from=$&tw
+  meas tran n4 when vd=0 rise=4 from=$&tw
+  if n1 < tw | n4 <= n1 | n4 > endstop
+    echo "error: no frequency count at sweep point $&point"
+    let failed = 1
+    break
+  end
+  let fsweep[$&point] = 3/(n4 - n1)
+
+  * steady-state node range over the counted window
+  foreach node $nodes
+    let top    = -10
+    let bottom = 10
+    meas tran top max v($node) from=$&tw to=$&endstop
+    meas tran bottom min v($node) from=$&tw to=$&endstop
+    if top < -5 | bottom > 5
+      echo "error: no range of $node at sweep point $&point"
+      let failed = 1
+    end
+    let node_high = max(node_high, top)
+    let node_low  = min(node_low, bottom)
+  end
+  let point = point + 1
+end
+if failed = 0 & point < 7
+  echo "error: sweep ended after $&point points"
+  let failed = 1
+end
+
+* sweep table for the reader
+if failed = 0
+  let point = 0
+  while point < 7
+    let vpoint = vsearch + (point - 3)*vstep
+    let fpoint = fsweep[point]/1e6
+    echo "sweep at $&vpoint V: $&fpoint MHz"
+    let point = point + 1
+  end
+end
+
+* usable control range
+* The widest range of sweep points that holds the search voltage and keeps
+* every segment's gain within 10% of the range's mean is taken.
+if failed = 0
+  let point = 0
+  while point < 6
+    let kvco[$&point] = (fsweep[point + 1] - fsweep[point])/vstep
+    let point = point + 1
+  end
+  let low = 0
+  while low < 3
+    let high = 4
+    while high < 7
+      let mean  = mean(kvco[low,high - 1])
+      let worst = vecmax(abs(kvco[low,high - 1] - mean))
+      if mean > 0 & worst <= limit*mean & high - low > best_span
+        let best_low  = low
+        let best_high = high
+        let best_span = high - low
+        let best_mean = mean
+      end
+      let high = high + 1
+    end
+    let low = low + 1
+  end
+  if best_span < 0
+    echo "error: no range around the search voltage holds its gain within 10%"
+    let failed = 1
+  end
+end
+
+* four ends at the landed code and the search voltage
+if failed = 0
+  foreach tend -40 105
+    foreach vend 1.71 1.89
+      if failed = 0
+        destroy all
+        delete all
+        option temp=$tend
+        let b4v = $vend*floor(code/16)
+        let b3v = $vend*(floor(code/8) - 2*floor(code/16))
+        let b2v = $vend*(floor(code/4) - 2*floor(code/8))
+        let b1v = $vend*(floor(code/2) - 2*floor(code/4))
+        let b0v = $vend*(code - 2*floor(code/2))
+        alter vvco dc = $vend
+        alter vload dc = $vend
+        alter vdig dc = $vend
+        alter vcode4 dc = $&b4v
+        alter vcode3 dc = $&b3v
+        alter vcode2 dc = $&b2v
+        alter vcode1 dc = $&b1v
+        alter vcode0 dc = $&b0v
+        alter vtune dc = $&vsearch
+        tran $&tick $&endstop 0 $&tick
+        let tw = endstop - count
+        let vd = v(i_p) - v(i_n)
+        let n1 = -1
+        let n4 = -1
+        meas tran n1 when vd=0 rise=1 from=$&tw
+        meas tran n4 when vd=0 rise=4 from=$&tw
+        if n1 < tw | n4 <= n1 | n4 > endstop
+          echo "error: no frequency count at $tend C and $vend V"
+          let failed = 1
+        else
+          let fends[$&corner] = 3/(n4 - n1)
+          foreach node $nodes
+            let top    = -10
+            let bottom = 10
+            meas tran top max v($node) from=$&tw to=$&endstop
+            meas tran bottom min v($node) from=$&tw to=$&endstop
+            if top < -5 | bottom > 5
+              echo "error: no range of $node at $tend C and $vend V"
+              let failed = 1
+            end
+            let node_high = max(node_high, top)
+            let node_low  = min(node_low, bottom)
+          end
+        end
+        let corner = corner + 1
+      end
+    end
+  end
+end
+if failed = 0 & corner < 4
+  echo "error: only $&corner ends simulated"
+  let failed = 1
+end
+
+* figures
+* The worst drift is the largest difference between any two of the four
+* ends. The margin takes the landing run at 25 C in as a fifth point, because
+* the tank's drift bows between the ends.
+if failed = 0
+  let fmid         = fsweep[3]
+  let worst        = (vecmax(fends) - vecmin(fends))/1e6
+  let span         = (max(vecmax(fends), fmid) - min(vecmin(fends), fmid))/1e6
+  let temp_drift   = max(abs(fends[2] - fends[0]), abs(fends[3] - fends[1]))/1e6
+  let supply_drift = max(abs(fends[1] - fends[0]), abs(fends[3] - fends[2]))/1e6
+  let reach_low    = (fsweep[3] - fsweep[best_low])/1e6
+  let reach_high   = (fsweep[best_high] - fsweep[3])/1e6
+  let range_low    = vsearch + (best_low - 3)*vstep
+  let range_high   = vsearch + (best_high - 3)*vstep
+  let margin       = min(reach_low, reach_high) - landing - span
+  let f_search     = fmid/1e6
+  let f_cold_low   = fends[0]/1e6
+  let f_cold_high  = fends[1]/1e6
+  let f_hot_low    = fends[2]/1e6
+  let f_hot_high   = fends[3]/1e6
+  let kvco_mean    = best_mean/1e6
+  echo "drift_code = $&code"
+  echo "search_v = $&vsearch"
+  echo "f_search_mhz = $&f_search"
+  echo "f_cold_low_mhz = $&f_cold_low"
+  echo "f_cold_high_mhz = $&f_cold_high"
+  echo "f_hot_low_mhz = $&f_hot_low"
+  echo "f_hot_high_mhz = $&f_hot_high"
+  echo "drift_temp_mhz = $&temp_drift"
+  echo "drift_supply_mhz = $&supply_drift"
+  echo "drift_worst_mhz = $&worst"
+  echo "drift_span_mhz = $&span"
+  echo "kvco_mean_mhz_per_v = $&kvco_mean"
+  echo "range_low_v = $&range_low"
+  echo "range_high_v = $&range_high"
+  echo "reach_low_mhz = $&reach_low"
+  echo "reach_high_mhz = $&reach_high"
+  echo "drift_margin_mhz = $&margin"
+  echo "bank_node_high_v = $&node_high"
+  echo "bank_node_low_v = $&node_low"
+end
+.endc
+
+.end

@@ -1,0 +1,170 @@
+# ----------------------------------------------------------------------------
+# test_drift_deck.py    known answers for the drift deck's measurement
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+DECK = os.path.join(ROOT, "benches", "drift.sp")
+STIMULUS = os.path.join(os.path.dirname(__file__), "cases", "drift_stimulus.sp")
+
+ENDS = [(-40, 1.71), (-40, 1.89), (105, 1.71), (105, 1.89)]
+LANDING_MHZ = 35.0
+
+
+# ------------------------------------------------------------ known law ---
+
+def band_hz(code, bow=0.0):
+    top, bottom = 1 / 5.3e9 ** 2, 1 / 4.4e9 ** 2
+    return 1 / math.sqrt(top + code * (bottom - top) / 31 + bow * code * (code - 31))
+
+
+def landed_code():
+    top, bottom = 1 / 5.3e9 ** 2, 1 / 4.4e9 ** 2
+    return math.floor((1 / 4.8e9 ** 2 - top) / ((bottom - top) / 31) + 0.5)
+
+
+def drift_hz(temp, supply, law):
+    return (law["tlin"] * (temp - 25) + law["tquad"] * (temp - 25) ** 2
+            + law["vcoef"] * (supply - 1.8))
+
+
+def expected(law):
+    centre = band_hz(landed_code())
+    ends = [(centre + drift_hz(t, v, law)) / 1e6 for t, v in ENDS]
+    middle = centre / 1e6
+    worst = max(ends) - min(ends)
+    span = max(ends + [middle]) - min(ends + [middle])
+    return {
+        "drift_code": landed_code(),
+        "f_search_mhz": middle,
+        "f_cold_low_mhz": ends[0],
+        "f_cold_high_mhz": ends[1],
+        "f_hot_low_mhz": ends[2],
+        "f_hot_high_mhz": ends[3],
+        "drift_worst_mhz": worst,
+        "drift_span_mhz": span,
+        "reach_low_mhz": 150 * 0.45,
+        "reach_high_mhz": 150 * 0.30,
+        "range_low_v": 0.45,
+        "range_high_v": 1.20,
+        "kvco_mean_mhz_per_v": 150.0,
+        "drift_margin_mhz": 150 * 0.30 - LANDING_MHZ - span,
+    }
+
+
+# --------------------------------------------------------------- runner ---
+
+def control_section():
+    text = open(DECK).read()
+    start = text.index("\n.control")
+    end = text.index("\n.endc", start)
+    return text[start + 1:end + len("\n.endc")]
+
+
+def run(tmp_path, law=None, edit=None):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    stimulus = open(STIMULUS).read()
+    for name, value in (law or {}).items():
+        stimulus, count = re.subn(rf"^\.param {name} *= .*$", f".param {name} = {value}",
+                                  stimulus, flags=re.M)
+        assert count == 1, name
+    if edit:
+        stimulus = edit(stimulus)
+    path = tmp_path / "drift_case.sp"
+    path.write_text(stimulus + "\n" + control_section() + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=600)
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, done.stdout
+
+
+LAW = {"tlin": -0.2e6, "tquad": 0.0, "vcoef": -30e6}
+
+
+def check(figures, law):
+    answer = expected(law)
+    for name, value in answer.items():
+        assert name in figures, name
+        tolerance = 1e-6 if name == "drift_code" else 0.1
+        assert figures[name] == pytest.approx(value, abs=tolerance), name
+
+
+# ---------------------------------------------------------------- cases ---
+
+def test_known_law(tmp_path):
+    figures, _ = run(tmp_path, LAW)
+    check(figures, LAW)
+    assert figures["drift_temp_mhz"] == pytest.approx(29.0, abs=0.1)
+    assert figures["drift_supply_mhz"] == pytest.approx(5.4, abs=0.1)
+    assert figures["bank_node_high_v"] == pytest.approx(1.85, abs=2e-3)
+    assert figures["bank_node_low_v"] == pytest.approx(-0.07, abs=2e-3)
+
+
+@pytest.mark.parametrize("law", [
+    {"tlin": -0.2e6, "tquad": 0.0, "vcoef": 60e6},
+    {"tlin": 0.1e6, "tquad": 0.0, "vcoef": -60e6},
+    {"tlin": 0.1e6, "tquad": 0.0, "vcoef": 60e6},
+])
+def test_worst_pair_in_each_order(tmp_path, law):
+    figures, _ = run(tmp_path, law)
+    check(figures, law)
+
+
+def test_bow_between_the_ends_sets_the_margin(tmp_path):
+    law = {"tlin": 0.0, "tquad": 2e3, "vcoef": -30e6}
+    figures, _ = run(tmp_path, law)
+    check(figures, law)
+    assert figures["drift_span_mhz"] > figures["drift_worst_mhz"] + 5
+
+
+def test_sweep_cancels_a_lagging_control(tmp_path):
+    figures, output = run(tmp_path, dict(LAW, lag=1e-9))
+    answer = expected(LAW)
+    assert figures["f_search_mhz"] == pytest.approx(answer["f_search_mhz"], abs=0.3)
+    assert figures["range_low_v"] == pytest.approx(0.45, abs=1e-6)
+    assert figures["range_high_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["reach_low_mhz"] == pytest.approx(answer["reach_low_mhz"], abs=3)
+    assert figures["reach_high_mhz"] == pytest.approx(answer["reach_high_mhz"], abs=3)
+
+
+def test_node_range_in_both_banks(tmp_path):
+    law = dict(LAW, bankhigh=1.99, banklow=-0.2)
+    figures, _ = run(tmp_path, law)
+    assert figures["bank_node_high_v"] == pytest.approx(1.99, abs=2e-3)
+    assert figures["bank_node_low_v"] == pytest.approx(-0.2, abs=2e-3)
+
+
+@pytest.mark.parametrize("bow", [-6e-24, -4e-24, 4e-24, 6e-24])
+def test_landing_on_the_nearer_code_of_a_bowed_band(tmp_path, bow):
+    nearest = min(range(32), key=lambda code: abs(band_hz(code, bow) - 4.8e9))
+    straight = landed_code()
+    assert nearest != straight
+    figures, _ = run(tmp_path, dict(LAW, bandq=bow))
+    assert figures["drift_code"] == nearest
+    assert figures["f_search_mhz"] == pytest.approx(band_hz(nearest, bow) / 1e6, abs=0.1)
+
+
+def test_missing_oscillation_fails(tmp_path):
+    figures, output = run(tmp_path, dict(LAW, swing=0))
+    assert "drift_margin_mhz" not in figures
+    assert "error: no frequency count" in output
+
+
+def test_missing_bank_node_fails(tmp_path):
+    figures, output = run(tmp_path, LAW,
+                          edit=lambda text: text.replace("Bx3n x3n 0", "Bx3n x3m 0"))
+    assert "drift_margin_mhz" not in figures
+    assert "bank_node_high_v" not in figures
+    assert "error: no range of xvco.xbanki.x3n" in output
