@@ -40,6 +40,9 @@ Xdummy  vdd_load  0  q_p  q_n  icml  vdd_dig  dummy_out  cml_div2
 Xbufi   vdd_load  0  i_p  i_n  ibuf  clk_i  outbuf
 Xbufq   vdd_load  0  q_p  q_n  ibuf  clk_q  outbuf
 
+* order detector, one clock and one data load on each phase
+Xorder  vdd_load  0  i_p  i_n  q_p  q_n  icml  vdd_dig  order_ok  order_det
+
 * estimated output loads, a TSPC clock input and the 20 fF clock wire
 Cdiv    div_out    0  5f
 Cdummy  dummy_out  0  5f

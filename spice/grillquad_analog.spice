@@ -3,14 +3,14 @@
 * ----------------------------------------------------------------------------
 
 .subckt grillquad_analog vdd vss ref clk_i clk_q clk75 tap75
-+ band4 band3 band2 band1 band0 trim1 trim0 en_bias en_vco en_div hold
++ band4 band3 band2 band1 band0 trim1 trim0 en_bias en_vco en_div hold order_ok
 
 * bias
 xbias   vdd vss en_bias en_vco en_div ivco icml irep ibuf  bias
 
 * oscillator, divider and buffers
 xpath   vdd vss vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_div
-+       fb tap75 clk_i clk_q  oscillator_path
++       fb tap75 clk_i clk_q order_ok  oscillator_path
 
 * detector, pump and filter
 xpfd    vdd vss ref fb up upb dn dnb  pfd

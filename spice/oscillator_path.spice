@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt oscillator_path vdd vss vctrl band4 band3 band2 band1 band0
-+ ivco icml ibuf en_div fb tap75 clk_i clk_q
++ ivco icml ibuf en_div fb tap75 clk_i clk_q order_ok
 
 * oscillator
 xvco    vdd vss vctrl band4 band3 band2 band1 band0 ivco i_p i_n q_p q_n  qvco
@@ -14,6 +14,11 @@ xvco    vdd vss vctrl band4 band3 band2 band1 band0 ivco i_p i_n q_p q_n  qvco
 xdiv    vdd vss i_p i_n icml en_div fb tap75  divider
 xdummy  vdd vss q_p q_n icml en_div dummy_out  cml_div2
 xdumtsp vdd vss dummy_out vss dummy_q dummy_qb  tspc_div2
+
+* order detector
+* It has no bias diode of its own and takes the gate voltage of the two
+* divider diodes, so icml still splits evenly between the divider and its dummy.
+xorder  vdd vss i_p i_n q_p q_n icml en_div order_ok  order_det
 
 * output buffers
 xbufi   vdd vss i_p i_n ibuf clk_i  outbuf

@@ -20,4 +20,10 @@ XbankQ  q_p q_n b4 b3 b2 b1 b0 vss           cap_bank
 XvarQ   q_p q_n vctrl vdd vss                varactor
 XcoilQ  q_p q_n ct_q vss                     coil
 
+* start-up kick
+* The coupling also holds the reversed order, so each turn-on pulls a step of
+* current from i_p and, a quarter period later, pushes one into q_n, which
+* starts the tanks with Q already behind I.
+Xkick   vdd vss ibias i_p i_n q_p q_n        start_kick
+
 .ends qvco

@@ -1,0 +1,129 @@
+# ----------------------------------------------------------------------------
+# test_qvco_deck.py    known answers for the qvco bench's measurements
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+CASE = os.path.join(ROOT, "tests", "cases", "qvco_ideal.sp")
+BENCH = os.path.join(ROOT, "benches", "qvco.sp")
+
+# The case's law, f = 5.3 GHz - 32 MHz a code + 150 MHz/V from 0.9 V, puts
+# 4.8 GHz between codes 15 (4.820 GHz) and 16 (4.788 GHz) at 0.9 V.
+F_ZERO = 5.3e9
+F_STEP = 32e6
+KVCO = 150e6
+
+
+def law(code, tune, kvco=KVCO):
+    return F_ZERO - F_STEP * code + kvco * (tune - 0.9)
+
+
+# ------------------------------------------------------------------ runs ---
+
+def measurement():
+    text = open(BENCH).read()
+    start = text.index(".control")
+    end = text.index(".endc") + len(".endc")
+    return text[start:end]
+
+
+def run(tmp_path, lines=(), drop=()):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    case = open(CASE).read()
+    for line in lines:
+        name = line.split("=")[0].split()[1]
+        case, count = re.subn(rf"^\.param {name}\s+=.*$", line, case, flags=re.M)
+        assert count == 1, name
+    for prefix in drop:
+        case, count = re.subn(rf"^{re.escape(prefix)}.*\n(\+.*\n)*", "", case, flags=re.M)
+        assert count == 1, prefix
+    deck = tmp_path / "deck.sp"
+    deck.write_text(case + "\n" + measurement() + "\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True,
+                            text=True, cwd=tmp_path, timeout=600)
+    return result.stdout + result.stderr
+
+
+def figure(output, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, flags=re.M)
+    assert found, f"{name} not printed"
+    return float(found[-1])
+
+
+def param(name, value):
+    return f".param {name} = {value}"
+
+
+# ---------------------------------------------------------------- probe ---
+
+@pytest.mark.parametrize("delay", [10, 20])
+def test_probe_reads_the_delay_and_its_tangent(tmp_path, delay):
+    output = run(tmp_path, [param("delay", delay)], drop=["bip"])
+    assert figure(output, "dphi_deg") == pytest.approx(delay, abs=0.05)
+    assert figure(output, "w2_over_w1_target") == pytest.approx(
+        math.tan(math.radians(delay)), rel=0.005)
+
+
+# ---------------------------------------------------------- band sweep ---
+
+def test_bands_gain_and_quadrature(tmp_path):
+    output = run(tmp_path)
+    assert figure(output, "code_48") == 16
+    assert figure(output, "f_mid_ghz") == pytest.approx(law(16, 0.9) / 1e9, rel=0.002)
+    assert figure(output, "f_min_ghz") == pytest.approx(law(31, 0.47) / 1e9, rel=0.002)
+    assert figure(output, "f_max_ghz") == pytest.approx(law(0, 1.33) / 1e9, rel=0.002)
+    assert figure(output, "kvco_mhz_per_v") == pytest.approx(KVCO / 1e6, rel=0.02)
+    tune48 = 0.9 + 0.43 * (4.8e9 - law(16, 0.9)) / (law(16, 1.33) - law(16, 0.9))
+    assert figure(output, "vctrl_48_v") == pytest.approx(tune48, abs=0.005)
+    assert figure(output, "quad_lag_deg") == pytest.approx(88, abs=0.5)
+    assert figure(output, "amp_diff_v") == pytest.approx(0.9, abs=0.01)
+    assert figure(output, "cm_v") == pytest.approx(1.0, abs=0.01)
+    assert figure(output, "i_ma") == pytest.approx(3.6, rel=0.01)
+
+
+def test_twice_the_gain_reads_twice(tmp_path):
+    output = run(tmp_path, [param("kvco", 300e6)])
+    assert figure(output, "kvco_mhz_per_v") == pytest.approx(300, rel=0.02)
+
+
+def test_reversed_order_reads_negative(tmp_path):
+    output = run(tmp_path, [param("lag", 272)])
+    assert figure(output, "quad_lag_deg") == pytest.approx(-88, abs=0.5)
+
+
+def test_code_follows_the_band_step(tmp_path):
+    # With 36 MHz a code, 4.8 GHz lies between codes 13 (4.832) and 14 (4.796).
+    output = run(tmp_path, [param("f_step", 36e6)])
+    assert figure(output, "code_48") == 14
+
+
+# ---------------------------------------------------------- node range ---
+
+@pytest.mark.parametrize("first", [1, 0])
+def test_range_takes_the_worst_node_in_both_orders(tmp_path, first):
+    output = run(tmp_path, [param("high_first", first), param("low_first", first)])
+    assert figure(output, "vmax_v") == pytest.approx(1.9, abs=0.01)
+    assert figure(output, "vmin_v") == pytest.approx(-0.3, abs=0.01)
+
+
+# ------------------------------------------------------------- missing ---
+
+def test_missing_q_prints_no_figures(tmp_path):
+    output = run(tmp_path, drop=["bqp", "bqn"])
+    assert "error" in output
+    assert "quad_lag_deg" not in output
+    assert "f_mid_ghz" not in output
+
+
+def test_missing_i_prints_no_figures(tmp_path):
+    output = run(tmp_path, drop=["bip"])
+    assert "error" in output
+    assert "code_48" not in output
