@@ -1,21 +1,29 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# loop.py    whole synthesizer loop, settling and transistor runs
+# loop.py    whole synthesizer loop, settling, transistor and model runs
 # ----------------------------------------------------------------------------
 
+import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
 
 import numpy as np
 
+import blocks_loop
 import closing
 import measure
 from measure import RATIO, REFERENCE_HZ, TAIL, TARGET_HZ
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import params as parameters  # noqa: E402
+from model import run as model_run  # noqa: E402
+
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A",
                          "libs.ref", "sky130_fd_sc_hd", "spice",
                          "sky130_fd_sc_hd.spice")
@@ -34,14 +42,14 @@ SWING          = 0.15
 OFFSET         = 400e-12
 LEAD           = 0.2e-9
 
-# Band code and control voltage preset at each corner, from the qvco bench.
-# The fit run checks them: a lock voltage more than PRESET_TOLERANCE from the
-# preset, or outside the usable control range, means the oscillator has moved
-# since they were read and fails the bench.
+# Band code and control voltage preset at each corner, read from this bench's
+# own fit runs. The fit run checks them: a lock voltage more than
+# PRESET_TOLERANCE from the preset, or outside the usable control range, means
+# the oscillator has moved since they were read and fails the bench.
 PRESET = {
-    "tt": (14, 0.82),
-    "ss": (9,  0.81),
-    "ff": (21, 0.94),
+    "tt": (13, 0.94),
+    "ss": (9,  0.98),
+    "ff": (18, 0.94),
 }
 PRESET_TOLERANCE = 0.10
 USABLE_RANGE     = (0.5, 1.3)
@@ -124,7 +132,7 @@ def fit(folder, vdd, code, preset):
         "* bias and oscillator path",
         "xbias vdd 0 en_bias en_vco en_div ivco icml irep ibuf bias",
         "xpath vdd 0 vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_div",
-        "+ fb tap75 clk_i clk_q oscillator_path",
+        "+ fb tap75 clk_i clk_q order_ok oscillator_path",
         "xirep irep irep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
         "",
         "* controls",
@@ -211,7 +219,7 @@ def transistor(folder, vdd, code, fitted):
     lines += [
         "* synthesizer",
         "xdut vdd 0 ref clk_i clk_q clk75 tap75 band4 band3 band2 band1 band0",
-        "+ trim1 trim0 en_bias en_vco en_div hold grillquad_analog",
+        "+ trim1 trim0 en_bias en_vco en_div hold order_ok grillquad_analog",
         "",
         "* reference through a source impedance and a kit driver",
         f"vrefsrc refsrc 0 pulse(0 {vdd} {first_reference - REFERENCE_EDGE / 2:.6g}"
@@ -266,11 +274,63 @@ def transistor(folder, vdd, code, fitted):
             "power": current * vdd, "lag": lag, "levels_ok": int(levels_ok)}
 
 
+# ----------------------------------------------------------- model step ---
+
+PUMP_KEYS = ["up_a", "down_a", "offset_s", "vout_min_v", "vout_max_v", "leak_a",
+             "hold_v", "hold_ohm", "trim_gain", "trim_code"]
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def step_parameters(folder, corner, vdd, temp, code, preset, fitted):
+    """The model's step subset from the fit run and this bench's own block runs."""
+    pump = blocks_loop.measure_pump(folder, vdd, fitted["vlock"], fitted["cload"])
+    loop_filter = blocks_loop.measure_filter(folder, vdd, fitted["cload"], fitted["vlock"])
+    delay = blocks_loop.measure_divider_delay(folder, vdd)
+    volts = [preset, preset + SWING]
+    frequencies = [fitted["f_low"], fitted["f_high"]]
+    raw = {
+        "corner": corner, "vdd": vdd, "temp": temp, "source": "schematic",
+        "note": f"loop bench at {corner}, fit run at band {code} and block runs",
+        "reference_hz": REFERENCE_HZ, "ratio": RATIO,
+        "divider": {"delay_s": delay},
+        "pfd":     dict(pump["pfd"]),
+        "pump":    {key: pump["pump"][key] for key in PUMP_KEYS},
+        "filter":  dict(loop_filter["filter"]),
+        "qvco":    {"code": code, "vctrl_v": volts, "f_hz": frequencies,
+                    "cload_f": fitted["cload"],
+                    "tuning": {"code": code, "vctrl_v": volts, "f_hz": frequencies}},
+    }
+    path = os.path.join(folder, "step_params.json")
+    with open(path, "w") as handle:
+        json.dump(raw, handle, indent=1)
+    return parameters.load_step(path)
+
+
+def model_step(folder, params, code, fitted, errors):
+    """The model on the transistor run's step, over the same reference cycles."""
+    started = cpu_seconds()
+    result = model_run.step_run(params, None, TAIL, os.path.join(folder, "model_step"),
+                                code=code, vlock=fitted["vlock"], initial_s=errors[0])
+    cpu = cpu_seconds() - started
+    if result["slipped"]:
+        raise measure.MeasureError(f"the model slipped after {len(result['errors'])} cycles")
+    transistors = np.asarray(errors[:TAIL + 1])
+    step = transistors[0] - params["pump"]["offset_s"]
+    return {"errors": result["errors"], "step": step, "cpu": cpu,
+            "agreement": measure.agreement_pct(result["errors"], transistors, step)}
+
+
 # ----------------------------------------------------------------- main ---
 
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    temp = float(os.environ.get("SIGNOFF_TEMP", "25"))
     folder = os.environ.get("SIGNOFF_DIR", os.getcwd())
     if corner not in PRESET:
         print(f"loop: no preset for corner {corner}", file=sys.stderr)
@@ -309,9 +369,29 @@ def main():
     print(f"power_mw = {locked['power'] * 1e3:.6g}")
     print(f"clk_quad_error_deg = {locked['lag'] - 90:.6g}")
     print(f"clk_levels_ok = {locked['levels_ok']}")
+
+    status = 0
+    try:
+        started = time.time()
+        params = step_parameters(folder, corner, vdd, temp, code, preset, fitted)
+        times["blocks"] = time.time() - started
+
+        started = time.time()
+        step = model_step(folder, params, code, fitted, locked["errors"])
+        times["model"] = time.time() - started
+    except (measure.MeasureError, parameters.ParamsError, model_run.RunError) as error:
+        print(f"loop: model step: {error}", file=sys.stderr)
+        status = 1
+    else:
+        print("loop: model step, real-number model with this bench's fit and block runs")
+        print(f"model_step_size_ps = {step['step'] * 1e12:.6g}")
+        print(f"model_step_first_ps = {step['errors'][0] * 1e12:.6g}")
+        print(f"model_step_last_ps = {step['errors'][-1] * 1e12:.6g}")
+        print(f"step_agreement_pct = {step['agreement']:.6g}")
+        print(f"model_step_cpu_s = {step['cpu']:.3g}")
     for name, seconds in times.items():
         print(f"{name}_run_s = {seconds:.1f}")
-    return 0
+    return status
 
 
 if __name__ == "__main__":

@@ -218,6 +218,26 @@ def step_response(reference, feedback, period, control, tail=10):
     }
 
 
+def agreement_pct(model_errors, transistor_errors, step):
+    """Largest difference of two phase-error series, in percent of the step.
+
+    Both series hold the detector's error at the same reference edges, the
+    step's first edge first.
+    """
+    model_errors = np.asarray(model_errors, dtype=float)
+    transistor_errors = np.asarray(transistor_errors, dtype=float)
+    if model_errors.ndim != 1 or model_errors.size == 0:
+        raise MeasureError("no model phase errors to compare")
+    if model_errors.shape != transistor_errors.shape:
+        raise MeasureError(f"{model_errors.size} model and {transistor_errors.size} "
+                           "transistor phase errors, equal counts needed")
+    if not (np.all(np.isfinite(model_errors)) and np.all(np.isfinite(transistor_errors))):
+        raise MeasureError("a phase error is not finite")
+    if not np.isfinite(step) or step == 0:
+        raise MeasureError(f"step {step!r} s cannot scale the agreement")
+    return float(np.max(np.abs(model_errors - transistor_errors)) / abs(step) * 100)
+
+
 def quadrature_lag(first, second, start, stop):
     """Mean phase in degrees by which the second clock lags the first.
 

@@ -15,13 +15,17 @@ module grillquad_bias (
 
   import grillquad_params::*;
 
-  real    startup_s;
+  real    startup_s = -1.0;
   integer starts = 0;
   integer ready  = 0;
 
+  // The step subset has no start-up time, so it runs only started running.
   initial begin
-    startup_s = param("bias_startup_s");
-    valid     = $test$plusargs("running");
+    valid = $test$plusargs("running");
+    if (param("step_subset") == 0.0)
+      startup_s = param("bias_startup_s");
+    else if (!valid)
+      $fatal(1, "model: the step subset has no bias start-up time, so it runs only with +running");
   end
 
   // valid a start-up time after enable
@@ -31,7 +35,7 @@ module grillquad_bias (
     starts = starts + 1;
     if (en_bias === 1'b0)
       valid = 1'b0;
-    else if (en_bias === 1'b1)
+    else if (en_bias === 1'b1 && startup_s >= 0.0)
       ready <= #(startup_s / PS) starts;
   end
 

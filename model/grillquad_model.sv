@@ -66,10 +66,14 @@ module grillquad_model (
 
   logic bias_valid, vco_on, div_on, wanted;
 
+  // The step subset has no coupling ratio, and its oscillator ignores coupling.
   initial begin
     detune          = plusarg("detune", 0.0);
     temperature     = plusarg("temperature", param("temp"));
-    coupling        = plusarg("coupling", param("qvco_coupling"));
+    if (param("step_subset") == 0.0)
+      coupling      = plusarg("coupling", param("qvco_coupling"));
+    else
+      coupling      = 0.0;
     reversed_starts = $rtoi(plusarg("reversed_starts", 0.0));
     clk75           = 1'b0;
   end

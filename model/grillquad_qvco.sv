@@ -30,6 +30,11 @@ module grillquad_qvco (
   // measured offset, scaled by atan m / atan m0:
   //
   //   f = f_tank (1 + kf (atan m - atan m0)) (1 + detune) (1 + drift (T - T0))
+  //
+  // A step subset (step_subset 1) carries the tank of its measured band
+  // alone and none of the coupling, order, drift, start-up or ISF figures,
+  // so there f = f_tank (1 + detune), and anything that needs the rest
+  // stops the run.
   real a         [0:31];
   real s         [0:31];
   real current_a [0:31];
@@ -39,6 +44,8 @@ module grillquad_qvco (
   real slope     [0:63];
   integer shape_count;
   integer segment = 0;
+  logic   measured [0:31];
+  logic   subset;
 
   real design_coupling, kf, ki, ka, drift_per_c, temp_c;
   real reversed_offset_hz, startup_s;
@@ -52,6 +59,7 @@ module grillquad_qvco (
 
   integer starts  = 0;
   integer started = 0;
+  integer rises   = 0;
   logic   steady  = 1'b0;
   logic   clocks  = 1'b0;
 
@@ -63,26 +71,37 @@ module grillquad_qvco (
   integer planned    = 0;
 
   initial begin
-    design_coupling    = param("qvco_coupling");
-    kf                 = param("qvco_kf");
-    ki                 = param("qvco_ki");
-    ka                 = param("qvco_ka");
-    drift_per_c        = param("qvco_drift_per_c");
-    temp_c             = param("temp");
-    reversed_offset_hz = param("qvco_reversed_offset_hz");
-    startup_s          = param("qvco_startup_s");
-    isf_coupling       = param("qvco_isf_coupling");
-    isf_code           = param("qvco_isf_code");
-    isf_gamma_rms      = param("qvco_isf_gamma_rms");
-    isf_qmax_c         = param("qvco_isf_qmax_c");
-    shape_count        = $rtoi(param("qvco_shape_count"));
-    if (shape_count < 4 || shape_count > 64)
-      $fatal(1, "model: %0d points of the tuning curve, 4 to 64 expected", shape_count);
+    subset = param("step_subset") != 0.0;
+    temp_c = param("temp");
+    if (!subset) begin
+      design_coupling    = param("qvco_coupling");
+      kf                 = param("qvco_kf");
+      ki                 = param("qvco_ki");
+      ka                 = param("qvco_ka");
+      drift_per_c        = param("qvco_drift_per_c");
+      reversed_offset_hz = param("qvco_reversed_offset_hz");
+      startup_s          = param("qvco_startup_s");
+      isf_coupling       = param("qvco_isf_coupling");
+      isf_code           = param("qvco_isf_code");
+      isf_gamma_rms      = param("qvco_isf_gamma_rms");
+      isf_qmax_c         = param("qvco_isf_qmax_c");
+    end else if (!$test$plusargs("running") || $test$plusargs("coupling=")
+                 || $test$plusargs("reversed_starts="))
+      $fatal(1, "model: the step subset runs only started running, at the design coupling and order");
+    shape_count = $rtoi(param("qvco_shape_count"));
+    if (shape_count < (subset ? 2 : 4) || shape_count > 64)
+      $fatal(1, "model: %0d points of the tuning curve, %0d to 64 expected", shape_count,
+             subset ? 2 : 4);
     for (int code = 0; code < 32; code++) begin
-      a[code]         = indexed("qvco_a", code);
-      s[code]         = indexed("qvco_s", code);
-      current_a[code] = indexed("qvco_current", code);
-      amplitude[code] = indexed("qvco_amplitude", code);
+      measured[code] = indexed("qvco_measured", code) != 0.0;
+      if (measured[code]) begin
+        a[code] = indexed("qvco_a", code);
+        s[code] = indexed("qvco_s", code);
+      end
+      if (!subset) begin
+        current_a[code] = indexed("qvco_current", code);
+        amplitude[code] = indexed("qvco_amplitude", code);
+      end
     end
     for (int i = 0; i < shape_count; i++) begin
       shape_v[i] = indexed("qvco_shape_v", i);
@@ -144,11 +163,19 @@ module grillquad_qvco (
   task automatic evaluate;
     integer code;
     real    f, m;
+    if (!$isunknown(band) && !measured[band])
+      $fatal(1, "model: band %0d selected, but the parameters hold no tank for it", band);
     if ($isunknown(band) || on !== 1'b1 || !steady) begin
       frequency = 0.0;
       return;
     end
     code = band;
+    if (subset) begin
+      if (temperature != temp_c)
+        $fatal(1, "model: the step subset has no drift for %0.1f degC", temperature);
+      frequency = tank(code, vctrl) * (1.0 + detune);
+      return;
+    end
     m    = coupling;
     f    = tank(code, vctrl) * (1.0 + kf * ($atan(m) - $atan(design_coupling)));
     if (!wanted)
@@ -161,7 +188,7 @@ module grillquad_qvco (
   task automatic observe;
     integer code;
     real    m;
-    if ($isunknown(band))
+    if ($isunknown(band) || subset)
       return;
     code           = band;
     m              = coupling;
@@ -177,19 +204,27 @@ module grillquad_qvco (
 
   // ---------------------------------------------------------- start-up ---
 
-  // The first reversed_starts starts come up in the reversed order.
+  // The first reversed_starts starts come up in the reversed order. A start
+  // is a rise of on, while starts counts every change so that a start cut
+  // short by a fall is dropped.
   always @(on) begin
     starts = starts + 1;
+    if (on === 1'b1)
+      rises = rises + 1;
     if (on === 1'b0) begin
       steady = 1'b0;
       evaluate();
-    end else if (on === 1'b1)
-      started <= #(startup_s / PS) starts;
+    end else if (on === 1'b1) begin
+      if (subset !== 1'b1)
+        started <= #(startup_s / PS) starts;
+      else if (!steady)
+        $fatal(1, "model: the step subset has no start-up time to restart the oscillator");
+    end
   end
 
   always @(started)
     if (started == starts && on === 1'b1) begin
-      wanted = starts > reversed_starts;
+      wanted = rises > reversed_starts;
       steady = 1'b1;
       evaluate();
     end

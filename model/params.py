@@ -53,6 +53,24 @@ Hz, currents in A, voltages in V, resistances in Ohm and capacitances in F.
 
 load() fails with ParamsError on a missing key, a value that is not a
 finite number, or a table of the wrong length or order.
+
+The loop bench measures one band only, so it writes the step subset, read
+by load_step() or by validate() with purpose "step". It holds the keys
+above except bias, divider.max_input_hz and noise, and its qvco section
+holds the locking band alone:
+
+    qvco.code         band code of the transistor runs
+    qvco.vctrl_v      [low, high] control voltages of the fit run
+    qvco.f_hz         [f(low), f(high)] at that code
+    qvco.tuning       {code, vctrl_v [...], f_hz [...]} as above, 2 to 64
+                      points spanning vctrl_v, at the same code
+    qvco.cload_f      vctrl load that the fit run measured, which must also
+                      be filter.cload_f
+
+A subset runs only the step bench, started running at that code. The model
+stops on any other band, on a coupling ratio, a reversed start, a
+temperature other than the corner's or a start-up, none of which the
+subset carries, and its divider counts every cycle without a rate limit.
 """
 
 import json
@@ -70,6 +88,16 @@ SCALARS = {
                 "leak_a", "hold_v", "hold_ohm"],
     "filter":  ["r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "cload_f"],
 }
+
+# keys of the step subset
+STEP_SCALARS = {
+    "divider": ["delay_s"],
+    "pfd":     SCALARS["pfd"],
+    "pump":    SCALARS["pump"],
+    "filter":  SCALARS["filter"],
+}
+
+PURPOSES = ("full", "step")
 
 # keys that may be zero or negative
 SIGNED = {"pump.offset_s", "pump.leak_a", "pfd.dead_zone_s"}
@@ -122,11 +150,13 @@ def rising(values, name):
 
 # ------------------------------------------------------------------- load ---
 
-def validate(raw):
-    """Checked copy of the parameter dictionary."""
+def validate(raw, purpose="full"):
+    """Checked copy of the parameter dictionary, the full schema or the step subset."""
+    if purpose not in PURPOSES:
+        raise ParamsError(f"purpose {purpose!r} is not one of {PURPOSES}")
     if not isinstance(raw, dict):
         raise ParamsError("parameters are not an object")
-    params = {}
+    params = {"purpose": purpose}
     for key in ("corner", "source"):
         value = field(raw, key, key)
         if not isinstance(value, str) or not value:
@@ -141,7 +171,7 @@ def validate(raw):
         raise ParamsError(f"ratio is not an integer of 2 or more: {ratio!r}")
     params["ratio"] = ratio
 
-    for section, keys in SCALARS.items():
+    for section, keys in (SCALARS if purpose == "full" else STEP_SCALARS).items():
         source = field(raw, section, section)
         params[section] = {}
         for key in keys:
@@ -161,11 +191,54 @@ def validate(raw):
     if not params["pump"]["vout_min_v"] < params["pump"]["vout_max_v"] < params["vdd"]:
         raise ParamsError("pump output range is not inside the supply")
 
+    if purpose == "step":
+        params["qvco"] = step_qvco(field(raw, "qvco", "qvco"), params["filter"]["cload_f"])
+        return params
+
     params["qvco"] = qvco(field(raw, "qvco", "qvco"))
     params["noise"] = field(raw, "noise", "noise")
     if not isinstance(params["noise"], dict):
         raise ParamsError("noise is not a section")
     return params
+
+
+def tuning_curve(raw, band, low, high, minimum):
+    """The fine tuning curve at band, spanning low to high."""
+    tuning = field(raw, "tuning", "qvco.tuning")
+    curve = {
+        "code": code(field(tuning, "code", "qvco.tuning.code"), "qvco.tuning.code"),
+        "vctrl_v": table(field(tuning, "vctrl_v", "qvco.tuning.vctrl_v"),
+                         "qvco.tuning.vctrl_v", minimum=minimum),
+        "f_hz": table(field(tuning, "f_hz", "qvco.tuning.f_hz"), "qvco.tuning.f_hz",
+                      minimum=minimum),
+    }
+    if band is not None and curve["code"] != band:
+        raise ParamsError(f"qvco.tuning is at code {curve['code']}, not the measured code {band}")
+    if len(curve["vctrl_v"]) != len(curve["f_hz"]):
+        raise ParamsError("qvco.tuning vctrl_v and f_hz differ in length")
+    if len(curve["vctrl_v"]) > 64:
+        raise ParamsError("qvco.tuning has more than the model's 64 points")
+    rising(curve["vctrl_v"], "qvco.tuning.vctrl_v")
+    rising(curve["f_hz"], "qvco.tuning.f_hz")
+    if curve["vctrl_v"][0] > low or curve["vctrl_v"][-1] < high:
+        raise ParamsError("qvco.tuning does not span the usable control range")
+    return curve
+
+
+def step_qvco(raw, cload):
+    """The locking band alone, as the loop bench's fit run measures it."""
+    band = code(field(raw, "code", "qvco.code"), "qvco.code")
+    low, high = table(field(raw, "vctrl_v", "qvco.vctrl_v"), "qvco.vctrl_v", 2)
+    if not low < high:
+        raise ParamsError("qvco.vctrl_v is not [low, high]")
+    f_low, f_high = table(field(raw, "f_hz", "qvco.f_hz"), "qvco.f_hz", 2)
+    if not f_low < f_high:
+        raise ParamsError("qvco.f_hz does not rise with vctrl")
+    load = number(field(raw, "cload_f", "qvco.cload_f"), "qvco.cload_f")
+    if abs(load - cload) > 1e-6 * load:
+        raise ParamsError(f"filter.cload_f {cload:.4g} F is not the fit's vctrl load {load:.4g} F")
+    return {"code": band, "vctrl_v": [low, high], "f_hz": [f_low, f_high], "cload_f": load,
+            "tuning": tuning_curve(raw, band, low, high, minimum=2)}
 
 
 def qvco(raw):
@@ -187,21 +260,7 @@ def qvco(raw):
     for key in ("reversed_offset_hz", "startup_s"):
         result[key] = number(field(raw, key, f"qvco.{key}"), f"qvco.{key}")
 
-    tuning = field(raw, "tuning", "qvco.tuning")
-    result["tuning"] = {
-        "code": code(field(tuning, "code", "qvco.tuning.code"), "qvco.tuning.code"),
-        "vctrl_v": table(field(tuning, "vctrl_v", "qvco.tuning.vctrl_v"),
-                         "qvco.tuning.vctrl_v", minimum=4),
-        "f_hz": table(field(tuning, "f_hz", "qvco.tuning.f_hz"), "qvco.tuning.f_hz", minimum=4),
-    }
-    if len(result["tuning"]["vctrl_v"]) != len(result["tuning"]["f_hz"]):
-        raise ParamsError("qvco.tuning vctrl_v and f_hz differ in length")
-    if len(result["tuning"]["vctrl_v"]) > 64:
-        raise ParamsError("qvco.tuning has more than the model's 64 points")
-    rising(result["tuning"]["vctrl_v"], "qvco.tuning.vctrl_v")
-    rising(result["tuning"]["f_hz"], "qvco.tuning.f_hz")
-    if result["tuning"]["vctrl_v"][0] > low or result["tuning"]["vctrl_v"][-1] < high:
-        raise ParamsError("qvco.tuning does not span the usable control range")
+    result["tuning"] = tuning_curve(raw, None, low, high, minimum=4)
 
     ratios = field(raw, "ratios", "qvco.ratios")
     if not isinstance(ratios, list) or len(ratios) < 2:
@@ -247,7 +306,7 @@ def qvco(raw):
     return result
 
 
-def load(path):
+def load(path, purpose="full"):
     """Read and validate the parameter JSON at path."""
     try:
         with open(path) as handle:
@@ -256,7 +315,12 @@ def load(path):
         raise ParamsError(f"cannot read {path}: {error}") from error
     except json.JSONDecodeError as error:
         raise ParamsError(f"{path} is not JSON: {error}") from error
-    return validate(raw)
+    return validate(raw, purpose)
+
+
+def load_step(path):
+    """Read and validate the step subset at path."""
+    return load(path, "step")
 
 
 # ------------------------------------------------------------- tank fit ---
@@ -322,6 +386,13 @@ def fit(params):
     span = hermite(volts, inverse, slopes, high)[0] - base
     shape = inverse - base
 
+    # the step subset has its one band and nothing to fit the coupling from
+    if params.get("purpose") == "step":
+        a, s = [None] * CODES, [None] * CODES
+        a[q["code"]] = 1 / q["f_hz"][0] ** 2
+        s[q["code"]] = (1 / q["f_hz"][1] ** 2 - 1 / q["f_hz"][0] ** 2) / span
+        return {"a": a, "s": s, "volts": volts, "shape": shape, "slopes": slopes}
+
     a = [1 / pair[0] ** 2 for pair in q["f_hz"]]
     s = [(1 / pair[1] ** 2 - 1 / pair[0] ** 2) / span for pair in q["f_hz"]]
 
@@ -350,14 +421,21 @@ def fit(params):
     return tank
 
 
+def measured(tank, band):
+    if tank["a"][band] is None:
+        raise ParamsError(f"band {band} was not measured")
+
+
 def tank_frequency(tank, band, vctrl):
     """Frequency at the design coupling from the fitted tank equation."""
+    measured(tank, band)
     shape = hermite(tank["volts"], tank["shape"], tank["slopes"], vctrl)[0]
     return 1 / math.sqrt(tank["a"][band] + tank["s"][band] * shape)
 
 
 def tank_gain(tank, band, vctrl):
     """df/dvctrl from the slope of the tank equation."""
+    measured(tank, band)
     shape, slope = hermite(tank["volts"], tank["shape"], tank["slopes"], vctrl)
     inverse = tank["a"][band] + tank["s"][band] * shape
     return -0.5 * inverse ** -1.5 * tank["s"][band] * slope
@@ -378,16 +456,20 @@ def lock_vctrl(tank, band, target):
 # ------------------------------------------------------------ text file ---
 
 def write_text(params, path):
-    """The model's +params file, one name and value a line."""
+    """The model's +params file, one name and value a line.
+
+    A step subset writes step_subset 1, only its own band's tank and no
+    value that it lacks, and the model reads no more than that.
+    """
     tank = fit(params)
     q = params["qvco"]
+    step = params.get("purpose") == "step"
     lines = [
         ("vdd",                   params["vdd"]),
         ("temp",                  params["temp"]),
         ("reference_hz",          params["reference_hz"]),
         ("ratio",                 params["ratio"]),
-        ("bias_startup_s",        params["bias"]["startup_s"]),
-        ("divider_max_input_hz",  params["divider"]["max_input_hz"]),
+        ("step_subset",           int(step)),
         ("divider_delay_s",       params["divider"]["delay_s"]),
         ("pfd_reset_pulse_s",     params["pfd"]["reset_pulse_s"]),
         ("pfd_dead_zone_s",       params["pfd"]["dead_zone_s"]),
@@ -398,8 +480,20 @@ def write_text(params, path):
         lines.append((f"pump_trim_gain_{code_bits}", gain))
     for key in SCALARS["filter"]:
         lines.append((f"filter_{key}", params["filter"][key]))
+    lines.append(("qvco_shape_count", len(tank["volts"])))
+
+    # locking band of the subset
+    if step:
+        for c in range(CODES):
+            lines.append((f"qvco_measured_{c}", int(tank["a"][c] is not None)))
+        lines += [(f"qvco_a_{q['code']}", tank["a"][q["code"]]),
+                  (f"qvco_s_{q['code']}", tank["s"][q["code"]])]
+        write_shape(lines, tank)
+        return write_lines(params, path, lines)
 
     lines += [
+        ("bias_startup_s",        params["bias"]["startup_s"]),
+        ("divider_max_input_hz",  params["divider"]["max_input_hz"]),
         ("qvco_coupling",         q["coupling"]),
         ("qvco_vctrl_low_v",      q["vctrl_v"][0]),
         ("qvco_vctrl_high_v",     q["vctrl_v"][1]),
@@ -413,16 +507,23 @@ def write_text(params, path):
         ("qvco_isf_code",         q["isf"]["code"]),
         ("qvco_isf_gamma_rms",    q["isf"]["gamma_rms"]),
         ("qvco_isf_qmax_c",       q["isf"]["qmax_c"]),
-        ("qvco_shape_count",      len(tank["volts"])),
     ]
     for c in range(CODES):
-        lines += [(f"qvco_a_{c}", tank["a"][c]), (f"qvco_s_{c}", tank["s"][c]),
+        lines += [(f"qvco_measured_{c}", 1),
+                  (f"qvco_a_{c}", tank["a"][c]), (f"qvco_s_{c}", tank["s"][c]),
                   (f"qvco_current_{c}", q["current_a"][c]),
                   (f"qvco_amplitude_{c}", q["amplitude_v"][c])]
+    write_shape(lines, tank)
+    return write_lines(params, path, lines)
+
+
+def write_shape(lines, tank):
     for i, (volt, value, slope) in enumerate(zip(tank["volts"], tank["shape"], tank["slopes"])):
         lines += [(f"qvco_shape_v_{i}", volt), (f"qvco_shape_{i}", value),
                   (f"qvco_shape_slope_{i}", slope)]
 
+
+def write_lines(params, path, lines):
     with open(path, "w") as handle:
         handle.write(f"# model parameters of corner {params['corner']}, "
                      f"written by model/params.py\n")

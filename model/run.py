@@ -113,10 +113,17 @@ def nearest_errors(reference, feedback, period):
 
 # ----------------------------------------------------------- lock point ---
 
-def started_in_lock(params, vlock, offset_s):
-    """Plusargs for a start in lock with the feedback edge offset_s late."""
-    period = 1 / params["reference_hz"]
-    first = period / 2 + params["divider"]["delay_s"] - offset_s
+def started_in_lock(params, vlock, offset_s, frequency=None):
+    """Plusargs for a start in lock with the feedback edge offset_s late.
+
+    The divider's first edge comes half a division after the start, at the
+    target or at the oscillator frequency given.
+    """
+    if frequency is None:
+        half = 0.5 / params["reference_hz"]
+    else:
+        half = 0.5 * params["ratio"] / frequency
+    first = half + params["divider"]["delay_s"] - offset_s
     if first <= 0:
         raise RunError(f"a feedback offset of {offset_s:.3g} s cannot be started")
     return ["+running", f"+vctrl_start={vlock:.9f}", "+divider_phase=0",
@@ -125,22 +132,42 @@ def started_in_lock(params, vlock, offset_s):
 
 # ------------------------------------------------------------ step ---
 
-def step_response(params, step_s, cycles, folder):
+def step_response(params, step_s, cycles, folder, code=None, vlock=None, initial_s=None):
     """Detector phase error (feedback less reference, s) at each reference cycle.
 
     The loop starts in lock at the locking code with vctrl at its lock
     voltage, and the first feedback edge is step_s later than the static
-    offset puts it.
+    offset puts it. A bench that has its own start gives the band code and
+    lock voltage, and may give initial_s, the error at the first reference
+    edge, in place of step_s. The step subset needs code and vlock.
     """
-    result = step_run(params, step_s, cycles, folder)
+    result = step_run(params, step_s, cycles, folder, code=code, vlock=vlock, initial_s=initial_s)
     return result["errors"]
 
 
-def step_run(params, step_s, cycles, folder, extra=None):
-    code, vlock = locking_code(params)
+def step_start(params, step_s, code, vlock, initial_s):
+    """Band, lock voltage, first error and oscillator frequency of a step run."""
+    if (step_s is None) == (initial_s is None):
+        raise RunError("a step run takes step_s or initial_s, exactly one")
+    first = params["pump"]["offset_s"] + step_s if initial_s is None else initial_s
+    if code is None and vlock is None:
+        if params.get("purpose") == "step":
+            raise RunError("the step subset needs the band code and lock voltage of its bench")
+        code, vlock = locking_code(params)
+        return code, vlock, first, None
+    if code is None or vlock is None:
+        raise RunError("a step run takes both the band code and the lock voltage, or neither")
+    try:
+        frequency = parameters.tank_frequency(parameters.fit(params), code, vlock)
+    except parameters.ParamsError as error:
+        raise RunError(f"no start at band {code}: {error}") from error
+    return code, vlock, first, frequency
+
+
+def step_run(params, step_s, cycles, folder, extra=None, code=None, vlock=None, initial_s=None):
+    code, vlock, first, frequency = step_start(params, step_s, code, vlock, initial_s)
     compiled = compile(folder, "step")
-    offset = params["pump"]["offset_s"]
-    arguments = started_in_lock(params, vlock, offset + step_s)
+    arguments = started_in_lock(params, vlock, first, frequency)
     arguments += [f"+cycles={int(cycles)}", f"+band={code}",
                   f"+trim={params['pump']['trim_code']}"] + (extra or [])
     lines, cpu = simulate(compiled, params, folder, arguments, "step")

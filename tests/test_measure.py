@@ -179,6 +179,42 @@ def test_step_response_fails_on_slip():
         measure.step_response(reference, feedback, PERIOD, (reference, reference * 0))
 
 
+STEP = 300e-12
+DECAY = STEP * np.exp(-np.arange(11) / 3)
+
+
+def test_agreement_of_equal_series_is_zero():
+    assert measure.agreement_pct(DECAY, DECAY.copy(), STEP) == 0.0
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_agreement_of_known_difference_both_orders(sign):
+    model = DECAY.copy()
+    model[4] += sign * 30e-12
+    model[7] -= sign * 12e-12
+    assert measure.agreement_pct(model, DECAY, STEP) == pytest.approx(10.0)
+    assert measure.agreement_pct(DECAY, model, STEP) == pytest.approx(10.0)
+    assert measure.agreement_pct(model, DECAY, -STEP) == pytest.approx(10.0)
+
+
+def test_agreement_catches_a_factor_two():
+    assert measure.agreement_pct(2 * DECAY, DECAY, STEP) == pytest.approx(100.0)
+    # a loop gain of 2 halves the decay time
+    faster = STEP * np.exp(-2 * np.arange(11) / 3)
+    assert measure.agreement_pct(faster, DECAY, STEP) > 20.0
+
+
+def test_agreement_fails_on_bad_input():
+    garbled = DECAY.copy()
+    garbled[3] = np.nan
+    for model, transistor, step in [(DECAY[:10], DECAY, STEP), (DECAY, DECAY[:10], STEP),
+                                    (DECAY, DECAY, 0.0), (DECAY, DECAY, float("nan")),
+                                    (garbled, DECAY, STEP), (DECAY, garbled, STEP),
+                                    ([], [], STEP)]:
+        with pytest.raises(MeasureError):
+            measure.agreement_pct(model, transistor, step)
+
+
 def test_quadrature_lag_both_orders():
     period = 1 / 4.8e9
     first = np.arange(200) * period

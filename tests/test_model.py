@@ -293,6 +293,135 @@ def test_step_response_decays_with_right_sign(tmp_path, step):
     assert np.max(np.abs(errors - doubled)) > 0.15 * abs(step)
 
 
+# --------------------------------------------------------- step subset ---
+
+SUBSET_CODE = 14
+SUBSET_VOLTS = [0.82, 0.97]
+
+
+def step_subset(kvco_scale=1.0):
+    """The step subset of the typical case, as the loop bench writes it.
+
+    The fit run's two frequencies are read from the typical tank at band 14.
+    kvco_scale spreads them about the lower one, to scale the oscillator gain.
+    """
+    full = json.load(open(TYPICAL))
+    tank = params.fit(typical())
+    low, high = (params.tank_frequency(tank, SUBSET_CODE, v) for v in SUBSET_VOLTS)
+    frequencies = [low, low + kvco_scale * (high - low)]
+    raw = {key: full[key] for key in ("corner", "vdd", "temp", "source", "reference_hz",
+                                      "ratio", "pfd", "pump", "filter")}
+    raw["divider"] = {"delay_s": full["divider"]["delay_s"]}
+    raw["qvco"] = {"code": SUBSET_CODE, "vctrl_v": SUBSET_VOLTS, "f_hz": frequencies,
+                   "cload_f": full["filter"]["cload_f"],
+                   "tuning": {"code": SUBSET_CODE, "vctrl_v": SUBSET_VOLTS, "f_hz": frequencies}}
+    return raw
+
+
+def subset_lock(loaded):
+    return params.lock_vctrl(params.fit(loaded), SUBSET_CODE, 4.8e9)
+
+
+def test_step_subset_loads_and_full_schema_refuses_it(tmp_path):
+    path = written(tmp_path, step_subset())
+    loaded = params.load_step(path)
+    assert loaded["purpose"] == "step"
+    assert subset_lock(loaded) == pytest.approx(0.82, abs=0.05)
+    with pytest.raises(params.ParamsError):
+        params.load(path)
+    with pytest.raises(params.ParamsError, match="purpose"):
+        params.load(path, "steps")
+
+
+@pytest.mark.parametrize("section, key", [(None, "ratio"), ("qvco", "code"), ("qvco", "f_hz"),
+                                          ("qvco", "cload_f"), ("qvco", "tuning"),
+                                          ("divider", "delay_s"), ("pump", "offset_s"),
+                                          ("pfd", "dead_zone_s"), ("filter", "r3_ohm")])
+def test_step_subset_missing_key_fails(tmp_path, section, key):
+    raw = step_subset()
+    del (raw[section] if section else raw)[key]
+    with pytest.raises(params.ParamsError, match="missing key"):
+        params.load_step(written(tmp_path, raw))
+
+
+def test_step_subset_inconsistent_band_or_load_fails(tmp_path):
+    other_code = step_subset()
+    other_code["qvco"]["tuning"]["code"] = SUBSET_CODE + 1
+    other_load = step_subset()
+    other_load["qvco"]["cload_f"] *= 1.5
+    one_point = step_subset()
+    one_point["qvco"]["tuning"] = {"code": SUBSET_CODE, "vctrl_v": [0.9], "f_hz": [4.8e9]}
+    falling = step_subset(kvco_scale=-1.0)
+    for broken in (other_code, other_load, one_point, falling):
+        with pytest.raises(params.ParamsError):
+            params.load_step(written(tmp_path, broken))
+
+
+def test_step_subset_text_holds_its_band_alone(tmp_path):
+    loaded = params.load_step(written(tmp_path, step_subset()))
+    text = open(params.write_text(loaded, tmp_path / "subset.txt")).read()
+    names = dict(line.split() for line in text.splitlines() if not line.startswith("#"))
+    assert names["step_subset"] == "1"
+    assert names[f"qvco_measured_{SUBSET_CODE}"] == "1"
+    assert names[f"qvco_measured_{SUBSET_CODE - 1}"] == "0"
+    assert f"qvco_a_{SUBSET_CODE}" in names and f"qvco_a_{SUBSET_CODE - 1}" not in names
+    for absent in ("bias_startup_s", "divider_max_input_hz", "qvco_kf", "qvco_coupling",
+                   "qvco_isf_gamma_rms", "qvco_current_0"):
+        assert absent not in names
+    with pytest.raises(params.ParamsError, match="not measured"):
+        loop.bandwidth_margin(loaded)
+
+
+def test_step_subset_matches_full_model_from_a_given_start(tmp_path):
+    loaded = params.load_step(written(tmp_path, step_subset()))
+    vlock = subset_lock(loaded)
+    first = 260e-12
+    errors = run.step_response(loaded, None, 20, tmp_path / "subset", code=SUBSET_CODE,
+                               vlock=vlock, initial_s=first)
+    assert len(errors) == 21
+    assert errors[0] == pytest.approx(first, abs=0.1e-12)
+
+    full = typical()
+    step = first - full["pump"]["offset_s"]
+    reference = run.step_response(full, step, 20, tmp_path / "full")
+    assert np.max(np.abs(errors - reference)) < 0.05 * step
+
+
+def test_step_subset_kvco_of_two_moves_the_step(tmp_path):
+    first = 260e-12
+    runs = []
+    for scale in (1.0, 2.0):
+        loaded = params.load_step(written(tmp_path, step_subset(scale)))
+        runs.append(run.step_response(loaded, None, 20, tmp_path / f"kvco{scale:g}",
+                                      code=SUBSET_CODE, vlock=subset_lock(loaded), initial_s=first))
+    step = first - typical()["pump"]["offset_s"]
+    assert np.max(np.abs(runs[0] - runs[1])) > 0.2 * step
+
+
+def test_step_subset_needs_its_start(tmp_path):
+    loaded = params.load_step(written(tmp_path, step_subset()))
+    with pytest.raises(run.RunError, match="band code and lock voltage"):
+        run.step_response(loaded, 100e-12, 5, tmp_path)
+    with pytest.raises(run.RunError, match="exactly one"):
+        run.step_response(loaded, 100e-12, 5, tmp_path, code=SUBSET_CODE, vlock=0.85,
+                          initial_s=100e-12)
+    with pytest.raises(run.RunError, match="not measured"):
+        run.step_response(loaded, 100e-12, 5, tmp_path, code=SUBSET_CODE - 1, vlock=0.85)
+
+
+@pytest.mark.parametrize("arguments", [["+running", "+band=13"],
+                                       ["+running", f"+band={SUBSET_CODE}", "+coupling=0.38"],
+                                       [f"+band={SUBSET_CODE}"]])
+def test_step_subset_model_stops_outside_its_measurements(tmp_path, arguments):
+    loaded = params.load_step(written(tmp_path, step_subset()))
+    compiled = run.compile(tmp_path, "step")
+    arguments = arguments + [f"+vctrl_start={subset_lock(loaded):.6f}", "+cycles=5"]
+    with pytest.raises(run.RunError):
+        run.simulate(compiled, loaded, tmp_path, arguments, "step")
+    log = open(tmp_path / "step.log").read()
+    assert "model:" in log and ("hold no tank" in log or "step subset" in log)
+
+
 # ------------------------------------------------------- run failures ---
 
 def fake_tool(folder, name, text):
