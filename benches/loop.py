@@ -47,9 +47,9 @@ LEAD           = 0.2e-9
 # PRESET_TOLERANCE from the preset, or outside the usable control range, means
 # the oscillator has moved since they were read and fails the bench.
 PRESET = {
-    "tt": (13, 0.94),
-    "ss": (9,  0.98),
-    "ff": (18, 0.94),
+    "tt": (12, 0.92),
+    "ss": (8,  0.84),
+    "ff": (17, 0.92),
 }
 PRESET_TOLERANCE = 0.10
 USABLE_RANGE     = (0.5, 1.3)

@@ -74,18 +74,18 @@ N 420 -510 420 -490 {lab=vdd}
 C {lab_pin.sym} 420 -510 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 420 -460 0 1 {name=l8 lab=vdd}
 T {self-biased gain stage,
-3:1 sets trip near vdd/2} 430 -550 0 0 0.15 0.15 {}
+6:2.5 on LVT NMOS} 430 -550 0 0 0.15 0.15 {}
 N 420 -430 420 -400 {lab=one_p}
 N 420 -400 420 -370 {lab=one_p}
 N 420 -400 560 -400 {lab=one_p}
 N 560 -400 680 -400 {lab=one_p}
 C {lab_wire.sym} 620 -400 0 0 {name=l9 lab=one_p}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -340 0 0 {name=M1pn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -340 0 0 {name=M1pn L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -340 0 1 {name=l10 lab=vss}
 N 420 -310 420 -290 {lab=vss}
 C {lab_pin.sym} 420 -290 0 1 {name=l11 lab=vss}
-T {self-biased gain stage,
-3:1 sets trip near vdd/2} 430 -280 0 0 0.15 0.15 {}
+T {LVT, 2.5 um for gain
+at ss with 0.2 V in} 430 -280 0 0 0.15 0.15 {}
 
 N 380 -100 380 -40 {lab=gate_n}
 N 380 -40 380 20 {lab=gate_n}
@@ -94,18 +94,18 @@ N 420 -150 420 -130 {lab=vdd}
 C {lab_pin.sym} 420 -150 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} 420 -100 0 1 {name=l13 lab=vdd}
 T {self-biased gain stage,
-3:1 sets trip near vdd/2} 430 -190 0 0 0.15 0.15 {}
+6:2.5 on LVT NMOS} 430 -190 0 0 0.15 0.15 {}
 N 420 -70 420 -40 {lab=one_n}
 N 420 -40 420 -10 {lab=one_n}
 N 420 -40 560 -40 {lab=one_n}
 N 560 -40 680 -40 {lab=one_n}
 C {lab_wire.sym} 620 -40 0 0 {name=l14 lab=one_n}
-C {sky130_fd_pr/nfet_01v8.sym} 400 20 0 0 {name=M1nn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 20 0 0 {name=M1nn L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 20 0 1 {name=l15 lab=vss}
 N 420 50 420 70 {lab=vss}
 C {lab_pin.sym} 420 70 0 1 {name=l16 lab=vss}
-T {self-biased gain stage,
-3:1 sets trip near vdd/2} 430 80 0 0 0.15 0.15 {}
+T {LVT, 2.5 um for gain
+at ss with 0.2 V in} 430 80 0 0 0.15 0.15 {}
 
 N 680 -460 680 -400 {lab=one_p}
 N 680 -400 680 -340 {lab=one_p}
@@ -118,11 +118,12 @@ N 720 -430 720 -400 {lab=two_p}
 N 720 -400 720 -370 {lab=two_p}
 N 720 -400 980 -400 {lab=two_p}
 C {lab_wire.sym} 920 -400 0 0 {name=l19 lab=two_p}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -340 0 0 {name=M2pn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -340 0 0 {name=M2pn L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -340 0 1 {name=l20 lab=vss}
 N 720 -310 720 -290 {lab=vss}
 C {lab_pin.sym} 720 -290 0 1 {name=l21 lab=vss}
-T {fanout 1 gain stage} 730 -280 0 0 0.15 0.15 {}
+T {LVT, trip of the
+first stage} 730 -280 0 0 0.15 0.15 {}
 
 N 680 -100 680 -40 {lab=one_n}
 N 680 -40 680 20 {lab=one_n}
@@ -135,11 +136,12 @@ N 720 -70 720 -40 {lab=two_n}
 N 720 -40 720 -10 {lab=two_n}
 N 720 -40 980 -40 {lab=two_n}
 C {lab_wire.sym} 920 -40 0 0 {name=l24 lab=two_n}
-C {sky130_fd_pr/nfet_01v8.sym} 700 20 0 0 {name=M2nn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 20 0 0 {name=M2nn L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 20 0 1 {name=l25 lab=vss}
 N 720 50 720 70 {lab=vss}
 C {lab_pin.sym} 720 70 0 1 {name=l26 lab=vss}
-T {fanout 1 gain stage} 730 80 0 0 0.15 0.15 {}
+T {LVT, trip of the
+first stage} 730 80 0 0 0.15 0.15 {}
 
 N 980 -460 980 -400 {lab=two_p}
 N 980 -400 980 -340 {lab=two_p}
@@ -152,11 +154,12 @@ N 1020 -430 1020 -400 {lab=three_p}
 N 1020 -400 1020 -370 {lab=three_p}
 N 1020 -400 1280 -400 {lab=three_p}
 C {lab_wire.sym} 1220 -400 0 0 {name=l29 lab=three_p}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -340 0 0 {name=M3pn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -340 0 0 {name=M3pn L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -340 0 1 {name=l30 lab=vss}
 N 1020 -310 1020 -290 {lab=vss}
 C {lab_pin.sym} 1020 -290 0 1 {name=l31 lab=vss}
-T {fanout 1 gain stage} 1030 -280 0 0 0.15 0.15 {}
+T {LVT, trip of the
+first stage} 1030 -280 0 0 0.15 0.15 {}
 
 N 980 -100 980 -40 {lab=two_n}
 N 980 -40 980 20 {lab=two_n}
@@ -169,11 +172,12 @@ N 1020 -70 1020 -40 {lab=three_n}
 N 1020 -40 1020 -10 {lab=three_n}
 N 1020 -40 1280 -40 {lab=three_n}
 C {lab_wire.sym} 1220 -40 0 0 {name=l34 lab=three_n}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 20 0 0 {name=M3nn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 20 0 0 {name=M3nn L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 20 0 1 {name=l35 lab=vss}
 N 1020 50 1020 70 {lab=vss}
 C {lab_pin.sym} 1020 70 0 1 {name=l36 lab=vss}
-T {fanout 1 gain stage} 1030 80 0 0 0.15 0.15 {}
+T {LVT, trip of the
+first stage} 1030 80 0 0 0.15 0.15 {}
 
 N 1280 -460 1280 -400 {lab=three_p}
 N 1280 -400 1280 -340 {lab=three_p}
@@ -186,7 +190,7 @@ N 1320 -430 1320 -400 {lab=four_p}
 N 1320 -400 1320 -370 {lab=four_p}
 N 1320 -400 1580 -400 {lab=four_p}
 C {lab_wire.sym} 1520 -400 0 0 {name=l39 lab=four_p}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -340 0 0 {name=M4pn L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -340 0 0 {name=M4pn L=0.15 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -340 0 1 {name=l40 lab=vss}
 N 1320 -310 1320 -290 {lab=vss}
 C {lab_pin.sym} 1320 -290 0 1 {name=l41 lab=vss}
@@ -203,7 +207,7 @@ N 1320 -70 1320 -40 {lab=four_n}
 N 1320 -40 1320 -10 {lab=four_n}
 N 1320 -40 1580 -40 {lab=four_n}
 C {lab_wire.sym} 1520 -40 0 0 {name=l44 lab=four_n}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 20 0 0 {name=M4nn L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 20 0 0 {name=M4nn L=0.15 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 20 0 1 {name=l45 lab=vss}
 N 1320 50 1320 70 {lab=vss}
 C {lab_pin.sym} 1320 70 0 1 {name=l46 lab=vss}
@@ -222,7 +226,7 @@ N 1620 -400 1620 -370 {lab=five_p}
 N 1620 -400 1980 -400 {lab=five_p}
 N 1980 -400 2380 -400 {lab=five_p}
 C {lab_wire.sym} 1760 -400 0 0 {name=l49 lab=five_p}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -340 0 0 {name=M5pn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -340 0 0 {name=M5pn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -340 0 1 {name=l50 lab=vss}
 N 1620 -310 1620 -290 {lab=vss}
 C {lab_pin.sym} 1620 -290 0 1 {name=l51 lab=vss}
@@ -242,7 +246,7 @@ N 1620 -40 1620 -10 {lab=five_n}
 N 1620 -40 1980 -40 {lab=five_n}
 N 1980 -40 2380 -40 {lab=five_n}
 C {lab_wire.sym} 1760 -40 0 0 {name=l54 lab=five_n}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 20 0 0 {name=M5nn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 20 0 0 {name=M5nn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 20 0 1 {name=l55 lab=vss}
 N 1620 50 1620 70 {lab=vss}
 C {lab_pin.sym} 1620 70 0 1 {name=l56 lab=vss}
@@ -262,7 +266,7 @@ N 1920 -730 1920 -700 {lab=five_p}
 N 1920 -700 1920 -670 {lab=five_p}
 N 1920 -700 1980 -700 {lab=five_p}
 N 1980 -700 1980 -400 {lab=five_p}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -640 0 0 {name=MXpn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -640 0 0 {name=MXpn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 -640 0 1 {name=l60 lab=vss}
 N 1920 -610 1920 -590 {lab=vss}
 C {lab_pin.sym} 1920 -590 0 1 {name=l61 lab=vss}
@@ -281,7 +285,7 @@ N 1920 230 1920 260 {lab=five_n}
 N 1920 260 1920 290 {lab=five_n}
 N 1920 260 1980 260 {lab=five_n}
 N 1980 260 1980 -40 {lab=five_n}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 320 0 0 {name=MXnn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 320 0 0 {name=MXnn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 320 0 1 {name=l65 lab=vss}
 N 1920 350 1920 370 {lab=vss}
 C {lab_pin.sym} 1920 370 0 1 {name=l66 lab=vss}
@@ -297,7 +301,7 @@ T {20 fF load in 15 ps} 2430 -550 0 0 0.15 0.15 {}
 N 2420 -430 2420 -400 {lab=out}
 N 2420 -400 2420 -370 {lab=out}
 N 2420 -400 2740 -400 {lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -340 0 0 {name=M6pn L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -340 0 0 {name=M6pn L=0.15 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -340 0 1 {name=l69 lab=vss}
 N 2420 -310 2420 -290 {lab=vss}
 C {lab_pin.sym} 2420 -290 0 1 {name=l70 lab=vss}
@@ -317,7 +321,7 @@ N 2420 -70 2420 -40 {lab=dummy}
 N 2420 -40 2420 -10 {lab=dummy}
 N 2420 -40 2560 -40 {lab=dummy}
 C {lab_wire.sym} 2520 -40 0 0 {name=l74 lab=dummy}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 20 0 0 {name=M6nn L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 20 0 0 {name=M6nn L=0.15 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 20 0 1 {name=l75 lab=vss}
 N 2420 50 2420 70 {lab=vss}
 C {lab_pin.sym} 2420 70 0 1 {name=l76 lab=vss}
