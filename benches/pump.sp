@@ -137,7 +137,7 @@ foreach start 0.9 0.5 1.3 0.81 0.6 1.1
 end
 
 * designed Icp R1 from tools/loop_filter_design.py
-let icp_r1_design = 2.686
+let icp_r1_design = 2.015
 
 if $failed = 0
   let icp_ua           = $icp * 1e6

@@ -230,20 +230,21 @@ C {lab_pin.sym} 1640 -250 0 0 {name=l56 lab=vss}
 T {down reference diode, narrow so
 the pulse charge meets Icp R1 at tt} 1570 -240 0 0 0.18 0.18 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -480 0 0 {name=M15 model=pfet_01v8 spiceprefix=X W=198 L=1 nf=66}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -480 0 0 {name=M15 model=pfet_01v8 spiceprefix=X W=150 L=1 nf=50}
 N 2020 -600 2020 -510 {lab=vdd}
 C {lab_pin.sym} 1980 -480 0 0 {name=l57 lab=pref}
 N 2020 -480 2040 -480 {lab=vdd}
 C {lab_pin.sym} 2040 -480 0 1 {name=l58 lab=vdd}
-T {66 units, short of down so
-the trim device always adds} 1820 -650 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 -480 0 1 {name=M37 model=pfet_01v8 spiceprefix=X W=30 L=1 nf=10}
+T {50 units, short of down so the trim
+device always adds, 3/4 of the first
+cut for the measured Kvco} 1820 -650 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 -480 0 1 {name=M37 model=pfet_01v8 spiceprefix=X W=24 L=1 nf=8}
 N 2220 -600 2220 -510 {lab=vdd}
 C {lab_pin.sym} 2260 -480 0 1 {name=l59 lab=upctrl}
 N 2220 -480 2200 -480 {lab=vdd}
 C {lab_pin.sym} 2200 -480 0 0 {name=l60 lab=vdd}
-T {trim device, about 16 uA
-at tt with room both ways} 2250 -650 0 0 0.18 0.18 {}
+T {trim device, 8 units, covers
+UP short of DN with room both ways} 2250 -650 0 0 0.18 0.18 {}
 N 2020 -450 2020 -370 {lab=upsource}
 N 2220 -450 2220 -370 {lab=upsource}
 N 2020 -420 2220 -420 {lab=upsource}
@@ -295,13 +296,14 @@ C {lab_wire.sym} 2180 -140 0 0 {name=l74 lab=dnsource}
 C {capa.sym} 1960 -110 0 0 {name=C5 value=5f}
 C {lab_pin.sym} 1960 -80 0 0 {name=l75 lab=vss}
 T {wire load estimate} 1830 -60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -80 0 0 {name=M16 model=nfet_01v8 spiceprefix=X W=48 L=1 nf=6}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -80 0 0 {name=M16 model=nfet_01v8 spiceprefix=X W=36 L=1 nf=6}
 C {lab_pin.sym} 2080 -80 0 0 {name=l76 lab=nref}
 N 2120 -80 2140 -80 {lab=vss}
 C {lab_pin.sym} 2140 -80 0 1 {name=l77 lab=vss}
 N 2120 -50 2120 -30 {lab=vss}
 C {lab_pin.sym} 2120 -30 0 0 {name=l78 lab=vss}
-T {six 8 um units} 2150 -25 0 0 0.18 0.18 {}
+T {six 6 um units, Icp 150 uA
+for 2.8 MHz at 200 MHz/V} 2150 -25 0 0 0.18 0.18 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1500 20 0 0 {name=M34 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1}
 C {lab_pin.sym} 1480 20 0 0 {name=l79 lab=hold}
