@@ -1,0 +1,315 @@
+# ----------------------------------------------------------------------------
+# test_blocks_qvco.py    known answers for the QVCO block measurements
+# ----------------------------------------------------------------------------
+
+import os
+
+import numpy as np
+import pytest
+
+import blocks_qvco
+from measure import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# ---------------------------------------------------------------- sine ---
+
+def sine(frequency, amplitude, stop, steps=50):
+    time = np.arange(0, stop, 1 / (frequency * steps))
+    return time, amplitude * np.sin(2 * np.pi * frequency * time + 0.3)
+
+
+def test_frequency_amplitude_and_current_of_a_known_sine():
+    time, wave = sine(4.8e9, 0.45, 3e-9)
+    supply = 3e-3 + 0.5e-3 * np.sin(2 * np.pi * 9.6e9 * time)
+    frequency, amplitude, current = blocks_qvco.whole_cycles(time, wave, supply, 0.2e-9, 2.9e-9)
+    assert frequency == pytest.approx(4.8e9, rel=1e-4)
+    assert amplitude == pytest.approx(0.45, rel=5e-3)
+    assert current == pytest.approx(3e-3, rel=2e-3)
+
+
+def test_frequency_tells_two_sines_apart():
+    low = blocks_qvco.window(*sine(4.4e9, 0.5, 2e-9), None, 0, 2e-9)[0]
+    high = blocks_qvco.window(*sine(5.3e9, 0.5, 2e-9), None, 0, 2e-9)[0]
+    assert low == pytest.approx(4.4e9, rel=1e-4)
+    assert high == pytest.approx(5.3e9, rel=1e-4)
+
+
+def test_window_without_cycles_fails():
+    time = np.linspace(0, 1e-9, 200)
+    with pytest.raises(MeasureError):
+        blocks_qvco.window(time, np.full(time.size, 0.3), None, 0, 1e-9)
+
+
+# -------------------------------------------------------------- overlap ---
+
+# Four bands falling with the code, each 100 MHz wide except one, with the
+# smallest overlap (20 MHz) between codes 2 and 3.
+FALLING = [[5.00e9, 5.10e9], [4.95e9, 5.05e9], [4.90e9, 5.00e9], [4.78e9, 4.92e9]]
+
+
+def test_overlap_of_falling_bands():
+    shared, code = blocks_qvco.overlap(FALLING)
+    assert shared == pytest.approx(20e6)
+    assert code == 2
+
+
+def test_overlap_of_rising_bands_with_swapped_ends():
+    rising = [row[::-1] for row in reversed(FALLING)]
+    shared, code = blocks_qvco.overlap(rising)
+    assert shared == pytest.approx(20e6)
+    assert code == 0
+
+
+def test_overlap_reports_a_gap_as_negative():
+    gapped = [[5.0e9, 5.1e9], [4.85e9, 4.95e9]]
+    assert blocks_qvco.overlap(gapped)[0] == pytest.approx(-50e6)
+
+
+def test_overlap_of_a_garbled_table_fails():
+    with pytest.raises(MeasureError):
+        blocks_qvco.overlap([[5.0e9, float("nan")], [4.9e9, 5.0e9]])
+    with pytest.raises(MeasureError):
+        blocks_qvco.overlap([[5.0e9, 5.1e9]])
+
+
+def test_nearest_code_and_locking_vctrl():
+    assert blocks_qvco.nearest_code(FALLING, 4.86e9) == 3
+    assert blocks_qvco.nearest_code(FALLING, 5.04e9) == 0
+    vctrl = blocks_qvco.locking_vctrl([0.3, 0.9, 1.5], [4.7e9, 4.76e9, 4.88e9], 4.82e9)
+    assert vctrl == pytest.approx(1.2)
+    with pytest.raises(MeasureError):
+        blocks_qvco.locking_vctrl([0.3, 0.9], [4.9e9, 5.0e9], 4.8e9)
+
+
+# ----------------------------------------------------------- bank fit ---
+
+def superposed_bank(codes, base=0.545e-12, steps=(8.7e-15, 17.5e-15, 34.6e-15, 69.9e-15, 139.1e-15),
+                    inductance=1.6e-9, varactor=(30e-15, 0.0)):
+    """Bands of a tank whose bits add capacitance, falling with the code."""
+    table = []
+    for code in codes:
+        bank = base + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
+        table.append([1 / (2 * np.pi * np.sqrt(inductance * (bank + extra))) for extra in varactor])
+    return table
+
+
+def test_bank_fit_fills_unmeasured_codes():
+    codes = blocks_qvco.MEASURED_CODES
+    table, residual = blocks_qvco.bank_fit(codes, superposed_bank(codes))
+    assert np.allclose(table, superposed_bank(range(32)), rtol=1e-9)
+    assert np.max(np.abs(residual)) < 1e3
+
+
+def test_bank_fit_reports_a_carry_it_cannot_follow():
+    codes = blocks_qvco.MEASURED_CODES
+    measured = np.array(superposed_bank(codes))
+    measured[codes.index(16)] *= 1.004
+    table, residual = blocks_qvco.bank_fit(codes, measured)
+    assert table[16] == pytest.approx(list(measured[codes.index(16)]))
+    assert np.max(np.abs(residual)) > 5e6
+    assert np.abs(np.array(residual)[codes.index(16)]).max() == pytest.approx(np.max(np.abs(residual)))
+
+
+def test_bank_fit_of_missing_or_garbled_codes_fails():
+    with pytest.raises(MeasureError):
+        blocks_qvco.bank_fit([0, 1, 2, 4, 8], superposed_bank([0, 1, 2, 4, 8]))
+    with pytest.raises(MeasureError):
+        blocks_qvco.bank_fit([0, 1, 2, 3, 5, 6, 7], superposed_bank([0, 1, 2, 3, 5, 6, 7]))
+    garbled = superposed_bank(blocks_qvco.MEASURED_CODES)
+    garbled[3][1] = float("nan")
+    with pytest.raises(MeasureError):
+        blocks_qvco.bank_fit(blocks_qvco.MEASURED_CODES, garbled)
+
+
+def test_measured_range_comes_from_measured_codes():
+    table = superposed_bank(range(32))
+    low, high = blocks_qvco.measured_range(table, [0, 31])
+    assert low == pytest.approx(table[31][0]) and high == pytest.approx(table[0][1])
+    rising = table[::-1]
+    assert blocks_qvco.measured_range(rising, [0, 31]) == pytest.approx((low, high))
+    with pytest.raises(MeasureError):
+        blocks_qvco.measured_range(table, [0, 30])
+
+
+def test_overlap_of_a_measured_carry_and_of_the_fit():
+    codes = blocks_qvco.MEASURED_CODES
+    measured = np.array(superposed_bank(codes))
+    measured[codes.index(15)] *= 1.01
+    table = blocks_qvco.bank_fit(codes, measured)[0]
+    found = blocks_qvco.measured_overlap(table, codes)
+    assert found["code"] == 15 and found["measured"]
+    assert found["carry_code"] == 15
+    expected = min(table[15][1], table[16][1]) - max(table[15][0], table[16][0])
+    assert found["overlap_hz"] == pytest.approx(expected)
+    assert found["carry_overlap_hz"] == pytest.approx(expected)
+    assert expected < blocks_qvco.overlap(superposed_bank(range(32)))[0] - 10e6
+
+
+def test_overlap_of_a_fitted_pair_is_reported_as_fitted():
+    codes = blocks_qvco.MEASURED_CODES
+    table = superposed_bank(range(32))
+    found = blocks_qvco.measured_overlap(table, codes)
+    assert found["code"] == 30 and not found["measured"]
+    assert found["overlap_hz"] == pytest.approx(blocks_qvco.overlap(table)[0])
+    assert found["carry_code"] == 23
+    assert found["carry_overlap_hz"] > found["overlap_hz"]
+    with pytest.raises(MeasureError):
+        blocks_qvco.measured_overlap(table, [code for code in codes if code != 16])
+
+
+def test_sweep_deck_predicts_the_codes_it_does_not_measure(monkeypatch):
+    monkeypatch.setattr(blocks_qvco, "preamble", lambda title: [title])
+    monkeypatch.setattr(blocks_qvco, "path_copy", lambda: ("", []))
+    monkeypatch.setattr(blocks_qvco, "divider_probe", lambda: "")
+    monkeypatch.setattr(blocks_qvco, "path_instance", lambda *args, **named: [])
+    text = blocks_qvco.sweep_deck(1.8, [])[0]
+    centres = [line[len("let centre = "):] for line in text.splitlines() if line.startswith("let centre = ")]
+    assert len(centres) == 32
+    bank = superposed_bank(range(32))
+    values = {}
+    for code in blocks_qvco.MEASURED_CODES:
+        values[f"y_a_{code}"] = bank[code][0] ** -2
+        values[f"y_b_{code}"] = bank[code][1] ** -2
+    found = [eval(expression, {"sqrt": np.sqrt}, values) for expression in centres]
+    assert np.allclose(found, np.mean(bank, axis=1), rtol=1e-9)
+
+
+# ------------------------------------------------------------------ ISF ---
+
+def synthetic_edges(gamma, kicks, charge, qmax, period, stop):
+    """Rising crossings of an oscillator whose phase steps by gamma(phase) q/qmax at a kick."""
+    edges, phase, time, index = [], 0.0, 0.0, 0
+    count = int(stop / period)
+    for cycle in range(count):
+        moment = cycle * period - phase / (2 * np.pi) * period
+        while index < len(kicks) and kicks[index] < moment:
+            kicked = 2 * np.pi * ((kicks[index] + phase / (2 * np.pi) * period) / period % 1.0)
+            phase += gamma(kicked) * charge / qmax
+            moment = cycle * period - phase / (2 * np.pi) * period
+            index += 1
+        edges.append(moment)
+    return np.array(edges)
+
+
+def test_isf_of_a_synthetic_oscillator():
+    period, charge, qmax = 1 / 4.8e9, 4e-15, 0.5e-12
+
+    def gamma(phase):
+        return 0.8 * np.cos(phase) + 0.1
+
+    kicks = blocks_qvco.kick_times(period, 10 * period + 0.1e-12)
+    stop = kicks[-1] + 10 * period
+    edges = synthetic_edges(gamma, kicks, charge, qmax, period, stop)
+    phases, measured, found = blocks_qvco.isf_from_edges(edges, kicks, charge, qmax)
+    assert found == pytest.approx(period, rel=1e-9)
+    assert len(measured) == blocks_qvco.KICKS
+    assert np.allclose(measured, gamma(phases), atol=1e-6)
+    assert np.mean(measured) > 0.05
+
+
+def test_isf_reads_each_kick_against_a_drifting_period():
+    period, charge, qmax = 1 / 4.8e9, 4e-15, 0.5e-12
+
+    def gamma(phase):
+        return -0.6 * np.sin(phase)
+
+    kicks = blocks_qvco.kick_times(period, 10 * period + 0.1e-12)
+    stop = kicks[-1] + 10 * period
+    edges = synthetic_edges(gamma, kicks, charge, qmax, period, stop)
+    cycle = np.arange(edges.size)
+    drifting = edges + 1e-6 * period * cycle + 2e-8 * period * cycle ** 2
+    phases, measured, _ = blocks_qvco.isf_from_edges(drifting, kicks, charge, qmax)
+    assert np.allclose(measured, gamma(phases), atol=2e-3)
+    phases, doubled, _ = blocks_qvco.isf_from_edges(edges, kicks, 2 * charge, qmax)
+    assert np.allclose(doubled, 0.5 * gamma(phases), atol=1e-6)
+
+
+def test_isf_needs_steady_crossings_and_quiet_cycles():
+    period = 1 / 4.8e9
+    edges = np.arange(40) * period
+    with pytest.raises(MeasureError):
+        blocks_qvco.isf_from_edges(edges, [1.5 * period, 9.5 * period], 4e-15, 0.5e-12)
+    wobbly = edges + 0.2 * period * (np.arange(40) % 2)
+    with pytest.raises(MeasureError):
+        blocks_qvco.isf_from_edges(wobbly, [10.5 * period, 19.5 * period], 4e-15, 0.5e-12)
+    with pytest.raises(MeasureError):
+        blocks_qvco.isf_from_edges(edges[:25], [10.5 * period, 19.5 * period], 4e-15, 0.5e-12)
+
+
+def test_charge_scale_follows_the_coil():
+    # 2.4 nH at 4.8 GHz resonates with 0.458 pF, so 1 V is 0.458 pC.
+    assert blocks_qvco.charge_scale(4.8e9, 1.0) == pytest.approx(0.4581e-12, rel=1e-3)
+
+
+# -------------------------------------------------------- device noise ---
+
+def test_contributions_of_a_known_raw_file():
+    devices = blocks_qvco.contributions(os.path.join(CASES, "qvco_noise_white.txt"))
+    assert set(devices) == {"onoise.m.xcore.xvco.xgaini.xm1.msky130_fd_pr__nfet_01v8_lvt",
+                            "onoise.r.xcore.xvco.xcoili.r1"}
+    pair = devices["onoise.m.xcore.xvco.xgaini.xm1.msky130_fd_pr__nfet_01v8_lvt"]
+    assert pair["total"] == pytest.approx(3.0e-23)
+    assert pair["flicker"] == pytest.approx(1.0e-24)
+    assert devices["onoise.r.xcore.xvco.xcoili.r1"]["flicker"] == 0.0
+    assert blocks_qvco.short_name("onoise.m.xcore.xvco.xgaini.xm1.msky130_fd_pr__nfet_01v8_lvt") \
+        == "m.xcore.xvco.xgaini.xm1"
+
+
+def test_missing_or_garbled_noise_file_fails():
+    with pytest.raises(MeasureError):
+        blocks_qvco.contributions(os.path.join(CASES, "no_such_noise.txt"))
+    with pytest.raises(MeasureError):
+        blocks_qvco.contributions(os.path.join(CASES, "qvco_noise_garbled.txt"))
+
+
+# ------------------------------------------------------------ coupling ---
+
+CELL = """.subckt gm_cell vdd vss outp outn cplp cpln itail
+XM1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=30 nf=8
+XM2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=30 nf=8
+XM5 outp cplp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.8 nf=1
+XM6 outn cpln tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.8 nf=1
+XM7 outp cplp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=2
+XM8 outn cpln vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=2
+.ends
+"""
+
+
+def test_coupling_ratio_and_scaled_copy():
+    assert blocks_qvco.coupling_of(CELL) == pytest.approx(3.8 / 30)
+    copy = blocks_qvco.scaled_cell(CELL, 2.0, "m200")
+    assert copy.splitlines()[0].startswith(".subckt gm_cell_m200 ")
+    assert blocks_qvco.coupling_of(copy.replace("gm_cell_m200", "gm_cell")) == pytest.approx(7.6 / 30)
+    assert "W=10 " in copy and "W=30 " in copy
+
+
+# ----------------------------------------------------------------- order ---
+
+def test_order_of_quadrature_in_both_orders():
+    time = np.arange(0, 3e-9, 1 / (4.8e9 * 50))
+    inphase = np.sin(2 * np.pi * 4.8e9 * time)
+    for shift, lag in ((-np.pi / 2, 90.0), (np.pi / 2, 270.0)):
+        waves = {"time": time, "v(rev_i_p)": inphase / 2, "v(rev_i_n)": -inphase / 2,
+                 "v(rev_q_p)": np.sin(2 * np.pi * 4.8e9 * time + shift) / 2, "v(rev_q_n)": 0 * time}
+        found, frequency = blocks_qvco.order_of(waves, "rev_", 0.1e-9, 2.9e-9)
+        assert found == pytest.approx(lag, abs=0.5)
+        assert frequency == pytest.approx(4.8e9, rel=1e-4)
+
+
+def test_settled_frequency_of_an_exponential_approach():
+    final, tau = 4.8e9, 1.5e-9
+    time = np.linspace(0, 2.7e-9, 270001)
+    phase = final * time + 30e6 * tau * (1 - np.exp(-time / tau))
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, time)
+    found = blocks_qvco.settled_frequency(edges)
+    assert found == pytest.approx(final, abs=0.5e6)
+    assert abs(1 / (edges[-1] - edges[-2]) - final) > 4e6
+
+
+def test_isf_summary_of_unevenly_sampled_cosine():
+    phases = (np.arange(30) * 0.6180339887 % 1.0) * 2 * np.pi
+    rms, mean = blocks_qvco.isf_summary(phases, 0.9 * np.cos(phases) - 0.05)
+    assert rms == pytest.approx(np.sqrt(0.405 + 0.0025), rel=0.02)
+    assert mean == pytest.approx(-0.05, abs=0.01)
