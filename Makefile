@@ -79,7 +79,7 @@ tuning: netlists packages
 
 # Crossings run outside CI, each bench once at each corner of crossings.toml.
 CROSSING_CORNERS = ss_cold ff_hot_low tt_passives_high tt_passives_low ss_passives_low ff_passives_high
-CROSSING_BENCHES = bias pump divider outbuf
+CROSSING_BENCHES = bias pump divider outbuf order
 CROSSING_RUNS    = $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench)))
 
 crossings: $(addsuffix /run.log,$(CROSSING_RUNS)) tools/crossing_table.py

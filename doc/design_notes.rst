@@ -31,13 +31,57 @@ mirror drains, driven from local inverters.
 first inverter moved its trip point away from the next stage's and gave a
 duty cycle of 32%. The tail was removed.
 
-**Gain at ss (open).** At ss a 0.2 V peak input does not toggle the six-stage
-chain at 4.8 GHz. With 0.4 V peak it gives 48% duty. The QVCO swing decides
-whether this case arises in the loop.
+**Gain at ss.** At ss a 0.2 V peak input did not toggle the six-stage
+chain at 4.8 GHz. With 0.4 V peak it gives 48% duty. The smallest peak input
+that gives ten full-swing output cycles in ten input cycles is 0.24 V at ss,
+0.10 V at tt and 0.02 V or less at ff (steps of 0.02 V from 0.02 V, scratch
+deck at 4.8 GHz, schematic). Matching the 3:1 ratio of the fourth and fifth
+stages to the first left it at 0.24 V at ss, and halving the cross latch as
+well gave 0.22 V, so neither was kept. LVT PMOS has no 0.15 um channel in
+this kit. Every NMOS of the chain is now an LVT device, and the NMOS of the
+first three stages is 2.5 um wide. The chain then toggles in every case of the
+outbuf bench at ss, with a duty cycle of 44.8 to 52.1% at ss, 50.2 to 50.6% at
+tt and 49.6 to 49.8% at ff (outbuf bench, schematic). The input capacitance
+rose from 8.34 to 9.08 fF at tt and the current of one buffer from 2.67 to
+2.93 mA, which shifts the tanks by about 0.08%. The variants that were not
+kept are listed in the table below (scratch copy of the outbuf bench at ss,
+schematic).
 
-**Overshoot at ff (open).** At ff the output reaches 2.0 V, past the 1.95 V
-limit on any node, through the gate-drain capacitance of the last stage into
-the 20 fF load.
+=====================================================  ===========================
+Variant                                                Result at ss
+=====================================================  ===========================
+LVT NMOS in the first three stages only                duty 29.0%, high 1.45 V
+LVT NMOS in every stage, all at their old widths       duty 34.8% at 5.3 GHz
+as above with the cross latch halved                   duty 39.6% at 5.3 GHz
+LVT, 1.5 um NMOS in the first three or in stages 2, 3  no toggle at 4.4 GHz
+LVT, 2.5 um NMOS in stages 2 and 3 only                no toggle at 4.4 GHz
+LVT, 2.5 um NMOS, first PMOS 5.5 um                    duty 63% at 5.3 GHz
+LVT, 2.5 um NMOS, 0.1 pF coupling capacitors           duty 40.9% at 5.3 GHz
+=====================================================  ===========================
+
+**Unloaded dummy over 1.95 V.** The dummy inverter that balances the latch
+load drove nothing, so the gate-drain capacitance of its input edge lifted its
+output to 1.950 V at tt and 2.04 V at ff. A 10 fF MIM capacitor now loads it,
+and the highest node at tt is 1.938 V (outbuf bench, schematic), for 0.11 mA
+more a buffer.
+
+**Overshoot at ff (open).** At ff the output and the inner stages reach 2.03 V,
+past the 1.95 V limit on any node, through the gate-drain capacitance of each
+stage's fast input edge (outbuf bench, schematic). The same coupling takes
+every node 0.05 to 0.06 V below vss at all three corners. With the LVT chain
+the highest node reads 1.921 V at tt, 1.833 V at ss and 2.004 V at ff, where
+every stage from the second reaches 1.955 to 2.004 V and the output 1.98 V.
+The lowest node reads -0.065 V at tt, -0.064 V at ss and -0.069 V at ff
+(outbuf bench, schematic).
+
+**Dip below vss in any driven node (open).** A kit inverter of a 2 um PMOS and
+a 1 um NMOS into 5 fF at ff dips to -98 mV with 20 ps input edges, -20 mV
+with 100 ps, -3.4 mV with 500 ps and -0.7 mV with 2 ns (scratch deck,
+schematic). While its NMOS holds the output low, the falling input pulls the
+output below vss through the gate-drain capacitance, at any edge rate. A node
+pulled to vss by a switch therefore stays at or above 0 V only when its local
+ground sits above vss, which costs static current or speed at ss, so the
+buffer's and the divider's lowest nodes stay below 0 V.
 
 1.3 Detector and pump
 ---------------------
@@ -136,6 +180,158 @@ oscillator stays in the reversed mode at 4.625 GHz with 0.87 V amplitude, where
 the wanted mode runs at 4.763 GHz with 0.96 V. A W2/W1 of 0.126 is too weak to
 select one mode.
 
+**Varactor bias followed vdd.** The two varactor bias taps were 0.72 and 0.39
+of vdd from a resistor divider, so at a fixed code and vctrl the oscillator
+moved 21 MHz over 1.71 to 1.89 V and 58 MHz from -40 to 105 °C. With the taps
+held at 1.296 and 0.702 V by ideal sources (scratch run, schematic, tt,
+code 14, vctrl 0.9 V) the tank alone reads 4850.7 MHz at -40 °C, 4815.4 MHz at
+25 °C and 4795.3 MHz at 105 °C. It falls 55 MHz and bows, 35 MHz over the
+cold half and 20 MHz over the hot half. Raising the high or the low tap by
+50 mV lowers the frequency by 6.1 or 4.2 MHz, so both taps falling about
+1.85 mV/K cancel the straight part. The taps now come from a stack inside the
+varactor cell. A reference of 10 uA, vdd less one Vsg across 120 kOhm, is
+mirrored eight times into a PMOS LVT diode, with its body at its source, on
+two vertical PNPs. The low tap is the PNPs' Veb at 0.78 V and falls 1.55 mV/K,
+the high tap is Veb plus the Vsg at 1.34 V and falls 2.6 mV/K, and a diode
+rather than a divider drives each. The cell draws 90 uA where the divider drew
+100 uA.
+
+**Rubber diode for the high tap (rejected).** A PNP Veb multiplier fed by a
+resistor from vdd moved its output 67 mV between 1.71 and 1.89 V at -40 °C
+(DC, tt), about 8 MHz. The PNP's low current gain lets its base current load
+the divider, so the multiplier is not stiff.
+
+**Resistor feed of the stack (rejected).** Fed through a resistor from vdd,
+the stack had only 0.19 V across the resistor at -40 °C and 1.71 V, and its
+high tap moved 43 mV over the supply at 32 °C (DC, tt). The mirrored
+reference moves it 27 mV.
+
+**NMOS diode in the stack (rejected).** An LVT NMOS diode above the PNPs has
+its source 0.75 V above its body, and the body effect raised its Vgs to
+0.70 V at W = 40 um and L = 0.5 um (DC, tt), wider than the groups should be
+spaced. The PMOS takes its body at its source.
+
+**Taps 0.6 V apart left a dip in the gain.** With the taps 0.63 V apart the
+tuning gain fell to 141 MHz/V between 0.9 and 1.05 V against 173 to 186 MHz/V
+on either side (scratch step sweep, which lags as described below, tt,
+code 15), and no range around the search voltage held 10%. With ideal taps the same sweep found the dip at
+0.6 V apart (182 against 199 to 216 MHz/V) and none at 0.55 V, where the gain
+held 205 to 232 MHz/V from 0.6 to 1.3 V. The taps are 0.56 V apart, and
+Kvco near 4.8 GHz is about 195 MHz/V.
+
+**Stepped tuning curve lagged its settings.** Stepping vctrl 0.15 V every 2 ns
+read 4752 MHz at 0.9 V where a run started there reads 4774 MHz (tt, code 14),
+because the gate feeds and the bias nodes lag a step by several ns. This is
+the slow tail noted above, and the new bias has not removed it. The drift
+bench takes each point of its tuning curve as a run from its operating point.
+
+**Switch nodes held a code change for tens of ns.** After its band landing
+changed the code, the drift bench's first sweep read up to 50 MHz low at the
+same code and vctrl, because a bit that turns off keeps its switch nodes near
+ground until the 100 kOhm bias recharges them. Every measured run of the
+bench starts from its operating point.
+
+**Drift margin near zero (open).** The drift bench's margin is the nearer
+reach of the usable range from the search voltage, less the 35 MHz landing
+and the widest spread of the four ends and the 25 °C point. Two settings of
+the stack were run at tt (drift bench, schematic), and the second is the
+design. The first, 60 uA through a W = 12 um PMOS on four PNPs (taps 1.30
+and 0.75 V), read 32.8 MHz between the ends and 33.8 MHz with the 25 °C
+point, hot above cold, with a usable range of 0.45 to 1.2 V reaching 86.8 MHz
+down and 58.6 MHz up, so the margin was -10.2 MHz. The range stops at 1.2 V
+because the gain above falls to 151 MHz/V. The second, 80 uA through a
+W = 14 um PMOS on two PNPs (taps 1.34 and 0.78 V), falls less steeply and sits
+higher. It reads 20.3 MHz between the ends and 26.2 MHz with 25 °C, the same
+range reaching 83.4 MHz down and 61.4 MHz up, and a margin of 0.2 MHz. The
+oscillator is lowest at 25 °C, because the tank's drift bows and the bias
+falls in a straight line, and the hot end still sits 26 MHz above it. With
+the second setting the margin is 6.3 MHz at ss, where the ends spread
+8.8 MHz and 15.8 MHz with 25 °C and the range of 0.405 to 1.155 V reaches
+82.2 MHz down and 57.1 MHz up. At ff it is -8.7 MHz. The ends spread
+28.0 MHz and 33.7 MHz with 25 °C, again hot above cold, and a gain of
+230 MHz/V from 0.945 to 1.095 V holds the usable range to 0.645 to 1.245 V,
+60.0 MHz down and 67.1 MHz up. The stack still falls too steeply for the fast
+corner, and a smaller slope of its Vsg is the next step.
+
+**Stack fell too steeply for the fast corner.** The Vsg of the W = 14 um
+diode fell 1.0 mV/K, so the high tap fell 2.56 mV/K, and the two taps raised
+the oscillator by 62 to 65 MHz from -40 to 105 °C at every corner (DC scratch
+run, schematic, with the tap sensitivities above). The tank and cores fall by
+about 38 MHz at ff, 46 MHz at tt and 60 MHz at ss, so no one slope suits all
+three, and about 20 MHz less rise balances them. A second stack was tried
+with the diode at W = 4 um, near the current density where its Vsg of 0.80 V
+barely moves with temperature, and a divider of 7.2 and 17.5 kOhm across it
+putting the high tap 0.71 of the Vsg, 0.566 V, above the low tap. Four PNPs
+in place of two held the low tap at 0.77 V, with a 1:12 mirror. The high tap
+then fell 1.44 mV/K, which took 19 to 20 MHz off the rise at each corner
+(same DC run). The reference still follows vdd, and the denser diode turned
+that into about 9.5 MHz of supply pushing at -40 °C and 6.8 MHz at 105 °C
+against 4.0 MHz before. The cell drew 110 uA at tt where it drew 82 uA.
+
+The drift bench read the following at each corner with that stack (drift
+bench, schematic, the bench unchanged). With the stack kept the margin is
+-8.7 MHz at ff, 0.2 MHz at tt and 6.3 MHz at ss. The trial met it at ff only.
+
+======  ====  ========  ===========  ===========  =========  ==============  =========
+corner  code  search V  temperature  supply       span       usable range V  margin
+                        drift MHz    drift MHz    MHz                        MHz
+======  ====  ========  ===========  ===========  =========  ==============  =========
+ff      18    0.945     2.3          9.8          21.4       0.495 to 1.395  28.9
+tt      13    0.9       11.0         9.9          17.3       0.6 to 1.05     -19.2
+ss      8     0.855     6.2          10.8         13.3       0.405 to 1.005  -16.1
+======  ====  ========  ===========  ===========  =========  ==============  =========
+
+The spread fell at every corner, but the usable range shrank at tt and ss.
+At tt it went from 0.45 to 1.2 V to 0.6 to 1.05 V. The segment from 0.9 to
+1.05 V read 221 MHz/V against a mean of 198 MHz/V over 0.45 to 1.2 V, 11.6%
+above it, where the kept stack reads 9.9%. Over the old range the margin
+would have been 10.0 MHz. The taps were 0.566 V apart at tt and 25 °C, and
+are 0.578 V apart in the kept stack (same DC run), while 0.63 V left a dip in that segment, so the
+flattest spacing likely lies between 0.58 and 0.63 V. The next step is a
+divider ratio near 0.76 for about 0.60 V, checked by the tuning sweep alone before
+the whole drift bench.
+At ss the range ends at 1.005 V, where it ended at 1.155 V before, because
+the gain falls to 172 MHz/V from 1.005 to 1.155 V against a mean near
+200 MHz/V below. This stack was not kept, because it missed the margin at two
+corners where the stack before missed it at one, and doubled the supply
+pushing. The cell stays at the W = 14 um diode over two PNPs, and drift_margin
+stays open at ff.
+
+**Bank switch nodes below ground while on (open).** The switch nodes of a bit
+that is on sit near ground and ripple with the tank current through the
+switch, down to -22 mV at tt, -33 mV at ss and -18 mV at ff (drift bench,
+schematic), below the 0 V floor of the node range. The cap_bank cell has no
+port from which to hold them above ground.
+
+**Drift bench stalled on a large start kick.** Starting with 0.8 V across the
+tank in place of 0.2 V took five CPU minutes for the first nanosecond, so the
+bench keeps the 0.2 V kick of the other benches.
+
+**Start from rest left to the growth rates.** A noiseless deck never leaves the
+balanced point, so the start was run with a seeded Gaussian current of 1.5 uA
+rms in 25 ps steps on each tank node. Started from rest this way with no kick,
+the QVCO reached the wanted order at tt, ss and ff (scratch runs, schematic,
+code 16, vctrl 0.9 V, one seed), and a kick of the reversed sign at tt still
+ended in the wanted order. The wanted mode grows faster from small amplitude,
+but nothing in the design held the choice. The start_kick cell now sets it.
+When the oscillator bias passes 0.72 V it pulls a step of about 0.25 mA from
+i_p, and one inverter later (45 ps at tt, 63 ps at ss and 31 ps at ff) it
+pushes a matched step into q_n, which rings the tanks with Q behind I. Each
+tank node carries one NMOS and one PMOS drain of the cell, so I and Q stay
+loaded alike. The order bench kicks the oscillator into the reversed order,
+drops en_vco and restarts it in the wanted order at every corner.
+
+**Oscillator bias slow to fall (open).** The bias cell has no pull-down on
+ivco, so after en_vco falls only the gain cells' diodes discharge it, to
+0.64 V after 20 ns, 0.56 V after 50 ns and 0.41 V after 1 us (quiescent run,
+schematic, tt). The kick's threshold sits at 0.72 V, above the 0.57 to 0.62 V
+left after the order bench's 20 ns off time. A pull-down on ivco in the bias
+cell would start every restart from the same state.
+
+**Order bench stalled on its last step.** A transient that ended on a whole
+number of 4 ps steps took a last step of 5e-24 s and stalled on a PNP of the
+varactor bias. The run now ends 2 ps past its last window.
+
 1.5 Divider
 -----------
 
@@ -154,8 +350,73 @@ followers now drive a comparator with no tail and a PMOS mirror.
 **Output half high in reset.** A sneak path through the converter held out at
 0.3 to 0.46 V with en low. A PMOS switch cuts the converter at its supply.
 
-**Nodes past the rails at ff (open).** At ff the latch outputs peak at 1.97 V
-from clock feedthrough, and the TSPC dynamic nodes reach 2.09 V and -0.24 V.
+**Latch outputs over 1.95 V at ff.** Clock feedthrough lifted the latch
+outputs to 1.96 V at ff, above the vdd of their 2.0 kOhm loads. A bleeder of
+about 17 uA, mirrored from ibias, on each output now holds them to 1.89 V at
+ff (scratch deck at 4.8 GHz, schematic).
+
+**TSPC dynamic nodes past the rails (open).** The TSPC nodes that float for
+half a clock took each edge's coupling and held it, up to 2.11 V and down to
+-0.25 V at ff. The clock PMOS of the sample stage now sits at vdd, narrowed to
+0.84 um, with the state PMOS widened to 2 um next to a, and the state
+pull-down now sits above its clock device, so the rising hold node no longer
+lifts b. At ff a went from 2.08 and -0.25 V to 1.97 and -0.05 V and b from
+2.09 to 2.00 V (scratch deck at 4.8 GHz, schematic). The highest node is now
+1.9498 V at tt and 1.85 V at ss (divider bench, schematic). At ff sample_top
+still reaches 2.04 V, the unloaded qb outputs 2.00 V and the converter's
+output 1.97 V, and eval and hold fall to -0.22 V at tt and -0.34 V at ss.
+The latch bleeders alone took the rate at ss from the 2.82 GHz recorded
+before to 2.70 GHz, and these changes took it on to 2.59 GHz against the
+2.54 GHz row (divider bench, schematic). A 2 fF gate on sample_top held it to 1.91 V
+at tt, but the divider then counted wrong at every rate of the sweep at ss,
+most likely because that charge is shared into a when the state PMOS turns
+on with the clock high, so it was not kept. A static divider cell, or keepers
+on every floating node, is the fix still to try.
+
+**Narrower state PMOS in the sample stage (rejected).** A floating node takes
+the ratio of its coupling capacitance to its own whatever the edge rate, so
+slower edges cannot hold it. The state PMOS next to a was narrowed from 2 to
+1.5 um to cut the coupling into sample_top. At ff sample_top went from 2.043
+to 2.056 V in the first stage, from 2.023 to 2.008 V in the second and from
+2.006 to 1.979 V in the fifth, while b stayed at 2.00 V and eval at -0.24 V
+(scratch deck at 4.8 GHz, schematic), so it was not kept. At ff every stage
+also has b, state, a and the unloaded qb at 1.95 to 2.00 V and every driven
+node 15 to 50 mV below vss, so no change of one device brings the cell inside
+the range.
+
+**Slower q driver and a dummy on sample_top (rejected).** In the first stage
+sample_top takes its rise from the fast clock edge of the converter through
+the clock PMOS. In the later stages it takes it when state rises with the
+clock high, from the charge that the state PMOS injects as it turns off, and
+holds it until the next clock-low half. Halving the q inverter (PMOS 1 um,
+NMOS 0.5 um) slowed the later stages' clock edges and took the unloaded qb
+outputs from 2.00 to 1.956 V and b in stages 2 to 5 from 1.98 to 1.95 V at ff,
+but left sample_top at 2.01 to 2.04 V. A PMOS dummy with its gate on q and its
+source and drain on sample_top then takes that charge back as q falls. At
+W = 1 um it held sample_top in stages 2 to 4 to 1.94 V but stopped the second
+and fourth stages from counting at ff. At W = 0.42 um the highest node read
+1.924 V at tt, 1.811 V at ss and 2.020 V at ff (stage 1 sample_top), against
+1.950, 1.853 and 2.043 V for the drawn cell, and the chain counted at 4.8 GHz
+at all three (scratch deck at 4.8 GHz, schematic). In a copy of the divider
+bench deck with that cell, the first TSPC no longer confirmed any rate at ss
+(max_tspc_ghz 0, sweep 2.29 GHz), where the same copy reads 2.589 GHz for the
+drawn cell, so neither change was kept. The dummy's
+charge on the first stage's sample_top is the likely cause, as with the 2 fF
+gate above.
+
+**Cross pairs of the order detector left open.** The first drawing of
+order_det named each latch output only by labels at the cross-pair gates.
+xschem names a wire only from a label on it, so the drain wires became nets of
+their own and the latches had no feedback. xschem reported the gate nets
+undriven and exited with code 10. Each output wire now carries its label.
+
+**A bias diode in the detector would have starved the divider.** icml carries
+100 uA for the divider's and the dummy's diodes. The detector has no diode of
+its own and takes their gate voltage, so the split stays even.
+
+**Detector drawn before the divider's bleeders.** The detector was drawn from
+the divider's latch before that latch gained its 17 uA output bleeders. Its
+clock coupling is the divider's, so it now carries the same bleeders.
 
 1.6 Loop filter and loop
 ------------------------
@@ -166,12 +427,17 @@ The third pole fell from 22.4 MHz to about 7 MHz and the margin collapsed. The
 design script now takes the varactor load, and the filter was redesigned with
 R3 = 7.04 kOhm, C3 = 0.10 pF, C1 = 43.3 pF and C2 = 0.26 pF.
 
-**Kvco is not the planned one (open).** The filter was redesigned for the
+**Kvco is not the planned one.** The filter was redesigned for the
 131 MHz/V that the qvco bench first read over 0.47 to 1.33 V, with its vctrl
-source resistor at twice its value. The tuning sweep and the loop bench's fit
-both read about 185 MHz/V near 4.8 GHz, so at the nominal trim code 01 the
-loop gain is about 1.28 times its design at tt. The filter and trim are to be
-re-centred once the model gives bandwidth and margin over every band.
+source resistor at twice its value. The fit runs of the loop bench read 201,
+147 and 189 MHz/V at the preset bands of tt, ss and ff, and the model gave
+4.38 MHz of bandwidth at tt (loopgain bench, Icp 223 uA), past the 4 MHz
+limit. The pump was re-centred rather than the filter. The UP source went from
+66 to 50 units, its trim device from 10 to 8 units and the DN source from six
+8 um to six 6 um units, so Icp falls to three quarters and the designed Icp·R1
+to 2.015 V (``tools/loop_filter_design.py --kvco 200 --icp 150`` gives the same
+filter within 3%, 2.88 MHz and 66°). The model now reads 3.13 MHz and 67° at
+tt (loopgain bench), and every pump row holds at tt, ss and ff.
 
 **Settled phase error past 50 ps.** The behavioural settling run first
 settled at -51 ps at tt, flat to 0.1 ps over its last ten cycles. Two causes
@@ -180,6 +446,31 @@ dummy node above), and the settling deck fed its behavioural feedback edge
 straight into the detector's flop through 1 kOhm and 10 fF, which read as
 about 19 ps more. The feedback edge now goes through the same kit driver as
 the reference, and the run settles at -24 ps at tt.
+
+**Settled error printed before the loop settled.** That -24 ps (feedback
+leading) stood against 10.9 ps of static offset from the pump bench at the
+same vctrl, and the error still moved by 2.3 ps over the last ten of its 150
+cycles. A run of 450 cycles ended at -15.4 ps, and two causes were found on
+the schematic at tt. The 0.5 ns phase step leaves a tail that decays with the
+loop's slow closed-loop pole beside the filter zero, in about 0.5 us, and
+after 1 us it still held about 8 ps. The replica amplifier's integrator is not
+that pole. The step's excursion on vout kicks its output by 36 mV, which
+recovers within about 0.3 us, and from then on it only follows the tail. The
+second cause was the run's 20 ps time step. Near lock, at the default trtol,
+the pump's net charge a cycle came out 0.9 fC above a run at 2 ps steps,
+about 4 ps of offset. The deck now sets trtol=1, which comes within 0.03 fC of
+the 2 ps steps. It also takes the settled error from a second run of 150
+cycles started in lock, after a run of 50 cycles with the 0.5 ns step for the
+correction. At tt the run reads -10.95 ps, the mean of its last ten cycles is
+0.03 ps from that of the ten before, and a run of 450 cycles in lock ends at
+-10.71 ps (bench closing, schematic, 266 s of CPU against 230 s before).
+
+The two figures now agree. The pump bench counts its offset positive when
+the feedback leads, and the settling run counts feedback less reference, so
+-10.95 ps there is 10.87 ps here. The settling run's feedback edge, a tanh
+through 50 Ohm, leaves its kit driver 5 to 6 ps after the reference edge
+leaves its own, but both edges are measured at the detector's inputs, so this
+skew does not enter the figure.
 
 **Detector started with DN set.** At ff the operating point of the detector
 came out with DN asserted, and a .nodeset on the flop outputs did not hold it
@@ -194,3 +485,185 @@ settled phase step of 150 reference cycles at 50 points an oscillator cycle
 the two-run scheme instead: a settling run with the oscillator and divider
 behavioural and fitted at the corner, and ten reference cycles of the whole
 transistor deck started in lock.
+
+1.7 Logic
+---------
+
+**Reversed starts miscounted by the model (open).** The model counts every
+change of the oscillator enable as a start, so a run asked for three or four
+reversed starts gets two. The logic then finds the wanted order on its third
+start, and the logic bench's cases of three and four reversed starts (six
+checks) stay as misses until the model counts rising edges only. The case of
+one reversed start passes. Run: logic bench, model, tt parameters.
+
+**Monitor cases too long on the model.** The model advances its loop filter
+32 times a reference period and costs about 0.5 s of CPU for each simulated
+microsecond with the loop closed. Sixteen detection onsets taken one after
+another, each followed by a new lock, would have needed about 0.8 ms of
+simulated time. The detection, drift, offset and phase-sweep cases therefore
+run on 21 copies of the logic that watch the model's clk and tap, each
+through its own frequency error or delay, and drive nothing. Their searches
+count the same tap as the driving logic, so all of them lock in the same
+cycle, and every onset is measured inside the 20-window hold. The bench
+still takes 5 to 6 minutes of CPU, against the 2 minutes planned, and
+most of it is the hold and the six searches of the count-error case.
+
+**Icarus limits in the testbenches.** Icarus 13 took the wrong branch of a
+case statement on a string, so the logic testbench picks its case with if
+and else. It also rejected a genvar declared in the loop header when that
+genvar indexed an output port's bit-select, so the genvar is declared before
+the loop.
+
+1.8 Model
+---------
+
+**Filter tick too slow in Icarus.** Icarus spends about a microsecond a
+statement, and the first filter update, which rebuilt its modes from node
+voltages at every tick, took 110 us, so 20 us of loop cost 15 s of CPU. The
+filter now keeps its modal state with the tick's decays computed once (24 us
+a tick), and passes vctrl on only when it moves by more than 1 uV (under
+200 Hz of the oscillator). The same run takes about 6 s.
+
+**Pump range check fired during acquisition.** The check of the pump's range
+at each pulse first read vout and then vctrl, and both leave 0.35 to 1.45 V
+for a few cycles after hold is released, because Icp·R1 (2.7 V) exceeds the
+supply. The check now reads the C1 node, where both return between pulses.
+
+**Tap counter unknown after reset.** The lock testbench declared rst_n with
+an initial value of 0, so no falling edge reached the asynchronous resets and
+the band search counted unknowns. The testbench now assigns rst_n in an
+initial block.
+
+**Start-up races on test inputs.** Blocks that took the start-up plusargs
+through ports from the top read them before the top had set them, and the
+divider started without its preset phase. Each block now reads its own
+plusargs, and a change to an unknown enable neither starts nor stops a block.
+
+**Step agreement set by the transistor run's first cycle.** The loop bench
+compares the model, built from its own fit and block runs as the step subset
+of the parameters, with the ten-cycle transistor run on the same step. The
+model stayed within 11.3% of the step at tt (band 13 preset at 0.94 V),
+11.7% at ss (band 9 at 0.98 V) and 8.7% at ff (band 18 at 0.94 V), from the
+loop bench on the schematic and the model. Most of the difference arises in
+the first reference cycle. At tt the transistor run places its first
+reference edge 0.34 ns after the start, while the oscillator still grows from
+its initial condition, and vctrl has already risen 19 mV above the lock
+voltage (11 mV at ss). The transistor error then fell by 22 ps in that cycle
+at tt where the model's fell by 9 ps, and rose by 28 ps at ss where the
+model's fell by 5 ps. Over the next nine cycles both fall at nearly the same
+rate. With the model's Kvco or pump current 1.2 times its measured value, or
+twice its vctrl load, the largest difference became 3.5% to 20% at tt and 11%
+to 13% at ss, while a reset pulse of 60 ps and a divider delay 100 ps longer
+moved it by less than 0.1%. No parameter was changed, since the cause lies in
+the transistor run's start and not in the model.
+
+**ISF read against a fitted line.** The first ISF run kicked one oscillator
+and read each phase step against a line fitted to its crossings before the
+first kick. The oscillator was still settling from its start-up, and a drift
+of 1 MHz over a six-cycle kick slot moves the phase as much as a 4 fC kick
+does. A steady drift also reads as a false mean of the ISF, which sets the
+flicker upconversion. The run now carries an unkicked twin of the oscillator,
+and every step is read against the twin's crossings.
+
+**Hard start of the ISF run.** An initial tank voltage of 0.45 V a side drove
+over 100 mA through the coil at time zero, and the run stopped on a time step
+too small. The run now starts from 0.1 V a side, as the band sweep does.
+
+**Slow steps in the band sweep.** The sweep first waited 0.5 ns after each
+code step, and code 24 read 120 MHz high. A step of bit 3 or 4 needs about
+0.7 ns more before its switch pulls the large bottom plates down, so those
+steps now wait longer. The 1 kOhm control source with about 1.5 pF of
+varactor load, and the varactor gates' own recovery of about 2 ns, left the
+fine curve 1 to 8 MHz short of its settled values. The source is now 100 Ohm,
+and each fine point is fitted with an exponential approach to its final
+frequency.
+
+**QVCO part of the blocks bench too slow for CI.** The QVCO part took about
+2,060 s of CPU at tt, with the band sweep at 859 s, the coupling ratios at
+314 s, the ISF at 879 s and .noise at 14 s. The loaded oscillator path costs
+32 to 37 ms a time step (2,459 equations), and the sweep stepped all 64
+settings. The sweep now measures 11 codes at both ends of the control range.
+They are each bit alone (1, 2, 4, 8 and 16), codes 0 and 31, and both sides
+of the carries of bits 3 and 4 (7 and 8, 15 and 16, 23 and 24). At each end
+1/f² is fitted as a constant plus one capacitance a bit, and the fit fills
+the other 21 codes, while a measured code keeps its measured pair. The range
+comes from codes 31 and 0 as measured, the worst carry of bits 3 and 4 is
+always a measured pair, and the bench prints the fit's largest residual and
+whether the smallest overlap of the whole table fell on a measured pair. The
+deck places the fine curve from a prediction of each bit alone, so the
+script accepts its code while that code's centre lies within 2 MHz plus the
+fit's largest residual of the nearest. The current and amplitude of a fitted
+code are interpolated between measured codes.
+
+The fit was first checked against the last 64-setting sweep of the same
+netlist (blocks bench deck, tt, schematic). Fitted to its 11 codes, it came
+within 6.8 MHz of the other 21 codes (2.4 MHz rms) and gave the same
+smallest overlap, 119.1 MHz at codes 15 and 16, and the same locking code 12.
+The sweep went from 859 s to 498 s of CPU (scratch run of the QVCO part on
+the blocks bench's tt header, schematic). The table below compares the
+figures of the two sweeps.
+
+=======================================  ====================  ====================
+Figure                                   64 settings           22 settings
+=======================================  ====================  ====================
+lowest frequency, code 31                4.2728 GHz            4.2721 GHz
+highest frequency, code 0                5.2396 GHz            5.2312 GHz
+smallest overlap                         119.1 MHz, 15 and 16  112.9 MHz, 30 and 31
+smallest overlap of a measured pair      119.1 MHz, 15 and 16  118.5 MHz, 15 and 16
+locking code                             12                    11
+largest fit residual                                           4.5 MHz
+CPU                                      859 s                 498 s
+=======================================  ====================  ====================
+
+The smallest overlap of the shorter sweep falls at codes 30 and 31, where
+code 30 is fitted, and the 64-setting sweep read 122.2 MHz there.
+
+**Band readings depend on the sweep's history (open).** The same code read
+differently in the two sweeps above. At the high end of the control range
+the 22-setting sweep read 5 to 12 MHz lower, and the codes just after a step
+of bit 3 or 4 (8, 16 and 24) read 3 to 7 MHz lower at the low end. After a
+vctrl step or a step of the large bits the frequency still moves for tens of
+nanoseconds, beyond the 4 ns and 0.8 ns waits, so each reading depends on
+how long ago the last such step came. The longer sweep had the same error
+at other codes. The locking code moved from 12 to 11 with it. The waits are
+to be set from a run that holds one code for about 100 ns after each kind of
+step.
+
+**Twin-free ISF read (rejected).** A run with one oscillator and no twin
+took 492 s of CPU against 879 s. It read each kick against the oscillator's
+own phase, a cubic in the cycle count fitted to the settled crossings before
+every kick together with one step a kick, and its first kick waited 28
+cycles more for the start-up drift to fall below about 0.2 MHz a slot.
+Against the twin on the last twin run, the same read gave Γrms 0.610 for the
+twin's 0.602 and Γdc -0.015 for the twin's -0.005. Evenly spaced kicks with
+a constant mean step look the same as a frequency offset, so Γdc is hardly
+observable without a reference. On the new run Γdc ranged from -0.076 to
+0.054 and Γrms from 0.573 to 0.602 with the fit's order (2 to 6) and the
+first kick used (scratch runs, tt, schematic), so the twin was kept.
+
+1.9 Crossings
+-------------
+
+Each block's shortest bench was run once at the crossings of
+``crossings/crossings.toml`` on the schematics (``make crossings``, record in
+``doc/crossings.rst``). The failures below are open and stand in
+``signoff/pending``.
+
+**Divider at ss and -40 °C (open).** The divider counts exactly at no rate
+of its sweep, where ss at 105 °C reaches 2.59 GHz at the first TSPC. With res
+and cap low at ss it counts at no rate up to 2.24 GHz, and at ff, 105 °C and
+1.71 V its release check fails with 10 input cycles to the first edge
+against 4 at tt. The cause has not been found yet.
+
+**Order detector at ss and -40 °C (open).** order_ok stays low in both
+orders, and the QVCO restarted through en_vco swings only 17 mV at the end
+of the bench's window.
+
+**Output buffer at ss and -40 °C (open).** A 0.2 V input does not toggle the
+chain, so the bench gives no figures there.
+
+**Icp·R1 at ff, 105 °C and 1.71 V (open).** Icp·R1 is 9.8% below its design,
+past the ±8% of the pump row.
+
+The node-range rows of the divider and the buffers miss at the crossings as
+they do at the CI corners, and every other row of these benches held.

@@ -55,22 +55,24 @@ is named, and its row stands in ``signoff/pending``.
      - Serious
      - The search window is 512 reference cycles, so the worst landing is
        about 52 MHz off.
-     - Row lock_time at every corner and a logic bench case with a one-count
-       error at each search step (logic and model, pending).
+     - Row lock_time at every corner (blocks bench) and the logic bench's
+       case with a one-count error at each search step, which lands within
+       reach.
    * - R5
      - A loop railed 10 MHz short reads 1,021.9 counts a window, inside ±3,
        while the detector slips cycles.
      - Serious
      - Locked needs a window within ±1 of 1,024 and then a running difference
        within ±3. Four windows without lock set cal_fail.
-     - Logic bench case with a 0.2% offset, row monitor_quiet (logic,
-       pending).
+     - Logic bench case with a 0.2% offset, which never reads locked and ends
+       in cal_fail, and row monitor_quiet.
    * - R6
      - A missing reference stops clk, so the monitor freezes with locked set.
      - Serious
      - A toggle flop on clk is watched from the tap domain, and 15 tap cycles
        without a change clear locked and set lol.
-     - Logic bench case that stops the reference in lock (logic, pending).
+     - Logic bench cases that stop the reference in lock and during the
+       search. Locked clears 0.22 µs after the reference stops.
    * - R7
      - A first TSPC that drops pulses at a fast trial code makes the band look
        slow and drives the search to code 0.
@@ -93,7 +95,7 @@ is named, and its row stands in ``signoff/pending``.
 ============================
 
 A second reading of the plan raised three more cases. Each was run on the
-schematic at the shortest bench that shows it, and each held.
+schematic at the shortest bench that shows it, and each held at the time.
 
 .. list-table::
    :header-rows: 1
@@ -110,11 +112,12 @@ schematic at the shortest bench that shows it, and each held.
        4.625 GHz with 0.87 V amplitude, against 4.763 GHz and 0.96 V in the
        wanted mode. The loop would lock on it and clk_q would lead clk_i.
      - Serious
-     - Open. A flip-flop that samples Q on the rising edge of I gives the
-       order, and the sequencer restarts the oscillator until it reads the
-       wanted order, before the band search.
-     - A QVCO bench case seeded in the reversed order at every corner
-       (pending).
+     - Two CML flip-flops give the order, the sequencer restarts the
+       oscillator until it reads the wanted order, and a start-up kick makes
+       the wanted order the one reached from rest.
+     - Bench ``order``, rows order_detect and order_start at every corner,
+       and the logic bench's reversed-start cases. At ss and -40 °C the
+       detector does not work (crossing run, pending).
    * - R10
      - No row observed clk_i and clk_q, so dead or skewed output buffers would
        pass while the loop, taken ahead of the buffers, still locked. At ss a
@@ -134,7 +137,136 @@ schematic at the shortest bench that shows it, and each held.
        started cold and warmed without a reset leaves the flat part of the
        tuning curve and can rail.
      - Serious
-     - Open. The search is to keep whichever of the two bracketing codes
-       counted nearer the target, and the band span is to be sized for the
-       measured drift, or the monitor is to recalibrate on loss of lock.
-     - A drift bench at fixed code over temperature and supply (pending).
+     - The search keeps whichever bracketing code counted nearer the target,
+       the varactor bias tracks temperature and not vdd, and the monitor
+       recalibrates on loss of lock as a fallback.
+     - Bench ``drift``, row drift_margin at every corner, missed at ff
+       (pending).
+
+3 Review of the first loop
+==========================
+
+The first loop was read as netlists, benches and waveforms, run once in CI
+from a clean clone, and measured on its own QVCO bench. Each case below was
+shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R12
+     - At W2/W1 = tan Δφ = 0.126 six mismatch samples of the QVCO at tt gave
+       a quadrature lag of 86.9° to 91.5°, σ = 2.2°. Adding 0.5% to one
+       tank's capacitance moved it 3.6°.
+     - Serious
+     - Open. A lag equal in the W1 and W2 gate paths raises Δφ so that
+       m = tan Δφ is about 0.5 with the current still on resonance.
+     - Row quadrature on 10 samples a corner, and the gain cell's
+       current_phase row (pending).
+   * - R13
+     - The leaf schematics were written by a program from tables, so a
+       clean build regenerated them and the tables were the real source.
+     - Serious
+     - The writer and the tables are removed. Each leaf is an xschem
+       schematic drawn as a circuit with its reasons beside the devices.
+     - No writer or table in the tree. The TSPC fault patches the schematic.
+   * - R14
+     - The settling run at tt ended at -24 ps where the pump bench gives
+       10.9 ps at the same vctrl, and its error still moved from -50 to
+       -24 ps between 0.3 and 1 µs.
+     - Moderate
+     - The step's own tail, about 0.5 µs with the slow pole beside the
+       filter zero, and 0.9 fC a cycle of false pump charge from the default
+       trtol. The settling run now takes its settled figures from 150
+       cycles started in lock with trtol = 1, after 50 cycles of the step
+       for the correction, and prints the change of the last ten cycles
+       against the ten before. It reads -10.95 ps at tt, against the pump
+       bench's 10.87 ps of offset counted the other way.
+     - Rows lock_typical, lock_corners and lock_hold.
+   * - R15
+     - The varactor bias taps were 0.72 and 0.39 of vdd, so supply pushing
+       was about 117 MHz/V.
+     - Moderate
+     - The taps come from a PMOS LVT diode over two PNPs fed by a mirrored
+       reference, so they fall with temperature and barely follow vdd. The
+       drift between the four ends is 20.3, 8.8 and 28.0 MHz at tt, ss and
+       ff, of which 4.7, 3.3 and 5.6 MHz come from the supply.
+     - Bench ``drift``, row drift_margin at every corner.
+   * - R16
+     - At ss a 0.2 V input did not toggle the output buffer, while the QVCO
+       gives about 0.48 V a side at tt.
+     - Moderate
+     - The buffer chain's NMOS are LVT and the first three stages wider, so
+       a 0.2 V input toggles it at ss (0.24 V did before). At ss and -40 °C
+       it still does not toggle (crossing run, pending).
+     - Row clock_levels at every corner, and the qvco_mm bench (pending).
+   * - R17
+     - The loop bench's preset codes and control voltages were constants
+       read by hand from the QVCO bench.
+     - Moderate
+     - The fit run derives the lock voltage, and a lock voltage more than
+       0.1 V from the preset or outside 0.5 to 1.3 V fails the bench.
+     - Bench ``loop`` and its preset test in ``tests/test_loop.py``.
+
+4 Review of the change
+======================
+
+The changes of section 3 went to one more reviewer with the specification
+and the plan, who worked the cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R18
+     - At m = 0.4 the QVCO's share scaled from 2.2° is 0.69°, and buffers
+       matched to 0.3 ps σ add 0.52°, 0.87° in all. Thirty fixed samples
+       would fail about 17% of the time.
+     - Serious
+     - Open. m about 0.5, buffers matched to 0.2 ps σ, and 30 samples a
+       corner outside CI.
+     - Bench qvco_mm, errors at the tanks and at the buffers apart
+       (pending).
+   * - R19
+     - A single order flip-flop clocked by Q and sampling I loaded I with
+       about 4 fF more than Q, some 0.6° of systematic error.
+     - Serious
+     - The order detector is two CML flip-flops of the divider's latch, Q
+       sampling I and I sampling Q inverted, beside the Q-side dummy
+       divider, so I and Q each carry one clock and one data load. The
+       nominal quadrature error at the buffer outputs in the loop bench is
+       about -0.12°.
+     - Bench ``order``, rows order_detect and order_start at every corner.
+   * - R20
+     - Calibrated at -40 °C and landed 34.8 MHz off, the loop at 105 °C
+       needs 92.8 MHz of reach, 30 MHz past the range where Kvco holds
+       ±10%.
+     - Serious
+     - Open at ff. The varactor bias tracks temperature, and the drift bench
+       reports the margin left after the 35 MHz landing and the worst drift:
+       +0.2 MHz at tt, +6.3 MHz at ss and -8.7 MHz at ff. The model's drift
+       case (calibrated at -40 °C, ramped to 105 °C and back) holds lock on
+       design values and is not yet fed by the blocks bench.
+     - Bench ``drift`` (row drift_margin) and the model's drift case.
+   * - R21
+     - A reference-loss toggle on every clk edge, sampled on tap at a fixed
+       phase in lock, can read one edge and miss the other and set lol.
+     - Moderate
+     - The flop changes state every fourth clk edge.
+     - Logic bench case sweeping the tap phase over one clk period.
+   * - R22
+     - The drift bench covered one diagonal of temperature and supply, where
+       the other reads 79 MHz against 37 MHz.
+     - Moderate
+     - The drift bench runs all four ends and reports the worst pair.
+     - Bench ``drift``.

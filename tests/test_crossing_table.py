@@ -35,7 +35,12 @@ def test_rows_keep_signoffs_status(tmp_path):
     assert rows[1][5] == "missed on the schematic"
 
 
-@pytest.mark.parametrize("last_line, table", [("exit 1", TABLE), ("exit 0", None), ("", TABLE)])
+def test_missed_row_keeps_its_run(tmp_path):
+    rows = list(crossing_table.rows(run_folder(tmp_path, "ss_cold", "divider", "exit 1")))
+    assert [row[5] for row in rows] == ["met on the schematic", "missed on the schematic"]
+
+
+@pytest.mark.parametrize("last_line, table", [("exit 1", None), ("exit 0", None), ("", TABLE)])
 def test_unfinished_run_is_listed_as_failed(tmp_path, last_line, table):
     rows = list(crossing_table.rows(run_folder(tmp_path, "ff_hot_low", "pump", last_line, table)))
     assert rows == [("ff_hot_low", "pump", "run did not finish, see its log", "", "", "failed")]

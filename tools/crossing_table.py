@@ -5,7 +5,8 @@
 """Usage: crossing_table.py RUN_FOLDER... > doc/crossings.rst
 
 Each RUN_FOLDER is build/crossings/CORNER/BENCH, holding the log of one
-`signoff sim` run, ending in a line "exit N", and its out/spec/table.md. The status of each row is
+`signoff sim` run, ending in a line "exit N", and its out/spec/table.md. A
+run that missed a row exits 1 and still has its table. The status of each row is
 signoff's own, copied as it stands.
 """
 
@@ -46,7 +47,7 @@ def rows(folder):
     table = os.path.join(folder, "out", "spec", "table.md")
     log = os.path.join(folder, "run.log")
     lines = open(log).read().splitlines() if os.path.exists(log) else []
-    if not lines or lines[-1] != "exit 0" or not os.path.exists(table):
+    if not lines or not lines[-1].startswith("exit ") or not os.path.exists(table):
         yield corner, bench, "run did not finish, see its log", "", "", "failed"
         return
     for line in open(table).read().splitlines()[2:]:

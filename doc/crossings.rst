@@ -1,0 +1,603 @@
+.. ----------------------------------------------------------------------------
+.. crossings.rst    block benches at the crossings, written by tools/crossing_table.py
+.. ----------------------------------------------------------------------------
+
+=======================
+grillquad crossing runs
+=======================
+
+1 Runs
+======
+
+Each block's shortest bench was run once outside CI at the crossings that the
+specification's ranges allow, by ``make crossings`` on the schematics. The
+corners are defined in ``crossings/crossings.toml``. This file is written by
+``tools/crossing_table.py`` from those runs, and each status below is the one
+``signoff sim`` gave. A run that did not finish is listed as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 40 14 10 12
+
+   * - Corner
+     - Bench
+     - Row
+     - Limit
+     - Figure
+     - Status
+   * - ff_hot_low
+     - bias
+     - 1 where the beta multiplier starts on a slow supply ramp (bias bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - ff_hot_low
+     - bias
+     - 1 where the bias restarts after en is dropped and raised again (bias bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - ff_hot_low
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.68
+     - 0 GHz
+     - missed on the schematic
+   * - ff_hot_low
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.54
+     - 0 GHz
+     - missed on the schematic
+   * - ff_hot_low
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.85
+     - 0 GHz
+     - missed on the schematic
+   * - ff_hot_low
+     - divider
+     - highest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
+     - at most 1.95
+     - 1.8021 V
+     - met on the schematic
+   * - ff_hot_low
+     - divider
+     - lowest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
+     - at least 0
+     - -0.22464 V
+     - missed on the schematic
+   * - ff_hot_low
+     - order
+     - 1 where order_ok is low with the QVCO kicked into the reversed order and high after the restart in the wanted order (order bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - ff_hot_low
+     - order
+     - 1 where a restart through en_vco from a decayed tank reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - ff_hot_low
+     - outbuf
+     - highest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
+     - at most 1.95
+     - 1.8052 V
+     - met on the schematic
+   * - ff_hot_low
+     - outbuf
+     - lowest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
+     - at least 0
+     - -0.04542 V
+     - missed on the schematic
+   * - ff_hot_low
+     - pump
+     - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
+     - at least -8, at most 8
+     - -9.7672 %
+     - missed on the schematic
+   * - ff_hot_low
+     - pump
+     - UP less DN current over their mean at vout = 0.9 V (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 0.77523 %
+     - met on the schematic
+   * - ff_hot_low
+     - pump
+     - static phase offset of detector and pump with vout at 0.81 V, the lock point at tt, a share of the 50 ps settled phase error (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 13.914 ps
+     - met on the schematic
+   * - ff_hot_low
+     - pump
+     - static phase offset of detector and pump with vout at 0.6 V (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 13.14 ps
+     - met on the schematic
+   * - ff_hot_low
+     - pump
+     - static phase offset of detector and pump with vout at 1.1 V (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 12.457 ps
+     - met on the schematic
+   * - ff_passives_high
+     - bias
+     - 1 where the beta multiplier starts on a slow supply ramp (bias bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - ff_passives_high
+     - bias
+     - 1 where the bias restarts after en is dropped and raised again (bias bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - ff_passives_high
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.68
+     - 3.2053 GHz
+     - met on the schematic
+   * - ff_passives_high
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.54
+     - 3.2053 GHz
+     - met on the schematic
+   * - ff_passives_high
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.85
+     - 3.2053 GHz
+     - met on the schematic
+   * - ff_passives_high
+     - divider
+     - highest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
+     - at most 1.95
+     - 2.0459 V
+     - missed on the schematic
+   * - ff_passives_high
+     - divider
+     - lowest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
+     - at least 0
+     - -0.24418 V
+     - missed on the schematic
+   * - ff_passives_high
+     - order
+     - 1 where order_ok is low with the QVCO kicked into the reversed order and high after the restart in the wanted order (order bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - ff_passives_high
+     - order
+     - 1 where a restart through en_vco from a decayed tank reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - ff_passives_high
+     - outbuf
+     - highest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
+     - at most 1.95
+     - 2.0029 V
+     - missed on the schematic
+   * - ff_passives_high
+     - outbuf
+     - lowest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
+     - at least 0
+     - -0.068933 V
+     - missed on the schematic
+   * - ff_passives_high
+     - pump
+     - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
+     - at least -8, at most 8
+     - 4.9516 %
+     - met on the schematic
+   * - ff_passives_high
+     - pump
+     - UP less DN current over their mean at vout = 0.9 V (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 3.5459 %
+     - met on the schematic
+   * - ff_passives_high
+     - pump
+     - static phase offset of detector and pump with vout at 0.81 V, the lock point at tt, a share of the 50 ps settled phase error (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 18.599 ps
+     - met on the schematic
+   * - ff_passives_high
+     - pump
+     - static phase offset of detector and pump with vout at 0.6 V (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 15.851 ps
+     - met on the schematic
+   * - ff_passives_high
+     - pump
+     - static phase offset of detector and pump with vout at 1.1 V (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 17.584 ps
+     - met on the schematic
+   * - ss_cold
+     - bias
+     - 1 where the beta multiplier starts on a slow supply ramp (bias bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - ss_cold
+     - bias
+     - 1 where the bias restarts after en is dropped and raised again (bias bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - ss_cold
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.68
+     - 0 GHz
+     - missed on the schematic
+   * - ss_cold
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.54
+     - 0 GHz
+     - missed on the schematic
+   * - ss_cold
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.85
+     - 0 GHz
+     - missed on the schematic
+   * - ss_cold
+     - divider
+     - highest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
+     - at most 1.95
+     - 1.7395 V
+     - met on the schematic
+   * - ss_cold
+     - divider
+     - lowest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
+     - at least 0
+     - -0.0054107 V
+     - missed on the schematic
+   * - ss_cold
+     - order
+     - 1 where order_ok is low with the QVCO kicked into the reversed order and high after the restart in the wanted order (order bench, schematic)
+     - at least 1
+     - 0
+     - missed on the schematic
+   * - ss_cold
+     - order
+     - 1 where a restart through en_vco from a decayed tank reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, schematic)
+     - at least 1
+     - 0
+     - missed on the schematic
+   * - ss_cold
+     - outbuf
+     - highest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
+     - at most 1.95
+     - V
+     - not measured
+   * - ss_cold
+     - outbuf
+     - lowest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
+     - at least 0
+     - V
+     - not measured
+   * - ss_cold
+     - pump
+     - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
+     - at least -8, at most 8
+     - -1.5796 %
+     - met on the schematic
+   * - ss_cold
+     - pump
+     - UP less DN current over their mean at vout = 0.9 V (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 0.64028 %
+     - met on the schematic
+   * - ss_cold
+     - pump
+     - static phase offset of detector and pump with vout at 0.81 V, the lock point at tt, a share of the 50 ps settled phase error (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 3.2234 ps
+     - met on the schematic
+   * - ss_cold
+     - pump
+     - static phase offset of detector and pump with vout at 0.6 V (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 5.0884 ps
+     - met on the schematic
+   * - ss_cold
+     - pump
+     - static phase offset of detector and pump with vout at 1.1 V (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 9.7121 ps
+     - met on the schematic
+   * - ss_passives_low
+     - bias
+     - 1 where the beta multiplier starts on a slow supply ramp (bias bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - ss_passives_low
+     - bias
+     - 1 where the bias restarts after en is dropped and raised again (bias bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - ss_passives_low
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.68
+     - 0 GHz
+     - missed on the schematic
+   * - ss_passives_low
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.54
+     - 0 GHz
+     - missed on the schematic
+   * - ss_passives_low
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.85
+     - 0 GHz
+     - missed on the schematic
+   * - ss_passives_low
+     - divider
+     - highest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
+     - at most 1.95
+     - 1.73 V
+     - met on the schematic
+   * - ss_passives_low
+     - divider
+     - lowest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
+     - at least 0
+     - -0.0044058 V
+     - missed on the schematic
+   * - ss_passives_low
+     - order
+     - 1 where order_ok is low with the QVCO kicked into the reversed order and high after the restart in the wanted order (order bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - ss_passives_low
+     - order
+     - 1 where a restart through en_vco from a decayed tank reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - ss_passives_low
+     - outbuf
+     - highest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
+     - at most 1.95
+     - 1.8353 V
+     - met on the schematic
+   * - ss_passives_low
+     - outbuf
+     - lowest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
+     - at least 0
+     - -0.060387 V
+     - missed on the schematic
+   * - ss_passives_low
+     - pump
+     - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
+     - at least -8, at most 8
+     - -6.9718 %
+     - met on the schematic
+   * - ss_passives_low
+     - pump
+     - UP less DN current over their mean at vout = 0.9 V (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - -0.18558 %
+     - met on the schematic
+   * - ss_passives_low
+     - pump
+     - static phase offset of detector and pump with vout at 0.81 V, the lock point at tt, a share of the 50 ps settled phase error (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 9.498 ps
+     - met on the schematic
+   * - ss_passives_low
+     - pump
+     - static phase offset of detector and pump with vout at 0.6 V (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 12.81 ps
+     - met on the schematic
+   * - ss_passives_low
+     - pump
+     - static phase offset of detector and pump with vout at 1.1 V (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 7.1079 ps
+     - met on the schematic
+   * - tt_passives_high
+     - bias
+     - 1 where the beta multiplier starts on a slow supply ramp (bias bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - tt_passives_high
+     - bias
+     - 1 where the bias restarts after en is dropped and raised again (bias bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - tt_passives_high
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.68
+     - 3.2053 GHz
+     - met on the schematic
+   * - tt_passives_high
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.54
+     - 3.2053 GHz
+     - met on the schematic
+   * - tt_passives_high
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.85
+     - 3.2053 GHz
+     - met on the schematic
+   * - tt_passives_high
+     - divider
+     - highest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
+     - at most 1.95
+     - 1.9498 V
+     - met on the schematic
+   * - tt_passives_high
+     - divider
+     - lowest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
+     - at least 0
+     - -0.21808 V
+     - missed on the schematic
+   * - tt_passives_high
+     - order
+     - 1 where order_ok is low with the QVCO kicked into the reversed order and high after the restart in the wanted order (order bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - tt_passives_high
+     - order
+     - 1 where a restart through en_vco from a decayed tank reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - tt_passives_high
+     - outbuf
+     - highest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
+     - at most 1.95
+     - 1.9187 V
+     - met on the schematic
+   * - tt_passives_high
+     - outbuf
+     - lowest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
+     - at least 0
+     - -0.06533 V
+     - missed on the schematic
+   * - tt_passives_high
+     - pump
+     - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
+     - at least -8, at most 8
+     - -0.38249 %
+     - met on the schematic
+   * - tt_passives_high
+     - pump
+     - UP less DN current over their mean at vout = 0.9 V (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 0.98749 %
+     - met on the schematic
+   * - tt_passives_high
+     - pump
+     - static phase offset of detector and pump with vout at 0.81 V, the lock point at tt, a share of the 50 ps settled phase error (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 10.591 ps
+     - met on the schematic
+   * - tt_passives_high
+     - pump
+     - static phase offset of detector and pump with vout at 0.6 V (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 10.239 ps
+     - met on the schematic
+   * - tt_passives_high
+     - pump
+     - static phase offset of detector and pump with vout at 1.1 V (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 9.7507 ps
+     - met on the schematic
+   * - tt_passives_low
+     - bias
+     - 1 where the beta multiplier starts on a slow supply ramp (bias bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - tt_passives_low
+     - bias
+     - 1 where the bias restarts after en is dropped and raised again (bias bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - tt_passives_low
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.68
+     - 3.2053 GHz
+     - met on the schematic
+   * - tt_passives_low
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.54
+     - 3.2053 GHz
+     - met on the schematic
+   * - tt_passives_low
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
+     - at least 2.85
+     - 3.2053 GHz
+     - met on the schematic
+   * - tt_passives_low
+     - divider
+     - highest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
+     - at most 1.95
+     - 1.9498 V
+     - met on the schematic
+   * - tt_passives_low
+     - divider
+     - lowest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
+     - at least 0
+     - -0.21781 V
+     - missed on the schematic
+   * - tt_passives_low
+     - order
+     - 1 where order_ok is low with the QVCO kicked into the reversed order and high after the restart in the wanted order (order bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - tt_passives_low
+     - order
+     - 1 where a restart through en_vco from a decayed tank reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
+   * - tt_passives_low
+     - outbuf
+     - highest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
+     - at most 1.95
+     - 1.9233 V
+     - met on the schematic
+   * - tt_passives_low
+     - outbuf
+     - lowest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
+     - at least 0
+     - -0.064974 V
+     - missed on the schematic
+   * - tt_passives_low
+     - pump
+     - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
+     - at least -8, at most 8
+     - -0.94725 %
+     - met on the schematic
+   * - tt_passives_low
+     - pump
+     - UP less DN current over their mean at vout = 0.9 V (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 1.4933 %
+     - met on the schematic
+   * - tt_passives_low
+     - pump
+     - static phase offset of detector and pump with vout at 0.81 V, the lock point at tt, a share of the 50 ps settled phase error (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 10.132 ps
+     - met on the schematic
+   * - tt_passives_low
+     - pump
+     - static phase offset of detector and pump with vout at 0.6 V (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 11.204 ps
+     - met on the schematic
+   * - tt_passives_low
+     - pump
+     - static phase offset of detector and pump with vout at 1.1 V (detector and pump bench, schematic)
+     - at least -40, at most 40
+     - 9.7847 ps
+     - met on the schematic
