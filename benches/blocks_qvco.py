@@ -56,9 +56,6 @@ KICK_CYCLES    = 5
 ISF_STEPS      = 200
 ISF_START      = 3.5e-9
 SETTLED_CYCLES = 2
-QUIET_CYCLES   = 28
-LEAD_CYCLES    = 4
-DRIFT_ORDER    = 3
 
 # noise analysis, bias points over one cycle
 BIAS_POINTS = 12
@@ -275,10 +272,6 @@ def sweep_schedule(code_order):
         settings.append((code, vctrl, now, now + wait + COUNT))
         now += wait + COUNT
     return settings
-
-
-def gray(count):
-    return [index ^ (index >> 1) for index in range(count)]
 
 
 def pwl(points):
@@ -675,7 +668,7 @@ def kick_times(period, start):
 
 
 def isf_deck(vdd, pins, code, vctrl, period, charge):
-    first = ISF_START + QUIET_CYCLES * period
+    first = ISF_START + (SETTLED_CYCLES + 1) * period
     kicks = kick_times(period, first)
     stop = kicks[-1] + (KICK_CYCLES + 1) * period
     peak = 2 * charge / KICK_WIDTH
@@ -685,76 +678,67 @@ def isf_deck(vdd, pins, code, vctrl, period, charge):
     lines = preamble("grillquad QVCO impulse sensitivity") + [path_copy()[0], core_copy()]
     lines += ["", "* supplies", f"vsupply vdd 0 {vdd}", f"vbench vbnch 0 {vdd}", ""]
     lines += path_instance("xcore", vdd, code, vctrl, cell="core_probe", pins=pins)
-    lines += ["", "* differential charge kicks into the I tank",
+    lines += [""] + path_instance("xtwin", vdd, code, vctrl, cell="core_probe", pins=pins, prefix="twin_")
+    lines += ["", "* differential charge kicks into the I tank of one of the twins",
               f"ikick i_n i_p pwl({' '.join(points)})", ""]
     tick = 1 / (TARGET_HZ * ISF_STEPS)
-    saved = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"]
-    lines += [f".ic v(i_p)={vdd / 2 + 0.1:.3f} v(i_n)={vdd / 2 - 0.1:.3f}",
+    saved = ["v(i_p)", "v(i_n)", "v(twin_i_p)", "v(twin_i_n)", "v(twin_q_p)", "v(twin_q_n)"]
+    lines += [f".ic v(i_p)={vdd / 2 + 0.1:.3f} v(i_n)={vdd / 2 - 0.1:.3f}"
+              f" v(twin_i_p)={vdd / 2 + 0.1:.3f} v(twin_i_n)={vdd / 2 - 0.1:.3f}",
               ".options method=trap", ".save " + " ".join(saved), ".control", "set filetype=binary",
               f"tran {tick:.5g} {stop:.6g} 0 {tick:.5g}", "rusage all",
               "write isf.raw " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n", kicks
 
 
-def isf_from_edges(edges, kicks, charge, qmax):
-    """ISF from the rising crossings of one kicked oscillator.
+def isf_from_edges(edges, reference, kicks, charge, qmax):
+    """ISF from the rising crossings of a kicked oscillator and its unkicked twin.
 
-    The settled crossings before each kick fix the oscillator's own
-    unkicked phase. One least-squares fit takes every settled crossing as a
-    smooth phase (a polynomial in the cycle count, which follows the last of
-    the start-up drift) plus one time shift for each kick, so each kick's
-    phase step is read against the phase extrapolated from the cycles before
-    it. Before the first kick only the last LEAD_CYCLES are used. A crossing
-    that comes early is a phase advance, which is positive. The kick's phase
-    is counted from the last rising crossing before it.
+    Each crossing of the kicked oscillator is paired with the nearest one of
+    the twin. A kick's phase step is the mean offset over the settled cycles
+    just before the next kick, less the same just before this kick. A
+    crossing that comes early is a phase advance, which is positive. The
+    kick's phase is counted from the kicked oscillator's own last rising
+    crossing before it, since earlier kicks have moved it from the twin.
     """
     edges = np.asarray(edges, dtype=float)
+    reference = np.asarray(reference, dtype=float)
     kicks = np.asarray(kicks, dtype=float)
     if kicks.size < 2 or np.any(np.diff(kicks) <= 0):
         raise MeasureError("kicks must be at least two, in time order")
-    if edges.size < 3:
+    if reference.size < 3 or edges.size < 3:
         raise MeasureError("too few crossings for the ISF")
-    before = edges[edges < kicks[0]]
-    if before.size < LEAD_CYCLES:
-        raise MeasureError(f"fewer than {LEAD_CYCLES} crossings before the first kick")
-    period = float(np.median(np.diff(before[-LEAD_CYCLES:])))
+    period = float(np.median(np.diff(reference)))
+    if np.any(np.abs(np.diff(reference) - period) > 0.05 * period):
+        raise MeasureError("the unkicked twin does not run at a steady period")
+    if np.count_nonzero(reference < kicks[0]) < SETTLED_CYCLES + 1:
+        raise MeasureError(f"fewer than {SETTLED_CYCLES + 1} crossings before the first kick")
+    nearest = np.clip(np.searchsorted(reference, edges), 1, reference.size - 1)
+    nearest = np.where(np.abs(reference[nearest - 1] - edges) < np.abs(reference[nearest] - edges),
+                       nearest - 1, nearest)
+    offset = edges - reference[nearest]
+    if np.any(np.abs(offset) > 0.25 * period):
+        raise MeasureError("a kicked crossing strays more than a quarter period from its twin")
+
+    def settled(after, until):
+        chosen = offset[(edges > until - SETTLED_CYCLES * period) & (edges < until) & (edges > after)]
+        if chosen.size < SETTLED_CYCLES - 1:
+            raise MeasureError(f"{chosen.size} settled crossings before {until:.4g} s")
+        return float(np.mean(chosen))
+
     spacing = kicks[-1] - kicks[-2]
     if edges[-1] < kicks[-1] + spacing - period:
         raise MeasureError("the run ends before the last kick has settled")
-    if np.any(np.abs(np.diff(edges) - period) > 0.25 * period):
-        raise MeasureError("the kicked oscillator skips or doubles a crossing")
-
-    # settled crossings of each stretch between kicks
-    ends = list(kicks) + [kicks[-1] + spacing]
-    starts = [kicks[0] - (LEAD_CYCLES + 0.5) * period] + list(kicks)
-    rows, times = [], []
-    first = np.searchsorted(edges, starts[0])
-    scale = max(float(np.searchsorted(edges, ends[-1]) - first), 1.0)
-    for stretch, (start, until) in enumerate(zip(starts, ends)):
-        since = start if stretch == 0 else max(start, until - SETTLED_CYCLES * period)
-        chosen = np.nonzero((edges > since) & (edges < until))[0]
-        if chosen.size < SETTLED_CYCLES - 1:
-            raise MeasureError(f"{chosen.size} settled crossings before {until:.4g} s")
-        for index in chosen:
-            n = (index - first) / scale - 0.5
-            rows.append([n ** power for power in range(DRIFT_ORDER + 1)]
-                        + [1.0 if kick < stretch else 0.0 for kick in range(kicks.size)])
-            times.append(edges[index])
-    rows, times = np.array(rows), np.array(times)
-    if np.linalg.matrix_rank(rows) < rows.shape[1] or rows.shape[0] <= rows.shape[1]:
-        raise MeasureError("too few settled crossings to fix the drift and every kick")
-    solution = np.linalg.lstsq(rows, times, rcond=None)[0]
-    residual = times - rows @ solution
-    if np.max(np.abs(residual)) > 0.01 * period:
-        raise MeasureError(f"settled crossings stray {np.max(np.abs(residual)) / period:.3g} periods "
-                           "from a steady oscillator")
-    period = float(solution[1]) / scale
-
+    starts = [kicks[0] - spacing] + list(kicks[:-1])
+    ends = list(kicks[1:]) + [kicks[-1] + spacing]
     phases, steps = [], []
-    for index, moment in enumerate(kicks):
+    for moment, start, until in zip(kicks, starts, ends):
         last = edges[edges < moment]
+        if last.size == 0:
+            raise MeasureError("a kick comes before the first crossing")
         phases.append(2 * np.pi * ((moment - last[-1]) / period % 1.0))
-        steps.append(-2 * np.pi * solution[DRIFT_ORDER + 1 + index] / period)
+        shift = settled(moment, until) - settled(start, moment)
+        steps.append(-2 * np.pi * shift / period)
     gamma = np.asarray(steps) / charge * qmax
     return np.asarray(phases), gamma, period
 
@@ -781,14 +765,14 @@ def charge_scale(frequency, amplitude):
     return amplitude / ((2 * np.pi * frequency) ** 2 * inductance)
 
 
-def bias_points(waves, period, prefix=""):
-    """Tank voltages at evenly spaced phases of the oscillator's last whole cycle."""
+def bias_points(waves, period, prefix="twin_"):
+    """Tank voltages at evenly spaced phases of the unkicked twin's last whole cycle."""
     time = waves["time"]
     differential = waves[f"v({prefix}i_p)"] - waves[f"v({prefix}i_n)"]
     edges = readout.crossings(time, differential, 0.0)
     edges = edges[edges < time[-1] - period]
     if edges.size < 1:
-        raise MeasureError("no whole cycle to take bias points from")
+        raise MeasureError("no whole cycle of the twin to take bias points from")
     phases = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
     moments = edges[-1] + phases / (2 * np.pi) * period
     points = {net: np.interp(moments, time, waves[f"v({prefix}{net})"]) for net in ("i_p", "i_n", "q_p", "q_n")}
@@ -939,13 +923,16 @@ def measure(folder, vdd, corner):
     period = 1 / TARGET_HZ
     text, kicks = isf_deck(vdd, pins, code, vlock, period, KICK_CHARGE)
     raw, _, cpu["isf"] = simulate(folder, "isf", text)
-    isf_waves = readout.read_raw(raw, ["time", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"])
+    isf_waves = readout.read_raw(raw, ["time", "v(i_p)", "v(i_n)", "v(twin_i_p)", "v(twin_i_n)"])
     t = isf_waves["time"]
-    own = isf_waves["v(i_p)"] - isf_waves["v(i_n)"]
-    edges = readout.crossings(t, own, 0.0)
-    core_frequency, core_amplitude, _ = window(t, own, None, kicks[-1] + 3 * period, t[-1])
+    edges = readout.crossings(t, isf_waves["v(i_p)"] - isf_waves["v(i_n)"], 0.0)
+    twin = isf_waves["v(twin_i_p)"] - isf_waves["v(twin_i_n)"]
+    reference = readout.crossings(t, twin, 0.0)
+    core_frequency, core_amplitude, _ = window(t, twin, None, kicks[0], t[-1])
     qmax = charge_scale(core_frequency, core_amplitude)
-    phases, gamma, core_period = isf_from_edges(edges[edges > ISF_START], kicks, KICK_CHARGE, qmax)
+    reference = reference[reference > ISF_START]
+    phases, gamma, core_period = isf_from_edges(edges[edges > ISF_START], reference, kicks,
+                                                KICK_CHARGE, qmax)
     gamma_rms, gamma_dc = isf_summary(phases, gamma)
 
     # device noise at the cycle's bias points

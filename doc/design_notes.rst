@@ -617,6 +617,12 @@ CPU                                      859 s                 498 s
 
 The smallest overlap of the shorter sweep falls at codes 30 and 31, where
 code 30 is fitted, and the 64-setting sweep read 122.2 MHz there.
+With the ISF run unchanged, the whole QVCO part took 1,634 s of CPU (sweep
+498 s, ratios 320 s, ISF 807 s, .noise 10 s) and read Γrms 0.595, Γdc 0.004
+and an oscillator L(1 MHz) of -110.8 dBc/Hz at code 11 and 0.818 V (scratch
+run, tt, schematic). That is still about three times the 8 minutes planned
+for it, so the lighter tank loads and the shorter ratio runs remain to be
+measured.
 
 **Band readings depend on the sweep's history (open).** The same code read
 differently in the two sweeps above. At the high end of the control range

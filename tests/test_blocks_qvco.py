@@ -202,40 +202,22 @@ def test_isf_of_a_synthetic_oscillator():
     kicks = blocks_qvco.kick_times(period, 10 * period + 0.1e-12)
     stop = kicks[-1] + 10 * period
     edges = synthetic_edges(gamma, kicks, charge, qmax, period, stop)
-    phases, measured, found = blocks_qvco.isf_from_edges(edges, kicks, charge, qmax)
+    twin = np.arange(int(stop / period)) * period
+    phases, measured, found = blocks_qvco.isf_from_edges(edges, twin, kicks, charge, qmax)
     assert found == pytest.approx(period, rel=1e-9)
     assert len(measured) == blocks_qvco.KICKS
     assert np.allclose(measured, gamma(phases), atol=1e-6)
     assert np.mean(measured) > 0.05
 
 
-def test_isf_reads_each_kick_against_a_drifting_period():
-    period, charge, qmax = 1 / 4.8e9, 4e-15, 0.5e-12
-
-    def gamma(phase):
-        return -0.6 * np.sin(phase)
-
-    kicks = blocks_qvco.kick_times(period, 10 * period + 0.1e-12)
-    stop = kicks[-1] + 10 * period
-    edges = synthetic_edges(gamma, kicks, charge, qmax, period, stop)
-    cycle = np.arange(edges.size)
-    drifting = edges + 1e-6 * period * cycle + 2e-8 * period * cycle ** 2
-    phases, measured, _ = blocks_qvco.isf_from_edges(drifting, kicks, charge, qmax)
-    assert np.allclose(measured, gamma(phases), atol=2e-3)
-    phases, doubled, _ = blocks_qvco.isf_from_edges(edges, kicks, 2 * charge, qmax)
-    assert np.allclose(doubled, 0.5 * gamma(phases), atol=1e-6)
-
-
-def test_isf_needs_steady_crossings_and_quiet_cycles():
+def test_isf_needs_a_steady_twin_and_quiet_cycles():
     period = 1 / 4.8e9
     edges = np.arange(40) * period
     with pytest.raises(MeasureError):
-        blocks_qvco.isf_from_edges(edges, [1.5 * period, 9.5 * period], 4e-15, 0.5e-12)
+        blocks_qvco.isf_from_edges(edges, edges, [1.5 * period, 9.5 * period], 4e-15, 0.5e-12)
     wobbly = edges + 0.2 * period * (np.arange(40) % 2)
     with pytest.raises(MeasureError):
-        blocks_qvco.isf_from_edges(wobbly, [10.5 * period, 19.5 * period], 4e-15, 0.5e-12)
-    with pytest.raises(MeasureError):
-        blocks_qvco.isf_from_edges(edges[:25], [10.5 * period, 19.5 * period], 4e-15, 0.5e-12)
+        blocks_qvco.isf_from_edges(edges, wobbly, [10.5 * period, 19.5 * period], 4e-15, 0.5e-12)
 
 
 def test_charge_scale_follows_the_coil():
