@@ -13,9 +13,6 @@ import measure
 from measure import MeasureError, RATIO, REFERENCE_HZ, TARGET_HZ
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A",
-                         "libs.ref", "sky130_fd_sc_hd", "spice",
-                         "sky130_fd_sc_hd.spice")
 KIT_DRIVERS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
 
 PERIOD       = 1 / REFERENCE_HZ
@@ -61,17 +58,8 @@ def netlist_cells():
 
 
 def kit_subcircuits(names):
-    text = open(KIT_CELLS).read()
     defined = netlist_cells()
-    blocks = []
-    for name in names:
-        if name.lower() in defined:
-            continue
-        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
-        if not found:
-            raise MeasureError(f"kit cell {name} not found")
-        blocks.append(found.group(0))
-    return blocks
+    return measure.kit_subcircuits([name for name in names if name.lower() not in defined])
 
 
 def preamble(title, levels=()):

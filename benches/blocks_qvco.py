@@ -14,8 +14,6 @@ import measure as readout
 from measure import MeasureError, TARGET_HZ
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
-                         "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 LEVELS = ["qvco", "divider"]
 BANDS = 32
 
@@ -70,14 +68,7 @@ SAVED  = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(vctrl)", "i(vcore)"]
 # ----------------------------------------------------------- deck parts ---
 
 def kit_subcircuits(names):
-    text = open(KIT_CELLS).read()
-    blocks = []
-    for name in names:
-        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
-        if not found:
-            raise MeasureError(f"blocks_qvco: kit cell {name} not found")
-        blocks.append(found.group(0))
-    return "\n".join(blocks)
+    return "\n".join(readout.kit_subcircuits(names))
 
 
 def subcircuit(text, name):

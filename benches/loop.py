@@ -24,9 +24,6 @@ sys.path.insert(0, ROOT)
 from model import params as parameters  # noqa: E402
 from model import run as model_run  # noqa: E402
 
-KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A",
-                         "libs.ref", "sky130_fd_sc_hd", "spice",
-                         "sky130_fd_sc_hd.spice")
 LEVELS = ["qvco", "divider", "oscillator_path", "grillquad_analog"]
 
 REFERENCE_EDGE = 100e-12
@@ -61,22 +58,12 @@ LOOP_SAVED = ["v(ref)", "v(xdut.fb)", "v(xdut.xpath.i_p)", "v(xdut.xpath.i_n)",
 
 # ----------------------------------------------------------- deck parts ---
 
-def kit_subcircuits(names):
-    text = open(KIT_CELLS).read()
-    blocks = []
-    for name in names:
-        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
-        if not found:
-            raise SystemExit(f"loop: kit cell {name} not found")
-        blocks.append(found.group(0))
-    return "\n".join(blocks)
-
-
 def preamble(title):
+    kit = measure.kit_subcircuits(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_1"])
     lines = [title,
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
-             kit_subcircuits(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_1"])]
+             *kit]
     lines += [f".include {ROOT}/spice/{level}.spice" for level in LEVELS]
     return lines
 

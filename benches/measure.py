@@ -2,6 +2,9 @@
 # measure.py    waveform reading and loop figures for the benches
 # ----------------------------------------------------------------------------
 
+import os
+import re
+
 import numpy as np
 
 # synthesizer constants
@@ -10,9 +13,26 @@ RATIO        = 32
 TARGET_HZ    = REFERENCE_HZ * RATIO
 TAIL         = 10
 
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
+                         "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+
 
 class MeasureError(Exception):
     pass
+
+
+# ------------------------------------------------------------ kit cells ---
+
+def kit_subcircuits(names):
+    """The kit's standard cells of these names, as .subckt blocks."""
+    text = open(KIT_CELLS).read()
+    blocks = []
+    for name in names:
+        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
+        if not found:
+            raise MeasureError(f"kit cell {name} not found")
+        blocks.append(found.group(0))
+    return blocks
 
 
 # ------------------------------------------------------------- raw files ---

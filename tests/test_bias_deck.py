@@ -3,11 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import os
-import re
-import shutil
-import subprocess
 
 import pytest
+
+import decks
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "bias.sp")
@@ -33,31 +32,9 @@ KICK = "vkick  kick vss   pwl(0 0 5u 1.8 12u 0.02)"
 CORE = "icore  vdd  vss   pwl(0 0 5u 0 5.1u 25u  30u 25u"
 
 
-def measurement():
-    """The .control section of the product deck, unchanged."""
-    text = open(DECK).read()
-    found = re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S)
-    assert found, "benches/bias.sp has no .control section"
-    return found.group(0)
-
-
 def run(tmp_path, replace=()):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    deck = open(CASE).read()
-    for old, new in replace:
-        assert old in deck, old
-        deck = deck.replace(old, new)
-    path = tmp_path / "case.sp"
-    path.write_text(deck + "\n" + measurement() + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True,
-                          text=True, cwd=tmp_path, timeout=300)
-    figures = {}
-    for line in done.stdout.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and re.fullmatch(r"[a-z0-9_]+", parts[0].strip()):
-            figures[parts[0].strip()] = float(parts[1])
-    return figures, done.stdout
+    output = decks.run(tmp_path, CASE, DECK, swap=replace)
+    return decks.figures(output), output
 
 
 # ----------------------------------------------------------------- figures ---

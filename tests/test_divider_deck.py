@@ -4,10 +4,11 @@
 
 import os
 import re
-import shutil
-import subprocess
 
 import pytest
+
+import decks
+from decks import figure, param
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASE = os.path.join(ROOT, "tests", "cases", "divider_ideal.sp")
@@ -20,39 +21,8 @@ TAP_STOP = 5.3e9
 
 # ------------------------------------------------------------------ runs ---
 
-def measurement():
-    text = open(BENCH).read()
-    start = text.index(".control")
-    end = text.index(".endc") + len(".endc")
-    return text[start:end]
-
-
 def run(tmp_path, lines=(), drop=()):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    case = open(CASE).read()
-    for line in lines:
-        name = line.split("=")[0].split()[1]
-        case, count = re.subn(rf"^\.param {name}\s+=.*$", line, case, flags=re.M)
-        assert count == 1, name
-    for prefix in drop:
-        case, count = re.subn(rf"^{re.escape(prefix)}.*\n(\+.*\n)*", "", case, flags=re.M)
-        assert count == 1, prefix
-    deck = tmp_path / "deck.sp"
-    deck.write_text(case + "\n" + measurement() + "\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True,
-                            text=True, cwd=tmp_path, timeout=600)
-    return result.stdout + result.stderr
-
-
-def figure(output, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, flags=re.M)
-    assert found, f"{name} not printed"
-    return float(found[-1])
-
-
-def param(name, value):
-    return f".param {name} = {value}"
+    return decks.run(tmp_path, CASE, BENCH, lines, drop)
 
 
 # ------------------------------------------------------------------ rate ---

@@ -224,3 +224,17 @@ def test_quadrature_lag_both_orders():
     assert measure.quadrature_lag(first, leading, 10 * period, 100 * period) == pytest.approx(270, abs=1e-6)
     with pytest.raises(MeasureError):
         measure.quadrature_lag(first, lagging, 300 * period, 400 * period)
+
+
+# ------------------------------------------------------------- kit cells ---
+
+def test_kit_cell_is_read_whole():
+    buffer = measure.kit_subcircuits(["sky130_fd_sc_hd__buf_2"])[0]
+    assert buffer.startswith(".subckt sky130_fd_sc_hd__buf_2 ")
+    assert buffer.rstrip().endswith(".ends")
+    assert buffer.count(".subckt") == 1
+
+
+def test_missing_kit_cell_fails():
+    with pytest.raises(MeasureError):
+        measure.kit_subcircuits(["nokit_buf_1"])

@@ -3,11 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import os
-import re
-import shutil
-import subprocess
 
 import pytest
+
+import decks
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "pump.sp")
@@ -27,31 +26,9 @@ MISMATCH = {0.9: 1.5, 0.81: 2.0, 0.6: 3.0, 1.1: -1.0}
 ORDER    = [0.9, 0.5, 1.3, 0.81, 0.6, 1.1]
 
 
-def measurement():
-    """The .control section of the product deck, unchanged."""
-    text = open(DECK).read()
-    found = re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S)
-    assert found, "benches/pump.sp has no .control section"
-    return found.group(0)
-
-
 def run(tmp_path, replace=()):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    deck = open(CASE).read()
-    for old, new in replace:
-        assert old in deck, old
-        deck = deck.replace(old, new)
-    path = tmp_path / "case.sp"
-    path.write_text(deck + "\n" + measurement() + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True,
-                          text=True, cwd=tmp_path, timeout=300)
-    figures = {}
-    for line in done.stdout.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and re.fullmatch(r"[a-z0-9_]+", parts[0].strip()):
-            figures[parts[0].strip()] = float(parts[1])
-    return figures, done.stdout
+    output = decks.run(tmp_path, CASE, DECK, swap=replace)
+    return decks.figures(output), output
 
 
 def down(mismatch):
