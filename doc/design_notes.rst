@@ -295,7 +295,8 @@ the gain falls to 172 MHz/V from 1.005 to 1.155 V against a mean near
 200 MHz/V below. This stack was not kept, because it missed the margin at two
 corners where the stack before missed it at one, and doubled the supply
 pushing. The cell stays at the W = 14 um diode over two PNPs, and drift_margin
-stays open at ff.
+stays open at ff. With the output buffer's 0.75 fF more input load the tt
+margin then read -0.2 MHz (drift bench, tt), so it is open there too.
 
 **Bank switch nodes below ground while on (open).** The switch nodes of a bit
 that is on sit near ground and ripple with the tank current through the
@@ -646,6 +647,19 @@ a constant mean step look the same as a frequency offset, so Γdc is hardly
 observable without a reference. On the new run Γdc ranged from -0.076 to
 0.054 and Γrms from 0.573 to 0.602 with the fit's order (2 to 6) and the
 first kick used (scratch runs, tt, schematic), so the twin was kept.
+
+**Blocks bench stops at ss (open).** The divider part of the blocks bench
+does not confirm the divider's rate at a fixed frequency at ss, so the bench
+exits and keeps no figure at that corner, though its QVCO part ran (blocks
+bench, ss). The divider bench itself meets its row there with 2.59 GHz.
+
+**Low-gain band at the foot of the control range (open).** At ff band 14
+reaches 4.8 GHz only at 0.49 V, at the foot of the 0.47 to 1.33 V range that
+the blocks bench gives the model, where Kvco is 46 MHz/V. The model gives
+0.88 MHz and 53.2° there, while the other five bands that reach 4.8 GHz give
+2.73 to 3.52 MHz and 62.5 to 63.6° (blocks bench, ff). The drift bench's
+usable range, where Kvco holds ±10%, is 0.645 to 1.245 V at ff, so the
+bench's range is to be taken from the tuning curve in the same way.
 
 1.9 Crossings
 -------------

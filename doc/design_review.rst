@@ -31,7 +31,9 @@ is named, and its row stands in ``signoff/pending``.
      - TRIM is a register written once from the pump bench and never follows
        the band code.
      - Rows bandwidth_low and bandwidth_high over every band that covers 4.70
-       to 4.90 GHz (model, pending).
+       to 4.90 GHz (model, blocks bench). Met at tt, missed at ff in a band
+       that locks at the foot of the control range, no figure at ss
+       (pending).
    * - R2
      - A beta-multiplier current as pump reference moves Icp·R1 by +29% at ss
        and -23% at ff, a bandwidth of 4.36 and 1.77 MHz.
@@ -48,7 +50,8 @@ is named, and its row stands in ``signoff/pending``.
      - 66° at tt, third pole at 8 times the bandwidth, C1/C2 near 73, Kvco
        within ±10% over the used control range and Icp·R1 within ±8%.
      - Bench ``pump`` (rows pump_icp_r1 and pump_mismatch), rows
-       bandwidth_low, bandwidth_high and phase_margin (model, pending).
+       bandwidth_low, bandwidth_high and phase_margin (model, blocks bench,
+       pending at ss and ff).
    * - R4
      - A 256-cycle search window with a one-count dead band ended up to 71 MHz
        from 4.8 GHz at ss, beyond the 62.5 MHz reach of the varactor.

@@ -14,10 +14,13 @@ delay, so the oscillation stays on the LC resonance (current-weight-average
 phase adjusting, section 3.1 of *A Study of Phase-Adjusting Architectures for
 Low-Phase-Noise Quadrature Voltage-Controlled Oscillators*).
 
-This is the first loop: every analog block is a first-cut transistor
-schematic and the loop locks at all three corners. The logic, the
-real-number model, the noise budget and the drawn gain cell and bank are
-not built yet, and their rows stand in `signoff/pending`.
+Every analog block is a transistor schematic. SystemVerilog logic sequences
+the start-up, searches the band and monitors lock, and a real-number
+SystemVerilog model of the analog blocks, fitted from block simulations at
+each corner, gives bandwidth, margin, lock time and jitter. The gain cell and
+the band bank are not drawn yet, the coupling is still the first cut's
+W2/W1 = 0.126, and the logic has not been through the OpenROAD flow. Their
+rows stand in `signoff/pending` with every other row not met.
 
 ## 1 Design
 
@@ -25,37 +28,39 @@ not built yet, and their rows stand in `signoff/pending`.
 
 ```
  ref 150 MHz ─► pfd ─► cp ─► loop_filter ─► vctrl ─► qvco ═╦═ I ═► outbuf ─► clk_i
-      │          ▲                                         ║
-      │          │                                         ╚═ Q ═► outbuf ─► clk_q
+      │          ▲                              ║  ║       ║
+      │          │                 order_det ◄══╝  ║       ╚═ Q ═► outbuf ─► clk_q
       │          └── fb 150 MHz ◄── tspc ×4 ◄── cml_div2 ◄─ I     (Q: dummy cml_div2)
-      │                              └─► tspc ─► tap75 75 MHz
-      └─► tspc ─► clk75 75 MHz
- bias (beta multiplier) ─► qvco, cml_div2, outbuf, cp replica amplifier
+      │                              └─► tspc ─► tap75 75 MHz ──────────┐
+      └─► tspc ─► clk75 75 MHz ──────────────────────────────► grillquad_ctrl
+ bias (beta multiplier) ─► qvco, cml_div2, order_det, outbuf, cp replica amplifier
 ```
 
-Each leaf cell is an xschem schematic in `xschem/`, drawn by
-`tools/draw_schematic.py` from a device table that gives the reason for every
-size beside the device. The levels above the leaves are hand-written SPICE in
-`spice/` (`qvco`, `divider`, `oscillator_path`, `grillquad_analog`). The coil
-is a center-tapped pi model of 2.4 nH with Q = 11 at 4.8 GHz, identical in
-both cores, and stays outside the drawn block.
+Each leaf cell is an xschem schematic in `xschem/`, drawn as a circuit with
+the reason for every size beside its device. The levels above the leaves are
+hand-written SPICE in `spice/` (`qvco`, `divider`, `oscillator_path`,
+`grillquad_analog`). The coil is a center-tapped pi model of 2.4 nH with
+Q = 11 at 4.8 GHz, identical in both cores, and stays outside the drawn
+block.
 
 ### 1.2 Blocks
 
-The leaf cells are listed below with their first-cut design.
+The leaf cells are listed below with their design.
 
 | Cell | Design |
 |---|---|
 | gm_cell | complementary LVT cross pairs (W1 = 30 µm n, 40 µm p) and coupling pairs (W2 = 3.8 µm n, 5.0 µm p), 35:1 tail mirror, 1.75 mA a core |
 | cap_bank | fixed 0.16 pF plus 5 binary MIM bits of 12.5 to 200 fF a side, NMOS switches with resistor bias |
-| varactor | two groups of six cap_var_hvt a side, AC-coupled and biased 0.6 V apart for a flatter gain |
-| cml_div2 | tail-less CML master-slave latches with AC-coupled LVT clock pairs, follower and comparator to CMOS |
+| varactor | two groups of six cap_var_hvt a side, AC-coupled, biased from a PMOS LVT diode over two PNPs so that the taps follow temperature and not vdd |
+| start_kick | a one-shot on the rising core bias that pulls I and then pushes Q, so the QVCO starts in the wanted order |
+| cml_div2 | tail-less CML master-slave latches with AC-coupled LVT clock pairs and output bleeders, follower and comparator to CMOS |
+| order_det | two CML flip-flops of the divider's latch, Q sampling I and I sampling Q inverted, outputs ANDed, I and Q loaded alike |
 | tspc_div2 | 15-device TSPC divide-by-2 with an active-low reset that holds against a running clock |
 | pfd | two kit dfrtp_1 flops reset through a nand2 and one buf_1, matched true and complement outputs |
-| cp | current steering with a replica error amplifier that trims UP to DN at vout's voltage, reference of vdd/4 across four R1-type res_high_po units, trim in four steps, hold parks vout at vdd/2 |
-| loop_filter | R1 = 13.4 kΩ, C1 = 43.3 pF, C2 = 0.26 pF, R3 = 7.04 kΩ, C3 = 0.10 pF, with about 0.9 pF of varactor load on vctrl |
+| cp | current steering with a replica error amplifier that trims UP to DN at vout's voltage, reference of vdd/4 across four R1-type res_high_po units, Icp 150 µA, trim in four steps, hold parks vout at vdd/2 |
+| loop_filter | R1 = 13.4 kΩ, C1 = 43.3 pF, C2 = 0.26 pF, R3 = 7.04 kΩ, C3 = 0.10 pF, with about 0.8 pF of varactor load on vctrl |
 | bias | beta multiplier with a capacitive start-up, PMOS LVT mirrors, en, en_vco and en_div gates |
-| outbuf | AC-coupled self-biased inverter and a six-inverter chain with a weak cross latch, 20 fF PHY load |
+| outbuf | AC-coupled self-biased inverter and a six-inverter chain of LVT NMOS with a weak cross latch, 20 fF PHY load |
 
 ### 1.3 Coupling ratio
 
@@ -71,89 +76,184 @@ results are listed below.
 | ss | 8.61° | 0.151 |
 | ff | 5.95° | 0.104 |
 
-W2/W1 is set for tt, 0.127 on the NMOS pairs and 0.125 on the PMOS pairs. A
-large-signal run at 0.55 V a side gave 7.56°, close to the small-signal
-value. The kit's models are quasi-static, so the delay is mostly gate-drain
-feedthrough.
+W2/W1 is set for tt, 0.127 on the NMOS pairs and 0.125 on the PMOS pairs. At
+this ratio the coupling is too weak to hold quadrature under mismatch, and a
+matched lag in the gate paths that raises it to about 0.5 is the next design
+step.
+
+### 1.4 Start-up and order
+
+The coupling also admits the reversed order, Q leading I, about 140 MHz lower.
+The sequencer reads order_ok 0.5 µs after enabling the oscillator, drops
+en_vco for 1 µs on the reversed order, and gives up with cal_fail and
+order_fail after four reversed starts. The start_kick cell makes the wanted
+order the one that a start from rest reaches. The order bench starts the QVCO
+in the reversed order, checks that order_ok reads low, restarts it through
+en_vco, and checks that it comes up in the wanted order with order_ok high.
+
+### 1.5 Logic
+
+The logic in `rtl/` runs on clk, the reference divided by 2. Its ports are
+listed below.
+
+| Port | Dir | Meaning |
+|---|---|---|
+| clk | in | 75 MHz, reference / 2 |
+| tap | in | 75 MHz monitor tap, asynchronous to clk until lock |
+| order_ok | in | order detector, synchronised into clk |
+| rst_n | in | asynchronous reset, released on each domain's own edge |
+| addr[2:0], wdata[7:0], wr | in | register port on clk |
+| rdata[7:0] | out | registered read, one clk after addr |
+| band[4:0], trim[1:0] | out | bank code, pump current trim |
+| en_bias, en_vco, en_div, hold | out | sequencer controls |
+| locked, lol, cal_fail | out | status; a stopped reference clears locked and sets lol with no clk |
+
+The register block holds the registers below. Writes made in the first two
+clk cycles after reset release are lost to the reset synchroniser.
+
+| Addr | Name | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0 | CTRL | read/write | 0x03 | 0 enable, 1 auto_recal, 2 manual_band, 3 manual_hold, 7 restart (write 1, reads 0) |
+| 1 | BAND_MAN | read/write | 0x10 | 4:0 band code used while manual_band is set |
+| 2 | TRIM | read/write | 0x01 | 1:0 pump current trim |
+| 3 | WINDOW | read/write | 0x20 | 7:0 search window in steps of 16 reference cycles (32 = 512), 0 acts as 1 |
+| 4 | STATUS | read, write 1 to clear bit 1 | 0x00 | 0 locked, 1 lol, 2 cal_fail, 3 order_fail, 4 searching, 5 ref_lost |
+| 5 | BAND | read | 0x10 | 4:0 band code in use |
+| 6 | COUNT_LOW | read | 0x00 | bits 7:0 of the last monitor window count |
+| 7 | COUNT_HIGH | read | 0x00 | 3:0 holding bits 11:8 of that count |
+
+After reset the sequencer enables the bias, waits 1 µs, enables the
+oscillator and dividers, waits 0.5 µs and checks the order. The band search
+then takes five binary steps with hold asserted, each counting the tap over
+512 reference cycles, and keeps whichever bracketing code counted nearer the
+target. The monitor counts the tap in windows of 2,048 reference cycles,
+expecting 1,024. It sets locked on a window within ±1 count and flags lol on
+a window or a running difference since lock beyond ±3. A flop that changes
+every fourth clk edge is watched from the tap domain, so a lost reference
+also clears locked.
+
+### 1.6 Model
+
+The model in `model/` is a real-number SystemVerilog model of every analog
+block, with assertions on the detector's reset pulse, the pump's on time and
+compliance, vctrl, the divider's rate and the bias. Its QVCO follows the tank
+equation 1/f² = A(code) + S(code)·B(vctrl), fitted from the band sweep and the
+fine tuning curve, with frequency, core current and impulse sensitivity
+moving with W2/W1 as fitted from runs at two other ratios. It models the
+order, so the logic's restart is exercised. The blocks bench writes the
+parameters at each corner from its own transistor runs, and `model/loop.py`
+gives the linear loop's bandwidth and margin over every band that covers
+4.70 to 4.90 GHz. `model/noise_budget.py` turns the ISF (20 charge kicks in
+one transient) and .noise at the cycle's bias points into the model's noise
+sources, so the jitter is an estimate from simulated sensitivities and device
+noise, never from a noiseless transient.
 
 ## 2 Results
 
-All figures below come from transistor schematics with kit junction areas and
-estimated wire loads. None comes from an extracted layout, and none from the
-real-number model, which is not built yet. The loop figures come from
-`signoff run signoff/grillquad.toml`, bench `loop`, which runs two simulations
-at each corner because the whole transistor deck costs about 40 ms of CPU a
-time point, some 2.7 hours for a settled phase step (see section 2.2).
+Every figure below comes from transistor schematics with kit junction areas
+and estimated wire loads, or from the real-number model fitted to such runs.
+None comes from an extracted layout. The runs are `signoff sim` of each bench
+at each corner on the tree of this landing.
 
-### 2.1 Specification rows met
+### 2.1 Specification rows
 
-The rows of the specification met so far are listed below with their run.
+The rows of the specification are listed below with their figures.
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Settled phase error at the detector | ≤ 50 ps | 24.2 ps | 22.4 ps | 24.1 ps | settling run |
-| Drift over the last ten reference cycles | ≤ 10 ps | 2.3 ps | 1.0 ps | 4.4 ps | settling run |
-| Oscillator cycles a reference cycle, less 32 | 0 | 0 | 0 | 0 | transistor run |
-| Correction of the right sign | 1 | 1 | 1 | 1 | transistor run |
-| Power of the locked synthesizer | ≤ 35 mW at tt | 22.0 mW | 18.1 mW | 25.8 mW | transistor run |
+| Lowest frequency of the bank | ≤ 4.70 GHz | 4.27 GHz | no figure | 4.44 GHz | schematic, blocks |
+| Highest frequency of the bank | ≥ 4.90 GHz | 5.23 GHz | no figure | 5.35 GHz | schematic, blocks |
+| Smallest overlap of adjacent bands | ≥ 1 MHz | 112.9 MHz | no figure | 107.7 MHz | schematic, blocks |
+| Reference spur at the highest-gain band | ≤ -42 dBc | -76.8 dBc | no figure | -78.5 dBc | schematic, blocks |
+| Least bandwidth over the bands | ≥ 2 MHz | 2.36 MHz | no figure | 0.88 MHz | model, blocks |
+| Greatest bandwidth over the bands | ≤ 4 MHz | 3.11 MHz | no figure | 3.52 MHz | model, blocks |
+| Least phase margin over the bands | ≥ 55° | 64.4° | no figure | 53.2° | model, blocks |
+| Lock from reset, band search included | ≤ 30 µs | 20.9 µs | no figure | 20.6 µs | model, blocks |
+| Integrated jitter, 10 kHz to 40 MHz, estimate | ≤ 1.5 ps at tt | 0.84 ps | | | model from ISF and .noise, blocks |
+| Settled phase error at the detector | ≤ 50 ps | 12.2 ps | 9.0 ps | 11.9 ps | schematic, loop (settling run) |
+| Drift over the last ten reference cycles | ≤ 10 ps | 0.010 ps | 0.098 ps | 0.004 ps | schematic, loop (settling run) |
+| Oscillator cycles a reference cycle, less 32 | 0 | 0 | 0 | 0 | schematic, loop (transistor run) |
+| Correction of the right sign | 1 | 1 | 1 | 1 | schematic, loop (transistor run) |
+| Model against transistors on a phase step | ≤ 20% | 11.9% | 11.7% | 5.2% | model and schematic, loop |
+| Power of the locked synthesizer | ≤ 35 mW at tt | 26.7 mW | 21.8 mW | 32.3 mW | schematic, loop (transistor run) |
+| Logic bench failures | 0 | 0 | | | model, logic |
+| Monitor detection of a ±0.5% error | ≤ 4,096 cycles | 3,329 | | | model, logic |
+| Monitor flags in lock | 0 | 0 | | | model, logic |
+| Unknown outputs after reset | 0 | 0 | | | Icarus, reset |
 
-The settling run starts from a 0.5 ns phase step and runs 150 reference
-cycles with the oscillator and divider behavioural, fitted at that corner by a
-transistor run of the oscillator path (frequency and Kvco at the preset band,
-vctrl load, first feedback edge), and with bias, detector, pump and loop
-filter on transistors. The transistor run is the whole transistor deck for
-ten reference cycles, started in lock with vctrl preset from the fit and a
-phase step of 177 to 299 ps. The settled error is negative at every corner, the
-feedback edge leading the reference by about 23 ps.
+The settling run starts in lock after 50 cycles of a 0.5 ns step and runs 150
+reference cycles, with the oscillator and divider behavioural and fitted at
+that corner by a transistor run of the oscillator path, and with bias,
+detector, pump and loop filter on transistors. The transistor run is the
+whole transistor deck for ten reference cycles, started in lock from the fit
+with a phase step of 266 to 311 ps. The model runs the same step from the
+loop bench's own fit, pump, filter and divider runs. The quadrature row, the
+OpenROAD flow rows and every row that `signoff/pending` lists are not met.
+At ss the blocks bench stops in its divider part, which does not confirm the
+divider's rate at a fixed frequency, so it keeps no figure there. At ff band
+14 reaches 4.8 GHz only at 0.49 V, at the foot of the control range given to
+the model, where Kvco is 46 MHz/V, which gives the low bandwidth and margin.
+The jitter is an estimate from the oscillator's impulse sensitivity function
+and the devices' .noise at the cycle's bias points, never from a noiseless
+transient. It also meets the stretch limit of 1.2 ps.
 
-### 2.2 Project rows and other figures
+### 2.2 Project rows
 
-The project's own rows, all met at every corner, are listed below.
+The project's own rows are listed below.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| pump_icp_r1, Icp·R1 from its design of 2.686 V | ±8% | +0.2% | -5.8% | +5.8% | pump |
-| pump_mismatch, UP less DN at 0.9 V | ±10% | +1.7% | -0.8% | +6.4% | pump |
-| pump_offset, static offset at 0.81 V | ±40 ps | 10.9 ps | 9.9 ps | 18.8 ps | pump |
-| divider_rate, highest first-TSPC rate | 2.68, 2.54, 2.85 GHz | ≥ 3.21 GHz | 2.82 GHz | ≥ 3.21 GHz | divider |
+| pump_icp_r1, Icp·R1 from its design of 2.015 V | ±8% | -0.6% | -6.1% | +4.7% | pump |
+| pump_mismatch, UP less DN at 0.9 V | ±10% | +1.2% | -0.4% | +5.1% | pump |
+| pump_offset, static offset at 0.81 V | ±40 ps | 10.4 ps | 9.3 ps | 18.4 ps | pump |
+| settling_settled, change of the settled error | ±0.2 ps | 0.000 ps | 0.113 ps | -0.002 ps | loop |
+| loop_bandwidth_typical, model at the preset band | 2 to 4 MHz | 3.13 MHz | | | loopgain |
+| divider_rate, highest first-TSPC rate | 2.68, 2.54, 2.85 GHz | ≥ 3.21 GHz | 2.59 GHz | 3.14 GHz | divider |
 | bias_startup and bias_restart | 1 | 1 | 1 | 1 | bias |
-| clock_levels, both outputs past 10% and 90% of vdd | 1 | 1 | 1 | 1 | loop, transistor run |
-| clock_quadrature, lag of clk_q less 90°, no mismatch | ±2.5° | 0.006° | 0.000° | 0.008° | loop, transistor run |
+| order_detect and order_start | 1 | 1 | 1 | 1 | order |
+| clock_levels | 1 | 1 | 1 | 1 | loop |
+| clock_quadrature, no mismatch | ±2.5° | -0.11° | -0.12° | -0.10° | loop |
+| drift_margin, reach left after landing and drift | ≥ 0 MHz | -0.2 MHz | +6.3 MHz | -8.7 MHz | drift |
+| bank_node_high and bank_node_low | 0 to 1.95 V | -0.022 to 1.59 V | -0.033 to 1.54 V | -0.018 to 1.65 V | drift |
+| divider_node_high and divider_node_low | 0 to 1.95 V | -0.22 to 1.95 V | -0.34 to 1.85 V | -0.24 to 2.04 V | divider |
+| outbuf_node_high and outbuf_node_low | 0 to 1.95 V | -0.065 to 1.92 V | -0.064 to 1.83 V | -0.069 to 2.00 V | outbuf |
 
-A divider rate of 3.21 GHz is the top of the bench's sweep, not a limit found.
-Other figures of the same runs are listed below.
+A divider rate of 3.21 GHz is the top of the bench's sweep, not a limit
+found. The drift, bank and node rows that are missed stand in
+`signoff/pending` with their reasons.
 
-| Figure | tt | ss | ff | Run |
-|---|---|---|---|---|
-| Kvco at the preset band, fitted | 182 MHz/V | 183 MHz/V | 172 MHz/V | loop, fit run |
-| vctrl at 4.8 GHz | 0.81 V | 0.75 V | 0.95 V | loop, fit run |
-| vctrl load of both varactors | 0.78 pF | 0.60 pF | 0.80 pF | loop, fit run |
-| CPU of fit, settling and transistor runs | 150, 133, 570 s | 141, 131, 484 s | 158, 136, 592 s | loop |
+### 2.3 Other figures
 
-The tuning curves at tt (`make tuning`, bench `tuning`, about 42 CPU minutes,
-run once outside CI) span 4.31 to 5.37 GHz over vctrl 0.3 to 1.5 V, and cover
-4.70 to 4.90 GHz with overlapping bands. Near 4.8 GHz the gain is about
-185 MHz/V, against the 145 MHz/V planned.
+The tuning curves at tt (`make tuning`, about 42 CPU minutes, run once on the
+first cut outside CI) are shown below. They predate the present varactor
+bias and order detector.
 
-![Tuning curves, schematic, tt](doc/tuning_curves.png)
+![Tuning curves, schematic, tt, first cut](doc/tuning_curves.png)
 
-The lock transients of the two loop runs at tt are shown below.
+The lock transients of the two loop runs at tt are shown below, from the
+first loop's runs.
 
 ![Settling run at tt](doc/lock_settling.png)
 ![Transistor run at tt](doc/lock_transistor.png)
 
-### 2.3 Rows not met
+The CPU time of each bench at one corner is listed below.
 
-Every other row of the specification stands in `signoff/pending` with its
-reason. The band range and overlap, quadrature under mismatch, reference
-spur, bandwidth, phase margin, lock time, jitter and the model's agreement
-wait for the blocks and mismatch benches and the real-number model. The logic
-rows wait for the logic. No figure is given for them here.
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 26.5 min | 25.3 min | 29.9 min |
+| blocks | 36.3 min | 36.1 min, stopped | 37.4 min |
+| drift | 8.0 min | 8.3 min | 8.8 min |
+| divider | 4.4 min | 4.0 min | 3.7 min |
+| order | 3.6 min | 3.5 min | 4.2 min |
+| pump | 1.4 min | 1.2 min | 1.3 min |
+| loopgain | 5.4 min | | |
+| logic | 5.3 min | | |
+| outbuf, bias, reset | under 0.5 min each | | |
 
 ## 3 Use
 
-The project needs the tools of this machine's image: ngspice, xschem, the
-SKY130 kit under `$PDK_ROOT`, Python 3 with the packages of
+The project needs the tools of this machine's image: ngspice, xschem, Icarus
+Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages of
 `requirements.txt`, and `signoff`, the project's sign-off command. Only a
 last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows
 stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
@@ -162,16 +262,21 @@ The main job locks the loop at the typical corner and prints its figures.
 
     make loop
 
-The tests of the project's own measurement code and schematics pass with
+The tests of the project's own measurement code, model and logic benches
+pass with
 
     make test
 
 `.ci/run` builds everything from source, runs the tests, runs `signoff run`
 on each configuration in `signoff/` and prints `signoff/pending`. One bench
-at one corner runs with `make sim BENCH=pump CORNER=ss`, and `make plots`
-redraws the lock plots from the last `make loop`.
+at one corner runs with `make sim BENCH=pump CORNER=ss`. `make model` runs the
+model on typed-in design values, `make logic` runs the logic bench and reset
+test, `make crossings` runs each block's shortest bench at the crossings
+outside CI and writes `doc/crossings.rst`, `make tuning` redraws the tuning
+curves, and `make plots` redraws the lock plots from the last `make loop`.
 
 ## 4 Documents
 
-The design review table is in `doc/design_review.rst`, and the design
-failures met, with cause and fix, are in `doc/design_notes.rst`.
+The design review table is in `doc/design_review.rst`, the design failures
+met, with cause and fix, are in `doc/design_notes.rst`, and the crossing runs
+are in `doc/crossings.rst`.
