@@ -153,7 +153,10 @@ noise, never from a noiseless transient.
 Every figure below comes from transistor schematics with kit junction areas
 and estimated wire loads, or from the real-number model fitted to such runs.
 None comes from an extracted layout. The runs are `signoff sim` of each bench
-at each corner on the tree of this landing.
+at each corner. The loop, blocks, pump, loopgain, logic and tt drift runs are
+on the tree of this landing. The divider, outbuf and order runs are on cells
+unchanged since, and the ss and ff drift runs may predate the output buffer's
+last change, which moves the tank by about 4 MHz.
 
 ### 2.1 Specification rows
 
