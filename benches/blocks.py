@@ -16,9 +16,25 @@ ROOT = os.path.dirname(BENCHES)
 sys.path.insert(0, ROOT)
 
 import blocks_loop  # noqa: E402
-from measure import RATIO, REFERENCE_HZ  # noqa: E402
+import measure  # noqa: E402
+from measure import RATIO, REFERENCE_HZ, TARGET_HZ  # noqa: E402
 
 DEFAULT_TEMP = {"tt": 25.0, "ss": 105.0, "ff": -40.0}
+
+# used control range, gain within this fraction of its mean
+GAIN_SPREAD = 0.10
+
+# drift runs, three temperatures at the corner's supply, trap at 50 steps a cycle
+DRIFT_TEMPS   = [-40.0, 25.0, 105.0]
+DRIFT_STEPS   = 50
+DRIFT_START   = 6.0e-9
+DRIFT_COUNT   = 2.0e-9
+DRIFT_SETTLED = 2e6
+
+# wanted-order start, a kick into the Q tank at this fraction of the first cycle
+WANTED_KICK_AT = 0.47
+WANTED_CHARGE  = 200e-15
+WANTED_WIDTH   = 10e-12
 
 
 # ---------------------------------------------------------------- parts ---
@@ -86,10 +102,162 @@ def qvco_part(folder, vdd, corner):
     return module.measure(folder, vdd, corner)
 
 
+# ------------------------------------------------------------ used range ---
+
+def used_range(volts, frequencies, search, pump_low, pump_high, spread=GAIN_SPREAD):
+    """Control range where the gain holds its mean within spread and the pump its current.
+
+    The widest run of fine-curve segments that holds the search voltage and
+    keeps each segment's gain within spread of the run's mean is taken, of
+    equal runs the flatter and then the nearer-centred one, and it is cut to
+    the pump's full-current range.
+    """
+    volts = np.asarray(volts, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if volts.size < 2 or volts.size != frequencies.size or np.any(np.diff(volts) <= 0):
+        raise blocks_loop.MeasureError("fine curve needs two or more points with vctrl rising")
+    gains = np.diff(frequencies) / np.diff(volts)
+    best = None
+    for first in range(gains.size):
+        for last in range(first, gains.size):
+            low, high = volts[first], volts[last + 1]
+            if not low <= search <= high:
+                continue
+            mean = float(np.mean(gains[first:last + 1]))
+            if mean <= 0 or np.max(np.abs(gains[first:last + 1] - mean)) > spread * mean:
+                continue
+            worst = float(np.max(np.abs(gains[first:last + 1] - mean))) / mean
+            key = (last - first, -round(worst, 6), -abs(0.5 * (low + high) - search))
+            if best is None or key > best[0]:
+                best = (key, low, high)
+    if best is None:
+        raise blocks_loop.MeasureError(f"no segment about {search:.3f} V holds its gain within "
+                                       f"{spread:.0%}")
+    low, high = max(best[1], pump_low), min(best[2], pump_high)
+    if not low < search < high:
+        raise blocks_loop.MeasureError(f"the pump's range {pump_low:.3f} to {pump_high:.3f} V "
+                                       f"leaves the search voltage {search:.3f} V no room")
+    return float(low), float(high)
+
+
+def at_used_range(qvco, low, high):
+    """The qvco result with its band table and figures moved to the used range.
+
+    The band table is measured at fixed ends. Each band's frequency at the
+    used range's ends follows from the tank equation of the model, fitted
+    from that table and the fine curve.
+    """
+    model_params = importlib.import_module("model.params")
+    blocks_qvco = importlib.import_module("blocks_qvco")
+    section = dict(qvco["qvco"])
+    tank = model_params.fit({"qvco": section, "temp": 0.0})
+    table = [[model_params.tank_frequency(tank, code, low), model_params.tank_frequency(tank, code, high)]
+             for code in range(len(section["f_hz"]))]
+    shared = blocks_qvco.measured_overlap(table, section["measured_codes"])
+    bottom, top = blocks_qvco.measured_range(table, section["measured_codes"])
+    section.update({"table_vctrl_v": section["vctrl_v"], "table_f_hz": section["f_hz"],
+                    "vctrl_v": [low, high], "f_hz": table})
+    figures = dict(qvco["figures"])
+    figures.update({"qvco_used_low_v":        low,
+                    "qvco_used_high_v":       high,
+                    "qvco_f_low_ghz":         bottom / 1e9,
+                    "qvco_f_high_ghz":        top / 1e9,
+                    "qvco_overlap_min_mhz":   shared["overlap_hz"] / 1e6,
+                    "qvco_overlap_code":      shared["code"],
+                    "qvco_overlap_measured":  int(shared["measured"]),
+                    "qvco_overlap_carry_mhz": shared["carry_overlap_hz"] / 1e6,
+                    "qvco_overlap_carry_code": shared["carry_code"]})
+    return {**qvco, "qvco": section, "figures": figures}
+
+
+def used_part(got):
+    tuning = got["qvco"]["qvco"]["tuning"]
+    pump = got["pump"]["pump"]
+    low, high = used_range(tuning["vctrl_v"], tuning["f_hz"], pump["hold_v"],
+                           pump["vout_min_v"], pump["vout_max_v"])
+    return at_used_range(got["qvco"], low, high)
+
+
+# ---------------------------------------------------------------- drift ---
+
+def drift_deck(vdd, code, vctrl, cells=None):
+    blocks_qvco = importlib.import_module("blocks_qvco")
+    path, pins = blocks_qvco.path_copy()
+    lines = blocks_qvco.preamble("grillquad QVCO drift at a fixed code and vctrl", cells)
+    lines += [path, blocks_qvco.divider_probe()]
+    lines += ["", "* supplies", f"vsupply vdd 0 {vdd}", f"vbench vbnch 0 {vdd}", ""]
+    lines += blocks_qvco.path_instance("xpath", vdd, code, vctrl, pins=pins)
+    # A start from an I kick alone came up in the reversed order at tt and
+    # -40 C, so a Q kick of the wanted sign follows, as the start_kick cell does.
+    moment, peak = WANTED_KICK_AT / TARGET_HZ, 2 * WANTED_CHARGE / WANTED_WIDTH
+    lines += [f"iwanted q_p q_n pwl(0 0 {moment:.6g} 0 {moment + WANTED_WIDTH / 2:.6g} {peak:.6g}"
+              f" {moment + WANTED_WIDTH:.6g} 0)"]
+    tick = 1 / (TARGET_HZ * DRIFT_STEPS)
+    stop = DRIFT_START + DRIFT_COUNT
+    saved = "v(i_p) v(i_n) v(q_p) v(q_n)"
+    # The Q tank gets no .ic, because its common mode sits near 1.13 V and an
+    # .ic at vdd/2 left a tail that read some 7 MHz low at 6 ns.
+    lines += ["", f".ic v(i_p)={vdd / 2 + 0.1:.3f} v(i_n)={vdd / 2 - 0.1:.3f}",
+              ".options method=trap", f".save {saved}", ".control", "set num_threads=1",
+              "set filetype=binary"]
+    for index, temp in enumerate(DRIFT_TEMPS):
+        if index:
+            lines += ["destroy all"]
+        lines += [f"option temp={temp:g}", f"tran {tick:.5g} {stop:.6g} 0 {tick:.5g}",
+                  f"write drift{index}.raw {saved}"]
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_drift(folder, vdd, code, vctrl):
+    """Frequency at a fixed code and vctrl at -40, 25 and 105 C, each from its operating point."""
+    blocks_qvco = importlib.import_module("blocks_qvco")
+    last = f"drift{len(DRIFT_TEMPS) - 1}.raw"
+    cells = blocks_qvco.transient_netlist(folder)
+    blocks_qvco.simulate(folder, "drift", drift_deck(vdd, code, vctrl, cells), last)
+    frequencies = []
+    stop = DRIFT_START + DRIFT_COUNT
+    middle = DRIFT_START + DRIFT_COUNT / 2
+    for index, temp in enumerate(DRIFT_TEMPS):
+        waves = measure.read_raw(os.path.join(folder, f"drift{index}.raw"),
+                                 ["time", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)"])
+        time, inphase = waves["time"], waves["v(i_p)"] - waves["v(i_n)"]
+        frequency, _, _ = blocks_qvco.whole_cycles(time, inphase, None, DRIFT_START, stop)
+        first, _, _ = blocks_qvco.whole_cycles(time, inphase, None, DRIFT_START, middle)
+        second, _, _ = blocks_qvco.whole_cycles(time, inphase, None, middle, stop)
+        # The tanks keep a slow tail of up to 1 MHz a ns at 6 to 8 ns, much the
+        # same at each temperature, so the check allows 2 MHz.
+        if abs(second - first) > DRIFT_SETTLED:
+            raise blocks_loop.MeasureError(f"drift run at {temp:g} C still moves "
+                                           f"{(second - first) / 1e6:.2f} MHz over its window")
+        lag, _ = blocks_qvco.order_of(waves, "", DRIFT_START, stop)
+        if not 45 < lag < 135:
+            raise blocks_loop.MeasureError(f"drift run at {temp:g} C came up with Q {lag:.0f} "
+                                           f"degrees behind I")
+        frequencies.append(float(frequency))
+    return {"code": int(code), "vctrl_v": float(vctrl), "temp_c": list(DRIFT_TEMPS),
+            "f_hz": frequencies}
+
+
+def drift_part(got, folder, vdd):
+    loop = importlib.import_module("model.loop")
+    code, _ = loop.locking_code(got["params"])
+    return measure_drift(folder, vdd, code, got["params"]["pump"]["hold_v"])
+
+
+def drift_hold(got, folder, corner, vdd, temp):
+    """The model calibrated cold with the worst landing, ramped hot and back."""
+    run = importlib.import_module("model.run")
+    results = dict(got)
+    results["used"] = {**got["used"], "qvco": {**got["used"]["qvco"], "drift": got["drift"]}}
+    params = build_parameters(results, folder, corner, vdd, temp)
+    return run.drift_case(params, os.path.join(folder, "model_drift"))
+
+
 # ------------------------------------------------------------ parameters ---
 
 def parameters(results, corner, vdd, temp):
-    qvco = results["qvco"]
+    qvco = results["used"]
     pump = results["pump"]
     spur = results["spur"]
     icp = 0.5 * (pump["pump"]["up_a"] + pump["pump"]["down_a"])
@@ -153,8 +321,13 @@ def jitter(params):
 
 def report(results):
     lines = []
-    if "qvco" in results:
-        lines.append("blocks: oscillator figures, QVCO on transistors (schematic)")
+    if "used" in results:
+        lines.append("blocks: oscillator figures over the used control range, QVCO on "
+                     "transistors (schematic)")
+        lines += [(name, value) for name, value in results["used"]["figures"].items()]
+    elif "qvco" in results:
+        lines.append("blocks: oscillator figures at the ends of the band table, QVCO on "
+                     "transistors (schematic)")
         lines += [(name, value) for name, value in results["qvco"]["figures"].items()]
     if "varactor" in results:
         lines.append(("varactor_load_pf", results["varactor"] * 1e12))
@@ -212,6 +385,24 @@ def report(results):
         lines.append("blocks: integrated random jitter 10 kHz to 40 MHz, estimated from ISF "
                      "and .noise, never from a noiseless transient (model)")
         lines.append(("model_jitter_ps", results["jitter"] * 1e12))
+    if "drift" in results:
+        drift = results["drift"]
+        lines.append(f"blocks: drift at code {drift['code']} and {drift['vctrl_v']:.3f} V "
+                     f"(schematic)")
+        lines += [(f"drift_f_{name}_mhz", f / 1e6)
+                  for name, f in zip(["cold", "room", "hot"], drift["f_hz"])]
+        lines.append(("drift_spread_mhz", (max(drift["f_hz"]) - min(drift["f_hz"])) / 1e6))
+    if "drift_hold" in results:
+        hold = results["drift_hold"]
+        lines.append("blocks: calibrated at -40 C with the worst landing, ramped to 105 C and "
+                     "back (model)")
+        lines += [("model_drift_holds", int(hold["holds"])),
+                  ("model_drift_railed", int(hold["railed"])),
+                  ("model_drift_inside_used", int(hold["inside_usable"])),
+                  ("model_drift_landing_mhz", hold["landing_hz"] / 1e6),
+                  ("model_drift_vctrl_min_v", hold["vctrl_min"]),
+                  ("model_drift_vctrl_max_v", hold["vctrl_max"]),
+                  ("model_drift_error_max_ps", hold["error_max_s"] * 1e12)]
     for line in lines:
         if isinstance(line, str):
             print(line)
@@ -241,17 +432,22 @@ def main():
               needs=["qvco", "varactor"])
     parts.run("filter", lambda: blocks_loop.measure_filter(folder, vdd, got["varactor"], lock_v()),
               needs=["qvco", "varactor"])
+    parts.run("used", lambda: used_part(got), needs=["qvco", "pump"])
     parts.run("spur", lambda: spur_part(folder, vdd, lock_v(), got),
-              needs=["qvco", "varactor", "pump"])
+              needs=["used", "varactor", "pump"])
     parts.run("divider", lambda: blocks_loop.measure_divider(folder, vdd))
     parts.run("bias", lambda: blocks_loop.measure_bias(folder, vdd))
 
     # model parameters and the model's figures
-    blocks = ["qvco", "varactor", "pump", "filter", "spur", "divider", "bias"]
+    blocks = ["used", "varactor", "pump", "filter", "spur", "divider", "bias"]
     parts.run("params", lambda: build_parameters(got, folder, corner, vdd, temp), needs=blocks)
     parts.run("bandwidth", lambda: bandwidths(got["params"]), needs=["params"])
     parts.run("lock", lambda: lock_time(got["params"], folder), needs=["params"])
     parts.run("jitter", lambda: jitter(got["params"]), needs=["params"])
+
+    # drift at the locking code, then the model ramped over temperature
+    parts.run("drift", lambda: drift_part(got, folder, vdd), needs=["params"])
+    parts.run("drift_hold", lambda: drift_hold(got, folder, corner, vdd, temp), needs=["drift"])
 
     report(got)
     for name, seconds in parts.cpu.items():
@@ -262,7 +458,7 @@ def main():
 
 
 def spur_part(folder, vdd, vctrl, got):
-    kvco = kvco_highest(got["qvco"]["qvco"])
+    kvco = kvco_highest(got["used"]["qvco"])
     spur = blocks_loop.measure_spur(folder, vdd, vctrl, got["varactor"],
                                     got["pump"]["pump"]["offset_s"], kvco)
     spur["kvco_hz_per_v"] = kvco

@@ -826,7 +826,9 @@ def measure_divider_rate(folder, vdd):
         raise MeasureError("divider fails at the start of its chirp")
     confirmed = None
     for attempt in range(CONFIRM_TRIES):
-        stop = settle + (CONFIRM_PERIODS + 1) * RATIO / top
+        # The window holds three output periods more than it checks, because at
+        # ss the first fb edge comes some 9 ns after the start.
+        stop = settle + (CONFIRM_PERIODS + 3) * RATIO / top
         waves = divider_run(folder, f"divider_confirm{attempt}", vdd, top, 0.0, stop)
         if first_failure(waves, vdd, settle) is None:
             confirmed = top

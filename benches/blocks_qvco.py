@@ -46,12 +46,16 @@ REVERSE_KICK_AT = 0.47
 REVERSE_CHARGE  = 200e-15
 REVERSE_WIDTH   = 10e-12
 
-# ISF kicks, differential charge into the I tank, trap at 200 steps a cycle
+# ISF kicks, differential charge into the I tank, trap at 100 steps a cycle
+# The run takes 100 steps a cycle and not the 200 usual for jitter, because
+# the unkicked twin shares the time grid and most of the integration error
+# cancels in the offsets. Against 200 steps gamma_rms moved by 0.03% at tt,
+# and at 50 steps by 0.4% to 2.7% over ss, tt and ff (scratch runs, schematic).
 KICKS          = 20
 KICK_CHARGE    = 4e-15
 KICK_WIDTH     = 2e-12
 KICK_CYCLES    = 5
-ISF_STEPS      = 200
+ISF_STEPS      = 100
 ISF_START      = 3.5e-9
 SETTLED_CYCLES = 2
 
@@ -166,10 +170,52 @@ def scaled_qvco(suffix):
         ".ends qvco", f".ends qvco_{suffix}")
 
 
-def preamble(title):
+def folded(netlist):
+    """The cell netlist with repeated parallel kit devices folded into one.
+
+    A kit device whose nodes and values repeat another's in the same
+    subcircuit becomes one instance whose m is the count. ngspice scales
+    every element of a kit subcircuit by m, so the waveforms match the
+    repeated instances to rounding, and each varactor's six fingers a side
+    cost one evaluation in place of six.
+    """
+    lines, first = [], {}
+    for line in re.sub(r"\n\+\s*", " ", netlist).splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            first = {}
+        kit = len(words) > 2 and words[0][0] in "xX" and words[-1] == "m=1" and any(
+            word.startswith("sky130_fd_pr__") for word in words)
+        if kit and " ".join(words[1:]) in first:
+            index = first[" ".join(words[1:])]
+            count = int(lines[index].rsplit("m=", 1)[1]) + 1
+            lines[index] = f"{lines[index].rsplit('m=', 1)[0]}m={count}"
+            continue
+        if kit:
+            first[" ".join(words[1:])] = len(lines)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def transient_netlist(folder):
+    """The cell netlist that the transient decks include, folded where that is exact.
+
+    The kit draws mismatch for each instance, so with mismatch on the
+    netlist stays as it is. The noise deck always takes the netlist as it
+    is, because it reports each device by name.
+    """
+    header = open(os.environ["SIGNOFF_HEADER"]).read()
+    if re.findall(r"^\.param\s+mc_mm_switch\s*=\s*(\S+)", header, re.M | re.I) != ["0"]:
+        return os.environ["SIGNOFF_NETLIST"]
+    path = os.path.abspath(os.path.join(folder, "cells_folded.spice"))
+    open(path, "w").write(folded(open(os.environ["SIGNOFF_NETLIST"]).read()))
+    return path
+
+
+def preamble(title, netlist=None):
     lines = [title,
              f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {netlist or os.environ['SIGNOFF_NETLIST']}",
              kit_subcircuits(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_1"])]
     lines += [f".include {ROOT}/spice/{level}.spice" for level in LEVELS]
     return lines
@@ -300,7 +346,7 @@ def controls(lines, vdd, settings, initial, prefix=""):
     return body
 
 
-def sweep_deck(vdd, pins):
+def sweep_deck(vdd, pins, cells=None):
     """One transient: the measured codes at both ends, then the fine curve."""
     order = [(code, VCTRL_LOW) for code in MEASURED_CODES]
     order += [(code, VCTRL_HIGH) for code in reversed(MEASURED_CODES)]
@@ -312,7 +358,7 @@ def sweep_deck(vdd, pins):
         fine.append((vctrl, now, now + TUNE_WAIT + COUNT))
         now += TUNE_WAIT + COUNT
 
-    lines = preamble("grillquad QVCO band sweep") + [path_copy()[0], divider_probe()]
+    lines = preamble("grillquad QVCO band sweep", cells) + [path_copy()[0], divider_probe()]
     lines += ["", "* supplies", f"vsupply vdd 0 {vdd}", f"vbench vbnch 0 {vdd}", ""]
     lines += controls(path_instance("xpath", vdd, 0, 0, pins=pins), vdd, settings, order[0])
     tick = 1 / (TARGET_HZ * STEPS)
@@ -320,7 +366,7 @@ def sweep_deck(vdd, pins):
               ".options method=trap",
               ".save " + " ".join(SAVED),
               ".control",
-              "set filetype=binary",
+              "set num_threads=1", "set filetype=binary",
               f"stop when time = {sweep_end:.6g}",
               f"tran {tick:.5g} {now:.6g} 0 {tick:.5g}",
               "let vd = v(i_p) - v(i_n)",
@@ -558,7 +604,7 @@ def simulate(folder, name, text, last=None):
 
 # ------------------------------------------------------------ coupling ---
 
-def ratio_deck(vdd, pins, netlist, code, vctrl):
+def ratio_deck(vdd, pins, netlist, code, vctrl, cells=None):
     """The other coupling ratios side by side, a few codes each.
 
     A third path at the design ratio, the locking code and its vctrl is
@@ -568,7 +614,7 @@ def ratio_deck(vdd, pins, netlist, code, vctrl):
     order = [(code, RATIO_VCTRL) for code in RATIO_CODES]
     settings = sweep_schedule(order)
     stop = settings[-1][3]
-    lines = preamble("grillquad QVCO at other coupling ratios and in the reversed order")
+    lines = preamble("grillquad QVCO at other coupling ratios and in the reversed order", cells)
     lines += ["", "* supplies", f"vsupply vdd 0 {vdd}", f"vbench vbnch 0 {vdd}", ""]
     block = path_copy()[0]
     lines += [block, divider_probe()]
@@ -593,7 +639,8 @@ def ratio_deck(vdd, pins, netlist, code, vctrl):
     saved += [f"i(v{'m%03d' % round(s * 100)}_core)" for s in SCALES]
     saved += ["v(rev_i_p)", "v(rev_i_n)", "v(rev_q_p)", "v(rev_q_n)"]
     tick = 1 / (TARGET_HZ * STEPS)
-    lines += [".options method=trap", ".save " + " ".join(saved), ".control", "set filetype=binary",
+    lines += [".options method=trap", ".save " + " ".join(saved), ".control",
+              "set num_threads=1", "set filetype=binary",
               f"tran {tick:.5g} {stop:.6g} 0 {tick:.5g}", "rusage all",
               "write ratios.raw " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n", settings
@@ -658,7 +705,7 @@ def kick_times(period, start):
     return times
 
 
-def isf_deck(vdd, pins, code, vctrl, period, charge):
+def isf_deck(vdd, pins, code, vctrl, period, charge, cells=None):
     first = ISF_START + (SETTLED_CYCLES + 1) * period
     kicks = kick_times(period, first)
     stop = kicks[-1] + (KICK_CYCLES + 1) * period
@@ -666,7 +713,7 @@ def isf_deck(vdd, pins, code, vctrl, period, charge):
     points = ["0 0"]
     for moment in kicks:
         points.append(f"{moment - KICK_WIDTH / 2:.6g} 0 {moment:.6g} {peak:.6g} {moment + KICK_WIDTH / 2:.6g} 0")
-    lines = preamble("grillquad QVCO impulse sensitivity") + [path_copy()[0], core_copy()]
+    lines = preamble("grillquad QVCO impulse sensitivity", cells) + [path_copy()[0], core_copy()]
     lines += ["", "* supplies", f"vsupply vdd 0 {vdd}", f"vbench vbnch 0 {vdd}", ""]
     lines += path_instance("xcore", vdd, code, vctrl, cell="core_probe", pins=pins)
     lines += [""] + path_instance("xtwin", vdd, code, vctrl, cell="core_probe", pins=pins, prefix="twin_")
@@ -676,7 +723,8 @@ def isf_deck(vdd, pins, code, vctrl, period, charge):
     saved = ["v(i_p)", "v(i_n)", "v(twin_i_p)", "v(twin_i_n)", "v(twin_q_p)", "v(twin_q_n)"]
     lines += [f".ic v(i_p)={vdd / 2 + 0.1:.3f} v(i_n)={vdd / 2 - 0.1:.3f}"
               f" v(twin_i_p)={vdd / 2 + 0.1:.3f} v(twin_i_n)={vdd / 2 - 0.1:.3f}",
-              ".options method=trap", ".save " + " ".join(saved), ".control", "set filetype=binary",
+              ".options method=trap", ".save " + " ".join(saved), ".control",
+              "set num_threads=1", "set filetype=binary",
               f"tran {tick:.5g} {stop:.6g} 0 {tick:.5g}", "rusage all",
               "write isf.raw " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n", kicks
@@ -785,7 +833,7 @@ def noise_deck(vdd, pins, code, vctrl, points):
               "hsense_n sense_mid 0 vf_i_n -0.5",
               "vnoise_in noise_in 0 dc 0 ac 1",
               "rnoise_in noise_in 0 1k", "",
-              ".control", "set sqrnoise", "set filetype=binary"]
+              ".control", "set sqrnoise", "set num_threads=1", "set filetype=binary"]
     for index in range(BIAS_POINTS):
         for net in ("i_p", "i_n", "q_p", "q_n"):
             lines.append(f"alter vf_{net} dc = {points[net][index]:.6f}")
@@ -869,10 +917,11 @@ def measure(folder, vdd, corner):
     netlist = open(os.environ["SIGNOFF_NETLIST"]).read()
     pins = path_copy()[1]
     coupling = coupling_of(netlist)
+    cells = transient_netlist(folder)
     cpu = {}
 
     # band sweep and fine curve
-    text, settings, fine = sweep_deck(vdd, pins)
+    text, settings, fine = sweep_deck(vdd, pins, cells)
     raw, log, cpu["sweep"] = simulate(folder, "sweep", text)
     waves = readout.read_raw(raw, ["time"] + SAVED)
     swept = sweep_figures(waves, settings, fine)
@@ -897,7 +946,7 @@ def measure(folder, vdd, corner):
     low, high = measured_range(swept["f_hz"], swept["measured_codes"])
 
     # other coupling ratios and the reversed order
-    text, ratio_settings = ratio_deck(vdd, pins, netlist, code, vlock)
+    text, ratio_settings = ratio_deck(vdd, pins, netlist, code, vlock, cells)
     raw, _, cpu["ratios"] = simulate(folder, "ratios", text)
     ratio_waves = readout.read_raw(raw)
     ratios = []
@@ -912,7 +961,7 @@ def measure(folder, vdd, corner):
 
     # impulse sensitivity at the locking code and vctrl
     period = 1 / TARGET_HZ
-    text, kicks = isf_deck(vdd, pins, code, vlock, period, KICK_CHARGE)
+    text, kicks = isf_deck(vdd, pins, code, vlock, period, KICK_CHARGE, cells)
     raw, _, cpu["isf"] = simulate(folder, "isf", text)
     isf_waves = readout.read_raw(raw, ["time", "v(i_p)", "v(i_n)", "v(twin_i_p)", "v(twin_i_n)"])
     t = isf_waves["time"]

@@ -66,6 +66,7 @@ let sweep_start   = 4.4e9
 let sweep_stop    = 6.4e9
 let sweep_periods = 32
 let confirm_taps  = 3
+let settle_cycles = 128
 let release_run   = 4.8e9
 let step          = 2e-12
 
@@ -73,6 +74,12 @@ let step          = 2e-12
 * the mean input frequency.
 let sweep_time = 32*sweep_periods/((sweep_start + sweep_stop)/2)
 let sweep_rate = (sweep_stop - sweep_start)/sweep_time
+
+* Periods that end within settle_cycles input cycles of release are the
+* chain's start-up and are not judged, and the first edge of each output must
+* come within them. The sweep starts below sweep_start so that its judged
+* part begins near it, and each confirmation runs settle_cycles longer.
+let settle_time = settle_cycles/sweep_start
 
 let max_input = 0
 let i_ma = 0
@@ -92,17 +99,17 @@ let run = 0
 while run < 5
 
   if run = 0
-    let frequency_now = sweep_start
+    let frequency_now = sweep_start - sweep_rate*settle_time
     let rate_now      = sweep_rate
     let release_now   = 1e-9
-    let stop_now      = release_now + sweep_time
+    let stop_now      = release_now + settle_time + sweep_time
     let top_now       = sweep_stop
   end
   if (run > 0) & (run < 4)
     let frequency_now = confirm_frequency
     let rate_now      = 0
     let release_now   = 1e-9
-    let stop_now      = release_now + (confirm_taps + 1)*64/confirm_frequency
+    let stop_now      = release_now + (settle_cycles + (confirm_taps + 1)*64)/confirm_frequency
     let top_now       = confirm_frequency
   end
   if run = 4
@@ -158,6 +165,9 @@ while run < 5
   let ghz     = v(frequency)[1,samples-1]
   let late    = times[samples-2]
 
+  * end of the start-up, in input cycles
+  let settle_end = frequency_now*release_now + 0.5*rate_now*release_now*release_now + settle_cycles
+
   * walk the rising edges of fb, then of tap, checking every period
   let good_until = late
   let fb_edges   = 0
@@ -179,7 +189,11 @@ while run < 5
     while (k < count - 0.5) & (bad = 0)
       let edge_time  = vecmin(rises*times + (1 - rises) + (times le previous_time))
       let edge_cycle = vecmin(cycles + 1e9*(times lt edge_time))
-      if k > 0
+      if (k = 0) & (edge_cycle > settle_end)
+        let bad = 1
+        let good_until = 0
+      end
+      if (k > 0) & (edge_cycle > settle_end)
         if abs(edge_cycle - previous_cycle - ratio) > 0.5
           let bad = 1
           if previous_time < good_until

@@ -49,7 +49,15 @@ Cdummy  dummy_out  0  5f
 Cclki   clk_i      0  20f
 Cclkq   clk_q      0  20f
 
+* wanted-order start
+* The operating point is balanced, so .ic kicks the I tank and a 200 fC pulse
+* into the Q tank 0.47 of a 4.8 GHz cycle later sets Q behind I. A start from
+* the I kick alone can come up in the reversed order. The Q tank gets no .ic,
+* because one at vdd/2 holds its common mode off the operating point and
+* leaves a slow frequency tail.
+Iwanted  q_p  q_n  pwl(0 0 97.92p 0 102.92p 40m 107.92p 0)
 .ic v(i_p)=1.1 v(i_n)=0.9
+
 .options method=trap
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(tune) v(vdd_dig)
 + v(xvco.xbanki.x0p) v(xvco.xbanki.x0n) v(xvco.xbanki.x1p) v(xvco.xbanki.x1n)
@@ -63,26 +71,42 @@ Cclkq   clk_q      0  20f
 set num_threads=1
 
 * schedule
-* The landing run finds the band at 25 C and the corner's supply. The tuning
-* curve is then taken at that code over seven points 0.15 V apart centred on
-* the search voltage, each a run from its operating point, because a bit that
-* turns off leaves its switch nodes near ground for tens of ns. Each end of
-* temperature and supply is a run of its own from its operating point at that
-* code and the search voltage.
+* The landing run finds the band at 25 C and the corner's supply. The runs
+* after it are at the landed code, each from its operating point, because a
+* bit that turns off leaves its switch nodes near ground for tens of ns. Runs
+* 0 to 6 take the tuning curve at 25 C over seven points 0.15 V apart centred
+* on the search voltage, and runs 7 to 10 the four ends of temperature and
+* supply at the search voltage. A run's count takes six periods in its last
+* 1.6 ns, whose halves must agree within 2 MHz, and in every counted period
+* of a run or a landing step Q must lag I by 45 to 135 degrees.
 let startup   = 4.5n
 let codewait  = 2n
 let count     = 1n
-let endstop   = 5.5n
+let window    = 1.6n
+let endstop   = 6.5n
+let periods   = 6
+let settle    = 2e6
+let lag_min   = 45
+let lag_max   = 135
 let tick      = 1/(4.8e9*50)
 let f48       = 4.8e9
 let vstep     = 0.15
 let landing   = 35
 let limit     = 0.1
-let fsweep    = vector(7)*0
-let fends     = vector(4)*0 - 1
+let runs      = 11
+let frun      = vector(runs)*0 - 1
+let end_temp  = vector(4)*0 - 40
+let end_vdd   = vector(4)*0 + 1.71
+let end_temp[2] = 105
+let end_temp[3] = 105
+let end_vdd[1]  = 1.89
+let end_vdd[3]  = 1.89
 let kvco      = vector(6)*0
 let node_high = -10
 let node_low  = 10
+let lag_low   = 360
+let lag_high  = -360
+let unsettled = 0
 let failed    = 0
 let code      = 16
 let vsup      = 0
@@ -91,11 +115,9 @@ let best_low  = -1
 let best_high = -1
 let best_span = -1
 let best_mean = 0
-let corner    = 0
 let step      = 0
 let stage     = 0
-let point     = 0
-let vset      = 0
+let run_index = 0
 let tnow      = startup
 set nodes = ( i_p i_n q_p q_n xvco.xbanki.x0p xvco.xbanki.x0n xvco.xbanki.x1p xvco.xbanki.x1n xvco.xbanki.x2p xvco.xbanki.x2n xvco.xbanki.x3p xvco.xbanki.x3n xvco.xbanki.x4p xvco.xbanki.x4n xvco.xbankq.x0p xvco.xbankq.x0n xvco.xbankq.x1p xvco.xbankq.x1n xvco.xbankq.x2p xvco.xbankq.x2n xvco.xbankq.x3p xvco.xbankq.x3n xvco.xbankq.x4p xvco.xbankq.x4n )
 
@@ -108,19 +130,48 @@ let vsearch = v(tune)[0]
 
 while failed = 0 & stage < 4 & step < 5
 
-  * frequency over three periods at the end of the window
-  let vd = v(i_p) - v(i_n)
-  let tw = tnow - count
-  let n1 = -1
-  let n4 = -1
-  meas tran n1 when vd=0 rise=1 from=$&tw
-  meas tran n4 when vd=0 rise=4 from=$&tw
-  if n1 < tw | n4 <= n1 | n4 > tnow
-    echo "error: no frequency count in landing step $&step"
+  * rising I crossings over three periods at the end of the window
+  set place   = "in landing step $&step"
+  let edges   = 4
+  let tw      = tnow - count
+  let te      = tnow
+  let vd      = v(i_p) - v(i_n)
+  let vq      = v(q_p) - v(q_n)
+  let rises   = vector(edges)*0 - 1
+  let edge    = 0
+  while edge < edges
+    let nth      = edge + 1
+    let crossing = -1
+    meas tran crossing when vd=0 rise=$&nth from=$&tw
+    let rises[$&edge] = crossing
+    let edge = edge + 1
+  end
+  if rises[0] < tw | vecmin(rises[1,edges - 1] - rises[0,edges - 2]) <= 0 | rises[edges - 1] > te
+    echo "error: no frequency count $place"
     let failed = 1
     break
   end
-  let fnow = 3/(n4 - n1)
+
+  * lag of Q behind I in each period
+  let edge = 0
+  while edge < edges - 1
+    let edge_time = rises[edge]
+    let crossing  = -1
+    meas tran crossing when vq=0 rise=1 from=$&edge_time
+    let lag = (crossing - rises[edge])/(rises[edge + 1] - rises[edge])*360
+    if crossing < edge_time | lag <= lag_min | lag >= lag_max
+      echo "error: Q not 45 to 135 degrees behind I $place, period $&edge"
+      let failed = 1
+      break
+    end
+    let lag_low  = min(lag_low, lag)
+    let lag_high = max(lag_high, lag)
+    let edge = edge + 1
+  end
+  if failed = 1
+    break
+  end
+  let fnow = (edges - 1)/(rises[edges - 1] - rises[0])
 
   * the nearer of two codes around a straight line of 1/f^2
   if stage = 3
@@ -189,40 +240,96 @@ if failed = 0 & stage < 4
   let failed = 1
 end
 
-* static tuning curve at the landed code
+* runs at the landed code
 * The gate feeds and bias nodes lag a vctrl step by several ns, so each point
-* of the curve is a run of its own from its operating point.
-let point = 0
-while failed = 0 & point < 7
+* of the tuning curve is a run of its own from its operating point.
+while failed = 0 & run_index < runs
   destroy all
   delete all
-  let b4v  = vsup*floor(code/16)
-  let b3v  = vsup*(floor(code/8) - 2*floor(code/16))
-  let b2v  = vsup*(floor(code/4) - 2*floor(code/8))
-  let b1v  = vsup*(floor(code/2) - 2*floor(code/4))
-  let b0v  = vsup*(code - 2*floor(code/2))
-  let vset = vsearch + (point - 3)*vstep
+
+  * settings of this run
+  let tset = 25
+  let vset = vsup
+  let vctl = vsearch + (run_index - 3)*vstep
+  set place = "at sweep point $&run_index"
+
+  * Units are spelt out, because set lowercases its value.
+  if run_index > 6
+    let tset = end_temp[run_index - 7]
+    let vset = end_vdd[run_index - 7]
+    let vctl = vsearch
+    set place = "at $&tset degrees and $&vset volts"
+  end
+  let b4v = vset*floor(code/16)
+  let b3v = vset*(floor(code/8) - 2*floor(code/16))
+  let b2v = vset*(floor(code/4) - 2*floor(code/8))
+  let b1v = vset*(floor(code/2) - 2*floor(code/4))
+  let b0v = vset*(code - 2*floor(code/2))
+  option temp=$&tset
+  alter vvco dc = $&vset
+  alter vload dc = $&vset
+  alter vdig dc = $&vset
   alter vcode4 dc = $&b4v
   alter vcode3 dc = $&b3v
   alter vcode2 dc = $&b2v
   alter vcode1 dc = $&b1v
   alter vcode0 dc = $&b0v
-  alter vtune dc = $&vset
+  alter vtune dc = $&vctl
   tran $&tick $&endstop 0 $&tick
 
-  * frequency over three periods at the end of the run
-  let tw = endstop - count
-  let vd = v(i_p) - v(i_n)
-  let n1 = -1
-  let n4 = -1
-  meas tran n1 when vd=0 rise=1 from=$&tw
-  meas tran n4 when vd=0 rise=4 from=$&tw
-  if n1 < tw | n4 <= n1 | n4 > endstop
-    echo "error: no frequency count at sweep point $&point"
+  * rising I crossings over six periods at the end of the run
+  let edges   = periods + 1
+  let tw      = endstop - window
+  let te      = endstop
+  let vd      = v(i_p) - v(i_n)
+  let vq      = v(q_p) - v(q_n)
+  let rises   = vector(edges)*0 - 1
+  let edge    = 0
+  while edge < edges
+    let nth      = edge + 1
+    let crossing = -1
+    meas tran crossing when vd=0 rise=$&nth from=$&tw
+    let rises[$&edge] = crossing
+    let edge = edge + 1
+  end
+  if rises[0] < tw | vecmin(rises[1,edges - 1] - rises[0,edges - 2]) <= 0 | rises[edges - 1] > te
+    echo "error: no frequency count $place"
     let failed = 1
     break
   end
-  let fsweep[$&point] = 3/(n4 - n1)
+
+  * lag of Q behind I in each period
+  let edge = 0
+  while edge < edges - 1
+    let edge_time = rises[edge]
+    let crossing  = -1
+    meas tran crossing when vq=0 rise=1 from=$&edge_time
+    let lag = (crossing - rises[edge])/(rises[edge + 1] - rises[edge])*360
+    if crossing < edge_time | lag <= lag_min | lag >= lag_max
+      echo "error: Q not 45 to 135 degrees behind I $place, period $&edge"
+      let failed = 1
+      break
+    end
+    let lag_low  = min(lag_low, lag)
+    let lag_high = max(lag_high, lag)
+    let edge = edge + 1
+  end
+  if failed = 1
+    break
+  end
+
+  * frequency over the window and its two halves
+  let half   = periods/2
+  let first  = half/(rises[half] - rises[0])
+  let second = half/(rises[periods] - rises[half])
+  let unsettled = max(unsettled, abs(second - first))
+  if abs(second - first) > settle
+    let moved = (second - first)/1e6
+    echo "error: frequency still moves $&moved MHz over the window $place"
+    let failed = 1
+    break
+  end
+  let frun[$&run_index] = periods/(rises[periods] - rises[0])
 
   * steady-state node range over the counted window
   foreach node $nodes
@@ -231,22 +338,24 @@ while failed = 0 & point < 7
     meas tran top max v($node) from=$&tw to=$&endstop
     meas tran bottom min v($node) from=$&tw to=$&endstop
     if top < -5 | bottom > 5
-      echo "error: no range of $node at sweep point $&point"
+      echo "error: no range of $node $place"
       let failed = 1
     end
     let node_high = max(node_high, top)
     let node_low  = min(node_low, bottom)
   end
-  let point = point + 1
+  let run_index = run_index + 1
 end
-if failed = 0 & point < 7
-  echo "error: sweep ended after $&point points"
+if failed = 0 & run_index < runs
+  echo "error: only $&run_index runs of $&runs simulated"
   let failed = 1
 end
 
 * sweep table for the reader
 if failed = 0
-  let point = 0
+  let fsweep = frun[0,6]
+  let fends  = frun[7,10]
+  let point  = 0
   while point < 7
     let vpoint = vsearch + (point - 3)*vstep
     let fpoint = fsweep[point]/1e6
@@ -286,63 +395,6 @@ if failed = 0
   end
 end
 
-* four ends at the landed code and the search voltage
-if failed = 0
-  foreach tend -40 105
-    foreach vend 1.71 1.89
-      if failed = 0
-        destroy all
-        delete all
-        option temp=$tend
-        let b4v = $vend*floor(code/16)
-        let b3v = $vend*(floor(code/8) - 2*floor(code/16))
-        let b2v = $vend*(floor(code/4) - 2*floor(code/8))
-        let b1v = $vend*(floor(code/2) - 2*floor(code/4))
-        let b0v = $vend*(code - 2*floor(code/2))
-        alter vvco dc = $vend
-        alter vload dc = $vend
-        alter vdig dc = $vend
-        alter vcode4 dc = $&b4v
-        alter vcode3 dc = $&b3v
-        alter vcode2 dc = $&b2v
-        alter vcode1 dc = $&b1v
-        alter vcode0 dc = $&b0v
-        alter vtune dc = $&vsearch
-        tran $&tick $&endstop 0 $&tick
-        let tw = endstop - count
-        let vd = v(i_p) - v(i_n)
-        let n1 = -1
-        let n4 = -1
-        meas tran n1 when vd=0 rise=1 from=$&tw
-        meas tran n4 when vd=0 rise=4 from=$&tw
-        if n1 < tw | n4 <= n1 | n4 > endstop
-          echo "error: no frequency count at $tend C and $vend V"
-          let failed = 1
-        else
-          let fends[$&corner] = 3/(n4 - n1)
-          foreach node $nodes
-            let top    = -10
-            let bottom = 10
-            meas tran top max v($node) from=$&tw to=$&endstop
-            meas tran bottom min v($node) from=$&tw to=$&endstop
-            if top < -5 | bottom > 5
-              echo "error: no range of $node at $tend C and $vend V"
-              let failed = 1
-            end
-            let node_high = max(node_high, top)
-            let node_low  = min(node_low, bottom)
-          end
-        end
-        let corner = corner + 1
-      end
-    end
-  end
-end
-if failed = 0 & corner < 4
-  echo "error: only $&corner ends simulated"
-  let failed = 1
-end
-
 * figures
 * The worst drift is the largest difference between any two of the four
 * ends. The margin takes the landing run at 25 C in as a fifth point, because
@@ -364,6 +416,7 @@ if failed = 0
   let f_hot_low    = fends[2]/1e6
   let f_hot_high   = fends[3]/1e6
   let kvco_mean    = best_mean/1e6
+  let settling     = unsettled/1e6
   echo "drift_code = $&code"
   echo "search_v = $&vsearch"
   echo "f_search_mhz = $&f_search"
@@ -383,6 +436,9 @@ if failed = 0
   echo "drift_margin_mhz = $&margin"
   echo "bank_node_high_v = $&node_high"
   echo "bank_node_low_v = $&node_low"
+  echo "quadrature_lag_low_deg = $&lag_low"
+  echo "quadrature_lag_high_deg = $&lag_high"
+  echo "window_settling_mhz = $&settling"
 end
 .endc
 

@@ -66,13 +66,18 @@ set num_threads=1
 save v(i_p) v(i_n) v(q_p) v(q_n) v(order_ok) v(en_vco) v(ivco) i(vsupply)
 
 * schedule
-* The sequencer holds en_vco low for 1 us. The bench holds it low for 20 ns,
+* The sequencer holds en_vco low for 1 us. The bench holds it low for 40 ns,
 * by which time the tank has decayed far below the restart noise and the
-* oscillator bias has fallen below the start-up kick's threshold of 0.72 V,
-* so the restart runs the same turn-on sequence, only sooner.
+* oscillator bias has fallen below the start-up kick's threshold, so the
+* restart runs the same turn-on sequence, only sooner. The bias falls slowly,
+* and at ss and -40 C the kick is armed again only about 30 ns after en_vco
+* falls. There the restart reaches full swing about 8 ns after en_vco rises,
+* so the last window ends 20 ns after the restart. The restart sits 2 ps off
+* the 4 ps grid, because a restart at 45.2 ns took a step of 5e-24 s and
+* stalled the run.
 let t_drop    = 5.2n
-let t_off     = 20n
-let t_settle  = 9n
+let t_off     = 40.002n
+let t_settle  = 20n
 let window    = 1n
 let noise_rms = 1.5u
 let noise_gap = 25p

@@ -41,20 +41,20 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - divider
      - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
      - at least 2.68
-     - 0 GHz
-     - missed on the schematic
+     - 3.2053 GHz
+     - met on the schematic
    * - ff_hot_low
      - divider
      - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
      - at least 2.54
-     - 0 GHz
-     - missed on the schematic
+     - 3.2053 GHz
+     - met on the schematic
    * - ff_hot_low
      - divider
      - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
      - at least 2.85
-     - 0 GHz
-     - missed on the schematic
+     - 3.2053 GHz
+     - met on the schematic
    * - ff_hot_low
      - divider
      - highest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
@@ -263,14 +263,14 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - order
      - 1 where order_ok is low with the QVCO kicked into the reversed order and high after the restart in the wanted order (order bench, schematic)
      - at least 1
-     - 0
-     - missed on the schematic
+     - 1
+     - met on the schematic
    * - ss_cold
      - order
      - 1 where a restart through en_vco from a decayed tank reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, schematic)
      - at least 1
-     - 0
-     - missed on the schematic
+     - 1
+     - met on the schematic
    * - ss_cold
      - outbuf
      - highest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)

@@ -231,7 +231,7 @@ same code and vctrl, because a bit that turns off keeps its switch nodes near
 ground until the 100 kOhm bias recharges them. Every measured run of the
 bench starts from its operating point.
 
-**Drift margin near zero (open).** The drift bench's margin is the nearer
+**Drift margin near zero.** The drift bench's margin is the nearer
 reach of the usable range from the search voltage, less the 35 MHz landing
 and the widest spread of the four ends and the 25 °C point. Two settings of
 the stack were run at tt (drift bench, schematic), and the second is the
@@ -296,7 +296,10 @@ the gain falls to 172 MHz/V from 1.005 to 1.155 V against a mean near
 corners where the stack before missed it at one, and doubled the supply
 pushing. The cell stays at the W = 14 um diode over two PNPs, and drift_margin
 stays open at ff. With the output buffer's 0.75 fF more input load the tt
-margin then read -0.2 MHz (drift bench, tt), so it is open there too.
+margin then read -0.2 MHz (drift bench, tt), so it is open there too. Those
+runs counted before the order settled, as the note below describes. With the
+wanted-order start the same stack meets the margin at every corner, 7.0 MHz
+at tt, 9.4 MHz at ss and 1.1 MHz at ff (drift bench, schematic).
 
 **Bank switch nodes below ground while on (open).** The switch nodes of a bit
 that is on sit near ground and ripple with the tank current through the
@@ -326,12 +329,112 @@ drops en_vco and restarts it in the wanted order at every corner.
 ivco, so after en_vco falls only the gain cells' diodes discharge it, to
 0.64 V after 20 ns, 0.56 V after 50 ns and 0.41 V after 1 us (quiescent run,
 schematic, tt). The kick's threshold sits at 0.72 V, above the 0.57 to 0.62 V
-left after the order bench's 20 ns off time. A pull-down on ivco in the bias
-cell would start every restart from the same state.
+left 20 ns after en_vco falls at tt, ss and ff (order bench, schematic). A
+pull-down on ivco in the bias cell would start every restart from the same
+state.
+
+**Order bench restarted before the kick was armed.** At ss, -40 °C and
+1.71 V the order bench read 0 on both rows, because its restart came before
+the start-up kick was armed again and its last window ended before a start
+without the kick. There the kick's inverter switches at 0.68 V of oscillator
+bias against 0.72 V at tt (DC sweeps of the start_kick cell, schematic).
+After en_vco fell the bias still stood at 0.66 V at 20 ns, and the kick was
+armed again only about 30 ns after, at 0.64 V (scratch run with en_vco low
+for 1 us, schematic). The bench's restart at 20 ns thus ran without the kick
+and grew from the restart noise alone. It reached the wanted order, but full
+swing came 8 to 11 ns after en_vco rose, past the last window, which ended at
+9 ns (crossing run, and a scratch run of its deck to 60 ns after the restart,
+schematic). The bench now holds en_vco low for 40 ns and ends its last window
+20 ns after the restart. The bias then falls to 0.63 V, the kick fires, and
+the crossing run meets both rows with Q 90.0° behind I and 0.64 V of swing
+in the last window (order bench, ss_cold, schematic).
+
+After the sequencer's 1 us off time the bias sits at 0.50 V at this corner.
+In a restart from there the kick fired 4.9 ns after en_vco rose, when the
+bias passed 0.81 V, and the tanks passed 0.3 V at 7.8 ns with Q 90.1° behind
+I (scratch run from that bias, schematic). The slow rise of the bias sets
+this time, far inside the 0.5 us that the sequencer waits before it reads
+order_ok.
 
 **Order bench stalled on its last step.** A transient that ended on a whole
 number of 4 ps steps took a last step of 5e-24 s and stalled on a PNP of the
-varactor bias. The run now ends 2 ps past its last window.
+varactor bias. The run now ends 2 ps past its last window. A restart at
+45.2 ns stalled the same way, so the restart too sits 2 ps off the grid.
+
+**ISF kicks closer together read low.** The five cycles between kicks take
+most of the ISF run, so three and four were tried at 100 steps a cycle.
+gamma_rms fell by 3.2% and 1.5% at tt against five cycles (scratch runs,
+schematic), because the phase keeps moving for more than two cycles after a
+kick while the amplitude recovers. The kicks stay five cycles apart.
+
+**Mean of the ISF below the method's resolution.** gamma_dc of the 20 kicks
+read 0.0042 at 200 steps a cycle, 0.0036 at 100 and 0.0076 at 50 (scratch
+runs, schematic, tt), while gamma_rms held within 2.1%. A small change of the
+period moves the phase of every kick, and the mean of 20 samples joined by
+straight lines moves with it. Rotating the 20 phases over a smooth fit of the
+tt ISF spreads gamma_dc by 0.0024 rms. The figure is zero within about 0.005,
+or 1% of gamma_rms.
+
+**Sweep waits not shortened.** Ending each fine-curve point's settling fit
+0.75 ns earlier moved the points by up to 5.6 MHz at tt, and a 3.5 ns wait
+after the sweep's vctrl step in place of 4 ns moved the high end of band 31 by
+1.9 MHz at tt and 2.8 MHz at ff (sweeps of the blocks bench read again over
+shorter windows, schematic). The slow tail after a vctrl step is not one
+exponential, so the waits stay as they were.
+
+**Drift bench counted before the order settled.** The drift bench started
+each run from its operating point with an .ic kick on the I tank alone and
+counted three periods at 4.5 to 5.5 ns. That start leaves Q within about 25°
+of I for the first 2 to 3 ns, and the oscillator then leaves this balanced
+state for either order. Started so, a run of the blocks bench's oscillator
+path at tt, -40 °C, code 11 and vctrl 0.9 V came up with Q leading I at
+4715 MHz, where the wanted order runs at about 4857 MHz. In the drift bench
+every end reached the wanted order, but late. At ff, 105 °C, 1.89 V and
+code 18 the frequency passed 4897 MHz at 3.3 ns and still fell from 4840 to
+4821 MHz over the count, so that end read 4826.1 MHz where it settles near
+4817 MHz (scratch run of the drift bench's netlist to 10 ns, schematic).
+
+Every run now gets a 200 fC pulse into the Q tank 0.47 of a 4.8 GHz cycle
+after the start, which sets Q behind I from the first cycle. A run ends at
+6.5 ns and its count takes six periods in the last 1.6 ns. The bench fails
+when Q lags I by less than 45° or more than 135° in any counted period,
+landing steps included, or when the halves of a run's count differ by more
+than 2 MHz. A .ic of both Q nodes at vdd/2, as the blocks bench first had
+it, held the Q tank's common mode at 0.9 V where its operating point is 1.13 V (tt,
+105 °C, 1.89 V, code 12), and the frequency still rose 1.5 MHz a ns at 6 ns.
+Without it the same run rose about 0.5 MHz a ns (scratch runs, schematic), so
+the Q tank has no .ic.
+
+The drift bench read the following before and after the change (drift bench,
+schematic). The tt run before is the one noted above at -0.2 MHz. The ss and
+ff runs before are the bench as it was, on the same cells as the runs after.
+
+======  =======  ====  ========  ======  ==============  ==========  ========  ======  ========
+corner  start    code  search V  span    usable range V  reach down  reach up  margin  CPU
+                                 MHz                     MHz         MHz       MHz     s
+======  =======  ====  ========  ======  ==============  ==========  ========  ======  ========
+tt      I only   13    0.9       26.6    0.45 to 1.2     83.3        61.4      -0.2    not kept
+tt      I and Q  12    0.9       20.7    0.45 to 1.2     90.3        62.6      7.0     553
+ss      I only   7     0.855     failed                                                365
+ss      I and Q  8     0.855     13.8    0.405 to 1.155  87.6        58.2      9.4     534
+ff      I only   18    0.945     33.7    0.645 to 1.245  59.9        67.0      -8.8    407
+ff      I and Q  18    0.945     27.7    0.645 to 1.245  63.8        67.0      1.1     462
+======  =======  ====  ========  ======  ==============  ==========  ========  ======  ========
+
+Q lagged I by 85.7° to 92.7° in every counted period of the runs after, and
+the halves of a count differed by 1.2 MHz at most, at the lowest sweep point
+at ss. At tt the landing now picks code 12, 16 MHz above 4.8 GHz, where it
+picked code 13, 9 MHz below. Its first count at code 16 read 4707.5 MHz
+against 4740.3 MHz before, most likely because the I kick alone had not
+settled by 4.5 ns. The later landing steps count 2 ns after a code change, so
+the choice between two neighbouring codes still rests on counts that have not
+settled. The tt runs before and after are thus at different codes and do not
+tell the start's share of the margin's rise from the code's. At ss the bench
+as it was landed on code 7 and failed, because the switch nodes of bit 3 of
+the Q bank read 287 V at -40 °C and 1.89 V. An operating point of that setting
+alone puts them at 0.96 V, so the cause lies in the sequence of runs and was
+not found. At ff, at the same code, the hot ends fell 3.3 and 9.8 MHz and the
+cold ends rose 3.4 and 4.8 MHz, and the margin rose from -8.8 to 1.1 MHz.
 
 1.5 Divider
 -----------
@@ -404,6 +507,24 @@ bench deck with that cell, the first TSPC no longer confirmed any rate at ss
 drawn cell, so neither change was kept. The dummy's
 charge on the first stage's sample_top is the likely cause, as with the 2 fF
 gate above.
+
+**Bench judged the chain's start-up.** At ff, 105 °C and 1.71 V the divider
+bench's sweep counted exactly up to its top, but each confirmation at a fixed
+rate failed and left no rate. Released at a fixed 6.41 GHz, the prescaler's
+first edge came 16 input cycles after release and the first TSPC missed some
+of its early edges, so the first fb period was 37.6 input cycles and every
+later one 32 (scratch copy of the bench deck, schematic). The dividers run
+0.5 us before the band search starts, so a wrong period at release costs the
+loop nothing. The bench now leaves out periods that end within 128 input
+cycles of release, two tap periods, and fails an output whose first edge
+comes later. The sweep starts 29 ns earlier, 128 cycles at 4.4 GHz, so that
+its judged part still begins at 4.41 GHz, and each confirmation runs 128
+cycles longer. At ss the same start had held the rate at 2.59 GHz. Released
+at a fixed 5.39 GHz there, every divide-by-2 counted exactly from its first
+edge, and only the first fb period read 31.42 input cycles as the chain's
+delay settled (scratch copy of the bench deck, schematic). The divider bench
+now reads 3.2053 GHz at tt, 2.6996 GHz at ss and 3.2053 GHz at ff, against
+3.2053, 2.5885 and 3.1412 GHz before (divider bench, schematic).
 
 **Cross pairs of the order detector left open.** The first drawing of
 order_det named each latch output only by labels at the cross-pair gates.
@@ -625,6 +746,21 @@ run, tt, schematic). That is still about three times the 8 minutes planned
 for it, so the lighter tank loads and the shorter ratio runs remain to be
 measured.
 
+Half of the ISF run's cost went into the varactors, whose six fingers a side
+are separate kit instances. The transient decks now include a copy of the
+cell netlist in which repeated parallel kit devices of one subcircuit become
+one instance with m set to their count. One finger with m = 6 gave the same
+currents as six fingers, and a whole ISF run gave the same Γ and jitter. The
+fold is made only where the corner's header turns mismatch off, because the
+kit draws mismatch for each instance, and the .noise deck keeps the netlist
+as drawn, since it reports each device by name. The ISF run also takes 100
+trap steps a cycle in place of 200, since the twin shares its time grid, and
+Γrms moved by 0.03% at tt (scratch runs, schematic). With 50 steps Γrms moved
+by 0.4% to 2.7% over the three corners, so 50 was not kept. At 50 steps the
+QVCO part took 608 to 689 s of CPU a corner against 1,523 to 1,880 s
+(scratch runs of the QVCO part, schematic, tt, ss and ff), with every band,
+ratio and start-up figure unchanged.
+
 **Band readings depend on the sweep's history (open).** The same code read
 differently in the two sweeps above. At the high end of the control range
 the 22-setting sweep read 5 to 12 MHz lower, and the codes just after a step
@@ -648,18 +784,39 @@ observable without a reference. On the new run Γdc ranged from -0.076 to
 0.054 and Γrms from 0.573 to 0.602 with the fit's order (2 to 6) and the
 first kick used (scratch runs, tt, schematic), so the twin was kept.
 
-**Blocks bench stops at ss (open).** The divider part of the blocks bench
-does not confirm the divider's rate at a fixed frequency at ss, so the bench
-exits and keeps no figure at that corner, though its QVCO part ran (blocks
-bench, ss). The divider bench itself meets its row there with 2.59 GHz.
+**Blocks bench stops at ss.** The divider part of the blocks bench did not
+confirm the divider's rate at a fixed frequency at ss, so the bench exited and
+kept no figure at that corner. Its confirmation run held four output periods
+from 2 ns, but at ss the first feedback edge comes at 8.7 ns, so after the
+first edge was set aside only two remained of the three that the check needs.
+The run now holds three output periods more, and at ss it confirms 5.99 GHz at
+the divider input (blocks bench, ss, schematic).
 
-**Low-gain band at the foot of the control range (open).** At ff band 14
-reaches 4.8 GHz only at 0.49 V, at the foot of the 0.47 to 1.33 V range that
-the blocks bench gives the model, where Kvco is 46 MHz/V. The model gives
-0.88 MHz and 53.2° there, while the other five bands that reach 4.8 GHz give
-2.73 to 3.52 MHz and 62.5 to 63.6° (blocks bench, ff). The drift bench's
-usable range, where Kvco holds ±10%, is 0.645 to 1.245 V at ff, so the
-bench's range is to be taken from the tuning curve in the same way.
+**Low-gain band at the foot of the control range.** At ff band 14 reached
+4.8 GHz only at 0.49 V, at the foot of the fixed 0.47 to 1.33 V range that the
+blocks bench gave the model, where Kvco is 46 MHz/V. The model gave 0.88 MHz
+and 53.2° there, while the other five bands that reach 4.8 GHz gave 2.73 to
+3.52 MHz and 62.5 to 63.6° (blocks bench, ff). At ss band 6 gave 0.68 MHz in
+the same way. The used range is now taken from the fine tuning curve as the
+widest run of its segments about the search voltage whose gains hold ±10% of
+their mean, cut to the pump's full-current range, and the band table, range,
+overlap and the bands that can lock are all read over it. The used range is
+0.70 to 1.29 V at tt, 0.30 to 1.10 V at ss and 0.70 to 1.35 V at ff, and the
+least bandwidth and margin over the bands that lock are 2.65 MHz and 64.4° at
+tt, 2.26 MHz and 67.5° at ss and 3.05 MHz and 62.5° at ff (blocks bench,
+schematic, model).
+
+**Warmed loop rails at ss (open).** The blocks bench measures the loaded
+oscillator path with its own bias at the locking code and the search voltage
+at -40, 25 and 105 °C, and the model, calibrated at -40 °C with the worst
+landing, ramps to 105 °C and back. The path falls 33.7 MHz from -40 °C to
+25 °C at tt and is flat above, falls 22.8 MHz at ss and 29.5 MHz at ff, and
+the model holds lock at tt (vctrl 1.07 to 1.27 V) and ff (1.09 to 1.25 V).
+At ss the search voltage of 0.855 V lies 0.245 V, about 48 MHz, below the top
+of the used range at 1.10 V, above which Kvco falls to 107 MHz/V. The 34.2 MHz
+landing and the drift take vctrl to 1.44 V, past the pump's range, so the
+loop rails (blocks bench, ss, schematic drift, model loop). A lower search
+voltage at ss or a used range that reaches higher would mend it.
 
 1.9 Crossings
 -------------
@@ -669,15 +826,27 @@ Each block's shortest bench was run once at the crossings of
 ``doc/crossings.rst``). The failures below are open and stand in
 ``signoff/pending``.
 
-**Divider at ss and -40 °C (open).** The divider counts exactly at no rate
-of its sweep, where ss at 105 °C reaches 2.59 GHz at the first TSPC. With res
-and cap low at ss it counts at no rate up to 2.24 GHz, and at ff, 105 °C and
-1.71 V its release check fails with 10 input cycles to the first edge
-against 4 at tt. The cause has not been found yet.
+**Divider at ss and -40 °C (open).** The divider gives no fb edge over the
+bench's whole sweep. The CML latches divide with a differential swing of
+±0.8 V, but the converter behind them is too slow at -40 °C. In a sweep from 1 GHz the chain
+counts exactly up to 3.31 GHz at its input, and above that restore stays
+between 1.1 and 1.74 V, so div2 stays low (scratch copy of the bench deck,
+schematic). The cause is in the circuit.
 
-**Order detector at ss and -40 °C (open).** order_ok stays low in both
-orders, and the QVCO restarted through en_vco swings only 17 mV at the end
-of the bench's window.
+**Divider at ss with res and cap low (open).** The latches sit balanced for
+about 140 input cycles after release, then swing only ±0.11 V at 4.8 GHz.
+div2 then falls no lower than 0.63 V, and the first TSPC takes every other
+edge, so fb comes every 64 input cycles (scratch run at a fixed 4.8 GHz,
+schematic). The latch gain on the low load resistors at 105 °C is short,
+and the cause is in the circuit. The bench reads no rate there, and its
+sweep's last good edge comes near 4.17 GHz.
+
+**Divider at ff, 105 °C and 1.71 V.** The chain counted exactly over the
+whole sweep, and every confirmation failed on its first fb period after
+release alone (section 1.5). The release run's 10 input cycles to the first
+edge, against 4 at tt, come from the same slower start and have no limit.
+The bench now reads 3.2053 GHz there, the top of its sweep (divider bench,
+ff_hot_low crossing, schematic).
 
 **Output buffer at ss and -40 °C (open).** A 0.2 V input does not toggle the
 chain, so the bench gives no figures there.
@@ -687,3 +856,9 @@ past the ±8% of the pump row.
 
 The node-range rows of the divider and the buffers miss at the crossings as
 they do at the CI corners, and every other row of these benches held.
+
+**Order bench at ss and -40 °C.** order_ok stayed low in both orders there,
+and the QVCO restarted through en_vco swung only 17 mV at the end of the
+bench's window. The bench restarted before the start-up kick was armed again
+and ended its window too soon, as section 1.4 describes. With the bench
+changed, the crossing run meets both rows (order bench, schematic).

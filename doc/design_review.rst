@@ -31,9 +31,8 @@ is named, and its row stands in ``signoff/pending``.
      - TRIM is a register written once from the pump bench and never follows
        the band code.
      - Rows bandwidth_low and bandwidth_high over every band that covers 4.70
-       to 4.90 GHz (model, blocks bench). Met at tt, missed at ff in a band
-       that locks at the foot of the control range, no figure at ss
-       (pending).
+       to 4.90 GHz (model, blocks bench), over the used control range where
+       Kvco holds ±10%. Met at tt, ss and ff, 2.26 to 3.52 MHz.
    * - R2
      - A beta-multiplier current as pump reference moves Icp·R1 by +29% at ss
        and -23% at ff, a bandwidth of 4.36 and 1.77 MHz.
@@ -143,8 +142,8 @@ schematic at the shortest bench that shows it, and each held at the time.
      - The search keeps whichever bracketing code counted nearer the target,
        the varactor bias tracks temperature and not vdd, and the monitor
        recalibrates on loss of lock as a fallback.
-     - Bench ``drift``, row drift_margin at every corner, missed at ff
-       (pending).
+     - Bench ``drift``, row drift_margin at every corner, met at tt, ss and
+       ff with the wanted-order start (7.0, 9.4 and 1.1 MHz).
 
 3 Review of the first loop
 ==========================
@@ -197,8 +196,9 @@ shown by a run.
      - Moderate
      - The taps come from a PMOS LVT diode over two PNPs fed by a mirrored
        reference, so they fall with temperature and barely follow vdd. The
-       drift between the four ends is 20.3, 8.8 and 28.0 MHz at tt, ss and
-       ff, of which 4.7, 3.3 and 5.6 MHz come from the supply.
+       drift between the four ends is 10.7, 9.2 and 20.2 MHz at tt, ss and
+       ff, of which 8.0, 7.2 and 8.7 MHz come from the supply (drift bench,
+       wanted-order start).
      - Bench ``drift``, row drift_margin at every corner.
    * - R16
      - At ss a 0.2 V input did not toggle the output buffer, while the QVCO
@@ -255,12 +255,17 @@ and the plan, who worked the cases by hand.
        needs 92.8 MHz of reach, 30 MHz past the range where Kvco holds
        ±10%.
      - Serious
-     - Open at ff. The varactor bias tracks temperature, and the drift bench
-       reports the margin left after the 35 MHz landing and the worst drift:
-       +0.2 MHz at tt, +6.3 MHz at ss and -8.7 MHz at ff. The model's drift
-       case (calibrated at -40 °C, ramped to 105 °C and back) holds lock on
-       design values and is not yet fed by the blocks bench.
-     - Bench ``drift`` (row drift_margin) and the model's drift case.
+     - Open at ss. The varactor bias tracks temperature, and the drift bench
+       reports the margin left after the 35 MHz landing and the worst drift,
+       7.0 MHz at tt, 9.4 MHz at ss and 1.1 MHz at ff. The blocks bench
+       measures the drift of the loaded oscillator path with its own bias at
+       the locking code and search voltage, and the model, calibrated at
+       -40 °C with the worst landing and ramped to 105 °C and back, holds lock
+       at tt and ff. At ss the search voltage of 0.855 V sits 0.245 V below
+       the top of the used range, about 48 MHz, against 34 MHz of landing
+       and 23 MHz of drift, so the loop rails.
+     - Bench ``drift`` (row drift_margin) and bench ``blocks`` (row
+       drift_hold, missed at ss and pending).
    * - R21
      - A reference-loss toggle on every clk edge, sampled on tap at a fixed
        phase in lock, can read one edge and miss the other and set lol.

@@ -29,7 +29,7 @@ module grillquad_qvco (
   // frequency with it by kf, and the reversed order runs lower by the
   // measured offset, scaled by atan m / atan m0:
   //
-  //   f = f_tank (1 + kf (atan m - atan m0)) (1 + detune) (1 + drift (T - T0))
+  //   f = f_tank (1 + kf (atan m - atan m0)) (1 + detune) (1 + d1 (T - T0) + d2 (T - T0)^2)
   //
   // A step subset (step_subset 1) carries the tank of its measured band
   // alone and none of the coupling, order, drift, start-up or ISF figures,
@@ -47,7 +47,7 @@ module grillquad_qvco (
   logic   measured [0:31];
   logic   subset;
 
-  real design_coupling, kf, ki, ka, drift_per_c, temp_c;
+  real design_coupling, kf, ki, ka, drift_per_c, drift_per_c2, temp_c;
   real reversed_offset_hz, startup_s;
   real isf_coupling, isf_code, isf_gamma_rms, isf_qmax_c;
 
@@ -79,6 +79,7 @@ module grillquad_qvco (
       ki                 = param("qvco_ki");
       ka                 = param("qvco_ka");
       drift_per_c        = param("qvco_drift_per_c");
+      drift_per_c2       = param("qvco_drift_per_c2");
       reversed_offset_hz = param("qvco_reversed_offset_hz");
       startup_s          = param("qvco_startup_s");
       isf_coupling       = param("qvco_isf_coupling");
@@ -180,7 +181,8 @@ module grillquad_qvco (
     f    = tank(code, vctrl) * (1.0 + kf * ($atan(m) - $atan(design_coupling)));
     if (!wanted)
       f = f - reversed_offset_hz * $atan(m) / $atan(design_coupling);
-    f = f * (1.0 + detune) * (1.0 + drift_per_c * (temperature - temp_c));
+    f = f * (1.0 + detune) * (1.0 + drift_per_c * (temperature - temp_c)
+                             + drift_per_c2 * (temperature - temp_c) ** 2);
     frequency = f;
   endtask
 

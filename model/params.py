@@ -411,14 +411,33 @@ def fit(params):
     tank["ki"] = least_squares_gain(spread, current)
     tank["ka"] = least_squares_gain(spread, amplitude)
 
-    drift = q.get("drift")
-    if drift:
-        temps = np.array(drift["temp_c"])
-        relative = np.array(drift["f_hz"]) / np.interp(params["temp"], temps, drift["f_hz"]) - 1
-        tank["drift_per_c"] = least_squares_gain(temps - params["temp"], relative)
-    else:
-        tank["drift_per_c"] = 0.0
+    tank["drift_per_c"], tank["drift_per_c2"] = drift_terms(q.get("drift"), params["temp"])
     return tank
+
+
+def drift_terms(drift, temp):
+    """Linear and square terms of the relative drift about temp.
+
+    f(T) = f(T0) (1 + d1 (T - T0) + d2 (T - T0)^2) by least squares. The tank
+    bows over temperature, so three or more points fit both terms and two fit
+    the linear term alone.
+    """
+    if not drift:
+        return 0.0, 0.0
+    temps = np.array(drift["temp_c"], dtype=float)
+    relative = np.array(drift["f_hz"]) / np.interp(temp, temps, drift["f_hz"]) - 1
+    offset = temps - temp
+    if temps.size < 3:
+        return least_squares_gain(offset, relative), 0.0
+    basis = np.column_stack([offset, offset ** 2])
+    terms = np.linalg.lstsq(basis, relative, rcond=None)[0]
+    return float(terms[0]), float(terms[1])
+
+
+def drift_factor(tank, temp_from, temp):
+    """Frequency at temp over the frequency at the parameters' temperature."""
+    offset = temp - temp_from
+    return 1 + tank["drift_per_c"] * offset + tank["drift_per_c2"] * offset ** 2
 
 
 def measured(tank, band):
@@ -503,6 +522,7 @@ def write_text(params, path):
         ("qvco_ki",               tank["ki"]),
         ("qvco_ka",               tank["ka"]),
         ("qvco_drift_per_c",      tank["drift_per_c"]),
+        ("qvco_drift_per_c2",     tank["drift_per_c2"]),
         ("qvco_isf_coupling",     q["isf"]["coupling"]),
         ("qvco_isf_code",         q["isf"]["code"]),
         ("qvco_isf_gamma_rms",    q["isf"]["gamma_rms"]),

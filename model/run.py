@@ -67,8 +67,12 @@ def compile(folder, bench="step", logic=None):
     return output
 
 
-def simulate(compiled, params, folder, arguments, name):
-    """Run vvp with the parameter file; returns the printed lines and CPU seconds."""
+def simulate(compiled, params, folder, arguments, name, expected=()):
+    """Run vvp with the parameter file; returns the printed lines and CPU seconds.
+
+    An assertion whose text holds one of the expected fragments is a result of
+    the case and is left in the log for the caller; any other one fails.
+    """
     folder = os.path.abspath(folder)
     text = parameters.write_text(params, os.path.join(folder, f"{name}.txt"))
     command = [tool("vvp"), "-n", compiled, f"+params={text}"] + arguments
@@ -81,7 +85,8 @@ def simulate(compiled, params, folder, arguments, name):
     if run.returncode != 0:
         raise RunError(f"vvp exited {run.returncode} on {name}, see {name}.log")
     lines = run.stdout.splitlines()
-    errors = [line for line in lines + run.stderr.splitlines() if line.startswith(("ERROR", "FATAL"))]
+    errors = [line for line in lines + run.stderr.splitlines() if line.startswith(("ERROR", "FATAL"))
+              and not (line.startswith("ERROR") and any(fragment in line for fragment in expected))]
     if errors:
         raise RunError(f"model assertion in {name}: {errors[0]}")
     if "result done" not in lines:
@@ -236,13 +241,16 @@ def settled_lock(times, errors, tail=20, band=SETTLE_S):
 
 # ---------------------------------------------------------------- drift ---
 
+RAILED = "pump operating point"
+
+
 def drift_case(params, folder, ramp_s=10e-6, temp_low=-40.0, temp_high=105.0, window=COUNT_WINDOW):
     """Calibrated cold with the worst landing, ramped hot and back.
 
     The landing is half a band step plus one count of the search window,
-    placed on the side that the drift over the ramp widens. The drift is
+    placed on the side that the largest drift over the ramp widens. The drift is
     qvco.drift of the parameters. Lock holds when no cycle slips, the pump
-    asserts nothing and the error settles back within 50 ps.
+    stays inside its range and the error settles back within 50 ps.
     """
     tank = parameters.fit(params)
     if "drift" not in params["qvco"]:
@@ -250,12 +258,13 @@ def drift_case(params, folder, ramp_s=10e-6, temp_low=-40.0, temp_high=105.0, wi
     target = params["reference_hz"] * params["ratio"]
     code, _ = locking_code(params, tank)
     search = params["pump"]["hold_v"]
-    cold = 1 + tank["drift_per_c"] * (temp_low - params["temp"])
-    hot = 1 + tank["drift_per_c"] * (temp_high - params["temp"])
+    cold = parameters.drift_factor(tank, params["temp"], temp_low)
+    ramp = np.linspace(temp_low, temp_high, 146)
+    moved = np.array([parameters.drift_factor(tank, params["temp"], t) for t in ramp]) / cold - 1
     step = abs(parameters.tank_frequency(tank, max(code - 1, 0), search)
                - parameters.tank_frequency(tank, code, search))
     landing = step / 2 + target / window
-    side = 1.0 if hot < cold else -1.0
+    side = 1.0 if moved[np.argmax(np.abs(moved))] < 0 else -1.0
     detune = (target - side * landing) / (parameters.tank_frequency(tank, code, search) * cold) - 1
 
     # lock vctrl of the detuned band when cold
@@ -274,7 +283,9 @@ def drift_case(params, folder, ramp_s=10e-6, temp_low=-40.0, temp_high=105.0, wi
     arguments += [f"+cycles={cycles}", f"+band={code}", f"+trim={params['pump']['trim_code']}",
                   f"+detune={detune:.12g}", f"+temperature={temp_low}", f"+ramp_s={ramp_s:.9g}",
                   f"+temp_low={temp_low}", f"+temp_high={temp_high}"]
-    lines, cpu = simulate(compiled, params, folder, arguments, "drift")
+    # A loop that rails leaves the pump's range, which ends the case unheld.
+    lines, cpu = simulate(compiled, params, folder, arguments, "drift", expected=(RAILED,))
+    railed = RAILED in open(os.path.join(os.path.abspath(folder), "drift.log")).read()
     reference = edges(lines, "ref")
     feedback = edges(lines, "fb")
     errors = nearest_errors(reference[:, 0], feedback[:, 0], 1 / params["reference_hz"])
@@ -283,7 +294,8 @@ def drift_case(params, folder, ramp_s=10e-6, temp_low=-40.0, temp_high=105.0, wi
     settled = bool(not slipped and np.max(np.abs(errors[-20:] - offset)) < SETTLE_S)
     low_v, high_v = params["qvco"]["vctrl_v"]
     inside = bool(low_v <= np.min(reference[:, 1]) and np.max(reference[:, 1]) <= high_v)
-    return {"holds": not slipped and settled, "inside_usable": inside, "code": code, "detune": detune,
+    return {"holds": not slipped and settled and not railed, "railed": railed,
+            "inside_usable": inside, "code": code, "detune": detune,
             "landing_hz": -side * landing, "vctrl_start": vlock,
             "vctrl_min": float(np.min(reference[:, 1])), "vctrl_max": float(np.max(reference[:, 1])),
             "error_max_s": float(np.nanmax(np.abs(errors - offset))), "cpu_s": cpu}

@@ -2,12 +2,17 @@
 # test_blocks.py    the blocks bench driver, its gain pick and its failures
 # ----------------------------------------------------------------------------
 
+import json
+import os
+
 import numpy as np
 import pytest
 
 import blocks
 import blocks_loop
 from measure import MeasureError
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
 # ------------------------------------------------------------ gain pick ---
@@ -119,3 +124,154 @@ def test_missing_module_fails_its_part(monkeypatch):
     parts = blocks.Parts()
     parts.run("qvco", lambda: blocks.qvco_part("/nonexistent", 1.8, "tt"))
     assert "ModuleNotFoundError" in parts.failed["qvco"]
+
+
+# ------------------------------------------------------------ used range ---
+
+VOLTS = [0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5]
+
+
+def curve(gains, start=4.7e9):
+    return np.concatenate([[start], start + np.cumsum(np.array(gains) * 0.2)]).tolist()
+
+
+def test_used_range_of_the_typical_curve():
+    # segment gains of the tt sweep, MHz/V, 0.5 to 0.7 V is 11% under the mean with it
+    gains = np.array([150.6, 177.0, 195.1, 209.1, 214.0, 155.8]) * 1e6
+    assert blocks.used_range(VOLTS, curve(gains), 0.9, 0.22, 1.294) == pytest.approx((0.7, 1.294))
+    assert blocks.used_range(VOLTS, curve(gains), 0.9, 0.22, 1.6) == pytest.approx((0.7, 1.3))
+
+
+def test_used_range_in_either_order():
+    gains = np.array([34.2, 143.4, 192.1, 200.0, 219.2, 195.5]) * 1e6
+    assert blocks.used_range(VOLTS, curve(gains), 0.945, 0.0, 1.8) == pytest.approx((0.7, 1.5))
+    mirrored = [-v for v in reversed(VOLTS)]
+    assert blocks.used_range(mirrored, curve(gains[::-1]), -0.945, -1.8, 0.0) == \
+        pytest.approx((-1.5, -0.7))
+
+
+def test_used_range_takes_the_flatter_of_equal_runs():
+    gains = np.array([150.6, 177.0, 195.1, 209.1, 214.0, 155.8]) * 1e6
+    assert blocks.used_range(VOLTS, curve(gains), 0.9, 0.0, 1.8) == pytest.approx((0.7, 1.3))
+    assert blocks.used_range(VOLTS, curve(gains[::-1]), 0.9, 0.0, 1.8) == pytest.approx((0.5, 1.1))
+
+
+def test_used_range_takes_the_nearer_of_equal_flat_runs():
+    gains = np.array([100.0, 200.0, 200.0, 300.0, 300.0, 100.0]) * 1e6
+    assert blocks.used_range(VOLTS, curve(gains), 1.05, 0.0, 1.8) == pytest.approx((0.9, 1.3))
+    assert blocks.used_range(VOLTS, curve(gains), 0.85, 0.0, 1.8) == pytest.approx((0.5, 0.9))
+
+
+def test_used_range_fails_without_a_flat_segment_or_room():
+    with pytest.raises(MeasureError, match="no segment"):
+        blocks.used_range(VOLTS, curve([1e8] * 6), 2.0, 0.0, 1.8)
+    with pytest.raises(MeasureError, match="no room"):
+        blocks.used_range(VOLTS, curve([1e8] * 6), 0.9, 1.0, 1.8)
+    with pytest.raises(MeasureError, match="rising"):
+        blocks.used_range(VOLTS[::-1], curve([1e8] * 6), 0.9, 0.0, 1.8)
+    with pytest.raises(MeasureError, match="rising"):
+        blocks.used_range(VOLTS, curve([1e8] * 5), 0.9, 0.0, 1.8)
+
+
+def typical_oscillator():
+    section = json.load(open(os.path.join(CASES, "model_params_tt.json")))["qvco"]
+    section["measured_codes"] = list(range(len(section["f_hz"])))
+    return {"qvco": section, "figures": {"qvco_locking_code": section["tuning"]["code"]}}
+
+
+def test_used_range_table_keeps_the_table_at_its_own_ends():
+    qvco = typical_oscillator()
+    low, high = qvco["qvco"]["vctrl_v"]
+    moved = blocks.at_used_range(qvco, low, high)
+    assert np.allclose(moved["qvco"]["f_hz"], qvco["qvco"]["f_hz"], rtol=1e-9)
+    assert moved["figures"]["qvco_f_low_ghz"] * 1e9 == pytest.approx(np.min(qvco["qvco"]["f_hz"]))
+    assert moved["figures"]["qvco_locking_code"] == qvco["figures"]["qvco_locking_code"]
+
+
+def test_used_range_table_follows_the_fine_curve():
+    qvco = typical_oscillator()
+    tuning = qvco["qvco"]["tuning"]
+    low, high = tuning["vctrl_v"][4], tuning["vctrl_v"][-4]
+    moved = blocks.at_used_range(qvco, low, high)
+    pair = moved["qvco"]["f_hz"][tuning["code"]]
+    assert pair[0] == pytest.approx(tuning["f_hz"][4], rel=2e-4)
+    assert pair[1] == pytest.approx(tuning["f_hz"][-4], rel=2e-4)
+    assert moved["qvco"]["vctrl_v"] == [low, high]
+    assert moved["qvco"]["table_f_hz"] == qvco["qvco"]["f_hz"]
+    spans = np.diff(moved["qvco"]["f_hz"], axis=1)
+    assert np.all(spans < 0.8 * np.diff(qvco["qvco"]["f_hz"], axis=1))
+    assert moved["figures"]["qvco_f_low_ghz"] > np.min(qvco["qvco"]["f_hz"]) / 1e9
+
+
+# ---------------------------------------------------------------- drift ---
+
+def sine_runs(frequencies, monkeypatch, lag=90.0, chirp=0.0):
+    """Stands in for the drift deck, I and Q at each temperature's frequency.
+
+    Q lags I by lag degrees, and the frequency rises by chirp Hz a second.
+    """
+    import blocks_qvco
+
+    time = np.arange(0, blocks.DRIFT_START + blocks.DRIFT_COUNT, 2e-12)
+    runs = {f"drift{index}.raw": f for index, f in enumerate(frequencies)}
+    monkeypatch.setattr(blocks, "drift_deck", lambda *args: "")
+    monkeypatch.setattr(blocks_qvco, "transient_netlist", lambda folder: None)
+    monkeypatch.setattr(blocks_qvco, "simulate", lambda *args, **kwargs: (None, "", 0.0))
+
+    def read_raw(path, names=None):
+        f = runs[os.path.basename(path)]
+        if f is None:
+            flat = np.full_like(time, 0.9)
+            return {"time": time, "v(i_p)": flat, "v(i_n)": flat, "v(q_p)": flat, "v(q_n)": flat}
+        phase = 2 * np.pi * (f * time + 0.5 * chirp * time ** 2)
+        inphase = 0.4 * np.sin(phase)
+        quadrature = 0.4 * np.sin(phase - np.radians(lag))
+        return {"time": time, "v(i_p)": 0.9 + inphase, "v(i_n)": 0.9 - inphase,
+                "v(q_p)": 0.9 + quadrature, "v(q_n)": 0.9 - quadrature}
+
+    monkeypatch.setattr(blocks.measure, "read_raw", read_raw)
+
+
+@pytest.mark.parametrize("frequencies", [[4.83e9, 4.80e9, 4.79e9], [4.79e9, 4.80e9, 4.83e9]])
+def test_drift_reads_each_temperature_in_order(frequencies, monkeypatch):
+    sine_runs(frequencies, monkeypatch)
+    drift = blocks.measure_drift("/nonexistent", 1.8, 14, 0.9)
+    assert drift["temp_c"] == [-40.0, 25.0, 105.0]
+    assert drift["f_hz"] == pytest.approx(frequencies, rel=2e-5)
+    assert (drift["code"], drift["vctrl_v"]) == (14, 0.9)
+
+
+def test_drift_fails_on_a_dead_run(monkeypatch):
+    sine_runs([4.83e9, None, 4.79e9], monkeypatch)
+    with pytest.raises(MeasureError, match="crossings"):
+        blocks.measure_drift("/nonexistent", 1.8, 14, 0.9)
+
+
+def test_drift_deck_holds_code_and_vctrl_at_three_temperatures(monkeypatch):
+    import re
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "/nonexistent/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/nonexistent/netlist.spice")
+    text = blocks.drift_deck(1.8, 5, 0.85)
+    assert re.findall(r"^option temp=(\S+)$", text, re.M) == ["-40", "25", "105"]
+    assert re.findall(r"^write (drift\d)\.raw", text, re.M) == ["drift0", "drift1", "drift2"]
+    assert "vband0 band0_in 0 1.8" in text and "vband1 band1_in 0 0" in text
+    assert "vband2 band2_in 0 1.8" in text and "vband4 band4_in 0 0" in text
+    assert "vtune tune 0 0.85" in text
+    assert re.search(r"^iwanted q_p q_n pwl", text, re.M)
+
+
+def test_drift_fails_in_the_reversed_order(monkeypatch):
+    sine_runs([4.83e9, 4.80e9, 4.79e9], monkeypatch, lag=270.0)
+    with pytest.raises(MeasureError, match="270 degrees behind"):
+        blocks.measure_drift("/nonexistent", 1.8, 14, 0.9)
+
+
+def test_drift_fails_while_the_frequency_still_moves(monkeypatch):
+    # 4 MHz a ns moves the two halves of the window about 4 MHz apart
+    sine_runs([4.83e9, 4.80e9, 4.79e9], monkeypatch, chirp=4e6 / 1e-9)
+    with pytest.raises(MeasureError, match="still moves"):
+        blocks.measure_drift("/nonexistent", 1.8, 14, 0.9)
+    sine_runs([4.83e9, 4.80e9, 4.79e9], monkeypatch, chirp=0.2e6 / 1e-9)
+    assert blocks.measure_drift("/nonexistent", 1.8, 14, 0.9)["f_hz"][0] == \
+        pytest.approx(4.83e9 + 0.2e6 / 1e-9 * (blocks.DRIFT_START + blocks.DRIFT_COUNT / 2), rel=2e-5)

@@ -160,7 +160,7 @@ def test_overlap_of_a_fitted_pair_is_reported_as_fitted():
 
 
 def test_sweep_deck_predicts_the_codes_it_does_not_measure(monkeypatch):
-    monkeypatch.setattr(blocks_qvco, "preamble", lambda title: [title])
+    monkeypatch.setattr(blocks_qvco, "preamble", lambda title, *rest: [title])
     monkeypatch.setattr(blocks_qvco, "path_copy", lambda: ("", []))
     monkeypatch.setattr(blocks_qvco, "divider_probe", lambda: "")
     monkeypatch.setattr(blocks_qvco, "path_instance", lambda *args, **named: [])
@@ -295,3 +295,47 @@ def test_isf_summary_of_unevenly_sampled_cosine():
     rms, mean = blocks_qvco.isf_summary(phases, 0.9 * np.cos(phases) - 0.05)
     assert rms == pytest.approx(np.sqrt(0.405 + 0.0025), rel=0.02)
     assert mean == pytest.approx(-0.05, abs=0.01)
+
+
+# --------------------------------------------------------------- folding ---
+
+# Three like varactor fingers, one of another width, one with its nodes
+# swapped, two of a cell of our own, and a like finger in another subcircuit.
+FINGERS = """.subckt pair a b vss
+XA1 a b vss sky130_fd_pr__cap_var_hvt w=12 l=0.3 vm=1 m=1
+XA2 a b vss sky130_fd_pr__cap_var_hvt w=12 l=0.3 vm=1 m=1
+XB1 a b vss sky130_fd_pr__cap_var_hvt w=6 l=0.3 vm=1 m=1
+XA3 a b vss sky130_fd_pr__cap_var_hvt w=12 l=0.3 vm=1 m=1
+XC1 b a vss sky130_fd_pr__cap_var_hvt w=12 l=0.3 vm=1 m=1
+Xown1 a b vss own_cell
+Xown2 a b vss own_cell
+.ends pair
+.subckt other a b vss
+XA1 a b vss sky130_fd_pr__cap_var_hvt
++ w=12 l=0.3 vm=1 m=1
+.ends other
+"""
+
+
+def test_folding_joins_like_kit_devices_only():
+    lines = blocks_qvco.folded(FINGERS).splitlines()
+    assert lines[1] == "XA1 a b vss sky130_fd_pr__cap_var_hvt w=12 l=0.3 vm=1 m=3"
+    assert not any(line.startswith(("XA2", "XA3")) for line in lines)
+    assert "XB1 a b vss sky130_fd_pr__cap_var_hvt w=6 l=0.3 vm=1 m=1" in lines
+    assert "XC1 b a vss sky130_fd_pr__cap_var_hvt w=12 l=0.3 vm=1 m=1" in lines
+    assert "Xown1 a b vss own_cell" in lines and "Xown2 a b vss own_cell" in lines
+    assert lines[-2] == "XA1 a b vss sky130_fd_pr__cap_var_hvt w=12 l=0.3 vm=1 m=1"
+
+
+def test_folding_only_without_mismatch(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FINGERS)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    header = tmp_path / "header.spice"
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    header.write_text(".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
+    folded = blocks_qvco.transient_netlist(str(tmp_path))
+    assert folded != str(netlist) and "m=3" in open(folded).read()
+    for text in (".param MC_MM_SWITCH=1\n", ".param MC_PR_SWITCH=0\n", ""):
+        header.write_text(text)
+        assert blocks_qvco.transient_netlist(str(tmp_path)) == str(netlist)

@@ -54,6 +54,34 @@ def test_rate_above_the_sweep_is_its_top(tmp_path):
     assert figure(output, "max_tspc_ghz") == pytest.approx(3.2, abs=0.01)
 
 
+# ------------------------------------------------------------- start-up ---
+
+def test_start_up_inside_the_settling_is_not_judged(tmp_path):
+    output = run(tmp_path, [param("start_delay", 60), param("slip_at", 90), param("slip", 6)])
+    # fb first rises 76 cycles after release, and its 38-cycle period ends at 114.
+    assert figure(output, "max_tspc_ghz") == pytest.approx(FB_STOP / 2e9, abs=0.035)
+    assert figure(output, "max_tspc_ghz") < FB_STOP / 2e9
+
+
+def test_wrong_period_ending_after_the_settling_fails(tmp_path):
+    output = run(tmp_path, [param("slip_at", 120), param("slip", 6)])
+    # The 38-cycle fb period runs from 112 to 150 cycles after release.
+    assert figure(output, "max_tspc_ghz") == 0
+
+
+def test_slip_after_the_settling_fails(tmp_path):
+    output = run(tmp_path, [param("slip_at", 300), param("slip", 6)])
+    # The sweep stops at the fb edge 272 cycles after release, near 4.75 GHz.
+    assert figure(output, "max_tspc_ghz") == 0
+    assert figure(output, "sweep_tspc_ghz") == pytest.approx(4.75 / 2, abs=0.01)
+
+
+def test_first_edge_after_the_settling_fails(tmp_path):
+    output = run(tmp_path, [param("start_delay", 150)])
+    assert figure(output, "max_tspc_ghz") == 0
+    assert figure(output, "sweep_tspc_ghz") == 0
+
+
 # ------------------------------------------------------- release and load ---
 
 def test_release_delay_current_and_edge(tmp_path):

@@ -110,6 +110,9 @@ def test_known_law(tmp_path):
     assert figures["drift_supply_mhz"] == pytest.approx(5.4, abs=0.1)
     assert figures["bank_node_high_v"] == pytest.approx(1.85, abs=2e-3)
     assert figures["bank_node_low_v"] == pytest.approx(-0.07, abs=2e-3)
+    assert figures["quadrature_lag_low_deg"] == pytest.approx(90, abs=0.1)
+    assert figures["quadrature_lag_high_deg"] == pytest.approx(90, abs=0.1)
+    assert figures["window_settling_mhz"] < 0.1
 
 
 @pytest.mark.parametrize("law", [
@@ -168,3 +171,51 @@ def test_missing_bank_node_fails(tmp_path):
     assert "drift_margin_mhz" not in figures
     assert "bank_node_high_v" not in figures
     assert "error: no range of xvco.xbanki.x3n" in output
+
+
+@pytest.mark.parametrize("warm, cold", [(60, 110), (110, 60)])
+def test_lag_of_q_in_both_orders(tmp_path, warm, cold):
+    figures, _ = run(tmp_path, dict(LAW, qlag=warm, coldlag=cold))
+    check(figures, LAW)
+    assert figures["quadrature_lag_low_deg"] == pytest.approx(60, abs=0.1)
+    assert figures["quadrature_lag_high_deg"] == pytest.approx(110, abs=0.1)
+
+
+@pytest.mark.parametrize("cold", [-90, 40, 140, 180])
+def test_cold_end_out_of_order_fails(tmp_path, cold):
+    figures, output = run(tmp_path, dict(LAW, coldlag=cold))
+    assert "drift_margin_mhz" not in figures
+    assert "quadrature_lag_low_deg" not in figures
+    assert "error: Q not 45 to 135 degrees behind I at -40 degrees and 1.71 volts" in output
+
+
+def test_q_leading_in_the_landing_fails(tmp_path):
+    figures, output = run(tmp_path, dict(LAW, qlag=-90, coldlag=-90))
+    assert "drift_margin_mhz" not in figures
+    assert "error: Q not 45 to 135 degrees behind I in landing step 0" in output
+
+
+def test_missing_q_fails(tmp_path):
+    def flat(text):
+        for pin in ("Bqp q_p 0 V = 0.9 + swing*", "Bqn q_n 0 V = 0.9 - swing*"):
+            assert text.count(pin) == 1
+            text = text.replace(pin, pin.replace("swing*", "0*"))
+        return text
+    figures, output = run(tmp_path, LAW, edit=flat)
+    assert "drift_margin_mhz" not in figures
+    assert "error: Q not 45 to 135 degrees behind I in landing step 0" in output
+
+
+@pytest.mark.parametrize("tail", [1.5, -1.5])
+def test_settling_of_the_hot_ends(tmp_path, tail):
+    figures, _ = run(tmp_path, dict(LAW, hottail=tail))
+    # The halves' centres lie three periods apart, near 4.79 GHz at the hot ends.
+    assert figures["window_settling_mhz"] == pytest.approx(abs(tail) * 3 / 4.79, abs=0.05)
+
+
+@pytest.mark.parametrize("tail", [4, -4])
+def test_unsettled_hot_end_fails(tmp_path, tail):
+    figures, output = run(tmp_path, dict(LAW, hottail=tail))
+    assert "drift_margin_mhz" not in figures
+    assert "error: frequency still moves" in output
+    assert "over the window at 105 degrees and 1.71 volts" in output

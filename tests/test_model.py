@@ -520,6 +520,25 @@ def test_settled_lock_fails_unsettled_or_short():
 
 # --------------------------------------------------- drift and guards ---
 
+def test_drift_terms_of_a_bowed_tank():
+    # 4.8 GHz at 25 C, falling 0.1 ppm a degree and bowing 2 ppm a square degree
+    temps = [-40.0, 25.0, 105.0]
+    frequencies = [4.8e9 * (1 - 1e-7 * (t - 25) + 2e-6 * (t - 25) ** 2) for t in temps]
+    linear, square = params.drift_terms({"temp_c": temps, "f_hz": frequencies}, 25.0)
+    assert linear == pytest.approx(-1e-7, rel=1e-6)
+    assert square == pytest.approx(2e-6, rel=1e-6)
+    tank = {"drift_per_c": linear, "drift_per_c2": square}
+    assert params.drift_factor(tank, 25.0, 105.0) == pytest.approx(frequencies[2] / 4.8e9, rel=1e-9)
+    assert params.drift_factor(tank, 25.0, -40.0) == pytest.approx(frequencies[0] / 4.8e9, rel=1e-9)
+
+
+def test_drift_terms_of_two_points_are_linear():
+    linear, square = params.drift_terms({"temp_c": [-40.0, 105.0], "f_hz": [4.81e9, 4.79e9]}, -40.0)
+    assert linear == pytest.approx((4.79 / 4.81 - 1) / 145, rel=1e-9)
+    assert square == 0.0
+    assert params.drift_terms(None, 25.0) == (0.0, 0.0)
+
+
 def test_drift_case_follows_the_tank(tmp_path):
     loaded = typical()
     result = run.drift_case(loaded, tmp_path, ramp_s=2e-6)
@@ -527,7 +546,7 @@ def test_drift_case_follows_the_tank(tmp_path):
 
     # vctrl when hot is the tank's lock voltage with the drift applied
     tank = params.fit(loaded)
-    hot = (1 + tank["drift_per_c"] * (105 - loaded["temp"])) * (1 + result["detune"])
+    hot = params.drift_factor(tank, loaded["temp"], 105) * (1 + result["detune"])
     low, high = 0.0, 1.8
     for _ in range(60):
         middle = 0.5 * (low + high)
@@ -537,6 +556,24 @@ def test_drift_case_follows_the_tank(tmp_path):
             high = middle
     assert result["vctrl_max"] == pytest.approx(low, abs=5e-3)
     assert result["vctrl_max"] - result["vctrl_start"] > 0.1
+
+
+def test_drift_case_rails_on_a_large_drift(tmp_path):
+    loaded = typical()
+    temps = loaded["qvco"]["drift"]["temp_c"]
+    loaded["qvco"]["drift"]["f_hz"] = [4.8e9 * (1 - 1.4e-4 * (t - 25)) for t in temps]
+    result = run.drift_case(loaded, tmp_path, ramp_s=2e-6)
+    assert result["railed"] and not result["holds"]
+
+
+def test_drift_case_holds_a_small_drift_in_either_sign(tmp_path):
+    for sign in (1, -1):
+        loaded = typical()
+        temps = loaded["qvco"]["drift"]["temp_c"]
+        loaded["qvco"]["drift"]["f_hz"] = [4.8e9 * (1 + sign * 2e-5 * (t - 25)) for t in temps]
+        result = run.drift_case(loaded, tmp_path / f"sign{sign}", ramp_s=2e-6)
+        assert result["holds"] and not result["railed"]
+        assert np.sign(result["landing_hz"]) == sign
 
 
 def test_assertion_of_divider_rate(tmp_path):

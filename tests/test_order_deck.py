@@ -22,19 +22,20 @@ def measurement():
 
 
 def schedule():
-    """Drop and restart times of the bench, so the case follows its schedule."""
+    """Drop, off and settling times of the bench, so the case follows them."""
     text = measurement()
     values = {}
-    for name in ("t_drop", "t_off"):
+    for name in ("t_drop", "t_off", "t_settle"):
         found = re.search(rf"^let {name}\s+=\s*(\S+)$", text, flags=re.M)
         assert found, name
         values[name] = found.group(1)
-    return values["t_drop"], f"{{{values['t_drop']}+{values['t_off']}}}"
+    return values
 
 
 def run(tmp_path, lines=(), drop=()):
-    t_drop, t_restart = schedule()
-    lines = [param("t_drop", t_drop), param("t_restart", t_restart), *lines]
+    times = schedule()
+    t_restart = f"{{{times['t_drop']}+{times['t_off']}}}"
+    lines = [param("t_drop", times["t_drop"]), param("t_restart", t_restart), *lines]
     return decks.run(tmp_path, CASE, BENCH, lines, drop)
 
 
@@ -100,6 +101,23 @@ def test_detector_stuck_low_fails_detection_only(tmp_path):
 def test_restart_from_a_ringing_tank_fails(tmp_path):
     output = run(tmp_path, [param("left", "2m")])
     assert figure(output, "tank_left_mv") == pytest.approx(2, abs=0.05)
+    assert figure(output, "order_start_ok") == 0
+
+
+def test_late_start_before_the_last_window_passes(tmp_path):
+    wake = f"{{{schedule()['t_settle']}-3n}}"
+    output = run(tmp_path, [param("wake_delay", wake)])
+    assert figure(output, "restart_lag_deg") == pytest.approx(90, abs=1)
+    assert figure(output, "restart_swing_v") == pytest.approx(0.5, abs=0.01)
+    assert figure(output, "order_detect_ok") == 1
+    assert figure(output, "order_start_ok") == 1
+
+
+def test_restart_that_never_grows_fails(tmp_path):
+    output = run(tmp_path, [param("wake_delay", "1u")])
+    assert figure(output, "restart_swing_v") == pytest.approx(0.0005, abs=0.00002)
+    assert figure(output, "restart_lag_deg") == pytest.approx(270, abs=1)
+    assert figure(output, "order_detect_ok") == 0
     assert figure(output, "order_start_ok") == 0
 
 

@@ -21,6 +21,9 @@
 .param prescale_dip  = -0.02
 .param stage_peak    = 1.91
 .param stage_dip     = -0.05
+.param start_delay   = 0
+.param slip_at       = 1e6
+.param slip          = 0
 
 * supply with a known load
 vchain  vdd 0 {vdd}
@@ -34,7 +37,10 @@ bfreq   frequency 0 v = ({f_start} + {sweep_rate}*time)*1e-9
 vreset  rstb 0 pwl(0 0 {release} 0 {release+50p} {vdd})
 
 * input cycles since the start of the release ramp
-bcount  count 0 v = u(v(rstb) - {vdd}/2)*(v(phase) - {f_start}*{release} - 0.5*{sweep_rate}*{release}*{release})
+belapsed elapsed 0 v = v(phase) - {f_start}*{release} - 0.5*{sweep_rate}*{release}*{release}
+
+* The count starts start_delay cycles late and loses slip cycles at slip_at.
+bcount  count 0 v = u(v(rstb) - {vdd}/2)*max(0, v(elapsed) - {start_delay} - {slip}*u(v(elapsed) - {slip_at}))
 
 * Each output rises half a period after release and stops above its rate.
 bfb  fb  0 v = {vdd}*u(v(rstb) - {vdd}/2)*u({fb_stop} - 1e9*v(frequency))

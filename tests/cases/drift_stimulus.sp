@@ -5,8 +5,9 @@ drift stimulus with a known frequency law
 
 * The frequency is 1/f^2 straight in the band code, or bowed by bandq, a gain of 150 MHz/V from
 * 0.45 V below to 0.3 V above the search voltage of 0.9 V and 100 MHz/V
-* beyond, and a known law in temperature and supply. The test edits the
-* parameters below.
+* beyond, and a known law in temperature and supply. Q lags I by qlag
+* degrees, or by coldlag below 0 C, and above 50 C the frequency rises by
+* hottail MHz a ns. The test edits the parameters below.
 .param vdd      = 1.8
 .param tlin     = -0.2e6
 .param tquad    = 0
@@ -16,6 +17,9 @@ drift stimulus with a known frequency law
 .param banklow  = -0.07
 .param bandq    = 0
 .param lag      = 1e-15
+.param qlag     = 90
+.param coldlag  = 90
+.param hottail  = 0
 .temp 25
 
 * supplies and controls of the deck
@@ -44,7 +48,8 @@ Bband stim_band 0 V = 1e-6/sqrt(1/(5.3e9*5.3e9) + v(stim_code)*(1/(4.4e9*4.4e9) 
 Btune stim_tune 0 V = 150*min(max(v(tune_lag) - 0.9, -0.45), 0.3)
 + + 100*(v(tune_lag) - 0.9 - min(max(v(tune_lag) - 0.9, -0.45), 0.3))
 Bdrift stim_drift 0 V = (tlin*(temper - 25) + tquad*(temper - 25)*(temper - 25) + vcoef*(v(vdd_vco) - 1.8))*1e-6
-Bfreq stim_freq 0 V = v(stim_band) + v(stim_tune) + v(stim_drift)
+Btail stim_tail 0 V = (temper > 50 ? hottail : 0)*time*1e9
+Bfreq stim_freq 0 V = v(stim_band) + v(stim_tune) + v(stim_drift) + v(stim_tail)
 
 * phase in cycles, the integral of the frequency
 Bphase 0 stim_phase I = v(stim_freq)
@@ -71,8 +76,8 @@ Rref ref 0 1k
 .subckt qvco_stub stim_phase i_p i_n q_p q_n
 Bip i_p 0 V = 0.9 + swing*sin(2*pi*v(stim_phase))
 Bin i_n 0 V = 0.9 - swing*sin(2*pi*v(stim_phase))
-Bqp q_p 0 V = 0.9 - swing*cos(2*pi*v(stim_phase))
-Bqn q_n 0 V = 0.9 + swing*cos(2*pi*v(stim_phase))
+Bqp q_p 0 V = 0.9 + swing*sin(2*pi*(v(stim_phase) - (temper < 0 ? coldlag : qlag)/360))
+Bqn q_n 0 V = 0.9 - swing*sin(2*pi*(v(stim_phase) - (temper < 0 ? coldlag : qlag)/360))
 Xbanki refi bank_stub low={banklow}
 Xbankq refq bank_stub high={bankhigh}
 .ends qvco_stub

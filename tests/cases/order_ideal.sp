@@ -16,6 +16,7 @@
 .param left         = 0.5m
 .param level_first  = 0
 .param level_second = 1.8
+.param wake_delay   = 0.5n
 
 * supplies and the driver input the measurement sets
 vsupply vdd     0 1.8
@@ -37,8 +38,8 @@ rnoiseqp noise_qp 0 1
 rnoiseqn noise_qn 0 1
 
 * tank phase in cycles, first start then restart
-* The tanks stay at the left swing until 0.5 ns after en_vco rises again.
-.param t_wake = {t_restart + 0.5n}
+* The tanks stay at the left swing until wake_delay after en_vco rises again.
+.param t_wake = {t_restart + wake_delay}
 bphase phase 0 v = time < t_wake ? f_first*time : f_first*t_wake + f_second*(time - t_wake)
 benv   envelope 0 v = time < t_drop ? swing : (time < t_wake ? left/2 : swing)
 blag   lag 0 v = time < t_wake ? lag_first : lag_second

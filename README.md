@@ -141,9 +141,15 @@ equation 1/f² = A(code) + S(code)·B(vctrl), fitted from the band sweep and the
 fine tuning curve, with frequency, core current and impulse sensitivity
 moving with W2/W1 as fitted from runs at two other ratios. It models the
 order, so the logic's restart is exercised. The blocks bench writes the
-parameters at each corner from its own transistor runs, and `model/loop.py`
-gives the linear loop's bandwidth and margin over every band that covers
-4.70 to 4.90 GHz. `model/noise_budget.py` turns the ISF (20 charge kicks in
+parameters at each corner from its own transistor runs. It takes the used
+control range from the fine tuning curve, as the widest run about the search
+voltage whose gain holds ±10% of its mean, cut to the pump's full-current
+range, and reads the band table over it. `model/loop.py` gives the linear
+loop's bandwidth and margin over every band that reaches 4.8 GHz inside that
+range. The blocks bench also measures the oscillator at the locking code and
+search voltage at -40, 25 and 105 °C, fits the drift as a square in
+temperature, and runs the model calibrated at -40 °C with the worst search
+landing, ramped to 105 °C and back, which must hold lock. `model/noise_budget.py` turns the ISF (20 charge kicks in
 one transient) and .noise at the cycle's bias points into the model's noise
 sources, so the jitter is an estimate from simulated sensitivities and device
 noise, never from a noiseless transient.
@@ -153,10 +159,9 @@ noise, never from a noiseless transient.
 Every figure below comes from transistor schematics with kit junction areas
 and estimated wire loads, or from the real-number model fitted to such runs.
 None comes from an extracted layout. The runs are `signoff sim` of each bench
-at each corner. The loop, blocks, pump, loopgain, logic and tt drift runs are
-on the tree of this landing. The divider, outbuf and order runs are on cells
-unchanged since, and the ss and ff drift runs may predate the output buffer's
-last change, which moves the tank by about 4 MHz.
+at each corner. The blocks, drift, divider and order runs are on the tree of this
+landing. The loop, pump, loopgain, logic and outbuf runs are on cells and
+benches unchanged since.
 
 ### 2.1 Specification rows
 
@@ -164,15 +169,15 @@ The rows of the specification are listed below with their figures.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest frequency of the bank | ≤ 4.70 GHz | 4.27 GHz | no figure | 4.44 GHz | schematic, blocks |
-| Highest frequency of the bank | ≥ 4.90 GHz | 5.23 GHz | no figure | 5.35 GHz | schematic, blocks |
-| Smallest overlap of adjacent bands | ≥ 1 MHz | 112.9 MHz | no figure | 107.7 MHz | schematic, blocks |
-| Reference spur at the highest-gain band | ≤ -42 dBc | -76.8 dBc | no figure | -78.5 dBc | schematic, blocks |
-| Least bandwidth over the bands | ≥ 2 MHz | 2.36 MHz | no figure | 0.88 MHz | model, blocks |
-| Greatest bandwidth over the bands | ≤ 4 MHz | 3.11 MHz | no figure | 3.52 MHz | model, blocks |
-| Least phase margin over the bands | ≥ 55° | 64.4° | no figure | 53.2° | model, blocks |
-| Lock from reset, band search included | ≤ 30 µs | 20.9 µs | no figure | 20.6 µs | model, blocks |
-| Integrated jitter, 10 kHz to 40 MHz, estimate | ≤ 1.5 ps at tt | 0.84 ps | | | model from ISF and .noise, blocks |
+| Lowest frequency of the bank | ≤ 4.70 GHz | 4.30 GHz | 4.10 GHz | 4.46 GHz | schematic, blocks |
+| Highest frequency of the bank | ≥ 4.90 GHz | 5.22 GHz | 5.08 GHz | 5.36 GHz | schematic, blocks |
+| Smallest overlap of adjacent bands | ≥ 1 MHz | 75.8 MHz | 74.8 MHz | 86.4 MHz | schematic, blocks |
+| Reference spur at the highest-gain band | ≤ -42 dBc | -76.9 dBc | -74.6 dBc | -78.5 dBc | schematic, blocks |
+| Least bandwidth over the bands | ≥ 2 MHz | 2.65 MHz | 2.26 MHz | 3.05 MHz | model, blocks |
+| Greatest bandwidth over the bands | ≤ 4 MHz | 3.11 MHz | 2.64 MHz | 3.52 MHz | model, blocks |
+| Least phase margin over the bands | ≥ 55° | 64.4° | 67.5° | 62.5° | model, blocks |
+| Lock from reset, band search included | ≤ 30 µs | 20.9 µs | 21.4 µs | 20.6 µs | model, blocks |
+| Integrated jitter, 10 kHz to 40 MHz, estimate | ≤ 1.5 ps at tt | 0.84 ps | 0.97 ps | 0.74 ps | model from ISF and .noise, blocks |
 | Settled phase error at the detector | ≤ 50 ps | 12.2 ps | 9.0 ps | 11.9 ps | schematic, loop (settling run) |
 | Drift over the last ten reference cycles | ≤ 10 ps | 0.010 ps | 0.098 ps | 0.004 ps | schematic, loop (settling run) |
 | Oscillator cycles a reference cycle, less 32 | 0 | 0 | 0 | 0 | schematic, loop (transistor run) |
@@ -192,11 +197,9 @@ whole transistor deck for ten reference cycles, started in lock from the fit
 with a phase step of 266 to 311 ps. The model runs the same step from the
 loop bench's own fit, pump, filter and divider runs. The quadrature row, the
 OpenROAD flow rows and every row that `signoff/pending` lists are not met.
-At ss the blocks bench stops in its divider part, which does not confirm the
-divider's rate at a fixed frequency, so it keeps no figure there. At ff band
-14 reaches 4.8 GHz only at 0.49 V, at the foot of the control range given to
-the model, where Kvco is 46 MHz/V, which gives the low bandwidth and margin.
-The jitter is an estimate from the oscillator's impulse sensitivity function
+The bank's range and overlap and the bands that can lock are read over the
+used control range, 0.70 to 1.29 V at tt, 0.30 to 1.10 V at ss and 0.70 to
+1.35 V at ff. The jitter is an estimate from the oscillator's impulse sensitivity function
 and the devices' .noise at the cycle's bias points, never from a noiseless
 transient. It also meets the stretch limit of 1.2 ps.
 
@@ -211,19 +214,24 @@ The project's own rows are listed below.
 | pump_offset, static offset at 0.81 V | ±40 ps | 10.4 ps | 9.3 ps | 18.4 ps | pump |
 | settling_settled, change of the settled error | ±0.2 ps | 0.000 ps | 0.113 ps | -0.002 ps | loop |
 | loop_bandwidth_typical, model at the preset band | 2 to 4 MHz | 3.13 MHz | | | loopgain |
-| divider_rate, highest first-TSPC rate | 2.68, 2.54, 2.85 GHz | ≥ 3.21 GHz | 2.59 GHz | 3.14 GHz | divider |
+| divider_rate, highest first-TSPC rate | 2.68, 2.54, 2.85 GHz | ≥ 3.21 GHz | 2.70 GHz | ≥ 3.21 GHz | divider |
 | bias_startup and bias_restart | 1 | 1 | 1 | 1 | bias |
 | order_detect and order_start | 1 | 1 | 1 | 1 | order |
 | clock_levels | 1 | 1 | 1 | 1 | loop |
 | clock_quadrature, no mismatch | ±2.5° | -0.11° | -0.12° | -0.10° | loop |
-| drift_margin, reach left after landing and drift | ≥ 0 MHz | -0.2 MHz | +6.3 MHz | -8.7 MHz | drift |
-| bank_node_high and bank_node_low | 0 to 1.95 V | -0.022 to 1.59 V | -0.033 to 1.54 V | -0.018 to 1.65 V | drift |
+| drift_margin, reach left after landing and drift | ≥ 0 MHz | +7.0 MHz | +9.4 MHz | +1.1 MHz | drift |
+| drift_hold, model holds lock from -40 to 105 °C | 1 | 1 | 0 | 1 | blocks |
+| bank_node_high and bank_node_low | 0 to 1.95 V | -0.022 to 1.59 V | -0.033 to 1.53 V | -0.018 to 1.65 V | drift |
 | divider_node_high and divider_node_low | 0 to 1.95 V | -0.22 to 1.95 V | -0.34 to 1.85 V | -0.24 to 2.04 V | divider |
 | outbuf_node_high and outbuf_node_low | 0 to 1.95 V | -0.065 to 1.92 V | -0.064 to 1.83 V | -0.069 to 2.00 V | outbuf |
 
 A divider rate of 3.21 GHz is the top of the bench's sweep, not a limit
-found. The drift, bank and node rows that are missed stand in
-`signoff/pending` with their reasons.
+found. The divider bench sets aside the periods that end within 128 input
+cycles of release, since the divider runs 0.5 µs before the search starts. The drift bench starts each run in the wanted order and checks it in
+every counted period. The model's drift case calibrates at -40 °C with the
+worst search landing and ramps to 105 °C and back, on the drift that the
+blocks bench measures at the locking code and search voltage. The rows that
+are missed stand in `signoff/pending` with their reasons.
 
 ### 2.3 Other figures
 
@@ -244,10 +252,10 @@ The CPU time of each bench at one corner is listed below.
 | Bench | tt | ss | ff |
 |---|---|---|---|
 | loop | 26.5 min | 25.3 min | 29.9 min |
-| blocks | 36.3 min | 36.1 min, stopped | 37.4 min |
-| drift | 8.0 min | 8.3 min | 8.8 min |
-| divider | 4.4 min | 4.0 min | 3.7 min |
-| order | 3.6 min | 3.5 min | 4.2 min |
+| blocks | 17.7 min | 17.2 min | 18.1 min |
+| drift | 9.2 min | 8.9 min | 7.7 min |
+| divider | 2.8 min | 2.8 min | 3.0 min |
+| order | 5.1 min | 4.8 min | 5.1 min |
 | pump | 1.4 min | 1.2 min | 1.3 min |
 | loopgain | 5.4 min | | |
 | logic | 5.3 min | | |
