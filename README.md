@@ -261,6 +261,11 @@ The CPU time of each bench at one corner is listed below.
 | logic | 5.3 min | | |
 | outbuf, bias, reset | under 0.5 min each | | |
 
+The blocks, drift, divider and order times come from runs of two or three
+benches at once. In the CI run of the whole tree, with eight benches at once
+on eight cores, the blocks bench took 26 to 28 CPU minutes a corner, and the
+whole of `.ci/run` took 51 minutes.
+
 ## 3 Use
 
 The project needs the tools of this machine's image: ngspice, xschem, Icarus
