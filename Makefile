@@ -8,12 +8,15 @@ PYTHON   ?= python3
 BENCH    ?= loop
 CORNER   ?= tt
 
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS   = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+LAYOUTS    = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists packages test sim loop logic model plots tuning crossings clean
+.PHONY: all netlists layout packages test sim loop logic model plots layout-plots quadrature tuning crossings clean
 
-all: netlists packages
+all: netlists layout packages
 
 # ------------------------------------------------------------ packages ---
 
@@ -32,6 +35,15 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(CURDIR)/build/xschem' $<
+	@test -s $@
+
+# -------------------------------------------------------------- layout ---
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
 	@test -s $@
 
 # --------------------------------------------------------------- tests ---
@@ -69,6 +81,22 @@ doc/lock_settling.png: $(LOOP_RUN)/closing.raw tools/plot_lock.py
 
 doc/lock_transistor.png: $(LOOP_RUN)/loop.raw tools/plot_lock.py
 	$(PYTHON) tools/plot_lock.py $< $@ "whole transistor deck from lock, schematic, tt"
+
+# The layout plots need the klayout module of $PYTHON_EXE.
+PYTHON_EXE ?= python3
+
+layout-plots: $(patsubst layout/%.tcl,doc/%_layout.png,$(wildcard layout/*.tcl))
+
+doc/%_layout.png: build/layout/%.gds tools/plot_layout.py
+	$(PYTHON_EXE) tools/plot_layout.py $< $@
+
+# Thirty mismatch samples of the QVCO at each corner, outside CI, about
+# 30 CPU minutes a corner.
+QUADRATURE_CORNERS = tt ss ff
+
+quadrature: netlists layout packages
+	$(foreach corner,$(QUADRATURE_CORNERS),signoff sim signoff/grillquad.toml qvco_mm --corner $(corner) \
+	  --samples 30 --out build/quadrature/$(corner) > build/quadrature_$(corner).log 2>&1 || exit 1;)
 
 # The tuning sweep takes about 40 CPU minutes at tt, so plots leaves it out.
 TUNING_RUN = build/signoff/grillquad.sim.tuning/spec/tuning/tt

@@ -111,26 +111,65 @@ def path_copy():
     return "\n".join(lines), header[2:] + list(PROBED)
 
 
+def devices(block):
+    """Kit devices of a subcircuit as (line index, nodes, model, total width)."""
+    found = []
+    for index, line in enumerate(block.splitlines()[1:-1], start=1):
+        words = line.split()
+        models = [word for word in words if word.startswith("sky130_fd_pr__")]
+        if not words or not words[0].lower().startswith("x") or not models:
+            continue
+        model = models[0]
+        nodes = words[1:words.index(model)]
+        values = {key.lower(): float(number) * (1e-6 if unit else 1) for key, number, unit
+                  in re.findall(r"\b(w|m|mult)\s*=\s*'?([0-9.eE+-]+)(u?)", line, re.I)}
+        width = values.get("w", 0.0) * values.get("m", 1.0) * values.get("mult", 1.0)
+        found.append((index, nodes, model, width))
+    return found
+
+
+def gate_nets(found, pin):
+    """The pin and every net that a resistor joins to it, for lagged gates."""
+    nets = {pin}
+    for _, nodes, model, _ in found:
+        if "res_" in model and pin in nodes[:2]:
+            nets.update(nodes[:2])
+    return nets
+
+
+def coupling_devices(block):
+    """Line indices of the coupling devices and the NMOS widths of both pairs.
+
+    A coupling device has its gate on cplp or cpln, directly or behind a gate
+    resistor, and a cross NMOS has its gate on outn, directly or likewise.
+    Extracted devices may come split into fingers or with drain and source
+    exchanged, so each counts where either terminal is outp.
+    """
+    found = devices(block)
+    coupling_gates = gate_nets(found, "cplp") | gate_nets(found, "cpln")
+    cross_gates = gate_nets(found, "outn")
+    indices, widths = [], {"cross": 0.0, "coupling": 0.0}
+    for index, nodes, model, width in found:
+        if "fet" not in model or len(nodes) < 4:
+            continue
+        if nodes[1] in coupling_gates:
+            indices.append(index)
+        if "nfet" not in model or "outp" not in (nodes[0], nodes[2]):
+            continue
+        if nodes[1] in cross_gates:
+            widths["cross"] += width
+        if nodes[1] in gate_nets(found, "cplp"):
+            widths["coupling"] += width
+    return indices, widths
+
+
 def coupling_of(netlist):
     """W2/W1 of the NMOS pairs of the gain cell, from its netlist."""
     block = subcircuit(netlist, "gm_cell")
     first = block.splitlines()[0].split()
-    pins = dict(zip(first[2:], range(len(first) - 2)))
-    if "cplp" not in pins or "outn" not in pins:
+    if "cplp" not in first[2:] or "outn" not in first[2:]:
         raise MeasureError("blocks_qvco: gm_cell lacks the cplp or outn pin")
-    widths = {"cross": 0.0, "coupling": 0.0}
-    for line in block.splitlines()[1:]:
-        words = line.split()
-        if len(words) < 6 or not words[0].lower().startswith("x") or "nfet" not in words[5]:
-            continue
-        width = re.search(r"\bw=([0-9.eE+-]+)(u?)", line, re.I)
-        if not width:
-            continue
-        value = float(width.group(1)) * (1e-6 if width.group(2) else 1)
-        if words[2] == "outn" and words[1] == "outp":
-            widths["cross"] += value
-        if words[2] == "cplp" and words[1] == "outp":
-            widths["coupling"] += value
+    _, widths = coupling_devices(block)
     if widths["cross"] <= 0 or widths["coupling"] <= 0:
         raise MeasureError("blocks_qvco: no cross or coupling NMOS found in gm_cell")
     return widths["coupling"] / widths["cross"]
@@ -139,24 +178,20 @@ def coupling_of(netlist):
 def scaled_cell(netlist, scale, suffix):
     """A copy of the gain cell with its coupling devices widened by scale.
 
-    A coupling device is one whose gate is a cplp or cpln pin, so the copy
-    follows the cell whatever its internal nets. The product cell is left as
-    it is and the copy takes a new name.
+    The product cell is left as it is and the copy takes a new name.
     """
     block = subcircuit(netlist, "gm_cell")
+    indices, _ = coupling_devices(block)
     lines = block.splitlines()
     lines[0] = lines[0].replace("gm_cell", f"gm_cell_{suffix}", 1)
     lines[-1] = f".ends gm_cell_{suffix}"
     changed = 0
-    for index, line in enumerate(lines[1:-1], start=1):
-        words = line.split()
-        if len(words) < 6 or not words[0].lower().startswith("x") or words[2] not in ("cplp", "cpln"):
-            continue
 
-        def widen(found):
-            return f"{found.group(1)}{float(found.group(2)) * scale:.6g}{found.group(3)}"
+    def widen(found):
+        return f"{found.group(1)}{float(found.group(2)) * scale:.6g}{found.group(3)}"
 
-        lines[index], count = re.subn(r"(\bw=)([0-9.eE+-]+)(u?)", widen, line, count=1, flags=re.I)
+    for index in indices:
+        lines[index], count = re.subn(r"(\bw\s*=\s*)([0-9.eE+-]+)(u?)", widen, lines[index], count=1, flags=re.I)
         changed += count
     if changed < 2:
         raise MeasureError(f"blocks_qvco: {changed} coupling devices found in gm_cell")
@@ -179,21 +214,29 @@ def folded(netlist):
     repeated instances to rounding, and each varactor's six fingers a side
     cost one evaluation in place of six.
     """
-    lines, first = [], {}
+    lines, first, counts = [], {}, {}
     for line in re.sub(r"\n\+\s*", " ", netlist).splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
             first = {}
-        kit = len(words) > 2 and words[0][0] in "xX" and words[-1] == "m=1" and any(
+        kit = len(words) > 2 and words[0][0] in "xX" and any(
             word.startswith("sky130_fd_pr__") for word in words)
-        if kit and " ".join(words[1:]) in first:
-            index = first[" ".join(words[1:])]
-            count = int(lines[index].rsplit("m=", 1)[1]) + 1
-            lines[index] = f"{lines[index].rsplit('m=', 1)[0]}m={count}"
+        # An extracted device has no m, a schematic one ends in m=1.
+        if kit and words[-1] == "m=1":
+            words = words[:-1]
+        elif kit and any(word.lower().startswith(("m=", "mult=")) for word in words):
+            kit = False
+        key = " ".join(words[1:])
+        if kit and key in first:
+            counts[first[key]] += 1
             continue
         if kit:
-            first[" ".join(words[1:])] = len(lines)
+            first[key] = len(lines)
+            counts[len(lines)] = 1
+            line = " ".join(words)
         lines.append(line)
+    for index, count in counts.items():
+        lines[index] = f"{lines[index]} m={count}"
     return "\n".join(lines) + "\n"
 
 
@@ -956,7 +999,13 @@ def measure(folder, vdd, corner):
         ratios.append({"coupling": coupling * scale, "codes": list(RATIO_CODES), "vctrl_v": RATIO_VCTRL, **row})
     end = ratio_settings[-1][3]
     lag, reversed_frequency = order_of(ratio_waves, "rev_", end - COUNT, end)
-    if not 180 < lag < 360:
+    # A strong coupling pulls a kicked reversed start back to the wanted
+    # order, and then the oscillator has no reversed order to measure.
+    if 45 < lag < 135:
+        reversed_offset = None
+    elif 180 < lag < 360:
+        reversed_offset = TARGET_HZ - reversed_frequency
+    else:
         raise MeasureError(f"the reversed start came up with Q {lag:.1f} degrees behind I")
 
     # impulse sensitivity at the locking code and vctrl
@@ -997,7 +1046,7 @@ def measure(folder, vdd, corner):
                         "gamma_dc": gamma_dc, "qmax_c": float(qmax),
                         "kick_c": KICK_CHARGE, "frequency_hz": core_frequency},
         "startup_s":   startup,
-        "reversed_offset_hz": TARGET_HZ - reversed_frequency,
+        "reversed_offset_hz": reversed_offset,
         "reversed_lag_deg":   lag,
     }
     noise_raw = {"vco": {

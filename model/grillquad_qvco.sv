@@ -49,6 +49,7 @@ module grillquad_qvco (
 
   real design_coupling, kf, ki, ka, drift_per_c, drift_per_c2, temp_c;
   real reversed_offset_hz, startup_s;
+  bit  reversed_holds;
   real isf_coupling, isf_code, isf_gamma_rms, isf_qmax_c;
 
   // observation of the core
@@ -81,6 +82,7 @@ module grillquad_qvco (
       drift_per_c        = param("qvco_drift_per_c");
       drift_per_c2       = param("qvco_drift_per_c2");
       reversed_offset_hz = param("qvco_reversed_offset_hz");
+      reversed_holds     = param("qvco_reversed_holds") != 0.0;
       startup_s          = param("qvco_startup_s");
       isf_coupling       = param("qvco_isf_coupling");
       isf_code           = param("qvco_isf_code");
@@ -227,6 +229,8 @@ module grillquad_qvco (
   always @(started)
     if (started == starts && on === 1'b1) begin
       wanted = rises > reversed_starts;
+      if (!wanted && !reversed_holds)
+        $fatal(1, "model: the measured oscillator holds no reversed order to start in");
       steady = 1'b1;
       evaluate();
     end

@@ -28,7 +28,9 @@ Hz, currents in A, voltages in V, resistances in Ohm and capacitances in F.
                       current_a [...], amplitude_v [...]} at other W2/W1
     qvco.isf          {coupling, code, phase_rad [...], gamma [...],
                       gamma_rms, gamma_dc, qmax_c}
-    qvco.reversed_offset_hz  wanted-order frequency less the reversed one
+    qvco.reversed_offset_hz  wanted-order frequency less the reversed one,
+                             or null where a kicked reversed start does
+                             not hold
     qvco.startup_s    time from en_vco to a steady oscillation
     qvco.drift        optional {code, vctrl_v, temp_c [...], f_hz [...]},
                       frequency at a fixed code and control voltage over
@@ -257,8 +259,9 @@ def qvco(raw):
             raise ParamsError(f"qvco.f_hz[{c}] does not rise with vctrl")
     for key in ("current_a", "amplitude_v"):
         result[key] = table(field(raw, key, f"qvco.{key}"), f"qvco.{key}", CODES)
-    for key in ("reversed_offset_hz", "startup_s"):
-        result[key] = number(field(raw, key, f"qvco.{key}"), f"qvco.{key}")
+    result["startup_s"] = number(field(raw, "startup_s", "qvco.startup_s"), "qvco.startup_s")
+    offset = field(raw, "reversed_offset_hz", "qvco.reversed_offset_hz")
+    result["reversed_offset_hz"] = None if offset is None else number(offset, "qvco.reversed_offset_hz")
 
     result["tuning"] = tuning_curve(raw, None, low, high, minimum=4)
 
@@ -516,7 +519,8 @@ def write_text(params, path):
         ("qvco_coupling",         q["coupling"]),
         ("qvco_vctrl_low_v",      q["vctrl_v"][0]),
         ("qvco_vctrl_high_v",     q["vctrl_v"][1]),
-        ("qvco_reversed_offset_hz", q["reversed_offset_hz"]),
+        ("qvco_reversed_holds",   int(q["reversed_offset_hz"] is not None)),
+        ("qvco_reversed_offset_hz", q["reversed_offset_hz"] or 0.0),
         ("qvco_startup_s",        q["startup_s"]),
         ("qvco_kf",               tank["kf"]),
         ("qvco_ki",               tank["ki"]),

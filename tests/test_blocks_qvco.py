@@ -267,6 +267,37 @@ def test_coupling_ratio_and_scaled_copy():
     assert "W=10 " in copy and "W=30 " in copy
 
 
+LAGGED = """.subckt gm_cell vdd vss outp outn cplp cpln itail
+XM1 outp cross_n tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=30 nf=8
+XM2 outn cross_p tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=30 nf=8
+XR1 cross_n outn vss sky130_fd_pr__res_generic_po W=0.5 L=2
+XR2 cross_p outp vss sky130_fd_pr__res_generic_po W=0.5 L=2
+XR3 couple_p cplp vss sky130_fd_pr__res_generic_po W=0.5 L=4
+XR4 couple_n cpln vss sky130_fd_pr__res_generic_po W=0.5 L=4
+XM5 tail couple_p outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 m=2
+XM6 outp couple_p tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=1
+XM7 outn couple_n tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=1
+XM8 outp couple_p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2
+XM9 outn couple_n vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2
+.ends
+"""
+
+
+def test_coupling_behind_gate_resistors_in_split_and_swapped_devices():
+    assert blocks_qvco.coupling_of(LAGGED) == pytest.approx(12 / 30)
+    copy = blocks_qvco.scaled_cell(LAGGED, 0.5, "m050")
+    assert blocks_qvco.coupling_of(copy.replace("gm_cell_m050", "gm_cell")) == pytest.approx(6 / 30)
+    assert "W=10 " in copy and "W=30 " in copy and "W=0.5 L=4" in copy
+
+
+def test_coupling_of_a_cell_without_coupling_devices_fails():
+    cross = "\n".join(line for line in LAGGED.splitlines() if "couple_" not in line)
+    with pytest.raises(blocks_qvco.MeasureError):
+        blocks_qvco.coupling_of(cross)
+    with pytest.raises(blocks_qvco.MeasureError):
+        blocks_qvco.scaled_cell(cross, 2.0, "m200")
+
+
 # ----------------------------------------------------------------- order ---
 
 def test_order_of_quadrature_in_both_orders():
@@ -325,6 +356,27 @@ def test_folding_joins_like_kit_devices_only():
     assert "XC1 b a vss sky130_fd_pr__cap_var_hvt w=12 l=0.3 vm=1 m=1" in lines
     assert "Xown1 a b vss own_cell" in lines and "Xown2 a b vss own_cell" in lines
     assert lines[-2] == "XA1 a b vss sky130_fd_pr__cap_var_hvt w=12 l=0.3 vm=1 m=1"
+
+
+def test_folding_joins_extracted_devices_that_carry_no_m():
+    extracted = """.subckt cap_bank outp outn b4 vss
+X1 outp x4p sky130_fd_pr__cap_mim_m3_1 l=2.35 w=2.35
+X2 vss b4 x4n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X3 outp x4p sky130_fd_pr__cap_mim_m3_1 l=2.35 w=2.35
+X4 x4n b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X5 outp x4p sky130_fd_pr__cap_mim_m3_1 l=2.35 w=2.35
+X6 outn x4n sky130_fd_pr__cap_mim_m3_1 l=2.35 w=2.35 m=2
+X7 outn x4n sky130_fd_pr__cap_mim_m3_1 l=2.35 w=2.35 m=2
+C1 outp vss 1f
+.ends
+"""
+    lines = blocks_qvco.folded(extracted).splitlines()
+    assert lines[1] == "X1 outp x4p sky130_fd_pr__cap_mim_m3_1 l=2.35 w=2.35 m=3"
+    assert "X2 vss b4 x4n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1" in lines
+    assert "X4 x4n b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1" in lines
+    assert not any(line.startswith(("X3 ", "X5 ")) for line in lines)
+    assert sum(line.startswith(("X6 ", "X7 ")) for line in lines) == 2
+    assert "C1 outp vss 1f" in lines
 
 
 def test_folding_only_without_mismatch(tmp_path, monkeypatch):

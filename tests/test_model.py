@@ -276,6 +276,18 @@ def test_vco_reversed_start_and_detune(tmp_path):
     assert frequency == pytest.approx(f * (1 + (math.atan(0.38) - math.atan(0.126)) / 22), rel=1e-4)
 
 
+def test_vco_without_a_reversed_order_refuses_a_reversed_start(tmp_path):
+    loaded = typical()
+    loaded["qvco"]["reversed_offset_hz"] = None
+    tuning = loaded["qvco"]["tuning"]
+    base = [f"+vctrl={tuning['vctrl_v'][7]}", f"+band={tuning['code']}"]
+    frequency, wanted, _ = oscillator(tmp_path, loaded, base)
+    assert wanted == 1 and frequency == pytest.approx(tuning["f_hz"][7], rel=1e-9)
+    with pytest.raises(run.RunError):
+        oscillator(tmp_path, loaded, base + ["+reversed_starts=1"])
+    assert "no reversed order" in (tmp_path / "qvco.log").read_text()
+
+
 @pytest.mark.parametrize("step", [200e-12, -150e-12])
 def test_step_response_decays_with_right_sign(tmp_path, step):
     loaded = typical()

@@ -12,7 +12,6 @@ P 4 5 640 -500 640 60 1080 60 1080 -500 640 -500 {dash=4}
 P 4 5 1120 -500 1120 60 1560 60 1560 -500 1120 -500 {dash=4}
 P 4 5 1600 -500 1600 60 2040 60 2040 -500 1600 -500 {dash=4}
 P 4 5 2080 -500 2080 60 2520 60 2520 -500 2080 -500 {dash=4}
-P 4 5 -340 100 -340 300 140 300 140 100 -340 100 {dash=4}
 T {cap_bank.sch    five-bit switched MIM band bank of one tank} -320 -625 0 0 0.5 0.5 {}
 T {fixed} -150 -490 0 0 0.3 0.3 {}
 T {bit 0} 170 -490 0 0 0.3 0.3 {}
@@ -20,10 +19,8 @@ T {bit 1} 650 -490 0 0 0.3 0.3 {}
 T {bit 2} 1130 -490 0 0 0.3 0.3 {}
 T {bit 3} 1610 -490 0 0 0.3 0.3 {}
 T {bit 4} 2090 -490 0 0 0.3 0.3 {}
-T {wire load estimates} -330 110 0 0 0.3 0.3 {}
 T {0.16 pF, sets the top band
 with the coil} 20 -220 0 0 0.2 0.2 {}
-T {wire load estimate, each} -330 270 0 0 0.2 0.2 {}
 N -100 -400 2240 -400 {lab=outp}
 N -100 0 2240 0 {lab=outn}
 C {iopin.sym} -100 -400 0 1 {name=p0 lab=outp}
@@ -37,13 +34,10 @@ C {iopin.sym} -300 -80 0 1 {name=p7 lab=vss}
 N 0 -400 0 -230 {lab=outp}
 N 0 -170 0 0 {lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=CF model=cap_mim_m3_1 spiceprefix=X W=8.74 L=8.74 MF=1}
-C {capa.sym} -260 200 0 0 {name=C5 value=10f}
-C {lab_pin.sym} -260 170 0 0 {name=l1 lab=outp}
-C {lab_pin.sym} -260 230 0 0 {name=l2 lab=vss}
-C {capa.sym} -140 200 0 0 {name=C6 value=10f}
-C {lab_pin.sym} -140 170 0 0 {name=l3 lab=outn}
-C {lab_pin.sym} -140 230 0 0 {name=l4 lab=vss}
-T {12.5 fF, band step near 29 MHz} 170 -460 0 0 0.2 0.2 {}
+T {12.5 fF unit, band step near 29 MHz} 170 -460 0 0 0.2 0.2 {}
+T {Each bit repeats the bit 0 slice of two MIMs, switch and pull-downs,
+so the steps keep their ratio at both cap corners (the MIM edge
+shift moves a lone 2.35 um cap 6% more than a 9.85 um one).} 170 -560 0 0 0.2 0.2 {}
 T {100 kOhm, holds x0p at
 the tank level when off} 340 -370 0 0 0.2 0.2 {}
 T {switch Q near 30} 170 -250 0 0 0.2 0.2 {}
@@ -91,7 +85,7 @@ C {lab_pin.sym} 360 -330 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 360 -70 0 1 {name=l16 lab=vss}
 C {lab_wire.sym} 280 -300 0 0 {name=l17 sig_type=std_logic lab=x0p}
 C {lab_wire.sym} 280 -100 0 0 {name=l18 sig_type=std_logic lab=x0n}
-T {25 fF} 650 -460 0 0 0.2 0.2 {}
+T {25 fF, two units} 650 -460 0 0 0.2 0.2 {}
 T {100 kOhm bias} 820 -370 0 0 0.2 0.2 {}
 T {twice bit 0} 650 -250 0 0 0.2 0.2 {}
 T {grounds the switch
@@ -121,12 +115,12 @@ N 900 -140 940 -140 {lab=vss}
 N 680 -200 720 -200 {lab=vss}
 N 820 -330 840 -330 {lab=vss}
 N 820 -70 840 -70 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -330 0 0 {name=C1P model=cap_mim_m3_1 spiceprefix=X W=3.38 L=3.38 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -330 0 0 {name=C1P model=cap_mim_m3_1 spiceprefix=X W=2.35 L=2.35 MF=2}
 C {sky130_fd_pr/res_xhigh_po.sym} 800 -330 0 1 {name=R1P model=res_xhigh_po spiceprefix=X W=0.35 L=13.6}
-C {sky130_fd_pr/nfet_01v8.sym} 740 -200 0 1 {name=S1 model=nfet_01v8 spiceprefix=X W=6 L=0.15 nf=2}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -260 0 0 {name=D1P model=nfet_01v8 spiceprefix=X W=0.42 L=0.15}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -140 2 1 {name=D1N model=nfet_01v8 spiceprefix=X W=0.42 L=0.15}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -70 2 0 {name=C1N model=cap_mim_m3_1 spiceprefix=X W=3.38 L=3.38 MF=1}
+C {sky130_fd_pr/nfet_01v8.sym} 740 -200 0 1 {name=S1 model=nfet_01v8 spiceprefix=X W=3 L=0.15 nf=1 mult=2}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -260 0 0 {name=D1P model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 mult=2}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -140 2 1 {name=D1N model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 mult=2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -70 2 0 {name=C1N model=cap_mim_m3_1 spiceprefix=X W=2.35 L=2.35 MF=2}
 C {sky130_fd_pr/res_xhigh_po.sym} 800 -70 2 0 {name=R1N model=res_xhigh_po spiceprefix=X W=0.35 L=13.6}
 C {lab_wire.sym} 810 -200 0 0 {name=l20 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 940 -200 0 1 {name=l21 lab=vss}
@@ -137,7 +131,7 @@ C {lab_pin.sym} 840 -330 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 840 -70 0 1 {name=l26 lab=vss}
 C {lab_wire.sym} 760 -300 0 0 {name=l27 sig_type=std_logic lab=x1p}
 C {lab_wire.sym} 760 -100 0 0 {name=l28 sig_type=std_logic lab=x1n}
-T {50 fF} 1130 -460 0 0 0.2 0.2 {}
+T {50 fF, four units} 1130 -460 0 0 0.2 0.2 {}
 T {100 kOhm bias} 1300 -370 0 0 0.2 0.2 {}
 T {four times bit 0} 1130 -250 0 0 0.2 0.2 {}
 T {grounds the switch
@@ -167,12 +161,12 @@ N 1380 -140 1420 -140 {lab=vss}
 N 1160 -200 1200 -200 {lab=vss}
 N 1300 -330 1320 -330 {lab=vss}
 N 1300 -70 1320 -70 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -330 0 0 {name=C2P model=cap_mim_m3_1 spiceprefix=X W=4.85 L=4.85 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -330 0 0 {name=C2P model=cap_mim_m3_1 spiceprefix=X W=2.35 L=2.35 MF=4}
 C {sky130_fd_pr/res_xhigh_po.sym} 1280 -330 0 1 {name=R2P model=res_xhigh_po spiceprefix=X W=0.35 L=13.6}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 -200 0 1 {name=S2 model=nfet_01v8 spiceprefix=X W=12 L=0.15 nf=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 -260 0 0 {name=D2P model=nfet_01v8 spiceprefix=X W=0.84 L=0.15}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 -140 2 1 {name=D2N model=nfet_01v8 spiceprefix=X W=0.84 L=0.15}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -70 2 0 {name=C2N model=cap_mim_m3_1 spiceprefix=X W=4.85 L=4.85 MF=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 -200 0 1 {name=S2 model=nfet_01v8 spiceprefix=X W=3 L=0.15 nf=1 mult=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 -260 0 0 {name=D2P model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 mult=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 -140 2 1 {name=D2N model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 mult=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -70 2 0 {name=C2N model=cap_mim_m3_1 spiceprefix=X W=2.35 L=2.35 MF=4}
 C {sky130_fd_pr/res_xhigh_po.sym} 1280 -70 2 0 {name=R2N model=res_xhigh_po spiceprefix=X W=0.35 L=13.6}
 C {lab_wire.sym} 1290 -200 0 0 {name=l30 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1420 -200 0 1 {name=l31 lab=vss}
@@ -183,7 +177,7 @@ C {lab_pin.sym} 1320 -330 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1320 -70 0 1 {name=l36 lab=vss}
 C {lab_wire.sym} 1240 -300 0 0 {name=l37 sig_type=std_logic lab=x2p}
 C {lab_wire.sym} 1240 -100 0 0 {name=l38 sig_type=std_logic lab=x2n}
-T {100 fF} 1610 -460 0 0 0.2 0.2 {}
+T {100 fF, eight units} 1610 -460 0 0 0.2 0.2 {}
 T {100 kOhm bias} 1780 -370 0 0 0.2 0.2 {}
 T {eight times bit 0} 1610 -250 0 0 0.2 0.2 {}
 T {grounds the switch
@@ -213,12 +207,12 @@ N 1860 -140 1900 -140 {lab=vss}
 N 1640 -200 1680 -200 {lab=vss}
 N 1780 -330 1800 -330 {lab=vss}
 N 1780 -70 1800 -70 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -330 0 0 {name=C3P model=cap_mim_m3_1 spiceprefix=X W=6.92 L=6.92 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -330 0 0 {name=C3P model=cap_mim_m3_1 spiceprefix=X W=2.35 L=2.35 MF=8}
 C {sky130_fd_pr/res_xhigh_po.sym} 1760 -330 0 1 {name=R3P model=res_xhigh_po spiceprefix=X W=0.35 L=13.6}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -200 0 1 {name=S3 model=nfet_01v8 spiceprefix=X W=24 L=0.15 nf=8}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 -260 0 0 {name=D3P model=nfet_01v8 spiceprefix=X W=1.68 L=0.15}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 -140 2 1 {name=D3N model=nfet_01v8 spiceprefix=X W=1.68 L=0.15}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -70 2 0 {name=C3N model=cap_mim_m3_1 spiceprefix=X W=6.92 L=6.92 MF=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -200 0 1 {name=S3 model=nfet_01v8 spiceprefix=X W=3 L=0.15 nf=1 mult=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 -260 0 0 {name=D3P model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 mult=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 -140 2 1 {name=D3N model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 mult=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -70 2 0 {name=C3N model=cap_mim_m3_1 spiceprefix=X W=2.35 L=2.35 MF=8}
 C {sky130_fd_pr/res_xhigh_po.sym} 1760 -70 2 0 {name=R3N model=res_xhigh_po spiceprefix=X W=0.35 L=13.6}
 C {lab_wire.sym} 1770 -200 0 0 {name=l40 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 1900 -200 0 1 {name=l41 lab=vss}
@@ -229,7 +223,7 @@ C {lab_pin.sym} 1800 -330 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1800 -70 0 1 {name=l46 lab=vss}
 C {lab_wire.sym} 1720 -300 0 0 {name=l47 sig_type=std_logic lab=x3p}
 C {lab_wire.sym} 1720 -100 0 0 {name=l48 sig_type=std_logic lab=x3n}
-T {200 fF} 2090 -460 0 0 0.2 0.2 {}
+T {200 fF, sixteen units} 2090 -460 0 0 0.2 0.2 {}
 T {100 kOhm bias} 2260 -370 0 0 0.2 0.2 {}
 T {sixteen times bit 0} 2090 -250 0 0 0.2 0.2 {}
 T {grounds the switch
@@ -259,12 +253,12 @@ N 2340 -140 2380 -140 {lab=vss}
 N 2120 -200 2160 -200 {lab=vss}
 N 2260 -330 2280 -330 {lab=vss}
 N 2260 -70 2280 -70 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -330 0 0 {name=C4P model=cap_mim_m3_1 spiceprefix=X W=9.85 L=9.85 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -330 0 0 {name=C4P model=cap_mim_m3_1 spiceprefix=X W=2.35 L=2.35 MF=16}
 C {sky130_fd_pr/res_xhigh_po.sym} 2240 -330 0 1 {name=R4P model=res_xhigh_po spiceprefix=X W=0.35 L=13.6}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 -200 0 1 {name=S4 model=nfet_01v8 spiceprefix=X W=48 L=0.15 nf=16}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 -260 0 0 {name=D4P model=nfet_01v8 spiceprefix=X W=3.36 L=0.15}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 -140 2 1 {name=D4N model=nfet_01v8 spiceprefix=X W=3.36 L=0.15}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -70 2 0 {name=C4N model=cap_mim_m3_1 spiceprefix=X W=9.85 L=9.85 MF=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 -200 0 1 {name=S4 model=nfet_01v8 spiceprefix=X W=3 L=0.15 nf=1 mult=16}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 -260 0 0 {name=D4P model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 mult=16}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 -140 2 1 {name=D4N model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 mult=16}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -70 2 0 {name=C4N model=cap_mim_m3_1 spiceprefix=X W=2.35 L=2.35 MF=16}
 C {sky130_fd_pr/res_xhigh_po.sym} 2240 -70 2 0 {name=R4N model=res_xhigh_po spiceprefix=X W=0.35 L=13.6}
 C {lab_wire.sym} 2250 -200 0 0 {name=l50 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 2380 -200 0 1 {name=l51 lab=vss}

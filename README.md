@@ -18,9 +18,12 @@ Every analog block is a transistor schematic. SystemVerilog logic sequences
 the start-up, searches the band and monitors lock, and a real-number
 SystemVerilog model of the analog blocks, fitted from block simulations at
 each corner, gives bandwidth, margin, lock time and jitter. The gain cell and
-the band bank are not drawn yet, the coupling is still the first cut's
-W2/W1 = 0.126, and the logic has not been through the OpenROAD flow. Their
-rows stand in `signoff/pending` with every other row not met.
+the band bank are drawn in Magic, pass DRC and LVS, and are judged on their
+extracted layouts by benches of their own, but the loop benches still
+simulate their schematics. The coupling is still the first cut's
+W2/W1 = 0.126, and a gain cell with a gate lag at W2/W1 = 0.4 is designed and
+drawn but not yet in the loop. The logic has not been through the OpenROAD
+flow. These rows stand in `signoff/pending` with every other row not met.
 
 ## 1 Design
 
@@ -49,8 +52,8 @@ The leaf cells are listed below with their design.
 
 | Cell | Design |
 |---|---|
-| gm_cell | complementary LVT cross pairs (W1 = 30 µm n, 40 µm p) and coupling pairs (W2 = 3.8 µm n, 5.0 µm p), 35:1 tail mirror, 1.75 mA a core |
-| cap_bank | fixed 0.16 pF plus 5 binary MIM bits of 12.5 to 200 fF a side, NMOS switches with resistor bias |
+| gm_cell | complementary LVT cross pairs (W1 = 30 µm n, 40 µm p) and coupling pairs (W2 = 3.8 µm n, 5.0 µm p), 35:1 tail mirror, 1.75 mA a core, drawn as common-centroid pairs |
+| cap_bank | fixed 0.16 pF plus 5 binary bits, bit k of 2^k unit slices, each a 12.5 fF MIM a side and an NMOS switch, one resistor bias pair a bit, drawn as 31 mirrored slices |
 | varactor | two groups of six cap_var_hvt a side, AC-coupled, biased from a PMOS LVT diode over two PNPs so that the taps follow temperature and not vdd |
 | start_kick | a one-shot on the rising core bias that pulls I and then pushes Q, so the QVCO starts in the wanted order |
 | cml_div2 | tail-less CML master-slave latches with AC-coupled LVT clock pairs and output bleeders, follower and comparator to CMOS |
@@ -268,8 +271,8 @@ whole of `.ci/run` took 51 minutes.
 
 ## 3 Use
 
-The project needs the tools of this machine's image: ngspice, xschem, Icarus
-Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages of
+The project needs the tools of this machine's image: ngspice, xschem, Magic,
+Netgen, KLayout, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages of
 `requirements.txt`, and `signoff`, the project's sign-off command. Only a
 last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows
 stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
@@ -290,6 +293,10 @@ model on typed-in design values, `make logic` runs the logic bench and reset
 test, `make crossings` runs each block's shortest bench at the crossings
 outside CI and writes `doc/crossings.rst`, `make tuning` redraws the tuning
 curves, and `make plots` redraws the lock plots from the last `make loop`.
+`make layout` draws the gain cell and the bank from their Magic scripts in
+`layout/`, `make layout-plots` redraws their pictures with the klayout module
+of `$PYTHON_EXE`, and `make quadrature` runs 30 mismatch samples of the
+qvco_mm bench at each corner outside CI.
 
 ## 4 Documents
 
