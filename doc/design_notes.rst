@@ -862,3 +862,387 @@ and the QVCO restarted through en_vco swung only 17 mV at the end of the
 bench's window. The bench restarted before the start-up kick was armed again
 and ended its window too soon, as section 1.4 describes. With the bench
 changed, the crossing run meets both rows (order bench, schematic).
+
+1.10 Gain cell for quadrature
+-----------------------------
+
+Three revisions of a gain cell with a gate lag were designed to raise the
+coupling to the ratio that quadrature needs (R12, R18). None is in the
+product yet. The product keeps the first-cut cell, now drawn, and the
+current_phase and quadrature rows stay in ``signoff/pending``. The figures
+below come from the gain cell's schematic unless a paragraph names its
+extraction, and the QVCO decks ran with the band bank as extracted unless
+a row says otherwise.
+
+**Current phase of the first cut is not zero.** The gm bench drives the
+cell's outputs at the first cut's tt swing (0.96 V differential peak) and
+its coupling gates 90 degrees behind, finds the common mode where the net DC
+output current is zero, and reads the phase of the summed channel currents
+(each device's [id]) against the differential output at 4.8 GHz. The
+terminal current also carries the cell's own capacitances, which belong to
+the tank, and reads -51 degrees for the first cut, so it is printed only as
+terminal_phase_deg. The balanced common mode agrees with the QVCO bench
+(1.012 V against 1.003 V at tt, 0.903 V against 0.902 V at ss). On this
+measure the first cut (m = 0.126, no lag) reads +16.0 degrees at tt. The
+7 degree delay that the qvco bench's small-signal probe reads is mostly
+feed-through of the coupling devices' gate-drain capacitance, while the
+large-signal channel currents have almost no delay, and the coupling devices
+carry 0.22 of the cross pair's current rather than 0.126. The in-phase
+current falls by cos(35.6)/cos(16.0) = 0.85 from m = 0.126 to m = 0.38,
+as R12's swing fell from 0.97 to 0.82 V. A cell on resonance at m = 0.5
+therefore needs about 43 degrees of lag, not the 20 that the plan assumed.
+
+**Gate resistors load the tanks.** A series resistor R into a gate of
+capacitance C lags it by theta = atan(w R C) and takes from the tank a
+conductance of w C sin(theta) cos(theta). With the first cut's LVT pfets at
+0.35 um the cross gates hold about 125 fF a side, so a 30 degree lag costs
+about 1.6 mS on each output and the coupling gates another 0.8 mS on the
+other tank, against the 3.8 mS that the first cut gives its tank. With 153
+and 307 ohm generic poly resistors at m = 0.5 (revision 1) the net
+conductance fell to 0.98 mS at tt and 0.16 mS at ss, the QVCO swung 0.36 to
+0.39 V at tt (build/h1/rev1/qvco_mm6) and a copy of the qvco deck at ss
+decayed to 1.5 mV (build/h1/new/qruns/q_rc_ss_long). Revision 2 takes
+regular-Vt pfets at 0.15 um, with 43% of the gate area, and a tail of
+2.4 mA, which puts the two cores at 4.35 mA of the 5.0 mA budget at tt. It
+gives 2.94 mS at tt and 2.23 mS at ss (gm bench, build/h1/rev2), and the
+QVCO swings 0.72 V at tt and 0.24 V at ss (build/h1/rev2/qvco_tt,
+build/h1/new/qruns/q_X5_ss), against 1.00 V and 0.94 V for the first cut.
+Revision 3 narrows the coupling pairs to m = 0.4, which cuts both the loss
+and the lag needed, and reads 3.37 mS at tt and 2.64 mS at ss, with the
+QVCO at 0.87 V at tt and 0.58 V at ss (build/h1/gm_tt, gm_ss,
+build/h1/new/qruns/q_W2_tt, q_W2_ss).
+
+**Gate lag moves with the resistor corner.** The generic poly resistor reads
+153.5 ohm at tt, 192.7 ohm at ss (+25.6%) and 125.3 ohm at ff (-18.3%), and
+the gate lag followed it (29.7, 36.6 and 24.3 degrees). The channel current
+moved about 1.5 times as far, so revision 1 read +0.8, -10.7 and +10.4
+degrees at tt, ss and ff. The high and extra-high poly and the diffusion
+resistors also move +11% to +26% at ss. A MIM capacitor across each gate
+resistor holds the lag near its peak, where it barely follows R, and its own
+cap corner works against the resistor's. Revision 2, with 5.73 um by
+0.66 um of res_xhigh_po (about 265 ohm) and 31 fF across on the cross gates
+and 5.73 um by 1.37 um with 16 fF on the coupling gates, read -1.5, -3.9 and
++3.3 degrees. Revision 3, at m = 0.4 with 208 ohm and 31 fF on the cross
+gates and 490 ohm and 13 fF on the coupling gates, read -0.8, -4.2 and +4.6
+degrees (gm bench, build/h1/gm_tt, gm_ss, gm_ff).
+
+The options tried are listed below. Phases and conductances come from the gm
+bench or a scratch copy of it at 0.96 V swing, in the order tt, ss, ff, and
+QVCO swings from the qvco deck at tt.
+
+=====================================================  ================================================
+Option                                                 Result
+=====================================================  ================================================
+m = 0.126, no lag (first cut)                          +16.0 / +14.4 / +17.2 deg, 3.84 mS, QVCO 1.00 V
+m = 0.38, no lag                                       +35.6 / +34.2 / +38.1 deg, 3.17 mS
+m = 0.5, no lag                                        +43.4 / +42.4 / +45.6 deg, 2.90 mS, QVCO 0.82 V
+m = 0.5, 60 and 120 ohm generic poly                   +26.5 / +20.3 / +32.0 deg, 2.15 mS
+m = 0.5, 153 and 307 ohm generic poly (revision 1)     +0.8 / -10.7 / +10.4 deg, 0.98 mS, QVCO 0.37 V,
+                                                       no start at ss
+m = 0.5, lag in the cross gates only                   +18 to +43 deg for 198 to 396 ohm
+m = 0.5, 311 and 622 ohm with 64 and 31 fF across      -2.7 / +1.4 / -2.9 deg, 0.95 mS, no oscillation
+half-width cell, pfet_01v8 at 0.15 um, 396 ohm         -0.2 deg, 2.23 mS, QVCO 0.07 V
+as above with 1.4 times the tail current               QVCO 0.19 V
+pfet_01v8 at 0.15 um, 223 and 446 ohm generic poly     -0.3 / -10.2 / +8.0 deg, 2.22 mS
+as above, 2.4 mA tail                                  -1.4 deg, 3.17 mS
+as above, xhigh_po 226 and 437 ohm                     -1.8 / -7.3 / +5.1 deg, 3.12 mS
+xhigh_po with 31 and 16 fF across (revision 2)         -1.5 / -3.9 / +3.3 deg, 2.94 mS, QVCO 0.72 V,
+                                                       0.24 V at ss
+m = 0.4, 208 and 490 ohm, 31 and 13 fF (revision 3)    -0.8 / -4.2 / +4.6 deg, 3.37 mS, QVCO 0.87 V,
+                                                       0.58 V at ss
+=====================================================  ================================================
+
+**Quadrature of the tanks with the gate network.** Six mismatch samples of
+the qvco bench at tt gave a tank lag of 89.7 to 90.6 degrees, sigma 0.31
+degrees, with revision 3 (build/h1/qvco_mm6), and sigma 0.27 degrees with
+revision 2, against sigma 1.27 degrees for revision 1 at its 0.37 V swing
+and 2.2 degrees for the first cut (R12).
+
+**Oscillator jitter with the gate network.** A scratch copy of the blocks
+bench gave the oscillator figures of revision 3 at tt (build/h1/new/blocksx_tt).
+The integrated jitter from 10 kHz to 40 MHz, estimated from ISF and .noise
+and never from a noiseless transient, with the gate resistors' noise
+included, is 0.121 ps for the oscillator against its 0.4 ps share, and
+0.875 ps in all. Its band spans 4.216 to 5.038 GHz at tt with a smallest
+overlap of 107 MHz.
+
+**No reversed order at m = 0.4.** The kicked reversed start of the blocks
+bench and of the order bench came back to the wanted order within a few
+cycles on revisions 2 and 3, so the blocks bench stopped and the order bench
+read order_detect_ok = 0 (build/s8/order_tt). The blocks bench now records
+that the oscillator holds no reversed order, and the model then refuses a
+reversed start. The order bench would have to hold the reversed order by an
+injected current while the detector reads it. With 3 mA of injection at
+4.6 GHz until en_vco falls, the detector read the reversed order at tt and
+ss (build/s8/order3_tt, order3_ss), but the restart at ss grew only to
+0.079 V in the bench's 20 ns at code 16, where the first cut settles in
+about 8 ns.
+
+**Drawn revision 3 lags further, and a wider MIM mends it.** On its
+extracted layout revision 3 read -18.0 degrees at tt, with the cross gate
+lag at 34.7 degrees (gm bench, extracted, build/s8/gm_tt). The gate wiring
+adds about 33 fF to each cross gate and 26 fF to each coupling gate, which
+moves the lag's peak to a higher resistance. Widening C1 and C2 from
+3.8 by 3.8 um (31 fF) to 5 by 12.75 um (133 fF), with R1 to R4, C3, C4 and
+every transistor as they were, cuts the cross gate lag to 19.1 degrees and
+puts it near its peak again, and the drawn cell then reads +0.06, +0.72 and
++0.77 degrees at tt, ss and ff (gm bench, extracted, build/h7/gm_tt, gm_ss,
+gm_ff). The tries are listed below. The first five edited the MIM sizes in
+the extracted netlist of revision 3, so they are estimates, and the last
+was drawn and extracted.
+
+====  =======================================  ======  ======  ======  =========  ======
+Try   Change from revision 3                   tt      ss      ff      Cross lag  net_ms
+====  =======================================  ======  ======  ======  =========  ======
+0     none, drawn                              -18.0                   34.7       2.05
+1     C1, C2 5.5 by 5.5 um                     -11.3                   29.6       2.39
+2     C1, C2 7 by 7 um                         -4.5                    23.7       2.77
+3     C1, C2 8 by 8 um                         -0.3    +0.3    +0.4    19.7       3.04
+4     C1, C2 9 by 9 um                         +3.4                    16.0       3.30
+5     C1, C2 7 by 7 um, C3, C4 3.5 by 3.5 um   -3.6                    23.7       2.75
+9     C1, C2 5 by 12.75 um, drawn              +0.06   +0.72   +0.77   19.1       3.09
+====  =======================================  ======  ======  ======  =========  ======
+
+Phases and lags are in degrees at 0.96 V of swing, and net_ms is in mS at
+tt. An 8 um square plate reached the gate column's via stack and shorted
+the cross gates to the outputs, and a plate wider than about 5.2 um comes
+within 1.2 um of it (capm.2b_a, capm.11). The capacitor side is written as
+5.0 in the script, because Tcl halves the integer 5 to 2 and the landing pad
+then misses the plate. The QVCO has not been run with this drawn cell.
+
+**Why the first cut stays in the product.** The lagged cell leaves 0.58 V of
+swing and a slow start at ss on its schematic, misses the band top at ss by
+30 MHz until the fixed MIM is reduced to about 8.3 um, and no longer holds
+the reversed order that the order bench and the model's reversed start rest
+on. Each of these moves rows that the first cut meets at every corner, and
+the QVCO has not been run with the drawn, retuned cell. It goes into the
+loop once its swing, start-up and band are checked with its extraction at
+tt, ss and ff, together with the order bench's held injection. The retuned
+revision 3, schematic and script, is kept in the commit before the one
+that restored the first cut (git log of xschem/gm_cell.sch). Its devices are
+listed below.
+
+======  ==========================  =====================================  ====================
+Device  Model                       Nets                                   Size
+======  ==========================  =====================================  ====================
+M1, M2  nfet_01v8_lvt               outp, outn / cross_gate_n, _p / tail    30 / 0.15 um, nf 8
+M3, M4  pfet_01v8                   outp, outn / cross_gate_n, _p / vdd     40 / 0.15 um, nf 16
+M5, M6  nfet_01v8_lvt               outp, outn / couple_gate_p, _n / tail   12 / 0.15 um, nf 4
+M7, M8  pfet_01v8                   outp, outn / couple_gate_p, _n / vdd    16 / 0.15 um, nf 8
+M9      nfet_01v8                   itail diode                            4 / 0.5 um
+M10     nfet_01v8                   tail                                   190 / 0.5 um, nf 38
+R1, R2  res_xhigh_po                outn, outp to cross_gate_n, _p         5.73 by 0.51 um
+R3, R4  res_xhigh_po                cplp, cpln to couple_gate_p, _n        5.73 by 1.3 um
+C1, C2  cap_mim_m3_1                across R1, R2                          5 by 12.75 um
+C3, C4  cap_mim_m3_1                across R3, R4                          2.4 by 2.4 um
+======  ==========================  =====================================  ====================
+
+1.11 Band bank
+--------------
+
+**Step ratio moved with the cap corner.** With one MIM a bit, sized 2.35 to
+9.85 um so that the areas doubled at tt, the bank read a worst step of
+0.20 LSB at tt, 0.08 LSB at ss and 0.502 LSB at ff against 0.5 (bank bench,
+schematic, build/h2/sch_tt, sch_ss, sch_ff). The kit draws a MIM as
+(w + dw)(l + dw) with dw of 0.055 um at cap low and 0.245 um at cap high,
+so a 2.35 um cap moves about 6% more than a 9.85 um one between tt and
+either cap corner, and the area ratio of bit 4 to bit 0 runs from 16.0 at tt
+to 17.0 at ff. Each bit now repeats the bit 0 slice, two 2.35 um MIMs, one
+W = 3 um switch and two 0.42 um pull-downs, 2^k times. The worst step is
+then 0.063, 0.068 and 0.060 LSB at tt, ss and ff on the schematic
+(build/h2/sch2_tt, sch2_ss, sch2_ff). The bias resistors stay one pair a
+bit.
+
+**Drawn bank heavier at the top bit.** On the extracted layout the worst step
+is 0.248, 0.237 and 0.266 LSB at tt, ss and ff, always from code 15 to 16
+(bank bench, extracted, build/h2/final_tt, final_ss, final_ff). Each slice
+adds about 1.9 fF from each switch node to ground and each bit about 1.1 fF
+more through its bias resistor and routes.
+
+**Drawn bank lowers the band (open).** The extraction adds about 49 fF at
+code 0 and lowers the LSB from 5.21 to 4.59 fF at tt, which moves the band
+down by some 5%. With the first cut and the extracted bank the qvco deck
+spans 4.23 to 4.92 GHz at tt (build/h1/new/qruns/q_old_tt_long), so ss
+would miss 4.90 GHz. The loop benches therefore still simulate the bank's
+schematic, and the extracted bank goes into them together with a smaller
+fixed MIM, checked at every corner.
+
+**Wire loads leave the schematics.** An ideal capacitor fails LVS, so the
+estimated wire loads left the gain cell's and the bank's schematics when
+they were drawn, 20 fF on each tank node and 5 fF on the tail. With the
+loop benches still on the schematics, the band rose by about 1%. The loop
+bench then refused its presets, the fit locking at 0.781 V at tt and
+0.590 V at ff against 0.92 V, the blocks bench at ff stopped on a settling
+fit that moved the frequency by 10.6 MHz, and the drift margin at ff fell
+to -0.23 MHz (signoff run of the tree with the loads removed,
+build/signoff/grillquad in a copy). The 20 fF a tank node now stands in
+``spice/qvco.spice`` as the drawn cells' wiring estimate until their
+extractions enter the loop.
+
+**Fixed MIM loads outn more.** The fixed MIM has its bottom plate on outn, as
+the schematic orders its pins, so outn carries 20.4 fF to ground where outp
+carries 18.6 fF (extracted). The rest of the bank is drawn as mirror images.
+
+**Bench vectors shadowed by node names.** The known-answer case first named
+its code node "code", and after each .ac the plot's v(code) hid the loop
+counter of the same name, so every code read as code 0. Case decks avoid the
+names of the bench's vectors. ngspice's sw element also stays open in .ac
+whatever its control voltage, so the case switches its steps with B sources.
+
+**Old cell under new paint.** Magic loads a .mag of the cell's name from the
+build folder if an earlier run left one, and the script then paints over the
+old geometry. Each script deletes that file first and writes only the GDS.
+
+**Shared guard ring edges.** A pull-down whose ring edge lay on the switch's
+ring edge put two rows of tap contacts at different pitches on one strip
+(licon.2). The rings now stand 0.28 um apart, and each pull-down ring joins
+the ground rail through its own top edge in metal, since LVS refuses a
+device whose source reaches its net only through the substrate.
+
+**MIM spacing to other metal3.** Metal3 within 1.2 um of a MIM bottom plate
+(capm.2b_a, KLayout) or 1.34 um of a capm (capm.11, Magic) on another net
+fails. The bus vias stand 1.9 um outside the unit plates, and the fixed MIM
+sits 1.6 um above the ground and bit lines.
+
+1.12 Gain cell layout
+---------------------
+
+The gain cell is drawn by ``layout/gm_cell.tcl`` with the kit's generators
+and hand wiring, as two common-centroid blocks of pieces of half a
+transistor's fingers, with the tail mirror below. The traps below were met
+while it was drawn for revision 3 of the lagged cell and then for the first
+cut.
+
+**First generated device missing.** In batch Magic, ``magic::gencell`` right
+after ``load`` made the cell but placed no instance ("Box tool must be
+present"), because there is no box until one is set. The script sets
+``box values 0 0 0 0`` before every generated device.
+
+**Short-gate fingers are not joined by the generator.** For a transistor
+under 0.26 um with more than one finger, the generator puts the gate
+contacts on alternate ends of the fingers and joins none of them. A metal1
+strap on each end and a metal2 jumper over the guard ring join the two
+straps and go on to the gate track.
+
+**Unused gate pads fail minimum area.** With pfets at L = 0.35 um, which
+have contacts on both ends of every finger, a strap on the track side alone
+left small metal1 pads at the other end (met1.6). Both ends keep a strap.
+
+**Wide-metal halo on the supply bus.** Magic's full rules flagged met2.3a on
+the supply bus between the p rows, although no two metal2 edges were closer
+than 0.8 um. The source tabs of two neighbouring pieces, each as wide as its
+strap, joined the bus into two areas wider than 3 um with a 0.82 um notch,
+and the halos of the two wide areas ended 0.26 um apart. The tabs that
+leave the straps are at most 2 um wide.
+
+**Via2 on a one-strip drain.** A two-finger piece has a single drain strip,
+and its 0.32 um drain tab could not hold a via2 (via2.1a). Every drain tab is
+at least 0.6 um wide.
+
+**Pieces of unequal height.** Pieces with narrower fingers than their
+neighbours overlapped a shared guard ring side only in part ("can't abut or
+partially overlap between subcells"), and separated n wells of p pieces
+failed nwell.2a. Such pieces get rings of their own 0.4 um apart, a metal1
+line joins their ring ties, and one n well covers the whole p block.
+
+**Output capacitance.** With metal1 over the full length of every source and
+drain strip, each output of revision 3 carried 49.8 fF of extracted wiring,
+most of it to the neighbouring source strips. Metal1 covers only the half
+of each drain strip under its metal2 strap (the generator's viasrc at 55%),
+which took 4 fF off each output. Source strips keep full metal1, so that no
+strip resistance degenerates the pairs. The first cut's outputs carry
+64.6 fF each in all, 10.7 fF of it to vss and 18.3 fF between outp and
+outn, against the 10 fF that the schematic estimated (extracted,
+build/extracted/gm_cell.spice).
+
+**One-finger pieces lost their source.** Drawn for the first cut, the
+coupling nfets (W = 3.8 um, nf = 2) became pieces of one finger each, and
+LVS found the source of one upper-row piece on each side floating. The
+script shortens the drain strips' metal1 through viasrc, because with an even
+count of fingers the generator's source strips are the ones the script wires
+as drains. With one finger the parity turns over. A piece with an odd count
+of fingers now takes viadrn instead.
+
+**Shortest extra-high poly resistor.** The lag resistors of revision 3
+(res_xhigh_po, W = 5.73 um, L = 0.5 um) failed Magic's P+ poly.1a
+(uhrpoly width under 0.35 um), since the generator draws the body 0.16 um
+shorter than L. The kit's KLayout deck passed it. L = 0.51 um draws clean.
+
+**Gain cell bench on the extracted cell.** The bench first probed drain
+currents by schematic instance, which the flat, per-finger extracted
+netlist does not keep. ``benches/gm_cell.py`` now writes the deck's probes
+from the netlist it is given, one a piece, with the sign of its type and
+output, and takes the ports as gate nets where the cell has no lag network.
+ngspice gives a device's [id] from its higher end to its lower one whichever
+end the netlist names the drain, so a piece drawn with source and drain
+exchanged keeps the sign of its type (scratch run, extracted revision 3).
+
+1.13 Quadrature bench under mismatch
+------------------------------------
+
+**Buffer delay match misses its budget (open).** On the first-cut gain cell
+and the bank's first schematic, six mismatch samples at tt gave a skew of
+the Q buffer chain less the I chain of -0.95 to +0.95 ps, sigma 0.72 ps,
+against the 0.2 ps of the quadrature budget (R18). The output quadrature
+error ran from -2.87 to +1.47 degrees, sigma 1.81, and one sample missed the
+2.5 degree row, while the tanks alone gave -2.17 to +0.84 degrees, sigma 1.01
+(qvco_mm bench, build/h4/old_mm6_tt, schematic). The nominal samples read
+-0.11, -0.13 and -0.11 degrees at the outputs at tt, ss and ff, of which the
+buffers give -0.065, -0.082 and -0.073 ps (build/h4/old_nom_tt, old_nom_ss,
+old_nom_ff). On revision 2 of the lagged cell the tanks swung 0.28 to 0.40 V
+a side, the tank error ran from -0.54 to +0.92 degrees, sigma 0.57, but the
+buffer skew from -2.44 to +2.07 ps, sigma 1.62, and the output error from
+-3.38 to +4.51 degrees (build/h4/mm6_tt). The buffers' match worsens as the
+swing falls. They need a larger swing, more gain ahead of the first
+self-biased stage, or devices sized for 0.2 ps.
+
+**Buffer skew after an abrupt start.** With a start of five cycles of 1 mA,
+Q a hard cosine and I a sine, the skew started at -0.36 ps and settled to
+-0.065 ps with a time constant of about 6 ns, as both chains' self-biased
+input stages settled (scratch runs, schematic, tt, 50 ns). Under a
+raised-cosine envelope over the same five cycles both tanks and both buffers
+start alike, and the skew stays within 0.01 ps of its settled value from
+3.6 ns on. The bench kicks that way.
+
+**Slow wander of the buffer's input bias (open).** In the same 50 ns run the
+DC difference between gate_p and gate_n of each buffer swung by about
+±48 mV with a period of about 48 ns and no sign of decay, I and Q out of
+step. Means over 20 cycles of the output quadrature moved by less than 0.01
+degrees with it. Its effect on duty cycle and jitter has not been checked.
+
+**Quadrature after a one-code step.** A settling time of 2.5 ns after the
+search's last code change left the tank quadrature moving through the
+window, 0.11 degrees at its start and -0.03 at its end. The chosen code now
+settles for 4 ns, and the drift of the output quadrature from the first to
+the last half of the window, printed as quad_change_deg, reads -0.003 to
+-0.03 degrees at the three corners.
+
+**A shorter search lands on the wrong code.** Counts of one period from
+0.3 ns after each code change, 0.8 ns a step, chose code 8 at 4.895 GHz at
+tt where the search of 1 ns steps and two-period counts chose code 11 at
+4.815 GHz. The frequency right after a code change still carries the phase
+transient, so the search keeps 1 ns a step.
+
+**Meas keeps seven digits.** A measured crossing time near 10 ns comes back
+rounded to 0.01 ps, 0.017 degrees at 4.8 GHz, because meas stores its result
+through a printed number. Every edge of the window is taken as a trig at the
+window's start and a targ at the edge, which keeps 0.001 ps. $& prints six
+digits even with numdgt set, so the bench never takes a lag from a time
+passed to a meas bound.
+
+**Transient that runs to its end.** A transient ended at its stop time took
+a last step of 5e-24 s and failed with "Timestep too small" on the branch of
+a behavioural source. Each transient ends on a stop 20 ps short of its end,
+and a reset comes between transients. The reset keeps the sample's mismatch
+(a mismatch deck of one device, seeds 7 and 8, same current before and
+after), but drops the deck's alterations and saves, which the bench sets
+again.
+
+**Coarse steps read frequency low.** The order runs take 8 and 16 ps steps.
+At 16 ps the reversed mode read 4.523 GHz against 4.554 GHz at 4 ps, while
+the lag and order_ok matched, so those runs report order only.
+
+**Restart from rest.** The sequencer holds en_vco low for 1 us, and the bench
+restarts from rest in a second transient of the same run. A restart that has
+not grown and settled 13 ns after en_vco rises runs on to 25 ns, since the
+sequencer waits far longer before it reads order_ok.

@@ -128,10 +128,13 @@ schematic at the shortest bench that shows it, and each held at the time.
      - Serious
      - The loop bench's transistor run checks that both outputs pass 10% and
        90% of vdd into 20 fF, and measures the lag of clk_q behind clk_i at
-       the buffer outputs. The mismatch bench is to include both loaded
-       buffers.
+       the buffer outputs. The qvco_mm bench drives both loaded buffers from
+       the QVCO under mismatch and prints their skew apart from the tanks'
+       error, and a third buffer fed with half the tank's swing checks the
+       gain margin.
      - Rows clock_levels and clock_quadrature at every corner (schematic, no
-       mismatch). Row quadrature with buffers and mismatch (pending).
+       mismatch). Row quadrature on the qvco_mm bench, 10 samples a corner
+       (pending).
    * - R11
      - At a fixed code and vctrl the oscillator drifts from 4.840 GHz at
        -40 °C to 4.782 GHz at 105 °C, 58 MHz, and by 21 MHz from 1.71 to
@@ -166,10 +169,18 @@ shown by a run.
        a quadrature lag of 86.9° to 91.5°, σ = 2.2°. Adding 0.5% to one
        tank's capacitance moved it 3.6°.
      - Serious
-     - Open. A lag equal in the W1 and W2 gate paths raises Δφ so that
-       m = tan Δφ is about 0.5 with the current still on resonance.
+     - Open. On the channel currents the first cut's current leads by 16°,
+       so m = 0.5 on resonance needs about 43° of lag. A series gate
+       resistor lags the gate at a loss of ωC sin θ cos θ to the tank, and
+       with the first cut's gate capacitance the swing fell to 0.37 V.
+       Revision 3 of the lagged cell (m = 0.4, regular-Vt pfets, xhigh_po
+       resistors with MIMs across, 2.4 mA) holds the tanks to σ = 0.31° at
+       tt on six samples and, drawn and retuned, reads +0.08° of current
+       phase at tt on its extraction, but swings 0.58 V at ss on its
+       schematic and no longer holds a reversed order. It is not in the
+       loop yet (design notes 1.10).
      - Row quadrature on 10 samples a corner, and the gain cell's
-       current_phase row (pending).
+       current_phase row on its extraction (both pending).
    * - R13
      - The leaf schematics were written by a program from tables, so a
        clean build regenerated them and the tables were the real source.
@@ -206,8 +217,11 @@ shown by a run.
      - Moderate
      - The buffer chain's NMOS are LVT and the first three stages wider, so
        a 0.2 V input toggles it at ss (0.24 V did before). At ss and -40 °C
-       it still does not toggle (crossing run, pending).
-     - Row clock_levels at every corner, and the qvco_mm bench (pending).
+       it still does not toggle (crossing run, pending). In the qvco_mm
+       bench a buffer fed with half the tank's swing toggled in every sample
+       at tt, ss and ff on the first cut.
+     - Row clock_levels at every corner, and the qvco_mm bench's
+       half_swing_ok.
    * - R17
      - The loop bench's preset codes and control voltages were constants
        read by hand from the QVCO bench.
@@ -236,10 +250,13 @@ and the plan, who worked the cases by hand.
        matched to 0.3 ps σ add 0.52°, 0.87° in all. Thirty fixed samples
        would fail about 17% of the time.
      - Serious
-     - Open. m about 0.5, buffers matched to 0.2 ps σ, and 30 samples a
-       corner outside CI.
-     - Bench qvco_mm, errors at the tanks and at the buffers apart
-       (pending).
+     - Open. On the first cut the qvco_mm bench, 10 samples a corner, gives
+       a tank error of σ = 0.83°, 1.02° and 0.72° and a buffer skew of
+       σ = 0.84, 1.16 and 0.57 ps at tt, ss and ff, against 0.2 ps, so the
+       buffers now take the larger share. The 30-sample runs of
+       ``make quadrature`` have not been run.
+     - Bench qvco_mm, errors at the tanks and at the buffers apart (row
+       quadrature pending).
    * - R19
      - A single order flip-flop clocked by Q and sampling I loaded I with
        about 4 fF more than Q, some 0.6° of systematic error.
@@ -248,7 +265,9 @@ and the plan, who worked the cases by hand.
        sampling I and I sampling Q inverted, beside the Q-side dummy
        divider, so I and Q each carry one clock and one data load. The
        nominal quadrature error at the buffer outputs in the loop bench is
-       about -0.12°.
+       about -0.12°, and in the qvco_mm bench's nominal sample -0.11°,
+       -0.13° and -0.11° at tt, ss and ff, under 0.3° (first cut, the bank's
+       first schematic).
      - Bench ``order``, rows order_detect and order_start at every corner.
    * - R20
      - Calibrated at -40 °C and landed 34.8 MHz off, the loop at 105 °C

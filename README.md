@@ -159,12 +159,13 @@ noise, never from a noiseless transient.
 
 ## 2 Results
 
-Every figure below comes from transistor schematics with kit junction areas
-and estimated wire loads, or from the real-number model fitted to such runs.
-None comes from an extracted layout. The runs are `signoff sim` of each bench
-at each corner. The blocks, drift, divider and order runs are on the tree of this
-landing. The loop, pump, loopgain, logic and outbuf runs are on cells and
-benches unchanged since.
+The figures of sections 2.1 and 2.2 come from transistor schematics with kit
+junction areas and estimated wire loads, or from the real-number model fitted
+to such runs, in one `signoff run signoff/grillquad.toml` of the tree of this
+landing. The gain cell and the bank enter them as schematics, with 20 fF a
+tank node of estimated wiring in `spice/qvco.spice` in place of the wire
+loads that their schematics carried before they were drawn. The figures of section 2.3 come from the extracted
+layouts of the two drawn cells, in `signoff run` of their own configurations.
 
 ### 2.1 Specification rows
 
@@ -236,7 +237,32 @@ worst search landing and ramps to 105 °C and back, on the drift that the
 blocks bench measures at the locking code and search voltage. The rows that
 are missed stand in `signoff/pending` with their reasons.
 
-### 2.3 Other figures
+### 2.3 Drawn cells
+
+The gain cell and the band bank are drawn by the Magic scripts in `layout/`
+with the kit's device generators. Both pass DRC in the kit's KLayout deck
+and Magic's full rules and match their schematics in LVS, and their rows
+run on their capacitance-only extractions. Their figures are listed below.
+
+| Row | Limit | tt | ss | ff | Source, bench |
+|---|---|---|---|---|---|
+| Gain cell current phase at 4.8 GHz | ±5° | +16.2° | +14.5° | +17.7° | extracted, gm (missed) |
+| Bank step linearity, worst of 31 steps | ≤ 0.5 LSB | 0.248 LSB | 0.237 LSB | 0.266 LSB | extracted, bank |
+| Gain cell area | reported | 1,604 µm² | | | layout |
+| Bank area | reported | 4,268 µm² | | | layout |
+
+The first-cut gain cell misses its current phase because its coupling current
+leads with no lag to cancel it. A lagged revision at W2/W1 = 0.4, drawn and
+retuned, reads +0.08° at tt on its extraction (design notes 1.10), and is not
+in the loop yet. The bank's LSB is 4.59 fF at tt on its extraction, against
+5.21 fF on its schematic. The fault `bank_plate_via_one_side` drops the via
+from each n-side plate to its strap, and LVS catches it. The drawn cells are
+shown below.
+
+![Gain cell layout, first cut](doc/gm_cell_layout.png)
+![Band bank layout](doc/cap_bank_layout.png)
+
+### 2.4 Other figures
 
 The tuning curves at tt (`make tuning`, about 42 CPU minutes, run once on the
 first cut outside CI) are shown below. They predate the present varactor
