@@ -44,8 +44,8 @@ LEAD           = 0.2e-9
 # PRESET_TOLERANCE from the preset, or outside the usable control range, means
 # the oscillator has moved since they were read and fails the bench.
 PRESET = {
-    "tt": (12, 0.92),
-    "ss": (8,  0.84),
+    "tt": (12, 1.03),
+    "ss": (7,  0.94),
     "ff": (17, 0.92),
 }
 PRESET_TOLERANCE = 0.10

@@ -1079,6 +1079,18 @@ build/signoff/grillquad in a copy). The 20 fF a tank node now stands in
 ``spice/qvco.spice`` as the drawn cells' wiring estimate until their
 extractions enter the loop.
 
+**Unit slices carry more switch junction.** With the wiring estimate back,
+the loop bench still refused its presets at tt and ss, the fit locking at
+1.031 V at code 12 and 1.126 V at code 8 against 0.92 and 0.84 V, while ff
+held (CI run of this landing). Each slice's switch is a one-finger device
+with its own drain and source, so the bank in its middle codes carries more
+capacitance than the shared-diffusion switches did. The presets are now
+code 12 at 1.03 V at tt and code 7 at 0.94 V at ss, read from the fit runs
+(loop bench, build/s8/loopfix_tt and loopfix_ss). The model's drift case
+at tt, at code 10, now needs 1.303 V against the used range's top of
+1.294 V, where it held at the bank's first schematic (blocks bench, CI
+run), and drift_hold reads 0 at tt as well as ss (open).
+
 **Fixed MIM loads outn more.** The fixed MIM has its bottom plate on outn, as
 the schematic orders its pins, so outn carries 20.4 fF to ground where outp
 carries 18.6 fF (extracted). The rest of the bank is drawn as mirror images.

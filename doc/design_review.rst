@@ -251,7 +251,7 @@ and the plan, who worked the cases by hand.
        would fail about 17% of the time.
      - Serious
      - Open. On the first cut the qvco_mm bench, 10 samples a corner, gives
-       a tank error of σ = 0.83°, 1.02° and 0.72° and a buffer skew of
+       a tank error of σ = 0.79°, 0.98° and 0.71° and a buffer skew of
        σ = 0.84, 1.16 and 0.57 ps at tt, ss and ff, against 0.2 ps, so the
        buffers now take the larger share. The 30-sample runs of
        ``make quadrature`` have not been run.
