@@ -274,17 +274,19 @@ and the plan, who worked the cases by hand.
        needs 92.8 MHz of reach, 30 MHz past the range where Kvco holds
        ±10%.
      - Serious
-     - Open at ss. The varactor bias tracks temperature, and the drift bench
-       reports the margin left after the 35 MHz landing and the worst drift,
-       7.0 MHz at tt, 9.4 MHz at ss and 1.1 MHz at ff. The blocks bench
-       measures the drift of the loaded oscillator path with its own bias at
-       the locking code and search voltage, and the model, calibrated at
-       -40 °C with the worst landing and ramped to 105 °C and back, holds lock
-       at tt and ff. At ss the search voltage of 0.855 V sits 0.245 V below
-       the top of the used range, about 48 MHz, against 34 MHz of landing
-       and 23 MHz of drift, so the loop rails.
+     - Open at tt and ss. The varactor bias tracks temperature, and the
+       drift bench reports the margin left after the 35 MHz landing and the
+       worst drift, 7.0 MHz at tt, 8.8 MHz at ss and 1.6 MHz at ff. The
+       blocks bench measures the drift of the loaded oscillator path with its
+       own bias at the locking code and search voltage, and the model,
+       calibrated at -40 °C with the worst landing and ramped to 105 °C and
+       back, holds lock at ff. At tt it needs 1.303 V against the used
+       range's top of 1.294 V since the bank became unit slices. At ss the
+       search voltage of 0.855 V sits about 48 MHz below the top of the used
+       range, against 35 MHz of landing and 26 MHz of drift, so the loop
+       rails.
      - Bench ``drift`` (row drift_margin) and bench ``blocks`` (row
-       drift_hold, missed at ss and pending).
+       drift_hold, missed at tt and ss and pending).
    * - R21
      - A reference-loss toggle on every clk edge, sampled on tap at a fixed
        phase in lock, can read one edge and miss the other and set lol.
