@@ -165,7 +165,11 @@ capacitance-only extractions, and the other cells as transistor schematics
 with kit junction areas and estimated wire loads. Model figures come from the
 real-number model fitted to those runs. The pump, divider, outbuf, bias,
 logic and reset figures of section 2.2 are from earlier runs on cells
-unchanged since, and the CI run gave the same verdicts. The figures of
+unchanged since. In the CI run the pump, outbuf, bias, logic and reset
+benches gave the same verdicts, and the divider bench passed its 8 minute
+limit at every corner on a machine loaded past its cores. At ss the drift
+bench's run failed and the qvco_mm deck stopped in 8 of 10 samples (design
+notes 1.14). The figures of
 section 2.3 come from the extracted layouts of the two drawn cells, in
 `signoff run` of their own configurations.
 
