@@ -29,10 +29,10 @@ TUNING     = [0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5]
 STEPS           = 50
 START           = 4.5e-9
 SETTLE          = 0.45e-9
-MSB_SETTLE      = 0.8e-9
+MSB_SETTLE      = 2.2e-9
 COUNT           = 0.75e-9
 SWEEP_TUNE_WAIT = 4.0e-9
-TUNE_WAIT       = 1.95e-9
+TUNE_WAIT       = 4.0e-9
 EXTRAPOLATION   = 10e6
 TIE_HZ          = 2e6
 
@@ -338,14 +338,15 @@ def divider_probe():
 def sweep_schedule(code_order):
     """Settings of the band sweep: (code, vctrl, start, end) in time order.
 
-    A step of bit 3 or 4 waits longer, because those switches need most of a
-    nanosecond to pull their large bottom plates to ground.
+    A step of bit 2, 3 or 4 waits longer, because on the extracted bank at ss
+    those switches take up to 1.8 ns to pull their large bottom plates to
+    ground.
     """
     settings = []
     now = START
     for index, (code, vctrl) in enumerate(code_order):
         wait = SETTLE
-        if index > 0 and (code ^ code_order[index - 1][0]) & 0b11000:
+        if index > 0 and (code ^ code_order[index - 1][0]) & 0b11100:
             wait = SETTLE + MSB_SETTLE
         if index > 0 and vctrl != code_order[index - 1][1]:
             wait = SWEEP_TUNE_WAIT
@@ -597,7 +598,8 @@ def settled_frequency(edges):
     """Final frequency of a crossing train that approaches it exponentially.
 
     A vctrl step kicks the AC-coupled varactor gates, which recover with a
-    time constant near 2 ns, so each fine-curve point is fitted as
+    time constant of 0.1 to 4 ns that grows with vctrl, so each fine-curve
+    point is fitted as
     f(t) = f_final + A exp(-t / tau) over its window rather than waited out.
     """
     edges = np.asarray(edges, dtype=float)
@@ -606,7 +608,7 @@ def settled_frequency(edges):
     middle = 0.5 * (edges[1:] + edges[:-1]) - edges[0]
     frequency = 1 / np.diff(edges)
     best = None
-    for tau in np.geomspace(0.1e-9, 4e-9, 80):
+    for tau in np.geomspace(0.1e-9, 8e-9, 95):
         basis = np.column_stack([np.ones_like(middle), np.exp(-middle / tau)])
         coefficients = np.linalg.lstsq(basis, frequency, rcond=None)[0]
         error = float(np.sum((basis @ coefficients - frequency) ** 2))

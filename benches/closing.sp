@@ -11,12 +11,12 @@ grillquad settling run with behavioural oscillator and divider
 .param ratio   = 32
 
 * stimulus timing (each stop time in .control is first + cycles × period,
-* with 50 cycles after the phase step and 150 in lock)
+* with 50 cycles after the phase step and 225 in lock)
 .param period  = {1/150e6}
 .param first   = 6n
 .param step    = 0.5n
 .param edge    = 100p
-.param cycles  = 150
+.param cycles  = 225
 
 * supplies
 vsupply vdd   0 {vdd}
@@ -69,6 +69,8 @@ xfbdrv fbin 0 0 vbnch vbnch fb sky130_fd_sc_hd__buf_2
 * The settled error comes from a second run started in lock, because a
 * phase step leaves a tail that decays with the slow closed-loop pole at the
 * filter zero, about 0.5 us at tt, still 8 ps of a 0.5 ns step after 1 us.
+* The run in lock takes 1.5 us, because at 1 us the settled error of ff
+* still moved by 0.30 ps between the last two ten-cycle means.
 .control
 set num_threads=1
 set filetype=binary
@@ -80,7 +82,7 @@ write closing_step.raw v(ref) v(fb) v(vctrl)
 * started in lock, for the settled error
 alterparam step = 0
 reset
-tran 20p 1.006u 0 20p
+tran 20p 1.506u 0 20p
 write closing.raw v(ref) v(fb) v(vctrl) i(vsupply)
 .endc
 .end

@@ -14,6 +14,7 @@ import time
 import numpy as np
 
 import blocks_loop
+import blocks_qvco
 import closing
 import measure
 from measure import RATIO, REFERENCE_HZ, TAIL, TARGET_HZ
@@ -44,9 +45,9 @@ LEAD           = 0.2e-9
 # PRESET_TOLERANCE from the preset, or outside the usable control range, means
 # the oscillator has moved since they were read and fails the bench.
 PRESET = {
-    "tt": (12, 1.03),
-    "ss": (7,  0.94),
-    "ff": (17, 0.92),
+    "tt": (12, 0.86),
+    "ss": (8,  0.78),
+    "ff": (17, 0.88),
 }
 PRESET_TOLERANCE = 0.10
 USABLE_RANGE     = (0.5, 1.3)
@@ -60,9 +61,10 @@ LOOP_SAVED = ["v(ref)", "v(xdut.fb)", "v(xdut.xpath.i_p)", "v(xdut.xpath.i_n)",
 
 def preamble(title):
     kit = measure.kit_subcircuits(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_1"])
+    cells = blocks_qvco.transient_netlist(os.environ.get("SIGNOFF_DIR", os.getcwd()))
     lines = [title,
              f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {cells}",
              *kit]
     lines += [f".include {ROOT}/spice/{level}.spice" for level in LEVELS]
     return lines

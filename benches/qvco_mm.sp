@@ -122,13 +122,14 @@ let pass          = 0
 
 * schedule of the quadrature run
 * A wanted-order kick starts the oscillator. The band search at mid vctrl
-* takes one count a nanosecond, over two periods from 0.3 ns after each code
-* change. The chosen code settles for 4 ns, as a one-code step moved the
+* counts two periods at the end of 2.5 ns after each code change, because
+* the drawn bank's bits 3 and 4 take up to 1.8 ns to switch. The chosen code
+* settles for 4 ns, as a one-code step moved the
 * quadrature by 0.14 degrees that had not died out 2.5 ns later, before a
 * window of whole cycles gives the quadrature.
 let t_step   = 4p
 let startup  = 1.8n
-let codewait = 1n
+let codewait = 2.5n
 let count    = 0.7n
 let settle   = 4n
 let window   = 3.2n

@@ -1059,13 +1059,13 @@ is 0.248, 0.237 and 0.266 LSB at tt, ss and ff, always from code 15 to 16
 adds about 1.9 fF from each switch node to ground and each bit about 1.1 fF
 more through its bias resistor and routes.
 
-**Drawn bank lowers the band (open).** The extraction adds about 49 fF at
+**Drawn bank lowers the band.** The extraction adds about 49 fF at
 code 0 and lowers the LSB from 5.21 to 4.59 fF at tt, which moves the band
 down by some 5%. With the first cut and the extracted bank the qvco deck
 spans 4.23 to 4.92 GHz at tt (build/h1/new/qruns/q_old_tt_long), so ss
-would miss 4.90 GHz. The loop benches therefore still simulate the bank's
-schematic, and the extracted bank goes into them together with a smaller
-fixed MIM, checked at every corner.
+would miss 4.90 GHz. The extracted cells went into the loop benches
+together with a fixed MIM of 5.8 by 5.8 um in place of 8.74 by 8.74 um
+(section 1.14).
 
 **Wire loads leave the schematics.** An ideal capacitor fails LVS, so the
 estimated wire loads left the gain cell's and the bank's schematics when
@@ -1233,7 +1233,8 @@ the last half of the window, printed as quad_change_deg, reads -0.003 to
 0.3 ns after each code change, 0.8 ns a step, chose code 8 at 4.895 GHz at
 tt where the search of 1 ns steps and two-period counts chose code 11 at
 4.815 GHz. The frequency right after a code change still carries the phase
-transient, so the search keeps 1 ns a step.
+transient, so the search keeps 1 ns a step. On the drawn bank it takes
+2.5 ns a step (section 1.14).
 
 **Meas keeps seven digits.** A measured crossing time near 10 ns comes back
 rounded to 0.01 ps, 0.017 degrees at 4.8 GHz, because meas stores its result
@@ -1258,3 +1259,87 @@ the lag and order_ok matched, so those runs report order only.
 restarts from rest in a second transient of the same run. A restart that has
 not grown and settled 13 ns after en_vco rises runs on to 25 ns, since the
 sequencer waits far longer before it reads order_ok.
+
+1.14 Drawn cells in the loop
+----------------------------
+
+The loop, blocks, loopgain, drift, order, qvco and qvco_mm benches simulate
+the extractions of the gain cell and the band bank, and the 20 fF a tank
+node of estimated wiring has left ``spice/qvco.spice``.
+
+**Extracted cells lower the band by 9.5%.** With both extractions in and
+the wiring estimate out, the qvco bench spanned 4.03 to 4.65 GHz at tt
+against 4.28 to 5.14 GHz before, a rise of 22% in the tank's capacitance
+(qvco bench, tt, extracted cells against schematics). The bank adds about
+39 fF net of the estimate, and the gain cell about 49 fF, of which 18.3 fF
+lies between outp and outn and 17 fF from each output to vdd. The fixed MIM
+went from 8.74 to 5.8 um a side, about 159 to 72 fF, and the qvco bench then
+read 4.35 to 5.15 GHz at tt. The blocks bench gives the band rows in
+section 2 of the README. The bank's worst step on its extraction is 0.239 to
+0.268 LSB over the corners with the smaller MIM (signoff run of
+``signoff/cap_bank.toml``).
+
+**Bank bits switch slowly.** On the extracted bank a change of bit 2, 3 or 4
+shows in the frequency only 1.2 to 1.8 ns later, the longest at ss, and a
+bit going on first lets the frequency rise while the lower bits release.
+The blocks bench's band sweep read code 16 at ss at 4.93 GHz at its low
+control voltage, about 0.5 GHz high, because it counted 1.25 ns after the
+change, and the model's parameters then failed on a band that fell with
+vctrl. The sweep now waits 2.2 ns more after any change of bits 2 to 4, and
+the qvco_mm search 2.5 ns a step, where 1 ns had put it at code 7 at
+4.91 GHz at tt. The logic's search windows are microseconds long, so the
+product does not see this delay.
+
+**Fine curve fitted past its guard.** The fine tuning curve's settling fit
+moved the frequency at 1.3 V by 10.4 MHz at tt and at 0.3 V by -44 MHz at
+ff, past the 10 MHz that the bench allows it to extrapolate. After a vctrl
+step the varactor gates settle with a time constant that grows from 0.1 ns
+at 0.3 V to 4 ns at 1.3 V and beyond, and the first point also carries the
+switch to the locking code. Each point now waits 4 ns before its count in
+place of 1.95 ns, and the fit's time constants run to 8 ns.
+
+**Extracted cells slow the decks.** The extracted gain cell is 85 devices,
+one a finger, against 8 in its schematic, and with its coupling capacitors
+the decks ran about 1.7 to 2 times as long. The order bench passed its
+10 minute limit and the drift bench its 15 minutes at tt. Their limits are
+now 20 and 30 minutes. The loop bench now folds parallel devices as the
+blocks bench does where no mismatch is drawn, and took 21 to 25 minutes a
+corner.
+
+**Loop presets moved.** With the extracted cells the loop bench's fit locked
+at 0.860 V at code 12 at tt and at 0.465 V at code 7 at ss, so the presets
+are now code 12 at 0.86 V, code 8 at 0.78 V and code 17 at 0.88 V at tt, ss
+and ff. The fits then locked at 0.868, 0.728 and 0.879 V (loop bench,
+extracted cells).
+
+**Settled error still moving at ff.** At ff the settling run's mean error
+of its last ten cycles moved by 0.30 ps from the ten before, past the
+0.2 ps row, while tt and ss read 0.007 and 0.075 ps. The run started in
+lock settles on the slow closed-loop pole at the filter zero, about 0.43 us
+at ff, and 1 us left about a tenth of the static offset's approach. The
+run in lock now takes 1.5 us.
+
+**Tanks spread more on the extracted cell (open).** On the extracted
+first-cut cell and bank the first 15 samples of ``make quadrature`` at tt
+gave a tank error of -3.10 to +1.67 degrees, sigma 1.32, against 0.79 on the
+schematics, and a buffer skew of -2.71 to +1.36 ps, sigma 0.96 ps. The
+output error ran from -6.75 to +2.66 degrees, sigma 2.56, and 4 samples
+missed 2.5 degrees. Every sample toggled the half-swing buffer and reached
+the wanted order from a reversed start. The extraction draws mismatch for
+each of the cell's fingers, and its wiring lowers the coupling's share of
+the tank current. The run was stopped after 15 of its 30 samples for time.
+The nominal sample reads -0.111 and -0.113 degrees at the outputs at tt
+and ff, of which the tanks give 0.022 and 0.016 (qvco_mm, extracted cells).
+
+**Timestep too small at ss (open).** At ss the qvco_mm deck on the extracted
+cells stops with "Timestep too small" at the first resume after a band code
+change, 1.8 ns in, in the nominal sample and in sample 2 of two, on nodes of
+the half-swing buffer, the varactor's pnp or the bias. ngspice resumes a
+stopped transient with a step of 5e-24 s, and there the Newton solution
+fails. Moving the stop by 2 ps, a 10 kOhm series resistor on each code
+line, linear sources for the half-swing buffer, xmu = 0.4 and rshunt each
+left the failure in place or only moved it (scratch runs of the nominal
+deck at ss). Without the half-swing buffer the nominal deck ran through its
+search, and with 100 Ohm in front of that buffer it passed the first resume
+but crawled.
+

@@ -195,7 +195,7 @@ shown by a run.
      - Moderate
      - The step's own tail, about 0.5 µs with the slow pole beside the
        filter zero, and 0.9 fC a cycle of false pump charge from the default
-       trtol. The settling run now takes its settled figures from 150
+       trtol. The settling run now takes its settled figures from 225
        cycles started in lock with trtol = 1, after 50 cycles of the step
        for the correction, and prints the change of the last ten cycles
        against the ten before. It reads -10.95 ps at tt, against the pump
@@ -250,11 +250,14 @@ and the plan, who worked the cases by hand.
        matched to 0.3 ps σ add 0.52°, 0.87° in all. Thirty fixed samples
        would fail about 17% of the time.
      - Serious
-     - Open. On the first cut the qvco_mm bench, 10 samples a corner, gives
-       a tank error of σ = 0.79°, 0.98° and 0.71° and a buffer skew of
-       σ = 0.84, 1.16 and 0.57 ps at tt, ss and ff, against 0.2 ps, so the
-       buffers now take the larger share. The 30-sample runs of
-       ``make quadrature`` have not been run.
+     - Open. On the first cut's schematic the qvco_mm bench, 10 samples a
+       corner, gave a tank error of σ = 0.79°, 0.98° and 0.71° and a buffer
+       skew of σ = 0.84, 1.16 and 0.57 ps at tt, ss and ff, against 0.2 ps.
+       With the extracted cells in the loop, the first 15 samples of
+       ``make quadrature`` at tt give σ = 1.32° at the tanks, 0.96 ps of
+       buffer skew and 2.56° at the outputs, and 4 miss 2.5°. That run was
+       stopped at 15 of 30 samples, and ss and ff were not run. At ss the
+       deck stops in some samples (design notes 1.14).
      - Bench qvco_mm, errors at the tanks and at the buffers apart (row
        quadrature pending).
    * - R19
@@ -265,28 +268,29 @@ and the plan, who worked the cases by hand.
        sampling I and I sampling Q inverted, beside the Q-side dummy
        divider, so I and Q each carry one clock and one data load. The
        nominal quadrature error at the buffer outputs in the loop bench is
-       about -0.12°, and in the qvco_mm bench's nominal sample -0.11°,
-       -0.13° and -0.11° at tt, ss and ff, under 0.3° (first cut, the bank's
-       first schematic).
+       -0.12°, -0.15° and -0.11° at tt, ss and ff, and in the qvco_mm
+       bench's nominal sample -0.111° and -0.113° at tt and ff, under 0.3°
+       (extracted cells). The nominal qvco_mm sample at ss stops (design
+       notes 1.14).
      - Bench ``order``, rows order_detect and order_start at every corner.
    * - R20
      - Calibrated at -40 °C and landed 34.8 MHz off, the loop at 105 °C
        needs 92.8 MHz of reach, 30 MHz past the range where Kvco holds
        ±10%.
      - Serious
-     - Open at tt and ss. The varactor bias tracks temperature, and the
+     - Open at ss. The varactor bias tracks temperature, and the
        drift bench reports the margin left after the 35 MHz landing and the
-       worst drift, 7.0 MHz at tt, 8.8 MHz at ss and 1.6 MHz at ff. The
+       worst drift, 6.2 MHz at tt with the extracted cells. The
        blocks bench measures the drift of the loaded oscillator path with its
        own bias at the locking code and search voltage, and the model,
        calibrated at -40 °C with the worst landing and ramped to 105 °C and
-       back, holds lock at ff. At tt it needs 1.303 V against the used
-       range's top of 1.294 V since the bank became unit slices. At ss the
-       search voltage of 0.855 V sits about 48 MHz below the top of the used
-       range, against 35 MHz of landing and 26 MHz of drift, so the loop
-       rails.
+       back, holds lock at tt and ff with the extracted cells, at tt with
+       vctrl up to 1.292 V against the used range's top of 1.294 V. At ss
+       the search voltage of 0.855 V at code 8 sits below the top of the
+       used range by less than the 36 MHz landing and 25 MHz of drift, so
+       the loop rails.
      - Bench ``drift`` (row drift_margin) and bench ``blocks`` (row
-       drift_hold, missed at tt and ss and pending).
+       drift_hold, missed at ss and pending).
    * - R21
      - A reference-loss toggle on every clk edge, sampled on tap at a fixed
        phase in lock, can read one edge and miss the other and set lol.

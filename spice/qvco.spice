@@ -20,15 +20,6 @@ XbankQ  q_p q_n b4 b3 b2 b1 b0 vss           cap_bank
 XvarQ   q_p q_n vctrl vdd vss                varactor
 XcoilQ  q_p q_n ct_q vss                     coil
 
-* wiring estimate of the drawn cells
-* The gain cell and the bank are drawn, but the loop benches still simulate
-* their schematics, so each tank node keeps the 20 fF that the two cells'
-* schematics carried as wire loads until their extractions enter the loop.
-CwireIp  i_p  vss  20f
-CwireIn  i_n  vss  20f
-CwireQp  q_p  vss  20f
-CwireQn  q_n  vss  20f
-
 * start-up kick
 * The coupling also holds the reversed order, so each turn-on pulls a step of
 * current from i_p and, a quarter period later, pushes one into q_n, which

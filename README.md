@@ -53,7 +53,7 @@ The leaf cells are listed below with their design.
 | Cell | Design |
 |---|---|
 | gm_cell | complementary LVT cross pairs (W1 = 30 µm n, 40 µm p) and coupling pairs (W2 = 3.8 µm n, 5.0 µm p), 35:1 tail mirror, 1.75 mA a core, drawn as common-centroid pairs |
-| cap_bank | fixed 0.16 pF plus 5 binary bits, bit k of 2^k unit slices, each a 12.5 fF MIM a side and an NMOS switch, one resistor bias pair a bit, drawn as 31 mirrored slices |
+| cap_bank | fixed 72 fF plus 5 binary bits, bit k of 2^k unit slices, each a 12.5 fF MIM a side and an NMOS switch, one resistor bias pair a bit, drawn as 31 mirrored slices |
 | varactor | two groups of six cap_var_hvt a side, AC-coupled, biased from a PMOS LVT diode over two PNPs so that the taps follow temperature and not vdd |
 | start_kick | a one-shot on the rising core bias that pulls I and then pushes Q, so the QVCO starts in the wanted order |
 | cml_div2 | tail-less CML master-slave latches with AC-coupled LVT clock pairs and output bleeders, follower and comparator to CMOS |
@@ -159,17 +159,19 @@ noise, never from a noiseless transient.
 
 ## 2 Results
 
-The figures of sections 2.1 and 2.2 come from transistor schematics with kit
-junction areas and estimated wire loads, or from the real-number model fitted
-to such runs, in the CI run of this landing's tree before its last loop
-presets. The loop rows at tt and ss and the loopgain row come from
-`signoff sim` runs with the presets of this landing, since the CI run found
-the earlier presets stale there. The pump, divider, outbuf, bias, logic and
-reset figures are from earlier runs on cells unchanged since, and the CI run
-gave the same verdicts. The gain cell and the bank enter them as schematics, with 20 fF a
-tank node of estimated wiring in `spice/qvco.spice` in place of the wire
-loads that their schematics carried before they were drawn. The figures of section 2.3 come from the extracted
-layouts of the two drawn cells, in `signoff run` of their own configurations.
+The figures of sections 2.1 and 2.2 come from the CI run of commit a94f13d
+on a clean clone. The gain cell and the bank enter every loop bench as their
+capacitance-only extractions, and the other cells as transistor schematics
+with kit junction areas and estimated wire loads. Model figures come from the
+real-number model fitted to those runs. The pump, divider, outbuf, bias,
+logic and reset figures of section 2.2 are from earlier runs on cells
+unchanged since. In the CI run the pump, outbuf, bias, logic and reset
+benches gave the same verdicts, and the divider bench passed its 8 minute
+limit at every corner on a machine loaded past its cores. At ss the drift
+bench's run failed and the qvco_mm deck stopped in 8 of 10 samples (design
+notes 1.14). The figures of
+section 2.3 come from the extracted layouts of the two drawn cells, in
+`signoff run` of their own configurations.
 
 ### 2.1 Specification rows
 
@@ -177,28 +179,28 @@ The rows of the specification are listed below with their figures.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest frequency of the bank | ≤ 4.70 GHz | 4.30 GHz | 4.07 GHz | 4.49 GHz | schematic, blocks |
-| Highest frequency of the bank | ≥ 4.90 GHz | 5.17 GHz | 5.03 GHz | 5.25 GHz | schematic, blocks |
-| Smallest overlap of adjacent bands | ≥ 1 MHz | 75.8 MHz | 52.5 MHz | 42.7 MHz | schematic, blocks |
-| Reference spur at the highest-gain band | ≤ -42 dBc | -77.0 dBc | -74.2 dBc | -80.2 dBc | schematic, blocks |
-| Least bandwidth over the bands | ≥ 2 MHz | 2.59 MHz | 2.11 MHz | 2.99 MHz | model, blocks |
-| Greatest bandwidth over the bands | ≤ 4 MHz | 2.96 MHz | 2.17 MHz | 3.34 MHz | model, blocks |
-| Least phase margin over the bands | ≥ 55° | 64.8° | 67.9° | 62.1° | model, blocks |
-| Lock from reset, band search included | ≤ 30 µs | 21.4 µs | 20.9 µs | 19.8 µs | model, blocks |
-| Integrated jitter, 10 kHz to 40 MHz, estimate | ≤ 1.5 ps at tt | 0.84 ps | 0.97 ps | 0.74 ps | model from ISF and .noise, blocks |
-| Settled phase error at the detector | ≤ 50 ps | 12.1 ps | 8.3 ps | 12.2 ps | schematic, loop (settling run) |
-| Drift over the last ten reference cycles | ≤ 10 ps | 0.045 ps | 0.058 ps | 0.015 ps | schematic, loop (settling run) |
-| Oscillator cycles a reference cycle, less 32 | 0 | 0 | 0 | 0 | schematic, loop (transistor run) |
-| Correction of the right sign | 1 | 1 | 1 | 1 | schematic, loop (transistor run) |
-| Model against transistors on a phase step | ≤ 20% | 12.6% | 11.9% | 2.6% | model and schematic, loop |
-| Power of the locked synthesizer | ≤ 35 mW at tt | 26.7 mW | 21.9 mW | 32.3 mW | schematic, loop (transistor run) |
+| Lowest frequency of the bank | ≤ 4.70 GHz | 4.35 GHz | 4.17 GHz | 4.53 GHz | extracted cells, blocks |
+| Highest frequency of the bank | ≥ 4.90 GHz | 5.18 GHz | 5.10 GHz | 5.26 GHz | extracted cells, blocks |
+| Smallest overlap of adjacent bands | ≥ 1 MHz | 108.6 MHz | 86.6 MHz | 90.5 MHz | extracted cells, blocks |
+| Reference spur at the highest-gain band | ≤ -42 dBc | -76.1 dBc | -74.5 dBc | -79.2 dBc | extracted cells, blocks |
+| Least bandwidth over the bands | ≥ 2 MHz | 2.46 MHz | 2.36 MHz | 3.21 MHz | model, blocks |
+| Greatest bandwidth over the bands | ≤ 4 MHz | 3.08 MHz | 2.87 MHz | 3.44 MHz | model, blocks |
+| Least phase margin over the bands | ≥ 55° | 64.9° | 66.6° | 62.2° | model, blocks |
+| Lock from reset, band search included | ≤ 30 µs | 20.9 µs | 21.8 µs | 21.1 µs | model, blocks |
+| Integrated jitter, 10 kHz to 40 MHz, estimate | ≤ 1.5 ps at tt | 0.85 ps | 1.02 ps | 0.74 ps | model from ISF and .noise, blocks |
+| Settled phase error at the detector | ≤ 50 ps | 12.1 ps | 8.3 ps | 12.0 ps | extracted cells, loop (settling run) |
+| Drift over the last ten reference cycles | ≤ 10 ps | 0.016 ps | 0.021 ps | 0.003 ps | extracted cells, loop (settling run) |
+| Oscillator cycles a reference cycle, less 32 | 0 | 0 | 0 | 0 | extracted cells, loop (transistor run) |
+| Correction of the right sign | 1 | 1 | 1 | 1 | extracted cells, loop (transistor run) |
+| Model against transistors on a phase step | ≤ 20% | 12.1% | 14.9% | 5.7% | model and extracted cells, loop |
+| Power of the locked synthesizer | ≤ 35 mW at tt | 26.8 mW | 21.7 mW | 32.5 mW | extracted cells, loop (transistor run) |
 | Logic bench failures | 0 | 0 | | | model, logic |
 | Monitor detection of a ±0.5% error | ≤ 4,096 cycles | 3,329 | | | model, logic |
 | Monitor flags in lock | 0 | 0 | | | model, logic |
 | Unknown outputs after reset | 0 | 0 | | | Icarus, reset |
-| Quadrature error under mismatch, 10 samples | ±2.5° | -2.83 to +2.40° | -3.68 to +3.16° | -2.21 to +1.57° | schematic, qvco_mm (missed) |
+| Quadrature error under mismatch, 10 samples | ±2.5° | -6.75 to +2.66° | +2.21 to +3.26°, 2 of 10 ran | -4.60 to +2.00° | extracted cells, qvco_mm (missed) |
 
-The settling run starts in lock after 50 cycles of a 0.5 ns step and runs 150
+The settling run starts in lock after 50 cycles of a 0.5 ns step and runs 225
 reference cycles, with the oscillator and divider behavioural and fitted at
 that corner by a transistor run of the oscillator path, and with bias,
 detector, pump and loop filter on transistors. The transistor run is the
@@ -207,8 +209,9 @@ with a phase step of 266 to 311 ps. The model runs the same step from the
 loop bench's own fit, pump, filter and divider runs. The quadrature row, the
 OpenROAD flow rows and every row that `signoff/pending` lists are not met.
 The quadrature samples miss because the output buffers' delays match to
-0.57 to 1.16 ps σ against 0.2 ps, and the tanks at the first cut's coupling
-hold only 0.71 to 0.98° σ.
+about 1 ps σ against 0.2 ps, and the tanks at the first cut's coupling hold
+only 1.3° σ on the extracted cells (design notes 1.14). At ss the qvco_mm
+deck stops in most samples at its first resume after a code change.
 The bank's range and overlap and the bands that can lock are read over the
 used control range, 0.70 to 1.29 V at tt, 0.30 to 1.10 V at ss and 0.70 to
 1.10 V at ff. The jitter is an estimate from the oscillator's impulse sensitivity function
@@ -224,15 +227,15 @@ The project's own rows are listed below.
 | pump_icp_r1, Icp·R1 from its design of 2.015 V | ±8% | -0.6% | -6.1% | +4.7% | pump |
 | pump_mismatch, UP less DN at 0.9 V | ±10% | +1.2% | -0.4% | +5.1% | pump |
 | pump_offset, static offset at 0.81 V | ±40 ps | 10.4 ps | 9.3 ps | 18.4 ps | pump |
-| settling_settled, change of the settled error | ±0.2 ps | 0.052 ps | 0.070 ps | 0.012 ps | loop |
-| loop_bandwidth_typical, model at the preset band | 2 to 4 MHz | 3.04 MHz | | | loopgain |
+| settling_settled, change of the settled error | ±0.2 ps | 0.019 ps | 0.025 ps | 0.004 ps | loop |
+| loop_bandwidth_typical, model at the preset band | 2 to 4 MHz | 3.15 MHz | | | loopgain |
 | divider_rate, highest first-TSPC rate | 2.68, 2.54, 2.85 GHz | ≥ 3.21 GHz | 2.70 GHz | ≥ 3.21 GHz | divider |
 | bias_startup and bias_restart | 1 | 1 | 1 | 1 | bias |
 | order_detect and order_start | 1 | 1 | 1 | 1 | order |
 | clock_levels | 1 | 1 | 1 | 1 | loop |
-| clock_quadrature, no mismatch | ±2.5° | -0.11° | -0.13° | -0.10° | loop |
+| clock_quadrature, no mismatch | ±2.5° | -0.12° | -0.15° | -0.11° | loop |
 | drift_margin, reach left after landing and drift | ≥ 0 MHz | +7.0 MHz | +8.8 MHz | +1.6 MHz | drift |
-| drift_hold, model holds lock from -40 to 105 °C | 1 | 0 | 0 | 1 | blocks |
+| drift_hold, model holds lock from -40 to 105 °C | 1 | 1 | 0 | 1 | blocks |
 | bank_node_high and bank_node_low | 0 to 1.95 V | -0.023 to 1.59 V | -0.032 to 1.54 V | -0.018 to 1.65 V | drift |
 | divider_node_high and divider_node_low | 0 to 1.95 V | -0.22 to 1.95 V | -0.34 to 1.85 V | -0.24 to 2.04 V | divider |
 | outbuf_node_high and outbuf_node_low | 0 to 1.95 V | -0.065 to 1.92 V | -0.064 to 1.83 V | -0.069 to 2.00 V | outbuf |
@@ -255,15 +258,17 @@ run on their capacitance-only extractions. Their figures are listed below.
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
 | Gain cell current phase at 4.8 GHz | ±5° | +16.2° | +14.5° | +17.7° | extracted, gm (missed) |
-| Bank step linearity, worst of 31 steps | ≤ 0.5 LSB | 0.248 LSB | 0.237 LSB | 0.266 LSB | extracted, bank |
+| Bank step linearity, worst of 31 steps | ≤ 0.5 LSB | 0.250 LSB | 0.239 LSB | 0.268 LSB | extracted, bank |
 | Gain cell area | reported | 1,604 µm² | | | layout |
-| Bank area | reported | 4,268 µm² | | | layout |
+| Bank area | reported | 4,183 µm² | | | layout |
 
 The first-cut gain cell misses its current phase because its coupling current
 leads with no lag to cancel it. A lagged revision at W2/W1 = 0.4, drawn and
 retuned, reads +0.08° at tt on its extraction (design notes 1.10), and is not
 in the loop yet. The bank's LSB is 4.59 fF at tt on its extraction, against
-5.21 fF on its schematic. The fault `bank_plate_via_one_side` drops the via
+5.21 fF on its schematic. Its fixed MIM is 5.8 µm a side, smaller than the
+first schematic's 8.74 µm, because the two cells' extracted wiring adds about
+88 fF to each tank (design notes 1.14). The fault `bank_plate_via_one_side` drops the via
 from each n-side plate to its strap, and LVS catches it. The drawn cells are
 shown below.
 
