@@ -2,6 +2,7 @@
 # blocks_qvco.py    QVCO bands, coupling ratios, ISF and device noise
 # ----------------------------------------------------------------------------
 
+import concurrent.futures
 import json
 import os
 import re
@@ -633,18 +634,22 @@ def simulate(folder, name, text, last=None):
     """Run one deck, returning its raw file, its log and the CPU seconds it took."""
     path = os.path.join(folder, f"{name}.sp")
     open(path, "w").write(text)
-    started = os.times()
-    run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-    log = run.stdout + run.stderr
-    open(os.path.join(folder, f"{name}.log"), "w").write(log)
+    # The run's own resource use is read from wait4, since runs of one bench
+    # may overlap and the process totals would then mix them.
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(log_path, "w") as log_file:
+        child = subprocess.Popen(["ngspice", "-b", path], stdout=log_file, stderr=subprocess.STDOUT,
+                                 cwd=folder)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    log = open(log_path).read()
     raw = os.path.join(folder, last or f"{name}.raw")
-    if run.returncode != 0 or not os.path.exists(raw):
-        raise MeasureError(f"ngspice failed on {name} (exit {run.returncode}), see {name}.log")
+    if child.returncode != 0 or not os.path.exists(raw):
+        raise MeasureError(f"ngspice failed on {name} (exit {child.returncode}), see {name}.log")
     bad = re.search(r"^\s*(Error|Fatal)\b.*$|simulation\(s\) aborted|Timestep too small", log, re.M | re.I)
     if bad:
         raise MeasureError(f"ngspice reported '{bad.group(0).strip()}' on {name}")
-    ended = os.times()
-    return raw, log, ended.children_user + ended.children_system - started.children_user - started.children_system
+    return raw, log, usage.ru_utime + usage.ru_stime
 
 
 # ------------------------------------------------------------ coupling ---
@@ -955,6 +960,54 @@ def amplitude_settled(time, differential, start, stop):
     return float(edges[late[-1] + 1] if late.size else edges[0])
 
 
+def ratio_runs(folder, vdd, pins, netlist, code, vlock, cells, coupling):
+    """The other coupling ratios and a kicked reversed start at the design ratio."""
+    text, ratio_settings = ratio_deck(vdd, pins, netlist, code, vlock, cells)
+    raw, _, cpu = simulate(folder, "ratios", text)
+    ratio_waves = readout.read_raw(raw)
+    ratios = []
+    for scale in SCALES:
+        prefix = f"m{round(scale * 100):03d}_"
+        row = ratio_figures(ratio_waves, ratio_settings, prefix)
+        ratios.append({"coupling": coupling * scale, "codes": list(RATIO_CODES), "vctrl_v": RATIO_VCTRL, **row})
+    end = ratio_settings[-1][3]
+    lag, reversed_frequency = order_of(ratio_waves, "rev_", end - COUNT, end)
+    # A strong coupling pulls a kicked reversed start back to the wanted
+    # order, and then the oscillator has no reversed order to measure.
+    if 45 < lag < 135:
+        reversed_offset = None
+    elif 180 < lag < 360:
+        reversed_offset = TARGET_HZ - reversed_frequency
+    else:
+        raise MeasureError(f"the reversed start came up with Q {lag:.1f} degrees behind I")
+    return ratios, reversed_offset, lag, cpu
+
+
+def isf_runs(folder, vdd, pins, code, vlock, cells):
+    """Impulse sensitivity from charge kicks, then device noise at the cycle's bias points."""
+    period = 1 / TARGET_HZ
+    text, kicks = isf_deck(vdd, pins, code, vlock, period, KICK_CHARGE, cells)
+    raw, _, isf_cpu = simulate(folder, "isf", text)
+    isf_waves = readout.read_raw(raw, ["time", "v(i_p)", "v(i_n)", "v(twin_i_p)", "v(twin_i_n)"])
+    t = isf_waves["time"]
+    edges = readout.crossings(t, isf_waves["v(i_p)"] - isf_waves["v(i_n)"], 0.0)
+    twin = isf_waves["v(twin_i_p)"] - isf_waves["v(twin_i_n)"]
+    reference = readout.crossings(t, twin, 0.0)
+    core_frequency, core_amplitude, _ = window(t, twin, None, kicks[0], t[-1])
+    qmax = charge_scale(core_frequency, core_amplitude)
+    reference = reference[reference > ISF_START]
+    phases, gamma, core_period = isf_from_edges(edges[edges > ISF_START], reference, kicks,
+                                                KICK_CHARGE, qmax)
+    gamma_rms, gamma_dc = isf_summary(phases, gamma)
+
+    bias_phase, points = bias_points(isf_waves, core_period)
+    text = noise_deck(vdd, pins, code, vlock, points)
+    _, _, noise_cpu = simulate(folder, "noise", text, f"noise_flicker_{BIAS_POINTS - 1}.raw")
+    devices = device_noise(folder)
+    isf = (phases, gamma, gamma_rms, gamma_dc, qmax, core_frequency, bias_phase)
+    return isf, devices, isf_cpu, noise_cpu
+
+
 # ------------------------------------------------------------------ main ---
 
 def measure(folder, vdd, corner):
@@ -990,47 +1043,14 @@ def measure(folder, vdd, corner):
     shared = measured_overlap(swept["f_hz"], swept["measured_codes"])
     low, high = measured_range(swept["f_hz"], swept["measured_codes"])
 
-    # other coupling ratios and the reversed order
-    text, ratio_settings = ratio_deck(vdd, pins, netlist, code, vlock, cells)
-    raw, _, cpu["ratios"] = simulate(folder, "ratios", text)
-    ratio_waves = readout.read_raw(raw)
-    ratios = []
-    for scale in SCALES:
-        prefix = f"m{round(scale * 100):03d}_"
-        row = ratio_figures(ratio_waves, ratio_settings, prefix)
-        ratios.append({"coupling": coupling * scale, "codes": list(RATIO_CODES), "vctrl_v": RATIO_VCTRL, **row})
-    end = ratio_settings[-1][3]
-    lag, reversed_frequency = order_of(ratio_waves, "rev_", end - COUNT, end)
-    # A strong coupling pulls a kicked reversed start back to the wanted
-    # order, and then the oscillator has no reversed order to measure.
-    if 45 < lag < 135:
-        reversed_offset = None
-    elif 180 < lag < 360:
-        reversed_offset = TARGET_HZ - reversed_frequency
-    else:
-        raise MeasureError(f"the reversed start came up with Q {lag:.1f} degrees behind I")
-
-    # impulse sensitivity at the locking code and vctrl
-    period = 1 / TARGET_HZ
-    text, kicks = isf_deck(vdd, pins, code, vlock, period, KICK_CHARGE, cells)
-    raw, _, cpu["isf"] = simulate(folder, "isf", text)
-    isf_waves = readout.read_raw(raw, ["time", "v(i_p)", "v(i_n)", "v(twin_i_p)", "v(twin_i_n)"])
-    t = isf_waves["time"]
-    edges = readout.crossings(t, isf_waves["v(i_p)"] - isf_waves["v(i_n)"], 0.0)
-    twin = isf_waves["v(twin_i_p)"] - isf_waves["v(twin_i_n)"]
-    reference = readout.crossings(t, twin, 0.0)
-    core_frequency, core_amplitude, _ = window(t, twin, None, kicks[0], t[-1])
-    qmax = charge_scale(core_frequency, core_amplitude)
-    reference = reference[reference > ISF_START]
-    phases, gamma, core_period = isf_from_edges(edges[edges > ISF_START], reference, kicks,
-                                                KICK_CHARGE, qmax)
-    gamma_rms, gamma_dc = isf_summary(phases, gamma)
-
-    # device noise at the cycle's bias points
-    bias_phase, points = bias_points(isf_waves, core_period)
-    text = noise_deck(vdd, pins, code, vlock, points)
-    _, _, cpu["noise"] = simulate(folder, "noise", text, f"noise_flicker_{BIAS_POINTS - 1}.raw")
-    devices = device_noise(folder)
+    # other coupling ratios and the reversed order, beside the ISF and noise
+    # The ratio deck shares only the code and vctrl with the ISF and noise
+    # decks, so it runs on its own thread while they run in turn.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        ratio_job = pool.submit(ratio_runs, folder, vdd, pins, netlist, code, vlock, cells, coupling)
+        isf, devices, cpu["isf"], cpu["noise"] = isf_runs(folder, vdd, pins, code, vlock, cells)
+        ratios, reversed_offset, lag, cpu["ratios"] = ratio_job.result()
+    phases, gamma, gamma_rms, gamma_dc, qmax, core_frequency, bias_phase = isf
 
     section = {
         "coupling":    coupling,

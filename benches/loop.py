@@ -3,6 +3,8 @@
 # loop.py    whole synthesizer loop, settling, transistor and model runs
 # ----------------------------------------------------------------------------
 
+import concurrent.futures
+import functools
 import json
 import os
 import re
@@ -59,9 +61,16 @@ LOOP_SAVED = ["v(ref)", "v(xdut.fb)", "v(xdut.xpath.i_p)", "v(xdut.xpath.i_n)",
 
 # ----------------------------------------------------------- deck parts ---
 
+# The folded netlist is written once, because the runs after the fit share it
+# and a rewrite while another run reads it would truncate that run's cells.
+@functools.lru_cache(maxsize=None)
+def cells_netlist(folder):
+    return blocks_qvco.transient_netlist(folder)
+
+
 def preamble(title):
     kit = measure.kit_subcircuits(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_1"])
-    cells = blocks_qvco.transient_netlist(os.environ.get("SIGNOFF_DIR", os.getcwd()))
+    cells = cells_netlist(os.environ.get("SIGNOFF_DIR", os.getcwd()))
     lines = [title,
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {cells}",
@@ -316,6 +325,15 @@ def model_step(folder, params, code, fitted, errors):
 
 # ----------------------------------------------------------------- main ---
 
+def timed(times, name, function, *arguments):
+    """One part's result, with its wall time kept under its name."""
+    started = time.time()
+    try:
+        return function(*arguments)
+    finally:
+        times[name] = time.time() - started
+
+
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -330,14 +348,21 @@ def main():
         started = time.time()
         fitted = fit(folder, vdd, code, preset)
         times["fit"] = time.time() - started
+    except measure.MeasureError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
 
-        started = time.time()
-        settling = settle(folder, vdd, fitted)
-        times["settling"] = time.time() - started
-
-        started = time.time()
-        locked = transistor(folder, vdd, code, fitted)
-        times["transistor"] = time.time() - started
+    # settling, transistor and block runs at once
+    # The three share only the fit, so they run side by side, each on one
+    # ngspice thread, and the bench takes the longest of them.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        settling_job = pool.submit(timed, times, "settling", settle, folder, vdd, fitted)
+        locked_job = pool.submit(timed, times, "transistor", transistor, folder, vdd, code, fitted)
+        params_job = pool.submit(timed, times, "blocks", step_parameters, folder, corner, vdd,
+                                 temp, code, preset, fitted)
+    try:
+        settling = settling_job.result()
+        locked = locked_job.result()
     except measure.MeasureError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
@@ -361,10 +386,7 @@ def main():
 
     status = 0
     try:
-        started = time.time()
-        params = step_parameters(folder, corner, vdd, temp, code, preset, fitted)
-        times["blocks"] = time.time() - started
-
+        params = params_job.result()
         started = time.time()
         step = model_step(folder, params, code, fitted, locked["errors"])
         times["model"] = time.time() - started
