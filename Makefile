@@ -56,8 +56,14 @@ test: netlists packages
 sim: netlists packages
 	signoff sim signoff/grillquad.toml $(BENCH) --corner $(CORNER)
 
+# The loop bench runs about 35 minutes, so its log is followed as it runs.
+LOOP_OUT = build/signoff/grillquad.sim.loop
+
 loop: netlists packages
-	signoff sim signoff/grillquad.toml loop --corner tt
+	@rm -rf $(LOOP_OUT)
+	@signoff sim signoff/grillquad.toml loop --corner tt --out $(LOOP_OUT) > build/loop.log 2>&1 & \
+	  pid=$$!; tail --pid=$$pid -n +1 -F $(LOOP_RUN)/command.log 2>/dev/null; \
+	  wait $$pid; status=$$?; cat build/loop.log; exit $$status
 
 logic: packages
 	signoff sim signoff/grillquad.toml logic --out build/signoff/logic

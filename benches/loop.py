@@ -326,12 +326,13 @@ def model_step(folder, params, code, fitted, errors):
 # ----------------------------------------------------------------- main ---
 
 def timed(times, name, function, *arguments):
-    """One part's result, with its wall time kept under its name."""
+    """One part's result, with its wall time kept under its name and said as it ends."""
     started = time.time()
     try:
         return function(*arguments)
     finally:
         times[name] = time.time() - started
+        print(f"loop: {name} run ended after {times[name]:.0f} s", flush=True)
 
 
 def main():
@@ -344,10 +345,9 @@ def main():
         return 2
     code, preset = PRESET[corner]
     times = {}
+    print(f"loop: fit run of the oscillator path at band {code} started", flush=True)
     try:
-        started = time.time()
-        fitted = fit(folder, vdd, code, preset)
-        times["fit"] = time.time() - started
+        fitted = timed(times, "fit", fit, folder, vdd, code, preset)
     except measure.MeasureError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
@@ -355,6 +355,7 @@ def main():
     # settling, transistor and block runs at once
     # The three share only the fit, so they run side by side, each on one
     # ngspice thread, and the bench takes the longest of them.
+    print("loop: settling, transistor and block runs started", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         settling_job = pool.submit(timed, times, "settling", settle, folder, vdd, fitted)
         locked_job = pool.submit(timed, times, "transistor", transistor, folder, vdd, code, fitted)
