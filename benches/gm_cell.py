@@ -20,6 +20,14 @@ DRIVERS = {"cross_gate_p": "outp", "cross_gate_n": "outn",
            "couple_gate_p": "cplp", "couple_gate_n": "cpln"}
 PARTS   = ["device currents saved", "device currents read", "device currents summed"]
 
+# Drive of each output and coupling gate, volts peak a side, at each corner:
+# half the QVCO's differential peak swing at that corner, amp_diff_v of the
+# qvco bench on both extracted cells with the 90:1 tail and C1, C2 5 by 14 um
+# (build/runs/qvco_fin_tt, qvco_fin_ff: 1.0704 and 1.3093 V; at ss the
+# bench's count stopped at code 31, and a copy of its deck with a 1.1 ns
+# count read 0.5879 V, build/scratch/ss_count, as did the stopped run).
+SWINGS  = {"tt": 0.5352, "ss": 0.2940, "ff": 0.6546}
+
 
 class BenchError(Exception):
     pass
@@ -83,9 +91,23 @@ def probes(found):
     return dict(zip(PARTS, [saved, read, summed]))
 
 
-def deck(template, netlist, header, vdd):
-    """The bench deck with its device parts written for this netlist."""
+def swing(corner):
+    """Drive a side, in volts peak, at the QVCO's own swing at the corner."""
+    if corner not in SWINGS:
+        raise BenchError(f"gm_cell: no QVCO swing for corner {corner!r}, "
+                         f"only for {', '.join(sorted(SWINGS))}")
+    return SWINGS[corner]
+
+
+def deck(template, netlist, header, vdd, drive=None):
+    """The bench deck with its device parts written for this netlist, and
+    with its swing set to drive (volts peak a side) when given."""
     cells = open(netlist).read()
+    if drive is not None:
+        template, count = re.subn(r"^\.param swing\s*=.*$", f".param swing = {drive:.4f}", template,
+                                  flags=re.M)
+        if count != 1:
+            raise BenchError("gm_cell: the deck lacks its swing parameter")
     block = subcircuit(cells, "gm_cell")
     for net, port in DRIVERS.items():
         if not re.search(rf"\s{net}\s", block):
@@ -105,7 +127,7 @@ def deck(template, netlist, header, vdd):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     text = deck(open(DECK).read(), os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"],
-                float(os.environ["SIGNOFF_VDD"]))
+                float(os.environ["SIGNOFF_VDD"]), swing(os.environ["SIGNOFF_CORNER"]))
     path = os.path.join(folder, "gm_cell.sp")
     open(path, "w").write(text)
     run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)

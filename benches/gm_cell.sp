@@ -3,9 +3,11 @@
 * gm_cell.sp    gain cell current phase in quadrature drive
 * ----------------------------------------------------------------------------
 
-* The outputs swing as in the first-cut QVCO at tt (amp_diff_v 0.96 V, qvco
-* bench) and the coupling gates follow 90 degrees behind, as q_p and q_n do in
-* the I core.
+* The outputs swing at the QVCO's own swing at the corner, which
+* benches/gm_cell.py writes into the swing parameter from its table by
+* SIGNOFF_CORNER (amp_diff_v of the qvco bench, halved), and the coupling
+* gates follow 90 degrees behind, as q_p and q_n do in the I core. The value
+* below is used only where the deck runs without the script.
 * The common mode is found where the cell's net DC output current is zero,
 * as the coil leaves it to the cell in the QVCO.
 

@@ -233,6 +233,37 @@ if failed = 0
   end
 end
 
+* start-up
+* The differential peak swing amp_diff_v is read at the chosen code and mid.
+* Start-up is read before the first stop, at code 16 and mid, from the peak
+* of vd in windows of 0.25 ns: swing_5ns_v is the peak of the last window,
+* and startup_ns the end of the last window whose peak is below 80% of it
+* (0 if none is), so that a swing still growing at the stop reads near 5 ns.
+if failed = 0
+  let vd = v(i_p) - v(i_n)
+  let win = 0.25n
+  let nwin = floor(startup/win + 0.5)
+  let peaks = vector(nwin)*0
+  let k = 0
+  while k < nwin
+    let w0 = k*win
+    let w1 = w0 + win
+    let pk = -10
+    meas tran pk max vd from=$&w0 to=$&w1
+    let peaks[$&k] = pk
+    let k = k + 1
+  end
+  let swing_5ns_v = peaks[nwin - 1]
+  let startup_ns = 0
+  let k = 0
+  while k < nwin
+    if peaks[k] < 0.8*swing_5ns_v
+      let startup_ns = (k + 1)*win*1e9
+    end
+    let k = k + 1
+  end
+end
+
 * figures
 if failed = 0
   let fmax_g  = fmax/1e9
@@ -255,6 +286,8 @@ if failed = 0
   echo "vctrl_48_v = $&tune48"
   echo "quad_lag_deg = $&lag"
   echo "amp_diff_v = $&amp_v"
+  echo "swing_5ns_v = $&swing_5ns_v"
+  echo "startup_ns = $&startup_ns"
   echo "cm_v = $&cm_v"
   echo "i_ma = $&i_ma"
 end

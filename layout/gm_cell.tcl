@@ -14,10 +14,10 @@ array set size {
     couple_n      {12        0.15   4}
     couple_p      {16        0.15   8}
     mirror        {4         0.5    1}
-    tail          {190       0.5    38}
+    tail          {360       0.5    40}
     res_cross     {5.73      0.51}
     res_couple    {5.73      1.3}
-    cap_cross     {5.0       12.75}
+    cap_cross     {5.0       14.0}
     cap_couple    {2.4       2.4}
 }
 

@@ -89,3 +89,46 @@ def test_deck_without_its_marked_parts_fails(tmp_path):
     template = open(gm_cell.DECK).read().replace("* end of device currents read", "")
     with pytest.raises(gm_cell.BenchError):
         gm_cell.deck(template, str(netlist), "header.spice", 1.8)
+
+
+# -------------------------------------------------------- corner swing ---
+
+def test_each_corner_has_a_swing_in_the_qvco_range():
+    # half of a differential peak between 0.5 and 1.5 V, and ss the lowest
+    for corner in ("tt", "ss", "ff"):
+        assert 0.25 <= gm_cell.swing(corner) <= 0.75
+    assert gm_cell.swing("ss") < min(gm_cell.swing("tt"), gm_cell.swing("ff"))
+    with pytest.raises(gm_cell.BenchError):
+        gm_cell.swing("sf")
+
+
+def test_deck_takes_the_drive_it_is_given(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(PLAIN)
+    text = gm_cell.deck(open(gm_cell.DECK).read(), str(netlist), "header.spice", 1.8, 0.3456)
+    assert ".param swing = 0.3456" in text
+    assert ".param swing = 0.48" not in text
+    with pytest.raises(gm_cell.BenchError):
+        gm_cell.deck(open(gm_cell.DECK).read().replace(".param swing", ".param sw"),
+                     str(netlist), "header.spice", 1.8, 0.3)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_run_drives_the_cell_at_its_corners_swing(tmp_path, monkeypatch, corner):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DRAWN)
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(netlist),
+                        "SIGNOFF_HEADER": "header.spice", "SIGNOFF_VDD": "1.8",
+                        "SIGNOFF_CORNER": corner}.items():
+        monkeypatch.setenv(name, value)
+
+    class Done:
+        returncode = 0
+        stdout = "current_phase_deg = 0.5\n"
+        stderr = ""
+
+    monkeypatch.setattr(gm_cell.subprocess, "run", lambda *args, **kwargs: Done())
+    gm_cell.main()
+    written = (tmp_path / "gm_cell.sp").read_text()
+    assert f".param swing = {gm_cell.SWINGS[corner]:.4f}" in written
+    assert written.count(".param swing") == 1

@@ -96,3 +96,23 @@ def test_missing_i_prints_no_figures(tmp_path):
     output = run(tmp_path, drop=["bip"])
     assert "error" in output
     assert "code_48" not in output
+
+
+# ------------------------------------------------------------- start-up ---
+
+def test_startup_of_a_swing_there_from_the_start(tmp_path):
+    output = run(tmp_path)
+    assert figure(output, "swing_5ns_v") == pytest.approx(0.9, abs=0.01)
+    assert figure(output, "startup_ns") == 0
+
+
+@pytest.mark.parametrize("ramp, swing_5ns, first, last", [(4e-9, 0.9, 2.9, 3.5),
+                                                         (8e-9, 0.5625, 3.7, 4.3)])
+def test_startup_reads_when_the_swing_first_holds_80_percent(tmp_path, ramp, swing_5ns, first, last):
+    # The swing grows in a straight line to its full 0.9 V over ramp, so its
+    # windows of 0.25 ns pass 80% of the swing at 5 ns near 0.8 of the way
+    # there, within a window.
+    output = run(tmp_path, [param("ramp", ramp)])
+    assert figure(output, "swing_5ns_v") == pytest.approx(swing_5ns, abs=0.02)
+    assert first <= figure(output, "startup_ns") <= last
+    assert figure(output, "amp_diff_v") == pytest.approx(0.9, abs=0.01)

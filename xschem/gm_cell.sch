@@ -13,7 +13,8 @@ P 4 5 140 -110 140 40 660 40 660 -110 140 -110 {dash=4}
 T {gm_cell.sch    complementary gain cell of one QVCO core} -320 -685 0 0 0.5 0.5 {}
 T {tail mirror} 150 -100 0 0 0.3 0.3 {}
 T {diode, 50 uA} 150 10 0 0 0.2 0.2 {}
-T {47.5x diode, 2.4 mA pays for the gate-lag losses} 420 10 0 0 0.2 0.2 {}
+T {90x diode, 40 fingers of 9 um: 3.0 mA a core at tt in oscillation, the most table 4 allows;
+the tail sits in triode at every corner, so at ss the stack's headroom holds it to 2.0 mA} 420 10 0 0 0.2 0.2 {}
 N -60 -470 800 -470 {lab=vdd}
 N 0 -470 0 -430 {lab=vdd}
 N 200 -470 200 -430 {lab=vdd}
@@ -74,7 +75,7 @@ N 760 -200 800 -200 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -60 0 1 {name=M9 model=nfet_01v8 spiceprefix=X W=4 L=0.5}
 C {lab_pin.sym} 180 -60 0 0 {name=l9 lab=vss}
 N 180 -60 220 -60 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -60 0 0 {name=M10 model=nfet_01v8 spiceprefix=X W=190 L=0.5 nf=38}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -60 0 0 {name=M10 model=nfet_01v8 spiceprefix=X W=360 L=0.5 nf=40}
 C {lab_pin.sym} 440 -60 0 1 {name=l10 lab=vss}
 N 400 -60 440 -60 {lab=vss}
 C {lab_wire.sym} 300 -120 0 0 {name=l17 sig_type=std_logic lab=tail}
@@ -88,8 +89,9 @@ T {W2n = 0.4 W1n, coupling ratio 0.4 for the swing at ss} 710 -160 0 0 0.2 0.2 {
 T {W1p, sets output common mode near vdd/2, regular Vt at 0.15 um
 for 43% of the LVT gate at 0.35 um, which the gate lag turns into tank loss} 150 -520 0 0 0.2 0.2 {}
 T {W1n, first-cut size for start-up gain, its margin at ss is open with the lag} 150 -160 0 0 0.2 0.2 {}
-T {R1, R2 208 Ohm with C1, C2 133 fF across them lag the drawn cross gates 20 degrees,
-since the gate wiring adds 33 fF, and the large C1, C2 keep the lag nearly flat over the corners} 150 -610 0 0 0.2 0.2 {}
+T {R1, R2 208 Ohm with C1, C2 5 by 14 um (146 fF) across them lag the drawn cross gates 15 to 20 degrees,
+since the gate wiring adds 33 fF; 14 um (from 12.75) centres current_phase at each corner's QVCO swing,
+and a plate over 5.2 um wide reaches the gate column's via stack} 150 -610 0 0 0.2 0.2 {}
 T {R3 490 Ohm and C3 13 fF,
 for 0.4 of the gate, a lag
 close to the cross gates'} -335 -430 0 0 0.2 0.2 {}
@@ -116,12 +118,12 @@ N 840 -400 840 -200 {lab=couple_gate_n}
 N 900 -330 930 -330 {lab=cpln}
 C {sky130_fd_pr/res_xhigh_po.sym} 870 -330 1 0 {name=R4 W=5.73 L=1.3 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_wire.sym} 840 -270 0 0 {name=l21 sig_type=std_logic lab=couple_gate_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -300 1 0 {name=C2 model=cap_mim_m3_1 W=5 L=12.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -300 1 0 {name=C2 model=cap_mim_m3_1 W=5 L=14 MF=1 spiceprefix=X}
 N 330 -340 330 -300 {lab=outp}
 N 390 -340 390 -300 {lab=cross_gate_p}
 N 360 -360 360 -390 {lab=vss}
 C {lab_pin.sym} 360 -390 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -200 3 0 {name=C1 model=cap_mim_m3_1 W=5 L=12.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -200 3 0 {name=C1 model=cap_mim_m3_1 W=5 L=14 MF=1 spiceprefix=X}
 N 410 -260 410 -200 {lab=cross_gate_n}
 N 470 -260 470 -200 {lab=outn}
 N 440 -280 440 -300 {lab=vss}

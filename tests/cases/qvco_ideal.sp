@@ -10,6 +10,7 @@
 .param kvco    = 150e6
 .param lag     = 88
 .param swing   = 0.45
+.param ramp    = 0
 .param load    = 500
 .param delay   = 10
 .param node_high = 1.9
@@ -39,10 +40,13 @@ cphase  phase 0 1
 rphase  phase 0 1e15
 
 * tanks, Q behind I by the lag
-bip     i_p 0 v = 1 + swing*sin(2*pi*v(phase))
-bin     i_n 0 v = 1 - swing*sin(2*pi*v(phase))
-bqp     q_p 0 v = 1 + swing*sin(2*pi*v(phase) - pi*lag/180)
-bqn     q_n 0 v = 1 - swing*sin(2*pi*v(phase) - pi*lag/180)
+* With ramp above zero the swing grows in a straight line over ramp seconds,
+* as a start-up would, and then holds.
+bgrow   grow 0 v = ramp > 0 ? min(1, time/(ramp + 1e-30)) : 1
+bip     i_p 0 v = 1 + swing*v(grow)*sin(2*pi*v(phase))
+bin     i_n 0 v = 1 - swing*v(grow)*sin(2*pi*v(phase))
+bqp     q_p 0 v = 1 + swing*v(grow)*sin(2*pi*v(phase) - pi*lag/180)
+bqn     q_n 0 v = 1 - swing*v(grow)*sin(2*pi*v(phase) - pi*lag/180)
 
 * internal nodes the range check reads
 * A high and a low pulse sit on the first or the last node of the check, so
