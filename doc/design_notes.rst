@@ -1071,10 +1071,13 @@ under any more. The failures met on the way:
   window below 80% of it (startup_ns). With the 90:1 tail the kick starts
   the tanks at full swing at every corner.
 - At ss the qvco bench stopped with no frequency count in step 8 (code 31
-  at 0.47 V): the fourth rise came after the 0.9 ns window closed, as the
-  extracted bank's bits settle 1.2 to 1.8 ns after a change (1.14). A copy
-  of its deck with a 1.1 ns count read the figures of the ss column
-  (build/scratch/ss_count). The count window is not the gain cell's to set.
+  at 0.47 V): its first rise came 0.2 ns into the 0.9 ns window, and three
+  periods at about 4.38 GHz take 0.69 ns, so the fourth rise fell at or past
+  the window's end, likely later still while the extracted bank's bits
+  settled (1.14). With 12.75 um plates f_min was 4.350 GHz and the count
+  just fitted. A copy of the deck with a 1.1 ns count read the figures of
+  the ss column (build/scratch/ss_count). The count window is not the gain
+  cell's to set, and the qvco bench at ss fails until it is widened.
 - At ff the bench's vmax_v read 1.998 to 2.003 V on the varactor gates
   gph of both tanks, 1.4 ns after its step of vctrl from 0.47 to 1.33 V in
   10 ps together with code 31 to 0. Apart (scratch decks at 90:1, 12.75 um
