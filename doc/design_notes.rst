@@ -1071,13 +1071,15 @@ under any more. The failures met on the way:
   window below 80% of it (startup_ns). With the 90:1 tail the kick starts
   the tanks at full swing at every corner.
 - At ss the qvco bench stopped with no frequency count in step 8 (code 31
-  at 0.47 V): its first rise came 0.2 ns into the 0.9 ns window, and three
-  periods at about 4.38 GHz take 0.69 ns, so the fourth rise fell at or past
-  the window's end, likely later still while the extracted bank's bits
-  settled (1.14). With 12.75 um plates f_min was 4.350 GHz and the count
-  just fitted. A copy of the deck with a 1.1 ns count read the figures of
-  the ss column (build/scratch/ss_count). The count window is not the gain
-  cell's to set, and the qvco bench at ss fails until it is widened.
+  at 0.47 V). Its first rise came 0.2 ns into the 0.9 ns window, at
+  21.80 ns, and three periods at 4.378 GHz take 0.685 ns, so the fourth
+  rise fell at the stop at 22.5 ns. A window of 0.9 ns holds four rises at
+  any phase only above about 4.44 GHz, so the lowest band passes or fails
+  by its phase at the stop; with 12.75 um plates (4.350 GHz) it passed. A
+  copy of the deck with a 1.1 ns count, on the same waveform, read the
+  figures of the ss column (build/scratch/ss_count). The count window is
+  not the gain cell's to set, and the qvco bench at ss fails until it is
+  widened.
 - At ff the bench's vmax_v read 1.998 to 2.003 V on the varactor gates
   gph of both tanks, 1.4 ns after its step of vctrl from 0.47 to 1.33 V in
   10 ps together with code 31 to 0. Apart (scratch decks at 90:1, 12.75 um
