@@ -1082,11 +1082,11 @@ under any more. The failures met on the way:
   widened.
 - At ff the bench's vmax_v read 1.998 to 2.003 V on the varactor gates
   gph of both tanks, 1.4 ns after its step of vctrl from 0.47 to 1.33 V in
-  10 ps together with code 31 to 0. Apart (scratch decks at 90:1, 12.75 um
-  plates), the code step alone took gph to 1.861 V and the vctrl step alone
-  to 2.017 V; the tank nodes reach 1.52 V. A loop filter cannot step vctrl
-  so, and the 47.5:1 tail already read 1.897 V there. The steady highest
-  node at ff, band change included, is 1.86 V.
+  10 ps together with code 31 to 0. Apart (scratch decks of the final
+  cell at code 0), the code step alone took gph to 1.867 V and the vctrl
+  step alone to 2.022 V, while the tank nodes reach 1.52 V. A loop filter
+  cannot step vctrl so, and the 47.5:1 tail already read 1.897 V there.
+  The steady highest node at ff, band change included, is 1.87 V.
 - Scratch copies of a signoff deck stopped at tt on "u0 at current
   temperature is not positive" in order_det until they were run with the
   signoff's own start-up file (SPICE_USERINIT_DIR, which sets
