@@ -44,21 +44,29 @@ option method=trap
 * every node of the buffers' own devices, for the range rows
 set nodes = ( ibuf clk_i clk_q )
 foreach side xi xq
-  foreach node gate_p gate_n one_p one_n two_p two_n three_p three_n four_p four_n five_p five_n dummy
+  foreach node gate_p gate_n one_p one_n two_gate_p two_gate_n two_p two_n three_gate_p three_p
     set nodes = ( $nodes {$side}.{$node} )
   end
 end
 
-* cases of common mode, single-ended peak and frequency
-set cms = ( 0.6 1.5 0.6 1.5 1.05 1.05 )
-compose amps values 0.2   0.2   0.45  0.4   0.2   0.2
-compose fs   values 4.8e9 4.8e9 4.8e9 4.8e9 4.4e9 5.3e9
+* cases of common mode, single-ended peak, frequency and length
+* The last case is the nominal drive alone, whose skew under mismatch is the
+* delay mismatch of the two chains. It runs 84 cycles, because the bias of
+* the AC-coupled stages settles over about 70 cycles and moves the skew of a
+* mismatched pair by up to a third until then.
+set cms = ( 0.6 1.5 0.6 1.5 1.05 1.05 1.05 )
+compose amps    values 0.2   0.2   0.45  0.4   0.2   0.2   0.2
+compose fs      values 4.8e9 4.8e9 4.8e9 4.8e9 4.4e9 5.3e9 4.8e9
+compose cycles  values 12    12    12    12    12    12    84
+compose nominal values 0     0     0     0     0     0     1
 
 let vlow_v       = -1
 let vhigh_v      = 9
 let duty_min_pct = 100
 let duty_max_pct = 0
 let skew_ps      = 0
+let skew_nominal = 0
+let nominal_seen = 0
 let delay_ps     = 0
 let i_ma         = 0
 let measure_ok   = 1
@@ -77,10 +85,10 @@ foreach cm $cms
   reset
   let period = 1/f
   let tstep  = period/100
-  let tstop  = 12*period
+  let tstop  = cycles[k]*period
   tran $&tstep $&tstop
   let vmid  = v(vdd)[0]/2
-  let start = 7*period
+  let start = (cycles[k] - 5)*period
 
   * one cycle of each pair, the check signals first
   let pass = 0
@@ -141,8 +149,12 @@ foreach cm $cms
       if abs(skew) > abs(skew_ps)
         let skew_ps = skew
       end
+      if nominal[k] = 1
+        let skew_nominal = skew
+        let nominal_seen = nominal_seen + 1
+      end
 
-      * The chain delay is near one period, so it reads modulo the period.
+      * The chain delay can pass a period, so it reads modulo the period.
       let back = tr - period
       let tin = -1
       meas tran tin when v(ip)=v(in) rise=1 td=$&back
@@ -206,6 +218,9 @@ if (failed = 0) & (measure_ok = 1)
   echo "duty_min_pct = $&duty_min_pct"
   echo "duty_max_pct = $&duty_max_pct"
   echo "skew_ps = $&skew_ps"
+  if nominal_seen = 1
+    echo "skew_nominal_ps = $&skew_nominal"
+  end
   echo "delay_ps = $&delay_ps"
   echo "i_ma = $&i_ma"
   echo "cin_ff = $&cin_ff"

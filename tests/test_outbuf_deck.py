@@ -46,6 +46,13 @@ def test_skew_keeps_the_largest_with_its_sign(tmp_path, skew, answer):
     assert figure(output, "skew_ps") == pytest.approx(answer, abs=0.3)
 
 
+@pytest.mark.parametrize("skew, answer", [("1p", 1), ("2p", 2), ("-1p", -1)])
+def test_nominal_skew_reads_the_nominal_case_alone(tmp_path, skew, answer):
+    output = run(tmp_path, [param("skew", skew), param("skew_freq", "4p")])
+    # Every other case lags 3.2 to 10 ps more or less than the nominal one.
+    assert figure(output, "skew_nominal_ps") == pytest.approx(answer, abs=0.05)
+
+
 # ------------------------------------------------- delay, current, input ---
 
 def test_delay_current_and_input_capacitance(tmp_path):
@@ -73,12 +80,12 @@ def test_node_range_in_both_orders(tmp_path, i_peak, q_peak, i_dip, q_dip):
 def test_missing_output_prints_no_figures(tmp_path):
     output = run(tmp_path, drop=["vclkq"])
     assert figure(output, "failed") == 1
-    for name in ("vlow_v", "duty_min_pct", "skew_ps", "node_high_v"):
+    for name in ("vlow_v", "duty_min_pct", "skew_ps", "skew_nominal_ps", "node_high_v"):
         assert not re.search(rf"^{name}\s*=", output, flags=re.M)
 
 
 def test_missing_inner_node_prints_no_range(tmp_path):
-    output = run(tmp_path, drop=["xdummy"])
+    output = run(tmp_path, drop=["xtwo_n"])
     assert figure(output, "failed") == 0
     assert not re.search(r"^node_high_v\s*=", output, flags=re.M)
     assert not re.search(r"^node_low_v\s*=", output, flags=re.M)
@@ -88,5 +95,5 @@ def test_garbled_check_signal_prints_no_figures(tmp_path):
     # A check signal of 45% duty in place of 40% must stop every figure.
     output = run(tmp_path, swap=[("{0.4/f0-10p} {1/f0})\nvrq", "{0.45/f0-10p} {1/f0})\nvrq")])
     assert figure(output, "measure_ok") == 0
-    for name in ("vlow_v", "duty_min_pct", "node_high_v", "node_low_v"):
+    for name in ("vlow_v", "duty_min_pct", "skew_nominal_ps", "node_high_v", "node_low_v"):
         assert not re.search(rf"^{name}\s*=", output, flags=re.M)

@@ -15,6 +15,7 @@
 .param delay      = 40p
 .param skew       = 1p
 .param skew_slope = 10p
+.param skew_freq  = 0
 .param level      = 0.1
 .param load       = 750
 .param cin        = 8f
@@ -40,10 +41,11 @@ vmip ip_pin ip      0
 cip  ip     0       {cin}
 
 * Outputs rise delay after ip crosses in, and their levels and skew move
-* with the common mode, up in one case and down in another.
+* with the common mode, up in one case and down in another. The skew also
+* moves with frequency, so the nominal case differs from every other one.
 .param low  = {-0.03 - level*(cm - 1.05)}
 .param high = {1.83 + level*(cm - 1.05)}
-.param lag  = {skew + skew_slope*(cm - 1.05)/0.45}
+.param lag  = {skew + skew_slope*(cm - 1.05)/0.45 + skew_freq*(f0 - 4.8e9)/0.5e9}
 vclki clk_i 0 pulse({low} {high} {delay - 5p}            10p 10p {duty_i/f0 - 10p} {1/f0})
 vclkq clk_q 0 pulse({low} {high} {delay - 5p + 0.25/f0 + lag} 10p 10p {duty_q/f0 - 10p} {1/f0})
 
@@ -54,7 +56,7 @@ rri  ref_i  0  1k
 rrq  ref_q  0  1k
 
 * Inner nodes sit at 0.9 V, with one plateau at their extreme inside the
-* window of every case, and a decoy of 3 V and -1 V before it.
+* window of every short case, and a decoy of 3 V and -1 V before it.
 .subckt node_stub out peak=0.9 dip=0.9
 bpeak out 0 v = 0.9 + ({peak} - 0.9)*u(time - 1.9n)*u(2.0n - time)
 + + ({dip} - 0.9)*u(time - 2.05n)*u(2.15n - time)
@@ -63,19 +65,16 @@ rpeak out 0 1meg
 .ends node_stub
 
 .subckt buffer_stub peak=0.9 dip=0.9
-xgate_p  gate_p  node_stub
-xgate_n  gate_n  node_stub
-xone_p   one_p   node_stub
-xone_n   one_n   node_stub
-xtwo_p   two_p   node_stub
-xtwo_n   two_n   node_stub
-xthree_p three_p node_stub
-xthree_n three_n node_stub
-xfour_p  four_p  node_stub
-xfour_n  four_n  node_stub
-xfive_p  five_p  node_stub peak={peak} dip={dip}
-xfive_n  five_n  node_stub
-xdummy   dummy   node_stub
+xgate_p       gate_p       node_stub
+xgate_n       gate_n       node_stub
+xone_p        one_p        node_stub
+xone_n        one_n        node_stub
+xtwo_gate_p   two_gate_p   node_stub
+xtwo_gate_n   two_gate_n   node_stub
+xtwo_p        two_p        node_stub
+xtwo_n        two_n        node_stub
+xthree_gate_p three_gate_p node_stub
+xthree_p      three_p      node_stub peak={peak} dip={dip}
 .ends buffer_stub
 
 xi    buffer_stub peak={i_peak} dip={i_dip}
