@@ -73,6 +73,7 @@ let measure_ok   = 1
 let node_high_v  = -99
 let node_low_v   = 99
 let node_missing = 0
+let supply_v     = 0
 let failed       = 0
 let k            = 0
 
@@ -87,7 +88,8 @@ foreach cm $cms
   let tstep  = period/100
   let tstop  = cycles[k]*period
   tran $&tstep $&tstop
-  let vmid  = v(vdd)[0]/2
+  let vmid     = v(vdd)[0]/2
+  let supply_v = v(vdd)[0]
   let start = (cycles[k] - 5)*period
 
   * one cycle of each pair, the check signals first
@@ -224,6 +226,10 @@ if (failed = 0) & (measure_ok = 1)
   echo "delay_ps = $&delay_ps"
   echo "i_ma = $&i_ma"
   echo "cin_ff = $&cin_ff"
+
+  * 1 where both outputs pass 10% and 90% of vdd in every case
+  let levels_ok = (vlow_v lt 0.1*supply_v) & (vhigh_v gt 0.9*supply_v)
+  echo "levels_ok = $&levels_ok"
 end
 
 * A node that is not found leaves the range rows without figures.

@@ -31,6 +31,19 @@ def test_levels_take_the_worst_case_in_both_orders(tmp_path, level):
     assert figure(output, "vhigh_v") == pytest.approx(1.83 - 0.045, abs=2e-3)
 
 
+@pytest.mark.parametrize("vdd, drop, answer", [(1.8, 0, 1), (1.8, 0.2, 0), (1.71, 0.2, 1)])
+def test_levels_pass_against_the_supply_of_the_run(tmp_path, vdd, drop, answer):
+    # The high level reads 1.585 V with the drop, under 90% of 1.8 V and over 90% of 1.71 V.
+    output = run(tmp_path, [param("vdd", vdd), param("drop", drop)])
+    assert figure(output, "levels_ok") == answer
+
+
+def test_high_low_level_fails_the_levels(tmp_path):
+    # A low level of 0.87 V at the lowest common mode must fail.
+    output = run(tmp_path, [param("level", 2.0)])
+    assert figure(output, "levels_ok") == 0
+
+
 # ------------------------------------------------------------ duty, skew ---
 
 @pytest.mark.parametrize("duty_i, duty_q", [(0.45, 0.52), (0.52, 0.45)])

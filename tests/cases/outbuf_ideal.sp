@@ -17,6 +17,7 @@
 .param skew_slope = 10p
 .param skew_freq  = 0
 .param level      = 0.1
+.param drop       = 0
 .param load       = 750
 .param cin        = 8f
 .param i_peak     = 1.94
@@ -44,7 +45,7 @@ cip  ip     0       {cin}
 * with the common mode, up in one case and down in another. The skew also
 * moves with frequency, so the nominal case differs from every other one.
 .param low  = {-0.03 - level*(cm - 1.05)}
-.param high = {1.83 + level*(cm - 1.05)}
+.param high = {1.83 - drop + level*(cm - 1.05)}
 .param lag  = {skew + skew_slope*(cm - 1.05)/0.45 + skew_freq*(f0 - 4.8e9)/0.5e9}
 vclki clk_i 0 pulse({low} {high} {delay - 5p}            10p 10p {duty_i/f0 - 10p} {1/f0})
 vclkq clk_q 0 pulse({low} {high} {delay - 5p + 0.25/f0 + lag} 10p 10p {duty_q/f0 - 10p} {1/f0})
