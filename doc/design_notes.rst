@@ -27,6 +27,15 @@ mirror drains, driven from local inverters.
 1.2 Output buffer
 -----------------
 
+The buffer takes one tank's clock through two resistor-loaded, AC-coupled NMOS
+gain stages to a self-biased limiting inverter and one driver into the PHY's
+20 fF (xschem/outbuf.sch). A large resistor holds each gate at its own
+stage's output level, so a threshold mismatch moves only the stage's bias and
+gain, and the next coupling capacitor stops it. The inn side ends at stage
+two, which loads one_n as its twin loads one_p, so that inp and inn see the
+same capacitance. The first three notes below concern the first cut, the
+six-inverter chain that this design replaced.
+
 **Tail in the first stage.** A tail mirrored from ibias under the self-biased
 first inverter moved its trip point away from the next stage's and gave a
 duty cycle of 32%. The tail was removed.
@@ -65,14 +74,114 @@ output to 1.950 V at tt and 2.04 V at ff. A 10 fF MIM capacitor now loads it,
 and the highest node at tt is 1.938 V (outbuf bench, schematic), for 0.11 mA
 more a buffer.
 
-**Overshoot at ff (open).** At ff the output and the inner stages reach 2.03 V,
-past the 1.95 V limit on any node, through the gate-drain capacitance of each
-stage's fast input edge (outbuf bench, schematic). The same coupling takes
-every node 0.05 to 0.06 V below vss at all three corners. With the LVT chain
-the highest node reads 1.921 V at tt, 1.833 V at ss and 2.004 V at ff, where
-every stage from the second reaches 1.955 to 2.004 V and the output 1.98 V.
-The lowest node reads -0.065 V at tt, -0.064 V at ss and -0.069 V at ff
-(outbuf bench, schematic).
+**Skew of the first cut.** On 30 mismatch samples at tt the first cut's pair
+skewed 0.86 ps sigma at 5.5 mA for both buffers, and larger devices bought
+matching only at the cost that Pelgrom's law predicts, near 3.5 ps^2 mA
+(design-review R37). The chain was replaced by the design above, and the
+buffer pair bench (benches/outbuf_pair.sp) now measures each option. It drives
+both buffers from an ideal quadrature source through 100 Ohm a side and prints
+the skew of Q less I less a quarter period, for rising and falling edges
+apart, averaged over eight cycles from cycle 54, at 0.45 V and at 0.2 V a side.
+
+**CML pairs with a self-biased converter (rejected).** Two tail-fed LVT pairs
+with poly loads, each gate fed back from its own drain through 30 kOhm and
+divided to 1.15 V against 90 kOhm, drove a pair of self-biased inverters of
+8 and 4 um into the driver. The pair skewed 1.33 ps sigma on rising and
+1.11 ps on falling edges at 4.7 to 5.8 mA for both. A 5 mV shift in series
+with one gate of the Q buffer moved its edges by 0.03 ps at the input pair,
+0.12 ps at the second pair and 0.40 ps at the converter (scratch copy of the
+pair bench, tt, schematic). The pairs deliver only 0.27 V a side to the
+converter, whose self-biased trip point then turns a threshold mismatch into
+delay at the slow slope of that swing. The dividers added an offset of their
+own, because a 0.7% ratio mismatch of the xhigh_po resistors moves each gate
+by about 8 mV. Without the dividers, and with a 920 Ohm second load and a
+16 and 8 um converter, the same topology still skewed near 0.6 to 1 ps
+sigma on five to eight samples (scratch copies), so it was set aside.
+
+**Cross latch with self-biased converters.** In the CML option a cross latch
+of a quarter of the converter between the two converter outputs made a slow
+relaxation oscillator with their bias resistors at 0.2 V a side, and the
+output average wandered from 0.40 to 1.29 V over 20 ns (scratch deck, tt).
+The latch was removed there. The design kept below has none.
+
+**Current of the resistor-loaded chain.** The resistor-loaded chain with
+both sides carried to a limiting stage of 28 and 14 um, a weak cross latch
+and a driver with its dummy matched to 0.21 ps sigma on rising and 0.25 ps
+on falling edges, but drew 8.64 mA for both buffers against the 7.0 mA of
+architecture.md table 4. Its second stage alone takes about 1 mA a side. The
+inn side now ends at stage two, and the limiting stage, latch and dummy of
+that side are gone, for 6.55 mA. Its skew rose to 0.34 ps sigma, because the
+latch had averaged the two sides' mismatch. Shrinking the second stage and
+the limiting stage instead, to keep both sides within the budget, gave
+0.34 to 0.36 ps on rising and 0.32 to 0.46 ps on falling edges at 6.7 to
+7.3 mA (scratch copies, 10 and 26 samples), so the one-sided chain was kept.
+With a 5 mV shift in series with one gate of the Q buffer of the two-sided
+chain, its edges moved 0.09 and 0.06 ps at the first stage, 0.09 and 0.11 ps
+at the second, 0.18 and 0.13 ps at the limiting stage and 0.14 and 0.16 ps at
+the driver (rising and falling, scratch copy of the pair bench, tt), so no
+single stage carries the skew.
+
+The options are listed in the table below (buffer pair bench at tt, 30
+mismatch samples, schematic, unless a scratch copy is named).
+
+==========================================  ==========  ==========  ========  ==============================
+Option                                      Rising      Falling     Both      Run
+                                            sigma, ps   sigma, ps   mA
+==========================================  ==========  ==========  ========  ==============================
+first cut, six inverters (R37)              0.86                    5.5       design-review R37
+CML pairs, gate dividers, 8/4 converter     1.33        1.11        4.7-5.8   build/runs/pair_b_tt30
+two-sided chain with latch and dummy        0.21        0.25        8.64      build/runs/pair_a_tt30
+two-sided, smaller second and limiting      0.36        0.32        7.31      scratch, 10 samples
+as above, smaller still                     0.34        0.46        6.68      scratch, 26 samples
+one-sided chain (the design)                0.34        0.33        6.52-6.55 build/runs/pair_final_tt30
+==========================================  ==========  ==========  ========  ==============================
+
+At 0.2 V a side the design skewed 0.28 ps sigma on both edges at tt. The
+design was run at ss and ff on 10 samples each, as the table below shows
+(buffer pair bench, schematic).
+
+======  ==========  ==========  ==========  ==========  ========  ==============================
+Corner  Rising      Falling     Rising,     Falling,    Both      Run
+        sigma, ps   sigma, ps   0.2 V       0.2 V       mA
+======  ==========  ==========  ==========  ==========  ========  ==============================
+tt      0.34        0.33        0.28        0.28        6.54      build/runs/pair_final_tt30
+ss      0.45        0.41        0.35        0.40        5.43      build/runs/pair_final_ss10
+ff      0.27        0.27        0.21        0.20        8.02      build/runs/pair_final_ff10
+======  ==========  ==========  ==========  ==========  ========  ==============================
+
+The outbuf bench gives the figures below for the design (schematic). Its
+current is that of one buffer in its worst case, and its input capacitance
+is that of inp with a differential drive at 4.8 GHz, against 9.08 fF for the
+first cut.
+
+==============  =========  =========  ===========  =========  ========  ======  ==============
+Corner          Low, V     High, V    Duty, %      Delay, ps  One, mA   Cin fF  Nodes, V
+==============  =========  =========  ===========  =========  ========  ======  ==============
+tt              -0.061     1.905      46.0-53.0    118        3.21      9.34    -0.062 to 1.917
+ss              -0.052     1.800      47.6-53.2    142        2.57      8.94    -0.058 to 1.825
+ff              -0.057     1.990      46.3-52.9    91         4.03      9.71    -0.059 to 1.998
+tt, -40 C       -0.069     1.921      44.8-53.1    118        3.18      9.51    -0.072 to 1.932
+ss, -40 C       -0.090     1.837      42.8-52.8    147        2.56      9.30    -0.093 to 1.862
+==============  =========  =========  ===========  =========  ========  ======  ==============
+
+The runs are build/runs/outbuf_final_tt, _ss, _ff, _tt_cold and _ss_cold. At
+-40 C both outputs pass 10% and 90% of vdd in every case down to 0.2 V a
+side, at tt and at ss (row outbuf_cold_levels).
+
+**Bias settles over 80 cycles (open).** The gate resistors of 31 to 129 kOhm
+with coupling capacitors of 0.13 to 0.39 pF settle in 6 to 17 ns, so the
+outbuf bench's short cases of 12 cycles read the duty before the bias
+settles. They read 46.0 to 47.0% at tt where the 84-cycle case reads 52.9%.
+The skew moves far less, by at most 0.075 ps between cycles 40 and 54 on the
+pair bench (settle_ps at tt).
+
+**Overshoot at ff (open).** At ff the output reaches 2.00 V, past the 1.95 V
+limit on any node, through the gate-drain capacitance of the driver's fast
+input edge. The same coupling takes the output 0.06 V below vss at all three
+corners. With the present design the highest node is an output at every
+corner, 1.917 V at tt, 1.825 V at ss and 1.998 V at ff, and the lowest node
+reads -0.062 V at tt, -0.058 V at ss and -0.059 V at ff (outbuf bench,
+schematic). The first cut's six-inverter chain read 2.004 V at ff.
 
 **Dip below vss in any driven node (open).** A kit inverter of a 2 um PMOS and
 a 1 um NMOS into 5 fF at ff dips to -98 mV with 20 ps input edges, -20 mV

@@ -131,7 +131,7 @@ C {lab_pin.sym} 660 -490 0 0 {name=l21 lab=vss}
 N 680 -520 680 -540 {lab=vdd}
 C {lab_pin.sym} 680 -540 0 1 {name=l22 lab=vdd}
 T {1.3 kOhm load,
-sets 0.7 mA} 690 -530 0 0 0.15 0.15 {}
+sets 0.8 mA} 690 -530 0 0 0.15 0.15 {}
 N 680 -460 680 -445 {lab=two_p}
 N 680 -445 680 -430 {lab=two_p}
 N 680 -445 780 -445 {lab=two_p}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 660 -130 0 0 {name=l28 lab=vss}
 N 680 -160 680 -180 {lab=vdd}
 C {lab_pin.sym} 680 -180 0 1 {name=l29 lab=vdd}
 T {1.3 kOhm load,
-sets 0.7 mA} 690 -170 0 0 0.15 0.15 {}
+sets 0.8 mA} 690 -170 0 0 0.15 0.15 {}
 N 680 -100 680 -85 {lab=two_n}
 N 680 -85 680 -70 {lab=two_n}
 N 680 -85 780 -85 {lab=two_n}
