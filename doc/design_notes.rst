@@ -124,17 +124,17 @@ single stage carries the skew.
 The options are listed in the table below (buffer pair bench at tt, 30
 mismatch samples, schematic, unless a scratch copy is named).
 
-==========================================  ==========  ==========  ========  ==============================
-Option                                      Rising      Falling     Both      Run
+==========================================  ==========  ==========  ==========  ==============================
+Option                                      Rising      Falling     Both        Run
                                             sigma, ps   sigma, ps   mA
-==========================================  ==========  ==========  ========  ==============================
-first cut, six inverters (R37)              0.86                    5.5       design-review R37
-CML pairs, gate dividers, 8/4 converter     1.33        1.11        4.7-5.8   build/runs/pair_b_tt30
-two-sided chain with latch and dummy        0.21        0.25        8.64      build/runs/pair_a_tt30
-two-sided, smaller second and limiting      0.36        0.32        7.31      scratch, 10 samples
-as above, smaller still                     0.34        0.46        6.68      scratch, 26 samples
-one-sided chain (the design)                0.34        0.33        6.52-6.55 build/runs/pair_final_tt30
-==========================================  ==========  ==========  ========  ==============================
+==========================================  ==========  ==========  ==========  ==============================
+first cut, six inverters (R37)              0.86                    5.5         design-review R37
+CML pairs, gate dividers, 8/4 converter     1.33        1.11        4.7-5.8     build/runs/pair_b_tt30
+two-sided chain with latch and dummy        0.21        0.25        8.64        build/runs/pair_a_tt30
+two-sided, smaller second and limiting      0.36        0.32        7.31        scratch, 10 samples
+as above, smaller still                     0.34        0.46        6.68        scratch, 26 samples
+one-sided chain (the design)                0.34        0.33        6.52-6.55   build/runs/pair_final_tt30
+==========================================  ==========  ==========  ==========  ==============================
 
 At 0.2 V a side the design skewed 0.28 ps sigma on both edges at tt. The
 design was run at ss and ff on 10 samples each, as the table below shows
