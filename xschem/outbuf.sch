@@ -22,7 +22,7 @@ sets their current, so their delay rests on R and C and a Vt
 mismatch moves only their gain. Every stage is AC coupled and
 biased at its own operating point, so no offset passes on.
 The inn side ends at stage two, which loads one_n as its twin
-loads one_p, so that inp and inn see the same capacitance.} 640 -1000 0 0 0.18 0.18 {}
+loads one_p, at less current, since it drives nothing.} 640 -1000 0 0 0.18 0.18 {}
 C {iopin.sym} 20 -760 0 0 {name=p0 lab=vdd}
 C {iopin.sym} 20 -720 0 0 {name=p1 lab=vss}
 C {ipin.sym} 0 -400 0 0 {name=p2 lab=inp}
@@ -159,12 +159,12 @@ N 680 -10 680 10 {lab=vss}
 C {lab_pin.sym} 680 10 0 1 {name=l27 lab=vss}
 T {LVT, 20 um, the twin
 of M2p, loads one_n} 700 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 680 -130 0 0 {name=RL2n W=2.85 L=10 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 680 -130 0 0 {name=RL2n W=2.85 L=30 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 660 -130 0 0 {name=l28 lab=vss}
 N 680 -160 680 -180 {lab=vdd}
 C {lab_pin.sym} 680 -180 0 1 {name=l29 lab=vdd}
-T {1.3 kOhm load,
-sets 0.8 mA} 690 -170 0 0 0.15 0.15 {}
+T {3.5 kOhm, 0.35 mA,
+enough as a load} 690 -170 0 0 0.15 0.15 {}
 N 680 -100 680 -85 {lab=two_n}
 N 680 -85 680 -70 {lab=two_n}
 N 680 -85 780 -85 {lab=two_n}
@@ -185,19 +185,19 @@ C {lab_pin.sym} 970 -560 0 1 {name=l32 lab=vss}
 T {31 kOhm, holds the
 gate at the trip point} 890 -660 0 0 0.15 0.15 {}
 N 1000 -580 1140 -580 {lab=three_p}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 -460 0 0 {name=M3pp L=0.15 W=28 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -460 0 0 {name=M3pp L=0.15 W=36 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1040 -510 1040 -490 {lab=vdd}
 C {lab_pin.sym} 1040 -510 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1040 -460 0 1 {name=l34 lab=vdd}
-T {28 um, trip for
-52 % duty} 1060 -530 0 0 0.15 0.15 {}
+T {36 um, trip for 53 %
+duty, wide for matching} 1060 -530 0 0 0.15 0.15 {}
 N 1000 -460 1000 -400 {lab=three_gate_p}
 N 1000 -400 1000 -340 {lab=three_gate_p}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 -340 0 0 {name=M3pn L=0.15 W=14 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 -340 0 0 {name=M3pn L=0.15 W=18 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1040 -340 0 1 {name=l35 lab=vss}
 N 1040 -310 1040 -290 {lab=vss}
 C {lab_pin.sym} 1040 -290 0 1 {name=l36 lab=vss}
-T {LVT, 14 um, sets the
+T {LVT, 18 um, sets the
 output's rising edge} 1060 -300 0 0 0.15 0.15 {}
 N 1040 -430 1040 -400 {lab=three_p}
 N 1040 -400 1040 -370 {lab=three_p}
@@ -209,22 +209,22 @@ C {lab_wire.sym} 1090 -400 0 0 {name=l37 lab=three_p}
 
 N 1380 -460 1380 -400 {lab=three_p}
 N 1380 -400 1380 -340 {lab=three_p}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -460 0 0 {name=M4pp L=0.15 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -460 0 0 {name=M4pp L=0.15 W=24 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1420 -510 1420 -490 {lab=vdd}
 C {lab_pin.sym} 1420 -510 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 1420 -460 0 1 {name=l56 lab=vdd}
-T {20 fF load, edges
-near 35 ps} 1440 -550 0 0 0.15 0.15 {}
+T {24 um, wide for matching
+into 20 fF} 1440 -550 0 0 0.15 0.15 {}
 N 1420 -430 1420 -400 {lab=out}
 N 1420 -400 1420 -370 {lab=out}
 N 1420 -400 1500 -400 {lab=out}
 N 1500 -400 1580 -400 {lab=out}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -340 0 0 {name=M4pn L=0.15 W=6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -340 0 0 {name=M4pn L=0.15 W=9 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -340 0 1 {name=l57 lab=vss}
 N 1420 -310 1420 -290 {lab=vss}
 C {lab_pin.sym} 1420 -290 0 1 {name=l58 lab=vss}
-T {20 fF load, edges
-near 35 ps} 1440 -280 0 0 0.15 0.15 {}
+T {LVT, 9 um, wide for
+matching into 20 fF} 1440 -280 0 0 0.15 0.15 {}
 C {capa.sym} 1500 -370 0 0 {name=C5 m=1 value=5f}
 C {lab_pin.sym} 1500 -340 0 1 {name=l59 lab=vss}
 T {wire load estimate} 1520 -380 0 0 0.15 0.15 {}
