@@ -29,12 +29,14 @@ mirror drains, driven from local inverters.
 
 The buffer takes one tank's clock through two resistor-loaded, AC-coupled NMOS
 gain stages to a self-biased limiting inverter and one driver into the PHY's
-20 fF (xschem/outbuf.sch). A large resistor holds each gate at its own
-stage's output level, so a threshold mismatch moves only the stage's bias and
-gain, and the next coupling capacitor stops it. The inn side ends at stage
-two, which loads one_n as its twin loads one_p, so that inp and inn see the
-same capacitance. The first three notes below concern the first cut, the
-six-inverter chain that this design replaced.
+20 fF (xschem/outbuf.sch). The gain stages are LVT NMOS of 7 and 20 um on 3.0
+and 1.3 kOhm, the limiting stage 36 um PMOS over 18 um LVT NMOS, and the
+driver 24 um PMOS over 9 um LVT NMOS. A large resistor holds each gate at its
+own stage's output level, so a threshold mismatch moves only the stage's bias
+and gain, and the next coupling capacitor stops it. The inn side ends at stage
+two, which loads one_n much as its twin loads one_p, so that inp and inn see
+nearly the same capacitance. The first three notes below concern the first
+cut, the six-inverter chain that this design replaced.
 
 **Tail in the first stage.** A tail mirrored from ibias under the self-biased
 first inverter moved its trip point away from the next stage's and gave a
@@ -102,7 +104,7 @@ sigma on five to eight samples (scratch copies), so it was set aside.
 of a quarter of the converter between the two converter outputs made a slow
 relaxation oscillator with their bias resistors at 0.2 V a side, and the
 output average wandered from 0.40 to 1.29 V over 20 ns (scratch deck, tt).
-The latch was removed there. The design kept below has none.
+The latch was removed there, and the chosen design has none.
 
 **Current of the resistor-loaded chain.** The resistor-loaded chain with
 both sides carried to a limiting stage of 28 and 14 um, a weak cross latch
@@ -119,7 +121,28 @@ With a 5 mV shift in series with one gate of the Q buffer of the two-sided
 chain, its edges moved 0.09 and 0.06 ps at the first stage, 0.09 and 0.11 ps
 at the second, 0.18 and 0.13 ps at the limiting stage and 0.14 and 0.16 ps at
 the driver (rising and falling, scratch copy of the pair bench, tt), so no
-single stage carries the skew.
+single stage carries the skew. A limiting stage of half the width on the inn
+side with the latch back, and a second stage of 16 um on 1.6 kOhm, gave 0.36
+and 0.31 ps at 6.76 mA (scratch copy, 14 samples), worse than the one-sided
+chain on the same samples.
+
+**Current moved to the edge-setting stages.** The inn side's second stage
+drives nothing, so its load went from 1.3 to 3.5 kOhm, and the current saved
+widened the limiting stage from 28 and 14 um to 36 and 18 um and the driver
+from 16 and 6 um to 24 and 9 um. Both buffers then draw 6.2 mA. On the same 16
+scratch samples the skew sigma fell from 0.26 to 0.25 ps on rising and from
+0.25 to 0.22 ps on falling edges. The lighter load on one_n leaves inn with a
+little less capacitance than inp, 9.35 against 9.36 fF at tt (scratch deck,
+differential drive at 4.8 GHz), alike in the I and Q buffers.
+
+**Wider loads made the skew worse (open).** A 1% change in one load resistor
+of the Q buffer moved its edges by 0.20 ps at the first load and 0.20 ps at
+the second (scratch copy of the pair bench, tt), and the kit gives those
+resistors 0.27% and 0.48% sigma with their heads. Loads and gate resistors of
+twice the width and length, at the same value, raised the skew sigma to 0.37
+and 0.29 ps on the same 16 scratch samples instead of lowering it. The cause,
+perhaps the resistors' larger capacitance at the gain stages, is not found,
+and the loads stay at their width.
 
 The options are listed in the table below (buffer pair bench at tt, 30
 mismatch samples, schematic, unless a scratch copy is named).
@@ -133,21 +156,27 @@ CML pairs, gate dividers, 8/4 converter     1.33        1.11        4.7-5.8     
 two-sided chain with latch and dummy        0.21        0.25        8.64        build/runs/pair_a_tt30
 two-sided, smaller second and limiting      0.36        0.32        7.31        scratch, 10 samples
 as above, smaller still                     0.34        0.46        6.68        scratch, 26 samples
-one-sided chain (the design)                0.34        0.33        6.52-6.55   build/runs/pair_final_tt30
+one-sided chain                             0.34        0.33        6.52-6.55   build/runs/pair_final_tt30
+as above, wider limiting stage and driver   0.33        0.31        6.09-6.11   build/runs/pair_final2_tt30
 ==========================================  ==========  ==========  ==========  ==============================
 
-At 0.2 V a side the design skewed 0.28 ps sigma on both edges at tt. The
-design was run at ss and ff on 10 samples each, as the table below shows
-(buffer pair bench, schematic).
+The last row is the design. At 0.2 V a side it skewed 0.27 ps sigma on
+rising and 0.25 ps on falling edges at tt. It was run at ss and ff on 10
+samples each, as the table below shows (buffer pair bench, schematic).
 
 ======  ==========  ==========  ==========  ==========  ========  ==============================
 Corner  Rising      Falling     Rising,     Falling,    Both      Run
         sigma, ps   sigma, ps   0.2 V       0.2 V       mA
 ======  ==========  ==========  ==========  ==========  ========  ==============================
-tt      0.34        0.33        0.28        0.28        6.54      build/runs/pair_final_tt30
-ss      0.45        0.41        0.35        0.40        5.43      build/runs/pair_final_ss10
-ff      0.27        0.27        0.21        0.20        8.02      build/runs/pair_final_ff10
+tt      0.33        0.31        0.27        0.25        6.10      build/runs/pair_final2_tt30
+ss      0.45        0.36        0.34        0.37        5.16      build/runs/pair_final2_ss10
+ff      0.27        0.26        0.21        0.19        7.38      build/runs/pair_final2_ff10
 ======  ==========  ==========  ==========  ==========  ========  ==============================
+
+The design misses the 0.3 ps aim at tt by 0.03 ps on rising and 0.01 ps on
+falling edges, and at ss reads 0.45 ps on rising edges. A sigma from 30
+samples is itself uncertain by about 13%, and one from 10 samples by about
+24%.
 
 The outbuf bench gives the figures below for the design (schematic). Its
 current is that of one buffer in its worst case, and its input capacitance
@@ -157,31 +186,32 @@ first cut.
 ==============  =========  =========  ===========  =========  ========  ======  ==============
 Corner          Low, V     High, V    Duty, %      Delay, ps  One, mA   Cin fF  Nodes, V
 ==============  =========  =========  ===========  =========  ========  ======  ==============
-tt              -0.061     1.905      46.0-53.0    118        3.21      9.34    -0.062 to 1.917
-ss              -0.052     1.800      47.6-53.2    142        2.57      8.94    -0.058 to 1.825
-ff              -0.057     1.990      46.3-52.9    91         4.03      9.71    -0.059 to 1.998
-tt, -40 C       -0.069     1.921      44.8-53.1    118        3.18      9.51    -0.072 to 1.932
-ss, -40 C       -0.090     1.837      42.8-52.8    147        2.56      9.30    -0.093 to 1.862
+tt              -0.054     1.909      44.4-53.0    124        3.08      9.39    -0.055 to 1.921
+ss              -0.047     1.801      45.8-53.2    147        2.51      8.96    -0.052 to 1.826
+ff              -0.050     2.002      45.2-53.4    95         3.78      9.77    -0.052 to 2.010
+tt, -40 C       -0.062     1.926      43.0-53.2    124        3.02      9.57    -0.065 to 1.938
+ss, -40 C       -0.086     1.845      40.5-52.9    154        2.49      9.34    -0.093 to 1.871
 ==============  =========  =========  ===========  =========  ========  ======  ==============
 
-The runs are build/runs/outbuf_final_tt, _ss, _ff, _tt_cold and _ss_cold. At
--40 C both outputs pass 10% and 90% of vdd in every case down to 0.2 V a
-side, at tt and at ss (row outbuf_cold_levels).
+The runs are build/runs/outbuf_final2_tt, _ss and _ff, the cold cases inside
+the first two. At -40 C both outputs pass 10% and 90% of vdd in every case
+down to 0.2 V a side, at tt and at ss (row outbuf_cold_levels).
 
 **Bias settles over 80 cycles (open).** The gate resistors of 31 to 129 kOhm
 with coupling capacitors of 0.13 to 0.39 pF settle in 6 to 17 ns, so the
 outbuf bench's short cases of 12 cycles read the duty before the bias
-settles. They read 46.0 to 47.0% at tt where the 84-cycle case reads 52.9%.
-The skew moves far less, by at most 0.075 ps between cycles 40 and 54 on the
+settles. They read 44.4 to 44.8% at tt where the 84-cycle case reads 53.0%.
+The skew moves far less, by at most 0.074 ps between cycles 40 and 54 on the
 pair bench (settle_ps at tt).
 
-**Overshoot at ff (open).** At ff the output reaches 2.00 V, past the 1.95 V
+**Overshoot at ff (open).** At ff the output reaches 2.01 V, past the 1.95 V
 limit on any node, through the gate-drain capacitance of the driver's fast
 input edge. The same coupling takes the output 0.06 V below vss at all three
 corners. With the present design the highest node is an output at every
-corner, 1.917 V at tt, 1.825 V at ss and 1.998 V at ff, and the lowest node
-reads -0.062 V at tt, -0.058 V at ss and -0.059 V at ff (outbuf bench,
-schematic). The first cut's six-inverter chain read 2.004 V at ff.
+corner, 1.921 V at tt, 1.826 V at ss and 2.010 V at ff, and the lowest node
+reads -0.055 V at tt, -0.052 V at ss and -0.052 V at ff (outbuf bench,
+schematic). The first cut's six-inverter chain read 2.004 V at ff, and this
+design's driver of 16 and 6 um read 1.998 V.
 
 **Dip below vss in any driven node (open).** A kit inverter of a 2 um PMOS and
 a 1 um NMOS into 5 fF at ff dips to -98 mV with 20 ps input edges, -20 mV
