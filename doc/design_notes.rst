@@ -140,9 +140,14 @@ of the Q buffer moved its edges by 0.20 ps at the first load and 0.20 ps at
 the second (scratch copy of the pair bench, tt), and the kit gives those
 resistors 0.27% and 0.48% sigma with their heads. Loads and gate resistors of
 twice the width and length, at the same value, raised the skew sigma to 0.37
-and 0.29 ps on the same 16 scratch samples instead of lowering it. The cause,
-perhaps the resistors' larger capacitance at the gain stages, is not found,
-and the loads stay at their width.
+and 0.29 ps on the same 16 scratch samples instead of lowering it. In the
+widened design the second load alone at twice the width left the skew at
+0.25 and 0.21 ps, and the first loads alone raised it from 0.25 to 0.29 ps on
+rising edges (16 scratch samples each). The cause, perhaps the resistors'
+larger capacitance at the gain stages, is not found, and the loads stay at
+their width. A limiting stage of 48 and 24 um with a driver of 32 and 12 um
+took 6.8 mA for 0.24 and 0.20 ps on the same samples, too little for the
+current, and a second stage of 30 um gave nothing.
 
 The options are listed in the table below (buffer pair bench at tt, 30
 mismatch samples, schematic, unless a scratch copy is named).
