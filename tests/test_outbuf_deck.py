@@ -31,6 +31,19 @@ def test_levels_take_the_worst_case_in_both_orders(tmp_path, level):
     assert figure(output, "vhigh_v") == pytest.approx(1.83 - 0.045, abs=2e-3)
 
 
+@pytest.mark.parametrize("vdd, drop, answer", [(1.8, 0, 1), (1.8, 0.2, 0), (1.71, 0.2, 1)])
+def test_levels_pass_against_the_supply_of_the_run(tmp_path, vdd, drop, answer):
+    # The high level reads 1.585 V with the drop, under 90% of 1.8 V and over 90% of 1.71 V.
+    output = run(tmp_path, [param("vdd", vdd), param("drop", drop)])
+    assert figure(output, "levels_ok") == answer
+
+
+def test_high_low_level_fails_the_levels(tmp_path):
+    # A low level of 0.87 V at the lowest common mode must fail.
+    output = run(tmp_path, [param("level", 2.0)])
+    assert figure(output, "levels_ok") == 0
+
+
 # ------------------------------------------------------------ duty, skew ---
 
 @pytest.mark.parametrize("duty_i, duty_q", [(0.45, 0.52), (0.52, 0.45)])
@@ -44,6 +57,13 @@ def test_duty_of_both_outputs_in_both_orders(tmp_path, duty_i, duty_q):
 def test_skew_keeps_the_largest_with_its_sign(tmp_path, skew, answer):
     output = run(tmp_path, [param("skew", skew)])
     assert figure(output, "skew_ps") == pytest.approx(answer, abs=0.3)
+
+
+@pytest.mark.parametrize("skew, answer", [("1p", 1), ("2p", 2), ("-1p", -1)])
+def test_nominal_skew_reads_the_nominal_case_alone(tmp_path, skew, answer):
+    output = run(tmp_path, [param("skew", skew), param("skew_freq", "4p")])
+    # Every other case lags 3.2 to 10 ps more or less than the nominal one.
+    assert figure(output, "skew_nominal_ps") == pytest.approx(answer, abs=0.05)
 
 
 # ------------------------------------------------- delay, current, input ---
@@ -73,12 +93,12 @@ def test_node_range_in_both_orders(tmp_path, i_peak, q_peak, i_dip, q_dip):
 def test_missing_output_prints_no_figures(tmp_path):
     output = run(tmp_path, drop=["vclkq"])
     assert figure(output, "failed") == 1
-    for name in ("vlow_v", "duty_min_pct", "skew_ps", "node_high_v"):
+    for name in ("vlow_v", "duty_min_pct", "skew_ps", "skew_nominal_ps", "node_high_v"):
         assert not re.search(rf"^{name}\s*=", output, flags=re.M)
 
 
 def test_missing_inner_node_prints_no_range(tmp_path):
-    output = run(tmp_path, drop=["xdummy"])
+    output = run(tmp_path, drop=["xtwo_n"])
     assert figure(output, "failed") == 0
     assert not re.search(r"^node_high_v\s*=", output, flags=re.M)
     assert not re.search(r"^node_low_v\s*=", output, flags=re.M)
@@ -88,5 +108,5 @@ def test_garbled_check_signal_prints_no_figures(tmp_path):
     # A check signal of 45% duty in place of 40% must stop every figure.
     output = run(tmp_path, swap=[("{0.4/f0-10p} {1/f0})\nvrq", "{0.45/f0-10p} {1/f0})\nvrq")])
     assert figure(output, "measure_ok") == 0
-    for name in ("vlow_v", "duty_min_pct", "node_high_v", "node_low_v"):
+    for name in ("vlow_v", "duty_min_pct", "skew_nominal_ps", "node_high_v", "node_low_v"):
         assert not re.search(rf"^{name}\s*=", output, flags=re.M)
