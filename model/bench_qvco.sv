@@ -53,6 +53,14 @@ module bench_qvco;
     $finish;
   end
 
+  // order at +early_s after the start, for a reversed start that decays
+  initial
+    if ($test$plusargs("early_s=")) begin
+      #1000;
+      #(plusarg("early_s", 0.0) / PS);
+      $display("early wanted %0d frequency %.12e", wanted, frequency);
+    end
+
   // feedback rate from its edges after start-up
   always @(posedge fb)
     if ($realtime * PS > 0.5e-6) begin

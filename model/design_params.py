@@ -111,7 +111,7 @@ def corner_set(corner):
                  "current_a": current, "amplitude_v": amplitude,
                  "tuning": {"code": lock_code, "vctrl_v": list(volts), "f_hz": list(tuned)},
                  "ratios": ratios, "isf": isf, "reversed_offset_hz": 138e6,
-                 "startup_s": 0.1e-6, "drift": drift},
+                 "reversed_decay_s": None, "startup_s": 0.1e-6, "drift": drift},
         "divider": {"max_input_hz": {"tt": 6.42e9, "ss": 5.64e9, "ff": 6.42e9}[corner],
                     "delay_s": 0.3e-9},
         "pfd": {"reset_pulse_s": 0.25e-9, "dead_zone_s": 0.05e-9},

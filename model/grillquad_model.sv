@@ -39,6 +39,8 @@ module grillquad_model (
   //   reversed_starts  starts that come up in the reversed order, default 0
   //   temperature      deg C for the drift coefficient, default the corner's
   //   coupling         W2/W1, default the design's
+  //   startup_s        oscillator start-up time, plusarg only, default the
+  //                    parameters'
   //
   // Start-up plusargs: +running starts with the bias valid and the
   // oscillator steady, +vctrl_start=V presets the filter nodes and

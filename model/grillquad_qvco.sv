@@ -27,7 +27,8 @@ module grillquad_qvco (
   //
   // The coupling moves the current's phase by atan m - atan m0 and the
   // frequency with it by kf, and the reversed order runs lower by the
-  // measured offset, scaled by atan m / atan m0:
+  // measured offset, scaled by atan m / atan m0, where the reversed order
+  // holds (a decaying one runs at the wanted order's frequency):
   //
   //   f = f_tank (1 + kf (atan m - atan m0)) (1 + detune) (1 + d1 (T - T0) + d2 (T - T0)^2)
   //
@@ -48,7 +49,7 @@ module grillquad_qvco (
   logic   subset;
 
   real design_coupling, kf, ki, ka, drift_per_c, drift_per_c2, temp_c;
-  real reversed_offset_hz, startup_s;
+  real reversed_offset_hz, reversed_decay_s, startup_s;
   bit  reversed_holds;
   real isf_coupling, isf_code, isf_gamma_rms, isf_qmax_c;
 
@@ -60,6 +61,7 @@ module grillquad_qvco (
 
   integer starts  = 0;
   integer started = 0;
+  integer decayed = 0;
   integer rises   = 0;
   logic   steady  = 1'b0;
   logic   clocks  = 1'b0;
@@ -83,7 +85,8 @@ module grillquad_qvco (
       drift_per_c2       = param("qvco_drift_per_c2");
       reversed_offset_hz = param("qvco_reversed_offset_hz");
       reversed_holds     = param("qvco_reversed_holds") != 0.0;
-      startup_s          = param("qvco_startup_s");
+      reversed_decay_s   = param("qvco_reversed_decay_s");
+      startup_s          = plusarg("startup_s", param("qvco_startup_s"));
       isf_coupling       = param("qvco_isf_coupling");
       isf_code           = param("qvco_isf_code");
       isf_gamma_rms      = param("qvco_isf_gamma_rms");
@@ -210,7 +213,9 @@ module grillquad_qvco (
 
   // The first reversed_starts starts come up in the reversed order. A start
   // is a rise of on, while starts counts every change so that a start cut
-  // short by a fall is dropped.
+  // short by a fall is dropped. Where the measured oscillator holds no
+  // reversed order, a reversed start turns to the wanted order after the
+  // measured decay, unless on has changed since.
   always @(on) begin
     starts = starts + 1;
     if (on === 1'b1)
@@ -230,8 +235,14 @@ module grillquad_qvco (
     if (started == starts && on === 1'b1) begin
       wanted = rises > reversed_starts;
       if (!wanted && !reversed_holds)
-        $fatal(1, "model: the measured oscillator holds no reversed order to start in");
+        decayed <= #(reversed_decay_s / PS) starts;
       steady = 1'b1;
+      evaluate();
+    end
+
+  always @(decayed)
+    if (decayed == starts && on === 1'b1) begin
+      wanted = 1'b1;
       evaluate();
     end
 

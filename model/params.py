@@ -31,6 +31,9 @@ Hz, currents in A, voltages in V, resistances in Ohm and capacitances in F.
     qvco.reversed_offset_hz  wanted-order frequency less the reversed one,
                              or null where a kicked reversed start does
                              not hold
+    qvco.reversed_decay_s    time from the kick of a reversed start to the
+                             wanted order, or null where the reversed
+                             order holds; exactly one of the two is null
     qvco.startup_s    time from en_vco to a steady oscillation
     qvco.drift        optional {code, vctrl_v, temp_c [...], f_hz [...]},
                       frequency at a fixed code and control voltage over
@@ -262,6 +265,11 @@ def qvco(raw):
     result["startup_s"] = number(field(raw, "startup_s", "qvco.startup_s"), "qvco.startup_s")
     offset = field(raw, "reversed_offset_hz", "qvco.reversed_offset_hz")
     result["reversed_offset_hz"] = None if offset is None else number(offset, "qvco.reversed_offset_hz")
+    decay = field(raw, "reversed_decay_s", "qvco.reversed_decay_s")
+    result["reversed_decay_s"] = None if decay is None else number(decay, "qvco.reversed_decay_s")
+    if (offset is None) == (decay is None):
+        raise ParamsError("qvco needs either reversed_offset_hz or reversed_decay_s, "
+                          "the other null")
 
     result["tuning"] = tuning_curve(raw, None, low, high, minimum=4)
 
@@ -521,6 +529,7 @@ def write_text(params, path):
         ("qvco_vctrl_high_v",     q["vctrl_v"][1]),
         ("qvco_reversed_holds",   int(q["reversed_offset_hz"] is not None)),
         ("qvco_reversed_offset_hz", q["reversed_offset_hz"] or 0.0),
+        ("qvco_reversed_decay_s", q["reversed_decay_s"] or 0.0),
         ("qvco_startup_s",        q["startup_s"]),
         ("qvco_kf",               tank["kf"]),
         ("qvco_ki",               tank["ki"]),

@@ -276,16 +276,79 @@ def test_vco_reversed_start_and_detune(tmp_path):
     assert frequency == pytest.approx(f * (1 + (math.atan(0.38) - math.atan(0.126)) / 22), rel=1e-4)
 
 
-def test_vco_without_a_reversed_order_refuses_a_reversed_start(tmp_path):
-    loaded = typical()
+def early_order(tmp_path, loaded, arguments):
+    compiled = run.compile(tmp_path, "qvco")
+    lines, _ = run.simulate(compiled, loaded, tmp_path, arguments, "qvco")
+    found = [line.split() for line in lines if line.startswith("early")]
+    assert len(found) == 1
+    return int(found[0][2]), float(found[0][4])
+
+
+def decaying(loaded, decay_s):
     loaded["qvco"]["reversed_offset_hz"] = None
+    loaded["qvco"]["reversed_decay_s"] = decay_s
+    return loaded
+
+
+def test_vco_without_a_reversed_order_decays_to_the_wanted_one(tmp_path):
+    loaded = decaying(typical(), 20e-9)
     tuning = loaded["qvco"]["tuning"]
-    base = [f"+vctrl={tuning['vctrl_v'][7]}", f"+band={tuning['code']}"]
+    base = [f"+vctrl={tuning['vctrl_v'][7]}", f"+band={tuning['code']}", "+reversed_starts=1"]
+    startup = loaded["qvco"]["startup_s"]
+
+    # reversed at the wanted frequency while the decay lasts
+    wanted, frequency = early_order(tmp_path, loaded, base + [f"+early_s={startup + 10e-9}"])
+    assert wanted == 0
+    assert frequency == pytest.approx(tuning["f_hz"][7], rel=1e-9)
+
+    # wanted after it, and not twice as late
+    wanted, _ = early_order(tmp_path, loaded, base + [f"+early_s={startup + 30e-9}"])
+    assert wanted == 1
     frequency, wanted, _ = oscillator(tmp_path, loaded, base)
     assert wanted == 1 and frequency == pytest.approx(tuning["f_hz"][7], rel=1e-9)
-    with pytest.raises(run.RunError):
-        oscillator(tmp_path, loaded, base + ["+reversed_starts=1"])
-    assert "no reversed order" in (tmp_path / "qvco.log").read_text()
+
+
+def test_vco_holding_the_reversed_order_stays_reversed(tmp_path):
+    loaded = typical()
+    tuning = loaded["qvco"]["tuning"]
+    base = [f"+vctrl={tuning['vctrl_v'][7]}", f"+band={tuning['code']}", "+reversed_starts=1"]
+    wanted, _ = early_order(tmp_path, loaded, base + [f"+early_s={loaded['qvco']['startup_s'] + 30e-9}"])
+    assert wanted == 0
+
+
+def test_vco_startup_time_from_its_plusarg(tmp_path):
+    loaded = typical()
+    tuning = loaded["qvco"]["tuning"]
+    base = [f"+vctrl={tuning['vctrl_v'][7]}", f"+band={tuning['code']}", "+startup_s=0.6e-6"]
+    _, frequency = early_order(tmp_path, loaded, base + ["+early_s=0.55e-6"])
+    assert frequency == 0.0
+    _, frequency = early_order(tmp_path, loaded, base + ["+early_s=0.65e-6"])
+    assert frequency == pytest.approx(tuning["f_hz"][7], rel=1e-9)
+
+
+@pytest.mark.parametrize("offset, decay", [(None, None), (138e6, 5e-9)])
+def test_params_need_exactly_one_reversed_figure(tmp_path, offset, decay):
+    raw = json.load(open(TYPICAL))
+    raw["qvco"]["reversed_offset_hz"] = offset
+    raw["qvco"]["reversed_decay_s"] = decay
+    with pytest.raises(params.ParamsError, match="reversed"):
+        params.load(written(tmp_path, raw))
+
+
+@pytest.mark.parametrize("value", ["5n", -5e-9, 0.0, float("nan")])
+def test_params_garbled_reversed_decay_fails(tmp_path, value):
+    raw = json.load(open(TYPICAL))
+    raw["qvco"]["reversed_offset_hz"] = None
+    raw["qvco"]["reversed_decay_s"] = value
+    with pytest.raises(params.ParamsError):
+        params.load(written(tmp_path, raw))
+
+
+def test_params_missing_reversed_decay_fails(tmp_path):
+    raw = json.load(open(TYPICAL))
+    del raw["qvco"]["reversed_decay_s"]
+    with pytest.raises(params.ParamsError, match="missing key qvco.reversed_decay_s"):
+        params.load(written(tmp_path, raw))
 
 
 @pytest.mark.parametrize("step", [200e-12, -150e-12])
