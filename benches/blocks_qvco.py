@@ -45,6 +45,7 @@ RATIO_VCTRL = 0.9
 REVERSE_KICK_AT = 0.47
 REVERSE_CHARGE  = 200e-15
 REVERSE_WIDTH   = 10e-12
+SETTLED_ORDER   = 5
 
 # ISF kicks, differential charge into the I tank, trap at 100 steps a cycle
 # The run takes 100 steps a cycle and not the 200 usual for jitter, because
@@ -716,6 +717,37 @@ def order_of(waves, prefix, start, stop):
     return float(np.mean(lags)), 1 / period
 
 
+def reversed_decay(waves, prefix, kick, stop):
+    """Time from the kick of a reversed start to the wanted order for good.
+
+    Each I cycle reads the lag of its one Q rising crossing, and a cycle with
+    none or two counts as out of order. The start must run reversed (Q 180 to
+    360 degrees behind I) in some cycle and end with SETTLED_ORDER cycles at
+    45 to 135 degrees, and the decay ends at the first of those wanted cycles
+    that no other cycle follows.
+    """
+    time = waves["time"]
+    inphase = waves[f"v({prefix}i_p)"] - waves[f"v({prefix}i_n)"]
+    quadrature = waves[f"v({prefix}q_p)"] - waves[f"v({prefix}q_n)"]
+    inside = (time >= kick) & (time <= stop)
+    first = readout.crossings(time[inside], inphase[inside], 0.0)
+    second = readout.crossings(time[inside], quadrature[inside], 0.0)
+    if first.size < SETTLED_ORDER + 2:
+        raise MeasureError(f"too few crossings of {prefix}I after the reversed kick")
+    lags = []
+    for begin, end in zip(first[:-1], first[1:]):
+        found = second[(second > begin) & (second <= end)]
+        lags.append((found[0] - begin) / (end - begin) * 360 if found.size == 1 else -1.0)
+    lags = np.array(lags)
+    wanted = (lags > 45) & (lags < 135)
+    if not np.any((lags > 180) & (lags < 360)):
+        raise MeasureError("the kicked start never ran in the reversed order")
+    if not np.all(wanted[-SETTLED_ORDER:]):
+        raise MeasureError("the reversed start did not settle in the wanted order")
+    last_out = int(np.nonzero(~wanted)[0][-1])
+    return float(first[last_out + 1] - kick)
+
+
 # ------------------------------------------------------------------ ISF ---
 
 def core_copy():
@@ -1003,10 +1035,13 @@ def measure(folder, vdd, corner):
     lag, reversed_frequency = order_of(ratio_waves, "rev_", end - COUNT, end)
     # A strong coupling pulls a kicked reversed start back to the wanted
     # order, and then the oscillator has no reversed order to measure.
+    # The decay is read from the same run, so it needs no transient of its own.
     if 45 < lag < 135:
         reversed_offset = None
+        decay = reversed_decay(ratio_waves, "rev_", REVERSE_KICK_AT / TARGET_HZ, end)
     elif 180 < lag < 360:
         reversed_offset = TARGET_HZ - reversed_frequency
+        decay = None
     else:
         raise MeasureError(f"the reversed start came up with Q {lag:.1f} degrees behind I")
 
@@ -1049,6 +1084,7 @@ def measure(folder, vdd, corner):
                         "kick_c": KICK_CHARGE, "frequency_hz": core_frequency},
         "startup_s":   startup,
         "reversed_offset_hz": reversed_offset,
+        "reversed_decay_s":   decay,
         "reversed_lag_deg":   lag,
     }
     noise_raw = {"vco": {

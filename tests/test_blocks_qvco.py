@@ -311,6 +311,42 @@ def test_order_of_quadrature_in_both_orders():
         assert frequency == pytest.approx(4.8e9, rel=1e-4)
 
 
+def turning_start(switch, stop=6e-9, frequency=4.8e9, first=270.0, second=90.0, q=True):
+    """I and Q tanks, Q behind I by first until switch and by second after."""
+    time = np.arange(0, stop, 1 / (frequency * 50))
+    lag = np.where(time < switch, first, second) * np.pi / 180
+    inphase = np.sin(2 * np.pi * frequency * time)
+    quadrature = np.sin(2 * np.pi * frequency * time - lag) if q else 0 * time
+    return {"time": time, "v(rev_i_p)": inphase / 2, "v(rev_i_n)": -inphase / 2,
+            "v(rev_q_p)": quadrature / 2, "v(rev_q_n)": 0 * time}
+
+
+@pytest.mark.parametrize("switch", [1.0e-9, 2.0e-9])
+def test_reversed_decay_of_a_start_that_turns(switch):
+    kick = 0.1e-9
+    decay = blocks_qvco.reversed_decay(turning_start(switch), "rev_", kick, 5.9e-9)
+    assert decay == pytest.approx(switch - kick, abs=1 / 4.8e9)
+
+
+def test_reversed_decay_needs_a_reversed_cycle():
+    with pytest.raises(MeasureError, match="never ran in the reversed order"):
+        blocks_qvco.reversed_decay(turning_start(0.0), "rev_", 0.1e-9, 5.9e-9)
+
+
+def test_reversed_decay_needs_a_settled_wanted_order():
+    with pytest.raises(MeasureError, match="did not settle"):
+        blocks_qvco.reversed_decay(turning_start(5.5e-9), "rev_", 0.1e-9, 5.9e-9)
+    with pytest.raises(MeasureError, match="did not settle"):
+        blocks_qvco.reversed_decay(turning_start(1e-9, second=170.0), "rev_", 0.1e-9, 5.9e-9)
+
+
+def test_reversed_decay_without_q_or_cycles_fails():
+    with pytest.raises(MeasureError):
+        blocks_qvco.reversed_decay(turning_start(1e-9, q=False), "rev_", 0.1e-9, 5.9e-9)
+    with pytest.raises(MeasureError, match="too few crossings"):
+        blocks_qvco.reversed_decay(turning_start(1e-9), "rev_", 0.1e-9, 0.9e-9)
+
+
 def test_settled_frequency_of_an_exponential_approach():
     final, tau = 4.8e9, 1.5e-9
     time = np.linspace(0, 2.7e-9, 270001)
