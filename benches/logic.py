@@ -27,6 +27,7 @@ LOGIC_CASES = [
     ("reversed_1",     "tt", "reversed_1",     ["+reversed_starts=1"]),
     ("reversed_3",     "tt", "reversed_3",     ["+reversed_starts=3"]),
     ("reversed_4",     "tt", "reversed_4",     ["+reversed_starts=4"]),
+    ("slow_start",     "tt", "slow_start",     ["+startup_s=2e-6"]),
     ("reset_search",   "tt", "reset_search",   []),
     ("control",        "tt", "control",        []),
 ]

@@ -132,6 +132,7 @@ module grillquad_ctrl (
     .restart        (restart),
     .lol_clear      (lol_clear),
     .order_ok       (order_sync),
+    .count          (count),
     .ref_lost       (ref_lost_clk),
     .search_done    (search_done),
     .search_failed  (search_failed),

@@ -580,6 +580,28 @@ module tb_logic;
     end
   endtask
 
+  // Oscillator that takes 2 us to start, where the sequencer reads the order
+  // at 0.5 us. It must wait for the tap and lock on its first start.
+  task automatic slow_start_case();
+    bit         ok;
+    real        enabled;
+    real        searched;
+    logic [7:0] data;
+    reset_logic();
+    @(posedge en_vco);
+    enabled = $realtime;
+    @(posedge dut.search_run);
+    searched = $realtime;
+    $display("slow start searched %0.3f us after en_vco rose", (searched - enabled) / 1e3);
+    check("order_read_after_start", searched - enabled > 2.0e3);
+    wait_locked(LOCK_LIMIT, ok);
+    check("locks", ok);
+    check("starts", vco_starts == 1);
+    check("no_cal_fail", cal_fail === 1'b0);
+    read_register(STATUS, data);
+    check("no_order_fail", data[3:2] === 2'b00 && data[0] === 1'b1);
+  endtask
+
   task automatic reset_search_case();
     bit done;
     reset_logic();
@@ -629,6 +651,8 @@ module tb_logic;
       reversed_case(3);
     else if (case_name == "reversed_4")
       reversed_case(4);
+    else if (case_name == "slow_start")
+      slow_start_case();
     else if (case_name == "control")
       control_case();
     else if (case_name == "reset_search")
