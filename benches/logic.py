@@ -28,6 +28,7 @@ LOGIC_CASES = [
     ("reversed_3",     "tt", "reversed_3",     ["+reversed_starts=3"]),
     ("reversed_4",     "tt", "reversed_4",     ["+reversed_starts=4"]),
     ("slow_start",     "tt", "slow_start",     ["+startup_s=2e-6"]),
+    ("no_start",       "tt", "no_start",       ["+startup_s=20e-6"]),
     ("reset_search",   "tt", "reset_search",   []),
     ("control",        "tt", "control",        []),
 ]

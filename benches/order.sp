@@ -39,14 +39,21 @@ cclki   clk_i     0  20f
 cclkq   clk_q     0  20f
 corder  order_ok  0  5f
 
-* reversed start
-* The oscillator starts from its balanced operating point with en_vco high,
-* and five cycles of differential current near the reversed mode's
-* frequency, Q a quarter cycle ahead of I, set it going in the reversed order.
-bkickip 0   i_p i = time < 1.087n ? 1m*sin(2*pi*4.6e9*time) : 0
-bkickin i_n 0   i = time < 1.087n ? 1m*sin(2*pi*4.6e9*time) : 0
-bkickqp 0   q_p i = time < 1.087n ? 1m*cos(2*pi*4.6e9*time) : 0
-bkickqn q_n 0   i = time < 1.087n ? 1m*cos(2*pi*4.6e9*time) : 0
+* reversed order held by injection
+* At W2/W1 = 0.4 the reversed order decays to the wanted one within a few
+* cycles, so the bench holds it. Each tank node takes 3 mA of differential
+* current at 4.6 GHz, Q a quarter cycle ahead of I, under an envelope that the
+* control section ramps in over 1 ns and cuts when en_vco falls.
+vhold   hold 0 pwl(0 0 1 0)
+bholdip 0   i_p i = 3m*v(hold)*sin(2*pi*4.6e9*time)
+bholdin i_n 0   i = 3m*v(hold)*sin(2*pi*4.6e9*time)
+bholdqp 0   q_p i = 3m*v(hold)*cos(2*pi*4.6e9*time)
+bholdqn q_n 0   i = 3m*v(hold)*cos(2*pi*4.6e9*time)
+
+* balanced start on both tanks
+* A nodeset on one tank alone gave the extracted bank a spurious operating
+* point at ss, so all four tank nodes start near their common mode.
+.nodeset v(i_p)=1.0 v(i_n)=1.0 v(q_p)=1.0 v(q_n)=1.0
 
 * tank noise at the restart
 * A noiseless restart would stay at the balanced point, so each tank node
@@ -71,19 +78,24 @@ save v(i_p) v(i_n) v(q_p) v(q_n) v(order_ok) v(en_vco) v(ivco) i(vsupply)
 * oscillator bias has fallen below the start-up kick's threshold, so the
 * restart runs the same turn-on sequence, only sooner. The bias falls slowly,
 * and at ss and -40 C the kick is armed again only about 30 ns after en_vco
-* falls. There the restart reaches full swing about 8 ns after en_vco rises,
-* so the last window ends 20 ns after the restart. The restart sits 2 ps off
-* the 4 ps grid, because a restart at 45.2 ns took a step of 5e-24 s and
-* stalled the run.
-let t_drop    = 5.2n
-let t_off     = 40.002n
-let t_settle  = 20n
-let window    = 1n
-let noise_rms = 1.5u
-let noise_gap = 25p
-let noise_n   = 240
-let t_restart = t_drop + t_off
-let t_stop    = t_restart + t_settle
+* falls. The lagged gain cell grows slowly at ss, so the last window ends
+* 384 cycles after the restart. Hold, settling and windows are counted in
+* cycles. The restart sits 2 ps off the 4 ps grid, because a restart at
+* 45.2 ns took a step of 5e-24 s and stalled the run.
+let f_hold        = 4.6e9
+let f_wanted      = 4.8e9
+let hold_cycles   = 24
+let settle_cycles = 384
+let window_cycles = 5
+let t_drop        = hold_cycles/f_hold
+let t_off         = 40.002n
+let t_settle      = settle_cycles/f_wanted
+let window        = window_cycles/f_wanted
+let noise_rms     = 1.5u
+let noise_gap     = 25p
+let noise_n       = 240
+let t_restart     = t_drop + t_off
+let t_stop        = t_restart + t_settle
 let vsup      = @vdig[dc]
 let failed    = 0
 
@@ -91,6 +103,10 @@ let failed    = 0
 let t_fall = t_drop + 50p
 let t_rise = t_restart + 50p
 alter @vens[pwl] = [ 0 $&vsup $&t_drop $&vsup $&t_fall 0 $&t_restart 0 $&t_rise $&vsup ]
+
+* injection on from the start, off as en_vco falls
+let t_full = 1n
+alter @vhold[pwl] = [ 0 0 $&t_full 1 $&t_drop 1 $&t_fall 0 ]
 
 * seeded tank noise from the restart
 * The run's seed option seeds sgauss, so each sample draws its own noise.
@@ -168,6 +184,10 @@ meas tran low_i min vd from=$&t_begin to=$&t_restart
 meas tran high_q max vq from=$&t_begin to=$&t_restart
 meas tran low_q min vq from=$&t_begin to=$&t_restart
 
+* restart time, to the first 0.3 V of I swing
+let t_grown = -1
+meas tran t_grown when vd=0.3 rise=1 from=$&t_restart to=$&t_stop
+
 * oscillator bias left at the restart
 let bias_left = -10
 meas tran bias_left find v(ivco) at=$&t_restart
@@ -202,7 +222,7 @@ if failed = 0
   if abs(restart_lag - 90) <= 20
     let is_wanted = 1
   end
-  if was_reversed = 1 & is_wanted = 1 & reversed_level < 0.1 & restart_level > 0.9
+  if was_reversed = 1 & is_wanted = 1 & swings[0] > 0.3 & reversed_level < 0.1 & restart_level > 0.9
     let detect = 1
   end
   if is_wanted = 1 & left < 1m & swings[1] > 0.3
@@ -211,6 +231,7 @@ if failed = 0
   let left_mv = left*1e3
   let reversed_ghz = freqs[0]/1e9
   let restart_ghz = freqs[1]/1e9
+  let reversed_swing = swings[0]
   let restart_swing = swings[1]
   echo "reversed_lag_deg = $&reversed_lag"
   echo "restart_lag_deg = $&restart_lag"
@@ -218,8 +239,15 @@ if failed = 0
   echo "restart_order_ok_level = $&restart_level"
   echo "reversed_ghz = $&reversed_ghz"
   echo "restart_ghz = $&restart_ghz"
+  echo "reversed_swing_v = $&reversed_swing"
   echo "restart_swing_v = $&restart_swing"
   echo "tank_left_mv = $&left_mv"
+  if t_grown > t_restart
+    let restart_ns = (t_grown - t_restart)*1e9
+    echo "restart_ns = $&restart_ns"
+  else
+    echo "error: no 0.3 V of I swing after the restart"
+  end
   echo "bias_left_v = $&bias_left"
   echo "order_detect_ok = $&detect"
   echo "order_start_ok = $&start"

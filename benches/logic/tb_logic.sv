@@ -602,6 +602,18 @@ module tb_logic;
     check("no_order_fail", data[3:2] === 2'b00 && data[0] === 1'b1);
   endtask
 
+  // Oscillator that never starts inside the sequencer's 8 us limit
+  task automatic no_start_case();
+    logic [7:0] data;
+    reset_logic();
+    wait_reference(1500);
+    check("cal_fail", cal_fail === 1'b1);
+    check("starts", vco_starts == 1);
+    read_register(STATUS, data);
+    check("no_order_fail", data[3:2] === 2'b01);
+    check("never_searched", search_starts == 0);
+  endtask
+
   task automatic reset_search_case();
     bit done;
     reset_logic();
@@ -653,6 +665,8 @@ module tb_logic;
       reversed_case(4);
     else if (case_name == "slow_start")
       slow_start_case();
+    else if (case_name == "no_start")
+      no_start_case();
     else if (case_name == "control")
       control_case();
     else if (case_name == "reset_search")

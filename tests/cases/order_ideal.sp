@@ -4,7 +4,6 @@
 * ----------------------------------------------------------------------------
 
 * schedule of the bench, replaced by the test
-.param t_drop    = 6.2n
 .param t_restart = 30.2n
 
 * waveforms, replaced by the test
@@ -27,6 +26,12 @@ cens    en_vco 0 1f
 rivco   vdd ivco 1k
 civco   ivco 0 1p
 
+* injection envelope the measurement sets
+* The first start holds its swing only while the injection is on, as the
+* QVCO at W2/W1 = 0.4 holds the reversed order.
+vhold   hold 0 pwl(0 0 1 0)
+rhold   hold 0 1k
+
 * noise sources the measurement fills in, each into its own load
 inoiseip 0 noise_ip pwl(0 0 1 0)
 inoisein 0 noise_in pwl(0 0 1 0)
@@ -41,7 +46,7 @@ rnoiseqn noise_qn 0 1
 * The tanks stay at the left swing until wake_delay after en_vco rises again.
 .param t_wake = {t_restart + wake_delay}
 bphase phase 0 v = time < t_wake ? f_first*time : f_first*t_wake + f_second*(time - t_wake)
-benv   envelope 0 v = time < t_drop ? swing : (time < t_wake ? left/2 : swing)
+benv   envelope 0 v = time < t_wake ? (v(hold) > 0.5 ? swing : left/2) : swing
 blag   lag 0 v = time < t_wake ? lag_first : lag_second
 
 * tanks, Q behind I by the lag
