@@ -246,7 +246,7 @@ if failed = 0
     let restart_ns = (t_grown - t_restart)*1e9
     echo "restart_ns = $&restart_ns"
   else
-    echo "error: no 0.3 V of I swing after the restart"
+    echo "restart reached no 0.3 V of I swing"
   end
   echo "bias_left_v = $&bias_left"
   echo "order_detect_ok = $&detect"
