@@ -185,8 +185,14 @@ meas tran high_q max vq from=$&t_begin to=$&t_restart
 meas tran low_q min vq from=$&t_begin to=$&t_restart
 
 * restart time, to the first 0.3 V of I swing
+* The time is measured only where the swing gets there, because a failed
+* measure would void the run's other figures.
+let grown_top = -10
 let t_grown = -1
-meas tran t_grown when vd=0.3 rise=1 from=$&t_restart to=$&t_stop
+meas tran grown_top max vd from=$&t_restart to=$&t_stop
+if grown_top >= 0.3
+  meas tran t_grown when vd=0.3 rise=1 from=$&t_restart to=$&t_stop
+end
 
 * oscillator bias left at the restart
 let bias_left = -10
