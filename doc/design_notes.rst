@@ -322,8 +322,8 @@ When the oscillator bias passes 0.72 V it pulls a step of about 0.25 mA from
 i_p, and one inverter later (45 ps at tt, 63 ps at ss and 31 ps at ff) it
 pushes a matched step into q_n, which rings the tanks with Q behind I. Each
 tank node carries one NMOS and one PMOS drain of the cell, so I and Q stay
-loaded alike. The order bench kicks the oscillator into the reversed order,
-drops en_vco and restarts it in the wanted order at every corner.
+loaded alike. The order bench holds the oscillator in the reversed order by
+injection, drops en_vco and restarts it, as the notes below describe.
 
 **Oscillator bias slow to fall (open).** The bias cell has no pull-down on
 ivco, so after en_vco falls only the gain cells' diodes discharge it, to
@@ -360,6 +360,50 @@ order_ok.
 number of 4 ps steps took a last step of 5e-24 s and stalled on a PNP of the
 varactor bias. The run now ends 2 ps past its last window. A restart at
 45.2 ns stalled the same way, so the restart too sits 2 ps off the grid.
+
+**Reversed order held by injection.** At W2/W1 = 0.4 a kicked reversed start
+comes back to the wanted order within a few cycles, so the order bench holds
+it. Each tank node takes 3 mA of differential current at 4.6 GHz, Q a quarter
+cycle ahead of I, from the operating point for 24 cycles of the injection,
+ramped in over 1 ns and cut as en_vco falls. All four tank nodes carry a
+nodeset at 1.0 V, because an initial condition on one tank alone gave a
+spurious operating point at ss (R36). The restart is read 384 cycles of
+4.8 GHz after en_vco rises, and the bench prints the time from the restart
+to the first 0.3 V of I swing. The detection row now also needs 0.3 V of held
+swing in its window, so a hold that ends early fails it. The bench read the
+following on the extracted gm_cell and cap_bank (order bench).
+
+======  =====  =====  ======  =======  =======  =======  =======  ======  =====  ======================  ====
+corner  held   held   held    restart  restart  restart  restart  detect  start  run                     CPU
+        lag    GHz    swing   lag      GHz      swing    ns                                              min
+        deg           V       deg               V
+======  =====  =====  ======  =======  =======  =======  =======  ======  =====  ======================  ====
+tt      270.0  4.601  1.188   89.9     4.841    0.681    10.1     1       1      build/runs/order_tt     9.8
+ss      270.0  4.600  1.179   90.0     4.733    0.0003   none     0       0      build/runs/order_ss     9.5
+ff      270.0  4.602  1.171   90.1     4.957    0.942    6.0      1       1      build/runs/order_ff     10.3
+======  =====  =====  ======  =======  =======  =======  =======  ======  =====  ======================  ====
+
+While held, order_ok averaged below 1e-7 of vdd at every corner, and after the
+restart 1.00 of vdd at tt and ff and 0.0008 at ss. The tanks had fallen to
+4 nV or less by the restart. The restart took 49 cycles at tt and 30 at ff
+to reach 0.3 V. The tt and ff runs were made before the bench
+measured the restart time only where the swing reaches 0.3 V, a change that
+alters nothing where it does.
+
+**No start from rest at ss with the lagged cell (open).** At ss the restart
+never grows. In a copy of the order bench at ss the I swing peaked at 1.0 mV
+5 to 10 ns after en_vco rose and then fell by a factor of about 0.8 every
+5 ns, to 0.25 mV at 40 ns
+(build/scratch/ss_growth). With en_vco kept high and the injection released,
+the held swing of 1.17 V fell to 45 mV within 5 ns, turned to the wanted
+order and went on falling at the same rate (build/scratch/ss_sustain). Both
+copies ran on the extracted gm_cell and cap_bank at code 16 and vctrl 0.9 V.
+The lagged cell at its present tail current thus has a loop gain below one at
+ss, and no wait lets it start. The order bench reads order_start 0 there, and
+order_detect 0 as well, because with no oscillation order_ok stays low after
+the restart. The fix is in the gain cell, whose tail current may rise to
+3 mA a core (R24). The bench counts its restart in cycles, so a faster start
+needs no change of it.
 
 **ISF kicks closer together read low.** The five cycles between kicks take
 most of the ISF run, so three and four were tried at 100 steps a cycle.
@@ -611,12 +655,14 @@ transistor deck started in lock.
 1.7 Logic
 ---------
 
-**Reversed starts miscounted by the model (open).** The model counts every
+**Reversed starts miscounted by the model.** The model counts every
 change of the oscillator enable as a start, so a run asked for three or four
 reversed starts gets two. The logic then finds the wanted order on its third
 start, and the logic bench's cases of three and four reversed starts (six
 checks) stay as misses until the model counts rising edges only. The case of
 one reversed start passes. Run: logic bench, model, tt parameters.
+The model now counts rising edges only, and the cases of one, three and four
+reversed starts meet every check (logic bench, model, build/runs/logic).
 
 **Monitor cases too long on the model.** The model advances its loop filter
 32 times a reference period and costs about 0.5 s of CPU for each simulated
@@ -635,6 +681,33 @@ case statement on a string, so the logic testbench picks its case with if
 and else. It also rejected a genvar declared in the loop header when that
 genvar indexed an output port's bit-select, so the genvar is declared before
 the loop.
+
+**Slow start read as the reversed order.** The sequencer read order_ok a
+fixed 0.5 us after en_vco rose. A start slower than that had no order_ok yet,
+read as the reversed order, and after four such starts ended in order_fail.
+On the sequencer as it was, a logic bench case whose oscillator starts 2 us
+after en_vco (model, tt parameters, +startup_s=2e-6) never reached the search
+and stopped at the bench's run limit. The sequencer now keeps the tap count of
+the moment it raises en_vco and reads the order once 0.5 us have passed and
+the tap has counted twice since, which needs the divider running. A tap that
+has not counted within 8 us sets cal_fail alone and stops, and a second case
+with a start of 20 us checks that. The slow case now searches 2.08 us after
+en_vco rises and locks on its first start. The bench's 15 cases met every
+check, with a worst detection of 3,329 reference cycles and no false flag,
+and the reset test left no unknown output (logic bench and reset test, model,
+build/runs/logic and build/runs/reset).
+
+**Model refused a reversed start on measured parameters.** Where the blocks
+bench found no reversed order (qvco.reversed_offset_hz null) the model
+stopped on any reversed start. The blocks bench now also reads, from the same
+ratio run, the time from the kick of the reversed start to the first of the
+wanted cycles that last to the end of the run, as qvco.reversed_decay_s, and
+exactly one of the two figures is null. A reversed start on such parameters
+reads reversed, with order_ok low, for that time and then turns to the wanted
+order. The design-value parameters of the logic bench hold the reversed order
+138 MHz lower, so its reversed cases still exercise the restart. The decay's
+measurement was tested on synthetic waves only, and the blocks bench as a
+whole has not been run with it.
 
 1.8 Model
 ---------
