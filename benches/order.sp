@@ -96,8 +96,8 @@ let noise_gap     = 25p
 let noise_n       = 240
 let t_restart     = t_drop + t_off
 let t_stop        = t_restart + t_settle
-let vsup      = @vdig[dc]
-let failed    = 0
+let vsup          = @vdig[dc]
+let failed        = 0
 
 * en_vco off and on again through the driver
 let t_fall = t_drop + 50p
