@@ -52,11 +52,13 @@ Cclkq   clk_q      0  20f
 * wanted-order start
 * The operating point is balanced, so .ic kicks the I tank and a 200 fC pulse
 * into the Q tank 0.47 of a 4.8 GHz cycle later sets Q behind I. A start from
-* the I kick alone can come up in the reversed order. The Q tank gets no .ic,
-* because one at vdd/2 holds its common mode off the operating point and
-* leaves a slow frequency tail.
+* the I kick alone can come up in the reversed order. The Q tank takes a
+* nodeset, not an .ic, since an .ic holds its common mode off the operating
+* point and leaves a slow frequency tail. Without either, the extracted bank
+* at ss found a spurious point with the Q bank's plates above 100 V.
 Iwanted  q_p  q_n  pwl(0 0 97.92p 0 102.92p 40m 107.92p 0)
-.ic v(i_p)=1.1 v(i_n)=0.9
+.ic      v(i_p)=1.1      v(i_n)=0.9
+.nodeset v(q_p)={vdd/2}  v(q_n)={vdd/2}
 
 .options method=trap
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(tune) v(vdd_dig)
