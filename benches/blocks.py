@@ -195,9 +195,10 @@ def drift_deck(vdd, code, vctrl, cells=None):
     tick = 1 / (TARGET_HZ * DRIFT_STEPS)
     stop = DRIFT_START + DRIFT_COUNT
     saved = "v(i_p) v(i_n) v(q_p) v(q_n)"
-    # The Q tank gets no .ic, because its common mode sits near 1.13 V and an
-    # .ic at vdd/2 left a tail that read some 7 MHz low at 6 ns.
-    lines += ["", f".ic v(i_p)={vdd / 2 + 0.1:.3f} v(i_n)={vdd / 2 - 0.1:.3f}",
+    # The Q tank takes a nodeset, not an .ic, because an .ic at vdd/2 held its
+    # common mode off its operating point and left a tail that read some
+    # 7 MHz low at 6 ns.
+    lines += ["", *blocks_qvco.tank_start(vdd),
               ".options method=trap", f".save {saved}", ".control", "set num_threads=1",
               "set filetype=binary"]
     for index, temp in enumerate(DRIFT_TEMPS):

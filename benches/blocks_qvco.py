@@ -265,6 +265,17 @@ def preamble(title, netlist=None):
     return lines
 
 
+def tank_start(vdd, prefix=""):
+    """An .ic that kicks the I tank and a nodeset that places the Q tank.
+
+    The Q tank takes a nodeset rather than an .ic, so its common mode
+    settles at its own operating point. With no start on the Q tank the
+    extracted bank found a spurious point at ss, its plates above 100 V.
+    """
+    return [f".ic      v({prefix}i_p)={vdd / 2 + 0.1:.3f}  v({prefix}i_n)={vdd / 2 - 0.1:.3f}",
+            f".nodeset v({prefix}q_p)={vdd / 2:.3f}  v({prefix}q_n)={vdd / 2:.3f}"]
+
+
 def bits(code):
     return [(code >> bit) & 1 for bit in range(4, -1, -1)]
 
@@ -407,7 +418,7 @@ def sweep_deck(vdd, pins, cells=None):
     lines += ["", "* supplies", f"vsupply vdd 0 {vdd}", f"vbench vbnch 0 {vdd}", ""]
     lines += controls(path_instance("xpath", vdd, 0, 0, pins=pins), vdd, settings, order[0])
     tick = 1 / (TARGET_HZ * STEPS)
-    lines += ["", f".ic v(i_p)={vdd / 2 + 0.1:.3f} v(i_n)={vdd / 2 - 0.1:.3f}",
+    lines += ["", *tank_start(vdd),
               ".options method=trap",
               ".save " + " ".join(SAVED),
               ".control",
@@ -684,7 +695,7 @@ def ratio_deck(vdd, pins, netlist, code, vctrl, cells=None):
         lines += controls(path_instance(f"x{suffix}", vdd, order[0][0], order[0][1],
                                         cell=f"path_{suffix}", pins=pins, prefix=f"{suffix}_"),
                           vdd, settings, order[0], prefix=f"{suffix}_")
-        lines.append(f".ic v({suffix}_i_p)={vdd / 2 + 0.1:.3f} v({suffix}_i_n)={vdd / 2 - 0.1:.3f}")
+        lines += tank_start(vdd, f"{suffix}_")
     saved = [f"v({'m%03d' % round(s * 100)}_{net})" for s in SCALES for net in ("i_p", "i_n")]
     saved += [f"i(v{'m%03d' % round(s * 100)}_core)" for s in SCALES]
     saved += ["v(rev_i_p)", "v(rev_i_n)", "v(rev_q_p)", "v(rev_q_n)"]
@@ -771,8 +782,7 @@ def isf_deck(vdd, pins, code, vctrl, period, charge, cells=None):
               f"ikick i_n i_p pwl({' '.join(points)})", ""]
     tick = 1 / (TARGET_HZ * ISF_STEPS)
     saved = ["v(i_p)", "v(i_n)", "v(twin_i_p)", "v(twin_i_n)", "v(twin_q_p)", "v(twin_q_n)"]
-    lines += [f".ic v(i_p)={vdd / 2 + 0.1:.3f} v(i_n)={vdd / 2 - 0.1:.3f}"
-              f" v(twin_i_p)={vdd / 2 + 0.1:.3f} v(twin_i_n)={vdd / 2 - 0.1:.3f}",
+    lines += [*tank_start(vdd), *tank_start(vdd, "twin_"),
               ".options method=trap", ".save " + " ".join(saved), ".control",
               "set num_threads=1", "set filetype=binary",
               f"tran {tick:.5g} {stop:.6g} 0 {tick:.5g}", "rusage all",

@@ -145,7 +145,7 @@ def fit(folder, vdd, code, preset):
         "xtap75 tap75 0 0 vbnch vbnch tap75_load sky130_fd_sc_hd__buf_1",
         "xfb    fb    0 0 vbnch vbnch fb_load    sky130_fd_sc_hd__buf_1",
         "",
-        f".ic v(xpath.i_p)={vdd / 2 + 0.1:.3f} v(xpath.i_n)={vdd / 2 - 0.1:.3f}",
+        *blocks_qvco.tank_start(vdd, "xpath."),
         *transient(stop, FIT_SAVED, "fit.raw", tick),
     ]
     raw = simulate(folder, "fit", "\n".join(lines) + "\n")
@@ -237,7 +237,7 @@ def transistor(folder, vdd, code, fitted):
         "",
         "* preset state",
         f".ic v(xdut.vctrl)={vlock:.4f} v(xdut.vcp)={vlock:.4f} v(xdut.xlf.zero)={vlock:.4f}",
-        f".ic v(xdut.xpath.i_p)={vdd / 2 + 0.1:.3f} v(xdut.xpath.i_n)={vdd / 2 - 0.1:.3f}",
+        *blocks_qvco.tank_start(vdd, "xdut.xpath."),
         ".ic v(xdut.xpfd.clearb)=0",
         *transient(stop, LOOP_SAVED, "loop.raw", tick),
     ]

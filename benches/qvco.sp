@@ -57,7 +57,10 @@ Vcplp   probe_cp 0  dc 1.0 ac 0.5
 Vcpln   probe_cn 0  dc 1.0 ac 0.5 180
 Xprobe  vdd_load  0  probe_p  probe_n  probe_cp  probe_cn  ibias_probe  gm_cell
 
-.ic v(i_p)=1.1 v(i_n)=0.9
+* A nodeset starts the Q tank near its common mode, since without one the
+* extracted bank found a spurious operating point at ss.
+.ic      v(i_p)=1.1      v(i_n)=0.9
+.nodeset v(q_p)={vdd/2}  v(q_n)={vdd/2}
 
 .control
 set num_threads=1

@@ -79,6 +79,11 @@ inoisein i_n 0 pwl(0 0 1 0)
 inoiseqp q_p 0 pwl(0 0 1 0)
 inoiseqn q_n 0 pwl(0 0 1 0)
 
+* balanced start
+* A nodeset at mid supply on both tanks keeps the operating point balanced,
+* since without one the extracted bank found a spurious point at ss.
+.nodeset v(i_p)={vdd/2}  v(i_n)={vdd/2}  v(q_p)={vdd/2}  v(q_n)={vdd/2}
+
 .include $ROOT/spice/qvco.spice
 
 .control

@@ -51,7 +51,10 @@ Cclk_q  clk_q  0  20f
 Xfb     fb     0 0 vbench vbench  fb_load     sky130_fd_sc_hd__buf_1
 Xtap75  tap75  0 0 vbench vbench  tap75_load  sky130_fd_sc_hd__buf_1
 
-.ic v(xpath.i_p)=1.0 v(xpath.i_n)=0.8
+* A nodeset starts the Q tank near its common mode, since without one the
+* extracted bank found a spurious operating point at ss.
+.ic      v(xpath.i_p)=1.0      v(xpath.i_n)=0.8
+.nodeset v(xpath.q_p)={vdd/2}  v(xpath.q_n)={vdd/2}
 .options method=trap
 .save v(xpath.i_p) v(xpath.i_n) v(vctrl) v(vbench)
 
