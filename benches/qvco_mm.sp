@@ -79,6 +79,12 @@ inoisein i_n 0 pwl(0 0 1 0)
 inoiseqp q_p 0 pwl(0 0 1 0)
 inoiseqn q_n 0 pwl(0 0 1 0)
 
+* mismatch flag
+* The header sets mc_mm_switch to 1 in a mismatch sample, and the control
+* section reads it through this source to start only the nominal run from
+* the reversed order.
+vmismatch mismatch 0 {mc_mm_switch}
+
 * balanced start
 * A nodeset at mid supply on both tanks keeps the operating point balanced,
 * since without one the extracted bank found a spurious point at ss.
@@ -95,6 +101,8 @@ set num_threads=1
 * its end time, because one that ran to its end took a last step of 5e-24 s
 * and failed, and a reset between them clears the stop and the alterations.
 let vsup          = @vdig[dc]
+let mismatch      = -1
+let mismatch      = @vmismatch[dc]
 let vmid          = vsup/2
 let failed        = 0
 let order_failed  = 0
@@ -174,15 +182,22 @@ let t_late     = 25n
 
 * ----------------------------------------------------------- quadrature ---
 
+if mismatch <> 0 & mismatch <> 1
+  echo "error: mc_mm_switch reads $&mismatch, neither 0 nor 1"
+  let failed = 1
+end
+
 save v(i_p) v(i_n) v(q_p) v(q_n) v(clk_i) v(clk_q) v(clk_half) v(order_ok)
 alter vkicki dc = 1
 alter vkickq dc = -1
 alter vtune dc = $&mid
 stop when time = $&tnow
 stop when time = $&t_end
-tran $&t_step $&t_over 0 $&t_step
+if failed = 0
+  tran $&t_step $&t_over 0 $&t_step
+end
 
-while step < 6
+while failed = 0 & step < 6
 
   * frequency over two periods at the end of the count
   let vd = v(i_p) - v(i_n)
@@ -405,8 +420,11 @@ end
 
 * -------------------------------------------------------- order runs ---
 
+* A mismatch sample skips the reversed start, since the nominal run shows
+* the detector and the restart runs in every sample.
 if failed = 0
   let rate = 0.97*f_lock
+  let w    = mismatch
   while w < 2
     delete all
     reset
@@ -568,16 +586,20 @@ if failed = 0 & order_failed = 0
   if was_reversed = 1 & is_wanted = 1 & detect_low = 1 & detect_high = 1
     let start_ok = 1
   end
-  echo "reversed_lag_deg = $&reversed_lag"
   echo "restart_lag_deg = $&restart_lag"
-  echo "reversed_order_level = $&reversed_level"
   echo "restart_order_level = $&restart_level"
-  echo "reversed_swing_v = $&reversed_swing"
   echo "restart_swing_v = $&restart_swing"
   echo "restart_window_end_ns = $&restart_end"
-  echo "order_low_when_reversed = $&detect_low"
   echo "order_high_when_wanted = $&detect_high"
-  echo "reversed_start_ok = $&start_ok"
+  if mismatch = 0
+    echo "reversed_lag_deg = $&reversed_lag"
+    echo "reversed_order_level = $&reversed_level"
+    echo "reversed_swing_v = $&reversed_swing"
+    echo "order_low_when_reversed = $&detect_low"
+    echo "reversed_start_ok = $&start_ok"
+  else
+    echo "note: a mismatch sample does not start from the reversed order"
+  end
 end
 .endc
 

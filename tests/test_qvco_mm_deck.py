@@ -228,6 +228,48 @@ def test_restart_without_swing_fails(tmp_path):
     assert figure(output, "reversed_start_ok") == 0
 
 
+# ------------------------------------------------------ mismatch samples ---
+
+REVERSED = ("reversed_lag_deg", "reversed_order_level", "reversed_swing_v",
+            "order_low_when_reversed", "reversed_start_ok")
+
+
+def test_mismatch_sample_skips_the_reversed_start(tmp_path):
+    output = run(tmp_path, [param("mc_mm_switch", 1)])
+    assert figure(output, "quad_error_deg") == pytest.approx(1.2 + degrees(0.6), abs=0.02)
+    assert figure(output, "restart_lag_deg") == pytest.approx(90, abs=1)
+    assert figure(output, "order_high_when_wanted") == 1
+    for name in REVERSED:
+        assert not printed(output, name)
+
+
+def test_mismatch_sample_still_reads_a_reversed_restart(tmp_path):
+    output = run(tmp_path, [param("mc_mm_switch", 1), param("lag_restart", 270)])
+    assert figure(output, "restart_lag_deg") == pytest.approx(270, abs=1)
+    assert figure(output, "quad_error_deg") == pytest.approx(1.2 + degrees(0.6), abs=0.02)
+
+
+def test_nominal_run_reads_a_failed_reversal(tmp_path):
+    output = run(tmp_path, [param("mc_mm_switch", 0), param("lag_reversed", 90)])
+    assert figure(output, "reversed_lag_deg") == pytest.approx(90, abs=1)
+    assert figure(output, "reversed_start_ok") == 0
+
+
+@pytest.mark.parametrize("flag", [0.5, 2, -1])
+def test_garbled_mismatch_flag_prints_no_figures(tmp_path, flag):
+    output = run(tmp_path, [param("mc_mm_switch", flag)])
+    assert "error" in output.lower()
+    for name in QUADRATURE + ORDER:
+        assert not printed(output, name)
+
+
+def test_missing_mismatch_flag_prints_no_figures(tmp_path):
+    output = run(tmp_path, drop=["vmismatch"])
+    assert "error" in output.lower()
+    for name in QUADRATURE + ORDER:
+        assert not printed(output, name)
+
+
 # ---------------------------------------------------------------- missing ---
 
 def test_missing_q_tank_prints_no_figures(tmp_path):

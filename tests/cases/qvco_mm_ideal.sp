@@ -45,6 +45,10 @@
 .param level_reversed = 0
 .param level_restart  = 1.8
 
+* mismatch flag, as the header's mc_mm_switch sets it
+.param mc_mm_switch = 0
+vmismatch mismatch 0 {mc_mm_switch}
+
 * supplies, enable driver input and kicks the measurement sets
 vsupply vdd       0  1.8
 vdig    vdd_dig   0  1.8
