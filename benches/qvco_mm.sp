@@ -120,6 +120,7 @@ let duty_max      = -99
 let half_high_min = 99
 let half_low_max  = -99
 let half_duty     = -1
+let half_toggles  = -1
 let lock_level    = -1
 let lags          = vector(2) - 1
 let levels        = vector(2) - 1
@@ -295,8 +296,26 @@ if failed = 0
   let duty_i    = vector(cycles)
   let duty_q    = vector(cycles)
   let duty_h    = vector(cycles)
+
+  * half-swing clock over the window
+  * A half-swing buffer that never crosses mid supply is a result, which
+  * sets half_swing_ok to 0 and leaves the other figures, but a missing
+  * half-swing clock fails.
+  let half_top    = -10
+  let half_bottom = 10
+  meas tran half_top    max v(clk_half) from=$&t_w0 to=$&t_end
+  meas tran half_bottom min v(clk_half) from=$&t_w0 to=$&t_end
+  if half_top < -1 | half_bottom > 9
+    echo "error: no half-swing clock in the window"
+    let failed = 1
+  end
+  let half_toggles = 0
+  if half_top > vmid & half_bottom < vmid
+    let half_toggles = 1
+  end
+
   let k = 0
-  while k < cycles
+  while failed = 0 & k < cycles
     let t_a  = ti[k]
     let t_b  = ti[k + 1]
     let at_a = t_w0 + t_a
@@ -310,17 +329,24 @@ if failed = 0
     let t_fh = -1
     meas tran t_q  trig at=$&t_w0 targ vq val=0 rise=1 td=$&at_a
     meas tran t_ci trig at=$&t_w0 targ v(clk_i) val=$&vmid rise=1 td=$&at_a
-    meas tran t_ch trig at=$&t_w0 targ v(clk_half) val=$&vmid rise=1 td=$&at_a
+    if half_toggles = 1
+      meas tran t_ch trig at=$&t_w0 targ v(clk_half) val=$&vmid rise=1 td=$&at_a
+      let at_ch = t_w0 + t_ch
+      if t_ch >= 0
+        meas tran t_fh trig at=$&t_w0 targ v(clk_half) val=$&vmid fall=1 td=$&at_ch
+      end
+    else
+      let t_ch = t_ci
+      let t_fh = t_ci
+    end
     if t_ci < 0 | t_ch < 0
       echo "error: a buffer edge is missing in cycle $&k"
       let failed = 1
       break
     end
     let at_ci = t_w0 + t_ci
-    let at_ch = t_w0 + t_ch
     meas tran t_cq trig at=$&t_w0 targ v(clk_q) val=$&vmid rise=1 td=$&at_ci
     meas tran t_fi trig at=$&t_w0 targ v(clk_i) val=$&vmid fall=1 td=$&at_ci
-    meas tran t_fh trig at=$&t_w0 targ v(clk_half) val=$&vmid fall=1 td=$&at_ch
     if t_cq < 0
       echo "error: a Q buffer edge is missing in cycle $&k"
       let failed = 1
@@ -380,7 +406,11 @@ end
 
 * each clock runs at the tank's period over the window
 if failed = 0
-  foreach clock clk_i clk_q clk_half
+  set clocks = ( clk_i clk_q )
+  if half_toggles = 1
+    set clocks = ( clk_i clk_q clk_half )
+  end
+  foreach clock $clocks
     let first = -1
     let last  = -1
     let rank  = cycles + 1
@@ -553,7 +583,10 @@ if failed = 0
   echo "clk_levels_ok = $&clk_levels_ok"
   echo "half_swing_high_min_v = $&half_high_min"
   echo "half_swing_low_max_v = $&half_low_max"
-  echo "half_swing_duty_pct = $&half_duty"
+  echo "half_swing_toggles = $&half_toggles"
+  if half_toggles = 1
+    echo "half_swing_duty_pct = $&half_duty"
+  end
   echo "half_swing_ok = $&half_swing_ok"
   echo "lock_order_level = $&lock_order_level"
 end

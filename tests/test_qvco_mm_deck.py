@@ -135,6 +135,16 @@ def test_half_swing_buffer_short_of_the_rails_fails(tmp_path):
     assert figure(output, "clk_levels_ok") == 1
 
 
+@pytest.mark.parametrize("high_half, low_half", [(0.5, 0.4), (1.8, 1.6)])
+def test_half_swing_buffer_that_never_toggles_fails_alone(tmp_path, high_half, low_half):
+    output = run(tmp_path, [param("high_half", high_half), param("low_half", low_half)])
+    assert figure(output, "half_swing_toggles") == 0
+    assert figure(output, "half_swing_ok") == 0
+    assert not printed(output, "half_swing_duty_pct")
+    assert figure(output, "quad_error_deg") == pytest.approx(1.2 + degrees(0.6), abs=0.02)
+    assert figure(output, "clk_levels_ok") == 1
+
+
 # ------------------------------------------------------------------ order ---
 
 # The order runs take 16 ps steps, so a swing reads up to 3% below its peak.
