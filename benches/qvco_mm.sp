@@ -138,16 +138,20 @@ let pass          = 0
 * A wanted-order kick starts the oscillator. The band search at mid vctrl
 * counts two periods at the end of 2.5 ns after each code change, because
 * the drawn bank's bits 3 and 4 take up to 1.8 ns to switch. The chosen code
-* settles for 4 ns, as a one-code step moved the
+* settles for 4 ns from its last change, as a one-code step moved the
 * quadrature by 0.14 degrees that had not died out 2.5 ns later, before a
-* window of whole cycles gives the quadrature.
+* window of 15 cycles of its counted frequency gives the quadrature from its
+* first 12. A neighbour that the search has counted already takes no step of
+* its own.
 let t_step   = 4p
 let startup  = 1.8n
 let codewait = 2.5n
 let count    = 0.7n
 let settle   = 4n
-let window   = 3.2n
 let cycles   = 12
+let spare    = 3
+let f_floor  = 4e9
+let window   = (cycles + spare)/f_floor
 let f48      = 4.8e9
 let mid      = 0.9
 let fband    = vector(32)*0 - 1
@@ -155,6 +159,9 @@ let sar      = 0
 let bit      = 16
 let trial    = 16
 let step     = 0
+let decide   = 0
+let now_code = 16
+let t_change = 0
 let tnow     = startup
 let t_end    = startup + 5*codewait + settle + window
 let t_over   = t_end + 20p
@@ -193,7 +200,6 @@ alter vkicki dc = 1
 alter vkickq dc = -1
 alter vtune dc = $&mid
 stop when time = $&tnow
-stop when time = $&t_end
 if failed = 0
   tran $&t_step $&t_over 0 $&t_step
 end
@@ -216,7 +222,9 @@ while failed = 0 & step < 6
 
   * band search, largest code still at or above 4.8 GHz, then its neighbour
   let fband[$&trial] = fnow
+  let decide = 1
   if step < 5
+    let decide = 0
     if fnow >= f48
       let sar = trial
     end
@@ -230,32 +238,47 @@ while failed = 0 & step < 6
       if trial > 31
         let trial = 31
       end
+      if fband[$&trial] >= 0
+        let decide = 1
+      end
     end
     let set_code = trial
-  else
+  end
+  if decide = 1
     let code = sar
     if sar < 31
-      if abs(fband[sar + 1] - f48) < abs(fband[sar] - f48)
+      if fband[sar + 1] >= 0 & abs(fband[sar + 1] - f48) < abs(fband[sar] - f48)
         let code = sar + 1
       end
     end
     let set_code = code
+    let step = 5
   end
 
   * next code through the drivers
-  let b4v = vsup*floor(set_code/16)
-  let b3v = vsup*(floor(set_code/8) - 2*floor(set_code/16))
-  let b2v = vsup*(floor(set_code/4) - 2*floor(set_code/8))
-  let b1v = vsup*(floor(set_code/2) - 2*floor(set_code/4))
-  let b0v = vsup*(set_code - 2*floor(set_code/2))
-  alter vcode4 dc = $&b4v
-  alter vcode3 dc = $&b3v
-  alter vcode2 dc = $&b2v
-  alter vcode1 dc = $&b1v
-  alter vcode0 dc = $&b0v
-  if step < 5
+  if set_code <> now_code
+    let b4v = vsup*floor(set_code/16)
+    let b3v = vsup*(floor(set_code/8) - 2*floor(set_code/16))
+    let b2v = vsup*(floor(set_code/4) - 2*floor(set_code/8))
+    let b1v = vsup*(floor(set_code/2) - 2*floor(set_code/4))
+    let b0v = vsup*(set_code - 2*floor(set_code/2))
+    alter vcode4 dc = $&b4v
+    alter vcode3 dc = $&b3v
+    alter vcode2 dc = $&b2v
+    alter vcode1 dc = $&b1v
+    alter vcode0 dc = $&b0v
+    let now_code = set_code
+    let t_change = tnow
+  end
+
+  * next count, or the settling and the window at the chosen code
+  if decide = 0
     let tnow = tnow + codewait
     stop when time = $&tnow
+  else
+    let window = (cycles + spare)/max(fband[$&code], f_floor)
+    let t_end  = max(t_change + settle, tnow) + window
+    stop when time = $&t_end
   end
   resume
   let step = step + 1
