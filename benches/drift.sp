@@ -87,6 +87,7 @@ let count     = 1n
 let window    = 1.6n
 let endstop   = 6.5n
 let periods   = 6
+let peak_min  = 0.05
 let settle    = 2e6
 let lag_min   = 45
 let lag_max   = 135
@@ -285,6 +286,17 @@ while failed = 0 & run_index < runs
   let te      = endstop
   let vd      = v(i_p) - v(i_n)
   let vq      = v(q_p) - v(q_n)
+
+  * A tank that has died out leaves crossings of numerical noise, which a
+  * count would read as a frequency.
+  let peak = -10
+  meas tran peak max vd from=$&tw to=$&te
+  if peak < peak_min
+    echo "error: the I tank peaks at $&peak V differential over the window $place, so the oscillator has stopped"
+    let failed = 1
+    break
+  end
+
   let rises   = vector(edges)*0 - 1
   let edge    = 0
   while edge < edges

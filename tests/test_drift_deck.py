@@ -165,6 +165,18 @@ def test_missing_oscillation_fails(tmp_path):
     assert "error: no frequency count" in output
 
 
+def test_oscillator_that_dies_out_cold_fails(tmp_path):
+    def faded(text):
+        for pin in ("Bip i_p 0 V = 0.9 + swing*", "Bin i_n 0 V = 0.9 - swing*"):
+            assert text.count(pin) == 1
+            text = text.replace(pin, pin.replace("swing*", "(temper < 0 ? 0.02 : swing)*"))
+        return text
+    figures, output = run(tmp_path, LAW, edit=faded)
+    assert "drift_margin_mhz" not in figures
+    assert "error: the I tank peaks at 0.04 V differential over the window" in output
+    assert "at -40 degrees and 1.71 volts, so the oscillator has stopped" in output
+
+
 def test_missing_bank_node_fails(tmp_path):
     figures, output = run(tmp_path, LAW,
                           edit=lambda text: text.replace("Bx3n x3n 0", "Bx3n x3m 0"))
