@@ -320,6 +320,11 @@ if failed = 0
   let duty_q    = vector(cycles)
   let duty_h    = vector(cycles)
 
+  * tank swing over the window, which a missing buffer edge reports
+  let window_top = -10
+  meas tran window_top max vd from=$&t_w0 to=$&t_end
+  let window_swing = window_top/2
+
   * half-swing clock over the window
   * A half-swing buffer that never crosses mid supply is a result, which
   * sets half_swing_ok to 0 and leaves the other figures, but a missing
@@ -363,7 +368,7 @@ if failed = 0
       let t_fh = t_ci
     end
     if t_ci < 0 | t_ch < 0
-      echo "error: a buffer edge is missing in cycle $&k"
+      echo "error: a buffer edge is missing in cycle $&k, with the I tank at $&window_swing V a side"
       let failed = 1
       break
     end
@@ -371,7 +376,7 @@ if failed = 0
     meas tran t_cq trig at=$&t_w0 targ v(clk_q) val=$&vmid rise=1 td=$&at_ci
     meas tran t_fi trig at=$&t_w0 targ v(clk_i) val=$&vmid fall=1 td=$&at_ci
     if t_cq < 0
-      echo "error: a Q buffer edge is missing in cycle $&k"
+      echo "error: a Q buffer edge is missing in cycle $&k, with the I tank at $&window_swing V a side"
       let failed = 1
       break
     end
