@@ -1331,15 +1331,55 @@ the tank current. The run was stopped after 15 of its 30 samples for time.
 The nominal sample reads -0.111 and -0.113 degrees at the outputs at tt
 and ff, of which the tanks give 0.022 and 0.016 (qvco_mm, extracted cells).
 
-**Timestep too small at ss (open).** At ss the qvco_mm deck on the extracted
-cells stops with "Timestep too small" at the first resume after a band code
-change, 1.8 ns in, in the nominal sample and in sample 2 of two, on nodes of
-the half-swing buffer, the varactor's pnp or the bias. ngspice resumes a
-stopped transient with a step of 5e-24 s, and there the Newton solution
-fails. Moving the stop by 2 ps, a 10 kOhm series resistor on each code
-line, linear sources for the half-swing buffer, xmu = 0.4 and rshunt each
-left the failure in place or only moved it (scratch runs of the nominal
-deck at ss). Without the half-swing buffer the nominal deck ran through its
-search, and with 100 Ohm in front of that buffer it passed the first resume
-but crawled.
+**Spurious operating point at ss.** With an initial condition on the I
+tank alone, the operating point at ss put the Q tank below ground and the
+Q bank's bit 4 plates at 13 and 178 V in the drift bench's first sweep
+point (R36). A scratch operating point of the drift deck at ss and 25 °C
+found the same at code 12, q_p at 0.40 V and those plates at 1210 V, while
+codes 0 and 8 were sane with q_p near 0.66 V. A nodeset on the Q tank at
+mid supply gave the sane point at every code tried (0, 3, 4, 7, 12, 13, 16,
+20, 24, 28 and 31), and an operating point that the nodeset only guides
+keeps the Q tank at its own common mode, which an .ic at vdd/2 would not.
+Every deck that starts the QVCO now holds the I tank by its .ic and guides
+the Q tank by a nodeset: the qvco, tuning and drift decks, the blocks
+bench's sweep, ratio, ISF and drift decks, and the loop bench's fit and
+transistor runs. The qvco_mm deck starts from a balanced point, so both of
+its tanks take a nodeset at mid supply. The noise deck holds all four tank
+nodes by sources, and the ratio deck's reversed path had both tanks set.
 
+**Timestep too small at ss had the same cause.** The qvco_mm deck stopped
+with "Timestep too small" at the first resume after a band code change at
+ss. With the nodeset its nominal run and three mismatch samples at ss
+passed every code change and reached the window (build/runs/qvco_mm_ss_nom,
+build/runs/qvco_mm_ss_mm3), so the deck keeps its one transient with
+resumes.
+
+**Oscillator decays at ss (open).** On revision 3 of the gain cell at
+2.4 mA a core, extracted with the bank, the QVCO does not hold its swing at
+ss. In a 20 ns scratch run of the drift deck at ss, code 12 and 0.855 V,
+the I tank's differential peak fell from 0.38 V at 2 ns to 0.12 V at 20 ns
+at 105 °C, and to 5 mV at 4 ns and nothing from 6 ns at -40 °C. The drift
+bench at ss landed on code 12 and passed its 25 °C sweep, and then read the
+dying tank at -40 °C and 1.71 V as a frequency still moving 3.56 MHz
+(build/runs/drift_ss). It now fails such a run by name, where the I tank
+peaks below 50 mV differential over the count window. The qvco_mm nominal
+at ss read 0.060 V a side in its window, the half-swing buffer never
+toggled, and the restart from rest had 2 mV at 25 ns. In all three mismatch
+samples at ss a buffer output never crossed mid supply, so they give no
+quadrature figure. The gain cell's tail current and lag network are being
+changed for this (R24).
+
+**Half-swing buffer voided the quadrature figures.** A half-swing buffer
+that never toggled stopped the qvco_mm deck with a missing buffer edge, so
+the quadrature at ss was lost with it. The margin buffer now sets
+half_swing_ok to 0 and half_swing_toggles to 0 where its output never
+crosses mid supply in the window, and the other figures stand. A missing
+half-swing clock still fails the deck.
+
+**Quadrature bench cost.** Mismatch samples now skip the reversed start,
+which the nominal run keeps, and read the header's mc_mm_switch through a
+source to tell them apart. The search skips a neighbour it has counted
+already, the chosen code settles 4 ns from its last change rather than
+from the end of the search, and the window is 15 periods of the chosen
+code's counted frequency in place of 3.2 ns. The quadrature transient ends
+at 16.4 to 18.9 ns in place of 21.5 ns.
