@@ -408,8 +408,11 @@ def sweep_deck(vdd, pins, cells=None):
     order += [(code, VCTRL_HIGH) for code in reversed(MEASURED_CODES)]
     settings = sweep_schedule(order)
     sweep_end = settings[-1][3]
+    # The first point of the fine curve also carries the switch to the locking
+    # code, so it waits MSB_SETTLE more for bits 2 to 4, whose switch otherwise
+    # pulled its settling fit 15.6 MHz past the last count at tt.
     fine = []
-    now = sweep_end
+    now = sweep_end + MSB_SETTLE
     for vctrl in TUNING:
         fine.append((vctrl, now, now + TUNE_WAIT + COUNT))
         now += TUNE_WAIT + COUNT
