@@ -1376,6 +1376,15 @@ half_swing_ok to 0 and half_swing_toggles to 0 where its output never
 crosses mid supply in the window, and the other figures stand. A missing
 half-swing clock still fails the deck.
 
+**Fine curve's first point read the code switch.** On revision 3 the
+blocks bench at tt placed the fine curve at code 17, and its first point,
+which also carries the switch from code 0 of the sweep, started its
+settling fit 0.2 ns after the switch, while bits 4 and 0 were still
+switching. The fit moved that point 15.6 MHz below its last count, past the
+10 MHz guard (build/runs/blocks_tt). The first point now waits 2.2 ns more,
+as the band sweep does after a step of bits 2 to 4, and the bench met every
+row at tt but bandwidth_high (build/runs/blocks_tt_b).
+
 **Quadrature bench cost.** Mismatch samples now skip the reversed start,
 which the nominal run keeps, and read the header's mc_mm_switch through a
 source to tell them apart. The search skips a neighbour it has counted
