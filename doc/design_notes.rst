@@ -1362,7 +1362,9 @@ at 105 °C, and to 5 mV at 4 ns and nothing from 6 ns at -40 °C. The drift
 bench at ss landed on code 12 and passed its 25 °C sweep, and then read the
 dying tank at -40 °C and 1.71 V as a frequency still moving 3.56 MHz
 (build/runs/drift_ss). It now fails such a run by name, where the I tank
-peaks below 50 mV differential over the count window. The qvco_mm nominal
+peaks below 50 mV differential over the count window, and at ss it then
+stops at its first sweep point, 25 °C and 0.405 V, where the I tank peaks
+at 22 mV at 6.5 ns (build/runs/drift_ss_b). The qvco_mm nominal
 at ss read 0.060 V a side in its window, the half-swing buffer never
 toggled, and the restart from rest had 2 mV at 25 ns. In all three mismatch
 samples at ss a buffer output never crossed mid supply, so they give no
