@@ -35,6 +35,7 @@ COUNT           = 0.75e-9
 SWEEP_TUNE_WAIT = 4.0e-9
 TUNE_WAIT       = 4.0e-9
 EXTRAPOLATION   = 10e6
+AMPLITUDE_FLOOR = 0.05
 TIE_HZ          = 2e6
 
 # coupling ratios beside the design, with their codes
@@ -564,6 +565,12 @@ def sweep_figures(waves, settings, fine, prefix=""):
     ends = {}
     for code, vctrl, start, end in settings:
         ends[(code, vctrl)] = whole_cycles(time, differential, supply, end - COUNT, end)
+    # A tank that has died out still rings at its own frequency, which the
+    # sweep would read as a band.
+    for (code, vctrl), (_, amplitude, _) in ends.items():
+        if amplitude < AMPLITUDE_FLOOR:
+            raise MeasureError(f"the tank peaks at {amplitude * 1e3:.1f} mV differential at code "
+                               f"{code} and {vctrl:g} V, so the oscillator has stopped")
     codes = sorted({code for code, _, _, _ in settings})
     measured = [[ends[(code, VCTRL_LOW)][0], ends[(code, VCTRL_HIGH)][0]] for code in codes]
     current = [0.5 * (ends[(code, VCTRL_LOW)][2] + ends[(code, VCTRL_HIGH)][2]) for code in codes]
@@ -572,8 +579,12 @@ def sweep_figures(waves, settings, fine, prefix=""):
         raise MeasureError("core current is not positive")
     table, residual = bank_fit(codes, measured)
     curve = []
-    for _, start, end in fine:
+    for vctrl, start, end in fine:
         inside = (time >= start + 0.2e-9) & (time <= end)
+        last = (time >= end - COUNT) & (time <= end)
+        if not np.any(last) or (np.max(differential[last]) - np.min(differential[last])) / 2 < AMPLITUDE_FLOOR:
+            raise MeasureError(f"the tank falls below {AMPLITUDE_FLOOR * 1e3:.0f} mV differential "
+                               f"on the fine curve at {vctrl:g} V, so the oscillator has stopped")
         curve.append(settled_frequency(readout.crossings(time[inside], differential[inside], 0.0)))
     return {"f_hz": table, "current_a": list(np.interp(range(BANDS), codes, current)),
             "amplitude_v": list(np.interp(range(BANDS), codes, amplitude)), "tuning_f_hz": curve,

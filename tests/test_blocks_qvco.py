@@ -391,3 +391,49 @@ def test_folding_only_without_mismatch(tmp_path, monkeypatch):
     for text in (".param MC_MM_SWITCH=1\n", ".param MC_PR_SWITCH=0\n", ""):
         header.write_text(text)
         assert blocks_qvco.transient_netlist(str(tmp_path)) == str(netlist)
+
+
+# ------------------------------------------------------------- dead tank ---
+
+def sweep_waves(settings, fine, envelope):
+    stop = fine[-1][2]
+    time, wave = sine(4.8e9, 1.0, stop)
+    wave = wave * envelope(time)
+    return {"time": time, "v(i_p)": wave / 2, "v(i_n)": -wave / 2,
+            "i(vcore)": np.full_like(time, 3e-3)}
+
+
+def sweep_plan():
+    order = [(code, blocks_qvco.VCTRL_LOW) for code in blocks_qvco.MEASURED_CODES]
+    order += [(code, blocks_qvco.VCTRL_HIGH) for code in reversed(blocks_qvco.MEASURED_CODES)]
+    settings = blocks_qvco.sweep_schedule(order)
+    now = settings[-1][3] + blocks_qvco.MSB_SETTLE
+    fine = []
+    for vctrl in blocks_qvco.TUNING:
+        end = now + blocks_qvco.TUNE_WAIT + blocks_qvco.COUNT
+        fine.append((vctrl, now, end))
+        now = end
+    return settings, fine
+
+
+def test_sweep_of_a_running_tank_reads_its_bands():
+    settings, fine = sweep_plan()
+    swept = blocks_qvco.sweep_figures(sweep_waves(settings, fine, lambda t: 0.4 + 0 * t), settings, fine)
+    assert swept["measured_f_hz"][0][0] == pytest.approx(4.8e9, rel=1e-4)
+    assert swept["amplitude_v"][0] == pytest.approx(0.4, rel=5e-3)
+
+
+def test_sweep_of_a_tank_that_dies_out_fails():
+    settings, fine = sweep_plan()
+    middle = settings[len(settings) // 2][2]
+    waves = sweep_waves(settings, fine, lambda t: 0.4 * np.exp(-t / (middle / 6)))
+    with pytest.raises(MeasureError, match="oscillator has stopped"):
+        blocks_qvco.sweep_figures(waves, settings, fine)
+
+
+def test_fine_curve_of_a_tank_that_dies_out_fails():
+    settings, fine = sweep_plan()
+    sweep_end = settings[-1][3]
+    waves = sweep_waves(settings, fine, lambda t: np.where(t < sweep_end, 0.4, 0.4 * np.exp(-(t - sweep_end) / 1e-9)))
+    with pytest.raises(MeasureError, match="fine curve at 0.3 V"):
+        blocks_qvco.sweep_figures(waves, settings, fine)
