@@ -49,7 +49,7 @@ LEAD           = 0.2e-9
 PRESET = {
     "tt": (17, 0.84),
     "ss": (13, 0.82),
-    "ff": (22, 0.85),
+    "ff": (24, 0.95),
 }
 PRESET_TOLERANCE = 0.10
 USABLE_RANGE     = (0.5, 1.3)

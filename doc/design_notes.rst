@@ -1387,10 +1387,35 @@ switching. The fit moved that point 15.6 MHz below its last count, past the
 as the band sweep does after a step of bits 2 to 4, and the bench met every
 row at tt but bandwidth_high (build/runs/blocks_tt_b).
 
+**Blocks bench read a dead tank at ss.** At ss the band sweep's tank
+peaked at 0.25 V differential at code 0 after its start and fell to nothing
+by code 23, and the fine curve's points peaked below 5 mV, yet the bench
+read their ringing as a band of 4.30 to 5.26 GHz with a used range of only
+0.70 to 0.90 V, and stopped where the model locked band 13 at 0.910 V
+(build/runs/blocks_ss). The sweep and the fine curve now fail where the
+tank peaks below 50 mV differential.
+
+**Loop presets moved with revision 3.** The gain cell of revision 3 raised
+the band by about five codes. The blocks bench placed the fine curve at
+code 17 and 0.849 V at tt and at code 24 and 0.950 V at ff, and the loop
+presets are now code 17 at 0.84 V, code 13 at 0.82 V and code 24 at 0.95 V
+at tt, ss and ff. The loop bench's fit at tt locked at 0.825 V
+(build/runs/loop_tt).
+
+**Band sits high at tt and ff.** On revision 3 the band ran from 4.451 to
+5.430 GHz at tt and from 4.614 to 5.482 GHz at ff (blocks bench, extracted
+cells, build/runs/blocks_tt_b and blocks_ff), so range_low holds by 249 and
+86 MHz and range_high by 530 and 582 MHz. The fixed MIM of the bank is to
+grow to centre the band, by about 3% in frequency at tt, once the gain cell
+and the buffers have landed.
+
 **Quadrature bench cost.** Mismatch samples now skip the reversed start,
 which the nominal run keeps, and read the header's mc_mm_switch through a
 source to tell them apart. The search skips a neighbour it has counted
 already, the chosen code settles 4 ns from its last change rather than
 from the end of the search, and the window is 15 periods of the chosen
 code's counted frequency in place of 3.2 ns. The quadrature transient ends
-at 16.4 to 18.9 ns in place of 21.5 ns.
+at 16.4 to 18.9 ns in place of 21.5 ns. The nominal run at tt took 154 s of
+CPU against 188 s before and read the same figures within 0.005 degrees
+(build/runs/qvco_mm_tt_nom_b against qvco_mm_tt_nom), and three mismatch
+samples at tt took 136 to 156 s each (build/runs/qvco_mm_tt_mm3).
