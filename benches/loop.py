@@ -151,7 +151,10 @@ def fit(folder, vdd, code, preset):
     raw = simulate(folder, "fit", "\n".join(lines) + "\n")
     waves = measure.read_raw(raw, ["time"] + FIT_SAVED)
     t = waves["time"]
-    edges = measure.crossings(t, waves["v(xpath.i_p)"] - waves["v(xpath.i_n)"], 0.0)
+    differential = waves["v(xpath.i_p)"] - waves["v(xpath.i_n)"]
+    check_running(t, differential, switch - WINDOW, switch)
+    check_running(t, differential, stop - WINDOW, stop)
+    edges = measure.crossings(t, differential, 0.0)
     first = edges[(edges > START + 1e-9) & (edges < switch)]
     second = edges[edges > switch + RECOVERY]
     low, high = measure.frequency(first), measure.frequency(second)
@@ -172,6 +175,17 @@ def fit(folder, vdd, code, preset):
     check_preset(preset, vlock)
     return {"f_low": low, "f_high": high, "kvco": kvco, "cload": charge / moved,
             "vlock": vlock, "first_feedback": feedback[0]}
+
+
+def check_running(time, differential, start, stop):
+    """Fail where the tank has died out, since its ringing still reads as a frequency."""
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise measure.MeasureError(f"no samples between {start:.4g} and {stop:.4g} s")
+    peak = float(np.max(np.abs(differential[inside])))
+    if peak < blocks_qvco.AMPLITUDE_FLOOR:
+        raise measure.MeasureError(f"the tank peaks at {peak * 1e3:.1f} mV differential between "
+                                   f"{start:.4g} and {stop:.4g} s, so the oscillator has stopped")
 
 
 def check_preset(preset, vlock):
