@@ -1402,6 +1402,14 @@ presets are now code 17 at 0.84 V, code 13 at 0.82 V and code 24 at 0.95 V
 at tt, ss and ff. The loop bench's fit at tt locked at 0.825 V
 (build/runs/loop_tt).
 
+**Loop does not lock at ss (open).** At ss the loop bench's fit at code 13
+accepted its preset, locking at a tank that peaked at 0.11 to 0.15 V
+differential, and in the transistor run the tank held about 0.29 V
+differential, but only 1 of its 11 reference cycles was locked
+(build/runs/loop_ss). The loop bench met every row at tt and ff
+(build/runs/loop_tt, loop_ff). The weak tank at ss is the cause to mend
+first.
+
 **Band sits high at tt and ff.** On revision 3 the band ran from 4.451 to
 5.430 GHz at tt and from 4.614 to 5.482 GHz at ff (blocks bench, extracted
 cells, build/runs/blocks_tt_b and blocks_ff), so range_low holds by 249 and
