@@ -1403,8 +1403,8 @@ at tt, ss and ff. The loop bench's fit at tt locked at 0.825 V
 (build/runs/loop_tt).
 
 **Loop does not lock at ss (open).** At ss the loop bench's fit at code 13
-accepted its preset, locking at a tank that peaked at 0.11 to 0.15 V
-differential, and in the transistor run the tank held about 0.29 V
+passed its preset check on a tank that peaked at 0.11 to 0.15 V
+differential in its count windows, and in the transistor run the tank held about 0.29 V
 differential, but only 1 of its 11 reference cycles was locked
 (build/runs/loop_ss). The loop bench met every row at tt and ff
 (build/runs/loop_tt, loop_ff). The weak tank at ss is the cause to mend
