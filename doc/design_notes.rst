@@ -1338,8 +1338,10 @@ point (R36). A scratch operating point of the drift deck at ss and 25 °C
 found the same at code 12, q_p at 0.40 V and those plates at 1210 V, while
 codes 0 and 8 were sane with q_p near 0.66 V. A nodeset on the Q tank at
 mid supply gave the sane point at every code tried (0, 3, 4, 7, 12, 13, 16,
-20, 24, 28 and 31), and an operating point that the nodeset only guides
-keeps the Q tank at its own common mode, which an .ic at vdd/2 would not.
+20, 24, 28 and 31). An operating point that the nodeset only guides keeps
+the Q tank at its own common mode, which an .ic at vdd/2 would not, and
+where the old start was sane it is the same point, q_p reading 0.66096 V
+either way at codes 0 and 8, so the settled frequencies do not move.
 Every deck that starts the QVCO now holds the I tank by its .ic and guides
 the Q tank by a nodeset: the qvco, tuning and drift decks, the blocks
 bench's sweep, ratio, ISF and drift decks, and the loop bench's fit and
@@ -1359,9 +1361,9 @@ resumes.
 ss. In a 20 ns scratch run of the drift deck at ss, code 12 and 0.855 V,
 the I tank's differential peak fell from 0.38 V at 2 ns to 0.12 V at 20 ns
 at 105 °C, and to 5 mV at 4 ns and nothing from 6 ns at -40 °C. The drift
-bench at ss landed on code 12 and passed its 25 °C sweep, and then read the
-dying tank at -40 °C and 1.71 V as a frequency still moving 3.56 MHz
-(build/runs/drift_ss). It now fails such a run by name, where the I tank
+bench at ss, whose bias currents are ideal, landed on code 12, read its
+25 °C sweep without complaint, and then read the dying tank at -40 °C and
+1.71 V as a frequency still moving 3.56 MHz (build/runs/drift_ss). It now fails such a run by name, where the I tank
 peaks below 50 mV differential over the count window, and at ss it then
 stops at its first sweep point, 25 °C and 0.405 V, where the I tank peaks
 at 22 mV at 6.5 ns (build/runs/drift_ss_b). The qvco_mm nominal
@@ -1404,11 +1406,11 @@ at tt, ss and ff. The loop bench's fit at tt locked at 0.825 V
 
 **Loop does not lock at ss (open).** At ss the loop bench's fit at code 13
 passed its preset check on a tank that peaked at 0.11 to 0.15 V
-differential in its count windows, and in the transistor run the tank held about 0.29 V
-differential, but only 1 of its 11 reference cycles was locked
-(build/runs/loop_ss). The loop bench met every row at tt and ff
-(build/runs/loop_tt, loop_ff). The weak tank at ss is the cause to mend
-first.
+differential in its count windows. In the transistor run, with the bias
+block, the tank held about 0.29 V differential, but only 1 of its 11
+reference cycles was locked (build/runs/loop_ss). The loop bench met every
+row at tt and ff (build/runs/loop_tt, loop_ff). The weak tank at ss is the
+cause to mend first.
 
 **Band sits high at tt and ff.** On revision 3 the band ran from 4.451 to
 5.430 GHz at tt and from 4.614 to 5.482 GHz at ff (blocks bench, extracted
