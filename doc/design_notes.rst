@@ -1304,7 +1304,8 @@ the decks ran about 1.7 to 2 times as long. The order bench passed its
 10 minute limit and the drift bench its 15 minutes at tt. Their limits are
 now 20 and 30 minutes. The loop bench now folds parallel devices as the
 blocks bench does where no mismatch is drawn, and took 21 to 25 minutes a
-corner.
+corner. The divider bench, 2.8 CPU minutes alone, passed its 8 minute limit
+under the load of a whole CI run, and has 20 minutes.
 
 **Loop presets moved.** With the extracted cells the loop bench's fit locked
 at 0.860 V at code 12 at tt and at 0.465 V at code 7 at ss, so the presets
