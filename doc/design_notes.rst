@@ -1429,4 +1429,7 @@ code's counted frequency in place of 3.2 ns. The quadrature transient ends
 at 16.4 to 18.9 ns in place of 21.5 ns. The nominal run at tt took 154 s of
 CPU against 188 s before and read the same figures within 0.005 degrees
 (build/runs/qvco_mm_tt_nom_b against qvco_mm_tt_nom), and three mismatch
-samples at tt took 136 to 156 s each (build/runs/qvco_mm_tt_mm3).
+samples at tt took 136 to 156 s each (build/runs/qvco_mm_tt_mm3). The
+nominal run at ss took 122 s against 142 s (build/runs/qvco_mm_ss_nom_b),
+and its figures moved by up to 0.08 degrees with the earlier window, as its
+weak tank was still changing (quad_change_deg -0.22).
