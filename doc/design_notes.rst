@@ -1374,6 +1374,15 @@ samples at ss a buffer output never crossed mid supply, so they give no
 quadrature figure. The gain cell's tail current and lag network are being
 changed for this (R24).
 
+**Drift at tt on revision 3 (open).** With the nodeset the drift bench
+runs through at tt. It landed on code 18 at 0.9 V and read 4775 to
+4792 MHz at -40 °C and 4859 to 4863 MHz at 105 °C, a worst drift of
+87.5 MHz, while Kvco held 10% of its mean only from 0.75 to 1.05 V, so
+drift_margin read -89.5 MHz. The lowest I tank peak over its runs was
+0.113 V differential (build/runs/drift_tt). The varactor bias was set to
+cancel the first-cut cell's drift, and is to be set again on the final
+gain cell.
+
 **Half-swing buffer voided the quadrature figures.** A half-swing buffer
 that never toggled stopped the qvco_mm deck with a missing buffer edge, so
 the quadrature at ss was lost with it. The margin buffer now sets
