@@ -1379,9 +1379,8 @@ runs through at tt. It landed on code 18 at 0.9 V and read 4775 to
 4792 MHz at -40 °C and 4859 to 4863 MHz at 105 °C, a worst drift of
 87.5 MHz, while Kvco held 10% of its mean only from 0.75 to 1.05 V, so
 drift_margin read -89.5 MHz. The lowest I tank peak over its runs was
-0.113 V differential (build/runs/drift_tt). The varactor bias was set to
-cancel the first-cut cell's drift, and is to be set again on the final
-gain cell.
+0.113 V differential (build/runs/drift_tt). The drift is to be read again on
+the final gain cell before the varactor bias is touched.
 
 **Half-swing buffer voided the quadrature figures.** A half-swing buffer
 that never toggled stopped the qvco_mm deck with a missing buffer edge, so
