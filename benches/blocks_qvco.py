@@ -35,6 +35,7 @@ COUNT           = 0.75e-9
 SWEEP_TUNE_WAIT = 4.0e-9
 TUNE_WAIT       = 4.0e-9
 EXTRAPOLATION   = 10e6
+AMPLITUDE_FLOOR = 0.05
 TIE_HZ          = 2e6
 
 # coupling ratios beside the design, with their codes
@@ -266,6 +267,17 @@ def preamble(title, netlist=None):
     return lines
 
 
+def tank_start(vdd, prefix=""):
+    """An .ic that kicks the I tank and a nodeset that places the Q tank.
+
+    The Q tank takes a nodeset rather than an .ic, so its common mode
+    settles at its own operating point. With no start on the Q tank the
+    extracted bank found a spurious point at ss, its plates above 100 V.
+    """
+    return [f".ic      v({prefix}i_p)={vdd / 2 + 0.1:.3f}  v({prefix}i_n)={vdd / 2 - 0.1:.3f}",
+            f".nodeset v({prefix}q_p)={vdd / 2:.3f}  v({prefix}q_n)={vdd / 2:.3f}"]
+
+
 def bits(code):
     return [(code >> bit) & 1 for bit in range(4, -1, -1)]
 
@@ -398,8 +410,11 @@ def sweep_deck(vdd, pins, cells=None):
     order += [(code, VCTRL_HIGH) for code in reversed(MEASURED_CODES)]
     settings = sweep_schedule(order)
     sweep_end = settings[-1][3]
+    # The first point of the fine curve also carries the switch to the locking
+    # code, so it waits MSB_SETTLE more for bits 2 to 4, whose switch otherwise
+    # pulled its settling fit 15.6 MHz past the last count at tt.
     fine = []
-    now = sweep_end
+    now = sweep_end + MSB_SETTLE
     for vctrl in TUNING:
         fine.append((vctrl, now, now + TUNE_WAIT + COUNT))
         now += TUNE_WAIT + COUNT
@@ -408,7 +423,7 @@ def sweep_deck(vdd, pins, cells=None):
     lines += ["", "* supplies", f"vsupply vdd 0 {vdd}", f"vbench vbnch 0 {vdd}", ""]
     lines += controls(path_instance("xpath", vdd, 0, 0, pins=pins), vdd, settings, order[0])
     tick = 1 / (TARGET_HZ * STEPS)
-    lines += ["", f".ic v(i_p)={vdd / 2 + 0.1:.3f} v(i_n)={vdd / 2 - 0.1:.3f}",
+    lines += ["", *tank_start(vdd),
               ".options method=trap",
               ".save " + " ".join(SAVED),
               ".control",
@@ -551,6 +566,12 @@ def sweep_figures(waves, settings, fine, prefix=""):
     ends = {}
     for code, vctrl, start, end in settings:
         ends[(code, vctrl)] = whole_cycles(time, differential, supply, end - COUNT, end)
+    # A tank that has died out still rings at its own frequency, which the
+    # sweep would read as a band.
+    for (code, vctrl), (_, amplitude, _) in ends.items():
+        if amplitude < AMPLITUDE_FLOOR:
+            raise MeasureError(f"the tank peaks at {amplitude * 1e3:.1f} mV differential at code "
+                               f"{code} and {vctrl:g} V, so the oscillator has stopped")
     codes = sorted({code for code, _, _, _ in settings})
     measured = [[ends[(code, VCTRL_LOW)][0], ends[(code, VCTRL_HIGH)][0]] for code in codes]
     current = [0.5 * (ends[(code, VCTRL_LOW)][2] + ends[(code, VCTRL_HIGH)][2]) for code in codes]
@@ -559,8 +580,12 @@ def sweep_figures(waves, settings, fine, prefix=""):
         raise MeasureError("core current is not positive")
     table, residual = bank_fit(codes, measured)
     curve = []
-    for _, start, end in fine:
+    for vctrl, start, end in fine:
         inside = (time >= start + 0.2e-9) & (time <= end)
+        last = (time >= end - COUNT) & (time <= end)
+        if not np.any(last) or (np.max(differential[last]) - np.min(differential[last])) / 2 < AMPLITUDE_FLOOR:
+            raise MeasureError(f"the tank falls below {AMPLITUDE_FLOOR * 1e3:.0f} mV differential "
+                               f"on the fine curve at {vctrl:g} V, so the oscillator has stopped")
         curve.append(settled_frequency(readout.crossings(time[inside], differential[inside], 0.0)))
     return {"f_hz": table, "current_a": list(np.interp(range(BANDS), codes, current)),
             "amplitude_v": list(np.interp(range(BANDS), codes, amplitude)), "tuning_f_hz": curve,
@@ -685,7 +710,7 @@ def ratio_deck(vdd, pins, netlist, code, vctrl, cells=None):
         lines += controls(path_instance(f"x{suffix}", vdd, order[0][0], order[0][1],
                                         cell=f"path_{suffix}", pins=pins, prefix=f"{suffix}_"),
                           vdd, settings, order[0], prefix=f"{suffix}_")
-        lines.append(f".ic v({suffix}_i_p)={vdd / 2 + 0.1:.3f} v({suffix}_i_n)={vdd / 2 - 0.1:.3f}")
+        lines += tank_start(vdd, f"{suffix}_")
     saved = [f"v({'m%03d' % round(s * 100)}_{net})" for s in SCALES for net in ("i_p", "i_n")]
     saved += [f"i(v{'m%03d' % round(s * 100)}_core)" for s in SCALES]
     saved += ["v(rev_i_p)", "v(rev_i_n)", "v(rev_q_p)", "v(rev_q_n)"]
@@ -803,8 +828,7 @@ def isf_deck(vdd, pins, code, vctrl, period, charge, cells=None):
               f"ikick i_n i_p pwl({' '.join(points)})", ""]
     tick = 1 / (TARGET_HZ * ISF_STEPS)
     saved = ["v(i_p)", "v(i_n)", "v(twin_i_p)", "v(twin_i_n)", "v(twin_q_p)", "v(twin_q_n)"]
-    lines += [f".ic v(i_p)={vdd / 2 + 0.1:.3f} v(i_n)={vdd / 2 - 0.1:.3f}"
-              f" v(twin_i_p)={vdd / 2 + 0.1:.3f} v(twin_i_n)={vdd / 2 - 0.1:.3f}",
+    lines += [*tank_start(vdd), *tank_start(vdd, "twin_"),
               ".options method=trap", ".save " + " ".join(saved), ".control",
               "set num_threads=1", "set filetype=binary",
               f"tran {tick:.5g} {stop:.6g} 0 {tick:.5g}", "rusage all",

@@ -52,11 +52,13 @@ Cclkq   clk_q      0  20f
 * wanted-order start
 * The operating point is balanced, so .ic kicks the I tank and a 200 fC pulse
 * into the Q tank 0.47 of a 4.8 GHz cycle later sets Q behind I. A start from
-* the I kick alone can come up in the reversed order. The Q tank gets no .ic,
-* because one at vdd/2 holds its common mode off the operating point and
-* leaves a slow frequency tail.
+* the I kick alone can come up in the reversed order. The Q tank takes a
+* nodeset, not an .ic, since an .ic holds its common mode off the operating
+* point and leaves a slow frequency tail. Without either, the extracted bank
+* at ss found a spurious point with the Q bank's plates above 100 V.
 Iwanted  q_p  q_n  pwl(0 0 97.92p 0 102.92p 40m 107.92p 0)
-.ic v(i_p)=1.1 v(i_n)=0.9
+.ic      v(i_p)=1.1      v(i_n)=0.9
+.nodeset v(q_p)={vdd/2}  v(q_n)={vdd/2}
 
 .options method=trap
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(tune) v(vdd_dig)
@@ -85,6 +87,7 @@ let count     = 1n
 let window    = 1.6n
 let endstop   = 6.5n
 let periods   = 6
+let peak_min  = 0.05
 let settle    = 2e6
 let lag_min   = 45
 let lag_max   = 135
@@ -283,6 +286,17 @@ while failed = 0 & run_index < runs
   let te      = endstop
   let vd      = v(i_p) - v(i_n)
   let vq      = v(q_p) - v(q_n)
+
+  * A tank that has died out leaves crossings of numerical noise, which a
+  * count would read as a frequency.
+  let peak = -10
+  meas tran peak max vd from=$&tw to=$&te
+  if peak < peak_min
+    echo "error: the I tank peaks at $&peak V differential over the window $place, so the oscillator has stopped"
+    let failed = 1
+    break
+  end
+
   let rises   = vector(edges)*0 - 1
   let edge    = 0
   while edge < edges

@@ -47,9 +47,9 @@ LEAD           = 0.2e-9
 # PRESET_TOLERANCE from the preset, or outside the usable control range, means
 # the oscillator has moved since they were read and fails the bench.
 PRESET = {
-    "tt": (12, 0.86),
-    "ss": (8,  0.78),
-    "ff": (17, 0.88),
+    "tt": (17, 0.84),
+    "ss": (13, 0.82),
+    "ff": (24, 0.95),
 }
 PRESET_TOLERANCE = 0.10
 USABLE_RANGE     = (0.5, 1.3)
@@ -145,13 +145,16 @@ def fit(folder, vdd, code, preset):
         "xtap75 tap75 0 0 vbnch vbnch tap75_load sky130_fd_sc_hd__buf_1",
         "xfb    fb    0 0 vbnch vbnch fb_load    sky130_fd_sc_hd__buf_1",
         "",
-        f".ic v(xpath.i_p)={vdd / 2 + 0.1:.3f} v(xpath.i_n)={vdd / 2 - 0.1:.3f}",
+        *blocks_qvco.tank_start(vdd, "xpath."),
         *transient(stop, FIT_SAVED, "fit.raw", tick),
     ]
     raw = simulate(folder, "fit", "\n".join(lines) + "\n")
     waves = measure.read_raw(raw, ["time"] + FIT_SAVED)
     t = waves["time"]
-    edges = measure.crossings(t, waves["v(xpath.i_p)"] - waves["v(xpath.i_n)"], 0.0)
+    differential = waves["v(xpath.i_p)"] - waves["v(xpath.i_n)"]
+    check_running(t, differential, switch - WINDOW, switch)
+    check_running(t, differential, stop - WINDOW, stop)
+    edges = measure.crossings(t, differential, 0.0)
     first = edges[(edges > START + 1e-9) & (edges < switch)]
     second = edges[edges > switch + RECOVERY]
     low, high = measure.frequency(first), measure.frequency(second)
@@ -172,6 +175,17 @@ def fit(folder, vdd, code, preset):
     check_preset(preset, vlock)
     return {"f_low": low, "f_high": high, "kvco": kvco, "cload": charge / moved,
             "vlock": vlock, "first_feedback": feedback[0]}
+
+
+def check_running(time, differential, start, stop):
+    """Fail where the tank has died out, since its ringing still reads as a frequency."""
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise measure.MeasureError(f"no samples between {start:.4g} and {stop:.4g} s")
+    peak = float(np.max(np.abs(differential[inside])))
+    if peak < blocks_qvco.AMPLITUDE_FLOOR:
+        raise measure.MeasureError(f"the tank peaks at {peak * 1e3:.1f} mV differential between "
+                                   f"{start:.4g} and {stop:.4g} s, so the oscillator has stopped")
 
 
 def check_preset(preset, vlock):
@@ -237,7 +251,7 @@ def transistor(folder, vdd, code, fitted):
         "",
         "* preset state",
         f".ic v(xdut.vctrl)={vlock:.4f} v(xdut.vcp)={vlock:.4f} v(xdut.xlf.zero)={vlock:.4f}",
-        f".ic v(xdut.xpath.i_p)={vdd / 2 + 0.1:.3f} v(xdut.xpath.i_n)={vdd / 2 - 0.1:.3f}",
+        *blocks_qvco.tank_start(vdd, "xdut.xpath."),
         ".ic v(xdut.xpfd.clearb)=0",
         *transient(stop, LOOP_SAVED, "loop.raw", tick),
     ]

@@ -79,6 +79,17 @@ inoisein i_n 0 pwl(0 0 1 0)
 inoiseqp q_p 0 pwl(0 0 1 0)
 inoiseqn q_n 0 pwl(0 0 1 0)
 
+* mismatch flag
+* The header sets mc_mm_switch to 1 in a mismatch sample, and the control
+* section reads it through this source to start only the nominal run from
+* the reversed order.
+vmismatch mismatch 0 {mc_mm_switch}
+
+* balanced start
+* A nodeset at mid supply on both tanks keeps the operating point balanced,
+* since without one the extracted bank found a spurious point at ss.
+.nodeset v(i_p)={vdd/2}  v(i_n)={vdd/2}  v(q_p)={vdd/2}  v(q_n)={vdd/2}
+
 .include $ROOT/spice/qvco.spice
 
 .control
@@ -90,6 +101,8 @@ set num_threads=1
 * its end time, because one that ran to its end took a last step of 5e-24 s
 * and failed, and a reset between them clears the stop and the alterations.
 let vsup          = @vdig[dc]
+let mismatch      = -1
+let mismatch      = @vmismatch[dc]
 let vmid          = vsup/2
 let failed        = 0
 let order_failed  = 0
@@ -107,6 +120,7 @@ let duty_max      = -99
 let half_high_min = 99
 let half_low_max  = -99
 let half_duty     = -1
+let half_toggles  = -1
 let lock_level    = -1
 let lags          = vector(2) - 1
 let levels        = vector(2) - 1
@@ -124,16 +138,20 @@ let pass          = 0
 * A wanted-order kick starts the oscillator. The band search at mid vctrl
 * counts two periods at the end of 2.5 ns after each code change, because
 * the drawn bank's bits 3 and 4 take up to 1.8 ns to switch. The chosen code
-* settles for 4 ns, as a one-code step moved the
+* settles for 4 ns from its last change, as a one-code step moved the
 * quadrature by 0.14 degrees that had not died out 2.5 ns later, before a
-* window of whole cycles gives the quadrature.
+* window of 15 cycles of its counted frequency gives the quadrature from its
+* first 12. A neighbour that the search has counted already takes no step of
+* its own.
 let t_step   = 4p
 let startup  = 1.8n
 let codewait = 2.5n
 let count    = 0.7n
 let settle   = 4n
-let window   = 3.2n
 let cycles   = 12
+let spare    = 3
+let f_floor  = 4e9
+let window   = (cycles + spare)/f_floor
 let f48      = 4.8e9
 let mid      = 0.9
 let fband    = vector(32)*0 - 1
@@ -141,6 +159,9 @@ let sar      = 0
 let bit      = 16
 let trial    = 16
 let step     = 0
+let decide   = 0
+let now_code = 16
+let t_change = 0
 let tnow     = startup
 let t_end    = startup + 5*codewait + settle + window
 let t_over   = t_end + 20p
@@ -169,15 +190,21 @@ let t_late     = 25n
 
 * ----------------------------------------------------------- quadrature ---
 
+if mismatch <> 0 & mismatch <> 1
+  echo "error: mc_mm_switch reads $&mismatch, neither 0 nor 1"
+  let failed = 1
+end
+
 save v(i_p) v(i_n) v(q_p) v(q_n) v(clk_i) v(clk_q) v(clk_half) v(order_ok)
 alter vkicki dc = 1
 alter vkickq dc = -1
 alter vtune dc = $&mid
 stop when time = $&tnow
-stop when time = $&t_end
-tran $&t_step $&t_over 0 $&t_step
+if failed = 0
+  tran $&t_step $&t_over 0 $&t_step
+end
 
-while step < 6
+while failed = 0 & step < 6
 
   * frequency over two periods at the end of the count
   let vd = v(i_p) - v(i_n)
@@ -195,7 +222,9 @@ while step < 6
 
   * band search, largest code still at or above 4.8 GHz, then its neighbour
   let fband[$&trial] = fnow
+  let decide = 1
   if step < 5
+    let decide = 0
     if fnow >= f48
       let sar = trial
     end
@@ -209,32 +238,47 @@ while step < 6
       if trial > 31
         let trial = 31
       end
+      if fband[$&trial] >= 0
+        let decide = 1
+      end
     end
     let set_code = trial
-  else
+  end
+  if decide = 1
     let code = sar
     if sar < 31
-      if abs(fband[sar + 1] - f48) < abs(fband[sar] - f48)
+      if fband[sar + 1] >= 0 & abs(fband[sar + 1] - f48) < abs(fband[sar] - f48)
         let code = sar + 1
       end
     end
     let set_code = code
+    let step = 5
   end
 
   * next code through the drivers
-  let b4v = vsup*floor(set_code/16)
-  let b3v = vsup*(floor(set_code/8) - 2*floor(set_code/16))
-  let b2v = vsup*(floor(set_code/4) - 2*floor(set_code/8))
-  let b1v = vsup*(floor(set_code/2) - 2*floor(set_code/4))
-  let b0v = vsup*(set_code - 2*floor(set_code/2))
-  alter vcode4 dc = $&b4v
-  alter vcode3 dc = $&b3v
-  alter vcode2 dc = $&b2v
-  alter vcode1 dc = $&b1v
-  alter vcode0 dc = $&b0v
-  if step < 5
+  if set_code <> now_code
+    let b4v = vsup*floor(set_code/16)
+    let b3v = vsup*(floor(set_code/8) - 2*floor(set_code/16))
+    let b2v = vsup*(floor(set_code/4) - 2*floor(set_code/8))
+    let b1v = vsup*(floor(set_code/2) - 2*floor(set_code/4))
+    let b0v = vsup*(set_code - 2*floor(set_code/2))
+    alter vcode4 dc = $&b4v
+    alter vcode3 dc = $&b3v
+    alter vcode2 dc = $&b2v
+    alter vcode1 dc = $&b1v
+    alter vcode0 dc = $&b0v
+    let now_code = set_code
+    let t_change = tnow
+  end
+
+  * next count, or the settling and the window at the chosen code
+  if decide = 0
     let tnow = tnow + codewait
     stop when time = $&tnow
+  else
+    let window = (cycles + spare)/max(fband[$&code], f_floor)
+    let t_end  = max(t_change + settle, tnow) + window
+    stop when time = $&t_end
   end
   resume
   let step = step + 1
@@ -275,8 +319,31 @@ if failed = 0
   let duty_i    = vector(cycles)
   let duty_q    = vector(cycles)
   let duty_h    = vector(cycles)
+
+  * tank swing over the window, which a missing buffer edge reports
+  let window_top = -10
+  meas tran window_top max vd from=$&t_w0 to=$&t_end
+  let window_swing = window_top/2
+
+  * half-swing clock over the window
+  * A half-swing buffer that never crosses mid supply is a result, which
+  * sets half_swing_ok to 0 and leaves the other figures, but a missing
+  * half-swing clock fails.
+  let half_top    = -10
+  let half_bottom = 10
+  meas tran half_top    max v(clk_half) from=$&t_w0 to=$&t_end
+  meas tran half_bottom min v(clk_half) from=$&t_w0 to=$&t_end
+  if half_top < -1 | half_bottom > 9
+    echo "error: no half-swing clock in the window"
+    let failed = 1
+  end
+  let half_toggles = 0
+  if half_top > vmid & half_bottom < vmid
+    let half_toggles = 1
+  end
+
   let k = 0
-  while k < cycles
+  while failed = 0 & k < cycles
     let t_a  = ti[k]
     let t_b  = ti[k + 1]
     let at_a = t_w0 + t_a
@@ -290,19 +357,26 @@ if failed = 0
     let t_fh = -1
     meas tran t_q  trig at=$&t_w0 targ vq val=0 rise=1 td=$&at_a
     meas tran t_ci trig at=$&t_w0 targ v(clk_i) val=$&vmid rise=1 td=$&at_a
-    meas tran t_ch trig at=$&t_w0 targ v(clk_half) val=$&vmid rise=1 td=$&at_a
+    if half_toggles = 1
+      meas tran t_ch trig at=$&t_w0 targ v(clk_half) val=$&vmid rise=1 td=$&at_a
+      let at_ch = t_w0 + t_ch
+      if t_ch >= 0
+        meas tran t_fh trig at=$&t_w0 targ v(clk_half) val=$&vmid fall=1 td=$&at_ch
+      end
+    else
+      let t_ch = t_ci
+      let t_fh = t_ci
+    end
     if t_ci < 0 | t_ch < 0
-      echo "error: a buffer edge is missing in cycle $&k"
+      echo "error: a buffer edge is missing in cycle $&k, with the I tank at $&window_swing V a side"
       let failed = 1
       break
     end
     let at_ci = t_w0 + t_ci
-    let at_ch = t_w0 + t_ch
     meas tran t_cq trig at=$&t_w0 targ v(clk_q) val=$&vmid rise=1 td=$&at_ci
     meas tran t_fi trig at=$&t_w0 targ v(clk_i) val=$&vmid fall=1 td=$&at_ci
-    meas tran t_fh trig at=$&t_w0 targ v(clk_half) val=$&vmid fall=1 td=$&at_ch
     if t_cq < 0
-      echo "error: a Q buffer edge is missing in cycle $&k"
+      echo "error: a Q buffer edge is missing in cycle $&k, with the I tank at $&window_swing V a side"
       let failed = 1
       break
     end
@@ -360,7 +434,11 @@ end
 
 * each clock runs at the tank's period over the window
 if failed = 0
-  foreach clock clk_i clk_q clk_half
+  set clocks = ( clk_i clk_q )
+  if half_toggles = 1
+    set clocks = ( clk_i clk_q clk_half )
+  end
+  foreach clock $clocks
     let first = -1
     let last  = -1
     let rank  = cycles + 1
@@ -400,8 +478,11 @@ end
 
 * -------------------------------------------------------- order runs ---
 
+* A mismatch sample skips the reversed start, since the nominal run shows
+* the detector and the restart runs in every sample.
 if failed = 0
   let rate = 0.97*f_lock
+  let w    = mismatch
   while w < 2
     delete all
     reset
@@ -530,7 +611,10 @@ if failed = 0
   echo "clk_levels_ok = $&clk_levels_ok"
   echo "half_swing_high_min_v = $&half_high_min"
   echo "half_swing_low_max_v = $&half_low_max"
-  echo "half_swing_duty_pct = $&half_duty"
+  echo "half_swing_toggles = $&half_toggles"
+  if half_toggles = 1
+    echo "half_swing_duty_pct = $&half_duty"
+  end
   echo "half_swing_ok = $&half_swing_ok"
   echo "lock_order_level = $&lock_order_level"
 end
@@ -563,16 +647,20 @@ if failed = 0 & order_failed = 0
   if was_reversed = 1 & is_wanted = 1 & detect_low = 1 & detect_high = 1
     let start_ok = 1
   end
-  echo "reversed_lag_deg = $&reversed_lag"
   echo "restart_lag_deg = $&restart_lag"
-  echo "reversed_order_level = $&reversed_level"
   echo "restart_order_level = $&restart_level"
-  echo "reversed_swing_v = $&reversed_swing"
   echo "restart_swing_v = $&restart_swing"
   echo "restart_window_end_ns = $&restart_end"
-  echo "order_low_when_reversed = $&detect_low"
   echo "order_high_when_wanted = $&detect_high"
-  echo "reversed_start_ok = $&start_ok"
+  if mismatch = 0
+    echo "reversed_lag_deg = $&reversed_lag"
+    echo "reversed_order_level = $&reversed_level"
+    echo "reversed_swing_v = $&reversed_swing"
+    echo "order_low_when_reversed = $&detect_low"
+    echo "reversed_start_ok = $&start_ok"
+  else
+    echo "note: a mismatch sample does not start from the reversed order"
+  end
 end
 .endc
 

@@ -1596,7 +1596,8 @@ the decks ran about 1.7 to 2 times as long. The order bench passed its
 10 minute limit and the drift bench its 15 minutes at tt. Their limits are
 now 20 and 30 minutes. The loop bench now folds parallel devices as the
 blocks bench does where no mismatch is drawn, and took 21 to 25 minutes a
-corner.
+corner. The divider bench, 2.8 CPU minutes alone, passed its 8 minute limit
+under the load of a whole CI run, and has 20 minutes.
 
 **Loop presets moved.** With the extracted cells the loop bench's fit locked
 at 0.860 V at code 12 at tt and at 0.465 V at code 7 at ss, so the presets
@@ -1623,15 +1624,112 @@ the tank current. The run was stopped after 15 of its 30 samples for time.
 The nominal sample reads -0.111 and -0.113 degrees at the outputs at tt
 and ff, of which the tanks give 0.022 and 0.016 (qvco_mm, extracted cells).
 
-**Timestep too small at ss (open).** At ss the qvco_mm deck on the extracted
-cells stops with "Timestep too small" at the first resume after a band code
-change, 1.8 ns in, in the nominal sample and in sample 2 of two, on nodes of
-the half-swing buffer, the varactor's pnp or the bias. ngspice resumes a
-stopped transient with a step of 5e-24 s, and there the Newton solution
-fails. Moving the stop by 2 ps, a 10 kOhm series resistor on each code
-line, linear sources for the half-swing buffer, xmu = 0.4 and rshunt each
-left the failure in place or only moved it (scratch runs of the nominal
-deck at ss). Without the half-swing buffer the nominal deck ran through its
-search, and with 100 Ohm in front of that buffer it passed the first resume
-but crawled.
+**Spurious operating point at ss.** With an initial condition on the I
+tank alone, the operating point at ss put the Q tank below ground and the
+Q bank's bit 4 plates at 13 and 178 V in the drift bench's first sweep
+point (R36). A scratch operating point of the drift deck at ss and 25 °C
+found the same at code 12, q_p at 0.40 V and those plates at 1210 V, while
+codes 0 and 8 were sane with q_p near 0.66 V. A nodeset on the Q tank at
+mid supply gave the sane point at every code tried (0, 3, 4, 7, 12, 13, 16,
+20, 24, 28 and 31). An operating point that the nodeset only guides keeps
+the Q tank at its own common mode, which an .ic at vdd/2 would not, and
+where the old start was sane it is the same point, q_p reading 0.66096 V
+either way at codes 0 and 8, so the settled frequencies do not move.
+Every deck that starts the QVCO now holds the I tank by its .ic and guides
+the Q tank by a nodeset: the qvco, tuning and drift decks, the blocks
+bench's sweep, ratio, ISF and drift decks, and the loop bench's fit and
+transistor runs. The qvco_mm deck starts from a balanced point, so both of
+its tanks take a nodeset at mid supply. The noise deck holds all four tank
+nodes by sources, and the ratio deck's reversed path had both tanks set.
 
+**Timestep too small at ss had the same cause.** The qvco_mm deck stopped
+with "Timestep too small" at the first resume after a band code change at
+ss. With the nodeset its nominal run and three mismatch samples at ss
+passed every code change and reached the window (build/runs/qvco_mm_ss_nom,
+build/runs/qvco_mm_ss_mm3), so the deck keeps its one transient with
+resumes.
+
+**Oscillator decays at ss (open).** On revision 3 of the gain cell at
+2.4 mA a core, extracted with the bank, the QVCO does not hold its swing at
+ss. In a 20 ns scratch run of the drift deck at ss, code 12 and 0.855 V,
+the I tank's differential peak fell from 0.38 V at 2 ns to 0.12 V at 20 ns
+at 105 °C, and to 5 mV at 4 ns and nothing from 6 ns at -40 °C. The drift
+bench at ss, whose bias currents are ideal, landed on code 12, read its
+25 °C sweep without complaint, and then read the dying tank at -40 °C and
+1.71 V as a frequency still moving 3.56 MHz (build/runs/drift_ss). It now fails such a run by name, where the I tank
+peaks below 50 mV differential over the count window, and at ss it then
+stops at its first sweep point, 25 °C and 0.405 V, where the I tank peaks
+at 22 mV at 6.5 ns (build/runs/drift_ss_b). The qvco_mm nominal
+at ss read 0.060 V a side in its window, the half-swing buffer never
+toggled, and the restart from rest had 2 mV at 25 ns. In all three mismatch
+samples at ss a buffer output never crossed mid supply, so they give no
+quadrature figure. The gain cell's tail current and lag network are being
+changed for this (R24).
+
+**Drift at tt on revision 3 (open).** With the nodeset the drift bench
+runs through at tt. It landed on code 18 at 0.9 V and read 4775 to
+4792 MHz at -40 °C and 4859 to 4863 MHz at 105 °C, a worst drift of
+87.5 MHz, while Kvco held 10% of its mean only from 0.75 to 1.05 V, so
+drift_margin read -89.5 MHz. The lowest I tank peak over its runs was
+0.113 V differential (build/runs/drift_tt). The drift is to be read again on
+the final gain cell before the varactor bias is touched.
+
+**Half-swing buffer voided the quadrature figures.** A half-swing buffer
+that never toggled stopped the qvco_mm deck with a missing buffer edge, so
+the quadrature at ss was lost with it. The margin buffer now sets
+half_swing_ok to 0 and half_swing_toggles to 0 where its output never
+crosses mid supply in the window, and the other figures stand. A missing
+half-swing clock still fails the deck.
+
+**Fine curve's first point read the code switch.** On revision 3 the
+blocks bench at tt placed the fine curve at code 17, and its first point,
+which also carries the switch from code 0 of the sweep, started its
+settling fit 0.2 ns after the switch, while bits 4 and 0 were still
+switching. The fit moved that point 15.6 MHz below its last count, past the
+10 MHz guard (build/runs/blocks_tt). The first point now waits 2.2 ns more,
+as the band sweep does after a step of bits 2 to 4, and the bench met every
+row at tt but bandwidth_high (build/runs/blocks_tt_b).
+
+**Blocks bench read a dead tank at ss.** At ss the band sweep's tank
+peaked at 0.25 V differential at code 0 after its start and fell to nothing
+by code 23, and the fine curve's points peaked below 5 mV, yet the bench
+read their ringing as a band of 4.30 to 5.26 GHz with a used range of only
+0.70 to 0.90 V, and stopped where the model locked band 13 at 0.910 V
+(build/runs/blocks_ss). The sweep and the fine curve now fail where the
+tank peaks below 50 mV differential.
+
+**Loop presets moved with revision 3.** The gain cell of revision 3 raised
+the band by about five codes. The blocks bench placed the fine curve at
+code 17 and 0.849 V at tt and at code 24 and 0.950 V at ff, and the loop
+presets are now code 17 at 0.84 V, code 13 at 0.82 V and code 24 at 0.95 V
+at tt, ss and ff. The loop bench's fit at tt locked at 0.825 V
+(build/runs/loop_tt).
+
+**Loop does not lock at ss (open).** At ss the loop bench's fit at code 13
+passed its preset check on a tank that peaked at 0.11 to 0.15 V
+differential in its count windows. In the transistor run, with the bias
+block, the tank held about 0.29 V differential, but only 1 of its 11
+reference cycles was locked (build/runs/loop_ss). The loop bench met every
+row at tt and ff (build/runs/loop_tt, loop_ff). The weak tank at ss is the
+cause to mend first.
+
+**Band sits high at tt and ff.** On revision 3 the band ran from 4.451 to
+5.430 GHz at tt and from 4.614 to 5.482 GHz at ff (blocks bench, extracted
+cells, build/runs/blocks_tt_b and blocks_ff), so range_low holds by 249 and
+86 MHz and range_high by 530 and 582 MHz. The fixed MIM of the bank is to
+grow to centre the band, by about 3% in frequency at tt, once the gain cell
+and the buffers have landed.
+
+**Quadrature bench cost.** Mismatch samples now skip the reversed start,
+which the nominal run keeps, and read the header's mc_mm_switch through a
+source to tell them apart. The search skips a neighbour it has counted
+already, the chosen code settles 4 ns from its last change rather than
+from the end of the search, and the window is 15 periods of the chosen
+code's counted frequency in place of 3.2 ns. The quadrature transient ends
+at 16.4 to 18.9 ns in place of 21.5 ns. The nominal run at tt took 154 s of
+CPU against 188 s before and read the same figures within 0.005 degrees
+(build/runs/qvco_mm_tt_nom_b against qvco_mm_tt_nom), and three mismatch
+samples at tt took 136 to 156 s each (build/runs/qvco_mm_tt_mm3). The
+nominal run at ss took 122 s against 142 s (build/runs/qvco_mm_ss_nom_b),
+and its figures moved by up to 0.08 degrees with the earlier window, as its
+weak tank was still changing (quad_change_deg -0.22).

@@ -135,6 +135,16 @@ def test_half_swing_buffer_short_of_the_rails_fails(tmp_path):
     assert figure(output, "clk_levels_ok") == 1
 
 
+@pytest.mark.parametrize("high_half, low_half", [(0.5, 0.4), (1.8, 1.6)])
+def test_half_swing_buffer_that_never_toggles_fails_alone(tmp_path, high_half, low_half):
+    output = run(tmp_path, [param("high_half", high_half), param("low_half", low_half)])
+    assert figure(output, "half_swing_toggles") == 0
+    assert figure(output, "half_swing_ok") == 0
+    assert not printed(output, "half_swing_duty_pct")
+    assert figure(output, "quad_error_deg") == pytest.approx(1.2 + degrees(0.6), abs=0.02)
+    assert figure(output, "clk_levels_ok") == 1
+
+
 # ------------------------------------------------------------------ order ---
 
 # The order runs take 16 ps steps, so a swing reads up to 3% below its peak.
@@ -226,6 +236,48 @@ def test_restart_without_swing_fails(tmp_path):
     output = run(tmp_path, [param("swing_restart", 0.1)])
     assert figure(output, "restart_swing_v") == pytest.approx(0.2, abs=0.01)
     assert figure(output, "reversed_start_ok") == 0
+
+
+# ------------------------------------------------------ mismatch samples ---
+
+REVERSED = ("reversed_lag_deg", "reversed_order_level", "reversed_swing_v",
+            "order_low_when_reversed", "reversed_start_ok")
+
+
+def test_mismatch_sample_skips_the_reversed_start(tmp_path):
+    output = run(tmp_path, [param("mc_mm_switch", 1)])
+    assert figure(output, "quad_error_deg") == pytest.approx(1.2 + degrees(0.6), abs=0.02)
+    assert figure(output, "restart_lag_deg") == pytest.approx(90, abs=1)
+    assert figure(output, "order_high_when_wanted") == 1
+    for name in REVERSED:
+        assert not printed(output, name)
+
+
+def test_mismatch_sample_still_reads_a_reversed_restart(tmp_path):
+    output = run(tmp_path, [param("mc_mm_switch", 1), param("lag_restart", 270)])
+    assert figure(output, "restart_lag_deg") == pytest.approx(270, abs=1)
+    assert figure(output, "quad_error_deg") == pytest.approx(1.2 + degrees(0.6), abs=0.02)
+
+
+def test_nominal_run_reads_a_failed_reversal(tmp_path):
+    output = run(tmp_path, [param("mc_mm_switch", 0), param("lag_reversed", 90)])
+    assert figure(output, "reversed_lag_deg") == pytest.approx(90, abs=1)
+    assert figure(output, "reversed_start_ok") == 0
+
+
+@pytest.mark.parametrize("flag", [0.5, 2, -1])
+def test_garbled_mismatch_flag_prints_no_figures(tmp_path, flag):
+    output = run(tmp_path, [param("mc_mm_switch", flag)])
+    assert "error" in output.lower()
+    for name in QUADRATURE + ORDER:
+        assert not printed(output, name)
+
+
+def test_missing_mismatch_flag_prints_no_figures(tmp_path):
+    output = run(tmp_path, drop=["vmismatch"])
+    assert "error" in output.lower()
+    for name in QUADRATURE + ORDER:
+        assert not printed(output, name)
 
 
 # ---------------------------------------------------------------- missing ---
