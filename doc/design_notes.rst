@@ -1084,11 +1084,14 @@ changed, the crossing run meets both rows (order bench, schematic).
 -----------------------------
 
 Three revisions of a gain cell with a gate lag were designed to raise the
-coupling to the ratio that quadrature needs (R12, R18). Revision 3, drawn,
-is in the product again (restored from commit 4b24076), with the tail and
-C1, C2 of the last paragraphs of this section. The figures below come from
-the gain cell's schematic unless a paragraph names its extraction, and the
-QVCO decks ran with the band bank as extracted unless a row says otherwise.
+coupling to the ratio that quadrature needs (R12, R18). Revision 3 was
+drawn, retuned at each corner's own swing with a 90:1 tail, and run in
+every loop bench, where it stopped at ss and -40 °C and missed the drift
+margin (last paragraphs of this section). The product therefore keeps the
+first-cut cell, drawn, and revision 3 as last drawn is kept in commit
+4075b0e. The figures below come from the gain cell's schematic unless a
+paragraph names its extraction, and the QVCO decks ran with the band bank
+as extracted unless a row says otherwise.
 
 **Current phase of the first cut is not zero.** The gm bench drives the
 cell's outputs at the first cut's tt swing (0.96 V differential peak) and
@@ -1313,6 +1316,32 @@ under any more. The failures met on the way:
 core that tt allows. More swing at ss within the budget would need the
 current to follow the corner less, for instance a stack with more headroom
 than the tail's 0.1 V at ss, which changes the pairs and the lag.
+
+**Revision 3 in the loop benches (not kept).** With the 90:1 tail, the
+5 by 14 um plates, both extractions, the matched output buffers of 1.2 and
+the order detector off in lock, the blocks bench met every row at tt
+(4.42 to 5.40 GHz, overlap 126 MHz, bandwidth 2.90 to 3.93 MHz, margin
+62.5°, lock 20.7 µs, jitter 0.88 ps estimated from ISF and .noise,
+drift_hold 1). At ss and ff its drift part failed, so the bench exited
+with no figure at those corners. The drift bench missed drift_margin by
+-55.8 MHz at tt and -97.8 MHz at ff, where the first cut left +6.2 and
++1.6 MHz, and at ss the oscillator stopped at -40 °C and 1.71 V (tank
+peak 3.1 mV). On the 47.5:1 tail the blocks bench had read bandwidths up
+to 4.38 MHz at tt and 4.12 MHz at ff, with a highest Kvco of 304 MHz/V
+against about 230 MHz/V for the first cut. The runs are
+build/int/blocks_tt, drift_tt, drift_ss and drift_ff of the tree of merge
+719c8bc, and build/runs/blocks_tt_b and blocks_ff of the bench branch.
+
+The cell's regular-Vt pfets and the tail leave no headroom at slow and cold,
+and its lag network moves the oscillation off resonance as the swing and
+temperature change, so the tank drifts about twice as far. Both are rows
+that the first cut meets, so the first cut stays until a lagged cell with
+more headroom is designed together with the staggered varactor of
+architecture.md section 4, whose wider flat range the drift margin needs.
+The gain cell bench keeps the drive by corner that R33 asks for, now at the
+first cut's own swings.
+
+The devices of revision 3 as last drawn (commit 4075b0e) are listed below.
 
 ======  ==========================  =====================================  ====================
 Device  Model                       Nets                                   Size
