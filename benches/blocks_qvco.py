@@ -290,7 +290,7 @@ def path_instance(name, vdd, code, vctrl, cell="path_probe", pins=None, prefix="
     """
     p = prefix
     nets = {"vdd": "vdd", "vss": "0", "vctrl": f"{p}vctrl", "ivco": f"{p}ivco",
-            "icml": f"{p}icml", "ibuf": f"{p}ibuf", "en_div": f"{p}en_div", "hold": f"{p}hold",
+            "icml": f"{p}icml", "ibuf": f"{p}ibuf", "en_div": f"{p}en_div",
             "fb": f"{p}fb", "tap75": f"{p}tap75", "clk_i": f"{p}clk_i", "clk_q": f"{p}clk_q",
             "order_ok": f"{p}order_ok", "vdd_core": f"{p}vcore",
             "i_p": f"{p}i_p", "i_n": f"{p}i_n", "q_p": f"{p}q_p", "q_n": f"{p}q_n"}
@@ -311,7 +311,7 @@ def path_instance(name, vdd, code, vctrl, cell="path_probe", pins=None, prefix="
     if "order_ok" in pins:
         lines.append(f"x{p}orderload {p}order_ok 0 0 vbnch vbnch {p}order_load sky130_fd_sc_hd__buf_1")
     levels = dict(zip([f"band{bit}" for bit in range(4, -1, -1)], bits(code)))
-    levels.update({"en_bias": 1, "en_vco": 1, "en_div": 1, "hold": 1})
+    levels.update({"en_bias": 1, "en_vco": 1, "en_div": 1})
     for control, level in levels.items():
         lines.append(f"v{p}{control} {p}{control}_in 0 {vdd if level else 0}")
         lines.append(f"x{p}{control} {p}{control}_in 0 0 vbnch vbnch {p}{control} sky130_fd_sc_hd__buf_2")

@@ -129,12 +129,12 @@ def fit(folder, vdd, code, preset):
     lines += [
         "* bias and oscillator path",
         "xbias vdd 0 en_bias en_vco en_div ivco icml irep ibuf bias",
-        "xpath vdd 0 vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_div hold",
+        "xpath vdd 0 vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_div",
         "+ fb tap75 clk_i clk_q order_ok oscillator_path",
         "xirep irep irep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
         "",
         "* controls",
-        *statics(vdd, code, {"en_bias": 1, "en_vco": 1, "en_div": 1, "hold": 0}),
+        *statics(vdd, code, {"en_bias": 1, "en_vco": 1, "en_div": 1}),
         f"vsweep sweep 0 pwl(0 {preset} {switch:.6g} {preset}"
         f" {switch + 100e-12:.6g} {preset + SWING})",
         "rsweep sweep vctrl 1k",

@@ -13,7 +13,7 @@ Vbench   vbench  0  {vdd}
 
 * bias and oscillator path under its loop loads
 Xbias  vdd 0 en_bias en_vco en_div ivco icml irep ibuf  bias
-Xpath  vdd 0 vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_div hold
+Xpath  vdd 0 vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_div
 +      fb tap75 clk_i clk_q order_ok  oscillator_path
 
 * pump replica diode estimate
@@ -26,8 +26,6 @@ Ven_div   en_div_in   0  {vdd}
 Xen_bias  en_bias_in  0 0 vbench vbench  en_bias  sky130_fd_sc_hd__buf_1
 Xen_vco   en_vco_in   0 0 vbench vbench  en_vco   sky130_fd_sc_hd__buf_1
 Xen_div   en_div_in   0 0 vbench vbench  en_div   sky130_fd_sc_hd__buf_1
-Vhold     hold_in     0  {vdd}
-Xhold     hold_in     0 0 vbench vbench  hold     sky130_fd_sc_hd__buf_1
 
 * band bits through kit drivers, code 0 at start-up
 Vband4  band4_in  0  0

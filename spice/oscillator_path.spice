@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt oscillator_path vdd vss vctrl band4 band3 band2 band1 band0
-+ ivco icml ibuf en_div hold fb tap75 clk_i clk_q order_ok
++ ivco icml ibuf en_div fb tap75 clk_i clk_q order_ok
 
 * oscillator
 xvco    vdd vss vctrl band4 band3 band2 band1 band0 ivco i_p i_n q_p q_n  qvco
@@ -15,15 +15,10 @@ xdiv    vdd vss i_p i_n icml en_div fb tap75  divider
 xdummy  vdd vss q_p q_n icml en_div dummy_out  cml_div2
 xdumtsp vdd vss dummy_out vss dummy_q dummy_qb  tspc_div2
 
-* order detector, off in lock
+* order detector
 * It has no bias diode of its own and takes the gate voltage of the two
 * divider diodes, so icml still splits evenly between the divider and its dummy.
-* It runs only while hold is high, from the start through the band search.
-* The gate is a nand2 and an inverter, the kit cells that the leaves already
-* use, so every deck that includes the leaves has them.
-xordern  en_div hold vss vss vdd vdd order_offb  sky130_fd_sc_hd__nand2_1
-xorderen order_offb vss vss vdd vdd en_order     sky130_fd_sc_hd__inv_1
-xorder   vdd vss i_p i_n q_p q_n icml en_order order_ok  order_det
+xorder  vdd vss i_p i_n q_p q_n icml en_div order_ok  order_det
 
 * output buffers
 xbufi   vdd vss i_p i_n ibuf clk_i  outbuf
