@@ -534,6 +534,25 @@ to reach 0.3 V. The tt and ff runs were made before the bench
 measured the restart time only where the swing reaches 0.3 V, a change that
 alters nothing where it does.
 
+With the first-cut gain cell back in the product, the same bench met both
+rows at tt, ss and ff. The restart reached 0.3 V of I swing 5.2, 6.9 and
+4.2 ns after en_vco rose, at 0.97, 0.79 and 1.09 V of swing, with Q
+lagging I by 90.0, 90.1 and 90.0 degrees (order bench, extracted gm_cell
+and cap_bank, build/int/order_tt, order_ss, order_ff of commit e16672d).
+
+**Detector off in lock (not kept).** With the detector's enable gated by
+hold through a kit nand2 and inverter in the oscillator path, so that it is
+off in lock as architecture.md table 4 plans, the loop bench's fit run with
+hold low locked 0.09 to 0.16 V lower than with the detector on: 0.770 V at
+tt at code 12, 0.623 V at ss at code 8 and 0.774 V at ff at code 17,
+against 0.86, 0.78 and 0.88 V (build/int/loop_tt, loop_ss, loop_ff of
+commit e16672d). With its tail off, the detector's input pairs lose most of
+their gate capacitance, so the oscillator moves by about 20 to 30 MHz, near
+a band step, between the search and lock. Neither the drift margin nor the
+model takes such a step, so the detector stays on, and the locked power
+includes it. Turning it off needs input pairs that keep their capacitance
+with the tail off.
+
 **No start from rest at ss with the lagged cell (open).** At ss the restart
 never grows. In a copy of the order bench at ss the I swing peaked at 1.0 mV
 5 to 10 ns after en_vco rose and then fell by a factor of about 0.8 every
@@ -1324,18 +1343,16 @@ the order detector off in lock, the blocks bench met every row at tt
 62.5°, lock 20.7 µs, jitter 0.88 ps estimated from ISF and .noise,
 drift_hold 1). At ss and ff its drift part failed, so the bench exited
 with no figure at those corners. The drift bench missed drift_margin by
--55.8 MHz at tt and -97.8 MHz at ff, where the first cut left +6.2 and
-+1.6 MHz, and at ss the oscillator stopped at -40 °C and 1.71 V (tank
-peak 3.1 mV). On the 47.5:1 tail the blocks bench had read bandwidths up
+-55.8 MHz at tt and -97.8 MHz at ff, where the first cut leaves +5.6 and
++0.08 MHz (build/int/drift_tt, drift_ff of commit e16672d), and at ss the
+oscillator stopped at -40 °C and 1.71 V (tank peak 3.1 mV). On the 47.5:1 tail the blocks bench had read bandwidths up
 to 4.38 MHz at tt and 4.12 MHz at ff, with a highest Kvco of 304 MHz/V
 against about 230 MHz/V for the first cut. The runs are
-build/int/blocks_tt, drift_tt, drift_ss and drift_ff of the tree of merge
-719c8bc, and build/runs/blocks_tt_b and blocks_ff of the bench branch.
+build/int/blocks_tt, drift_tt, drift_ss and drift_ff of merge 719c8bc, and build/runs/blocks_tt_b and blocks_ff of the bench branch.
 
-The cell's regular-Vt pfets and the tail leave no headroom at slow and cold,
-and its lag network moves the oscillation off resonance as the swing and
-temperature change, so the tank drifts about twice as far. Both are rows
-that the first cut meets, so the first cut stays until a lagged cell with
+The cell's regular-Vt pfets and the tail leave no headroom at slow and cold.
+Why its tank drifts further was not isolated. Both are rows that the first
+cut meets, so the first cut stays until a lagged cell with
 more headroom is designed together with the staggered varactor of
 architecture.md section 4, whose wider flat range the drift margin needs.
 The gain cell bench keeps the drive by corner that R33 asks for, now at the

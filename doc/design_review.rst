@@ -303,3 +303,158 @@ and the plan, who worked the cases by hand.
      - Moderate
      - The drift bench runs all four ends and reports the worst pair.
      - Bench ``drift``.
+
+5 Review of the logic, model, corners and first drawn cells
+===========================================================
+
+The landed tree was run once in CI from a clean clone and its netlists,
+benches, notes and pending list were read. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R23
+     - The output buffers' skew took the whole quadrature budget, 0.57 to
+       1.16 ps σ on ten samples a corner, and the outputs missed ±2.5° at
+       tt and ss.
+     - Serious
+     - The buffer is now two resistor-loaded, AC-coupled NMOS gain stages,
+       a self-biased limiting inverter and one driver, each gate held at its
+       own stage's level so that a threshold mismatch moves only the bias.
+       On the buffer pair bench the skew is 0.33 and 0.31 ps σ on rising
+       and falling edges at tt (30 samples), 0.45 and 0.36 ps at ss and
+       0.27 and 0.26 ps at ff (10 samples), at 6.10 mA for both buffers at
+       tt, against the 0.3 ps aim (design notes 1.2). Open, with the
+       quadrature row.
+     - Bench ``outbuf_pair`` (no row) and bench ``qvco_mm``, which prints
+       the skew apart.
+   * - R24
+     - The lagged gain cell swung 0.58 V at ss and started slowly.
+     - Serious
+     - Open. Revision 3 with a 90:1 tail holds 3.0 mA a core at tt and swings
+       0.59 V at ss, because its tail sits in triode at 0.1 V. In the loop
+       benches it stopped at ss and -40 °C and missed drift_margin at tt and
+       ff, so the first cut stays in the product (design notes 1.10).
+     - Benches ``blocks``, ``drift``, ``order`` and ``qvco_mm`` on the
+       extracted cells at every corner.
+   * - R25
+     - The extracted cells stopped the drift bench and qvco_mm at ss.
+     - Serious
+     - Closed by R36. Every bench runs both extractions at every corner.
+     - CI on the extracted cells.
+   * - R26
+     - The divider gives no feedback edge at ss and -40 °C.
+     - Serious
+     - Open, listed in ``signoff/pending``.
+     - Crossing record (``make crossings``).
+   * - R27
+     - At ss and -40 °C a 0.2 V input did not toggle the output buffer.
+     - Moderate
+     - The new buffer toggles at -40 °C at tt and ss with 0.2 V a side, in
+       every input case of its bench.
+     - Row outbuf_cold_levels, at -40 °C at tt and ss.
+   * - R28
+     - The model calibrated at -40 °C rails when warmed at ss.
+     - Serious
+     - Open, listed with drift_hold.
+     - Rows drift_margin and drift_hold.
+   * - R29
+     - Icp·R1 falls 9.8% at ff, 105 °C and 1.71 V.
+     - Minor
+     - Open, listed as a crossing.
+     - Crossing record.
+   * - R30
+     - The locked flag comes about 13 µs after lock.
+     - Minor
+     - Open. The datasheet is to give both times.
+     - Datasheet.
+   * - R31
+     - CI was near its time limit.
+     - Moderate
+     - See R34.
+     - Wall time of ``.ci/run``.
+
+6 Review of the change
+======================
+
+The changes of section 5 went to one more reviewer with the specification
+and the plan. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R32
+     - The wider tuning range was sized at a Kvco that the loop no longer
+       has.
+     - Serious
+     - Open, with the staggered varactor.
+     - Rows drift_margin, drift_hold and the bandwidth rows.
+   * - R33
+     - The lag was set by atan(W2/W1), which is not the on-resonance
+       condition.
+     - Serious
+     - The gain cell bench drives the cell at the QVCO's own swing at each
+       corner, from the qvco bench. Revision 3 read +0.16, +1.07 and -1.11°
+       there on its extraction. The first cut in the product reads
+       +14 to +18° (pending).
+     - Row current_phase of ``signoff/gm_cell.toml``.
+   * - R34
+     - CI was given 75 minutes where the specification aims at 30.
+     - Serious
+     - The loop bench runs its settling, transistor and block runs side by
+       side after its fit, the QVCO part its ratio deck beside the ISF and
+       noise decks, and CI runs the drawn cells' configurations beside the
+       synthesizer's. qvco_mm starts only its nominal run from the reversed
+       order. The wall time of each CI run is in ``signoff/pending`` while
+       it is over 30 minutes.
+     - Wall time printed by ``.ci/run``.
+
+7 Measured after the review
+===========================
+
+The findings below were measured on the tree after the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R35
+     - Thirty samples put the lagged tanks at σ 0.49°, not 0.31°.
+     - Serious
+     - Open. The devices that carry the tanks' error are studied by
+       sensitivity in design notes 1.15.
+     - Bench ``qvco_mm`` and ``make quadrature``.
+   * - R36
+     - An initial condition on the I tank alone gave the Q tank a spurious
+       operating point at ss, with the bank's plates at 13 and 178 V.
+     - Serious
+     - Every deck that starts the QVCO adds a nodeset on the Q tank beside
+       the I tank's initial condition, so the Q tank settles at its own
+       common mode. Where the old start was sane the operating point is
+       unchanged. The time step too small in qvco_mm at ss had the same
+       cause and is gone.
+     - Benches ``blocks``, ``drift``, ``loop``, ``order`` and ``qvco_mm`` at
+       ss in CI.
+   * - R37
+     - A chain of minimum-length inverters cannot reach the buffer budget
+       within the power.
+     - Serious
+     - The buffers changed topology (R23).
+     - Bench ``outbuf_pair``, 30 samples at tt.
