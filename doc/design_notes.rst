@@ -1418,3 +1418,139 @@ deck at ss). Without the half-swing buffer the nominal deck ran through its
 search, and with 100 Ohm in front of that buffer it passed the first resume
 but crawled.
 
+
+1.15 Quadrature share of the tanks
+----------------------------------
+
+This section finds which devices carry the tanks' quadrature error under
+mismatch, from one-sided perturbations of a nominal deck rather than from
+many mismatch samples. All runs are at tt with both extracted cells and the
+lagged gain cell of section 1.10 (W2/W1 = 0.4, 90:1 tail, C1, C2 5 by
+14 um).
+
+**Deck.** The tank_quadrature bench (``benches/tank_quadrature.sp``) runs
+the QVCO with the load set of the qvco_mm bench, the divider and its dummy,
+the order detector and both buffers into 20 fF, at code 17 and 0.9 V. Both
+tanks take an initial condition (R36) and the raised-cosine kick of the
+qvco_mm bench starts Q behind I. After 12 ns it reads the lag of Q behind
+I at the tanks over 16 whole I cycles, less 90 degrees, and prints the
+drift between the window's halves. Its runs read as follows.
+
+==========================  ==========  ===========  ==========  ===========  ==========
+Run                         Frequency   Swing, V     Error       Drift        CPU
+==========================  ==========  ===========  ==========  ===========  ==========
+build/runs/tq_nom_tt        4.945 GHz   1.097        +0.0203     +0.028       90 s
+build/runs/tq_nom17_tt      4.811 GHz   1.072        +0.0182     +0.011       117 s
+==========================  ==========  ===========  ==========  ===========  ==========
+
+Errors and drifts are in degrees, and swings are differential peak. The
+first run was at code 12 with 8 ns of settling and is kept only as the
+reason for code 17. The deck's measurement is tested on two ideal tanks
+with a set lag, both signs, twice the error, the reversed order, and a Q
+tank missing or still, which must fail (``tests/test_tank_quadrature_deck.py``).
+
+**Perturbations.** ``tools/tank_sensitivity.py`` copies the expanded deck
+and cells of build/runs/tq_nom17_tt, appends a changed copy of the
+extracted gain cell, bank, varactor or coil under a new name, and switches
+only the I core to it, so the Q core and the product's netlists stay as
+they are. A threshold shift is a 5 mV source between a gate net and the
+gates of the group's fingers, which lowers those gates by 5 mV, on both
+halves of a pair. A lag resistor is lengthened by the kit model's formula
+for +1% of its resistance, and a MIM widened for +1% of its area. The bank
+takes +0.5% on the area of all 63 of its MIMs, the varactor +0.5% on the
+width of its 24 fingers (0.474% of its capacitance, the mean of cmin and
+cmax by the kit's formula), and the coil +0.5% on both halves at a fixed
+Q. Each run took about 108 s of CPU time (build/runs/tq_sens/NAME).
+
+**Kit mismatch.** The sigmas come from the kit's ngspice models. The FET
+thresholds take sw_mm_vth0 of ``models_global.spice`` over the root of the
+device's gate area (5.456 mV um for nfet_01v8_lvt, 5.856 for pfet_01v8,
+3.356 for nfet_01v8 with its geometry factor from ``models_fet.spice``),
+which is also the sigma of a group's mean when each finger draws its own.
+The MIM takes sw_mm_cmim, 0.47% um over the root of (w + 0.15)(l + 0.15).
+The xhigh_po resistor takes sw_mm_sky130_fd_pr__res_xhigh_po, 4.64% um on
+its body over the root of w l, and sw_mm_..._generic_po_head, 6.3% over
+the root of w on both heads, which draw together (``models_resistors.spice``).
+The varactor takes the six mismatch slopes of
+``libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_var_hvt.model.spice`` for
+its 24 fingers of 12 by 0.3 um a core. The bank's sigma counts the 17
+slices on at code 17, each two 2.35 um MIMs in series, and the 5.8 um
+fixed MIM. The coil has no mismatch in the kit.
+
+**Ranking.** The table below gives, for each group, the run's shift, the
+sensitivity of one device, its sigma, the number of independent devices
+(both sides in both cores for a pair, both cores for a whole block), the
+group's sigma of the tank error and its share of the variance
+(``python3 tools/tank_sensitivity.py --table build/runs/tq_sens``).
+
+======================  ==========  ===========  ===========  =======  ==========  ======
+Group                   Run shift   Sensitivity  Kit sigma    Devices  Sigma, deg  Share
+======================  ==========  ===========  ===========  =======  ==========  ======
+R1, R2 cross lag        +0.1985     +0.0993 /%   2.14%        4        0.424       38.6%
+varactor                -0.0767     -0.162 /%    1.32%        2        0.302       19.5%
+R3, R4 coupling lag     -0.1622     -0.0811 /%   1.54%        4        0.250       13.4%
+M5, M6 coupling nfet    -0.2938     -0.0294 /mV  4.07 mV      4        0.239       12.2%
+M3, M4 cross pfet       -0.4920     -0.0492 /mV  2.39 mV      4        0.235       11.9%
+M1, M2 cross nfet       +0.2475     +0.0248 /mV  2.57 mV      4        0.127       3.5%
+bank                    -0.4873     -0.975 /%    0.037%       2        0.051       0.6%
+M7, M8 coupling pfet    -0.0498     -0.0050 /mV  3.78 mV      4        0.038       0.3%
+C3, C4 coupling lag     +0.0395     +0.0197 /%   0.184%       4        0.007       0.0%
+M10 tail                -0.0142     -0.0028 /mV  0.28 mV      2        0.001       0.0%
+C1, C2 cross lag        +0.0111     +0.0056 /%   0.055%       4        0.001       0.0%
+sum                                                                    0.683
+======================  ==========  ===========  ===========  =======  ==========  ======
+
+Shifts and sensitivities are in degrees of tank error. The lag resistors
+carry half of the variance, because the xhigh_po resistor of 5.73 um by
+0.51 um matches to 2.1% where the MIMs across them match to 0.06%. The
+coil moved the error by -1.33 degrees for 0.5% of one core's inductance
+(-2.65 degrees a percent), the largest sensitivity of all, but has no kit
+figure and stays out of the sum.
+
+**Symmetry checks.** The table takes one device as half of its pair's
+shift and the Q core as the I core's mirror. M1 alone moved the error by
++0.1222 degrees against +0.1238 for half the pair, R1 alone by +0.0990
+against +0.0993, and the cross nfets, R1 and R2 and the varactor in the Q
+core by -0.2475, -0.1990 and +0.0766 against +0.2475, +0.1985 and -0.0767
+in the I core (build/runs/tq_sens/m1, r1, cross_n_q, r1r2_q, varactor_q).
+
+**Sizes that would lower the tanks' sigma.** The estimates below keep each
+device's sensitivity as measured and scale its sigma with its area, and
+the sums are those of the table with the change made in all four devices.
+The QVCO's share of the quadrature budget is 0.5 degrees sigma
+(architecture.md section 4).
+
+=====================================================  ==========  ==========  =============================================
+Change, in both cores                                  Group, deg  Sum, deg    Cost
+=====================================================  ==========  ==========  =============================================
+none                                                               0.683
+R1 to R4 each two resistors of twice the value in      0.230,      0.542       -12.9 MHz (-0.27%) and swing 1.072 to
+parallel, 5.73 by 1.11 um and 5.73 by 2.69 um          0.129                   1.061 V (-1.0%) at the same current,
+(2.14% to 1.16%, 1.54% to 0.80%)                                               nominal error +0.018 unchanged; 12.7 and
+                                                                               30.8 um2 of body in place of 2.9 and 7.4
+as above, R1, R2 as three of 5.73 by 1.71 um           0.158       0.515       about 2.2 times the poly of R1 again,
+(0.79%)                                                                        not simulated
+as above, M5, M6 24 by 0.3 um (4 times the area at     0.120       0.472       coupling gates from about 15 to 60 fF of
+the same W/L, 2.03 mV)                                                         channel, R3, R4 about 4 times lower to hold
+                                                                               the lag, not simulated
+as above, M3, M4 80 by 0.3 um (2.39 to 1.20 mV)        0.118       0.425       cross gates from about 50 to 200 fF, the
+                                                                               band lower, not simulated
+=====================================================  ==========  ==========  =============================================
+
+The row of two resistors in parallel was run with both cores changed
+(build/runs/tq_sens/parallel, nominal, extracted cells otherwise
+unchanged). The parallel resistors' own
+poly capacitance to the substrate, which the kit's model carries, lowers
+the frequency and the swing, and the tail current is unchanged. The gm
+bench was not run on it, so the cross gates' lag and the current phase at
+the other corners are not known. Two resistors in parallel bring the sum to
+0.54 degrees, three for R1 and R2 to 0.52, and the wider coupling nfets
+then to 0.47. Larger coupling and cross devices each take about
+four times the gate capacitance on nodes that set the lag, so they need
+the lag network redesigned, and the lower R3, R4 then match worse unless
+they too go in parallel. The varactor's sigma is set by its total area at
+the capacitance that the tuning range needs. Fingers of 0.6 um in place of
+0.3 um at the same capacitance give 1.36% in place of 1.32% by the kit's
+formula, so its share falls only with a larger varactor behind a smaller
+series MIM, which was not studied. The MIMs C1 to C4, the bank, the tail
+and M7, M8 carry under 1% of the variance and need no change.

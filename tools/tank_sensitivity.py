@@ -8,6 +8,8 @@ of one core perturbed, and print the shift of the tanks' quadrature.
     python3 tools/tank_sensitivity.py build/runs/tq_nom17_tt OUT [NAME ...]
     python3 tools/tank_sensitivity.py --table OUT
 
+NAME is one of NAMES (the default), CHECKS or SIZINGS below.
+
 The nominal run's expanded deck (run.sp) and cells (cells.spice) are copied
 to OUT/NAME, a perturbed copy of the gain cell, bank, varactor or coil is
 appended under a new name, and only the I core (or the Q core, for names
@@ -344,31 +346,32 @@ def shares(out):
         found[name] = value
     shift = {name: found[name] - found["nominal"] for name in found}
     var_sigma, var_change = varactor_sigma()
+    pair = 2 * SHIFT * 1e3
     rows = [
-        ("M1, M2 cross nfet",   shift["cross_n"] / 2 / (SHIFT * 1e3),  "deg/mV", vth_sigma("nfet_01v8_lvt", 30, 0.15), 4),
-        ("M3, M4 cross pfet",   shift["cross_p"] / 2 / (SHIFT * 1e3),  "deg/mV", vth_sigma("pfet_01v8", 40, 0.15), 4),
-        ("M5, M6 coupling nfet", shift["couple_n"] / 2 / (SHIFT * 1e3), "deg/mV", vth_sigma("nfet_01v8_lvt", 12, 0.15), 4),
-        ("M7, M8 coupling pfet", shift["couple_p"] / 2 / (SHIFT * 1e3), "deg/mV", vth_sigma("pfet_01v8", 16, 0.15), 4),
-        ("M10 tail",            shift["tail"] / (SHIFT * 1e3),         "deg/mV", vth_sigma("nfet_01v8", 9, 0.5, 40), 2),
-        ("R1, R2 cross lag",    shift["r1r2"] / 2 / (RESISTOR * 100),  "deg/%",  xhigh_sigma(0.51), 4),
-        ("R3, R4 coupling lag", shift["r3r4"] / 2 / (RESISTOR * 100),  "deg/%",  xhigh_sigma(1.3), 4),
-        ("C1, C2 cross lag",    shift["c1c2"] / 2 / (MIM * 100),       "deg/%",  mim_sigma(5, 14), 4),
-        ("C3, C4 coupling lag", shift["c3c4"] / 2 / (MIM * 100),       "deg/%",  mim_sigma(2.4, 2.4), 4),
-        ("bank",                shift["bank"] / (BANK * 100),          "deg/%",  bank_sigma(), 2),
-        ("varactor",            shift["varactor"] / var_change,        "deg/%",  var_sigma, 2),
+        ("M1, M2 cross nfet",    "cross_n",  shift["cross_n"] / pair,        "deg/mV", vth_sigma("nfet_01v8_lvt", 30, 0.15),  4),
+        ("M3, M4 cross pfet",    "cross_p",  shift["cross_p"] / pair,        "deg/mV", vth_sigma("pfet_01v8", 40, 0.15),      4),
+        ("M5, M6 coupling nfet", "couple_n", shift["couple_n"] / pair,       "deg/mV", vth_sigma("nfet_01v8_lvt", 12, 0.15),  4),
+        ("M7, M8 coupling pfet", "couple_p", shift["couple_p"] / pair,       "deg/mV", vth_sigma("pfet_01v8", 16, 0.15),      4),
+        ("M10 tail",             "tail",     shift["tail"] / (SHIFT * 1e3),  "deg/mV", vth_sigma("nfet_01v8", 9, 0.5, 40),    2),
+        ("R1, R2 cross lag",     "r1r2",     shift["r1r2"] / (2 * RESISTOR * 100), "deg/%", xhigh_sigma(0.51),             4),
+        ("R3, R4 coupling lag",  "r3r4",     shift["r3r4"] / (2 * RESISTOR * 100), "deg/%", xhigh_sigma(1.3),              4),
+        ("C1, C2 cross lag",     "c1c2",     shift["c1c2"] / (2 * MIM * 100),      "deg/%", mim_sigma(5, 14),              4),
+        ("C3, C4 coupling lag",  "c3c4",     shift["c3c4"] / (2 * MIM * 100),      "deg/%", mim_sigma(2.4, 2.4),           4),
+        ("bank",                 "bank",     shift["bank"] / (BANK * 100),         "deg/%", bank_sigma(),                  2),
+        ("varactor",             "varactor", shift["varactor"] / var_change,       "deg/%", var_sigma,                     2),
     ]
     return found, shift, rows
 
 
 def table(out):
     found, shift, rows = shares(out)
-    variance = sum(count * (slope * sigma) ** 2 for _, slope, _, sigma, count in rows)
+    variance = sum(count * (slope * sigma) ** 2 for _, _, slope, _, sigma, count in rows)
     print(f"nominal tank_error_deg = {found['nominal']:.5f}")
     print(f"{'group':<22}{'shift, deg':>12}{'slope':>11}{'unit':>8}{'sigma':>9}{'devices':>9}"
           f"{'deg sigma':>11}{'share %':>9}")
-    for label, slope, unit, sigma, count in sorted(rows, key=lambda row: -row[4] * (row[1] * row[3]) ** 2):
+    for label, name, slope, unit, sigma, count in sorted(rows, key=lambda row: -row[5] * (row[2] * row[4]) ** 2):
         part = count * (slope * sigma) ** 2
-        print(f"{label:<22}{'':>12}{slope:>11.5f}{unit:>8}{sigma:>9.4f}{count:>9}"
+        print(f"{label:<22}{shift[name]:>12.5f}{slope:>11.5f}{unit:>8}{sigma:>9.4f}{count:>9}"
               f"{math.sqrt(part):>11.4f}{100 * part / variance:>9.1f}")
     print(f"coil, not in the sum: {shift['coil'] / (COIL * 100):.4f} deg/% of one core's inductance")
     print(f"cross nfet in the Q core against the I core: {shift['cross_n_q']:.5f} against {shift['cross_n']:.5f} deg")
