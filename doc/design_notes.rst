@@ -1554,3 +1554,33 @@ the capacitance that the tuning range needs. Fingers of 0.6 um in place of
 formula, so its share falls only with a larger varactor behind a smaller
 series MIM, which was not studied. The MIMs C1 to C4, the bank, the tail
 and M7, M8 carry under 1% of the variance and need no change.
+
+**Sum against the measured sigma.** The sum of 0.68 degrees belongs to the
+cell as now drawn, while the sigmas measured before came from other cells,
+0.49 degrees on 30 samples of revision 3's schematic with C1, C2 of 31 fF
+and the 47.5:1 tail (R35), and 1.32 degrees on 15 samples of the extracted
+first-cut cell (section 1.14). Mismatch samples of the tank_quadrature
+bench itself therefore check the sum on this cell. They draw every device
+of the deck, the loads, bank switches and varactor bias included, which
+the perturbations leave out.
+
+=================================  =======  ==================  ==========  ======
+Run                                Samples  Tank error, deg     Sigma, deg  CPU
+=================================  =======  ==================  ==========  ======
+build/runs/tq_mm12_tt              12       -1.374 to +0.940    0.604       20 min
+=================================  =======  ==================  ==========  ======
+
+Twelve samples put the sigma between about 0.43 and 1.03 degrees at 95%
+confidence, so they agree with the 0.68 degrees of the sum, but cannot
+tell how much the devices that were not perturbed add.
+
+**Not run.** The study is at tt and 25 °C only, at one code and control
+voltage. No perturbation was run on the loads (divider, dummy, order
+detector and buffer inputs), the bank's switches, the varactor's bias
+network, the start kick or the bias mirror. M9 sets both tails through the
+shared ibias node and so moves both cores alike. The coil carries no kit
+mismatch, so its 2.65 degrees a percent is not turned into a sigma. The
+sizings of the coupling and cross devices were not simulated, the gm bench
+was not run on the parallel resistors, and the 30-sample run of the
+current cell with qvco_mm was not made. The product's schematics are
+unchanged.
