@@ -1463,19 +1463,20 @@ cmax by the kit's formula), and the coil +0.5% on both halves at a fixed
 Q. Each run took about 108 s of CPU time (build/runs/tq_sens/NAME).
 
 **Kit mismatch.** The sigmas come from the kit's ngspice models. The FET
-thresholds take sw_mm_vth0 of ``models_global.spice`` over the root of the
-device's gate area (5.456 mV um for nfet_01v8_lvt, 5.856 for pfet_01v8,
+thresholds take ``sw_mm_vth0`` of ``models_global.spice`` over the root of
+the device's gate area (5.456 mV um for nfet_01v8_lvt, 5.856 for pfet_01v8,
 3.356 for nfet_01v8 with its geometry factor from ``models_fet.spice``),
 which is also the sigma of a group's mean when each finger draws its own.
-The MIM takes sw_mm_cmim, 0.47% um over the root of (w + 0.15)(l + 0.15).
-The xhigh_po resistor takes sw_mm_sky130_fd_pr__res_xhigh_po, 4.64% um on
-its body over the root of w l, and sw_mm_..._generic_po_head, 6.3% over
-the root of w on both heads, which draw together (``models_resistors.spice``).
-The varactor takes the six mismatch slopes of
+The MIM takes ``sw_mm_cmim``, 0.47% um over the root of (w + 0.15)(l +
+0.15). The xhigh_po resistor takes ``sw_mm_sky130_fd_pr__res_xhigh_po``,
+4.64% um on its body over the root of w l, and
+``sw_mm_sky130_fd_pr__res_generic_po_head``, 6.3% over the root of w on both
+heads, which draw together (``models_resistors.spice``). The varactor takes
+the six mismatch slopes of
 ``libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_var_hvt.model.spice`` for
-its 24 fingers of 12 by 0.3 um a core. The bank's sigma counts the 17
-slices on at code 17, each two 2.35 um MIMs in series, and the 5.8 um
-fixed MIM. The coil has no mismatch in the kit.
+its 24 fingers of 12 by 0.3 um a core. The bank's sigma counts the 17 slices
+on at code 17, each two 2.35 um MIMs in series, and the 5.8 um fixed MIM.
+The coil has no mismatch in the kit.
 
 **Ranking.** The table below gives, for each group, the run's shift, the
 sensitivity of one device, its sigma, the number of independent devices
