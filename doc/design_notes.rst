@@ -1440,7 +1440,7 @@ drift between the window's halves. Its runs read as follows.
 Run                         Frequency   Swing, V     Error       Drift        CPU
 ==========================  ==========  ===========  ==========  ===========  ==========
 build/runs/tq_nom_tt        4.945 GHz   1.097        +0.0203     +0.028       90 s
-build/runs/tq_nom17_tt      4.811 GHz   1.072        +0.0182     +0.011       117 s
+build/runs/tq_nom17_tt      4.811 GHz   1.072        +0.0182     +0.011       116 s
 ==========================  ==========  ===========  ==========  ===========  ==========
 
 Errors and drifts are in degrees, and swings are differential peak. The
