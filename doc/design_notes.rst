@@ -1569,11 +1569,14 @@ the perturbations leave out.
 Run                                Samples  Tank error, deg     Sigma, deg  CPU
 =================================  =======  ==================  ==========  ======
 build/runs/tq_mm12_tt              12       -1.374 to +0.940    0.604       20 min
+build/runs/tq_mm12b_tt, seed 2     12       -2.078 to +1.769    0.924       18 min
+both                               24       -2.078 to +1.769    0.764
 =================================  =======  ==================  ==========  ======
 
-Twelve samples put the sigma between about 0.43 and 1.03 degrees at 95%
-confidence, so they agree with the 0.68 degrees of the sum, but cannot
-tell how much the devices that were not perturbed add.
+The 24 samples put the sigma between 0.59 and 1.07 degrees at 95%
+confidence, so they agree with the 0.68 degrees of the sum. If the
+difference were real, the devices that were not perturbed would add about
+0.34 degrees in quadrature, but 24 samples cannot tell that from none.
 
 **Not run.** The study is at tt and 25 °C only, at one code and control
 voltage. No perturbation was run on the loads (divider, dummy, order
