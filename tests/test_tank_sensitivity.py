@@ -81,3 +81,12 @@ def test_group_with_no_device_fails():
 def test_missing_run_fails(tmp_path):
     with pytest.raises(SystemExit):
         tool.table(str(tmp_path))
+
+
+def test_parallel_copies_keep_the_resistance():
+    body, deck, _ = tool.perturb("parallel3", CELL, DECK)
+    copies = [line for line in body.splitlines() if line.startswith("X6_")]
+    assert len(copies) == 3
+    length = float(copies[0].split("l=")[1].split()[0])
+    assert tool.xhigh_resistance(length) / 3 == pytest.approx(tool.xhigh_resistance(0.51), rel=1e-4)
+    assert all("gm_cell_perturbed" in line for line in deck.splitlines())

@@ -76,8 +76,12 @@ NAMES = ["nominal", "cross_n", "cross_p", "couple_n", "couple_p", "tail", "r1r2"
 # checks of the symmetry that the table assumes, one side and the Q core
 CHECKS = ["m1", "r1", "r1r2_q", "varactor_q"]
 
-# a sizing tried on both cores
-SIZINGS = ["parallel"]
+# sizings tried on both cores, copies of R1, R2 (0.51 um) and R3, R4 (1.3 um)
+PARALLEL = {
+    "parallel":  {0.51: 2, 1.3: 2},
+    "parallel3": {0.51: 3, 1.3: 2},
+}
+SIZINGS = list(PARALLEL)
 
 
 # ---------------------------------------------------------------- netlists ---
@@ -137,14 +141,16 @@ def scale_resistors(body, pairs):
     return "\n".join(lines), count
 
 
-def parallel_resistors(body, count):
-    """Each lag resistor as count resistors of count times its resistance."""
+def parallel_resistors(body, counts):
+    """Each lag resistor as several of as many times its resistance, the
+    count looked up by the resistor's length."""
     lines = []
     changed = 0
     for line in body.splitlines():
         fields = line.split()
         if line.startswith("X") and "sky130_fd_pr__res_xhigh_po_5p73" in fields:
             length = float(re.search(r"l=(\S+)", line).group(1))
+            count = counts[length]
             target = count * xhigh_resistance(length)
             head = 2 * HEAD / (WIDTH - 0.056 + 1.41)
             longer = (target - head) * (WIDTH - 0.056) / SHEET + 0.0592
@@ -206,13 +212,13 @@ def perturb(name, cells, deck):
     elif group == "varactor":
         body, count = scale_varactors(subckt(cells, "varactor"), 1 + VARACTOR)
         cell, what = "varactor", f"{count} varactors +{VARACTOR * 100:g}% width"
-    elif group == "parallel":
-        body, count = parallel_resistors(subckt(cells, "gm_cell"), 2)
+    elif group in PARALLEL:
+        body, count = parallel_resistors(subckt(cells, "gm_cell"), PARALLEL[group])
         body = rename(body, "gm_cell", "gm_cell_perturbed")
         for prefix in ("XgainI", "XgainQ"):
             line = next(l for l in deck.splitlines() if l.startswith(prefix))
             deck = deck.replace(line, re.sub(r"\bgm_cell\s*$", "gm_cell_perturbed", line))
-        return body, deck, f"{count} resistors as two in parallel, both cores"
+        return body, deck, f"{count} resistors in parallel copies, both cores"
     elif group == "coil":
         body = subckt(open(COIL_FILE).read(), "coil")
         body, count = re.subn(r"^\.param lhalf = 1\.2n$", f".param lhalf = {1.2e-9 * (1 + COIL):.6e}",
