@@ -1527,10 +1527,11 @@ Change, in both cores                                  Group, deg  Sum, deg    C
 none                                                               0.683
 R1 to R4 each two resistors of twice the value in      0.230,      0.542       -12.9 MHz (-0.27%) and swing 1.072 to
 parallel, 5.73 by 1.11 um and 5.73 by 2.69 um          0.129                   1.061 V (-1.0%) at the same current,
-(2.14% to 1.16%, 1.54% to 0.80%)                                               nominal error +0.018 unchanged; 12.7 and
-                                                                               30.8 um2 of body in place of 2.9 and 7.4
-as above, R1, R2 as three of 5.73 by 1.71 um           0.158       0.515       about 2.2 times the poly of R1 again,
-(0.79%)                                                                        not simulated
+(2.14% to 1.16%, 1.54% to 0.80%)                                               nominal error +0.018 unchanged, and 12.7
+                                                                               and 30.8 um2 of body for 2.9 and 7.4
+as above, R1, R2 as three of 5.73 by 1.71 um           0.158       0.515       -18.5 MHz (-0.38%) and swing 1.053 V
+(0.79%)                                                                        (-1.8%), nominal error +0.018, and 29.4
+                                                                               um2 of body for R1
 as above, M5, M6 24 by 0.3 um (4 times the area at     0.120       0.472       coupling gates from about 15 to 60 fF of
 the same W/L, 2.03 mV)                                                         channel, R3, R4 about 4 times lower to hold
                                                                                the lag, not simulated
@@ -1538,23 +1539,23 @@ as above, M3, M4 80 by 0.3 um (2.39 to 1.20 mV)        0.118       0.425       c
                                                                                band lower, not simulated
 =====================================================  ==========  ==========  =============================================
 
-The row of two resistors in parallel was run with both cores changed
-(build/runs/tq_sens/parallel, nominal, extracted cells otherwise
-unchanged). The parallel resistors' own
-poly capacitance to the substrate, which the kit's model carries, lowers
-the frequency and the swing, and the tail current is unchanged. The gm
-bench was not run on it, so the cross gates' lag and the current phase at
-the other corners are not known. Two resistors in parallel bring the sum to
-0.54 degrees, three for R1 and R2 to 0.52, and the wider coupling nfets
-then to 0.47. Larger coupling and cross devices each take about
-four times the gate capacitance on nodes that set the lag, so they need
-the lag network redesigned, and the lower R3, R4 then match worse unless
-they too go in parallel. The varactor's sigma is set by its total area at
-the capacitance that the tuning range needs. Fingers of 0.6 um in place of
-0.3 um at the same capacitance give 1.36% in place of 1.32% by the kit's
-formula, so its share falls only with a larger varactor behind a smaller
-series MIM, which was not studied. The MIMs C1 to C4, the bank, the tail
-and M7, M8 carry under 1% of the variance and need no change.
+The rows of resistors in parallel were run with both cores changed
+(build/runs/tq_sens/parallel and parallel3, nominal, extracted cells
+otherwise unchanged, about 100 s of CPU each). The parallel resistors' own
+poly capacitance to the substrate, which the kit's model carries, lowers the
+frequency and the swing, and the tail current is unchanged. The gm bench was
+not run on them, so the cross gates' lag and the current phase at the other
+corners are not known. Two resistors in parallel bring the sum to 0.54
+degrees, three for R1 and R2 to 0.52, and the wider coupling nfets then to
+0.47. Larger coupling and cross devices each take about four times the gate
+capacitance on nodes that set the lag, so they need the lag network
+redesigned, and the lower R3, R4 then match worse unless they too go in
+parallel. The varactor's sigma is set by its total area at the capacitance
+that the tuning range needs. Fingers of 0.6 um in place of 0.3 um at the
+same capacitance give 1.36% in place of 1.32% by the kit's formula, so its
+share falls only with a larger varactor behind a smaller series MIM, which
+was not studied. The MIMs C1 to C4, the bank, the tail and M7, M8 carry
+under 1% of the variance and need no change.
 
 **Sum against the measured sigma.** The sum of 0.68 degrees belongs to the
 cell as now drawn, while the sigmas measured before came from other cells,
@@ -1585,6 +1586,7 @@ network, the start kick or the bias mirror. M9 sets both tails through the
 shared ibias node and so moves both cores alike. The coil carries no kit
 mismatch, so its 2.65 degrees a percent is not turned into a sigma. The
 sizings of the coupling and cross devices were not simulated, the gm bench
-was not run on the parallel resistors, and the 30-sample run of the
+was not run on the parallel resistors, no mismatch samples were run on
+them, and the 30-sample run of the
 current cell with qvco_mm was not made. The product's schematics are
 unchanged.
