@@ -18,12 +18,14 @@ Every analog block is a transistor schematic. SystemVerilog logic sequences
 the start-up, searches the band and monitors lock, and a real-number
 SystemVerilog model of the analog blocks, fitted from block simulations at
 each corner, gives bandwidth, margin, lock time and jitter. The gain cell and
-the band bank are drawn in Magic, pass DRC and LVS, and are judged on their
-extracted layouts by benches of their own, but the loop benches still
-simulate their schematics. The coupling is still the first cut's
-W2/W1 = 0.126, and a gain cell with a gate lag at W2/W1 = 0.4 is designed and
-drawn but not yet in the loop. The logic has not been through the OpenROAD
-flow. These rows stand in `signoff/pending` with every other row not met.
+the band bank are drawn in Magic, pass DRC and LVS, and every bench that uses
+them simulates their capacitance-only extractions at every corner. The
+coupling is still the first cut's W2/W1 = 0.126. A gain cell with a gate lag
+at W2/W1 = 0.4 met its current phase at every corner but stopped at ss and
+-40 °C and missed the drift margin in the loop benches, so it is not in the
+product (design notes 1.10). The quadrature row, the gain cell's current
+phase and the OpenROAD flow rows stand in `signoff/pending` with every other
+row not met.
 
 ## 1 Design
 
@@ -63,7 +65,7 @@ The leaf cells are listed below with their design.
 | cp | current steering with a replica error amplifier that trims UP to DN at vout's voltage, reference of vdd/4 across four R1-type res_high_po units, Icp 150 µA, trim in four steps, hold parks vout at vdd/2 |
 | loop_filter | R1 = 13.4 kΩ, C1 = 43.3 pF, C2 = 0.26 pF, R3 = 7.04 kΩ, C3 = 0.10 pF, with about 0.8 pF of varactor load on vctrl |
 | bias | beta multiplier with a capacitive start-up, PMOS LVT mirrors, en, en_vco and en_div gates |
-| outbuf | AC-coupled self-biased inverter and a six-inverter chain of LVT NMOS with a weak cross latch, 20 fF PHY load |
+| outbuf | two resistor-loaded, AC-coupled LVT NMOS gain stages whose gates are held at their own stage's level, a self-biased limiting inverter and one driver into the 20 fF PHY load, sized for matched delay; the inn side ends at its second stage, which loads inn as the first side loads inp |
 
 ### 1.3 Coupling ratio
 
@@ -80,19 +82,29 @@ results are listed below.
 | ff | 5.95° | 0.104 |
 
 W2/W1 is set for tt, 0.127 on the NMOS pairs and 0.125 on the PMOS pairs. At
-this ratio the coupling is too weak to hold quadrature under mismatch, and a
-matched lag in the gate paths that raises it to about 0.5 is the next design
-step.
+this ratio the coupling is too weak to hold quadrature under mismatch. On
+large signals the coupling pairs carry more current than their width ratio,
+so the first cut's summed current leads the tank voltage by +14 to +18° at
+each corner's own swing (gm bench, extracted). A matched lag in the gate
+paths at W2/W1 = 0.4 cancels that lead, and revision 3 of it is kept in
+commit 4075b0e with its record in design notes 1.10 and its tank mismatch
+study in 1.15.
 
 ### 1.4 Start-up and order
 
 The coupling also admits the reversed order, Q leading I, about 140 MHz lower.
-The sequencer reads order_ok 0.5 µs after enabling the oscillator, drops
-en_vco for 1 µs on the reversed order, and gives up with cal_fail and
-order_fail after four reversed starts. The start_kick cell makes the wanted
-order the one that a start from rest reaches. The order bench starts the QVCO
-in the reversed order, checks that order_ok reads low, restarts it through
-en_vco, and checks that it comes up in the wanted order with order_ok high.
+The sequencer reads order_ok once 0.5 µs have passed since it enabled the
+oscillator and the tap has counted twice, so a slow start does not read as
+the reversed order. It drops en_vco for 1 µs on the reversed order, gives up
+with cal_fail and order_fail after four reversed starts, and sets cal_fail
+alone if the tap has not counted within 8 µs. The start_kick cell makes the
+wanted order the one that a start from rest reaches. The order bench holds
+the QVCO in the reversed order by 3 mA of injected current at 4.6 GHz,
+checks that order_ok reads low, cuts the injection and en_vco, restarts the
+oscillator from rest, and checks 384 cycles later that it runs in the wanted
+order with order_ok high. The detector stays on in lock, because with its
+tail off its inputs lose capacitance and move the oscillator by about 20 to
+30 MHz between the search and lock (design notes 1.4).
 
 ### 1.5 Logic
 
@@ -126,7 +138,8 @@ clk cycles after reset release are lost to the reset synchroniser.
 | 7 | COUNT_HIGH | read | 0x00 | 3:0 holding bits 11:8 of that count |
 
 After reset the sequencer enables the bias, waits 1 µs, enables the
-oscillator and dividers, waits 0.5 µs and checks the order. The band search
+oscillator and dividers, waits 0.5 µs and for two tap counts, and checks the
+order. The band search
 then takes five binary steps with hold asserted, each counting the tap over
 512 reference cycles, and keeps whichever bracketing code counted nearer the
 target. The monitor counts the tap in windows of 2,048 reference cycles,
@@ -143,7 +156,10 @@ compliance, vctrl, the divider's rate and the bias. Its QVCO follows the tank
 equation 1/f² = A(code) + S(code)·B(vctrl), fitted from the band sweep and the
 fine tuning curve, with frequency, core current and impulse sensitivity
 moving with W2/W1 as fitted from runs at two other ratios. It models the
-order, so the logic's restart is exercised. The blocks bench writes the
+order, so the logic's restart is exercised. Where the QVCO holds the
+reversed order the model's reversed start runs at the measured offset, and
+where it does not, the start reads reversed for the measured decay and then
+turns to the wanted order. The blocks bench writes the
 parameters at each corner from its own transistor runs. It takes the used
 control range from the fine tuning curve, as the widest run about the search
 voltage whose gain holds ±10% of its mean, cut to the pump's full-current
