@@ -101,8 +101,14 @@ doc/%_layout.png: build/layout/%.gds tools/plot_layout.py
 QUADRATURE_CORNERS = tt ss ff
 
 quadrature: netlists layout packages
-	$(foreach corner,$(QUADRATURE_CORNERS),signoff sim signoff/grillquad.toml qvco_mm --corner $(corner) \
-	  --samples 30 --out build/quadrature/$(corner) > build/quadrature_$(corner).log 2>&1 || exit 1;)
+	@mkdir -p build/quadrature
+	@for corner in $(QUADRATURE_CORNERS); do \
+	  echo "quadrature: qvco_mm at $$corner, 30 mismatch samples"; \
+	  signoff sim signoff/grillquad.toml qvco_mm --corner $$corner --samples 30 \
+	    --out build/quadrature/$$corner > build/quadrature_$$corner.log 2>&1; \
+	  echo "quadrature: $$corner ended with exit $$?"; \
+	  grep -E '^row quadrature' build/quadrature_$$corner.log; \
+	done
 
 # The tuning sweep takes about 40 CPU minutes at tt, so plots leaves it out.
 TUNING_RUN = build/signoff/grillquad.sim.tuning/spec/tuning/tt

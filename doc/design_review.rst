@@ -169,16 +169,15 @@ shown by a run.
        a quadrature lag of 86.9° to 91.5°, σ = 2.2°. Adding 0.5% to one
        tank's capacitance moved it 3.6°.
      - Serious
-     - Open. On the channel currents the first cut's current leads by 16°,
-       so m = 0.5 on resonance needs about 43° of lag. A series gate
-       resistor lags the gate at a loss of ωC sin θ cos θ to the tank, and
-       with the first cut's gate capacitance the swing fell to 0.37 V.
-       Revision 3 of the lagged cell (m = 0.4, regular-Vt pfets, xhigh_po
-       resistors with MIMs across, 2.4 mA) holds the tanks to σ = 0.31° at
-       tt on six samples and, drawn and retuned, reads +0.08° of current
-       phase at tt on its extraction, but swings 0.58 V at ss on its
-       schematic and no longer holds a reversed order. It is not in the
-       loop yet (design notes 1.10).
+     - Open. On the channel currents the first cut's current leads by 14 to
+       18° at each corner's own swing, so m = 0.5 on resonance needs about
+       43° of lag. A series gate resistor lags the gate at a loss of
+       ωC sin θ cos θ to the tank. Revision 3 of the lagged cell (m = 0.4,
+       regular-Vt pfets, xhigh_po resistors with MIMs across, 90:1 tail)
+       reads +0.16, +1.07 and -1.11° of current phase on its extraction, but
+       swings 0.59 V at ss, stops at ss and -40 °C and misses the drift
+       margin, so the first cut stays (design notes 1.10). On the first cut
+       the CI run's tanks spread 1.47, 1.90 and 1.12° σ at tt, ss and ff.
      - Row quadrature on 10 samples a corner, and the gain cell's
        current_phase row on its extraction (both pending).
    * - R13
@@ -215,13 +214,12 @@ shown by a run.
      - At ss a 0.2 V input did not toggle the output buffer, while the QVCO
        gives about 0.48 V a side at tt.
      - Moderate
-     - The buffer chain's NMOS are LVT and the first three stages wider, so
-       a 0.2 V input toggles it at ss (0.24 V did before). At ss and -40 °C
-       it still does not toggle (crossing run, pending). In the qvco_mm
-       bench a buffer fed with half the tank's swing toggled in every sample
-       at tt, ss and ff on the first cut.
-     - Row clock_levels at every corner, and the qvco_mm bench's
-       half_swing_ok.
+     - The buffer is now resistor-loaded AC-coupled gain stages into a
+       self-biased limiting stage (R23), and toggles at ss and -40 °C with
+       0.2 V a side. In the qvco_mm bench a buffer fed with half the tank's
+       swing toggled in every sample at tt, ss and ff (CI run).
+     - Rows clock_levels at every corner and outbuf_cold_levels at -40 °C,
+       and the qvco_mm bench's half_swing_ok.
    * - R17
      - The loop bench's preset codes and control voltages were constants
        read by hand from the QVCO bench.
@@ -250,14 +248,11 @@ and the plan, who worked the cases by hand.
        matched to 0.3 ps σ add 0.52°, 0.87° in all. Thirty fixed samples
        would fail about 17% of the time.
      - Serious
-     - Open. On the first cut's schematic the qvco_mm bench, 10 samples a
-       corner, gave a tank error of σ = 0.79°, 0.98° and 0.71° and a buffer
-       skew of σ = 0.84, 1.16 and 0.57 ps at tt, ss and ff, against 0.2 ps.
-       With the extracted cells in the loop, the first 15 samples of
-       ``make quadrature`` at tt give σ = 1.32° at the tanks, 0.96 ps of
-       buffer skew and 2.56° at the outputs, and 4 miss 2.5°. That run was
-       stopped at 15 of 30 samples, and ss and ff were not run. At ss the
-       deck stops in some samples (design notes 1.14).
+     - Open. On the extracted first cut and the matched buffers the qvco_mm
+       bench, 10 samples a corner, gives a tank error of σ = 1.47°, 1.90°
+       and 1.12° and a buffer skew of σ = 0.33, 0.37 and 0.24 ps at tt, ss
+       and ff, and 7 of 30 samples miss 2.5° (CI run). The buffers are near
+       their aim, and the tanks need the stronger coupling of R12.
      - Bench qvco_mm, errors at the tanks and at the buffers apart (row
        quadrature pending).
    * - R19
@@ -268,10 +263,8 @@ and the plan, who worked the cases by hand.
        sampling I and I sampling Q inverted, beside the Q-side dummy
        divider, so I and Q each carry one clock and one data load. The
        nominal quadrature error at the buffer outputs in the loop bench is
-       -0.12°, -0.15° and -0.11° at tt, ss and ff, and in the qvco_mm
-       bench's nominal sample -0.111° and -0.113° at tt and ff, under 0.3°
-       (extracted cells). The nominal qvco_mm sample at ss stops (design
-       notes 1.14).
+       -0.16°, -0.14° and -0.15° at tt, ss and ff (CI run), and in the
+       qvco_mm bench's nominal run -0.18° at ss, under 0.3°.
      - Bench ``order``, rows order_detect and order_start at every corner.
    * - R20
      - Calibrated at -40 °C and landed 34.8 MHz off, the loop at 105 °C
@@ -280,7 +273,8 @@ and the plan, who worked the cases by hand.
      - Serious
      - Open at ss. The varactor bias tracks temperature, and the
        drift bench reports the margin left after the 35 MHz landing and the
-       worst drift, 6.2 MHz at tt with the extracted cells. The
+       worst drift, 5.6, 9.4 and 0.08 MHz at tt, ss and ff with the
+       extracted cells (CI run). The
        blocks bench measures the drift of the loaded oscillator path with its
        own bias at the locking code and search voltage, and the model,
        calibrated at -40 °C with the worst landing and ramped to 105 °C and
@@ -346,7 +340,8 @@ benches, notes and pending list were read. The findings are listed below.
    * - R25
      - The extracted cells stopped the drift bench and qvco_mm at ss.
      - Serious
-     - Closed by R36. Every bench runs both extractions at every corner.
+     - Closed by R36. Every bench runs both extractions at every corner,
+       and the CI run met every row at ss that it met before.
      - CI on the extracted cells.
    * - R26
      - The divider gives no feedback edge at ss and -40 °C.
@@ -417,8 +412,8 @@ and the plan. Its findings are listed below.
        side after its fit, the QVCO part its ratio deck beside the ISF and
        noise decks, and CI runs the drawn cells' configurations beside the
        synthesizer's. qvco_mm starts only its nominal run from the reversed
-       order. The wall time of each CI run is in ``signoff/pending`` while
-       it is over 30 minutes.
+       order. The whole CI run took 28.8 minutes on 8 cores, for about
+       190 CPU minutes of benches.
      - Wall time printed by ``.ci/run``.
 
 7 Measured after the review

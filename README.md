@@ -175,19 +175,13 @@ noise, never from a noiseless transient.
 
 ## 2 Results
 
-The figures of sections 2.1 and 2.2 come from the CI run of commit a94f13d
-on a clean clone. The gain cell and the bank enter every loop bench as their
-capacitance-only extractions, and the other cells as transistor schematics
-with kit junction areas and estimated wire loads. Model figures come from the
-real-number model fitted to those runs. The pump, divider, outbuf, bias,
-logic and reset figures of section 2.2 are from earlier runs on cells
-unchanged since. In the CI run the pump, outbuf, bias, logic and reset
-benches gave the same verdicts, and the divider bench passed its 8 minute
-limit at every corner on a machine loaded past its cores. At ss the drift
-bench's run failed and the qvco_mm deck stopped in 8 of 10 samples (design
-notes 1.14). The figures of
-section 2.3 come from the extracted layouts of the two drawn cells, in
-`signoff run` of their own configurations.
+The figures of sections 2.1 and 2.2 come from the CI run of commit 8cb9f42
+on a clean clone with an empty HOME. The gain cell and the bank enter every
+bench as their capacitance-only extractions, and the other cells as
+transistor schematics with kit junction areas and estimated wire loads.
+Model figures come from the real-number model fitted to those runs. The
+figures of section 2.3 come from the extracted layouts of the two drawn
+cells, in `signoff run` of their own configurations in the same CI run.
 
 ### 2.1 Specification rows
 
@@ -197,42 +191,55 @@ The rows of the specification are listed below with their figures.
 |---|---|---|---|---|---|
 | Lowest frequency of the bank | ≤ 4.70 GHz | 4.35 GHz | 4.17 GHz | 4.53 GHz | extracted cells, blocks |
 | Highest frequency of the bank | ≥ 4.90 GHz | 5.18 GHz | 5.10 GHz | 5.26 GHz | extracted cells, blocks |
-| Smallest overlap of adjacent bands | ≥ 1 MHz | 108.6 MHz | 86.6 MHz | 90.5 MHz | extracted cells, blocks |
-| Reference spur at the highest-gain band | ≤ -42 dBc | -76.1 dBc | -74.5 dBc | -79.2 dBc | extracted cells, blocks |
-| Least bandwidth over the bands | ≥ 2 MHz | 2.46 MHz | 2.36 MHz | 3.21 MHz | model, blocks |
-| Greatest bandwidth over the bands | ≤ 4 MHz | 3.08 MHz | 2.87 MHz | 3.44 MHz | model, blocks |
-| Least phase margin over the bands | ≥ 55° | 64.9° | 66.6° | 62.2° | model, blocks |
-| Lock from reset, band search included | ≤ 30 µs | 20.9 µs | 21.8 µs | 21.1 µs | model, blocks |
-| Integrated jitter, 10 kHz to 40 MHz, estimate | ≤ 1.5 ps at tt | 0.85 ps | 1.02 ps | 0.74 ps | model from ISF and .noise, blocks |
-| Settled phase error at the detector | ≤ 50 ps | 12.1 ps | 8.3 ps | 12.0 ps | extracted cells, loop (settling run) |
-| Drift over the last ten reference cycles | ≤ 10 ps | 0.016 ps | 0.021 ps | 0.003 ps | extracted cells, loop (settling run) |
+| Smallest overlap of adjacent bands | ≥ 1 MHz | 107.5 MHz | 87.0 MHz | 92.0 MHz | extracted cells, blocks |
+| Reference spur at the highest-gain band | ≤ -42 dBc | -76.1 dBc | -74.8 dBc | -79.2 dBc | extracted cells, blocks |
+| Least bandwidth over the bands | ≥ 2 MHz | 2.54 MHz | 2.42 MHz | 3.27 MHz | model, blocks |
+| Greatest bandwidth over the bands | ≤ 4 MHz | 3.00 MHz | 2.71 MHz | 3.48 MHz | model, blocks |
+| Least phase margin over the bands | ≥ 55° | 65.0° | 67.1° | 62.0° | model, blocks |
+| Lock from reset, band search included | ≤ 30 µs | 21.3 µs | 21.0 µs | 20.6 µs | model, blocks |
+| Integrated jitter, 10 kHz to 40 MHz, estimate | ≤ 1.5 ps at tt | 0.85 ps | | | model from ISF and .noise, blocks |
+| Settled phase error at the detector | ≤ 50 ps | 12.1 ps | 8.3 ps | 12.1 ps | extracted cells, loop (settling run) |
+| Drift over the last ten reference cycles | ≤ 10 ps | 0.016 ps | 0.021 ps | 0.009 ps | extracted cells, loop (settling run) |
 | Oscillator cycles a reference cycle, less 32 | 0 | 0 | 0 | 0 | extracted cells, loop (transistor run) |
 | Correction of the right sign | 1 | 1 | 1 | 1 | extracted cells, loop (transistor run) |
-| Model against transistors on a phase step | ≤ 20% | 12.1% | 14.9% | 5.7% | model and extracted cells, loop |
-| Power of the locked synthesizer | ≤ 35 mW at tt | 26.8 mW | 21.7 mW | 32.5 mW | extracted cells, loop (transistor run) |
+| Model against transistors on a phase step | ≤ 20% | 13.6% | 15.2% | 6.9% | model and extracted cells, loop |
+| Power of the locked synthesizer | ≤ 35 mW at tt | 27.8 mW | | | extracted cells, loop (transistor run) |
 | Logic bench failures | 0 | 0 | | | model, logic |
 | Monitor detection of a ±0.5% error | ≤ 4,096 cycles | 3,329 | | | model, logic |
 | Monitor flags in lock | 0 | 0 | | | model, logic |
 | Unknown outputs after reset | 0 | 0 | | | Icarus, reset |
-| Quadrature error under mismatch, 10 samples | ±2.5° | -6.75 to +2.66° | +2.21 to +3.26°, 2 of 10 ran | -4.60 to +2.00° | extracted cells, qvco_mm (missed) |
+| Quadrature error under mismatch, 10 samples | ±2.5° | -3.50 to +1.44° | -4.47 to +2.42° | -2.70 to +1.24° | extracted cells, qvco_mm (missed) |
 
 The settling run starts in lock after 50 cycles of a 0.5 ns step and runs 225
 reference cycles, with the oscillator and divider behavioural and fitted at
 that corner by a transistor run of the oscillator path, and with bias,
 detector, pump and loop filter on transistors. The transistor run is the
 whole transistor deck for ten reference cycles, started in lock from the fit
-with a phase step of 266 to 311 ps. The model runs the same step from the
+with a phase step of 267 to 312 ps. The model runs the same step from the
 loop bench's own fit, pump, filter and divider runs. The quadrature row, the
 OpenROAD flow rows and every row that `signoff/pending` lists are not met.
-The quadrature samples miss because the output buffers' delays match to
-about 1 ps σ against 0.2 ps, and the tanks at the first cut's coupling hold
-only 1.3° σ on the extracted cells (design notes 1.14). At ss the qvco_mm
-deck stops in most samples at its first resume after a code change.
 The bank's range and overlap and the bands that can lock are read over the
 used control range, 0.70 to 1.29 V at tt, 0.30 to 1.10 V at ss and 0.70 to
-1.10 V at ff. The jitter is an estimate from the oscillator's impulse sensitivity function
-and the devices' .noise at the cycle's bias points, never from a noiseless
-transient. It also meets the stretch limit of 1.2 ps.
+1.10 V at ff. The jitter is an estimate from the oscillator's impulse
+sensitivity function and the devices' .noise at the cycle's bias points,
+never from a noiseless transient. It also meets the stretch limit of 1.2 ps.
+
+The quadrature samples miss because the tanks at the first cut's coupling
+spread too far. The qvco_mm bench prints the error at the tanks and the
+skew of the Q buffer less the I buffer apart, as listed below (10 samples a
+corner, CI run).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| error at clk_i and clk_q | -3.50 to +1.44°, σ 1.90° | -4.47 to +2.42°, σ 2.41° | -2.70 to +1.24°, σ 1.42° |
+| error at the tanks | -2.77 to +1.27°, σ 1.47° | -3.88 to +1.56°, σ 1.90° | -2.07 to +1.41°, σ 1.12° |
+| buffer skew | -0.70 to +0.43 ps, σ 0.33 ps | -0.80 to +0.49 ps, σ 0.37 ps | -0.50 to +0.28 ps, σ 0.24 ps |
+| samples outside ±2.5° | 2 of 10 | 4 of 10 | 1 of 10 |
+
+Every sample toggled the margin buffer fed with half the I swing. The
+nominal run, which alone also starts from the reversed order, reads -0.18°
+at ss, 0.02° of it at the tanks (qvco_mm, `--samples 0`, outside CI,
+build/int/qvco_mm_ss_nom).
 
 ### 2.2 Project rows
 
@@ -243,26 +250,28 @@ The project's own rows are listed below.
 | pump_icp_r1, Icp·R1 from its design of 2.015 V | ±8% | -0.6% | -6.1% | +4.7% | pump |
 | pump_mismatch, UP less DN at 0.9 V | ±10% | +1.2% | -0.4% | +5.1% | pump |
 | pump_offset, static offset at 0.81 V | ±40 ps | 10.4 ps | 9.3 ps | 18.4 ps | pump |
-| settling_settled, change of the settled error | ±0.2 ps | 0.019 ps | 0.025 ps | 0.004 ps | loop |
-| loop_bandwidth_typical, model at the preset band | 2 to 4 MHz | 3.15 MHz | | | loopgain |
+| settling_settled, change of the settled error | ±0.2 ps | 0.019 ps | 0.024 ps | 0.010 ps | loop |
+| loop_bandwidth_typical, model at the preset band | 2 to 4 MHz | 3.23 MHz | | | loopgain |
 | divider_rate, highest first-TSPC rate | 2.68, 2.54, 2.85 GHz | ≥ 3.21 GHz | 2.70 GHz | ≥ 3.21 GHz | divider |
 | bias_startup and bias_restart | 1 | 1 | 1 | 1 | bias |
 | order_detect and order_start | 1 | 1 | 1 | 1 | order |
 | clock_levels | 1 | 1 | 1 | 1 | loop |
-| clock_quadrature, no mismatch | ±2.5° | -0.12° | -0.15° | -0.11° | loop |
-| drift_margin, reach left after landing and drift | ≥ 0 MHz | +7.0 MHz | +8.8 MHz | +1.6 MHz | drift |
+| clock_quadrature, no mismatch | ±2.5° | -0.16° | -0.14° | -0.15° | loop |
+| drift_margin, reach left after landing and drift | ≥ 0 MHz | +5.6 MHz | +9.4 MHz | +0.08 MHz | drift |
 | drift_hold, model holds lock from -40 to 105 °C | 1 | 1 | 0 | 1 | blocks |
-| bank_node_high and bank_node_low | 0 to 1.95 V | -0.023 to 1.59 V | -0.032 to 1.54 V | -0.018 to 1.65 V | drift |
+| bank_node_high and bank_node_low | 0 to 1.95 V | -0.021 to 1.62 V | -0.031 to 1.54 V | -0.016 to 1.67 V | drift |
 | divider_node_high and divider_node_low | 0 to 1.95 V | -0.22 to 1.95 V | -0.34 to 1.85 V | -0.24 to 2.04 V | divider |
-| outbuf_node_high and outbuf_node_low | 0 to 1.95 V | -0.065 to 1.92 V | -0.064 to 1.83 V | -0.069 to 2.00 V | outbuf |
+| outbuf_node_high and outbuf_node_low | 0 to 1.95 V | -0.055 to 1.92 V | -0.052 to 1.83 V | -0.052 to 2.01 V | outbuf |
+| outbuf_cold_levels, both outputs pass 10% and 90% of vdd at -40 °C, 0.2 V input | 1 | 1 | 1 | | outbuf |
 
 A divider rate of 3.21 GHz is the top of the bench's sweep, not a limit
 found. The divider bench sets aside the periods that end within 128 input
-cycles of release, since the divider runs 0.5 µs before the search starts. The drift bench starts each run in the wanted order and checks it in
-every counted period. The model's drift case calibrates at -40 °C with the
-worst search landing and ramps to 105 °C and back, on the drift that the
-blocks bench measures at the locking code and search voltage. The rows that
-are missed stand in `signoff/pending` with their reasons.
+cycles of release, since the divider runs 0.5 µs before the search starts.
+The drift bench starts each run in the wanted order and checks it in every
+counted period. The model's drift case calibrates at -40 °C with the worst
+search landing and ramps to 105 °C and back, on the drift that the blocks
+bench measures at the locking code and search voltage. The rows that are
+missed stand in `signoff/pending` with their reasons.
 
 ### 2.3 Drawn cells
 
@@ -273,19 +282,19 @@ run on their capacitance-only extractions. Their figures are listed below.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Gain cell current phase at 4.8 GHz | ±5° | +16.2° | +14.5° | +17.7° | extracted, gm (missed) |
+| Gain cell current phase at 4.8 GHz, at the corner's own swing | ±5° | +16.3° | +14.2° | +18.2° | extracted, gm (missed) |
 | Bank step linearity, worst of 31 steps | ≤ 0.5 LSB | 0.250 LSB | 0.239 LSB | 0.268 LSB | extracted, bank |
 | Gain cell area | reported | 1,604 µm² | | | layout |
 | Bank area | reported | 4,183 µm² | | | layout |
 
 The first-cut gain cell misses its current phase because its coupling current
-leads with no lag to cancel it. A lagged revision at W2/W1 = 0.4, drawn and
-retuned, reads +0.08° at tt on its extraction (design notes 1.10), and is not
-in the loop yet. The bank's LSB is 4.59 fF at tt on its extraction, against
-5.21 fF on its schematic. Its fixed MIM is 5.8 µm a side, smaller than the
-first schematic's 8.74 µm, because the two cells' extracted wiring adds about
-88 fF to each tank (design notes 1.14). The fault `bank_plate_via_one_side` drops the via
-from each n-side plate to its strap, and LVS catches it. The drawn cells are
+leads with no lag to cancel it. The gain cell bench drives it at half the
+QVCO's differential swing at each corner, 0.99, 0.89 and 1.06 V at tt, ss
+and ff (qvco bench, extracted cells). The bank's LSB is 4.59 fF at tt on its
+extraction, against 5.21 fF on its schematic. Its fixed MIM is 5.8 µm a
+side, because the two cells' extracted wiring adds about 88 fF to each tank
+(design notes 1.14). The fault `bank_plate_via_one_side` drops the via from
+each n-side plate to its strap, and LVS catches it. The drawn cells are
 shown below.
 
 ![Gain cell layout, first cut](doc/gm_cell_layout.png)
@@ -294,35 +303,39 @@ shown below.
 ### 2.4 Other figures
 
 The tuning curves at tt (`make tuning`, about 42 CPU minutes, run once on the
-first cut outside CI) are shown below. They predate the present varactor
-bias and order detector.
+first cut's schematic outside CI) are shown below. They predate the present
+varactor bias, order detector and drawn cells.
 
 ![Tuning curves, schematic, tt, first cut](doc/tuning_curves.png)
 
 The lock transients of the two loop runs at tt are shown below, from the
-first loop's runs.
+first loop's runs on schematics.
 
 ![Settling run at tt](doc/lock_settling.png)
 ![Transistor run at tt](doc/lock_transistor.png)
 
-The CPU time of each bench at one corner is listed below.
+The wall time of each bench in the CI run of commit 8cb9f42 is listed below,
+with seven benches at once on eight cores and another two simulations
+beside them. The loop bench runs three simulations at once after its fit,
+and the blocks bench two for a part of its QVCO runs.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 26.5 min | 25.3 min | 29.9 min |
-| blocks | 17.7 min | 17.2 min | 18.1 min |
-| drift | 9.2 min | 8.9 min | 7.7 min |
-| divider | 2.8 min | 2.8 min | 3.0 min |
-| order | 5.1 min | 4.8 min | 5.1 min |
-| pump | 1.4 min | 1.2 min | 1.3 min |
-| loopgain | 5.4 min | | |
-| logic | 5.3 min | | |
+| blocks | 9.0 min | 8.6 min | 9.5 min |
+| order | 8.0 min | 7.7 min | 8.3 min |
+| drift | 6.1 min | 5.9 min | 5.5 min |
+| loop | 5.4 min | 5.2 min | 5.9 min |
+| qvco_mm, 10 samples, each | 1.4 to 3.1 min | | |
+| divider | 1.7 min | 1.6 min | 1.7 min |
+| pump | 1.1 min | 0.9 min | 0.9 min |
+| logic | 2.6 min | | |
+| loopgain | 1.1 min | | |
 | outbuf, bias, reset | under 0.5 min each | | |
 
-The blocks, drift, divider and order times come from runs of two or three
-benches at once. In the CI run of the whole tree, with eight benches at once
-on eight cores, the blocks bench took 26 to 28 CPU minutes a corner, and the
-whole of `.ci/run` took 51 minutes.
+The 30 qvco_mm samples took 63 minutes in all. The whole of `.ci/run`
+took 28.8 minutes, the tests 2.5 minutes of it and the faults 1.7 minutes.
+The benches add up to about 190 CPU minutes, so a machine of two cores
+would need about 100 minutes.
 
 ## 3 Use
 
@@ -351,7 +364,8 @@ curves, and `make plots` redraws the lock plots from the last `make loop`.
 `make layout` draws the gain cell and the bank from their Magic scripts in
 `layout/`, `make layout-plots` redraws their pictures with the klayout module
 of `$PYTHON_EXE`, and `make quadrature` runs 30 mismatch samples of the
-qvco_mm bench at each corner outside CI.
+qvco_mm bench at each corner outside CI. `make loop` and `make quadrature`
+print each run as it starts and ends.
 
 ## 4 Documents
 
