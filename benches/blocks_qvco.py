@@ -731,14 +731,19 @@ def ratio_figures(waves, settings, prefix):
             "amplitude_v": [row[1] for row in rows]}
 
 
-def order_of(waves, prefix, start, stop):
-    """Lag of Q behind I in degrees (0 to 360) and the frequency, over a window."""
+def tank_crossings(waves, prefix, start, stop):
+    """Rising zero crossings of the I and the Q tank inside a window."""
     time = waves["time"]
     inphase = waves[f"v({prefix}i_p)"] - waves[f"v({prefix}i_n)"]
     quadrature = waves[f"v({prefix}q_p)"] - waves[f"v({prefix}q_n)"]
     inside = (time >= start) & (time <= stop)
-    first = readout.crossings(time[inside], inphase[inside], 0.0)
-    second = readout.crossings(time[inside], quadrature[inside], 0.0)
+    return (readout.crossings(time[inside], inphase[inside], 0.0),
+            readout.crossings(time[inside], quadrature[inside], 0.0))
+
+
+def order_of(waves, prefix, start, stop):
+    """Lag of Q behind I in degrees (0 to 360) and the frequency, over a window."""
+    first, second = tank_crossings(waves, prefix, start, stop)
     if first.size < 3 or second.size < 2:
         raise MeasureError(f"too few crossings of {prefix}I and Q between {start:.4g} and {stop:.4g} s")
     period = float(np.mean(np.diff(first)))
@@ -756,12 +761,7 @@ def reversed_decay(waves, prefix, kick, stop):
     45 to 135 degrees, and the decay ends at the first of those wanted cycles
     that no other cycle follows.
     """
-    time = waves["time"]
-    inphase = waves[f"v({prefix}i_p)"] - waves[f"v({prefix}i_n)"]
-    quadrature = waves[f"v({prefix}q_p)"] - waves[f"v({prefix}q_n)"]
-    inside = (time >= kick) & (time <= stop)
-    first = readout.crossings(time[inside], inphase[inside], 0.0)
-    second = readout.crossings(time[inside], quadrature[inside], 0.0)
+    first, second = tank_crossings(waves, prefix, kick, stop)
     if first.size < SETTLED_ORDER + 2:
         raise MeasureError(f"too few crossings of {prefix}I after the reversed kick")
     lags = []
