@@ -5,27 +5,28 @@
 # ------------------------------------------------------------------ sizes ---
 # Each transistor is drawn as two pieces of half its fingers.  A resistor of
 # W 0 is left out with its capacitor, and its gate nets are then named after
-# the driving nets.
+# the driving nets.  Write odd sides as reals, since Tcl halves an integer
+# side by integer division and the plate then misses its landing pad.
 #                 W (total)  L      nf
 array set size {
     cross_n       {30        0.15   8}
-    cross_p       {40        0.35   16}
-    couple_n      {3.8       0.15   2}
-    couple_p      {5         0.35   2}
+    cross_p       {40        0.15   16}
+    couple_n      {12        0.15   4}
+    couple_p      {16        0.15   8}
     mirror        {4         0.5    1}
-    tail          {140       0.5    28}
-    res_cross     {0         0.51}
-    res_couple    {0         1.3}
-    cap_cross     {3.8       3.8}
+    tail          {360       0.5    40}
+    res_cross     {5.73      0.51}
+    res_couple    {5.73      1.3}
+    cap_cross     {5.0       14.0}
     cap_couple    {2.4       2.4}
 }
 
 # ------------------------------------------------------------------- nets ---
 array set net {
-    gate_n        outn
-    gate_p        outp
-    couple_p      cplp
-    couple_n      cpln
+    gate_n        cross_gate_n
+    gate_p        cross_gate_p
+    couple_p      couple_gate_p
+    couple_n      couple_gate_n
 }
 
 # ------------------------------------------------------------- wire sizes ---
@@ -42,7 +43,7 @@ set gate_pitch    0.62
 set drain_cover   55
 
 set nfet  sky130_fd_pr__nfet_01v8_lvt
-set pfet  sky130_fd_pr__pfet_01v8_lvt
+set pfet  sky130_fd_pr__pfet_01v8
 set mfet  sky130_fd_pr__nfet_01v8
 set mim   sky130_fd_pr__cap_mim_m3_1
 
