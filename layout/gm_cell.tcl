@@ -10,15 +10,15 @@
 #                 W (total)  L      nf
 array set size {
     cross_n       {30        0.15   8}
-    cross_p       {40        0.15   16}
+    cross_p       {40        0.35   16}
     couple_n      {12        0.15   4}
-    couple_p      {16        0.15   8}
+    couple_p      {16        0.35   8}
     mirror        {4         0.5    1}
-    tail          {360       0.5    40}
+    tail          {280       0.5    40}
     res_cross     {5.73      0.51}
     res_couple    {5.73      1.3}
     cap_cross     {5.0       14.0}
-    cap_couple    {2.4       2.4}
+    cap_couple    {5.0       3.8}
 }
 
 # ------------------------------------------------------------------- nets ---
@@ -43,7 +43,7 @@ set gate_pitch    0.62
 set drain_cover   55
 
 set nfet  sky130_fd_pr__nfet_01v8_lvt
-set pfet  sky130_fd_pr__pfet_01v8
+set pfet  sky130_fd_pr__pfet_01v8_lvt
 set mfet  sky130_fd_pr__nfet_01v8
 set mim   sky130_fd_pr__cap_mim_m3_1
 
@@ -359,7 +359,7 @@ lassign $size(cap_cross)  cap_in_w  cap_in_l
 lassign $size(cap_couple) cap_out_w cap_out_l
 set resistors [expr {$res_in_w > 0}]
 set res_w     [expr {max($res_in_w, $res_out_w, 1.0)}]
-set res_x     [expr {$column_out + 0.6 + $res_w / 2 + 0.65}]
+set res_x     [expr {$column_out + 0.6 + $res_w / 2 + 1.85}]
 set vss_x     [expr {max($res_x + $res_w / 2 + 1.15, $tail_half + 0.6)}]
 set edge_x    [expr {$vss_x + 1.0}]
 

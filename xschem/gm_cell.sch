@@ -13,8 +13,8 @@ P 4 5 140 -110 140 40 660 40 660 -110 140 -110 {dash=4}
 T {gm_cell.sch    complementary gain cell of one QVCO core} -320 -685 0 0 0.5 0.5 {}
 T {tail mirror} 150 -100 0 0 0.3 0.3 {}
 T {diode, 50 uA} 150 10 0 0 0.2 0.2 {}
-T {90x diode, 40 fingers of 9 um: 3.0 mA a core at tt in oscillation, the most table 4 allows;
-the tail sits in triode at every corner, so at ss the stack's headroom holds it to 2.0 mA} 420 10 0 0 0.2 0.2 {}
+T {70x diode, 40 fingers of 7 um: 3.0 mA a core at tt in oscillation, the most table 4 allows;
+the tail sits in triode at every corner, so the current follows the corner} 420 10 0 0 0.2 0.2 {}
 N -60 -470 800 -470 {lab=vdd}
 N 0 -470 0 -430 {lab=vdd}
 N 200 -470 200 -430 {lab=vdd}
@@ -48,16 +48,16 @@ C {iopin.sym} 600 -300 0 1 {name=p3 lab=outn}
 C {ipin.sym} -130 -330 0 0 {name=p4 lab=cplp}
 C {ipin.sym} 930 -330 0 1 {name=p5 lab=cpln}
 C {ipin.sym} 160 -90 0 0 {name=p6 lab=itail}
-C {sky130_fd_pr/pfet_01v8.sym} -20 -400 0 0 {name=M7 model=pfet_01v8 spiceprefix=X W=16 L=0.15 nf=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -400 0 0 {name=M7 model=pfet_01v8_lvt spiceprefix=X W=16 L=0.35 nf=8}
 C {lab_pin.sym} 40 -400 0 1 {name=l1 lab=vdd}
 N 0 -400 40 -400 {lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -20 -200 0 0 {name=M5 model=nfet_01v8_lvt spiceprefix=X W=12 L=0.15 nf=4}
 C {lab_pin.sym} 40 -200 0 1 {name=l2 lab=vss}
 N 0 -200 40 -200 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 220 -400 0 1 {name=M3 model=pfet_01v8 spiceprefix=X W=40 L=0.15 nf=16}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -400 0 1 {name=M3 model=pfet_01v8_lvt spiceprefix=X W=40 L=0.35 nf=16}
 C {lab_pin.sym} 160 -400 0 0 {name=l3 lab=vdd}
 N 160 -400 200 -400 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 580 -400 0 0 {name=M4 model=pfet_01v8 spiceprefix=X W=40 L=0.15 nf=16}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -400 0 0 {name=M4 model=pfet_01v8_lvt spiceprefix=X W=40 L=0.35 nf=16}
 C {lab_pin.sym} 640 -400 0 1 {name=l4 lab=vdd}
 N 600 -400 640 -400 {lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -200 0 1 {name=M1 model=nfet_01v8_lvt spiceprefix=X W=30 L=0.15 nf=8}
@@ -66,7 +66,7 @@ N 160 -200 200 -200 {lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -200 0 0 {name=M2 model=nfet_01v8_lvt spiceprefix=X W=30 L=0.15 nf=8}
 C {lab_pin.sym} 640 -200 0 1 {name=l6 lab=vss}
 N 600 -200 640 -200 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -400 0 1 {name=M8 model=pfet_01v8 spiceprefix=X W=16 L=0.15 nf=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -400 0 1 {name=M8 model=pfet_01v8_lvt spiceprefix=X W=16 L=0.35 nf=8}
 C {lab_pin.sym} 760 -400 0 0 {name=l7 lab=vdd}
 N 760 -400 800 -400 {lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 -200 0 1 {name=M6 model=nfet_01v8_lvt spiceprefix=X W=12 L=0.15 nf=4}
@@ -75,7 +75,7 @@ N 760 -200 800 -200 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -60 0 1 {name=M9 model=nfet_01v8 spiceprefix=X W=4 L=0.5}
 C {lab_pin.sym} 180 -60 0 0 {name=l9 lab=vss}
 N 180 -60 220 -60 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -60 0 0 {name=M10 model=nfet_01v8 spiceprefix=X W=360 L=0.5 nf=40}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -60 0 0 {name=M10 model=nfet_01v8 spiceprefix=X W=280 L=0.5 nf=40}
 C {lab_pin.sym} 440 -60 0 1 {name=l10 lab=vss}
 N 400 -60 440 -60 {lab=vss}
 C {lab_wire.sym} 300 -120 0 0 {name=l17 sig_type=std_logic lab=tail}
@@ -86,16 +86,15 @@ T {W2p = 0.4 W1p, coupling ratio 0.4 for the swing at ss} -130 -520 0 0 0.2 0.2 
 T {W2n = 0.4 W1n, coupling ratio 0.4 for the swing at ss} -130 -160 0 0 0.2 0.2 {}
 T {W2p = 0.4 W1p, coupling ratio 0.4 for the swing at ss} 710 -520 0 0 0.2 0.2 {}
 T {W2n = 0.4 W1n, coupling ratio 0.4 for the swing at ss} 710 -160 0 0 0.2 0.2 {}
-T {W1p, sets output common mode near vdd/2, regular Vt at 0.15 um
-for 43% of the LVT gate at 0.35 um, which the gate lag turns into tank loss} 150 -520 0 0 0.2 0.2 {}
+T {W1p, sets output common mode near vdd/2, LVT at 0.35 um,
+since regular Vt leaves the stack no start at ss and -40 C} 150 -520 0 0 0.2 0.2 {}
 T {W1n, first-cut size for start-up gain, its margin at ss is open with the lag} 150 -160 0 0 0.2 0.2 {}
-T {R1, R2 208 Ohm with C1, C2 5 by 14 um (146 fF) across them lag the drawn cross gates 15 to 20 degrees,
-since the gate wiring adds 33 fF; 14 um (from 12.75) centres current_phase at each corner's QVCO swing,
-and a plate over 5.2 um wide reaches the gate column's via stack} 150 -610 0 0 0.2 0.2 {}
-T {R3 490 Ohm and C3 13 fF,
+T {R1, R2 208 Ohm with C1, C2 5 by 14 um (146 fF) across them lag the drawn cross gates about 22 degrees;
+a longer plate reaches the supply bus and a plate over 5.2 um wide the gate column's via stack} 150 -610 0 0 0.2 0.2 {}
+T {R3 490 Ohm and C3 5 by 3.8 um,
 for 0.4 of the gate, a lag
 close to the cross gates'} -335 -430 0 0 0.2 0.2 {}
-T {R4 490 Ohm and C4 13 fF,
+T {R4 490 Ohm and C4 5 by 3.8 um,
 for 0.4 of the gate, a lag
 close to the cross gates'} 960 -430 0 0 0.2 0.2 {}
 N 200 -370 200 -230 {lab=outp}
@@ -128,11 +127,11 @@ N 410 -260 410 -200 {lab=cross_gate_n}
 N 470 -260 470 -200 {lab=outn}
 N 440 -280 440 -300 {lab=vss}
 C {lab_pin.sym} 440 -300 0 1 {name=l23 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -70 -270 1 0 {name=C3 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -70 -270 1 0 {name=C3 model=cap_mim_m3_1 W=5 L=3.8 MF=1 spiceprefix=X}
 N -100 -330 -100 -270 {lab=cplp}
 N -70 -350 -70 -370 {lab=vss}
 C {lab_pin.sym} -70 -370 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 870 -270 3 0 {name=C4 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 870 -270 3 0 {name=C4 model=cap_mim_m3_1 W=5 L=3.8 MF=1 spiceprefix=X}
 N 900 -330 900 -270 {lab=cpln}
 N 870 -350 870 -370 {lab=vss}
 C {lab_pin.sym} 870 -370 0 1 {name=l25 lab=vss}
