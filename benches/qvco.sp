@@ -81,10 +81,12 @@ destroy all
 * each setting is applied at a stop by altering the driver inputs, and the
 * next stop is set from the kind of step. A vctrl step kicks the coupled
 * varactor gates, which recover in about 2 ns, so those settings wait longer.
+* The count window takes four rises at any phase down to 3.64 GHz, below the
+* lowest band at ss.
 let startup  = 5n
 let codewait = 2n
 let tunewait = 3.5n
-let count    = 0.9n
+let count    = 1.1n
 let f48      = 4.8e9
 let lo       = 0.47
 let mid      = 0.9

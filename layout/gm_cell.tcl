@@ -17,7 +17,7 @@ array set size {
     tail          {280       0.5    40}
     res_cross     {5.73      0.51}
     res_couple    {5.73      1.3}
-    cap_cross     {5.0       14.0}
+    cap_cross     {5.0       16.0}
     cap_couple    {5.0       3.8}
 }
 

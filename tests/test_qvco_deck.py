@@ -74,6 +74,16 @@ def test_code_follows_the_band_step(tmp_path):
     assert figure(output, "code_48") == 14
 
 
+@pytest.mark.parametrize("f_zero", [4.95e9, 5.00e9])
+def test_lowest_band_below_4_44_ghz_counts_at_any_phase(tmp_path, f_zero):
+    # Code 31 at 0.47 V then runs at 3.89 and 3.94 GHz, where a 0.9 ns
+    # window holds four rises only at some phases.
+    output = run(tmp_path, [param("f_zero", f_zero)])
+    assert "error" not in output
+    lowest = f_zero - F_STEP * 31 + KVCO * (0.47 - 0.9)
+    assert figure(output, "f_min_ghz") == pytest.approx(lowest / 1e9, rel=0.002)
+
+
 # ---------------------------------------------------------- node range ---
 
 @pytest.mark.parametrize("first", [1, 0])

@@ -117,12 +117,12 @@ N 840 -400 840 -200 {lab=couple_gate_n}
 N 900 -330 930 -330 {lab=cpln}
 C {sky130_fd_pr/res_xhigh_po.sym} 870 -330 1 0 {name=R4 W=5.73 L=1.3 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_wire.sym} 840 -270 0 0 {name=l21 sig_type=std_logic lab=couple_gate_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -300 1 0 {name=C2 model=cap_mim_m3_1 W=5 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -300 1 0 {name=C2 model=cap_mim_m3_1 W=5 L=16 MF=1 spiceprefix=X}
 N 330 -340 330 -300 {lab=outp}
 N 390 -340 390 -300 {lab=cross_gate_p}
 N 360 -360 360 -390 {lab=vss}
 C {lab_pin.sym} 360 -390 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -200 3 0 {name=C1 model=cap_mim_m3_1 W=5 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -200 3 0 {name=C1 model=cap_mim_m3_1 W=5 L=16 MF=1 spiceprefix=X}
 N 410 -260 410 -200 {lab=cross_gate_n}
 N 470 -260 470 -200 {lab=outn}
 N 440 -280 440 -300 {lab=vss}
