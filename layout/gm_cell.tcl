@@ -14,7 +14,7 @@ array set size {
     couple_n      {12        0.15   4}
     couple_p      {16        0.35   8}
     mirror        {4         0.5    1}
-    tail          {280       0.5    40}
+    tail          {264       0.5    40}
     res_cross     {5.73      0.51}
     res_couple    {5.73      1.3}
     cap_cross     {5.0       16.0}

@@ -13,7 +13,7 @@ P 4 5 140 -110 140 40 660 40 660 -110 140 -110 {dash=4}
 T {gm_cell.sch    complementary gain cell of one QVCO core} -320 -685 0 0 0.5 0.5 {}
 T {tail mirror} 150 -100 0 0 0.3 0.3 {}
 T {diode, 50 uA} 150 10 0 0 0.2 0.2 {}
-T {70x diode, 40 fingers of 7 um: 3.0 mA a core at tt in oscillation, the most table 4 allows;
+T {66x diode, 40 fingers of 6.6 um: 3.0 mA a core at tt in oscillation, the most table 4 allows;
 the tail sits in triode at every corner, so the current follows the corner} 420 10 0 0 0.2 0.2 {}
 N -60 -470 800 -470 {lab=vdd}
 N 0 -470 0 -430 {lab=vdd}
@@ -75,7 +75,7 @@ N 760 -200 800 -200 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -60 0 1 {name=M9 model=nfet_01v8 spiceprefix=X W=4 L=0.5}
 C {lab_pin.sym} 180 -60 0 0 {name=l9 lab=vss}
 N 180 -60 220 -60 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -60 0 0 {name=M10 model=nfet_01v8 spiceprefix=X W=280 L=0.5 nf=40}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -60 0 0 {name=M10 model=nfet_01v8 spiceprefix=X W=264 L=0.5 nf=40}
 C {lab_pin.sym} 440 -60 0 1 {name=l10 lab=vss}
 N 400 -60 440 -60 {lab=vss}
 C {lab_wire.sym} 300 -120 0 0 {name=l17 sig_type=std_logic lab=tail}
