@@ -1108,7 +1108,10 @@ drawn, retuned at each corner's own swing with a 90:1 tail, and run in
 every loop bench, where it stopped at ss and -40 °C and missed the drift
 margin (last paragraphs of this section). The product therefore keeps the
 first-cut cell, drawn, and revision 3 as last drawn is kept in commit
-4075b0e. The figures below come from the gain cell's schematic unless a
+4075b0e. Revision 4 takes LVT pfets so that it starts at ss
+and -40 °C, but then holds no swing at ss within the current of table 4
+and misses the drift margin by -62.2 MHz at tt (paragraphs "Revision 4" at
+the end of this section). The figures below come from the gain cell's schematic unless a
 paragraph names its extraction, and the QVCO decks ran with the band bank
 as extracted unless a row says otherwise.
 
@@ -1373,6 +1376,167 @@ R1, R2  res_xhigh_po                outn, outp to cross_gate_n, _p         5.73 
 R3, R4  res_xhigh_po                cplp, cpln to couple_gate_p, _n        5.73 by 1.3 um
 C1, C2  cap_mim_m3_1                across R1, R2                          5 by 14 um
 C3, C4  cap_mim_m3_1                across R3, R4                          2.4 by 2.4 um
+======  ==========================  =====================================  ====================
+
+**Revision 4, headroom options.** Revision 4 was to start at ss, -40 °C
+and 1.71 V, hold about 0.8 V differential peak at ss, 105 °C and 1.71 V,
+and draw at most 3.0 mA a core at tt. The options were first tried on
+scratch copies of the qvco deck (build/scratch/NAME) at code 16 and 0.9 V
+for 12 ns, with the extracted netlist of revision 3 edited device by device,
+so their figures are estimates from an edited extraction. The current is
+half the core supply over the last 2 ns and the swing the differential peak
+over the last 1 ns. The options read as follows.
+
+========================================================  ==========  ==========  ==========  =============
+Option (scratch folder)                                   tt          ss          ss, -40 °C  Lag network
+========================================================  ==========  ==========  ==========  =============
+revision 3, 90:1 tail (build/runs/r3_tt, r3_ss)           3.00, 1.07  2.01, 0.59  no start    revision 3
+no tail, regular-Vt pfets (tl_tt, tl_ss, tl_cold)         3.86, 1.27  2.84, 0.95  0.45, 0     revision 3
+no tail, all widths 0.9 times (tl90_ss)                               2.48, 0.82              revision 3
+no tail, all widths 0.78 times (tl78_ss)                              1.93, 0.54              revision 3
+60:1 tail at L = 0.15 um (t60s_tt, t60s_ss)               2.14, 0.76  1.82, 0.47              revision 3
+LVT coupling pfets only, no tail (mx_cold)                                        0.85, 0     revision 3
+LVT coupling pfets only, 90:1 tail (mx90_cold)                                    0.78, 0     revision 3
+LVT pfets at 0.35 um, 90:1 tail (lvt_ss, lvt_cold)                    2.29, 0.08  1.64, 0.31  revision 3
+LVT pfets, no tail (ltl_tt, ltl_ss, ltl_cold)             4.56, 1.10  2.93, 0.45  2.07, 0.52  revision 3
+LVT pfets, 90:1 tail (lg_tt, lg_ss)                       3.47, 0.94  2.33, 0.33              retuned
+LVT pfets, no tail (B_ss)                                             3.03, 0.66              retuned
+LVT pfets, no tail, pfets 0.6 times as wide (A_ss)                    1.97, 0.23              retuned
+LVT pfets, 70:1 tail (t70_tt, t70_ss, t70_cold)           3.09, 0.83  2.16, 0.22  1.65, 0.41  retuned
+========================================================  ==========  ==========  ==========  =============
+
+Each pair of figures is mA a core and V differential peak, and a swing of 0
+is a tank that decayed below 3 mV. The first row comes from whole runs of
+the qvco bench at its chosen code, and its cold entry from the drift bench
+above. The retuned network keeps R1 to R4 and takes C1, C2 5 by 18 um and
+C3, C4 3.8 by 3.8 um. It read +0.97 and +3.00
+degrees at tt and ss on the gain cell bench at revision 3's swings, with
+net_ms 3.40 and 3.68 mS against 3.97 and 4.18 mS for revision 3 (scratch
+runs of ``benches/gm_cell.py``, build/scratch/g1).
+
+**Regular-Vt pfets leave no start at ss and -40 °C.** Without a tail the
+stack of a regular-Vt pfet at 0.15 um and an LVT nfet draws 0.45 mA a core
+at ss, -40 °C and 1.71 V, and the kicked tank decays. LVT coupling pfets
+alone do not lend the cross pair enough current either. Only LVT cross pfets
+start there, so revision 4 takes LVT pfets at 0.35 um on both pairs.
+
+**LVT pfets cost the swing at ss.** The LVT gate at 0.35 um is about
+2.3 times the regular-Vt gate at 0.15 um, and the lag network turns the
+larger gate into tank loss. With the lag retuned, the same 2.3 mA a core at
+ss gives 0.33 V where revision 3 gave 0.59 V at 2.0 mA. Without a tail the
+LVT cell reaches 0.66 V at ss at 3.03 mA a core, but draws 4.56 mA a core
+at tt (with revision 3's lag network), half as much again as the 3.0 mA
+that table 4 allows.
+Within 3.0 mA at tt, with either a tail or narrower pairs, the LVT cell
+holds only about 0.22 V at ss. The tail cannot be given the headroom it
+lacks, since the stack takes nearly all of 1.71 V at ss, and a tail that
+limited tt to 3.0 mA while passing 2.4 mA at ss would need a saturation
+voltage near 0.08 V, some 1700 um of width at L = 0.5 um by a square-law
+estimate.
+
+**Revision 4 as drawn.** The drawn revision 4 takes LVT pfets at 0.35 um
+on both pairs at revision 3's widths, a 66:1 tail (M10 264 / 0.5 um in 40
+fingers of 6.6 um), C1, C2 5 by 16 um and C3, C4 5 by 3.8 um, with R1 to R4
+as before. On both extractions it reads as follows.
+
+==========================================  ========  ========  ========  ===========
+Figure (qvco and gm benches, extracted)     tt        ss        ff        ss, -40 °C
+==========================================  ========  ========  ========  ===========
+QVCO swing, V differential peak             0.683     0.027     0.932     0.325
+swing at 5 ns (swing_5ns_v), V              0.679     0.141     0.945     0.294
+supply, mA both cores                       5.95      4.24      6.92      3.15
+band, GHz                                   4.369 to  4.294 to  4.481 to  4.490 to
+                                            5.259     5.219     5.263     5.131
+highest node in the bench (vmax_v), V       1.746     1.292     1.902     1.791
+current_phase_deg at revision 3's swings    +0.56     +2.68     -2.94
+current_phase_deg at its own swing          -0.19               -1.73
+==========================================  ========  ========  ========  ===========
+
+The QVCO runs are build/runs/r4d_tt, r4f_ss, r4f_ff and r4f_ss_cold. The
+first current_phase row comes from ``signoff run signoff/gm_cell.toml``
+(DRC, LVS and PEX pass), where the cross gates lag 19.5, 16.0 and 23.3
+degrees and net_ms reads 2.58, 3.09 and 1.75 mS. The second comes from a
+scratch copy of the gm bench driven at half of the tt and ff swings above
+(build/scratch/grf), where net_ms reads 3.93 and 3.61 mS. At ss the tanks
+decay from the kick (0.141 V at 5 ns, 0.027 V at the count), so the cell
+misses the swing at ss by far, and the QVCO has no swing there to drive the
+gain cell bench with. The bench's SWINGS table therefore still holds
+revision 3's swings. The cell starts at ss and -40 °C, but holds only
+0.33 V there. It draws 2.97 mA a core at tt and keeps every node below
+1.95 V at ff. A first draw with a 70:1 tail read 0.721, 0.039, 0.991 and
+0.343 V at 3.08 mA a core at tt (build/runs/r4b_tt, r4_ss, r4_ff,
+r4_ss_cold), over table 4's current, and a 68:1 tail 0.703 V at 3.03 mA
+(build/runs/r4c_tt).
+
+The failures met on the way:
+
+- C1, C2 of 5 by 17 and 5 by 18 um came within 1.2 um of the supply bus's
+  metal3 (capm.2b_a, capm.11), and at 18 um the extraction shorted outp and
+  outn to vdd. 16 um is the longest plate that the cell takes.
+- LVT pfets at 0.35 um widen the p rows (finger pitch 0.64 against
+  0.48 um), which moves the gate columns out, and the coupling plates then
+  came within 1.2 um of the output trunk's metal3 (capm.2b_a at ±13.0,
+  20.0 um). The resistors and plates now stand 1.2 um further out, which
+  also takes 5 um wide coupling plates. Coupling plates taller than 3.8 um
+  (4.2 and 5 um tried) still reach the trunk.
+- With C1, C2 5 by 14 um the drawn cell read -2.41, +0.36 and -6.13
+  degrees at tt, ss and ff (gm bench at revision 3's swings, 70:1 tail),
+  the cross gates lagging 22.1 to 25.7 degrees. The 16 um plates take about
+  2.5 degrees off the cross lag and bring the phase within ±5 degrees at
+  each corner.
+- The gm bench refuses to run at the ss swing of the QVCO (0.01 to 0.02 V a
+  side), since the differential output then does not swing, so no ss figure
+  at the cell's own swing exists (build/scratch/gr4).
+- The qvco bench's 0.9 ns count window missed the fourth rise of bands below
+  about 4.44 GHz at some phases. It now counts over 1.1 ns, which holds four
+  rises at any phase down to 3.64 GHz, and a test runs the ideal case with
+  its lowest band at 3.89 and 3.94 GHz (``tests/test_qvco_deck.py``), of
+  which the 0.9 ns window fails the first.
+
+**Drift of revision 4.** The drift bench at tt on the drawn revision 4 read
+drift_margin -62.2 MHz and a worst drift of 61.4 MHz over the four ends,
+61.4 MHz of it from temperature and 5.1 MHz from supply (cold ends 4803.9
+and 4804.6 MHz, hot ends 4865.4 and 4860.3 MHz at code 14 and 0.9 V), with
+a mean Kvco of 239 MHz/V and reaches of 34.2 MHz down and 37.6 MHz up
+(build/runs/r4f_drift_tt). The first cut leaves +5.6 MHz at tt with about
+36 MHz of drift, so revision 4 loses 67.8 MHz of margin against it. The
+same run missed bank_node_low (-0.016 V against at least 0 V), a row that
+this work did not read for the first cut. The 70:1 draw read -61.1 MHz and
+64.1 MHz (build/runs/r4_drift_tt).
+
+**The lag resistors do not cause the drift.** A scratch copy of the 70:1
+draw's drift deck with R1 to R4 replaced by temperature-flat resistors of
+their tt values at 25 °C (186.2 and 477.5 ohm, read from the kit model)
+drifted 66.2 MHz, 65.2 MHz of it from temperature, against 64.1 and
+62.6 MHz with the kit's resistors (build/scratch/drift_flat). The
+resistors' temperature coefficient thus takes about 2 MHz off the drift,
+and the drift of about 64 MHz, against the first cut's 36 MHz, comes from
+elsewhere in the cell.
+
+**Not run.** The loop, blocks, loopgain, qvco_mm and tank_quadrature
+benches, the drift bench at ss and ff, and the qvco bench with ff at 105 °C
+and 1.71 V were not run on revision 4, nor was the cell simulated from its
+schematic. The LVT cell without a tail, which held 0.66 V at ss in the
+scratch runs, was not drawn, since it draws about 4.6 mA a core at tt.
+``signoff run signoff/gm_cell.toml`` ends in FAIL only because the pending
+row of current_phase no longer has a failure under it.
+
+The devices of revision 4 as drawn are listed below. The cell measures
+2435 um2.
+
+======  ==========================  =====================================  ====================
+Device  Model                       Nets                                   Size
+======  ==========================  =====================================  ====================
+M1, M2  nfet_01v8_lvt               outp, outn / cross_gate_n, _p / tail    30 / 0.15 um, nf 8
+M3, M4  pfet_01v8_lvt               outp, outn / cross_gate_n, _p / vdd     40 / 0.35 um, nf 16
+M5, M6  nfet_01v8_lvt               outp, outn / couple_gate_p, _n / tail   12 / 0.15 um, nf 4
+M7, M8  pfet_01v8_lvt               outp, outn / couple_gate_p, _n / vdd    16 / 0.35 um, nf 8
+M9      nfet_01v8                   itail diode                            4 / 0.5 um
+M10     nfet_01v8                   tail                                   264 / 0.5 um, nf 40
+R1, R2  res_xhigh_po                outn, outp to cross_gate_n, _p         5.73 by 0.51 um
+R3, R4  res_xhigh_po                cplp, cpln to couple_gate_p, _n        5.73 by 1.3 um
+C1, C2  cap_mim_m3_1                across R1, R2                          5 by 16 um
+C3, C4  cap_mim_m3_1                across R3, R4                          5 by 3.8 um
 ======  ==========================  =====================================  ====================
 
 1.11 Band bank
