@@ -359,6 +359,8 @@ lassign $size(cap_cross)  cap_in_w  cap_in_l
 lassign $size(cap_couple) cap_out_w cap_out_l
 set resistors [expr {$res_in_w > 0}]
 set res_w     [expr {max($res_in_w, $res_out_w, 1.0)}]
+# The resistors stand 1.2 um further out than the pairs need, so that 5 um
+# coupling plates keep 1.2 um from the output trunk's metal3 (capm.2b_a).
 set res_x     [expr {$column_out + 0.6 + $res_w / 2 + 1.85}]
 set vss_x     [expr {max($res_x + $res_w / 2 + 1.15, $tail_half + 0.6)}]
 set edge_x    [expr {$vss_x + 1.0}]

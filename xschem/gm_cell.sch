@@ -89,7 +89,7 @@ T {W2n = 0.4 W1n, coupling ratio 0.4 for the swing at ss} 710 -160 0 0 0.2 0.2 {
 T {W1p, sets output common mode near vdd/2, LVT at 0.35 um,
 since regular Vt leaves the stack no start at ss and -40 C} 150 -520 0 0 0.2 0.2 {}
 T {W1n, first-cut size for start-up gain, its margin at ss is open with the lag} 150 -160 0 0 0.2 0.2 {}
-T {R1, R2 208 Ohm with C1, C2 5 by 14 um (146 fF) across them lag the drawn cross gates about 22 degrees;
+T {R1, R2 208 Ohm with C1, C2 5 by 14 um (146 fF) across them lag the drawn cross gates 16 to 23 degrees;
 a longer plate reaches the supply bus and a plate over 5.2 um wide the gate column's via stack} 150 -610 0 0 0.2 0.2 {}
 T {R3 490 Ohm and C3 5 by 3.8 um,
 for 0.4 of the gate, a lag
