@@ -1400,7 +1400,7 @@ LVT coupling pfets only, 90:1 tail (mx90_cold)                                  
 LVT pfets at 0.35 um, 90:1 tail (lvt_ss, lvt_cold)                    2.29, 0.08  1.64, 0.31  revision 3
 LVT pfets, no tail (ltl_tt, ltl_ss, ltl_cold)             4.56, 1.10  2.93, 0.45  2.07, 0.52  revision 3
 LVT pfets, 90:1 tail (lg_tt, lg_ss)                       3.47, 0.94  2.33, 0.33              retuned
-LVT pfets, no tail (B_ss)                                             3.03, 0.66              retuned
+LVT pfets, no tail (B_tt, B_ss)                           4.57, 1.17  3.03, 0.66              retuned
 LVT pfets, no tail, pfets 0.6 times as wide (A_ss)                    1.97, 0.23              retuned
 LVT pfets, 70:1 tail (t70_tt, t70_ss, t70_cold)           3.09, 0.83  2.16, 0.22  1.65, 0.41  retuned
 ========================================================  ==========  ==========  ==========  =============
@@ -1424,9 +1424,8 @@ start there, so revision 4 takes LVT pfets at 0.35 um on both pairs.
 2.3 times the regular-Vt gate at 0.15 um, and the lag network turns the
 larger gate into tank loss. With the lag retuned, the same 2.3 mA a core at
 ss gives 0.33 V where revision 3 gave 0.59 V at 2.0 mA. Without a tail the
-LVT cell reaches 0.66 V at ss at 3.03 mA a core, but draws 4.56 mA a core
-at tt (with revision 3's lag network), half as much again as the 3.0 mA
-that table 4 allows.
+LVT cell reaches 0.66 V at ss at 3.03 mA a core, but draws 4.57 mA a core
+at tt, half as much again as the 3.0 mA that table 4 allows.
 Within 3.0 mA at tt, with either a tail or narrower pairs, the LVT cell
 holds only about 0.22 V at ss. The tail cannot be given the headroom it
 lacks, since the stack takes nearly all of 1.71 V at ss, and a tail that
@@ -1511,7 +1510,12 @@ drifted 66.2 MHz, 65.2 MHz of it from temperature, against 64.1 and
 62.6 MHz with the kit's resistors (build/scratch/drift_flat). The
 resistors' temperature coefficient thus takes about 2 MHz off the drift,
 and the drift of about 64 MHz, against the first cut's 36 MHz, comes from
-elsewhere in the cell.
+elsewhere in the cell. A second scratch copy with the tail fingers replaced by an
+ideal 3.08 mA source, the 70:1 draw's tt current, drifted 58.4 MHz, 57.8 MHz
+of it from temperature and 8.9 MHz from supply, at code 15
+(build/scratch/drift_itail), so the tail current's following of
+temperature adds only about 5 MHz. Which part of the cell carries the
+remaining drift was not isolated.
 
 **Not run.** The loop, blocks, loopgain, qvco_mm and tank_quadrature
 benches, the drift bench at ss and ff, and the qvco bench with ff at 105 °C
