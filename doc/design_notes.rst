@@ -1514,8 +1514,14 @@ elsewhere in the cell. A second scratch copy with the tail fingers replaced by a
 ideal 3.08 mA source, the 70:1 draw's tt current, drifted 58.4 MHz, 57.8 MHz
 of it from temperature and 8.9 MHz from supply, at code 15
 (build/scratch/drift_itail), so the tail current's following of
-temperature adds only about 5 MHz. Which part of the cell carries the
-remaining drift was not isolated.
+temperature adds only about 5 MHz. A third copy with R1 to R4 at 1 mOhm,
+which shorts the gate network and leaves the gate lag at zero, drifted only
+10.7 MHz, 6.9 MHz from temperature and 6.2 MHz from supply, at code 12
+(build/scratch/drift_nolag, drift_margin -20.4 MHz). The gate-lag network
+therefore causes about 50 MHz of revision 4's drift at tt even with
+temperature-flat resistors, through the way its lag follows the gate
+capacitance and the devices' currents over temperature. Which of these
+moves the lag most was not isolated.
 
 **Not run.** The loop, blocks, loopgain, qvco_mm and tank_quadrature
 benches, the drift bench at ss and ff, and the qvco bench with ff at 105 °C
