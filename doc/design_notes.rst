@@ -1519,9 +1519,8 @@ which shorts the gate network and leaves the gate lag at zero, drifted only
 10.7 MHz, 6.9 MHz from temperature and 6.2 MHz from supply, at code 12
 (build/scratch/drift_nolag, drift_margin -20.4 MHz). The gate-lag network
 therefore causes about 50 MHz of revision 4's drift at tt even with
-temperature-flat resistors, through the way its lag follows the gate
-capacitance and the devices' currents over temperature. Which of these
-moves the lag most was not isolated.
+temperature-flat resistors. What moves its lag over temperature, the gate
+capacitance or the devices' currents, was not isolated.
 
 **Not run.** The loop, blocks, loopgain, qvco_mm and tank_quadrature
 benches, the drift bench at ss and ff, and the qvco bench with ff at 105 °C
