@@ -82,11 +82,11 @@ LOOP_RUN = build/signoff/grillquad.sim.loop/spec/loop/tt
 
 plots: doc/lock_settling.png doc/lock_transistor.png
 
-doc/lock_settling.png: $(LOOP_RUN)/closing.raw tools/plot_lock.py
-	$(PYTHON) tools/plot_lock.py $< $@ "settling run, behavioural oscillator and divider, tt" "v(fb)" "v(vctrl)"
+doc/lock_settling.png: $(LOOP_RUN)/closing_step.raw tools/plot_lock.py
+	$(PYTHON) tools/plot_lock.py $< $@ "settling run, 0.5 ns step, behavioural oscillator and divider, tt" "v(fb)" "v(vctrl)"
 
 doc/lock_transistor.png: $(LOOP_RUN)/loop.raw tools/plot_lock.py
-	$(PYTHON) tools/plot_lock.py $< $@ "whole transistor deck from lock, schematic, tt"
+	$(PYTHON) tools/plot_lock.py $< $@ "whole transistor deck from lock, extracted gain cell and bank, tt"
 
 # The layout plots need the klayout module of $PYTHON_EXE.
 PYTHON_EXE ?= python3

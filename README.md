@@ -236,7 +236,17 @@ corner, CI run).
 | buffer skew | -0.70 to +0.43 ps, σ 0.33 ps | -0.80 to +0.49 ps, σ 0.37 ps | -0.50 to +0.28 ps, σ 0.24 ps |
 | samples outside ±2.5° | 2 of 10 | 4 of 10 | 1 of 10 |
 
-Every sample toggled the margin buffer fed with half the I swing. The
+Every sample toggled the margin buffer fed with half the I swing. `make
+quadrature`, 30 samples a corner on commit 9735144, gave the figures below,
+and its first ten samples at each corner are those of the CI run.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| error at clk_i and clk_q | -3.50 to +3.08°, σ 1.61° | -4.47 to +3.50°, σ 2.06° | -2.70 to +2.32°, σ 1.21° |
+| error at the tanks | -2.77 to +2.36°, σ 1.35° | -3.88 to +2.71°, σ 1.79° | -2.07 to +2.17°, σ 1.02° |
+| buffer skew | -0.86 to +0.53 ps, σ 0.33 ps | -1.03 to +0.59 ps, σ 0.39 ps | -0.66 to +0.38 ps, σ 0.24 ps |
+| samples outside ±2.5° | 4 of 30 | 7 of 30 | 1 of 30 |
+ The
 nominal run, which alone also starts from the reversed order, reads -0.18°
 at ss, 0.02° of it at the tanks (qvco_mm, `--samples 0`, outside CI,
 build/int/qvco_mm_ss_nom).
@@ -308,8 +318,10 @@ varactor bias, order detector and drawn cells.
 
 ![Tuning curves, schematic, tt, first cut](doc/tuning_curves.png)
 
-The lock transients of the two loop runs at tt are shown below, from the
-first loop's runs on schematics.
+The lock transients of the two loop runs at tt are shown below, from
+`make loop` and `make plots` on commit 21c39a3, with the gain cell and the
+bank extracted. The settling run's first 50 cycles correct a 0.5 ns step,
+and the transistor run starts in lock with a step of 298 ps.
 
 ![Settling run at tt](doc/lock_settling.png)
 ![Transistor run at tt](doc/lock_transistor.png)
