@@ -1771,6 +1771,26 @@ restarts from rest in a second transient of the same run. A restart that has
 not grown and settled 13 ns after en_vco rises runs on to 25 ns, since the
 sequencer waits far longer before it reads order_ok.
 
+**Thirty samples on the extracted cells (missed).** ``make quadrature`` on
+commit 9735144, with the first-cut gain cell and the bank extracted and the
+matched buffers of 1.2, gave the figures below (build/quadrature/tt, ss,
+ff). Its first ten samples at each corner equal those of the CI run.
+
+======  ====================  ====================  ====================  ===========
+Corner  Error at the outputs  Error at the tanks    Buffer skew           Outside
+                                                                          ±2.5°
+======  ====================  ====================  ====================  ===========
+tt      -3.50 to +3.08°,      -2.77 to +2.36°,      -0.86 to +0.53 ps,    4 of 30
+        σ 1.61°               σ 1.35°               σ 0.33 ps
+ss      -4.47 to +3.50°,      -3.88 to +2.71°,      -1.03 to +0.59 ps,    7 of 30
+        σ 2.06°               σ 1.79°               σ 0.39 ps
+ff      -2.70 to +2.32°,      -2.07 to +2.17°,      -0.66 to +0.38 ps,    1 of 30
+        σ 1.21°               σ 1.02°               σ 0.24 ps
+======  ====================  ====================  ====================  ===========
+
+The buffers now take about an eighth of the variance at tt and the tanks the
+rest, so the row waits on the stronger coupling of 1.10.
+
 1.14 Drawn cells in the loop
 ----------------------------
 
