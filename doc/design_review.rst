@@ -412,8 +412,9 @@ and the plan. Its findings are listed below.
        side after its fit, the QVCO part its ratio deck beside the ISF and
        noise decks, and CI runs the drawn cells' configurations beside the
        synthesizer's. qvco_mm starts only its nominal run from the reversed
-       order. The whole CI run took 28.8 minutes on 8 cores, for about
-       190 CPU minutes of benches.
+       order. The whole CI run took 20.9 minutes on 8 cores, for about
+       130 CPU minutes of benches, and 28.8 minutes with two more
+       simulations running beside it.
      - Wall time printed by ``.ci/run``.
 
 7 Measured after the review

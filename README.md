@@ -175,8 +175,8 @@ noise, never from a noiseless transient.
 
 ## 2 Results
 
-The figures of sections 2.1 and 2.2 come from the CI run of commit 8cb9f42
-on a clean clone with an empty HOME. The gain cell and the bank enter every
+The figures of sections 2.1 and 2.2 come from the CI runs of commits 8cb9f42
+and 30d4fda on clean clones with an empty HOME, which gave the same figures. The gain cell and the bank enter every
 bench as their capacitance-only extractions, and the other cells as
 transistor schematics with kit junction areas and estimated wire loads.
 Model figures come from the real-number model fitted to those runs. The
@@ -326,28 +326,28 @@ and the transistor run starts in lock with a step of 298 ps.
 ![Settling run at tt](doc/lock_settling.png)
 ![Transistor run at tt](doc/lock_transistor.png)
 
-The wall time of each bench in the CI run of commit 8cb9f42 is listed below,
-with seven benches at once on eight cores and another two simulations
-beside them. The loop bench runs three simulations at once after its fit,
-and the blocks bench two for a part of its QVCO runs.
+The wall time of each bench in the CI run of commit 30d4fda is listed below,
+with seven benches at once on eight cores. The loop bench runs three
+simulations at once after its fit, and the blocks bench two for a part of
+its QVCO runs.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| blocks | 9.0 min | 8.6 min | 9.5 min |
-| order | 8.0 min | 7.7 min | 8.3 min |
-| drift | 6.1 min | 5.9 min | 5.5 min |
-| loop | 5.4 min | 5.2 min | 5.9 min |
-| qvco_mm, 10 samples, each | 1.4 to 3.1 min | | |
-| divider | 1.7 min | 1.6 min | 1.7 min |
-| pump | 1.1 min | 0.9 min | 0.9 min |
-| logic | 2.6 min | | |
-| loopgain | 1.1 min | | |
+| order | 6.1 min | 5.6 min | 6.2 min |
+| blocks | 5.8 min | 5.6 min | 5.9 min |
+| loop | 4.2 min | 4.2 min | 4.2 min |
+| drift | 3.8 min | 3.4 min | 4.4 min |
+| qvco_mm, 10 samples, each | 0.8 to 2.0 min | | |
+| divider | 1.4 min | 1.3 min | 1.3 min |
+| pump | 0.6 min | 0.6 min | 0.7 min |
+| logic | 2.0 min | | |
+| loopgain | 0.8 min | | |
 | outbuf, bias, reset | under 0.5 min each | | |
 
-The 30 qvco_mm samples took 63 minutes in all. The whole of `.ci/run`
-took 28.8 minutes, the tests 2.5 minutes of it and the faults 1.7 minutes.
-The benches add up to about 190 CPU minutes, so a machine of two cores
-would need about 100 minutes.
+The 30 qvco_mm samples took 39 minutes in all. The whole of `.ci/run` took
+20.9 minutes, the tests 2.3 minutes of it and the faults 1.5 minutes. The
+benches add up to about 130 CPU minutes, so a machine of two cores would
+need about 70 minutes.
 
 ## 3 Use
 
