@@ -1522,6 +1522,38 @@ therefore causes about 50 MHz of revision 4's drift at tt even with
 temperature-flat resistors. What moves its lag over temperature, the gate
 capacitance or the devices' currents, was not isolated.
 
+**The taps, not the lag, cause the drift.** The same drift deck of
+revision 4 (drift bench netlist of commit 28bb17e at tt, code 14, vctrl
+0.9 V, 1.8 V, frequency over six periods after 4.9 ns) was run again at
+-40, 25 and 105 °C with the gate network and the varactor taps replaced
+in turn (scratch runs, build/exp of a checkout of that commit). The first
+cut was run the same way from the drift bench netlist of commit e630db6 at
+code 12 (build/exp/fc). The results are listed below, in MHz, with the
+drift as the figure at 105 °C less the one at -40 °C.
+
+===============================================  =======  =======  =======  =====
+Deck                                             -40 °C   25 °C    105 °C   drift
+===============================================  =======  =======  =======  =====
+revision 4 as drawn                              4804.0            4862.8   +58.8
+revision 4, taps held at 1.34 and 0.78 V         4830.8   4824.6   4811.5   -19.3
+revision 4, tail an ideal 3.0 mA                 4811.9   4830.8   4865.5   +53.6
+revision 4, gates driven by ideal sources        5487.4            5547.6   +60.2
+first cut as drawn                               4838.8   4827.8   4844.0   +5.2
+first cut, taps held at 1.34 and 0.78 V          4863.1   4827.4   4803.6   -59.5
+===============================================  =======  =======  =======  =====
+
+The taps' fall of 1.55 and 2.6 mV/K was set to cancel the first cut's own
+fall of about 60 MHz, most of it the cross and coupling gates' capacitance
+seen directly by the tank. Behind the lag network the tank sees only part of
+that capacitance, so revision 4 falls only 19.3 MHz on flat taps, and the
+same taps, at its higher Kvco of 239 MHz/V, then lift it by 78 MHz. The
+lagged cell therefore needs taps that fall about a quarter as fast, which the
+tune_bias leaf sets. At 25 °C the frequency moved less than 8 MHz for tail
+currents of 2.0 to 4.0 mA (swings of 0.34 to 1.04 V), so the swing's fall
+with temperature is not the cause either. This removes the drift margin as a
+reason against the lagged cell. The swing at ss and 105 °C within 3.0 mA a
+core at tt, and the start at ss and -40 °C, remain.
+
 **Not run.** The loop, blocks, loopgain, qvco_mm and tank_quadrature
 benches, the drift bench at ss and ff, and the qvco bench with ff at 105 °C
 and 1.71 V were not run on revision 4, nor was the cell simulated from its
