@@ -26,6 +26,7 @@ module grillquad_ctrl (
   logic        tap_rst_n;
   logic        order_sync;
   logic [11:0] count;
+  logic [11:0] falling;
   logic        ref_lost;
   logic        ref_lost_clk;
 
@@ -77,13 +78,14 @@ module grillquad_ctrl (
     .q     (order_sync)
   );
 
-  // tap count and reference watchdog
+  // tap edge counts and reference watchdog
   grillquad_tap_counter tap_counter (
     .tap       (tap),
     .tap_rst_n (tap_rst_n),
     .clk       (clk),
     .rst_n     (clk_rst_n),
-    .count     (count)
+    .count     (count),
+    .falling   (falling)
   );
 
   grillquad_watchdog watchdog (
@@ -150,15 +152,16 @@ module grillquad_ctrl (
   );
 
   grillquad_search search (
-    .clk    (clk),
-    .rst_n  (clk_rst_n),
-    .run    (search_run),
-    .window (window),
-    .count  (count),
-    .code   (search_code),
-    .busy   (search_busy),
-    .done   (search_done),
-    .failed (search_failed)
+    .clk     (clk),
+    .rst_n   (clk_rst_n),
+    .run     (search_run),
+    .window  (window),
+    .count   (count),
+    .falling (falling),
+    .code    (search_code),
+    .busy    (search_busy),
+    .done    (search_done),
+    .failed  (search_failed)
   );
 
   grillquad_monitor monitor (

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// grillquad_search.sv    binary band search on tap counts
+// grillquad_search.sv    binary band search on tap edge counts
 // ----------------------------------------------------------------------------
 
 module grillquad_search (
@@ -8,6 +8,7 @@ module grillquad_search (
   input  logic        run,
   input  logic [7:0]  window,
   input  logic [11:0] count,
+  input  logic [11:0] falling,
   output logic [4:0]  code,
   output logic        busy,
   output logic        done,
@@ -25,35 +26,44 @@ module grillquad_search (
   logic [2:0]  bit_index;
   logic [4:0]  base;
   logic        zero_pass;
-  logic [11:0] start_count;
-  logic [11:0] accepted_count;
-  logic [11:0] rejected_count;
+  logic [11:0] start_rise;
+  logic [11:0] start_fall;
+  logic [12:0] accepted_count;
+  logic [12:0] rejected_count;
   logic        any_accepted;
   logic        any_rejected;
 
   logic [10:0] length;
-  logic [11:0] target;
-  logic [13:0] tolerance;
-  logic [11:0] measured;
+  logic [12:0] target;
+  logic [14:0] tolerance;
+  logic [11:0] rises;
+  logic [11:0] falls;
+  logic [12:0] measured;
   logic        accept;
   logic [4:0]  base_next;
   logic        any_accepted_next;
-  logic [11:0] accepted_error;
-  logic [11:0] rejected_error;
+  logic [12:0] accepted_error;
+  logic [12:0] rejected_error;
   logic        take_upper;
   logic [4:0]  final_code;
-  logic [11:0] final_error;
+  logic [12:0] final_error;
 
-  // Window length in clk cycles, also the target count
+  // Window length in clk cycles, and the target of both tap edges
   // WINDOW counts 16 reference cycles (8 clk cycles) a step, and 0 reads as 1.
   assign length    = {(window == 8'd0 ? 8'd1 : window), 3'b000};
-  assign target    = {1'b0, length};
+  assign target    = {1'b0, length, 1'b0};
 
-  // Range tolerance of 3 counts in 256 (56 MHz), inside the varactor's reach
-  assign tolerance = ({2'b00, target} * 14'd3) >> 8;
+  // Range tolerance of 6 counts in 512 (56 MHz), inside the varactor's reach
+  assign tolerance = ({2'b00, target} * 15'd3) >> 8;
+
+  // Edges in the window
+  // Each edge count wraps at 4,096, so the two differences are taken apart
+  // and then added.
+  assign rises    = count - start_rise;
+  assign falls    = falling - start_fall;
+  assign measured = {1'b0, rises} + {1'b0, falls};
 
   // A fast trial keeps its bit, since a higher code adds capacitance.
-  assign measured          = count - start_count;
   assign accept            = measured >= target;
   assign base_next         = accept ? code : base;
   assign any_accepted_next = any_accepted | accept;
@@ -79,7 +89,8 @@ module grillquad_search (
       bit_index      <= 3'd4;
       base           <= '0;
       zero_pass      <= 1'b0;
-      start_count    <= '0;
+      start_rise     <= '0;
+      start_fall     <= '0;
       accepted_count <= '0;
       rejected_count <= '0;
       any_accepted   <= 1'b0;
@@ -113,7 +124,8 @@ module grillquad_search (
             if (settle == SETTLE_CYCLES - 1'b1) begin
               state       <= COUNT;
               timer       <= '0;
-              start_count <= count;
+              start_rise  <= count;
+              start_fall  <= falling;
             end
           end
 

@@ -18,6 +18,10 @@ module tb_logic;
   localparam int  QUIET_WINDOWS    = 20;
   localparam int  SWEEP_WINDOWS    = 16;
 
+  // One search count, an edge of the tap in 512 reference cycles
+  localparam real TARGET_HZ        = 4.8e9;
+  localparam real COUNT_HZ         = 4.8e9 / 512.0;
+
   // Search states as numbered in grillquad_search
   localparam int  SEARCH_COUNT     = 2;
 
@@ -56,9 +60,11 @@ module tb_logic;
   wire        en_bias, en_vco, en_div, hold, locked, lol, cal_fail;
   wire        clk_i, clk_q, clk75, tap75, order_ok;
 
-  // tap of the driving logic, with a count error where masked
-  bit         tap_mask = 1'b0;
-  wire        tap = tap75 && !tap_mask;
+  // Tap of the driving logic, with a count error where frozen or inverted
+  bit         tap_freeze = 1'b0;
+  logic       tap_frozen = 1'b0;
+  bit         tap_invert = 1'b0;
+  wire        tap = tap_freeze ? tap_frozen : tap75 ^ tap_invert;
 
   always begin
     #(REFERENCE_PERIOD / 2.0);
@@ -192,6 +198,18 @@ module tb_logic;
   always @(posedge dut.search_run) search_starts++;
   always @(posedge dut.ref_lost) lost_rises++;
 
+  // Landing at the search voltage, read once the found code is set
+  real landing_hz = 0.0;
+  real landing_step_hz = 0.0;
+  int  landings = 0;
+
+  always @(posedge dut.search_done) begin
+    #(1.0);
+    landing_hz      = model.frequency - TARGET_HZ;
+    landing_step_hz = local_step(band, model.vctrl);
+    landings++;
+  end
+
   // --------------------------------------------------------------- checks ---
 
   string case_name   = "";
@@ -287,22 +305,39 @@ module tb_logic;
     data = rdata;
   endtask
 
-  // One tap count removed (a high pulse masked) or added (a high pulse split)
+  // One search count removed or added. The tap is held over one of its edges
+  // and then follows inverted, or is inverted inside a pulse, so the change is
+  // one edge, where a masked or split pulse would be two.
   task automatic count_error(input int sign);
     @(posedge tap75);
+    #(CLK_PERIOD / 8.0);
     if (sign < 0) begin
-      @(negedge tap75);
-      #(CLK_PERIOD / 4.0);
-      tap_mask = 1'b1;
-      @(negedge tap75);
-      #(CLK_PERIOD / 4.0);
-      tap_mask = 1'b0;
-    end else begin
+      tap_frozen = tap;
+      tap_freeze = 1'b1;
+      @(tap75);
       #(CLK_PERIOD / 8.0);
-      tap_mask = 1'b1;
-      #(CLK_PERIOD / 8.0);
-      tap_mask = 1'b0;
-    end
+      tap_invert = !tap_invert;
+      tap_freeze = 1'b0;
+    end else
+      tap_invert = !tap_invert;
+  endtask
+
+  // Larger of the band steps on either side of a code at vctrl
+  function automatic real local_step(input logic [4:0] code, input real v);
+    real below, above;
+    below = code == 5'd0  ? 0.0 : model.qvco.tank(code - 1'b1, v) - model.qvco.tank(code, v);
+    above = code == 5'd31 ? 0.0 : model.qvco.tank(code, v) - model.qvco.tank(code + 1'b1, v);
+    return below > above ? below : above;
+  endfunction
+
+  // Found code within half a band step and one count of the target
+  task automatic check_landing(input string name, input int searches);
+    real limit;
+    limit = landing_step_hz / 2.0 + COUNT_HZ;
+    $display("%s lands at band %0d %+0.2f MHz from the target, step %0.2f MHz, limit %0.2f MHz",
+             name, band, landing_hz / 1e6, landing_step_hz / 1e6, limit / 1e6);
+    check({name, "_landing"}, landings == searches && landing_step_hz > 0.0
+                              && (landing_hz < 0.0 ? -landing_hz : landing_hz) <= limit);
   endtask
 
   // Settled loop: tap counted against the reference, vctrl in its usable range
@@ -383,12 +418,15 @@ module tb_logic;
     real        start;
     logic [7:0] data;
     logic [7:0] high;
+    int         searches;
+    searches = landings;
     reset_logic();
     start = $realtime;
     wait_locked(LOCK_LIMIT, ok);
     check("locks", ok);
     $display("locked flag %0.2f us after reset, band %0d, vctrl %0.3f V",
              ($realtime - start) / 1e3, band, model.vctrl);
+    check_landing("lock", searches + 1);
     check("no_cal_fail", cal_fail === 1'b0);
     check("no_lol", lol === 1'b0);
     check("enables", en_bias === 1'b1 && en_vco === 1'b1 && en_div === 1'b1);
@@ -499,20 +537,39 @@ module tb_logic;
   endtask
 
   task automatic search_error_case(input int step);
-    bit done;
-    int sign;
+    bit  done;
+    int  sign;
+    int  searches;
+    int  counted;
+    real expected;
+    searches = landings;
     reset_logic();
-    for (int k = 4; k >= 0; k--)
+    for (int k = 4; k >= 0; k--) begin
+      wait_step(k);
+      expected = 2.0 * model.frequency / 64.0 * dut.search.length * CLK_PERIOD * 1e-9;
+      sign = 0;
       if (step < 0 || step == k) begin
-        wait_step(k);
-        sign = model.frequency >= 4.8e9 ? -1 : 1;
+        sign = model.frequency >= TARGET_HZ ? -1 : 1;
         repeat (100)
           @(posedge clk75);
         count_error(sign);
       end
+
+      // both edges counted, with the error forced
+      @(negedge clk75);
+      while (dut.search.timer != dut.search.length - 1'b1)
+        @(negedge clk75);
+      counted = dut.search.measured;
+      $display("error_at_step_%0d step %0d counts %0d, %0.2f expected with %+0d forced",
+               step, k, counted, expected, sign);
+      check($sformatf("count_%0d_at_step_%0d", k, step),
+            counted - sign > expected - 1.0 && counted - sign < expected + 1.0);
+    end
     wait_search_end(SEARCH_LIMIT, done);
     check($sformatf("search_done_%0d", step), done);
     check($sformatf("no_cal_fail_%0d", step), cal_fail === 1'b0);
+    #(2.0);
+    check_landing($sformatf("error_at_step_%0d", step), searches + 1);
     check_settled($sformatf("error_at_step_%0d", step));
   endtask
 
