@@ -306,8 +306,10 @@ def bandwidths(params):
 
 
 def lock_time(params, folder):
+    """Settled lock, the locked flag and the search voltage of one lock run."""
     run = importlib.import_module("model.run")
-    return run.lock_time(params, os.path.join(folder, "model_lock"))
+    locked = run.lock_run(params, os.path.join(folder, "model_lock"))
+    return {key: locked[key] for key in ["lock_s", "flag_s", "search_v"]}
 
 
 def jitter(params):
@@ -381,7 +383,9 @@ def report(results):
                   ("model_pm_min_deg", min(row[2] for row in rows))]
     if "lock" in results:
         lines.append("blocks: lock time from reset with the band search of rtl/ (model)")
-        lines.append(("model_lock_us", results["lock"] * 1e6))
+        lines += [("model_lock_us", results["lock"]["lock_s"] * 1e6),
+                  ("model_locked_flag_us", results["lock"]["flag_s"] * 1e6),
+                  ("model_search_vctrl_v", results["lock"]["search_v"])]
     if "jitter" in results:
         lines.append("blocks: integrated random jitter 10 kHz to 40 MHz, estimated from ISF "
                      "and .noise, never from a noiseless transient (model)")

@@ -27,8 +27,11 @@ BLOCKS = ["grillquad_params", "grillquad_bias", "grillquad_pfd", "grillquad_cp",
           "grillquad_loop_filter", "grillquad_qvco", "grillquad_divider",
           "grillquad_model"]
 
-SETTLE_S     = 50e-12
-COUNT_WINDOW = 256
+SETTLE_S      = 50e-12
+
+# The band search counts both tap edges over 512 reference cycles, 512 counts
+# at the target.
+SEARCH_COUNTS = 512
 
 
 class RunError(Exception):
@@ -212,9 +215,47 @@ def lock_run(params, folder, stop_s=45e-6, logic=None, extra=None):
     released_at = float(released[0, 0])
     lock_s, settled = settled_lock(reference[:, 0] - released_at, errors)
     states = [line.split() for line in lines if line.startswith("state ")]
-    return {"lock_s": lock_s,
+    opened = hold_release(states)
+    before = reference[:, 0] < opened
+    if not np.any(before):
+        raise RunError("no reference edge before hold was released")
+    return {"lock_s": lock_s, "flag_s": flag_time(states) - released_at,
+            "search_v": float(reference[before][-1, 1]),
             "settled_s": settled, "errors": errors, "times": reference[:, 0] - released_at,
             "vctrl": reference[:, 1], "states": states, "cpu_s": cpu}
+
+
+def state_flags(states):
+    """Time and the named flags of each state line of a lock run."""
+    rows = []
+    for fields in states:
+        if len(fields) != 14 or fields[0] != "state" or fields[2:13:2] != [
+                "hold", "locked", "cal_fail", "band", "en_vco", "order_ok"]:
+            raise RunError(f"garbled state line: {' '.join(fields)}")
+        try:
+            time = float(fields[1])
+        except ValueError as error:
+            raise RunError(f"garbled state line: {' '.join(fields)}") from error
+        rows.append((time, dict(zip(fields[2:13:2], fields[3:14:2]))))
+    return rows
+
+
+def flag_time(states):
+    """Time of the first rise of the locked flag in the state lines."""
+    for time, flags in state_flags(states):
+        if flags["locked"] == "1":
+            return time
+    raise RunError("the locked flag never rose in the lock run")
+
+
+def hold_release(states):
+    """Time at which hold first fell, the end of the first band search."""
+    held = None
+    for time, flags in state_flags(states):
+        if flags["hold"] == "0" and held == "1":
+            return time
+        held = flags["hold"]
+    raise RunError("hold was never released in the lock run")
 
 
 def settled_lock(times, errors, tail=20, band=SETTLE_S):
@@ -244,10 +285,11 @@ def settled_lock(times, errors, tail=20, band=SETTLE_S):
 RAILED = "pump operating point"
 
 
-def drift_case(params, folder, ramp_s=10e-6, temp_low=-40.0, temp_high=105.0, window=COUNT_WINDOW):
+def drift_case(params, folder, ramp_s=10e-6, temp_low=-40.0, temp_high=105.0,
+               counts=SEARCH_COUNTS):
     """Calibrated cold with the worst landing, ramped hot and back.
 
-    The landing is half a band step plus one count of the search window,
+    The landing is half a band step plus one count of the search,
     placed on the side that the largest drift over the ramp widens. The drift is
     qvco.drift of the parameters. Lock holds when no cycle slips, the pump
     stays inside its range and the error settles back within 50 ps.
@@ -263,7 +305,7 @@ def drift_case(params, folder, ramp_s=10e-6, temp_low=-40.0, temp_high=105.0, wi
     moved = np.array([parameters.drift_factor(tank, params["temp"], t) for t in ramp]) / cold - 1
     step = abs(parameters.tank_frequency(tank, max(code - 1, 0), search)
                - parameters.tank_frequency(tank, code, search))
-    landing = step / 2 + target / window
+    landing = step / 2 + target / counts
     side = 1.0 if moved[np.argmax(np.abs(moved))] < 0 else -1.0
     detune = (target - side * landing) / (parameters.tank_frequency(tank, code, search) * cold) - 1
 
@@ -296,7 +338,7 @@ def drift_case(params, folder, ramp_s=10e-6, temp_low=-40.0, temp_high=105.0, wi
     inside = bool(low_v <= np.min(reference[:, 1]) and np.max(reference[:, 1]) <= high_v)
     return {"holds": not slipped and settled and not railed, "railed": railed,
             "inside_usable": inside, "code": code, "detune": detune,
-            "landing_hz": -side * landing, "vctrl_start": vlock,
+            "landing_hz": -side * landing, "step_hz": step, "vctrl_start": vlock,
             "vctrl_min": float(np.min(reference[:, 1])), "vctrl_max": float(np.max(reference[:, 1])),
             "error_max_s": float(np.nanmax(np.abs(errors - offset))), "cpu_s": cpu}
 
@@ -330,11 +372,14 @@ def main(argv):
 
     locked = lock_run(values, os.path.join(folder, "lock"))
     print(f"model_lock_us = {locked['lock_s'] * 1e6:.4g}")
+    print(f"model_locked_flag_us = {locked['flag_s'] * 1e6:.4g}")
+    print(f"model_search_vctrl_v = {locked['search_v']:.4g}")
     print(f"model_lock_settled_ps = {locked['settled_s'] * 1e12:.4g}")
     print(f"model_lock_cpu_s = {locked['cpu_s']:.3g}")
 
     if "drift" in values["qvco"]:
         drift = drift_case(values, os.path.join(folder, "drift"))
+        print(f"model_drift_landing_mhz = {drift['landing_hz'] / 1e6:.4g}")
         print(f"model_drift_holds = {int(drift['holds'])}")
         print(f"model_drift_inside_usable = {int(drift['inside_usable'])}")
         print(f"model_drift_vctrl_max_v = {drift['vctrl_max']:.4g}")

@@ -126,6 +126,37 @@ def test_missing_module_fails_its_part(monkeypatch):
     assert "ModuleNotFoundError" in parts.failed["qvco"]
 
 
+# ------------------------------------------------------------ lock time ---
+
+def test_lock_figures_pass_through_in_microseconds(monkeypatch, capsys):
+    import importlib
+    run = importlib.import_module("model.run")
+    answer = {"lock_s": 20.71e-6, "flag_s": 33.32e-6, "search_v": 0.9, "settled_s": 1e-11,
+              "cpu_s": 4.0}
+    monkeypatch.setattr(run, "lock_run", lambda params, folder: dict(answer))
+    locked = blocks.lock_time({}, "/nonexistent")
+    assert locked == {"lock_s": 20.71e-6, "flag_s": 33.32e-6, "search_v": 0.9}
+    blocks.report({"lock": locked})
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                 if " = " in line)
+    assert float(lines["model_lock_us"]) == pytest.approx(20.71)
+    assert float(lines["model_locked_flag_us"]) == pytest.approx(33.32)
+    assert float(lines["model_search_vctrl_v"]) == pytest.approx(0.9)
+
+
+def test_lock_part_fails_when_the_flag_never_rises(monkeypatch):
+    import importlib
+    run = importlib.import_module("model.run")
+
+    def never(params, folder):
+        raise run.RunError("the locked flag never rose in the lock run")
+
+    monkeypatch.setattr(run, "lock_run", never)
+    parts = blocks.Parts()
+    parts.run("lock", lambda: blocks.lock_time({}, "/nonexistent"))
+    assert "never rose" in parts.failed["lock"]
+
+
 # ------------------------------------------------------------ used range ---
 
 VOLTS = [0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5]

@@ -593,6 +593,56 @@ def test_settled_lock_fails_unsettled_or_short():
         run.settled_lock(times, lost)
 
 
+# ------------------------------------------------------ locked flag ---
+
+def state_line(time, hold, locked, band=15):
+    return (f"state {time:.15e} hold {hold} locked {locked} cal_fail 0 band {band} "
+            f"en_vco 1 order_ok 1").split()
+
+
+def test_flag_time_is_the_first_rise_of_locked():
+    states = [state_line(0.0, "x", "0"), state_line(1e-6, "1", "0"),
+              state_line(19.7e-6, "0", "0"), state_line(33.4e-6, "0", "1"),
+              state_line(40.0e-6, "1", "0"), state_line(52.0e-6, "0", "1")]
+    assert run.flag_time(states) == pytest.approx(33.4e-6, abs=1e-15)
+    assert run.hold_release(states) == pytest.approx(19.7e-6, abs=1e-15)
+
+
+def test_flag_time_fails_never_locked_or_garbled():
+    states = [state_line(1e-6, "1", "0"), state_line(19.7e-6, "0", "x")]
+    with pytest.raises(run.RunError, match="never rose"):
+        run.flag_time(states)
+    with pytest.raises(run.RunError, match="never released"):
+        run.hold_release(states[:1])
+    garbled = state_line(33.4e-6, "0", "1")
+    garbled[1] = "33.4us"
+    with pytest.raises(run.RunError, match="garbled"):
+        run.flag_time(states + [garbled])
+    with pytest.raises(run.RunError, match="garbled"):
+        run.flag_time([state_line(33.4e-6, "0", "1")[:-2]])
+    swapped = state_line(33.4e-6, "0", "1")
+    swapped[2], swapped[4] = swapped[4], swapped[2]
+    with pytest.raises(run.RunError, match="garbled"):
+        run.flag_time([swapped])
+
+
+@pytest.mark.parametrize("park", [0.82, 0.98])
+def test_lock_run_searches_at_the_park_and_flags_a_window_after(tmp_path, park):
+    loaded = typical()
+    loaded["pump"]["hold_v"] = park
+    result = run.lock_run(loaded, tmp_path)
+    assert result["search_v"] == pytest.approx(park, abs=1e-3)
+
+    # The flag comes at the end of the first monitor window of 2,048
+    # reference cycles after hold falls, two clk cycles of synchroniser later.
+    released = float(next(line for line in open(tmp_path / "lock.log")
+                          if line.startswith("release ")).split()[1])
+    window = 2048 / loaded["reference_hz"]
+    opened = run.hold_release(result["states"]) - released
+    assert result["flag_s"] - opened == pytest.approx(window, abs=0.1e-6)
+    assert result["lock_s"] < result["flag_s"]
+
+
 # --------------------------------------------------- drift and guards ---
 
 def test_drift_terms_of_a_bowed_tank():
@@ -649,6 +699,11 @@ def test_drift_case_holds_a_small_drift_in_either_sign(tmp_path):
         result = run.drift_case(loaded, tmp_path / f"sign{sign}", ramp_s=2e-6)
         assert result["holds"] and not result["railed"]
         assert np.sign(result["landing_hz"]) == sign
+
+        # half a band step and one count of 512 in the search window
+        assert abs(result["landing_hz"]) == pytest.approx(result["step_hz"] / 2 + 4.8e9 / 512,
+                                                          rel=1e-9)
+        assert 20e6 < result["step_hz"] < 40e6
 
 
 def test_assertion_of_divider_rate(tmp_path):
