@@ -61,6 +61,9 @@ def corner_set(corner):
     a0 = a_lock - lock_code * d
     a = [a0 + c * d for c in range(32)]
     low, high = 0.5, 1.3
+
+    # hold parks vctrl at the park tap, the centre of the used range
+    park = 0.5 * (low + high)
     shape_low = float(np.interp(low, volts, shape))
     shape_high = float(np.interp(high, volts, shape))
     bands = [[1 / math.sqrt(ac + shape_low), 1 / math.sqrt(ac + shape_high)] for ac in a]
@@ -99,7 +102,8 @@ def corner_set(corner):
                  "the lock point, with the tuning gain shaped after the tt sweep (tuning "
                  "bench, schematic, tt) and the bank ends of the design. The coupling "
                  "factor is that of a tank Q of 11, the ISF is sinusoidal, and the drift "
-                 "is the 28 MHz target of the temperature-tracking varactor bias. Typed "
+                 "is the 28 MHz target of the temperature-tracking varactor bias. Hold parks "
+                 "vctrl at the centre of the used range, as the park tap is designed. Typed "
                  "in from schematic runs: the Icp R1 spread, UP less DN and the static "
                  "offset (pump bench), vctrl at 4.8 GHz and the varactor load (loop "
                  "bench, fit run), the reversed order 138 MHz lower (qvco bench, tt) and "
@@ -117,7 +121,7 @@ def corner_set(corner):
         "pfd": {"reset_pulse_s": 0.25e-9, "dead_zone_s": 0.05e-9},
         "pump": {"up_a": up, "down_a": down, "trim_gain": [0.92, 1.00, 1.10, 1.22],
                  "trim_code": 1, "offset_s": offset, "vout_min_v": 0.35,
-                 "vout_max_v": vdd - 0.35, "leak_a": 1e-9, "hold_v": vdd / 2,
+                 "vout_max_v": vdd - 0.35, "leak_a": 1e-9, "hold_v": park,
                  "hold_ohm": 23e3},
         "filter": {"r1_ohm": R1 * res, "c1_f": C1 * cap, "c2_f": C2 * cap,
                    "r3_ohm": R3 * res, "c3_f": C3 * cap, "cload_f": cload},
