@@ -872,6 +872,55 @@ order. The design-value parameters of the logic bench hold the reversed order
 measurement was tested on synthetic waves only, and the blocks bench as a
 whole has not been run with it.
 
+**Search landing too coarse for the used range.** The band search counted
+rising tap edges only, 256 counts in its window of 512 reference cycles, so
+one count was 18.75 MHz and the nearer of the two bracketing codes could
+still land about 35 MHz off (R28). On the design-value parameters at tt
+(lock run of the model, rtl/ before the change) the bracketing codes 14 and
+15 lay +14.84 and -13.16 MHz from the target, both read one count off, and
+the tie kept band 14. The tap counter now also counts the falling edges, in
+a second Gray counter with the same asynchronous reset that is sampled into
+clk through two flops of its own. The search adds the two window differences,
+each taken apart because each count wraps at 4,096, so the target is 512
+counts and one count is 9.4 MHz. The falling counter takes its reset from the
+tap domain's own synchroniser, which releases it on a rising edge half a tap
+period before the first falling edge, so no new reset or crossing was added.
+The range tolerance at code 0 or 31 went from 3 to 6 counts, still 56 MHz.
+The monitor and the sequencer count rising edges as before. The same lock run
+now finds band 15 at -13.16 MHz.
+
+**Forced search error was two counts.** The logic bench forced its count
+error by masking one high pulse of the tap or splitting one. That changes two
+edges, so on the new count it would have forced two counts. The bench now
+holds the tap over one edge and then passes it inverted (one count fewer), or
+inverts it inside a pulse (one count more). It checks each step's count
+against 2 f/64 times the window, with the forced count taken off, within one
+count, and the found code against half the larger band step beside it plus
+one count, with f and the steps read from the model at the search voltage.
+
+The logic bench and the reset test were run on the design-value parameters
+with hold parked at 0.9 V (build/runs/logic and build/runs/reset, model).
+All 15 cases met every check, with a worst detection of 3,329 reference
+cycles, no false flag and no unknown output after reset, in 89.5 s of CPU.
+The table below gives the landings of the lock cases.
+
+======  ====  ==============  ==========  ===========
+Corner  Band  Off the target  Band step   Limit D/2+e
+======  ====  ==============  ==========  ===========
+tt      15    -13.16 MHz      27.99 MHz   23.37 MHz
+ss      10    -4.41 MHz       32.13 MHz   25.44 MHz
+ff      21    -9.25 MHz       21.97 MHz   20.36 MHz
+======  ====  ==============  ==========  ===========
+
+With one count forced against the decision at step 3, 2 or 1, the search at
+tt took band 14, +14.84 MHz, inside its limit of 23.62 MHz. Equal errors keep
+the faster code. Before the park moved to 0.9 V the ss case searched at
+0.855 V and took band 9, +19.37 MHz, where band 10 lay -12.59 MHz off, so
+both must have read two counts off. That is inside its limit of 25.68 MHz. The
+reference_stop case also printed 15 pump range errors of the model while the
+reference was stopped, as it did on rtl/ before the change, and met its
+checks.
+
 1.8 Model
 ---------
 
@@ -1053,6 +1102,31 @@ of the used range at 1.10 V, above which Kvco falls to 107 MHz/V. The 34.2 MHz
 landing and the drift take vctrl to 1.44 V, past the pump's range, so the
 loop rails (blocks bench, ss, schematic drift, model loop). A lower search
 voltage at ss or a used range that reaches higher would mend it.
+
+**Drift landing at the old count.** The drift case placed its worst landing
+at half a band step plus one count of 256, 18.75 MHz. It now takes one count
+of 512, 9.4 MHz, as the search counts both edges. On the design-value
+parameters at tt the landing is -23.37 MHz, and the loop held lock from
+-40 to 105 °C and back with vctrl within 1.029 to 1.195 V (make model,
+build/model).
+
+**Locked flag time not reported (R30).** The lock run gave only the time to
+settled phase. It now also reads from its state lines the first rise of
+locked and vctrl at the last reference edge before hold first falls. The
+model prints them as model_locked_flag_us and model_search_vctrl_v, and the
+blocks bench passes them through beside model_lock_us with no limit. A test
+parks hold at 0.82 and at 0.98 V and finds the search at that voltage within
+1 mV and the flag one monitor window of 2,048 reference cycles after hold
+falls, within 0.1 µs. On the design-value parameters at tt lock comes at 20.71 µs and the
+flag at 33.32 µs after reset, with the search at 0.900 V (make model,
+build/model). The blocks bench as a whole was not run with these figures.
+
+**Design-value parameters held at vdd/2.** The design-value parameters of
+tests/cases set the pump's hold voltage to vdd/2, 0.855 V at ss and 0.945 V
+at ff, so the model searched off the centre of the used range of 0.5 to
+1.3 V. They now park at that centre, 0.9 V at every corner, as the park tap
+is designed. The blocks bench still takes the park from the pump bench's
+hold run.
 
 1.9 Crossings
 -------------
