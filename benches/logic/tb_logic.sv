@@ -202,11 +202,17 @@ module tb_logic;
   real landing_hz = 0.0;
   real landing_step_hz = 0.0;
   int  landings = 0;
+  bit  landing_nearer = 1'b0;
 
+  // The found code must be the bracketing code whose count erred less.
   always @(posedge dut.search_done) begin
     #(1.0);
     landing_hz      = model.frequency - TARGET_HZ;
     landing_step_hz = local_step(band, model.vctrl);
+    landing_nearer  = !dut.search.any_rejected
+                      || (dut.search.code == dut.search.base
+                          ? dut.search.accepted_error <= dut.search.rejected_error
+                          : dut.search.rejected_error <= dut.search.accepted_error);
     landings++;
   end
 
@@ -338,6 +344,7 @@ module tb_logic;
              name, band, landing_hz / 1e6, landing_step_hz / 1e6, limit / 1e6);
     check({name, "_landing"}, landings == searches && landing_step_hz > 0.0
                               && (landing_hz < 0.0 ? -landing_hz : landing_hz) <= limit);
+    check({name, "_nearer_count"}, landings == searches && landing_nearer);
   endtask
 
   // Settled loop: tap counted against the reference, vctrl in its usable range
