@@ -897,11 +897,17 @@ inverts it inside a pulse (one count more). It checks each step's count
 against 2 f/64 times the window, with the forced count taken off, within one
 count, and the found code against half the larger band step beside it plus
 one count, with f and the steps read from the model at the search voltage.
+Where the target lies near the middle of a band step the farther code also
+meets that limit, so the bench also checks that the found code is the one
+whose count erred less. On scratch copies of rtl/ (search_error case, tt) a
+search that counted rising edges twice missed 8 of the 30 count checks, and one
+that kept the farther code missed 3 of the nearer-count checks and 1 of the
+landing checks.
 
 The logic bench and the reset test were run on the design-value parameters
 with hold parked at 0.9 V (build/runs/logic and build/runs/reset, model).
 All 15 cases met every check, with a worst detection of 3,329 reference
-cycles, no false flag and no unknown output after reset, in 89.5 s of CPU.
+cycles, no false flag and no unknown output after reset, in 85.2 s of CPU.
 The table below gives the landings of the lock cases.
 
 ======  ====  ==============  ==========  ===========

@@ -51,7 +51,7 @@ def test_highest_gain_rejects_missing_bands():
 
 FIGURES = ["qvco_f_low_ghz", "qvco_f_high_ghz", "qvco_overlap_min_mhz", "spur_dbc",
            "model_bw_min_mhz", "model_bw_max_mhz", "model_pm_min_deg", "model_lock_us",
-           "model_jitter_ps"]
+           "model_locked_flag_us", "model_jitter_ps"]
 
 
 def printed(text):
