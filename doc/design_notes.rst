@@ -899,10 +899,10 @@ count, and the found code against half the larger band step beside it plus
 one count, with f and the steps read from the model at the search voltage.
 Where the target lies near the middle of a band step the farther code also
 meets that limit, so the bench also checks that the found code is the one
-whose count erred less. On scratch copies of rtl/ (search_error case, tt) a
-search that counted rising edges twice missed 8 of the 30 count checks, and one
-that kept the farther code missed 3 of the nearer-count checks and 1 of the
-landing checks.
+whose count erred less. On scratch copies of rtl/ (search_error case, tt)
+a search that counted rising edges twice missed 8 of the 30 count checks,
+and one that kept the farther code missed 3 of the nearer-count checks and
+1 of the landing checks.
 
 The logic bench and the reset test were run on the design-value parameters
 with hold parked at 0.9 V (build/runs/logic and build/runs/reset, model).
