@@ -51,7 +51,7 @@ def test_highest_gain_rejects_missing_bands():
 
 FIGURES = ["qvco_f_low_ghz", "qvco_f_high_ghz", "qvco_overlap_min_mhz", "spur_dbc",
            "model_bw_min_mhz", "model_bw_max_mhz", "model_pm_min_deg", "model_lock_us",
-           "model_jitter_ps"]
+           "model_locked_flag_us", "model_jitter_ps"]
 
 
 def printed(text):
@@ -124,6 +124,37 @@ def test_missing_module_fails_its_part(monkeypatch):
     parts = blocks.Parts()
     parts.run("qvco", lambda: blocks.qvco_part("/nonexistent", 1.8, "tt"))
     assert "ModuleNotFoundError" in parts.failed["qvco"]
+
+
+# ------------------------------------------------------------ lock time ---
+
+def test_lock_figures_pass_through_in_microseconds(monkeypatch, capsys):
+    import importlib
+    run = importlib.import_module("model.run")
+    answer = {"lock_s": 20.71e-6, "flag_s": 33.32e-6, "search_v": 0.9, "settled_s": 1e-11,
+              "cpu_s": 4.0}
+    monkeypatch.setattr(run, "lock_run", lambda params, folder: dict(answer))
+    locked = blocks.lock_time({}, "/nonexistent")
+    assert locked == {"lock_s": 20.71e-6, "flag_s": 33.32e-6, "search_v": 0.9}
+    blocks.report({"lock": locked})
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                 if " = " in line)
+    assert float(lines["model_lock_us"]) == pytest.approx(20.71)
+    assert float(lines["model_locked_flag_us"]) == pytest.approx(33.32)
+    assert float(lines["model_search_vctrl_v"]) == pytest.approx(0.9)
+
+
+def test_lock_part_fails_when_the_flag_never_rises(monkeypatch):
+    import importlib
+    run = importlib.import_module("model.run")
+
+    def never(params, folder):
+        raise run.RunError("the locked flag never rose in the lock run")
+
+    monkeypatch.setattr(run, "lock_run", never)
+    parts = blocks.Parts()
+    parts.run("lock", lambda: blocks.lock_time({}, "/nonexistent"))
+    assert "never rose" in parts.failed["lock"]
 
 
 # ------------------------------------------------------------ used range ---
