@@ -271,6 +271,92 @@ apart and gave -17 to -23 ps of offset. The kit gates stay.
 rail, where neither NMOS switch conducts, so the DN switch source dips from
 0.67 V to about 0.3 V at each edge. The offset is 17 to 19 ps at ff.
 
+**Reference that followed vdd.** The replica loop held vdd/4 from a divider of
+four high-poly units across four filter units, so Icp·R1 followed vdd and
+fell 9.8% at ff, 105 °C and 1.71 V (section 1.9). The divider is gone. The
+amplifier now takes the port vref, 0.450 V from the tune_bias leaf, which
+follows neither vdd nor temperature, still across four units of the filter's
+R1, so Icp·R1 follows neither the resistor corner nor mobility. Hold parked
+vout at the divider's vdd/2 through a transmission gate. The same gate now
+parks it at the port park, the tune_bias tap at the centre of the used
+range. The pump's ports are vdd vss up upb dn dnb irep trim1 trim0 hold park
+vref vout, its current at tt fell from 0.331 to 0.310 mA with the divider,
+and Icp at tt and the trim are unchanged. Until the tune_bias leaf is in,
+the pump, closing and blocks decks drive vref from an ideal 0.450 V and park
+from an ideal 0.9 V. The pump bench reads where hold parks vout from an
+operating point with hold high (pump.hold_park_v), and the mismatch at 0.5
+and 1.3 V as well as at 0.9 V.
+
+The table below gives the error of Icp·R1 and the UP less DN mismatch at
+vout = 0.9, 0.5 and 1.3 V before and after the change (detector and pump
+bench, schematic). The runs are build/runs/pump_before_CASE and
+build/runs/pump_vref_CASE, where CASE is tt, ss, ff, tt_hotlow and ff_hotlow,
+the last two at 105 °C and 1.71 V.
+
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Case                Icp·R1 %     Icp·R1 %     0.9 V %      0.9 V %      0.5 V %      0.5 V %      1.3 V %      1.3 V %
+                    before       after        before       after        before       after        before       after
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+tt                  -0.62        -0.62        1.20         1.20         2.68         2.68         5.96         5.96
+ss                  -6.07        -1.41        -0.39        -0.46        1.51         1.74         -0.03        -1.85
+ff                  +4.70        -0.21        5.10         5.08         6.18         5.99         1.07         1.65
+tt, 105 °C, 1.71 V  -8.40        -3.84        0.29         0.24         3.00         3.29         -1.28        -3.66
+ff, 105 °C, 1.71 V  -9.77        -5.33        0.78         0.68         4.12         4.65         -5.99        -8.87
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+Hold parks vout at 0.9 V, the park source, in every case after the
+change. Every row of the pump bench is met in every case, so the rows
+pump_icp_r1_hot_low and pump_mismatch_hot_low now run the pump at 105 °C and
+1.71 V at tt and ff, and pump_mismatch_low and pump_mismatch_high hold the
+mismatch at 0.5 and 1.3 V within ±10% at the CI corners. The closing bench
+at tt reads a settled phase error of 11.8 ps and the right correction sign
+(build/runs/closing_vref_tt).
+
+**Icp·R1 falls as the chip warms (open).** With vref fixed, Icp·R1 still
+moves from +1.45% at -40 °C to -0.62% at 25 °C and -3.47% at 105 °C at tt and
+1.8 V (build/runs/pump_vref_tt_cold, pump_vref_tt and pump_vref_tt_hot). The
+DC terms do not cause it. In an operating point with DN held on, the DN
+current times R1 rises only 0.3% from 25 to 105 °C, and the replica amplifier
+holds vsense 5.2 mV below vref at 25 °C and 7.1 mV below at 105 °C, 0.4% of
+the change. The charge per pulse does. The bench's Icp, the charge of 200 ps
+more pulse width, is 0.935, 0.910 and 0.880 of the DC source current at -40,
+25 and 105 °C. During a pulse vout ramps at about 0.5 V/ns into C2, and the
+source node follows it through its switch, which works in triode at these
+gate levels. The charge that the source node's capacitance takes on the
+ramp goes to the dummy when the pulse ends. With 20 pF on vin, so that vout
+stays still, the same runs read 1.006 to 1.001 of the DC current from -40
+to 105 °C, so the loss is that of the ramp (scratch copies of the pump deck,
+cycles 1 to 4, tt, schematic).
+
+The options tried on those scratch copies are listed in the table below as
+the ratio of the UP pulse current to the DC source current at 25 and 105 °C,
+against 0.910 and 0.878 for the design.
+
+==================================================  =========  =========  ==================================
+Option                                              25 °C      105 °C     Result
+==================================================  =========  =========  ==================================
+25 fF more on each source node                      0.883      0.842      loss grows with the capacitance
+30 fF more on vout                                  0.901      0.870      the vout share does not follow
+                                                                          temperature
+dummy capacitor tripled                             0.912      0.880      no change
+switches of twice the width                         0.903      0.865      no change
+high-threshold PMOS switches                        0.933      0.903      same slope
+UP source of 54 um at L = 0.5 um                    0.927      0.901      slope 2.6%, trim moves
+both sources at L = 0.5 um                          0.933      0.909      DC current now falls 4% with
+                                                                          temperature
+driver rails ideal at 0.25 and 1.55 V               0.955      0.938      slope halved
+driver rails from LVT diodes                        0.998      0.966      DN fails at -40 °C, rails move
+                                                                          0.1 V over temperature
+==================================================  =========  =========  ==================================
+
+Only gate levels that keep the switches nearer saturation cut the slope,
+because the source node then follows vout less. Drivers whose low rail
+(UP side) and high rail (DN side) sit about 0.3 V inside the supplies halve
+it, but need rails that sink the gates' switching charge, about 8 uA on
+average, and hold their level over temperature and vdd. Diodes give neither,
+and a buffered rail was not built. The slope stays, and every case above
+meets ±8% with 2.7% to spare at ff, 105 °C and 1.71 V.
+
 1.4 Quadrature VCO
 ------------------
 
