@@ -218,6 +218,41 @@ reads -0.055 V at tt, -0.052 V at ss and -0.052 V at ff (outbuf bench,
 schematic). The first cut's six-inverter chain read 2.004 V at ff, and this
 design's driver of 16 and 6 um read 1.998 V.
 
+**Gate resistors on the driver (not kept).** A res_high_po of 2.85 by 7 um
+(0.94 kOhm at tt) into the driver's PMOS gate and one of 2.85 by 13 um
+(1.6 kOhm) into its NMOS gate slowed the driver's input edges, so that less
+of each edge passes through the gate-drain capacitance to the output. The
+NMOS side takes the larger resistor, because the PMOS resistor alone
+shortens the high time. At ff an ideal 1 kOhm on the PMOS gate alone moved
+the duty cycle from 45.2 to 53.4% down to 34.0 to 42.7% (scratch copy of the
+outbuf bench). The
+highest node at ff fell from 2.010 to 1.960 V and the lowest from -0.052 to
+-0.037 V, and every level held, down to ss at -40 °C. On the pair bench's
+fixed 30 samples at tt the skew sigma went from 0.33 to 0.28 ps on rising
+edges but from 0.31 to 0.34 ps on falling edges (against
+build/runs/pair_final2_tt30), at 6.07 to 6.11 mA for both
+buffers. Resistors of 2.85 by 9 and by 15 um read 1.952 V at ff, and at ss
+the bench lost an edge in one of its cases and the cold levels failed. The
+resistor that brings ff under 1.95 V thus stops the chain at ss, because
+the resistors are high and the devices slow at that corner. The falling
+skew rose, and the row is still missed at ff, so the change is not in the
+product.
+
+The table below gives the outbuf bench for this attempt (schematic). The
+runs are build/runs/outbuf_rgate_tt, _ss and _ff for the resistors of 7 and
+13 um, and build/runs/outbuf_rgate2_ss and _ff for those of 9 and 15 um.
+The pair run is build/runs/pair_rgate_tt30.
+
+================  =========  =========  ===========  =========  ========  ===========  ===========
+Case              Low, V     High, V    Duty, %      Delay, ps  One, mA   Node high V  Node low V
+================  =========  =========  ===========  =========  ========  ===========  ===========
+tt, 7 and 13 um   -0.035     1.836      40.6-51.0    143        3.04      1.864        -0.038
+ss, 7 and 13 um   -0.023     1.714      42.5-51.8    169        2.46      1.765        -0.034
+ff, 7 and 13 um   -0.035     1.953      42.6-51.1    112        3.81      1.960        -0.037
+ss, 9 and 15 um   no edge                                                                         
+ff, 9 and 15 um   -0.034     1.943      41.4-50.1    116        3.80      1.952        -0.035
+================  =========  =========  ===========  =========  ========  ===========  ===========
+
 **Dip below vss in any driven node (open).** A kit inverter of a 2 um PMOS and
 a 1 um NMOS into 5 fF at ff dips to -98 mV with 20 ps input edges, -20 mV
 with 100 ps, -3.4 mV with 500 ps and -0.7 mV with 2 ns (scratch deck,
