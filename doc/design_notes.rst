@@ -379,18 +379,25 @@ high-threshold PMOS switches                        0.933      0.903      same s
 UP source of 54 um at L = 0.5 um                    0.927      0.901      slope 2.6%, trim moves
 both sources at L = 0.5 um                          0.933      0.909      DC current now falls 4% with
                                                                           temperature
-driver rails ideal at 0.25 and 1.55 V               0.955      0.938      slope halved
+driver rails ideal, 0.25 V inside each supply       0.955      0.938      slope halved at 0.9 V, but the
+                                                                          static offset reaches 46 to
+                                                                          53 ps at ss and the 1.3 V
+                                                                          mismatch -14.6% at ff, 105 °C
+                                                                          and 1.71 V
 driver rails from LVT diodes                        0.998      0.966      DN fails at -40 °C, rails move
                                                                           0.1 V over temperature
 ==================================================  =========  =========  ==================================
 
 Only gate levels that keep the switches nearer saturation cut the slope,
 because the source node then follows vout less. Drivers whose low rail
-(UP side) and high rail (DN side) sit about 0.3 V inside the supplies halve
-it, but need rails that sink the gates' switching charge, about 8 uA on
-average, and hold their level over temperature and vdd. Diodes give neither,
-and a buffered rail was not built. The slope stays, and every case above
-meets ±8% with 2.7% to spare at ff, 105 °C and 1.71 V.
+(UP side) and high rail (DN side) sit 0.25 V inside the supplies halve it at
+0.9 V, but on the whole pump bench the span from tt to ff at 105 °C and
+1.71 V stays near 4.8%, and the switches' later edges move the static
+offset and the mismatch at 1.3 V out of their rows. Such drivers would also
+need rails that sink the gates' switching charge, about 8 uA on average,
+and hold their level over temperature and vdd, which diodes do not. The
+slope therefore stays, and every case above meets ±8%, with 2.7% to spare
+at ff, 105 °C and 1.71 V.
 
 1.4 Quadrature VCO
 ------------------
