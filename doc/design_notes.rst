@@ -345,7 +345,8 @@ pump_icp_r1_hot_low and pump_mismatch_hot_low now run the pump at 105 °C and
 1.71 V at tt and ff, and pump_mismatch_low and pump_mismatch_high hold the
 mismatch at 0.5 and 1.3 V within ±10% at the CI corners. The closing bench
 at tt reads a settled phase error of 11.8 ps and the right correction sign
-(build/runs/closing_vref_tt).
+(build/runs/closing_vref_tt), as it did before the change, since vdd/4 is
+0.450 V at tt.
 
 **Icp·R1 falls as the chip warms (open).** With vref fixed, Icp·R1 still
 moves from +1.45% at -40 °C to -0.62% at 25 °C and -3.47% at 105 °C at tt and
