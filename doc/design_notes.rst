@@ -387,22 +387,21 @@ driver rails ideal, 0.25 V inside each supply       0.955      0.938      slope 
                                                                           and 1.71 V
 driver rails from LVT diodes                        0.998      0.966      DN fails at -40 °C, rails move
                                                                           0.1 V over temperature
-cascodes between sources and switches, ideal        0.956      0.941      whole bench +1.7% at tt but
-biases at vdd - 1.25 V and 1.3 V                                          -4.4% at ff, 105 °C and 1.71 V,
+cascodes, ideal biases at vdd - 1.25 V and 1.3 V    0.956      0.941      whole bench +1.7% at tt but
+                                                                          -4.4% at ff, 105 °C and 1.71 V,
                                                                           and -13.8% mismatch at 1.3 V
                                                                           there
 ==================================================  =========  =========  ==================================
 
-Only gate levels that keep the switches nearer saturation cut the slope,
-because the source node then follows vout less. Drivers whose low rail
+Only the changes that keep the source nodes from following vout cut the
+slope. Drivers whose low rail
 (UP side) and high rail (DN side) sit 0.25 V inside the supplies halve it at
 0.9 V, but on the whole pump bench the span from tt to ff at 105 °C and
 1.71 V stays near 4.8%, and the switches' later edges move the static
 offset and the mismatch at 1.3 V out of their rows. Such drivers would also
 need rails that sink the gates' switching charge, about 8 uA on average,
-and hold their level over temperature and vdd, which diodes do not. Cascodes
-between the sources and the switches keep the source nodes still as well,
-and with ideal biases Icp·R1 moved only from +1.7% at tt to -1.0% at 105 °C
+and hold their level over temperature and vdd, which diodes do not. With
+cascodes between the sources and the switches, and ideal biases Icp·R1 moved only from +1.7% at tt to -1.0% at 105 °C
 and 1.71 V, but at ff there it read -4.4%, and the UP cascode left too little
 headroom at vout = 1.3 V. The slope therefore stays, and every case above
 meets ±8%, with 2.7% to spare at ff, 105 °C and 1.71 V.
