@@ -393,18 +393,18 @@ cascodes, ideal biases at vdd - 1.25 V and 1.3 V    0.956      0.941      whole 
                                                                           there
 ==================================================  =========  =========  ==================================
 
-Only the changes that keep the source nodes from following vout cut the slope.
-Drivers whose low rail (UP side) and high rail (DN side) sit 0.25 V inside the
-supplies halve it at 0.9 V, but on the whole pump bench the span from tt to ff
-at 105 °C and 1.71 V stays near 4.8%, and the switches' later edges move the
-static offset and the mismatch at 1.3 V out of their rows. Such drivers would
-also need rails that sink the gates' switching charge, about 8 uA on average,
-and hold their level over temperature and vdd, which diodes do not. With
-cascodes between the sources and the switches on ideal biases, Icp·R1 moved
-only from +1.7% at tt to -1.0% at 105 °C and 1.71 V, but at ff there it read
--4.4%, and the UP cascode left too little headroom at vout = 1.3 V. The slope
-therefore stays, and every case above meets ±8%, with 2.7% to spare at ff, 105
-°C and 1.71 V.
+Only the changes that keep the source nodes from following vout cut the
+slope. Drivers whose low rail (UP side) and high rail (DN side) sit 0.25 V
+inside the supplies halve it at 0.9 V, but on the whole pump bench the span
+from tt to ff at 105 °C and 1.71 V stays near 4.8%, and the switches' later
+edges move the static offset and the mismatch at 1.3 V out of their rows.
+Such drivers would also need rails that sink the gates' switching charge,
+about 8 uA on average, and hold their level over temperature and vdd, which
+diodes do not. With cascodes between the sources and the switches on ideal
+biases, Icp·R1 moved only from +1.7% at tt to -1.0% at 105 °C and 1.71 V, but
+at ff there it read -4.4%, and the UP cascode left too little headroom at
+vout = 1.3 V. The slope therefore stays, and every case above meets ±8%, with
+2.7% to spare at ff, 105 °C and 1.71 V.
 
 1.4 Quadrature VCO
 ------------------
