@@ -5,27 +5,28 @@
 # ------------------------------------------------------------------ sizes ---
 # Each transistor is drawn as two pieces of half its fingers.  A resistor of
 # W 0 is left out with its capacitor, and its gate nets are then named after
-# the driving nets.
+# the driving nets.  Write odd sides as reals, since Tcl halves an integer
+# side by integer division and the plate then misses its landing pad.
 #                 W (total)  L      nf
 array set size {
     cross_n       {30        0.15   8}
     cross_p       {40        0.35   16}
-    couple_n      {3.8       0.15   2}
-    couple_p      {5         0.35   2}
+    couple_n      {12        0.15   4}
+    couple_p      {16        0.35   8}
     mirror        {4         0.5    1}
-    tail          {140       0.5    28}
-    res_cross     {0         0.51}
-    res_couple    {0         1.3}
-    cap_cross     {3.8       3.8}
-    cap_couple    {2.4       2.4}
+    tail          {264       0.5    40}
+    res_cross     {5.73      0.51}
+    res_couple    {5.73      1.3}
+    cap_cross     {5.0       16.0}
+    cap_couple    {5.0       3.8}
 }
 
 # ------------------------------------------------------------------- nets ---
 array set net {
-    gate_n        outn
-    gate_p        outp
-    couple_p      cplp
-    couple_n      cpln
+    gate_n        cross_gate_n
+    gate_p        cross_gate_p
+    couple_p      couple_gate_p
+    couple_n      couple_gate_n
 }
 
 # ------------------------------------------------------------- wire sizes ---
@@ -358,7 +359,9 @@ lassign $size(cap_cross)  cap_in_w  cap_in_l
 lassign $size(cap_couple) cap_out_w cap_out_l
 set resistors [expr {$res_in_w > 0}]
 set res_w     [expr {max($res_in_w, $res_out_w, 1.0)}]
-set res_x     [expr {$column_out + 0.6 + $res_w / 2 + 0.65}]
+# The resistors stand 1.2 um further out than the pairs need, so that 5 um
+# coupling plates keep 1.2 um from the output trunk's metal3 (capm.2b_a).
+set res_x     [expr {$column_out + 0.6 + $res_w / 2 + 1.85}]
 set vss_x     [expr {max($res_x + $res_w / 2 + 1.15, $tail_half + 0.6)}]
 set edge_x    [expr {$vss_x + 1.0}]
 
