@@ -15,7 +15,8 @@ OUTPUTS = {"outp": 1, "outn": -1}
 GATES   = {"cross":    ("cross_gate_p", "cross_gate_n"),
            "coupling": ("couple_gate_p", "couple_gate_n")}
 
-# gate nets of a cell without gate lag, which the ports drive directly
+# port that drives each gate net, and gates a device directly where the
+# device or the whole cell has no lag
 DRIVERS = {"cross_gate_p": "outp", "cross_gate_n": "outn",
            "couple_gate_p": "cplp", "couple_gate_n": "cpln"}
 PARTS   = ["device currents saved", "device currents read", "device currents summed"]
@@ -52,7 +53,8 @@ def channels(netlist):
     """
     found, sides = [], set()
     block = subcircuit(netlist, "gm_cell")
-    gates = {name: tuple(net if re.search(rf"\s{net}\s", block) else DRIVERS[net] for net in nets)
+    gates = {name: tuple(net for net in nets if re.search(rf"\s{net}\s", block))
+                   + tuple(DRIVERS[net] for net in nets)
              for name, nets in GATES.items()}
     for line in block.splitlines()[1:-1]:
         words = line.split()
