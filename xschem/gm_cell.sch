@@ -13,7 +13,7 @@ P 4 5 140 -110 140 40 660 40 660 -110 140 -110 {dash=4}
 T {gm_cell.sch    complementary gain cell of one QVCO core} -320 -685 0 0 0.5 0.5 {}
 T {tail mirror} 150 -100 0 0 0.3 0.3 {}
 T {diode, 50 uA} 150 10 0 0 0.2 0.2 {}
-T {66x diode, 40 fingers of 6.6 um: 3.0 mA a core at tt in oscillation, the most table 4 allows;
+T {58x diode, 40 fingers of 5.8 um: 2.93 mA a core at tt in oscillation, within the 3.0 mA of table 4;
 the tail sits in triode at every corner, so the current follows the corner} 420 10 0 0 0.2 0.2 {}
 N -60 -470 800 -470 {lab=vdd}
 N 0 -470 0 -430 {lab=vdd}
@@ -80,22 +80,22 @@ C {lab_pin.sym} 440 -60 0 1 {name=l10 lab=vss}
 N 400 -60 440 -60 {lab=vss}
 C {lab_wire.sym} 300 -120 0 0 {name=l17 sig_type=std_logic lab=tail}
 T {coupling pair, I side} -130 -550 0 0 0.3 0.3 {}
-T {cross-coupled pairs, gates behind R1 and R2} 150 -550 0 0 0.3 0.3 {}
+T {cross-coupled pairs, nfet gates behind R1 and R2} 150 -550 0 0 0.3 0.3 {}
 T {coupling pair, Q side} 710 -550 0 0 0.3 0.3 {}
-T {W2p = 0.4 W1p, coupling ratio 0.4 for the swing at ss} -130 -520 0 0 0.2 0.2 {}
-T {W2n = 0.4 W1n, coupling ratio 0.4 for the swing at ss} -130 -160 0 0 0.2 0.2 {}
-T {W2p = 0.4 W1p, coupling ratio 0.4 for the swing at ss} 710 -520 0 0 0.2 0.2 {}
-T {W2n = 0.4 W1n, coupling ratio 0.4 for the swing at ss} 710 -160 0 0 0.2 0.2 {}
-T {W1p, sets output common mode near vdd/2, LVT at 0.35 um,
-since regular Vt leaves the stack no start at ss and -40 C} 150 -520 0 0 0.2 0.2 {}
-T {W1n, first-cut size for start-up gain, its margin at ss is open with the lag} 150 -160 0 0 0.2 0.2 {}
-T {R1, R2 208 Ohm with C1, C2 5 by 14 um (146 fF) across them lag the drawn cross gates 16 to 23 degrees;
-a longer plate reaches the supply bus and a plate over 5.2 um wide the gate column's via stack} 150 -610 0 0 0.2 0.2 {}
-T {R3 490 Ohm and C3 5 by 3.8 um,
-for 0.4 of the gate, a lag
+T {W2p = 0.35 W1p, gate straight from the Q core} -130 -520 0 0 0.2 0.2 {}
+T {W2n = 0.35 W1n, less coupling needs less lag} -130 -160 0 0 0.2 0.2 {}
+T {W2p = 0.35 W1p, gate straight from the Q core} 710 -520 0 0 0.2 0.2 {}
+T {W2n = 0.35 W1n, less coupling needs less lag} 710 -160 0 0 0.2 0.2 {}
+T {W1p, sets output common mode near vdd/2, LVT at 0.35 um, since regular Vt
+leaves the stack no start at ss and -40 C; gate on the tank, so no lag loss} 150 -520 0 0 0.2 0.2 {}
+T {W1n 1.4 times the first cut, since the lagged nfets set the swing at ss} 150 -160 0 0 0.2 0.2 {}
+T {R1, R2 about 270 Ohm with C1, C2 4.2 by 4.2 um (38 fF) across lag the drawn nfet gates 28 to 30 degrees;
+the MIM keeps the lag near its peak, so it follows the resistor corner only in part} 150 -610 0 0 0.2 0.2 {}
+T {R3 about 1.1 kOhm and C3 2 by 2 um,
+for 0.35 of the gate, a lag
 close to the cross gates'} -335 -430 0 0 0.2 0.2 {}
-T {R4 490 Ohm and C4 5 by 3.8 um,
-for 0.4 of the gate, a lag
+T {R4 about 1.1 kOhm and C4 2 by 2 um,
+for 0.35 of the gate, a lag
 close to the cross gates'} 960 -430 0 0 0.2 0.2 {}
 N 200 -370 200 -230 {lab=outp}
 N 600 -370 600 -230 {lab=outn}
