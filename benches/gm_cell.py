@@ -23,11 +23,10 @@ PARTS   = ["device currents saved", "device currents read", "device currents sum
 
 # Drive of each output and coupling gate, volts peak a side, at each corner:
 # half the QVCO's differential peak swing at that corner, amp_diff_v of the
-# qvco bench on both extracted cells with the 90:1 tail and C1, C2 5 by 14 um
-# (build/runs/qvco_fin_tt, qvco_fin_ff: 1.0704 and 1.3093 V; at ss the
-# bench's count stopped at code 31, and a copy of its deck with a 1.1 ns
-# count read 0.5879 V, build/scratch/ss_count, as did the stopped run).
-SWINGS  = {"tt": 0.5352, "ss": 0.2940, "ff": 0.6546}
+# qvco bench on both extracted cells with revision 5 of the gain cell
+# (build/runs/r5_qvco_tt, r5_qvco_ss, r5_qvco_ff: 1.1371, 0.9519 and
+# 1.2247 V).
+SWINGS  = {"tt": 0.5686, "ss": 0.4760, "ff": 0.6124}
 
 
 class BenchError(Exception):
