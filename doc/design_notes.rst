@@ -1106,14 +1106,19 @@ Three revisions of a gain cell with a gate lag were designed to raise the
 coupling to the ratio that quadrature needs (R12, R18). Revision 3 was
 drawn, retuned at each corner's own swing with a 90:1 tail, and run in
 every loop bench, where it stopped at ss and -40 °C and missed the drift
-margin (last paragraphs of this section). The product therefore keeps the
+margin (last paragraphs of this section). The product therefore kept the
 first-cut cell, drawn, and revision 3 as last drawn is kept in commit
 4075b0e. Revision 4 takes LVT pfets so that it starts at ss
 and -40 °C, but then holds no swing at ss within the current of table 4
-and misses the drift margin by -62.2 MHz at tt (paragraphs "Revision 4" at
-the end of this section). The figures below come from the gain cell's schematic unless a
-paragraph names its extraction, and the QVCO decks ran with the band bank
-as extracted unless a row says otherwise.
+and misses the drift margin by -62.2 MHz at tt (paragraphs "Revision 4").
+Revision 5 takes the pfet gates straight from the tank and lags the nfet
+gates alone. It meets current_phase at each corner's own swing, holds
+0.95 V at ss within the current of table 4 and starts at ss and -40 °C,
+but its larger tank load lowers the band, whose top then misses 4.90 GHz
+at tt and ss (paragraphs "Revision 5" at the end of this section). The
+figures below come from the gain cell's schematic unless a paragraph names
+its extraction, and the QVCO decks ran with the band bank as extracted
+unless a row says otherwise.
 
 **Current phase of the first cut is not zero.** The gm bench drives the
 cell's outputs at the first cut's tt swing (0.96 V differential peak) and
@@ -1580,6 +1585,195 @@ C1, C2  cap_mim_m3_1                across R1, R2                          5 by 
 C3, C4  cap_mim_m3_1                across R3, R4                          5 by 3.8 um
 ======  ==========================  =====================================  ====================
 
+**Revision 5, options.** Revision 5 takes the pfet gates straight from the
+tank (cross pfets from the opposite output, coupling pfets from cplp and
+cpln) and keeps the lag network on the nfet gates alone, so that the large
+LVT pfet gate no longer turns into lag loss. It was to meet current_phase
+within ±5 degrees at tt, ss and ff, hold at least 0.6 V differential peak
+at ss, 105 °C and 1.71 V, start at ss and -40 °C, draw at most 3.0 mA a
+core at tt and keep every node below 1.95 V at ff. The options were first
+tried on the extracted netlist of revision 4 with the pfet gates moved to
+the ports and the widths, resistor lengths and plate sides edited device
+by device, so their figures are estimates. The QVCO figures come from
+scratch copies of the drift bench's deck at code 14 and 0.9 V for 10 ns
+(mA a core over the last 2 ns, V differential peak over the last 1 ns),
+and the phases from scratch copies of the gain cell bench at 0.55, 0.35
+and 0.60 V a side at tt, ss and ff unless a row gives other drives. The
+scratch decks, scripts and logs are in build/scratch of this work.
+
+=============================================================  ========================  ==========  ==========
+Option (scratch name)                                          Phase tt / ss / ff, deg   tt          ss
+=============================================================  ========================  ==========  ==========
+revision 4's network, pfet gates direct (n1)                                             1.19 V
+R1 to R4 3 times as long, 3.6 and 2.3 um plates (C)            +0.16 / +0.42 / +0.20     0.88 V
+plain RC, R1 to R4 1.3 times as long (P)                       +0.10 / -5.80 / +6.26
+R 1.5 and 1.4 times, 3.0 and 1.9 um plates (M20)               +2.12 / -2.16 / +6.82
+R 1.8 times, 3.6 and 2.3 um plates (M27)                       +1.66 / -1.05 / +4.76     3.19, 1.03  2.24, 0.48
+W2/W1 0.3, R 1.3 times, 3.0 and 1.6 um plates (K30a)           -1.98 / -6.18 / +2.83
+W2/W1 0.3, R 1.6 times, 3.3 and 1.9 um plates (K30b)           -4.18 / -7.38 / -0.16
+W2/W1 0.3, R 0.57 and 1.45 um, 3.0 and 1.6 um plates (K30c)    +0.45 / -4.43 / +5.51     3.20, 1.11  2.32, 0.70
+K30c with 0.85 times the tail (K30d)                                                     2.80, 1.01  2.15, 0.63
+W2/W1 0.3, R 0.66 and 1.45 um, 4.0 and 1.6 um plates (K30e)    +1.34 / -2.87 / +5.68
+K30e with R3, R4 3.0 um and 2.3 um plates (K30f)               -2.64 / -5.66 / +0.46
+K30f with R1, R2 0.55 um and 0.92 times the tail (K30g)        -0.92 / -4.63 / +2.17     2.97, 1.11  2.23, 0.72
+K30g with cross nfets 0.8 times as wide (K30h)                                                       2.03, 0.52
+K30g with cross nfets 1.2 times as wide (K30i)                                           3.00, 1.13  2.37, 0.82
+K30g with cross nfets 1.5 times as wide (K30j)                                                       2.50, 0.89
+nfets 36, 10.8 um, R 0.51, 2.5 um, plates 5.0, 2.5 um (K30m)   +1.13 / -1.34 / +3.62     2.95, 1.10  2.33, 0.79
+W2/W1 0.35, nfets 42, 14.7 um, pfets 14 um, as K30m (K35a)     +1.85 / -0.56 / +3.31     2.93, 1.06  2.41, 0.77
+K35a drawn with R1, R2 0.56 um (D1)                            +5.76 / +2.96 / +7.99                 2.49, 0.89
+drawn, R 0.75, 3.1 um, plates 4.2, 2.0 um (D2, revision 5)     -0.09 / -2.38 / +1.34     2.93, 1.08  2.41, 0.79
+=============================================================  ========================  ==========  ==========
+
+Each QVCO entry is mA a core and V differential peak. Lengths and plate
+sides are given for R1, R2 and C1, C2 first and R3, R4 and C3, C4 second,
+and "times" is against revision 4 (0.51 and 1.3 um of res_xhigh_po
+5.73 um wide, nfets 30 and 12 um, pfets 40 and 16 um, a 66:1 tail). K30m
+runs its tail at 0.9 times, and K35a, D1 and D2 at 0.88 times. In K30h to
+K30j only the cross nfets were widened, so their nfet W2/W1 was 0.25. The phases of K30c to K30g
+are at 0.33 or 0.32 V a side at ss, those of K30m at 0.555, 0.40 and
+0.62 V, those of K35a and D1 at 0.53, 0.39 and 0.60 V and those of D2 at
+0.542, 0.397 and 0.62 V.
+
+**The coupling share follows the swing, and the network has to follow it.**
+With the lag on the nfets only, the plain RC reads +0.10, -5.80 and
++6.26 degrees. Part of that spread is the resistor corner, which moves the
+lag by +3.2 and -4.3 degrees at ss and ff. The rest is the coupling
+pair's share of the current, which falls with the swing and the slow
+devices (0.35, 0.41 and 0.47 of the cross current at ss, tt and ff for
+option P), so the summed current leads less at ss and more at ff. A MIM
+across each resistor cuts the first part and, with a plate near the peak
+lag, turns the resistor corner against the second, since a longer R then
+lags less (option C). A lag network at its peak passes only about half of
+the gate swing, and option C held 0.88 V at tt. The options in between
+trade the two, and a coupling network past its peak (K30f) flattens the
+spread further at the cost of the coupling share, 0.28 at tt against 0.36
+for K30e.
+
+**Wider nfets hold the swing at ss.** With the pfet gates on the tank the
+lagged nfets are the weaker half of the cell. Cross nfets of 0.8, 1.0, 1.2
+and 1.5 times 30 um, each with R scaled by the inverse of the width and
+the plate area with it, so that lag and gate transfer stay, held 0.52,
+0.72, 0.82 and 0.89 V at ss (K30h, K30g, K30i, K30j), while the current
+there rose from 2.03 to 2.50 mA a core.
+A wider nfet needs less of its gate's swing for the same current, and the
+gain it adds outweighs the network's loss, which grows with its gate. So
+revision 5 widens the nfets by 1.4 times and raises W2/W1 back to 0.35
+(K35a), which held about the same swing at ss as W2/W1 = 0.3 with nfets
+1.2 times as wide (K30m), at a higher coupling share, 0.32 against 0.30 at
+tt.
+
+**Revision 5 as drawn.** The cell takes nfets of 42 and 14.7 um at
+0.15 um, LVT pfets of 40 and 14 um at 0.35 um (W2/W1 = 0.35), R1, R2 of
+0.75 um and R3, R4 of 3.1 um of res_xhigh_po 5.73 um wide with plates of
+4.2 and 2.0 um across them, and a 58:1 tail. On both extractions it reads
+as follows.
+
+==========================================  ========  ========  ========  ===========
+Figure (qvco and gm benches, extracted)     tt        ss        ff        ss, -40 °C
+==========================================  ========  ========  ========  ===========
+QVCO swing (amp_diff_v), V                  1.137     0.952     1.225     1.130
+swing at 5 ns (swing_5ns_v), V              1.082     0.775     1.200     1.028
+startup_ns                                  1.25      1.75      1.00      1.75
+supply, mA both cores                       5.82      4.89      6.23      5.04
+band, code 31 at 0.47 V to code 0 at        4.165 to  4.105 to  4.312 to  4.166 to
+1.33 V, GHz                                 4.883     4.855     4.916     4.862
+code for 4.8 GHz (code_48)                  1         0         3         0
+kvco_mhz_per_v                              165.1     154.0     151.7     143.6
+highest node in the bench (vmax_v), V       1.865     1.651     1.969     2.089
+current_phase_deg at its own swing          -0.41     -1.85     +1.49
+cross and coupling gate lag, deg            29.9,     29.7,     28.2,
+                                            28.8      25.3      30.3
+coupling_ratio                              0.341     0.311     0.385
+net_ms, mS                                  3.63      3.56      3.46
+==========================================  ========  ========  ========  ===========
+
+The QVCO runs are build/runs/r5_qvco_tt, r5_qvco_ss, r5_qvco_ff and
+r5_qvco_ss_cold, and the gain cell rows come from
+``signoff run signoff/gm_cell.toml``, whose bench now drives the cell at
+half of these swings (``benches/gm_cell.py``). DRC, LVS and PEX pass and
+current_phase passes at each corner, so its pending row is removed. The cell
+draws 2.91 mA a core at tt and starts at ss and -40 °C with 1.13 V. The
+swing at ss comes from code 0, where the bench lands 4.8 GHz, and the
+scratch deck at code 14 read 0.79 V there. The failures met on the way:
+
+- Drawn with the sizes of K35a and R1, R2 of 0.56 um, the cell read +5.76,
+  +2.96 and +7.99 degrees (D1), its cross gates lagging only 23.5 degrees.
+  Its gate nets no longer carry the pfet gate tracks, so each holds about
+  94 fF against the 103 to 112 fF of the edited extraction (fits of the
+  network to the bench's lags), and with 5 um plates the network then sat
+  at its peak lag. Plates of 4.2 and
+  2.0 um with R1, R2 of 0.75 um and R3, R4 of 3.1 um give about 29 degrees
+  on both networks.
+- K30k, a step before K30m, needed R1, R2 of 0.46 um, below the 0.51 um
+  that Magic draws clean in res_xhigh_po (section 1.12). K30m keeps 0.51 um
+  and widens the plate from 4.4 to 5.0 um, which gives the same lag at tt.
+- The band fell by 4.7% at its bottom and 7.2% at its top against revision
+  4 (4.369 to 5.259 GHz at tt), not the 2% that the pfet gates alone were
+  expected to cost. Each tank now carries the cross pfet gate directly,
+  the other core's coupling pfet gate, 1.4 times the nfet drains and the
+  pfet gate columns (67.1 fF of extracted wiring on outp and 19.2 fF on cplp,
+  against 53.9 and 6.3 fF for revision 4). The top misses range_high
+  (4.90 GHz) at tt and ss, and the bench lands 4.8 GHz at code 0 or 1
+  there. The bank was not changed, and its fixed capacitance has to be cut
+  for this cell (R24).
+- At ff the bench's vmax_v read 1.969 V on the high varactor gates gph and
+  gnh, about 1.4 ns after its step of vctrl from 0.47 to 1.33 V in 10 ps
+  together with code 31 to 0, as for revision 3. A scratch run of the same
+  netlist at code 3 and 1.33 V read 1.832 V on gph in steady oscillation
+  (build/scratch/D2c3_ff), where the bench's tank nodes reach 1.71 V, so
+  the steady highest node at ff is below 1.95 V, but the bench's figure is
+  not. At ss and -40 °C the
+  same nodes reach 2.089 V in the bench, since the taps sit higher when
+  cold, and this was not run apart.
+
+**Drift of revision 5.** The drift bench at tt on the drawn revision 5 read
+drift_margin +5.78 MHz and a worst drift of 18.1 MHz over the four ends,
+15.0 MHz of it from temperature and 6.9 MHz from supply (cold ends 4825.7
+and 4822.6 MHz, hot ends 4840.7 and 4833.8 MHz at code 2 and 0.9 V), with
+a mean Kvco of 222 MHz/V and reaches of 64.6 MHz down and 68.4 MHz up
+(build/runs/r5_drift_tt). It missed bank_node_low (-0.027 V), a row that
+stands pending for the bank. The cell's own drift with the taps held flat was
+run as for revision 4, on scratch copies of the drift deck at tt, code 14,
+0.9 V and 1.8 V, with the frequency over six periods after 4.9 ns
+(build/scratch/R5drawn_*, R5flat_*). The results are listed below, in MHz.
+
+===============================================  =======  =======  =======  =====
+Deck                                             -40 °C   25 °C    105 °C   drift
+===============================================  =======  =======  =======  =====
+revision 5 as drawn                              4555.3            4568.6   +13.3
+revision 5, taps held at 1.34 and 0.78 V         4577.6   4549.1   4529.2   -48.4
+===============================================  =======  =======  =======  =====
+
+With its pfet gates on the tank, revision 5 falls 48.4 MHz on flat taps,
+near the first cut's 59.5 MHz and far from revision 4's 19.3 MHz, so the
+taps that were set for the first cut nearly cancel it, while taps that fall
+a quarter as fast, as revision 4 needs, would leave most of the 48.4 MHz.
+
+**Not run.** The loop, blocks, loopgain, order, qvco_mm and tank_quadrature
+benches, the drift bench at ss and ff, and the qvco bench with ff at
+105 °C and 1.71 V were not run on revision 5, nor was the cell simulated
+from its schematic. The quadrature under mismatch at W2/W1 = 0.35 and a
+coupling share of 0.34 at tt, against 0.45 for option C, was not measured.
+
+The devices of revision 5 as drawn are listed below. The cell measures
+48.3 by 55.8 um (2694 um2).
+
+======  ==========================  =====================================  ====================
+Device  Model                       Nets                                   Size
+======  ==========================  =====================================  ====================
+M1, M2  nfet_01v8_lvt               outp, outn / cross_gate_n, _p / tail    42 / 0.15 um, nf 8
+M3, M4  pfet_01v8_lvt               outp, outn / outn, outp / vdd           40 / 0.35 um, nf 16
+M5, M6  nfet_01v8_lvt               outp, outn / couple_gate_p, _n / tail   14.7 / 0.15 um, nf 4
+M7, M8  pfet_01v8_lvt               outp, outn / cplp, cpln / vdd           14 / 0.35 um, nf 8
+M9      nfet_01v8                   itail diode                            4 / 0.5 um
+M10     nfet_01v8                   tail                                   232 / 0.5 um, nf 40
+R1, R2  res_xhigh_po                outn, outp to cross_gate_n, _p         5.73 by 0.75 um
+R3, R4  res_xhigh_po                cplp, cpln to couple_gate_p, _n        5.73 by 3.1 um
+C1, C2  cap_mim_m3_1                across R1, R2                          4.2 by 4.2 um
+C3, C4  cap_mim_m3_1                across R3, R4                          2 by 2 um
+======  ==========================  =====================================  ====================
+
 1.11 Band bank
 --------------
 
@@ -1731,6 +1925,20 @@ output, and takes the ports as gate nets where the cell has no lag network.
 ngspice gives a device's [id] from its higher end to its lower one whichever
 end the netlist names the drain, so a piece drawn with source and drain
 exchanged keeps the sign of its type (scratch run, extracted revision 3).
+
+**Pfet gates on the ports.** In revision 5 the p block's devices take the
+gate keys p_gate_n, p_gate_p, p_couple_p and p_couple_n, whose nets are
+outn, outp, cplp and cpln. Their gate tracks run to four metal2 columns
+0.8 and 1.6 um outside the lagged nfet columns, and a via2 joins each to
+the output trunk's metal3 strap (outp, outn) or to the coupling input's
+metal3, which now runs in from the column as in the cell without
+resistors. Each column spans only its own tracks and its joint, so the
+lagged columns stop at the n block and its resistors. The resistors and plates stand 1.6 um
+further out, and the cell measures 48.3 by 55.8 um (2694 um2, against
+2435 um2 for revision 4). DRC, LVS and PEX passed on the first draw. The
+columns and tracks add wiring to the tanks, 67.1 fF on outp and 19.2 fF on
+cplp against 53.9 and 6.3 fF for revision 4 (extracted, signoff extract),
+which is part of the fall of the band in section 1.10.
 
 1.13 Quadrature bench under mismatch
 ------------------------------------
