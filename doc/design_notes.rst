@@ -1695,7 +1695,12 @@ half of these swings (``benches/gm_cell.py``). DRC, LVS and PEX pass and
 current_phase passes at each corner, so its pending row is removed. The cell
 draws 2.91 mA a core at tt and starts at ss and -40 °C with 1.13 V. The
 swing at ss comes from code 0, where the bench lands 4.8 GHz, and the
-scratch deck at code 14 read 0.79 V there. The failures met on the way:
+scratch deck at code 14 read 0.79 V there. The qvco bench does not read the
+overlap of adjacent bands, so scratch decks of the same netlists read code
+16 at 1.33 V against code 15 at 0.47 V, the carry of the top bit, and
+found overlaps of 129.1, 113.9 and 125.0 MHz at tt, ss and ff
+(build/scratch/ov15lo_*, ov16hi_*). The other carries and ss at -40 °C
+were not run. The failures met on the way:
 
 - Drawn with the sizes of K35a and R1, R2 of 0.56 um, the cell read +5.76,
   +2.96 and +7.99 degrees (D1), its cross gates lagging only 23.5 degrees.
