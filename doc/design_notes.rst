@@ -2073,6 +2073,17 @@ device whose source reaches its net only through the substrate.
 fails. The bus vias stand 1.9 um outside the unit plates, and the fixed MIM
 sits 1.6 um above the ground and bit lines.
 
+**Fixed MIM for gain cell revision 5.** Revision 5 takes its pfet gates
+straight from the tanks, which with its wider nfets and gate columns
+lowered the band by 4.7 to 7.2%, and its top reached only 4.883, 4.855 and
+4.916 GHz at tt, ss and ff (qvco bench, both extractions, section 1.10).
+The fixed MIM went from 5.8 by 5.8 um (72 fF) to 4.6 by 4.6 um (about
+46 fF), and the band then spans 4.262 to 5.042 GHz at tt, 4.184 to
+5.034 GHz at ss and 4.405 to 5.058 GHz at ff, with 4.8 GHz at codes 7, 6
+and 10 (qvco bench, both extractions, build/runs/q46_tt, q46_ss, q46_ff,
+the varactor of section 1.4). ``signoff run signoff/cap_bank.toml`` passes
+on the new plate, at 4148 um2.
+
 1.12 Gain cell layout
 ---------------------
 
