@@ -656,7 +656,8 @@ devices are biased near class B and the loads are 2.0 kOhm.
 
 **CMOS converter short of the rails.** A PMOS-input stage reached only 0.9 V,
 and an NMOS pair with a tail stuck between 0.64 and 1.08 V at ss. Wide LVT
-followers now drive a comparator with no tail and a PMOS mirror.
+followers then drove a comparator with no tail and a PMOS mirror, which
+stopped at ss and -40 °C and was replaced, as the notes below describe.
 
 **Output half high in reset.** A sneak path through the converter held out at
 0.3 to 0.46 V with en low. A PMOS switch cuts the converter at its supply.
@@ -666,7 +667,7 @@ outputs to 1.96 V at ff, above the vdd of their 2.0 kOhm loads. A bleeder of
 about 17 uA, mirrored from ibias, on each output now holds them to 1.89 V at
 ff (scratch deck at 4.8 GHz, schematic).
 
-**TSPC dynamic nodes past the rails (open).** The TSPC nodes that float for
+**TSPC dynamic nodes past the rails.** The TSPC nodes that float for
 half a clock took each edge's coupling and held it, up to 2.11 V and down to
 -0.25 V at ff. The clock PMOS of the sample stage now sits at vdd, narrowed to
 0.84 um, with the state PMOS widened to 2 um next to a, and the state
@@ -681,8 +682,7 @@ before to 2.70 GHz, and these changes took it on to 2.59 GHz against the
 2.54 GHz row (divider bench, schematic). A 2 fF gate on sample_top held it to 1.91 V
 at tt, but the divider then counted wrong at every rate of the sweep at ss,
 most likely because that charge is shared into a when the state PMOS turns
-on with the clock high, so it was not kept. A static divider cell, or keepers
-on every floating node, is the fix still to try.
+on with the clock high, so it was not kept.
 
 **Narrower state PMOS in the sample stage (rejected).** A floating node takes
 the ratio of its coupling capacitance to its own whatever the edge rate, so
@@ -746,6 +746,102 @@ its own and takes their gate voltage, so the split stays even.
 **Detector drawn before the divider's bleeders.** The detector was drawn from
 the divider's latch before that latch gained its 17 uA output bleeders. Its
 clock coupling is the divider's, so it now carries the same bleeders.
+
+**Converter stopped at ss and -40 °C.** The followers, the comparator and its
+PMOS mirror stacked three thresholds on 1.71 V. At ss and -40 °C the LVT
+followers dropped 0.86 V, so shift_p rose no higher than 0.85 V, the mirror
+node moved only between 0.57 and 0.85 V, convert stayed between 0.34 and
+1.02 V, and div2 never rose (scratch run of the prescaler and two TSPC stages
+at a fixed 4.8 GHz, schematic). The converter is now AC-coupled. A 50 fF MIM
+takes slave_n into an inverter of 2 and 1 um whose 73 kOhm feedback resistor
+holds its input at its own trip point, so its level follows its own devices
+at every corner and no thresholds stack. An inverter of 3 and 1.5 um with the
+same ratio restores the rails, and the 4 and 2 um driver stays. The header
+PMOS and a pull-down on convert still hold out low in reset. A replica of the
+coupling cap, inverter and resistor on slave_p, with its output open, loads
+both slave outputs alike. The same scratch run counted exactly at 6.4 GHz at
+ss and -40 °C with the bench's 0.3 V input, and at 5.7 GHz with 0.2 V,
+against the 5.08 GHz needed there.
+
+**Restore gated by en (rejected).** A NAND of convert and en in place of the
+restore inverter, with its two series NMOS, tripped away from the
+self-biased inverter, so at ss and -40 °C restore rose only to 0.75 to
+1.04 V at 6.0 GHz and div2 stopped (scratch run, schematic). The restore
+inverter on the converter's header, or no header at all, stopped the chain at
+5.7 GHz with a 0.2 V input, where the kept design counts (same run). Larger
+converter and restore inverters, of 3 and 1.5 um and 4 and 2 um, stopped at
+6.4 GHz with 0.2 V as the kept sizes do, so the smaller were kept. The gate
+stays on the first inverter's header and pull-down.
+
+**Latches balanced at ss with low resistors.** At ss and 105 °C with res and
+cap low the cross pairs barely held a gain of one on the 2.0 kOhm loads at
+their low corner. With the old converter the latches swung ±0.11 V at
+4.8 GHz and div2 gave 40 of 75 edges, and with the lighter AC-coupled load
+they stayed at the balanced point, ±4 mV (scratch run, schematic). Loads of
+2.5 kOhm divided with the bench's 0.3 V input but not with 0.2 V. Cross
+pairs of 3 um in place of 2 um divided from 4.4 to 6.4 GHz with 0.3 V, and at
+4.8 GHz with 0.15 V, where the slave swung ±0.22 V, so they were kept.
+order_det keeps its 2 um cross pairs, since its crossing run at ss with the
+passives low meets both rows (order bench, ss_passives_low crossing).
+
+**Tank load and current of the mended prescaler.** The load on each tank node
+is the fundamental of the input current at 4.8 GHz over the input voltage,
+with the bench's 0.3 V drive through 100 Ohm and the first TSPC as load
+(scratch run, schematic). The table below gives it for each input before and
+after the change, with the 5 fF wire estimate included.
+
+======  ==========  ==========  ==========  ==========
+corner  inp before  inn before  inp after   inn after
+        fF          fF          fF          fF
+======  ==========  ==========  ==========  ==========
+tt      21.83       21.85       21.44       21.51
+ss      21.77       21.79       21.46       21.52
+ff      21.78       21.79       21.36       21.41
+======  ==========  ==========  ==========  ==========
+
+Each tank node loses 0.3 to 0.4 fF, and the Q-side dummy is the same cell, so
+I and Q stay loaded alike. The prescaler alone draws 0.946 mA at tt against
+1.050 mA before (same scratch run), inside the 1.5 mA that table 4 leaves
+each cml_div2, and the whole chain on the divider bench draws 1.163 mA at tt
+against 1.267 mA (divider bench, tt, schematic).
+
+**Clock PMOS of the sample stage narrowed.** With the new converter the
+highest node at tt moved from the second stage's sample_top at 1.9498 V to
+the first stage's at 1.9537 V, past the 1.95 V row (divider bench, tt,
+schematic). The clock PMOS of the sample stage couples the rising clock into
+sample_top while it floats, so it was narrowed from 0.84 um. At 0.42 um the highest node read 1.945 V at tt and 2.022 V at
+ff, but the rate at ss and -40 °C fell from 3.21 to 2.90 GHz (scratch copies
+of the divider bench deck, schematic). At 0.6 um it reads 1.948 V at tt,
+1.847 V at ss and 2.032 V at ff, and every rate stays at the sweep's top,
+3.2053 GHz, at tt, ss, ff, ss with the passives low and ss at -40 °C (same
+copies), so 0.6 um was kept.
+
+**Node range at ff (open).** At ff every stage's sample_top reaches 2.01 to
+2.03 V, from the rising clock in the first stage and from the state PMOS
+turning off in the others. The first stage's b reaches 2.01 V, the unloaded
+qb outputs 2.00 V, the later stages' b and state, div2 and restore 1.96 to
+1.98 V, and a up to 1.955 V (scratch run at 4.8 GHz, schematic). Every driven
+node also dips 30 to 50 mV below vss, and the floating eval and hold nodes
+dip to -0.25 V as the clock falls. No keeper was drawn, because a path from
+vdd to sample_top while the clock is high charges a through the state PMOS
+when state falls, which is how the 2 fF gate failed. A cell whose nodes are
+all driven, with edges slow against the rail margin of 60 mV at ff, is what
+remains.
+
+The divider bench reads as follows on the kept design (divider bench,
+schematic, build/runs/final_tt, final_ss and final_ff, each with its -40 °C
+run). The rate is the top of the bench's sweep at every corner.
+
+==============  ========  ==========  =========  =========
+corner          rate      current     highest    lowest
+                GHz       mA          node V     node V
+==============  ========  ==========  =========  =========
+tt              3.2053    1.163       1.948      -0.223
+tt, -40 °C      3.2053    1.212       1.956      -0.227
+ss              3.2053    1.006       1.847      -0.201
+ss, -40 °C      3.2053    1.089       1.869      -0.210
+ff              3.2053    1.344       2.032      -0.254
+==============  ========  ==========  =========  =========
 
 1.6 Loop filter and loop
 ------------------------
@@ -1062,20 +1158,29 @@ Each block's shortest bench was run once at the crossings of
 ``doc/crossings.rst``). The failures below are open and stand in
 ``signoff/pending``.
 
-**Divider at ss and -40 °C (open).** The divider gives no fb edge over the
-bench's whole sweep. The CML latches divide with a differential swing of
-±0.8 V, but the converter behind them is too slow at -40 °C. In a sweep from 1 GHz the chain
-counts exactly up to 3.31 GHz at its input, and above that restore stays
-between 1.1 and 1.74 V, so div2 stays low (scratch copy of the bench deck,
-schematic). The cause is in the circuit.
+**Divider at ss and -40 °C.** The divider gave no fb edge over the bench's
+whole sweep. The CML latches divided with a differential swing of ±0.8 V,
+but the converter behind them was too slow at -40 °C. In a sweep from 1 GHz
+the chain counted exactly up to 3.31 GHz at its input, and above that restore
+stayed between 1.1 and 1.74 V, so div2 stayed low (scratch copy of the bench
+deck, schematic). With the AC-coupled converter of section 1.5 the crossing
+run reads 3.2053 GHz, the top of the sweep (divider bench, ss_cold crossing,
+schematic). The divider bench now runs at -40 °C at tt and ss in CI, as the
+rows divider_cold_tt and divider_cold_ss, and read 3.2053 GHz at both
+(divider bench, schematic).
 
-**Divider at ss with res and cap low (open).** The latches sit balanced for
-about 140 input cycles after release, then swing only ±0.11 V at 4.8 GHz.
-div2 then falls no lower than 0.63 V, and the first TSPC takes every other
-edge, so fb comes every 64 input cycles (scratch run at a fixed 4.8 GHz,
-schematic). The latch gain on the low load resistors at 105 °C is short,
-and the cause is in the circuit. The bench reads no rate there, and its
-sweep's last good edge comes near 4.17 GHz.
+**Divider at ss with res and cap low.** The latches sat balanced for about 140
+input cycles after release, then swung only ±0.11 V at 4.8 GHz. div2 then
+fell no lower than 0.63 V, and the first TSPC took every other edge, so fb
+came every 64 input cycles (scratch run at a fixed 4.8 GHz, schematic). The
+latch gain on the low load resistors at 105 °C was short. With cross pairs of
+3 um (section 1.5) the crossing run reads 3.2053 GHz (divider bench,
+ss_passives_low crossing, schematic).
+
+Every divider crossing run now reads 3.2053 GHz. The bench's cold rows also
+run at each crossing, at -40 °C in place of the crossing's own temperature.
+They read 3.2053 GHz everywhere except ss with the passives low at -40 °C,
+2.8924 GHz, which still meets both rows (doc/crossings.rst).
 
 **Divider at ff, 105 °C and 1.71 V.** The chain counted exactly over the
 whole sweep, and every confirmation failed on its first fb period after
@@ -1084,14 +1189,18 @@ edge, against 4 at tt, come from the same slower start and have no limit.
 The bench now reads 3.2053 GHz there, the top of its sweep (divider bench,
 ff_hot_low crossing, schematic).
 
-**Output buffer at ss and -40 °C (open).** A 0.2 V input does not toggle the
-chain, so the bench gives no figures there.
+**Output buffer at ss and -40 °C.** A 0.2 V input did not toggle the chain,
+so the bench gave no figures there. In the crossing runs of the current
+buffer it meets its level and node-high rows there, and only its node-low row
+misses, at -0.093 V (output buffer bench, ss_cold crossing, schematic).
 
 **Icp·R1 at ff, 105 °C and 1.71 V (open).** Icp·R1 is 9.8% below its design,
 past the ±8% of the pump row.
 
-The node-range rows of the divider and the buffers miss at the crossings as
-they do at the CI corners, and every other row of these benches held.
+The divider's node-high row misses only at ff with the passives high,
+2.0338 V, as at ff in CI, and the buffers' only there, 2.0021 V. The node-low
+rows of both miss at every crossing, as at the CI corners. Every other row of
+these benches held, apart from Icp·R1 above (make crossings, schematic).
 
 **Order bench at ss and -40 °C.** order_ok stayed low in both orders there,
 and the QVCO restarted through en_vco swung only 17 mV at the end of the
