@@ -2256,3 +2256,39 @@ sizings of the coupling and cross devices were not simulated, the gm bench
 was not run on the parallel resistors, no mismatch samples were run on
 them, and the 30-sample run of the
 cell with qvco_mm was not made. The product's schematics are unchanged.
+
+1.16 Integrated tree not taken into the product
+-----------------------------------------------
+
+Five changes were designed apart and then run together in commit 80b8e5a,
+whose design notes 1.3, 1.5, 1.9, 1.10, 1.11, 1.16 and 1.17 give them in
+full. They are listed below with what each met alone.
+
+============================================  ==============================================
+Change                                        Result alone (schematic unless named)
+============================================  ==============================================
+Gain cell revision 5, pfet gates straight     current_phase -0.41, -1.85 and +1.49° on its
+from the tank, lag on the nfet gates,         extraction, swing 1.14, 0.95 and 1.23 V at tt,
+W2/W1 0.35                                    ss and ff, 1.13 V at ss and -40 °C, 2.91 mA a
+                                              core at tt, ``signoff/gm_cell.toml`` PASS
+Four varactor groups on a tune_bias leaf      drift_margin +9.9, +6.4 and +12.5 MHz with the
+with a park tap and the pump reference        first-cut cell, vref 0.448 to 0.453 V over
+                                              every corner, temperature and supply
+Pump reference from vref, hold to park        Icp·R1 -3.96% at tt and -4.86% at ff, both at
+                                              105 °C and 1.71 V
+Prescaler converter AC-coupled to a           divides at 4.8 GHz at ss and -40 °C and at ss
+self-biased inverter, wider latch pairs       with the passives low, both crossings met
+Fixed bank MIM 3.3 by 3.3 um                  band 4.28 to 5.11 GHz at tt with revision 5
+============================================  ==============================================
+
+Together they met every blocks row at tt (bandwidth 3.22 to 3.77 MHz,
+margin 61.9°, lock 20.3 µs, jitter 0.89 ps estimated from ISF and .noise)
+and every loop row at tt but one. model_agreement read 28.4% against its
+20%, because the new prescaler's first full period after the operating
+point is 71 ps longer than a reference period while the model's is not.
+The tune_bias leaf's bandgap also settled on a spurious operating point in
+two decks, the drift bench at tt with a second solve ran past its 30
+minutes, and the blocks bench at ss and ff did not finish. The product
+therefore keeps the first-cut gain cell, the two-group varactor, the vdd/4
+pump reference and the first prescaler, and these changes wait in that
+commit for the prescaler's first period and the bandgap's operating point.
