@@ -55,8 +55,10 @@ is named, and its row stands in ``signoff/pending``.
      - A 256-cycle search window with a one-count dead band ended up to 71 MHz
        from 4.8 GHz at ss, beyond the 62.5 MHz reach of the varactor.
      - Serious
-     - The search window is 512 reference cycles, so the worst landing is
-       about 52 MHz off.
+     - The search window is 512 reference cycles and counts both tap edges,
+       512 counts at the target, so one count is 9.4 MHz and the nearer of
+       the two bracketing codes lands within D/2 + e, 22.3 and 26.8 MHz in
+       the model's drift case at tt and ss.
      - Row lock_time at every corner (blocks bench) and the logic bench's
        case with a one-count error at each search step, which lands within
        reach.
@@ -271,20 +273,19 @@ and the plan, who worked the cases by hand.
        needs 92.8 MHz of reach, 30 MHz past the range where Kvco holds
        ±10%.
      - Serious
-     - Open at ss. The varactor bias tracks temperature, and the
-       drift bench reports the margin left after the 35 MHz landing and the
-       worst drift, 5.6, 9.4 and 0.08 MHz at tt, ss and ff with the
-       extracted cells (CI run). The
+     - Closed for the model, open for the margin. The varactor bias tracks
+       temperature, and the drift bench reports the margin left after the
+       35 MHz landing and the worst drift, 5.6, 9.4 and 0.08 MHz at tt, ss
+       and ff with the extracted cells (CI run). The
        blocks bench measures the drift of the loaded oscillator path with its
        own bias at the locking code and search voltage, and the model,
        calibrated at -40 °C with the worst landing and ramped to 105 °C and
-       back, holds lock at tt and ff with the extracted cells, at tt with
-       vctrl up to 1.292 V against the used range's top of 1.294 V. At ss
-       the search voltage of 0.855 V at code 8 sits below the top of the
-       used range by less than the 36 MHz landing and 25 MHz of drift, so
-       the loop rails.
+       back, holds lock at tt, ss and ff now that the search counts both
+       tap edges and lands within 26.8 MHz at ss, with vctrl up to 1.231 V
+       at tt and 1.210 V at ss (blocks bench, run before the CI run of this
+       change).
      - Bench ``drift`` (row drift_margin) and bench ``blocks`` (row
-       drift_hold, missed at ss and pending).
+       drift_hold).
    * - R21
      - A reference-loss toggle on every clk edge, sampled on tap at a fixed
        phase in lock, can read one edge and miss the other and set lol.
@@ -367,7 +368,9 @@ benches, notes and pending list were read. The findings are listed below.
    * - R30
      - The locked flag comes about 13 µs after lock.
      - Minor
-     - Open. The datasheet is to give both times.
+     - The blocks bench prints the model's time from reset to the locked
+       flag, 33.3 µs at tt and ss against lock at 21.3 and 21.0 µs, with no
+       limit. The datasheet is to give both times.
      - Datasheet.
    * - R31
      - CI was near its time limit.
