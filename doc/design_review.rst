@@ -358,7 +358,10 @@ benches, notes and pending list were read. The findings are listed below.
    * - R28
      - The model calibrated at -40 °C rails when warmed at ss.
      - Serious
-     - Open, listed with drift_hold.
+     - The model holds at every corner since the search counts both tap
+       edges (R20). The staggered varactor and park tap were designed and
+       met drift_margin at every corner with the first-cut cell, but are
+       not in the product (design notes 1.16).
      - Rows drift_margin and drift_hold.
    * - R29
      - Icp·R1 falls 9.8% at ff, 105 °C and 1.71 V.
