@@ -268,7 +268,7 @@ The project's own rows are listed below.
 | clock_levels | 1 | 1 | 1 | 1 | loop |
 | clock_quadrature, no mismatch | ±2.5° | -0.16° | -0.14° | -0.15° | loop |
 | drift_margin, reach left after landing and drift | ≥ 0 MHz | +5.6 MHz | +9.4 MHz | +0.08 MHz | drift |
-| drift_hold, model holds lock from -40 to 105 °C | 1 | 1 | 0 | 1 | blocks |
+| drift_hold, model holds lock from -40 to 105 °C | 1 | 1 | 1 | 1 | blocks |
 | bank_node_high and bank_node_low | 0 to 1.95 V | -0.021 to 1.62 V | -0.031 to 1.54 V | -0.016 to 1.67 V | drift |
 | divider_node_high and divider_node_low | 0 to 1.95 V | -0.22 to 1.95 V | -0.34 to 1.85 V | -0.24 to 2.04 V | divider |
 | outbuf_node_high and outbuf_node_low | 0 to 1.95 V | -0.055 to 1.92 V | -0.052 to 1.83 V | -0.052 to 2.01 V | outbuf |
@@ -280,7 +280,11 @@ cycles of release, since the divider runs 0.5 µs before the search starts.
 The drift bench starts each run in the wanted order and checks it in every
 counted period. The model's drift case calibrates at -40 °C with the worst
 search landing and ramps to 105 °C and back, on the drift that the blocks
-bench measures at the locking code and search voltage. The rows that are
+bench measures at the locking code and search voltage. The band search counts both
+tap edges, 512 counts in its 512-cycle window, so its worst landing is half
+a band step plus 9.4 MHz, 22.3 MHz at tt and 26.8 MHz at ss in the model's
+drift case. The blocks bench also prints the model's time from reset to the
+locked flag, 33.3 µs at tt, against lock at 21.3 µs. The rows that are
 missed stand in `signoff/pending` with their reasons.
 
 ### 2.3 Drawn cells
