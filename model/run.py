@@ -195,12 +195,8 @@ def step_run(params, step_s, cycles, folder, extra=None, code=None, vlock=None, 
 
 # ------------------------------------------------------------ lock time ---
 
-def lock_time(params, folder, stop_s=45e-6, logic=None, extra=None):
-    """Seconds from rst_n release to settled lock, the logic searching the band."""
-    return lock_run(params, folder, stop_s, logic, extra)["lock_s"]
-
-
 def lock_run(params, folder, stop_s=45e-6, logic=None, extra=None):
+    """Lock from rst_n release, the logic searching the band: settled lock, flag and search voltage."""
     compiled = compile(folder, "lock", logic)
     arguments = [f"+stop_s={stop_s:.9g}"] + (extra or [])
     lines, cpu = simulate(compiled, params, folder, arguments, "lock")
