@@ -19,6 +19,8 @@ PERIOD       = 1 / REFERENCE_HZ
 EDGE         = 100e-12
 SOURCE_OHM   = 50
 TRIM         = (0, 1)
+PUMP_VREF    = 0.450
+PUMP_PARK    = 0.9
 
 # detector and pump runs
 OFFSET_STEP    = 40e-12
@@ -82,6 +84,12 @@ def static(name, level, vdd, cell="sky130_fd_sc_hd__buf_1"):
     """A static control through a kit driver, its source named v<name>_in."""
     return [f"v{name}_in {name}_in 0 {vdd if level else 0}",
             f"x{name}_drv {name}_in 0 0 vbnch vbnch {name} {cell}"]
+
+
+def pump_references():
+    """Ideal stand-ins for the tune_bias leaf's pump reference and park tap."""
+    return ["* pump reference and park tap, ideal until the tune_bias leaf is in",
+            f"vvref vref 0 {PUMP_VREF}", f"vpark park 0 {PUMP_PARK}"]
 
 
 def bias_block(enable="en_bias", loads=("ivco", "icml", "ibuf")):
@@ -442,7 +450,8 @@ def pump_deck(title, vdd, vctrl, frozen=None):
               "* pump controls through kit drivers",
               *pump_statics(vdd, 0, 0, 0), "",
               "* pump into a forced output through an ammeter",
-              "xcp vdd 0 up upb dn dnb irep_cp trim1 trim0 hold vout cp",
+              *pump_references(),
+              "xcp vdd 0 up upb dn dnb irep_cp trim1 trim0 hold park vref vout cp",
               "vmeter vout vforce 0",
               f"vforce vforce 0 dc {vctrl:.4f} ac 1",
               "hsense sense 0 vmeter 1", ""]
@@ -568,7 +577,8 @@ def lock_deck(title, vdd, vctrl, cload, offsets):
               "* bias, detector, pump and filter on transistors",
               *bias_block(),
               "xpfd vdd 0 ref fb up upb dn dnb pfd",
-              "xcp  vdd 0 up upb dn dnb irep trim1 trim0 hold vcp cp",
+              *pump_references(),
+              "xcp  vdd 0 up upb dn dnb irep trim1 trim0 hold park vref vcp cp",
               "vmeter vcp vin 0",
               "xlf  vdd 0 vin vctrl loop_filter", "",
               "* varactor load of both cores",
@@ -967,7 +977,8 @@ def measure_bias(folder, vdd):
               *static("up", 0, vdd), *static("upb", 1, vdd), *static("dn", 0, vdd),
               *static("dnb", 1, vdd), *static("trim1", TRIM[0], vdd),
               *static("trim0", TRIM[1], vdd), *static("hold", 1, vdd),
-              "xcp vdd 0 up upb dn dnb irep_load trim1 trim0 hold vcp cp",
+              *pump_references(),
+              "xcp vdd 0 up upb dn dnb irep_load trim1 trim0 hold park vref vcp cp",
               "cvcp vcp 0 1p",
               "xbuf1 vdd 0 clock_p clock_n ibuf_load buf1_out outbuf",
               "xbuf2 vdd 0 clock_n clock_p ibuf_load buf2_out outbuf",

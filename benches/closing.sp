@@ -33,10 +33,14 @@ vtrim0 trim0 0 {vdd}
 vhold  hold  0 0
 ven    en    0 {vdd}
 
+* pump reference and park tap, ideal until the tune_bias leaf is in
+vvref  vref  0 0.450
+vpark  park  0 0.9
+
 * bias, detector, pump and filter on transistors
 xbias vdd 0 en en en ivco icml irep ibuf bias
 xpfd  vdd 0 ref fb up upb dn dnb pfd
-xcp   vdd 0 up upb dn dnb irep trim1 trim0 hold vcp cp
+xcp   vdd 0 up upb dn dnb irep trim1 trim0 hold park vref vcp cp
 xlf   vdd 0 vcp vctrl loop_filter
 
 

@@ -51,9 +51,9 @@ set nodes = ( $nodes xdut.xprescale.clockp xdut.xprescale.clockn xdut.xprescale.
 set nodes = ( $nodes xdut.xprescale.master_p xdut.xprescale.master_n xdut.xprescale.master_sense )
 set nodes = ( $nodes xdut.xprescale.master_hold xdut.xprescale.master_foot xdut.xprescale.slave_p )
 set nodes = ( $nodes xdut.xprescale.slave_n xdut.xprescale.slave_sense xdut.xprescale.slave_hold )
-set nodes = ( $nodes xdut.xprescale.slave_foot xdut.xprescale.shift_p xdut.xprescale.shift_n )
-set nodes = ( $nodes xdut.xprescale.follow_foot xdut.xprescale.header xdut.xprescale.mirror )
-set nodes = ( $nodes xdut.xprescale.convert xdut.xprescale.restore )
+set nodes = ( $nodes xdut.xprescale.slave_foot xdut.xprescale.couple xdut.xprescale.header )
+set nodes = ( $nodes xdut.xprescale.convert xdut.xprescale.restore xdut.xprescale.dummy )
+set nodes = ( $nodes xdut.xprescale.dummy_out )
 foreach stage xstage1 xstage2 xstage3 xstage4 xstage5
   foreach node sample_top a b eval state hold foot
     set nodes = ( $nodes xdut.{$stage}.{$node} )

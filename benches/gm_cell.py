@@ -15,16 +15,18 @@ OUTPUTS = {"outp": 1, "outn": -1}
 GATES   = {"cross":    ("cross_gate_p", "cross_gate_n"),
            "coupling": ("couple_gate_p", "couple_gate_n")}
 
-# gate nets of a cell without gate lag, which the ports drive directly
+# port that drives each gate net, and gates a device directly where the
+# device or the whole cell has no lag
 DRIVERS = {"cross_gate_p": "outp", "cross_gate_n": "outn",
            "couple_gate_p": "cplp", "couple_gate_n": "cpln"}
 PARTS   = ["device currents saved", "device currents read", "device currents summed"]
 
 # Drive of each output and coupling gate, volts peak a side, at each corner:
 # half the QVCO's differential peak swing at that corner, amp_diff_v of the
-# qvco bench on both extracted cells with the first-cut gain cell
-# (build/int/qvco_tt, qvco_ss, qvco_ff: 0.9886, 0.8908 and 1.0648 V).
-SWINGS  = {"tt": 0.4943, "ss": 0.4454, "ff": 0.5324}
+# qvco bench on both extracted cells with revision 5 of the gain cell
+# (build/runs/r5_qvco_tt, r5_qvco_ss, r5_qvco_ff: 1.1371, 0.9519 and
+# 1.2247 V).
+SWINGS  = {"tt": 0.5686, "ss": 0.4760, "ff": 0.6124}
 
 
 class BenchError(Exception):
@@ -50,7 +52,8 @@ def channels(netlist):
     """
     found, sides = [], set()
     block = subcircuit(netlist, "gm_cell")
-    gates = {name: tuple(net if re.search(rf"\s{net}\s", block) else DRIVERS[net] for net in nets)
+    gates = {name: tuple(net for net in nets if re.search(rf"\s{net}\s", block))
+                   + tuple(DRIVERS[net] for net in nets)
              for name, nets in GATES.items()}
     for line in block.splitlines()[1:-1]:
         words = line.split()

@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 
 .param vstart = 0.9
+.param holdon = 0
 
 * supplies, irep from a kit resistor in place of the bias mirror
 Vdd     vdd     0  {vdd}
@@ -13,7 +14,13 @@ Xrep    vbias   irep  0  sky130_fd_pr__res_high_po W=0.69 L=43
 * trim code 01 is nominal
 Vtrim0  trim0   0  {vdd}
 Vtrim1  trim1   0  0
-Vhold   hold    0  0
+Vhold   hold    0  {holdon * vdd}
+
+* The pump reference and the park tap come from the tune_bias leaf at the
+* analog top. Until that leaf is in, ideal sources stand in at its nominal
+* 0.450 V and at a park tap of 0.9 V.
+Vreference  vreference  0  0.450
+Vpark       park        0  0.9
 
 * reference and feedback through kit buffers
 Vref  refsource  0  PULSE(0 {vdd} 1n 50p 50p 3.2833n 6.6667n)
@@ -34,7 +41,7 @@ Xfbdrive   fbsource   0 0 vdrive vdrive  fb   sky130_fd_sc_hd__buf_2
 
 * detector, pump and filter
 Xpfd     vdd 0 ref fb up upb dn dnb                       pfd
-Xcp      vdd 0 up upb dn dnb irep trim1 trim0 hold vout   cp
+Xcp      vdd 0 up upb dn dnb irep trim1 trim0 hold park vreference vout   cp
 Vmeter   vout  vin  0
 Xfilter  vdd 0 vin vctrl                                  loop_filter
 
@@ -121,6 +128,13 @@ foreach start 0.9 0.5 1.3 0.81 0.6 1.1
     set offset11 = "$&offset"
   end
 
+  if $start = 0.5
+    set mismatch05 = "$&mismatch"
+  end
+  if $start = 1.3
+    set mismatch13 = "$&mismatch"
+  end
+
   if $start = 0.9
     let r1 = -0.1 / rtest
     set icp = "$&iup"
@@ -136,6 +150,18 @@ foreach start 0.9 0.5 1.3 0.81 0.6 1.1
   end
 end
 
+* where hold parks the output, from the operating point with hold high
+alterparam holdon = 1
+reset
+op
+let park = 1e30
+let park = v(vin)
+if park > 1e29
+  echo pump: the hold operating point gave no output voltage
+  set failed = 1
+end
+set parkvalue = "$&park"
+
 * designed Icp R1 from tools/loop_filter_design.py
 let icp_r1_design = 2.015
 
@@ -146,6 +172,9 @@ if $failed = 0
   let icp_r1_error_pct = 100 * (icp_r1_v / icp_r1_design - 1)
   let mismatch_pct     = $mismatch09
   let mismatch_worst_pct = $worst
+  let mismatch_low_pct   = $mismatch05
+  let mismatch_high_pct  = $mismatch13
+  let hold_park_v        = $parkvalue
   let i_ma             = -$supply * 1e3
   let vout_v           = $vmid09
   let static_offset_ps      = $offset081
@@ -159,6 +188,9 @@ if $failed = 0
   echo "icp_r1_error_pct = $&icp_r1_error_pct"
   echo "mismatch_pct = $&mismatch_pct"
   echo "mismatch_worst_pct = $&mismatch_worst_pct"
+  echo "mismatch_low_pct = $&mismatch_low_pct"
+  echo "mismatch_high_pct = $&mismatch_high_pct"
+  echo "hold_park_v = $&hold_park_v"
   echo "i_ma = $&i_ma"
   echo "vout_v = $&vout_v"
   echo "static_offset_ps = $&static_offset_ps"

@@ -57,25 +57,37 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - met on the schematic
    * - ff_hot_low
      - divider
+     - highest first-TSPC rate with exact /32 and /64 counts at -40 °C (divider bench, schematic)
+     - at least 2.68
+     - 3.2053 GHz
+     - met on the schematic
+   * - ff_hot_low
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts at -40 °C (divider bench, schematic)
+     - at least 2.54
+     - 3.2053 GHz
+     - met on the schematic
+   * - ff_hot_low
+     - divider
      - highest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
      - at most 1.95
-     - 1.8021 V
+     - 1.8101 V
      - met on the schematic
    * - ff_hot_low
      - divider
      - lowest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
      - at least 0
-     - -0.22464 V
+     - -0.22806 V
      - missed on the schematic
    * - ff_hot_low
      - order
-     - 1 where order_ok is low with the QVCO kicked into the reversed order and high after the restart in the wanted order (order bench, schematic)
+     - 1 where order_ok is low while an injected current holds the QVCO in the reversed order and high after the restart in the wanted order (order bench, extracted gain cell and bank)
      - at least 1
      - 1
      - met on the schematic
    * - ff_hot_low
      - order
-     - 1 where a restart through en_vco from a decayed tank reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, schematic)
+     - 1 where a restart through en_vco from rest, after the injection is cut, reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, extracted gain cell and bank)
      - at least 1
      - 1
      - met on the schematic
@@ -83,14 +95,20 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - outbuf
      - highest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
      - at most 1.95
-     - 1.8052 V
+     - 1.8058 V
      - met on the schematic
    * - ff_hot_low
      - outbuf
      - lowest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
      - at least 0
-     - -0.04542 V
+     - -0.034042 V
      - missed on the schematic
+   * - ff_hot_low
+     - outbuf
+     - 1 where clk_i and clk_q pass 10% and 90% of vdd into 20 fF in every input case, down to 0.2 V a side, at -40 °C (output buffer bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
    * - ff_hot_low
      - pump
      - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
@@ -153,25 +171,37 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - met on the schematic
    * - ff_passives_high
      - divider
+     - highest first-TSPC rate with exact /32 and /64 counts at -40 °C (divider bench, schematic)
+     - at least 2.68
+     - 3.2053 GHz
+     - met on the schematic
+   * - ff_passives_high
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts at -40 °C (divider bench, schematic)
+     - at least 2.54
+     - 3.2053 GHz
+     - met on the schematic
+   * - ff_passives_high
+     - divider
      - highest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
      - at most 1.95
-     - 2.0459 V
+     - 2.0338 V
      - missed on the schematic
    * - ff_passives_high
      - divider
      - lowest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
      - at least 0
-     - -0.24418 V
+     - -0.25494 V
      - missed on the schematic
    * - ff_passives_high
      - order
-     - 1 where order_ok is low with the QVCO kicked into the reversed order and high after the restart in the wanted order (order bench, schematic)
+     - 1 where order_ok is low while an injected current holds the QVCO in the reversed order and high after the restart in the wanted order (order bench, extracted gain cell and bank)
      - at least 1
      - 1
      - met on the schematic
    * - ff_passives_high
      - order
-     - 1 where a restart through en_vco from a decayed tank reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, schematic)
+     - 1 where a restart through en_vco from rest, after the injection is cut, reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, extracted gain cell and bank)
      - at least 1
      - 1
      - met on the schematic
@@ -179,14 +209,20 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - outbuf
      - highest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
      - at most 1.95
-     - 2.0029 V
+     - 2.0021 V
      - missed on the schematic
    * - ff_passives_high
      - outbuf
      - lowest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
      - at least 0
-     - -0.068933 V
+     - -0.042778 V
      - missed on the schematic
+   * - ff_passives_high
+     - outbuf
+     - 1 where clk_i and clk_q pass 10% and 90% of vdd into 20 fF in every input case, down to 0.2 V a side, at -40 °C (output buffer bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
    * - ff_passives_high
      - pump
      - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
@@ -233,41 +269,53 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - divider
      - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
      - at least 2.68
-     - 0 GHz
-     - missed on the schematic
+     - 3.2053 GHz
+     - met on the schematic
    * - ss_cold
      - divider
      - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
      - at least 2.54
-     - 0 GHz
-     - missed on the schematic
+     - 3.2053 GHz
+     - met on the schematic
    * - ss_cold
      - divider
      - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
      - at least 2.85
-     - 0 GHz
-     - missed on the schematic
+     - 3.2053 GHz
+     - met on the schematic
+   * - ss_cold
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts at -40 °C (divider bench, schematic)
+     - at least 2.68
+     - 3.2053 GHz
+     - met on the schematic
+   * - ss_cold
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts at -40 °C (divider bench, schematic)
+     - at least 2.54
+     - 3.2053 GHz
+     - met on the schematic
    * - ss_cold
      - divider
      - highest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
      - at most 1.95
-     - 1.7395 V
+     - 1.8686 V
      - met on the schematic
    * - ss_cold
      - divider
      - lowest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
      - at least 0
-     - -0.0054107 V
+     - -0.20958 V
      - missed on the schematic
    * - ss_cold
      - order
-     - 1 where order_ok is low with the QVCO kicked into the reversed order and high after the restart in the wanted order (order bench, schematic)
+     - 1 where order_ok is low while an injected current holds the QVCO in the reversed order and high after the restart in the wanted order (order bench, extracted gain cell and bank)
      - at least 1
      - 1
      - met on the schematic
    * - ss_cold
      - order
-     - 1 where a restart through en_vco from a decayed tank reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, schematic)
+     - 1 where a restart through en_vco from rest, after the injection is cut, reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, extracted gain cell and bank)
      - at least 1
      - 1
      - met on the schematic
@@ -275,14 +323,20 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - outbuf
      - highest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
      - at most 1.95
-     - V
-     - not measured
+     - 1.8706 V
+     - met on the schematic
    * - ss_cold
      - outbuf
      - lowest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
      - at least 0
-     - V
-     - not measured
+     - -0.092788 V
+     - missed on the schematic
+   * - ss_cold
+     - outbuf
+     - 1 where clk_i and clk_q pass 10% and 90% of vdd into 20 fF in every input case, down to 0.2 V a side, at -40 °C (output buffer bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
    * - ss_cold
      - pump
      - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
@@ -329,41 +383,53 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - divider
      - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
      - at least 2.68
-     - 0 GHz
-     - missed on the schematic
+     - 3.2053 GHz
+     - met on the schematic
    * - ss_passives_low
      - divider
      - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
      - at least 2.54
-     - 0 GHz
-     - missed on the schematic
+     - 3.2053 GHz
+     - met on the schematic
    * - ss_passives_low
      - divider
      - highest first-TSPC rate with exact /32 and /64 counts (divider bench, schematic)
      - at least 2.85
-     - 0 GHz
-     - missed on the schematic
+     - 3.2053 GHz
+     - met on the schematic
+   * - ss_passives_low
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts at -40 °C (divider bench, schematic)
+     - at least 2.68
+     - 2.8924 GHz
+     - met on the schematic
+   * - ss_passives_low
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts at -40 °C (divider bench, schematic)
+     - at least 2.54
+     - 2.8924 GHz
+     - met on the schematic
    * - ss_passives_low
      - divider
      - highest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
      - at most 1.95
-     - 1.73 V
+     - 1.847 V
      - met on the schematic
    * - ss_passives_low
      - divider
      - lowest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
      - at least 0
-     - -0.0044058 V
+     - -0.19548 V
      - missed on the schematic
    * - ss_passives_low
      - order
-     - 1 where order_ok is low with the QVCO kicked into the reversed order and high after the restart in the wanted order (order bench, schematic)
+     - 1 where order_ok is low while an injected current holds the QVCO in the reversed order and high after the restart in the wanted order (order bench, extracted gain cell and bank)
      - at least 1
      - 1
      - met on the schematic
    * - ss_passives_low
      - order
-     - 1 where a restart through en_vco from a decayed tank reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, schematic)
+     - 1 where a restart through en_vco from rest, after the injection is cut, reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, extracted gain cell and bank)
      - at least 1
      - 1
      - met on the schematic
@@ -371,14 +437,20 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - outbuf
      - highest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
      - at most 1.95
-     - 1.8353 V
+     - 1.8295 V
      - met on the schematic
    * - ss_passives_low
      - outbuf
      - lowest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
      - at least 0
-     - -0.060387 V
+     - -0.062511 V
      - missed on the schematic
+   * - ss_passives_low
+     - outbuf
+     - 1 where clk_i and clk_q pass 10% and 90% of vdd into 20 fF in every input case, down to 0.2 V a side, at -40 °C (output buffer bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
    * - ss_passives_low
      - pump
      - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
@@ -441,25 +513,37 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - met on the schematic
    * - tt_passives_high
      - divider
+     - highest first-TSPC rate with exact /32 and /64 counts at -40 °C (divider bench, schematic)
+     - at least 2.68
+     - 3.2053 GHz
+     - met on the schematic
+   * - tt_passives_high
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts at -40 °C (divider bench, schematic)
+     - at least 2.54
+     - 3.2053 GHz
+     - met on the schematic
+   * - tt_passives_high
+     - divider
      - highest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
      - at most 1.95
-     - 1.9498 V
+     - 1.9483 V
      - met on the schematic
    * - tt_passives_high
      - divider
      - lowest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
      - at least 0
-     - -0.21808 V
+     - -0.22514 V
      - missed on the schematic
    * - tt_passives_high
      - order
-     - 1 where order_ok is low with the QVCO kicked into the reversed order and high after the restart in the wanted order (order bench, schematic)
+     - 1 where order_ok is low while an injected current holds the QVCO in the reversed order and high after the restart in the wanted order (order bench, extracted gain cell and bank)
      - at least 1
      - 1
      - met on the schematic
    * - tt_passives_high
      - order
-     - 1 where a restart through en_vco from a decayed tank reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, schematic)
+     - 1 where a restart through en_vco from rest, after the injection is cut, reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, extracted gain cell and bank)
      - at least 1
      - 1
      - met on the schematic
@@ -467,14 +551,20 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - outbuf
      - highest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
      - at most 1.95
-     - 1.9187 V
+     - 1.9176 V
      - met on the schematic
    * - tt_passives_high
      - outbuf
      - lowest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
      - at least 0
-     - -0.06533 V
+     - -0.050966 V
      - missed on the schematic
+   * - tt_passives_high
+     - outbuf
+     - 1 where clk_i and clk_q pass 10% and 90% of vdd into 20 fF in every input case, down to 0.2 V a side, at -40 °C (output buffer bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
    * - tt_passives_high
      - pump
      - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
@@ -537,25 +627,37 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - met on the schematic
    * - tt_passives_low
      - divider
+     - highest first-TSPC rate with exact /32 and /64 counts at -40 °C (divider bench, schematic)
+     - at least 2.68
+     - 3.2053 GHz
+     - met on the schematic
+   * - tt_passives_low
+     - divider
+     - highest first-TSPC rate with exact /32 and /64 counts at -40 °C (divider bench, schematic)
+     - at least 2.54
+     - 3.2053 GHz
+     - met on the schematic
+   * - tt_passives_low
+     - divider
      - highest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
      - at most 1.95
-     - 1.9498 V
+     - 1.9483 V
      - met on the schematic
    * - tt_passives_low
      - divider
      - lowest voltage on any node of the divider's devices over three fb periods at 4.8 GHz after release (divider bench, schematic)
      - at least 0
-     - -0.21781 V
+     - -0.22105 V
      - missed on the schematic
    * - tt_passives_low
      - order
-     - 1 where order_ok is low with the QVCO kicked into the reversed order and high after the restart in the wanted order (order bench, schematic)
+     - 1 where order_ok is low while an injected current holds the QVCO in the reversed order and high after the restart in the wanted order (order bench, extracted gain cell and bank)
      - at least 1
      - 1
      - met on the schematic
    * - tt_passives_low
      - order
-     - 1 where a restart through en_vco from a decayed tank reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, schematic)
+     - 1 where a restart through en_vco from rest, after the injection is cut, reaches the wanted order, Q lagging I by 90 +- 20 degrees at the tanks (order bench, extracted gain cell and bank)
      - at least 1
      - 1
      - met on the schematic
@@ -563,14 +665,20 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - outbuf
      - highest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
      - at most 1.95
-     - 1.9233 V
+     - 1.9248 V
      - met on the schematic
    * - tt_passives_low
      - outbuf
      - lowest voltage on any node of both output buffers' devices over the last five cycles of every input case (output buffer bench, schematic)
      - at least 0
-     - -0.064974 V
+     - -0.060557 V
      - missed on the schematic
+   * - tt_passives_low
+     - outbuf
+     - 1 where clk_i and clk_q pass 10% and 90% of vdd into 20 fF in every input case, down to 0.2 V a side, at -40 °C (output buffer bench, schematic)
+     - at least 1
+     - 1
+     - met on the schematic
    * - tt_passives_low
      - pump
      - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)

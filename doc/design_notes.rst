@@ -218,6 +218,41 @@ reads -0.055 V at tt, -0.052 V at ss and -0.052 V at ff (outbuf bench,
 schematic). The first cut's six-inverter chain read 2.004 V at ff, and this
 design's driver of 16 and 6 um read 1.998 V.
 
+**Gate resistors on the driver (not kept).** A res_high_po of 2.85 by 7 um
+(0.94 kOhm at tt) into the driver's PMOS gate and one of 2.85 by 13 um
+(1.6 kOhm) into its NMOS gate slowed the driver's input edges, so that less
+of each edge passes through the gate-drain capacitance to the output. The
+NMOS side takes the larger resistor, because the PMOS resistor alone
+shortens the high time. At ff an ideal 1 kOhm on the PMOS gate alone moved
+the duty cycle from 45.2 to 53.4% down to 34.0 to 42.7% (scratch copy of the
+outbuf bench). The
+highest node at ff fell from 2.010 to 1.960 V and the lowest from -0.052 to
+-0.037 V, and every level held, down to ss at -40 °C. On the pair bench's
+fixed 30 samples at tt the skew sigma went from 0.33 to 0.28 ps on rising
+edges but from 0.31 to 0.34 ps on falling edges (against
+build/runs/pair_final2_tt30), at 6.07 to 6.11 mA for both
+buffers. Resistors of 2.85 by 9 and by 15 um read 1.952 V at ff, and at ss
+the bench lost an edge in one of its cases and the cold levels failed. The
+resistor that brings ff under 1.95 V thus stops the chain at ss, because
+the resistors are high and the devices slow at that corner. The falling
+skew rose, and the row is still missed at ff, so the change is not in the
+product.
+
+The table below gives the outbuf bench for this attempt (schematic). The
+runs are build/runs/outbuf_rgate_tt, _ss and _ff for the resistors of 7 and
+13 um, and build/runs/outbuf_rgate2_ss and _ff for those of 9 and 15 um.
+The pair run is build/runs/pair_rgate_tt30.
+
+================  =========  =========  ===========  =========  ========  ===========  ===========
+Case              Low, V     High, V    Duty, %      Delay, ps  One, mA   Node high V  Node low V
+================  =========  =========  ===========  =========  ========  ===========  ===========
+tt, 7 and 13 um   -0.035     1.836      40.6-51.0    143        3.04      1.864        -0.038
+ss, 7 and 13 um   -0.023     1.714      42.5-51.8    169        2.46      1.765        -0.034
+ff, 7 and 13 um   -0.035     1.953      42.6-51.1    112        3.81      1.960        -0.037
+ss, 9 and 15 um   no edge                                                                         
+ff, 9 and 15 um   -0.034     1.943      41.4-50.1    116        3.80      1.952        -0.035
+================  =========  =========  ===========  =========  ========  ===========  ===========
+
 **Dip below vss in any driven node (open).** A kit inverter of a 2 um PMOS and
 a 1 um NMOS into 5 fF at ff dips to -98 mV with 20 ps input edges, -20 mV
 with 100 ps, -3.4 mV with 500 ps and -0.7 mV with 2 ns (scratch deck,
@@ -270,6 +305,106 @@ apart and gave -17 to -23 ps of offset. The kit gates stay.
 **Offset at ff above its target (open).** The DN steering gates cross near mid
 rail, where neither NMOS switch conducts, so the DN switch source dips from
 0.67 V to about 0.3 V at each edge. The offset is 17 to 19 ps at ff.
+
+**Reference that followed vdd.** The replica loop held vdd/4 from a divider of
+four high-poly units across four filter units, so Icp·R1 followed vdd and
+fell 9.8% at ff, 105 °C and 1.71 V (section 1.9). The divider is gone. The
+amplifier now takes the port vref, 0.450 V from the tune_bias leaf, which
+follows neither vdd nor temperature, still across four units of the filter's
+R1, so Icp·R1 follows neither the resistor corner nor mobility. Hold parked
+vout at the divider's vdd/2 through a transmission gate. The same gate now
+parks it at the port park, the tune_bias tap at the centre of the used
+range. The pump's ports are vdd vss up upb dn dnb irep trim1 trim0 hold park
+vref vout, its current at tt fell from 0.331 to 0.310 mA with the divider,
+and Icp at tt and the trim are unchanged. Until the tune_bias leaf is in,
+the pump, closing and blocks decks drive vref from an ideal 0.450 V and park
+from an ideal 0.9 V. The pump bench reads where hold parks vout from an
+operating point with hold high (pump.hold_park_v), and the mismatch at 0.5
+and 1.3 V as well as at 0.9 V.
+
+The table below gives the error of Icp·R1 and the UP less DN mismatch at
+vout = 0.9, 0.5 and 1.3 V before and after the change (detector and pump
+bench, schematic). The runs are build/runs/pump_before_CASE and
+build/runs/pump_vref_CASE, where CASE is tt, ss, ff, tt_hotlow and ff_hotlow,
+the last two at 105 °C and 1.71 V.
+
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Case                Icp·R1 %     Icp·R1 %     0.9 V %      0.9 V %      0.5 V %      0.5 V %      1.3 V %      1.3 V %
+                    before       after        before       after        before       after        before       after
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+tt                  -0.62        -0.62        1.20         1.20         2.68         2.68         5.96         5.96
+ss                  -6.07        -1.41        -0.39        -0.46        1.51         1.74         -0.03        -1.85
+ff                  +4.70        -0.21        5.10         5.08         6.18         5.99         1.07         1.65
+tt, 105 °C, 1.71 V  -8.40        -3.84        0.29         0.24         3.00         3.29         -1.28        -3.66
+ff, 105 °C, 1.71 V  -9.77        -5.33        0.78         0.68         4.12         4.65         -5.99        -8.87
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+Hold parks vout at 0.9 V, the park source, in every case after the
+change. Every row of the pump bench is met in every case, so the rows
+pump_icp_r1_hot_low and pump_mismatch_hot_low now run the pump at 105 °C and
+1.71 V at tt and ff, and pump_mismatch_low and pump_mismatch_high hold the
+mismatch at 0.5 and 1.3 V within ±10% at the CI corners. The closing bench
+at tt reads a settled phase error of 11.8 ps and the right correction sign
+(build/runs/closing_vref_tt), as it did before the change, since vdd/4 is
+0.450 V at tt.
+
+**Icp·R1 falls as the chip warms (open).** With vref fixed, Icp·R1 still
+moves from +1.45% at -40 °C to -0.62% at 25 °C and -3.47% at 105 °C at tt and
+1.8 V (build/runs/pump_vref_tt_cold, pump_vref_tt and pump_vref_tt_hot). The
+DC terms do not cause it. In an operating point with DN held on, the DN
+current times R1 rises only 0.3% from 25 to 105 °C, and the replica amplifier
+holds vsense 5.2 mV below vref at 25 °C and 7.1 mV below at 105 °C, 0.4% of
+the change. The charge per pulse does. The bench's Icp, the charge of 200 ps
+more pulse width, is 0.935, 0.910 and 0.880 of the DC source current at -40,
+25 and 105 °C. During a pulse vout ramps at about 0.5 V/ns into C2, and the
+source node follows it through its switch, which works in triode at these
+gate levels. The charge that the source node's capacitance takes on the
+ramp goes to the dummy when the pulse ends. With 20 pF on vin, so that vout
+stays still, the same runs read 1.006 to 1.001 of the DC current from -40
+to 105 °C, so the loss is that of the ramp (scratch copies of the pump deck,
+cycles 1 to 4, tt, schematic).
+
+The options tried on those scratch copies are listed in the table below as
+the ratio of the UP pulse current to the DC source current at 25 and 105 °C,
+against 0.910 and 0.878 for the design.
+
+==================================================  =========  =========  ==================================
+Option                                              25 °C      105 °C     Result
+==================================================  =========  =========  ==================================
+25 fF more on each source node                      0.883      0.842      loss grows with the capacitance
+30 fF more on vout                                  0.901      0.870      the vout share does not follow
+                                                                          temperature
+dummy capacitor tripled                             0.912      0.880      no change
+switches of twice the width                         0.903      0.865      no change
+high-threshold PMOS switches                        0.933      0.903      same slope
+UP source of 54 um at L = 0.5 um                    0.927      0.901      slope 2.6%, trim moves
+both sources at L = 0.5 um                          0.933      0.909      DC current now falls 4% with
+                                                                          temperature
+driver rails ideal, 0.25 V inside each supply       0.955      0.938      slope halved at 0.9 V, but the
+                                                                          static offset reaches 46 to
+                                                                          53 ps at ss and the 1.3 V
+                                                                          mismatch -14.6% at ff, 105 °C
+                                                                          and 1.71 V
+driver rails from LVT diodes                        0.998      0.966      DN fails at -40 °C, rails move
+                                                                          0.1 V over temperature
+cascodes, ideal biases at vdd - 1.25 V and 1.3 V    0.956      0.941      whole bench +1.7% at tt but
+                                                                          -4.4% at ff, 105 °C and 1.71 V,
+                                                                          and -13.8% mismatch at 1.3 V
+                                                                          there
+==================================================  =========  =========  ==================================
+
+Only the changes that keep the source nodes from following vout cut the
+slope. Drivers whose low rail (UP side) and high rail (DN side) sit 0.25 V
+inside the supplies halve it at 0.9 V, but on the whole pump bench the span
+from tt to ff at 105 °C and 1.71 V stays near 4.8%, and the switches' later
+edges move the static offset and the mismatch at 1.3 V out of their rows.
+Such drivers would also need rails that sink the gates' switching charge,
+about 8 uA on average, and hold their level over temperature and vdd, which
+diodes do not. With cascodes between the sources and the switches on ideal
+biases, Icp·R1 moved only from +1.7% at tt to -1.0% at 105 °C and 1.71 V, but
+at ff there it read -4.4%, and the UP cascode left too little headroom at
+vout = 1.3 V. The slope therefore stays, and every case above meets ±8%, with
+2.7% to spare at ff, 105 °C and 1.71 V.
 
 1.4 Quadrature VCO
 ------------------
@@ -656,7 +791,8 @@ devices are biased near class B and the loads are 2.0 kOhm.
 
 **CMOS converter short of the rails.** A PMOS-input stage reached only 0.9 V,
 and an NMOS pair with a tail stuck between 0.64 and 1.08 V at ss. Wide LVT
-followers now drive a comparator with no tail and a PMOS mirror.
+followers then drove a comparator with no tail and a PMOS mirror, which
+stopped at ss and -40 °C and was replaced, as the notes below describe.
 
 **Output half high in reset.** A sneak path through the converter held out at
 0.3 to 0.46 V with en low. A PMOS switch cuts the converter at its supply.
@@ -666,7 +802,7 @@ outputs to 1.96 V at ff, above the vdd of their 2.0 kOhm loads. A bleeder of
 about 17 uA, mirrored from ibias, on each output now holds them to 1.89 V at
 ff (scratch deck at 4.8 GHz, schematic).
 
-**TSPC dynamic nodes past the rails (open).** The TSPC nodes that float for
+**TSPC dynamic nodes past the rails.** The TSPC nodes that float for
 half a clock took each edge's coupling and held it, up to 2.11 V and down to
 -0.25 V at ff. The clock PMOS of the sample stage now sits at vdd, narrowed to
 0.84 um, with the state PMOS widened to 2 um next to a, and the state
@@ -681,8 +817,7 @@ before to 2.70 GHz, and these changes took it on to 2.59 GHz against the
 2.54 GHz row (divider bench, schematic). A 2 fF gate on sample_top held it to 1.91 V
 at tt, but the divider then counted wrong at every rate of the sweep at ss,
 most likely because that charge is shared into a when the state PMOS turns
-on with the clock high, so it was not kept. A static divider cell, or keepers
-on every floating node, is the fix still to try.
+on with the clock high, so it was not kept.
 
 **Narrower state PMOS in the sample stage (rejected).** A floating node takes
 the ratio of its coupling capacitance to its own whatever the edge rate, so
@@ -746,6 +881,102 @@ its own and takes their gate voltage, so the split stays even.
 **Detector drawn before the divider's bleeders.** The detector was drawn from
 the divider's latch before that latch gained its 17 uA output bleeders. Its
 clock coupling is the divider's, so it now carries the same bleeders.
+
+**Converter stopped at ss and -40 °C.** The followers, the comparator and its
+PMOS mirror stacked three thresholds on 1.71 V. At ss and -40 °C the LVT
+followers dropped 0.86 V, so shift_p rose no higher than 0.85 V, the mirror
+node moved only between 0.57 and 0.85 V, convert stayed between 0.34 and
+1.02 V, and div2 never rose (scratch run of the prescaler and two TSPC stages
+at a fixed 4.8 GHz, schematic). The converter is now AC-coupled. A 50 fF MIM
+takes slave_n into an inverter of 2 and 1 um whose 73 kOhm feedback resistor
+holds its input at its own trip point, so its level follows its own devices
+at every corner and no thresholds stack. An inverter of 3 and 1.5 um with the
+same ratio restores the rails, and the 4 and 2 um driver stays. The header
+PMOS and a pull-down on convert still hold out low in reset. A replica of the
+coupling cap, inverter and resistor on slave_p, with its output open, loads
+both slave outputs alike. The same scratch run counted exactly at 6.4 GHz at
+ss and -40 °C with the bench's 0.3 V input, and at 5.7 GHz with 0.2 V,
+against the 5.08 GHz needed there.
+
+**Restore gated by en (rejected).** A NAND of convert and en in place of the
+restore inverter, with its two series NMOS, tripped away from the
+self-biased inverter, so at ss and -40 °C restore rose only to 0.75 to
+1.04 V at 6.0 GHz and div2 stopped (scratch run, schematic). The restore
+inverter on the converter's header, or no header at all, stopped the chain at
+5.7 GHz with a 0.2 V input, where the kept design counts (same run). Larger
+converter and restore inverters, of 3 and 1.5 um and 4 and 2 um, stopped at
+6.4 GHz with 0.2 V as the kept sizes do, so the smaller were kept. The gate
+stays on the first inverter's header and pull-down.
+
+**Latches balanced at ss with low resistors.** At ss and 105 °C with res and
+cap low the cross pairs barely held a gain of one on the 2.0 kOhm loads at
+their low corner. With the old converter the latches swung ±0.11 V at
+4.8 GHz and div2 gave 40 of 75 edges, and with the lighter AC-coupled load
+they stayed at the balanced point, ±4 mV (scratch run, schematic). Loads of
+2.5 kOhm divided with the bench's 0.3 V input but not with 0.2 V. Cross
+pairs of 3 um in place of 2 um divided from 4.4 to 6.4 GHz with 0.3 V, and at
+4.8 GHz with 0.15 V, where the slave swung ±0.22 V, so they were kept.
+order_det keeps its 2 um cross pairs, since its crossing run at ss with the
+passives low meets both rows (order bench, ss_passives_low crossing).
+
+**Tank load and current of the mended prescaler.** The load on each tank node
+is the fundamental of the input current at 4.8 GHz over the input voltage,
+with the bench's 0.3 V drive through 100 Ohm and the first TSPC as load
+(scratch run, schematic). The table below gives it for each input before and
+after the change, with the 5 fF wire estimate included.
+
+======  ==========  ==========  ==========  ==========
+corner  inp before  inn before  inp after   inn after
+        fF          fF          fF          fF
+======  ==========  ==========  ==========  ==========
+tt      21.83       21.85       21.44       21.51
+ss      21.77       21.79       21.46       21.52
+ff      21.78       21.79       21.36       21.41
+======  ==========  ==========  ==========  ==========
+
+Each tank node loses 0.3 to 0.4 fF, and the Q-side dummy is the same cell, so
+I and Q stay loaded alike. The prescaler alone draws 0.946 mA at tt against
+1.050 mA before (same scratch run), inside the 1.5 mA that table 4 leaves
+each cml_div2, and the whole chain on the divider bench draws 1.163 mA at tt
+against 1.267 mA (divider bench, tt, schematic).
+
+**Clock PMOS of the sample stage narrowed.** With the new converter the
+highest node at tt moved from the second stage's sample_top at 1.9498 V to
+the first stage's at 1.9537 V, past the 1.95 V row (divider bench, tt,
+schematic). The clock PMOS of the sample stage couples the rising clock into
+sample_top while it floats, so it was narrowed from 0.84 um. At 0.42 um the highest node read 1.945 V at tt and 2.022 V at
+ff, but the rate at ss and -40 °C fell from 3.21 to 2.90 GHz (scratch copies
+of the divider bench deck, schematic). At 0.6 um it reads 1.948 V at tt,
+1.847 V at ss and 2.032 V at ff, and every rate stays at the sweep's top,
+3.2053 GHz, at tt, ss, ff, ss with the passives low and ss at -40 °C (same
+copies), so 0.6 um was kept.
+
+**Node range at ff (open).** At ff every stage's sample_top reaches 2.01 to
+2.03 V, from the rising clock in the first stage and from the state PMOS
+turning off in the others. The first stage's b reaches 2.01 V, the unloaded
+qb outputs 2.00 V, the later stages' b and state, div2 and restore 1.96 to
+1.98 V, and a up to 1.955 V (scratch run at 4.8 GHz, schematic). Every driven
+node also dips 30 to 50 mV below vss, and the floating eval and hold nodes
+dip to -0.25 V as the clock falls. No keeper was drawn, because a path from
+vdd to sample_top while the clock is high charges a through the state PMOS
+when state falls, which is how the 2 fF gate failed. A cell whose nodes are
+all driven, with edges slow against the rail margin of 60 mV at ff, is what
+remains.
+
+The divider bench reads as follows on the kept design (divider bench,
+schematic, build/runs/final_tt, final_ss and final_ff, each with its -40 °C
+run). The rate is the top of the bench's sweep at every corner.
+
+==============  ========  ==========  =========  =========
+corner          rate      current     highest    lowest
+                GHz       mA          node V     node V
+==============  ========  ==========  =========  =========
+tt              3.2053    1.163       1.948      -0.223
+tt, -40 °C      3.2053    1.212       1.956      -0.227
+ss              3.2053    1.006       1.847      -0.201
+ss, -40 °C      3.2053    1.089       1.869      -0.210
+ff              3.2053    1.344       2.032      -0.254
+==============  ========  ==========  =========  =========
 
 1.6 Loop filter and loop
 ------------------------
@@ -1142,20 +1373,29 @@ Each block's shortest bench was run once at the crossings of
 ``doc/crossings.rst``). The failures below are open and stand in
 ``signoff/pending``.
 
-**Divider at ss and -40 °C (open).** The divider gives no fb edge over the
-bench's whole sweep. The CML latches divide with a differential swing of
-±0.8 V, but the converter behind them is too slow at -40 °C. In a sweep from 1 GHz the chain
-counts exactly up to 3.31 GHz at its input, and above that restore stays
-between 1.1 and 1.74 V, so div2 stays low (scratch copy of the bench deck,
-schematic). The cause is in the circuit.
+**Divider at ss and -40 °C.** The divider gave no fb edge over the bench's
+whole sweep. The CML latches divided with a differential swing of ±0.8 V,
+but the converter behind them was too slow at -40 °C. In a sweep from 1 GHz
+the chain counted exactly up to 3.31 GHz at its input, and above that restore
+stayed between 1.1 and 1.74 V, so div2 stayed low (scratch copy of the bench
+deck, schematic). With the AC-coupled converter of section 1.5 the crossing
+run reads 3.2053 GHz, the top of the sweep (divider bench, ss_cold crossing,
+schematic). The divider bench now runs at -40 °C at tt and ss in CI, as the
+rows divider_cold_tt and divider_cold_ss, and read 3.2053 GHz at both
+(divider bench, schematic).
 
-**Divider at ss with res and cap low (open).** The latches sit balanced for
-about 140 input cycles after release, then swing only ±0.11 V at 4.8 GHz.
-div2 then falls no lower than 0.63 V, and the first TSPC takes every other
-edge, so fb comes every 64 input cycles (scratch run at a fixed 4.8 GHz,
-schematic). The latch gain on the low load resistors at 105 °C is short,
-and the cause is in the circuit. The bench reads no rate there, and its
-sweep's last good edge comes near 4.17 GHz.
+**Divider at ss with res and cap low.** The latches sat balanced for about 140
+input cycles after release, then swung only ±0.11 V at 4.8 GHz. div2 then
+fell no lower than 0.63 V, and the first TSPC took every other edge, so fb
+came every 64 input cycles (scratch run at a fixed 4.8 GHz, schematic). The
+latch gain on the low load resistors at 105 °C was short. With cross pairs of
+3 um (section 1.5) the crossing run reads 3.2053 GHz (divider bench,
+ss_passives_low crossing, schematic).
+
+Every divider crossing run now reads 3.2053 GHz. The bench's cold rows also
+run at each crossing, at -40 °C in place of the crossing's own temperature.
+They read 3.2053 GHz everywhere except ss with the passives low at -40 °C,
+2.8924 GHz, which still meets both rows (doc/crossings.rst).
 
 **Divider at ff, 105 °C and 1.71 V.** The chain counted exactly over the
 whole sweep, and every confirmation failed on its first fb period after
@@ -1164,14 +1404,18 @@ edge, against 4 at tt, come from the same slower start and have no limit.
 The bench now reads 3.2053 GHz there, the top of its sweep (divider bench,
 ff_hot_low crossing, schematic).
 
-**Output buffer at ss and -40 °C (open).** A 0.2 V input does not toggle the
-chain, so the bench gives no figures there.
+**Output buffer at ss and -40 °C.** A 0.2 V input did not toggle the chain,
+so the bench gave no figures there. In the crossing runs of the current
+buffer it meets its level and node-high rows there, and only its node-low row
+misses, at -0.093 V (output buffer bench, ss_cold crossing, schematic).
 
 **Icp·R1 at ff, 105 °C and 1.71 V (open).** Icp·R1 is 9.8% below its design,
 past the ±8% of the pump row.
 
-The node-range rows of the divider and the buffers miss at the crossings as
-they do at the CI corners, and every other row of these benches held.
+The divider's node-high row misses only at ff with the passives high,
+2.0338 V, as at ff in CI, and the buffers' only there, 2.0021 V. The node-low
+rows of both miss at every crossing, as at the CI corners. Every other row of
+these benches held, apart from Icp·R1 above (make crossings, schematic).
 
 **Order bench at ss and -40 °C.** order_ok stayed low in both orders there,
 and the QVCO restarted through en_vco swung only 17 mV at the end of the
@@ -1186,14 +1430,19 @@ Three revisions of a gain cell with a gate lag were designed to raise the
 coupling to the ratio that quadrature needs (R12, R18). Revision 3 was
 drawn, retuned at each corner's own swing with a 90:1 tail, and run in
 every loop bench, where it stopped at ss and -40 °C and missed the drift
-margin (last paragraphs of this section). The product therefore keeps the
+margin (last paragraphs of this section). The product therefore kept the
 first-cut cell, drawn, and revision 3 as last drawn is kept in commit
 4075b0e. Revision 4 takes LVT pfets so that it starts at ss
 and -40 °C, but then holds no swing at ss within the current of table 4
-and misses the drift margin by -62.2 MHz at tt (paragraphs "Revision 4" at
-the end of this section). The figures below come from the gain cell's schematic unless a
-paragraph names its extraction, and the QVCO decks ran with the band bank
-as extracted unless a row says otherwise.
+and misses the drift margin by -62.2 MHz at tt (paragraphs "Revision 4").
+Revision 5 takes the pfet gates straight from the tank and lags the nfet
+gates alone. It meets current_phase at each corner's own swing, holds
+0.95 V at ss within the current of table 4 and starts at ss and -40 °C,
+but its larger tank load lowers the band, whose top then misses 4.90 GHz
+at tt and ss (paragraphs "Revision 5" at the end of this section). The
+figures below come from the gain cell's schematic unless a paragraph names
+its extraction, and the QVCO decks ran with the band bank as extracted
+unless a row says otherwise.
 
 **Current phase of the first cut is not zero.** The gm bench drives the
 cell's outputs at the first cut's tt swing (0.96 V differential peak) and
@@ -1660,6 +1909,200 @@ C1, C2  cap_mim_m3_1                across R1, R2                          5 by 
 C3, C4  cap_mim_m3_1                across R3, R4                          5 by 3.8 um
 ======  ==========================  =====================================  ====================
 
+**Revision 5, options.** Revision 5 takes the pfet gates straight from the
+tank (cross pfets from the opposite output, coupling pfets from cplp and
+cpln) and keeps the lag network on the nfet gates alone, so that the large
+LVT pfet gate no longer turns into lag loss. It was to meet current_phase
+within ±5 degrees at tt, ss and ff, hold at least 0.6 V differential peak
+at ss, 105 °C and 1.71 V, start at ss and -40 °C, draw at most 3.0 mA a
+core at tt and keep every node below 1.95 V at ff. The options were first
+tried on the extracted netlist of revision 4 with the pfet gates moved to
+the ports and the widths, resistor lengths and plate sides edited device
+by device, so their figures are estimates. The QVCO figures come from
+scratch copies of the drift bench's deck at code 14 and 0.9 V for 10 ns
+(mA a core over the last 2 ns, V differential peak over the last 1 ns),
+and the phases from scratch copies of the gain cell bench at 0.55, 0.35
+and 0.60 V a side at tt, ss and ff unless a row gives other drives. The
+scratch decks, scripts and logs are in build/scratch of this work.
+
+=============================================================  ========================  ==========  ==========
+Option (scratch name)                                          Phase tt / ss / ff, deg   tt          ss
+=============================================================  ========================  ==========  ==========
+revision 4's network, pfet gates direct (n1)                                             1.19 V
+R1 to R4 3 times as long, 3.6 and 2.3 um plates (C)            +0.16 / +0.42 / +0.20     0.88 V
+plain RC, R1 to R4 1.3 times as long (P)                       +0.10 / -5.80 / +6.26
+R 1.5 and 1.4 times, 3.0 and 1.9 um plates (M20)               +2.12 / -2.16 / +6.82
+R 1.8 times, 3.6 and 2.3 um plates (M27)                       +1.66 / -1.05 / +4.76     3.19, 1.03  2.24, 0.48
+W2/W1 0.3, R 1.3 times, 3.0 and 1.6 um plates (K30a)           -1.98 / -6.18 / +2.83
+W2/W1 0.3, R 1.6 times, 3.3 and 1.9 um plates (K30b)           -4.18 / -7.38 / -0.16
+W2/W1 0.3, R 0.57 and 1.45 um, 3.0 and 1.6 um plates (K30c)    +0.45 / -4.43 / +5.51     3.20, 1.11  2.32, 0.70
+K30c with 0.85 times the tail (K30d)                                                     2.80, 1.01  2.15, 0.63
+W2/W1 0.3, R 0.66 and 1.45 um, 4.0 and 1.6 um plates (K30e)    +1.34 / -2.87 / +5.68
+K30e with R3, R4 3.0 um and 2.3 um plates (K30f)               -2.64 / -5.66 / +0.46
+K30f with R1, R2 0.55 um and 0.92 times the tail (K30g)        -0.92 / -4.63 / +2.17     2.97, 1.11  2.23, 0.72
+K30g with cross nfets 0.8 times as wide (K30h)                                                       2.03, 0.52
+K30g with cross nfets 1.2 times as wide (K30i)                                           3.00, 1.13  2.37, 0.82
+K30g with cross nfets 1.5 times as wide (K30j)                                                       2.50, 0.89
+nfets 36, 10.8 um, R 0.51, 2.5 um, plates 5.0, 2.5 um (K30m)   +1.13 / -1.34 / +3.62     2.95, 1.10  2.33, 0.79
+W2/W1 0.35, nfets 42, 14.7 um, pfets 14 um, as K30m (K35a)     +1.85 / -0.56 / +3.31     2.93, 1.06  2.41, 0.77
+K35a drawn with R1, R2 0.56 um (D1)                            +5.76 / +2.96 / +7.99                 2.49, 0.89
+drawn, R 0.75, 3.1 um, plates 4.2, 2.0 um (D2, revision 5)     -0.09 / -2.38 / +1.34     2.93, 1.08  2.41, 0.79
+=============================================================  ========================  ==========  ==========
+
+Each QVCO entry is mA a core and V differential peak. Lengths and plate
+sides are given for R1, R2 and C1, C2 first and R3, R4 and C3, C4 second,
+and "times" is against revision 4 (0.51 and 1.3 um of res_xhigh_po
+5.73 um wide, nfets 30 and 12 um, pfets 40 and 16 um, a 66:1 tail). K30m
+runs its tail at 0.9 times, and K35a, D1 and D2 at 0.88 times. In K30h to
+K30j only the cross nfets were widened, so their nfet W2/W1 was 0.25. The phases of K30c to K30g
+are at 0.33 or 0.32 V a side at ss, those of K30m at 0.555, 0.40 and
+0.62 V, those of K35a and D1 at 0.53, 0.39 and 0.60 V and those of D2 at
+0.542, 0.397 and 0.62 V.
+
+**The coupling share follows the swing, and the network has to follow it.**
+With the lag on the nfets only, the plain RC reads +0.10, -5.80 and
++6.26 degrees. Part of that spread is the resistor corner, which moves the
+lag by +3.2 and -4.3 degrees at ss and ff. The rest is the coupling
+pair's share of the current, which falls with the swing and the slow
+devices (0.35, 0.41 and 0.47 of the cross current at ss, tt and ff for
+option P), so the summed current leads less at ss and more at ff. A MIM
+across each resistor cuts the first part and, with a plate near the peak
+lag, turns the resistor corner against the second, since a longer R then
+lags less (option C). A lag network at its peak passes only about half of
+the gate swing, and option C held 0.88 V at tt. The options in between
+trade the two, and a coupling network past its peak (K30f) flattens the
+spread further at the cost of the coupling share, 0.28 at tt against 0.36
+for K30e.
+
+**Wider nfets hold the swing at ss.** With the pfet gates on the tank the
+lagged nfets are the weaker half of the cell. Cross nfets of 0.8, 1.0, 1.2
+and 1.5 times 30 um, each with R scaled by the inverse of the width and
+the plate area with it, so that lag and gate transfer stay, held 0.52,
+0.72, 0.82 and 0.89 V at ss (K30h, K30g, K30i, K30j), while the current
+there rose from 2.03 to 2.50 mA a core.
+A wider nfet needs less of its gate's swing for the same current, and the
+gain it adds outweighs the network's loss, which grows with its gate. So
+revision 5 widens the nfets by 1.4 times and raises W2/W1 back to 0.35
+(K35a), which held about the same swing at ss as W2/W1 = 0.3 with nfets
+1.2 times as wide (K30m), at a higher coupling share, 0.32 against 0.30 at
+tt.
+
+**Revision 5 as drawn.** The cell takes nfets of 42 and 14.7 um at
+0.15 um, LVT pfets of 40 and 14 um at 0.35 um (W2/W1 = 0.35), R1, R2 of
+0.75 um and R3, R4 of 3.1 um of res_xhigh_po 5.73 um wide with plates of
+4.2 and 2.0 um across them, and a 58:1 tail. On both extractions it reads
+as follows.
+
+==========================================  ========  ========  ========  ===========
+Figure (qvco and gm benches, extracted)     tt        ss        ff        ss, -40 °C
+==========================================  ========  ========  ========  ===========
+QVCO swing (amp_diff_v), V                  1.137     0.952     1.225     1.130
+swing at 5 ns (swing_5ns_v), V              1.082     0.775     1.200     1.028
+startup_ns                                  1.25      1.75      1.00      1.75
+supply, mA both cores                       5.82      4.89      6.23      5.04
+band, code 31 at 0.47 V to code 0 at        4.165 to  4.105 to  4.312 to  4.166 to
+1.33 V, GHz                                 4.883     4.855     4.916     4.862
+code for 4.8 GHz (code_48)                  1         0         3         0
+kvco_mhz_per_v                              165.1     154.0     151.7     143.6
+highest node in the bench (vmax_v), V       1.865     1.651     1.969     2.089
+current_phase_deg at its own swing          -0.41     -1.85     +1.49
+cross and coupling gate lag, deg            29.9,     29.7,     28.2,
+                                            28.8      25.3      30.3
+coupling_ratio                              0.341     0.311     0.385
+net_ms, mS                                  3.63      3.56      3.46
+==========================================  ========  ========  ========  ===========
+
+The QVCO runs are build/runs/r5_qvco_tt, r5_qvco_ss, r5_qvco_ff and
+r5_qvco_ss_cold, and the gain cell rows come from
+``signoff run signoff/gm_cell.toml``, whose bench now drives the cell at
+half of these swings (``benches/gm_cell.py``). DRC, LVS and PEX pass and
+current_phase passes at each corner, so its pending row is removed. The cell
+draws 2.91 mA a core at tt and starts at ss and -40 °C with 1.13 V. The
+swing at ss comes from code 0, where the bench lands 4.8 GHz, and the
+scratch deck at code 14 read 0.79 V there. The qvco bench does not read the
+overlap of adjacent bands, so scratch decks of the same netlists read code
+16 at 1.33 V against code 15 at 0.47 V, the carry of the top bit, and
+found overlaps of 129.1, 113.9 and 125.0 MHz at tt, ss and ff
+(build/scratch/ov15lo_*, ov16hi_*). The other carries and ss at -40 °C
+were not run. The failures met on the way:
+
+- Drawn with the sizes of K35a and R1, R2 of 0.56 um, the cell read +5.76,
+  +2.96 and +7.99 degrees (D1), its cross gates lagging only 23.5 degrees.
+  Its gate nets no longer carry the pfet gate tracks, so each holds about
+  94 fF against the 103 to 112 fF of the edited extraction (fits of the
+  network to the bench's lags), and with 5 um plates the network then sat
+  at its peak lag. Plates of 4.2 and
+  2.0 um with R1, R2 of 0.75 um and R3, R4 of 3.1 um give about 29 degrees
+  on both networks.
+- K30k, a step before K30m, needed R1, R2 of 0.46 um, below the 0.51 um
+  that Magic draws clean in res_xhigh_po (section 1.12). K30m keeps 0.51 um
+  and widens the plate from 4.4 to 5.0 um, which gives the same lag at tt.
+- The band fell by 4.7% at its bottom and 7.2% at its top against revision
+  4 (4.369 to 5.259 GHz at tt), not the 2% that the pfet gates alone were
+  expected to cost. Each tank now carries the cross pfet gate directly,
+  the other core's coupling pfet gate, 1.4 times the nfet drains and the
+  pfet gate columns (67.1 fF of extracted wiring on outp and 19.2 fF on cplp,
+  against 53.9 and 6.3 fF for revision 4). The top misses range_high
+  (4.90 GHz) at tt and ss, and the bench lands 4.8 GHz at code 0 or 1
+  there. The bank was not changed, and its fixed capacitance has to be cut
+  for this cell (R24).
+- At ff the bench's vmax_v read 1.969 V on the high varactor gates gph and
+  gnh, about 1.4 ns after its step of vctrl from 0.47 to 1.33 V in 10 ps
+  together with code 31 to 0, as for revision 3. A scratch run of the same
+  netlist at code 3 and 1.33 V read 1.832 V on gph in steady oscillation
+  (build/scratch/D2c3_ff), where the bench's tank nodes reach 1.71 V, so
+  the steady highest node at ff is below 1.95 V, but the bench's figure is
+  not. At ss and -40 °C the
+  same nodes reach 2.089 V in the bench, since the taps sit higher when
+  cold, and this was not run apart.
+
+**Drift of revision 5.** The drift bench at tt on the drawn revision 5 read
+drift_margin +5.78 MHz and a worst drift of 18.1 MHz over the four ends,
+15.0 MHz of it from temperature and 6.9 MHz from supply (cold ends 4825.7
+and 4822.6 MHz, hot ends 4840.7 and 4833.8 MHz at code 2 and 0.9 V), with
+a mean Kvco of 222 MHz/V and reaches of 64.6 MHz down and 68.4 MHz up
+(build/runs/r5_drift_tt). It missed bank_node_low (-0.027 V), a row that
+stands pending for the bank. The cell's own drift with the taps held flat was
+run as for revision 4, on scratch copies of the drift deck at tt, code 14,
+0.9 V and 1.8 V, with the frequency over six periods after 4.9 ns
+(build/scratch/R5drawn_*, R5flat_*). The results are listed below, in MHz.
+
+===============================================  =======  =======  =======  =====
+Deck                                             -40 °C   25 °C    105 °C   drift
+===============================================  =======  =======  =======  =====
+revision 5 as drawn                              4555.3            4568.6   +13.3
+revision 5, taps held at 1.34 and 0.78 V         4577.6   4549.1   4529.2   -48.4
+===============================================  =======  =======  =======  =====
+
+With its pfet gates on the tank, revision 5 falls 48.4 MHz on flat taps,
+near the first cut's 59.5 MHz and far from revision 4's 19.3 MHz, so the
+taps that were set for the first cut nearly cancel it, while taps that fall
+a quarter as fast, as revision 4 needs, would leave most of the 48.4 MHz.
+
+**Not run.** The loop, blocks, loopgain, order, qvco_mm and tank_quadrature
+benches, the drift bench at ss and ff, and the qvco bench with ff at
+105 °C and 1.71 V were not run on revision 5, nor was the cell simulated
+from its schematic. The quadrature under mismatch at W2/W1 = 0.35 and a
+coupling share of 0.34 at tt, against 0.45 for option C, was not measured.
+
+The devices of revision 5 as drawn are listed below. The cell measures
+48.3 by 55.8 um (2694 um2).
+
+======  ==========================  =====================================  ====================
+Device  Model                       Nets                                   Size
+======  ==========================  =====================================  ====================
+M1, M2  nfet_01v8_lvt               outp, outn / cross_gate_n, _p / tail    42 / 0.15 um, nf 8
+M3, M4  pfet_01v8_lvt               outp, outn / outn, outp / vdd           40 / 0.35 um, nf 16
+M5, M6  nfet_01v8_lvt               outp, outn / couple_gate_p, _n / tail   14.7 / 0.15 um, nf 4
+M7, M8  pfet_01v8_lvt               outp, outn / cplp, cpln / vdd           14 / 0.35 um, nf 8
+M9      nfet_01v8                   itail diode                            4 / 0.5 um
+M10     nfet_01v8                   tail                                   232 / 0.5 um, nf 40
+R1, R2  res_xhigh_po                outn, outp to cross_gate_n, _p         5.73 by 0.75 um
+R3, R4  res_xhigh_po                cplp, cpln to couple_gate_p, _n        5.73 by 3.1 um
+C1, C2  cap_mim_m3_1                across R1, R2                          4.2 by 4.2 um
+C3, C4  cap_mim_m3_1                across R3, R4                          2 by 2 um
+======  ==========================  =====================================  ====================
+
 1.11 Band bank
 --------------
 
@@ -1739,6 +2182,17 @@ device whose source reaches its net only through the substrate.
 fails. The bus vias stand 1.9 um outside the unit plates, and the fixed MIM
 sits 1.6 um above the ground and bit lines.
 
+**Fixed MIM for gain cell revision 5.** Revision 5 takes its pfet gates
+straight from the tanks, which with its wider nfets and gate columns
+lowered the band by 4.7 to 7.2%, and its top reached only 4.883, 4.855 and
+4.916 GHz at tt, ss and ff (qvco bench, both extractions, section 1.10).
+The fixed MIM went from 5.8 by 5.8 um (72 fF) to 4.6 by 4.6 um (about
+46 fF), and the band then spans 4.262 to 5.042 GHz at tt, 4.184 to
+5.034 GHz at ss and 4.405 to 5.058 GHz at ff, with 4.8 GHz at codes 7, 6
+and 10 (qvco bench, both extractions, build/runs/q46_tt, q46_ss, q46_ff,
+the varactor of section 1.4). ``signoff run signoff/cap_bank.toml`` passes
+on the new plate, at 4148 um2.
+
 1.12 Gain cell layout
 ---------------------
 
@@ -1811,6 +2265,20 @@ output, and takes the ports as gate nets where the cell has no lag network.
 ngspice gives a device's [id] from its higher end to its lower one whichever
 end the netlist names the drain, so a piece drawn with source and drain
 exchanged keeps the sign of its type (scratch run, extracted revision 3).
+
+**Pfet gates on the ports.** In revision 5 the p block's devices take the
+gate keys p_gate_n, p_gate_p, p_couple_p and p_couple_n, whose nets are
+outn, outp, cplp and cpln. Their gate tracks run to four metal2 columns
+0.8 and 1.6 um outside the lagged nfet columns, and a via2 joins each to
+the output trunk's metal3 strap (outp, outn) or to the coupling input's
+metal3, which now runs in from the column as in the cell without
+resistors. Each column spans only its own tracks and its joint, so the
+lagged columns stop at the n block and its resistors. The resistors and plates stand 1.6 um
+further out, and the cell measures 48.3 by 55.8 um (2694 um2, against
+2435 um2 for revision 4). DRC, LVS and PEX passed on the first draw. The
+columns and tracks add wiring to the tanks, 67.1 fF on outp and 19.2 fF on
+cplp against 53.9 and 6.3 fF for revision 4 (extracted, signoff extract),
+which is part of the fall of the band in section 1.10.
 
 1.13 Quadrature bench under mismatch
 ------------------------------------

@@ -5,27 +5,33 @@
 # ------------------------------------------------------------------ sizes ---
 # Each transistor is drawn as two pieces of half its fingers.  A resistor of
 # W 0 is left out with its capacitor, and its gate nets are then named after
-# the driving nets.
+# the driving nets.  Write odd sides as reals, since Tcl halves an integer
+# side by integer division and the plate then misses its landing pad.
 #                 W (total)  L      nf
 array set size {
-    cross_n       {30        0.15   8}
+    cross_n       {42        0.15   8}
     cross_p       {40        0.35   16}
-    couple_n      {3.8       0.15   2}
-    couple_p      {5         0.35   2}
+    couple_n      {14.7      0.15   4}
+    couple_p      {14        0.35   8}
     mirror        {4         0.5    1}
-    tail          {140       0.5    28}
-    res_cross     {0         0.51}
-    res_couple    {0         1.3}
-    cap_cross     {3.8       3.8}
-    cap_couple    {2.4       2.4}
+    tail          {232       0.5    40}
+    res_cross     {5.73      0.75}
+    res_couple    {5.73      3.1}
+    cap_cross     {4.2       4.2}
+    cap_couple    {2.0       2.0}
 }
 
 # ------------------------------------------------------------------- nets ---
+# The pfet gates take the outputs and the coupling inputs directly.
 array set net {
-    gate_n        outn
-    gate_p        outp
-    couple_p      cplp
-    couple_n      cpln
+    gate_n        cross_gate_n
+    gate_p        cross_gate_p
+    couple_p      couple_gate_p
+    couple_n      couple_gate_n
+    p_gate_n      outn
+    p_gate_p      outp
+    p_couple_p    cplp
+    p_couple_n    cpln
 }
 
 # ------------------------------------------------------------- wire sizes ---
@@ -297,7 +303,7 @@ proc block {kind y upper lower upper_tracks lower_tracks} {
             area m1 [tcl::mathfunc::min {*}$xl] $t0 [tcl::mathfunc::max {*}$xl] $t1
             cut via1 [expr {$cx - 0.13}] [expr {min($t0,$t1) + 0.03}] \
                      [expr {$cx + 0.13}] [expr {max($t0,$t1) - 0.03}]
-            lappend span(column) $t0 $t1
+            lappend span(column,$gnet) $t0 $t1
         }
         unset oy gy ends gends
     }
@@ -340,9 +346,22 @@ set nmos_half [row_half $nfet {couple_n cross_n cross_n couple_n}]
 set pmos_half [row_half $pfet {couple_p cross_p cross_p couple_p}]
 set column_in  [expr {max($nmos_half, $pmos_half) + 0.8}]
 set column_out [expr {$column_in + 0.8}]
+set resistors  [expr {[lindex $size(res_cross) 0] > 0}]
+
+# The pfet gate columns stand outside the lagged ones, or share them when
+# the cell has no resistors and the nets are the same.
+if {$resistors} {
+    set column_p_in  [expr {$column_out + 0.8}]
+    set column_p_out [expr {$column_out + 1.6}]
+} else {
+    set column_p_in  $column_in
+    set column_p_out $column_out
+}
 array set column [list \
-    $net(gate_n)   $column_in        $net(couple_n) $column_out \
-    $net(gate_p)   -$column_in       $net(couple_p) -$column_out]
+    $net(gate_n)   $column_in        $net(couple_n)   $column_out \
+    $net(gate_p)   -$column_in       $net(couple_p)   -$column_out \
+    $net(p_gate_n) $column_p_in      $net(p_couple_n) $column_p_out \
+    $net(p_gate_p) -$column_p_in     $net(p_couple_p) -$column_p_out]
 
 lassign $size(tail)   tail_w   tail_l   tail_nf
 lassign $size(mirror) mirror_w mirror_l mirror_nf
@@ -356,9 +375,10 @@ lassign $size(res_cross)  res_in_w  res_in_l
 lassign $size(res_couple) res_out_w res_out_l
 lassign $size(cap_cross)  cap_in_w  cap_in_l
 lassign $size(cap_couple) cap_out_w cap_out_l
-set resistors [expr {$res_in_w > 0}]
 set res_w     [expr {max($res_in_w, $res_out_w, 1.0)}]
-set res_x     [expr {$column_out + 0.6 + $res_w / 2 + 0.65}]
+# The resistors stand 1.2 um further out than the pairs need, so that 5 um
+# coupling plates keep 1.2 um from the output trunk's metal3 (capm.2b_a).
+set res_x     [expr {$column_p_out + 0.6 + $res_w / 2 + 1.85}]
 set vss_x     [expr {max($res_x + $res_w / 2 + 1.15, $tail_half + 0.6)}]
 set edge_x    [expr {$vss_x + 1.0}]
 
@@ -406,8 +426,8 @@ area m2 [lindex $tails 0] $bus_y0 [lindex $tails 6] $bus_y1
 # ------------------------------------------------------------ pair blocks ---
 set n_upper {{M5a couple_n outp couple_p} {M1a cross_n outp gate_n} {M2a cross_n outn gate_p} {M6a couple_n outn couple_n}}
 set n_lower {{M6b couple_n outn couple_n} {M2b cross_n outn gate_p} {M1b cross_n outp gate_n} {M5b couple_n outp couple_p}}
-set p_upper {{M7a couple_p outp couple_p} {M3a cross_p outp gate_n} {M4a cross_p outn gate_p} {M8a couple_p outn couple_n}}
-set p_lower {{M8b couple_p outn couple_n} {M4b cross_p outn gate_p} {M3b cross_p outp gate_n} {M7b couple_p outp couple_p}}
+set p_upper {{M7a couple_p outp p_couple_p} {M3a cross_p outp p_gate_n} {M4a cross_p outn p_gate_p} {M8a couple_p outn p_couple_n}}
+set p_lower {{M8b couple_p outn p_couple_n} {M4b cross_p outn p_gate_p} {M3b cross_p outp p_gate_n} {M7b couple_p outp p_couple_p}}
 
 set nmos_y [expr {$bus_y1 + 0.6 + [reach $nfet {cross_n couple_n} 2 3]}]
 set pmos_y [expr {$nmos_y + [reach $nfet {cross_n couple_n} 1 3] + 1.0 + [reach $pfet {cross_p couple_p} 2 3]}]
@@ -418,8 +438,8 @@ lassign [block n $nmos_y $n_upper $n_lower \
     [list {{outp} {outn}} [list [list $net(gate_p) $net(gate_n)] [list $net(couple_p)] [list $net(couple_n)]]]] \
     nx0 nx1 nring
 lassign [block p $pmos_y $p_upper $p_lower \
-    [list {{outp outn}} [list [list $net(couple_p) $net(couple_n)] [list $net(gate_n)] [list $net(gate_p)]]] \
-    [list {{outn} {outp}} [list [list $net(gate_p) $net(gate_n)] [list $net(couple_n)] [list $net(couple_p)]]]] \
+    [list {{outp outn}} [list [list $net(p_couple_p) $net(p_couple_n)] [list $net(p_gate_n)] [list $net(p_gate_p)]]] \
+    [list {{outn} {outp}} [list [list $net(p_gate_p) $net(p_gate_n)] [list $net(p_couple_n)] [list $net(p_couple_p)]]]] \
     px0 px1 pring
 
 # tail bus between the n rows and its drop
@@ -473,18 +493,21 @@ foreach s {-1 1} {
     area m3 $tx [expr {$y_in - 0.045}] $rx [expr {$y_in + 0.745}]
     cut via3 [expr {$tx - $trunk_width / 2 + 0.03}] $y_in [expr {$tx + $trunk_width / 2 - 0.03}] [expr {$y_in + 0.7}]
     area m3 $rx [expr {$y_out - 0.045}] [expr {$s * $edge_x}] [expr {$y_out + 0.745}]
-    if {!$resistors} {
-        area m3 [expr {$s * $column_out}] [expr {$y_out - 0.045}] $rx [expr {$y_out + 0.745}]
-        foreach cx [list $column_in $column_out] y [list $y_in $y_out] {
-            cut via2 [expr {$s * $cx - 0.14}] [expr {$y + 0.025}] [expr {$s * $cx + 0.14}] [expr {$y + 0.675}]
-        }
-        continue
+
+    # pfet gate columns onto the trunk's strap and the coupling input
+    area m3 [expr {$s * $column_p_out}] [expr {$y_out - 0.045}] $rx [expr {$y_out + 0.745}]
+    set direct [expr {$s < 0 ? [list $net(p_gate_p) $net(p_couple_p)] : [list $net(p_gate_n) $net(p_couple_n)]}]
+    foreach cx [list $column_p_in $column_p_out] y [list $y_in $y_out] gnet $direct {
+        cut via2 [expr {$s * $cx - 0.14}] [expr {$y + 0.025}] [expr {$s * $cx + 0.14}] [expr {$y + 0.675}]
+        lappend span(column,$gnet) $y [expr {$y + 0.7}]
     }
+    if {!$resistors} { continue }
 
     foreach name [expr {$s < 0 ? {R2 R3} : {R1 R4}}] cap [expr {$s < 0 ? {C2 C3} : {C1 C4}}] \
             w [list $res_in_w $res_out_w] l [list $res_in_l $res_out_l] \
             cw [list $cap_in_w $cap_out_w] cl [list $cap_in_l $cap_out_l] \
-            ry [list $res_in_y $res_out_y] y [list $y_in $y_out] col [list $column_in $column_out] {
+            ry [list $res_in_y $res_out_y] y [list $y_in $y_out] col [list $column_in $column_out] \
+            gnet [expr {$s < 0 ? [list $net(gate_p) $net(couple_p)] : [list $net(gate_n) $net(couple_n)]}] {
         device $name [xhigh $w] $rx $ry 0 w $w l $l
 
         # ring tie onto the ground line
@@ -506,7 +529,7 @@ foreach s {-1 1} {
         cut via1 [expr {$s * $col - 0.13}] [expr {$yg + 0.03}] [expr {$s * $col + 0.13}] [expr {$yg + 0.29}]
         area m4 [expr {$s * ($col - 0.3)}] [expr {$cy - 0.4}] [expr {$rx - $s * ($cw / 2 + 0.3)}] [expr {$cy + 0.4}]
         stack [expr {$s * $col - 0.2}] [expr {$cy - 0.35}] [expr {$s * $col + 0.2}] [expr {$cy + 0.35}] m2 m4
-        lappend span(column) [expr {$yg - 0.1}] [expr {$yg + 0.4}] [expr {$cy - 0.45}] [expr {$cy + 0.45}]
+        lappend span(column,$gnet) [expr {$yg - 0.1}] [expr {$yg + 0.4}] [expr {$cy - 0.45}] [expr {$cy + 0.45}]
     }
 }
 
@@ -516,9 +539,10 @@ foreach s {-1 1} {
     set tx [expr {$s * $trunk_x}]
     area m4 [expr {$tx - $trunk_width / 2}] $ty0 [expr {$tx + $trunk_width / 2}] $top_y
 }
-set cy0 [tcl::mathfunc::min {*}$span(column)]
-set cy1 [tcl::mathfunc::max {*}$span(column)]
-foreach cx [list $column_in $column_out -$column_in -$column_out] {
+foreach gnet [array names column] {
+    set cx $column($gnet)
+    set cy0 [tcl::mathfunc::min {*}$span(column,$gnet)]
+    set cy1 [tcl::mathfunc::max {*}$span(column,$gnet)]
     area m2 [expr {$cx - 0.16}] $cy0 [expr {$cx + 0.16}] $cy1
 }
 

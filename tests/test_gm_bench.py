@@ -55,6 +55,18 @@ def test_cell_without_gate_lag_takes_its_ports_as_gates():
                      "xm7": ("coupling", 1), "xm8": ("coupling", -1)}
 
 
+def test_pfets_gated_by_the_ports_join_their_pairs():
+    # lag on the nfet gates only, the pfets taking outp, outn, cplp and cpln
+    netlist = open(os.path.join(ROOT, "tests", "cases", "gm_direct_pfets.spice")).read()
+    found = gm_cell.channels(netlist)
+    assert {name: (group, sign) for name, _, group, sign in found} == {
+        "x0": ("cross", 1), "x1": ("cross", -1), "x2": ("cross", 1), "x3": ("cross", -1),
+        "x4": ("coupling", -1), "x5": ("coupling", 1), "x6": ("coupling", 1), "x7": ("coupling", -1)}
+    summed = gm_cell.probes(found)["device currents summed"]
+    assert summed[0].split("=", 1)[1].strip() == "(drain_0 - drain_1 + drain_2 - drain_3)/2"
+    assert summed[1].split("=", 1)[1].strip() == "(- drain_4 + drain_5 + drain_6 - drain_7)/2"
+
+
 def test_probes_name_each_piece_and_sum_it_with_its_sign():
     parts = gm_cell.probes(gm_cell.channels(DRAWN))
     assert "save @m.xgm.x2.msky130_fd_pr__pfet_01v8[id]" in parts["device currents saved"]

@@ -59,6 +59,8 @@ def test_known_pump(tmp_path):
     assert figures["static_offset_high_ps"] == pytest.approx(offset_ps(MISMATCH[1.1]), abs=0.05)
     assert figures["deadzone_up_pct"] == pytest.approx(100, abs=0.2)
     assert figures["deadzone_dn_pct"] == pytest.approx(100 * idn / IUP, abs=0.2)
+    assert figures["mismatch_low_pct"] == pytest.approx(-12, abs=0.05)
+    assert figures["mismatch_high_pct"] == pytest.approx(6, abs=0.05)
 
 
 def test_offsets_are_told_apart():
@@ -79,7 +81,17 @@ def test_worst_mismatch_in_both_orders(tmp_path, low, high, worst):
                (".param mhigh  = 6", f".param mhigh  = {high}")]
     figures, log = run(tmp_path, replace)
     assert figures["mismatch_worst_pct"] == pytest.approx(worst, abs=0.05), log
+    assert figures["mismatch_low_pct"] == pytest.approx(low, abs=0.05)
+    assert figures["mismatch_high_pct"] == pytest.approx(high, abs=0.05)
     assert figures["mismatch_pct"] == pytest.approx(MISMATCH[0.9], abs=0.02)
+
+
+# ------------------------------------------------------------ hold park ---
+
+@pytest.mark.parametrize("park", [0.72, 1.08])
+def test_hold_park(tmp_path, park):
+    figures, log = run(tmp_path, [(".param vpark  = 0.72", f".param vpark  = {park}")])
+    assert figures["hold_park_v"] == pytest.approx(park * 35 / 36, abs=1e-4), log
 
 
 # -------------------------------------------------------- missing signals ---
@@ -91,4 +103,5 @@ def test_worst_mismatch_in_both_orders(tmp_path, low, high, worst):
 def test_missing_signal_withholds_figures(tmp_path, old, new):
     figures, log = run(tmp_path, [(old, new)])
     assert "figures withheld" in log
-    assert not {"icp_ua", "icp_r1_error_pct", "static_offset_ps", "mismatch_worst_pct"} & set(figures)
+    assert not {"icp_ua", "icp_r1_error_pct", "static_offset_ps", "mismatch_worst_pct",
+                "hold_park_v"} & set(figures)

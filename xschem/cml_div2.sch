@@ -11,23 +11,23 @@ B 4 -60 -540 980 120 {dash=4 fill=false}
 B 4 -60 140 620 440 {dash=4 fill=false}
 B 4 1100 -560 2780 340 {dash=4 fill=false}
 B 4 2800 -560 4480 340 {dash=4 fill=false}
-B 4 4500 -560 5140 140 {dash=4 fill=false}
-B 4 5160 -560 5960 140 {dash=4 fill=false}
-B 4 5980 -560 6780 140 {dash=4 fill=false}
+B 4 4500 -560 5560 140 {dash=4 fill=false}
+B 4 4500 160 5560 620 {dash=4 fill=false}
+B 4 5580 -560 6400 140 {dash=4 fill=false}
 T {clock bias and AC coupling} -50 -530 0 0 0.3 0.3 {layer=4}
 T {enable inverter} -50 150 0 0 0.3 0.3 {layer=4}
 T {master latch} 1110 -550 0 0 0.3 0.3 {layer=4}
 T {slave latch} 2810 -550 0 0 0.3 0.3 {layer=4}
-T {level-shifting followers} 4510 -550 0 0 0.3 0.3 {layer=4}
-T {comparator to CMOS} 5170 -550 0 0 0.3 0.3 {layer=4}
-T {restore and output drive} 5990 -550 0 0 0.3 0.3 {layer=4}
+T {AC-coupled converter} 4510 -550 0 0 0.3 0.3 {layer=4}
+T {slave_p balance} 4510 170 0 0 0.3 0.3 {layer=4}
+T {restore and output drive} 5590 -550 0 0 0.3 0.3 {layer=4}
 C {iopin.sym} -20 -460 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -20 -420 0 0 {name=p1 lab=vss}
 C {ipin.sym} 0 -90 0 0 {name=p2 lab=inp}
 C {ipin.sym} 0 10 0 0 {name=p3 lab=inn}
 C {ipin.sym} 0 -300 0 0 {name=p4 lab=ibias}
 C {ipin.sym} 0 280 0 0 {name=p5 lab=en}
-C {opin.sym} 6720 -220 0 0 {name=p6 lab=out}
+C {opin.sym} 6340 -205 0 0 {name=p6 lab=out}
 
 N 0 -300 120 -300 {lab=ibias}
 N 120 -300 400 -300 {lab=ibias}
@@ -133,14 +133,16 @@ C {lab_pin.sym} 1550 -200 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1510 -200 0 0 {name=l24 lab=slave_p}
 T {sense pair, takes
 the inverted slave} 1630 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 -200 0 0 {name=M9 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 -200 0 0 {name=M9 L=0.15 W=3 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1880 -200 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 1840 -200 0 0 {name=l26 lab=master_p}
-T {cross pair} 1960 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2190 -200 0 0 {name=M10 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {cross pair, 3 um holds
+at ss, 105 C, low R} 1960 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2190 -200 0 0 {name=M10 L=0.15 W=3 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2210 -200 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 2170 -200 0 0 {name=l28 lab=master_n}
-T {cross pair} 2290 -250 0 0 0.15 0.15 {}
+T {cross pair, 3 um holds
+at ss, 105 C, low R} 2290 -250 0 0 0.15 0.15 {}
 N 1220 -170 1220 -140 {lab=master_sense}
 N 1550 -170 1550 -140 {lab=master_sense}
 N 1220 -140 1550 -140 {lab=master_sense}
@@ -218,14 +220,16 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 3230 -200 0 0 {name=M15 L=0.15 W=2 nf=2 mult=
 C {lab_pin.sym} 3250 -200 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 3210 -200 0 0 {name=l53 lab=master_n}
 T {sense pair} 3330 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 -200 0 0 {name=M16 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3560 -200 0 0 {name=M16 L=0.15 W=3 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3580 -200 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 3540 -200 0 0 {name=l55 lab=slave_p}
-T {cross pair} 3660 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3890 -200 0 0 {name=M17 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {cross pair, 3 um holds
+at ss, 105 C, low R} 3660 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3890 -200 0 0 {name=M17 L=0.15 W=3 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3910 -200 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 3870 -200 0 0 {name=l57 lab=slave_n}
-T {cross pair} 3990 -250 0 0 0.15 0.15 {}
+T {cross pair, 3 um holds
+at ss, 105 C, low R} 3990 -250 0 0 0.15 0.15 {}
 N 2920 -170 2920 -140 {lab=slave_sense}
 N 3250 -170 3250 -140 {lab=slave_sense}
 N 2920 -140 3250 -140 {lab=slave_sense}
@@ -275,143 +279,140 @@ C {lab_pin.sym} 4280 -200 0 0 {name=l72 lab=disable}
 T {weak, starts the
 slave at 0 on release} 4300 -110 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 -250 0 0 {name=M21 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-N 4620 -300 4620 -280 {lab=vdd}
-C {lab_pin.sym} 4620 -300 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 4620 -250 0 1 {name=l74 lab=vss}
-C {lab_pin.sym} 4580 -250 0 0 {name=l75 lab=slave_p}
-T {wide follower, low
-overdrive keeps
-the shift small} 4640 -340 0 0 0.15 0.15 {}
-N 4620 -220 4620 -190 {lab=shift_p}
-N 4620 -190 4620 -160 {lab=shift_p}
-C {lab_wire.sym} 4620 -190 0 1 {name=l76 lab=shift_p}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 -130 0 0 {name=M23 L=0.15 W=2.52 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4620 -130 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 4580 -130 0 0 {name=l78 lab=ibias}
-T {50 uA sink,
-one diode} 4640 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4930 -250 0 0 {name=M22 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-N 4950 -300 4950 -280 {lab=vdd}
-C {lab_pin.sym} 4950 -300 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} 4950 -250 0 1 {name=l80 lab=vss}
-C {lab_pin.sym} 4910 -250 0 0 {name=l81 lab=slave_n}
-T {wide follower, low
-overdrive keeps
-the shift small} 4970 -340 0 0 0.15 0.15 {}
-N 4950 -220 4950 -190 {lab=shift_n}
-N 4950 -190 4950 -160 {lab=shift_n}
-C {lab_wire.sym} 4950 -190 0 1 {name=l82 lab=shift_n}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4930 -130 0 0 {name=M24 L=0.15 W=2.52 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4950 -130 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 4910 -130 0 0 {name=l84 lab=ibias}
-T {50 uA sink,
-one diode} 4970 -60 0 0 0.15 0.15 {}
-N 4620 -100 4620 -70 {lab=follow_foot}
-N 4950 -100 4950 -70 {lab=follow_foot}
-N 4620 -70 4950 -70 {lab=follow_foot}
-N 4785 -70 4785 -30 {lab=follow_foot}
-C {lab_wire.sym} 4700 -70 0 0 {name=l85 lab=follow_foot}
-C {sky130_fd_pr/nfet_01v8.sym} 4765 0 0 0 {name=M20 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4785 0 0 1 {name=l86 lab=vss}
-N 4785 30 4785 50 {lab=vss}
-C {lab_pin.sym} 4785 50 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 4745 0 0 0 {name=l88 lab=en}
-T {follower sinks
-off in reset} 4870 20 0 0 0.15 0.15 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 5445 -420 0 0 {name=M25 L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-N 5465 -470 5465 -450 {lab=vdd}
-C {lab_pin.sym} 5465 -470 0 1 {name=l89 lab=vdd}
-C {lab_pin.sym} 5465 -420 0 1 {name=l90 lab=vdd}
-C {lab_pin.sym} 5425 -420 0 0 {name=l91 lab=disable}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 -270 0 0 {name=C11 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4600 -300 0 1 {name=l73 lab=slave_n}
+T {50 fF, ten times
+the inverter's gate} 4620 -350 0 0 0.15 0.15 {}
+N 4600 -240 4600 -205 {lab=couple}
+N 4600 -205 4760 -205 {lab=couple}
+N 4760 -205 4840 -205 {lab=couple}
+C {lab_wire.sym} 4680 -205 0 0 {name=l74 lab=couple}
+N 4840 -280 4880 -280 {lab=couple}
+N 4840 -280 4840 -205 {lab=couple}
+N 4840 -205 4840 -130 {lab=couple}
+N 4840 -130 4880 -130 {lab=couple}
+C {sky130_fd_pr/pfet_01v8.sym} 4900 -420 0 0 {name=M20 L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+N 4920 -470 4920 -450 {lab=vdd}
+C {lab_pin.sym} 4920 -470 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 4920 -420 0 1 {name=l76 lab=vdd}
+C {lab_pin.sym} 4880 -420 0 0 {name=l77 lab=disable}
 T {cuts the converter
-in reset} 5580 -440 0 0 0.15 0.15 {}
-N 5465 -390 5465 -340 {lab=header}
-N 5320 -340 5650 -340 {lab=header}
-N 5320 -340 5320 -310 {lab=header}
-N 5650 -340 5650 -310 {lab=header}
-C {lab_wire.sym} 5400 -340 0 0 {name=l92 lab=header}
-C {sky130_fd_pr/pfet_01v8.sym} 5300 -280 0 0 {name=M26 L=0.15 W=3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5320 -280 0 1 {name=l93 lab=vdd}
-T {mirror diode} 5200 -330 0 0 0.15 0.15 {}
-N 5280 -280 5250 -280 {lab=mirror}
-N 5250 -280 5250 -220 {lab=mirror}
-N 5250 -220 5320 -220 {lab=mirror}
-N 5320 -250 5320 -220 {lab=mirror}
-N 5320 -220 5320 -190 {lab=mirror}
-N 5320 -220 5580 -220 {lab=mirror}
-N 5580 -280 5580 -220 {lab=mirror}
-N 5580 -280 5610 -280 {lab=mirror}
-C {lab_wire.sym} 5450 -220 0 0 {name=l94 lab=mirror}
-C {sky130_fd_pr/pfet_01v8.sym} 5630 -280 0 0 {name=M27 L=0.15 W=3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5650 -280 0 1 {name=l95 lab=vdd}
-T {mirror output,
-raises convert} 5740 -320 0 0 0.15 0.15 {}
-N 5650 -250 5650 -220 {lab=convert}
-N 5650 -220 5650 -190 {lab=convert}
-N 5650 -220 5800 -220 {lab=convert}
-N 5800 -220 6060 -220 {lab=convert}
-N 5800 -220 5800 -190 {lab=convert}
-C {lab_wire.sym} 5940 -220 0 0 {name=l96 lab=convert}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5300 -160 0 0 {name=M28 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5320 -160 0 1 {name=l97 lab=vss}
-N 5320 -130 5320 -110 {lab=vss}
-C {lab_pin.sym} 5320 -110 0 1 {name=l98 lab=vss}
-C {lab_pin.sym} 5280 -160 0 0 {name=l99 lab=shift_p}
-T {off at the low shifted level,
-no tail for headroom} 5200 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5630 -160 0 0 {name=M29 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5650 -160 0 1 {name=l100 lab=vss}
-N 5650 -130 5650 -110 {lab=vss}
-C {lab_pin.sym} 5650 -110 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 5610 -160 0 0 {name=l102 lab=shift_n}
-T {off at the low shifted level,
-no tail for headroom} 5530 -80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5780 -160 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5800 -160 0 1 {name=l103 lab=vss}
-N 5800 -130 5800 -110 {lab=vss}
-C {lab_pin.sym} 5800 -110 0 1 {name=l104 lab=vss}
-C {lab_pin.sym} 5760 -160 0 0 {name=l105 lab=disable}
+in reset} 4960 -460 0 0 0.15 0.15 {}
+N 4920 -390 4920 -340 {lab=header}
+N 4920 -340 4920 -310 {lab=header}
+C {lab_wire.sym} 4920 -350 0 1 {name=l78 lab=header}
+C {sky130_fd_pr/pfet_01v8.sym} 4900 -280 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4920 -280 0 1 {name=l79 lab=vdd}
+T {2:1 with the NMOS,
+trips near mid-rail} 4960 -300 0 0 0.15 0.15 {}
+N 4920 -250 4920 -205 {lab=convert}
+N 4920 -205 4920 -160 {lab=convert}
+N 4920 -205 5000 -205 {lab=convert}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 -130 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4920 -130 0 1 {name=l80 lab=vss}
+N 4920 -100 4920 -80 {lab=vss}
+C {lab_pin.sym} 4920 -80 0 1 {name=l81 lab=vss}
+T {self-biased inverter,
+follows its own trip point} 4960 -130 0 0 0.15 0.15 {}
+N 4760 -205 4760 -180 {lab=couple}
+C {sky130_fd_pr/res_xhigh_po.sym} 4760 -150 0 0 {name=R7 W=0.35 L=10 mult=1 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 4740 -150 0 0 {name=l82 lab=vss}
+T {73 kOhm, high-pass
+far below 2.2 GHz} 4560 -100 0 0 0.15 0.15 {}
+N 4760 -120 4760 40 {lab=convert}
+N 4760 40 5000 40 {lab=convert}
+N 5000 40 5000 -205 {lab=convert}
+N 5000 -205 5200 -205 {lab=convert}
+C {lab_wire.sym} 5100 -205 0 0 {name=l83 lab=convert}
+N 5200 -205 5200 -160 {lab=convert}
+C {sky130_fd_pr/nfet_01v8.sym} 5180 -130 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5200 -130 0 1 {name=l84 lab=vss}
+N 5200 -100 5200 -80 {lab=vss}
+C {lab_pin.sym} 5200 -80 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 5160 -130 0 0 {name=l86 lab=disable}
 T {holds out low
-in reset} 5820 -40 0 0 0.15 0.15 {}
+in reset} 5220 -60 0 0 0.15 0.15 {}
+N 5200 -205 5640 -205 {lab=convert}
 
-N 6060 -280 6060 -220 {lab=convert}
-N 6060 -220 6060 -160 {lab=convert}
-C {sky130_fd_pr/pfet_01v8.sym} 6080 -280 0 0 {name=M31 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-N 6100 -330 6100 -310 {lab=vdd}
-C {lab_pin.sym} 6100 -330 0 1 {name=l106 lab=vdd}
-C {lab_pin.sym} 6100 -280 0 1 {name=l107 lab=vdd}
-T {restores the rails} 6210 -300 0 0 0.15 0.15 {}
-N 6100 -250 6100 -220 {lab=restore}
-N 6100 -220 6100 -190 {lab=restore}
-N 6100 -220 6360 -220 {lab=restore}
-C {lab_wire.sym} 6240 -220 0 0 {name=l108 lab=restore}
-C {sky130_fd_pr/nfet_01v8.sym} 6080 -160 0 0 {name=M32 L=0.15 W=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6100 -160 0 1 {name=l109 lab=vss}
-N 6100 -130 6100 -110 {lab=vss}
-C {lab_pin.sym} 6100 -110 0 1 {name=l110 lab=vss}
-T {restores the rails} 6210 -150 0 0 0.15 0.15 {}
-N 6360 -280 6360 -220 {lab=restore}
-N 6360 -220 6360 -160 {lab=restore}
-C {sky130_fd_pr/pfet_01v8.sym} 6380 -280 0 0 {name=M33 L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-N 6400 -330 6400 -310 {lab=vdd}
-C {lab_pin.sym} 6400 -330 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 6400 -280 0 1 {name=l112 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 290 0 0 {name=C12 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4600 260 0 1 {name=l87 lab=slave_p}
+T {as the coupling cap,
+balances the slave} 4620 210 0 0 0.15 0.15 {}
+N 4600 320 4600 355 {lab=dummy}
+N 4600 355 4760 355 {lab=dummy}
+N 4760 355 4840 355 {lab=dummy}
+C {lab_wire.sym} 4680 355 0 0 {name=l88 lab=dummy}
+N 4840 280 4880 280 {lab=dummy}
+N 4840 280 4840 355 {lab=dummy}
+N 4840 355 4840 430 {lab=dummy}
+N 4840 430 4880 430 {lab=dummy}
+C {sky130_fd_pr/pfet_01v8.sym} 4900 280 0 0 {name=M24 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 4920 230 4920 250 {lab=header}
+C {lab_pin.sym} 4920 230 0 1 {name=l89 lab=header}
+C {lab_pin.sym} 4920 280 0 1 {name=l90 lab=vdd}
+T {replica of the
+converter inverter} 4960 260 0 0 0.15 0.15 {}
+N 4920 310 4920 355 {lab=dummy_out}
+N 4920 355 4920 400 {lab=dummy_out}
+N 4920 355 5000 355 {lab=dummy_out}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 430 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4920 430 0 1 {name=l91 lab=vss}
+N 4920 460 4920 480 {lab=vss}
+C {lab_pin.sym} 4920 480 0 1 {name=l92 lab=vss}
+T {replica of the
+converter inverter} 4960 430 0 0 0.15 0.15 {}
+N 4760 355 4760 380 {lab=dummy}
+C {sky130_fd_pr/res_xhigh_po.sym} 4760 410 0 0 {name=R8 W=0.35 L=10 mult=1 model=res_xhigh_po spiceprefix=X}
+C {lab_pin.sym} 4740 410 0 0 {name=l93 lab=vss}
+T {as the feedback
+resistor} 4560 460 0 0 0.15 0.15 {}
+N 4760 440 4760 540 {lab=dummy_out}
+N 4760 540 5000 540 {lab=dummy_out}
+N 5000 540 5000 355 {lab=dummy_out}
+C {lab_wire.sym} 4880 540 0 0 {name=l94 lab=dummy_out}
+
+N 5640 -280 5660 -280 {lab=convert}
+N 5640 -280 5640 -205 {lab=convert}
+N 5640 -205 5640 -130 {lab=convert}
+N 5640 -130 5660 -130 {lab=convert}
+C {sky130_fd_pr/pfet_01v8.sym} 5680 -280 0 0 {name=M31 L=0.15 W=3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+N 5700 -330 5700 -310 {lab=vdd}
+C {lab_pin.sym} 5700 -330 0 1 {name=l106 lab=vdd}
+C {lab_pin.sym} 5700 -280 0 1 {name=l107 lab=vdd}
+T {restores the rails,
+2:1 as the converter} 5740 -320 0 0 0.15 0.15 {}
+N 5700 -250 5700 -205 {lab=restore}
+N 5700 -205 5700 -160 {lab=restore}
+N 5700 -205 5940 -205 {lab=restore}
+C {lab_wire.sym} 5820 -205 0 0 {name=l108 lab=restore}
+C {sky130_fd_pr/nfet_01v8.sym} 5680 -130 0 0 {name=M32 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5700 -130 0 1 {name=l109 lab=vss}
+N 5700 -100 5700 -80 {lab=vss}
+C {lab_pin.sym} 5700 -80 0 1 {name=l110 lab=vss}
+T {restores the rails} 5740 -110 0 0 0.15 0.15 {}
+N 5940 -280 5960 -280 {lab=restore}
+N 5940 -280 5940 -205 {lab=restore}
+N 5940 -205 5940 -130 {lab=restore}
+N 5940 -130 5960 -130 {lab=restore}
+C {sky130_fd_pr/pfet_01v8.sym} 5980 -280 0 0 {name=M33 L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+N 6000 -330 6000 -310 {lab=vdd}
+C {lab_pin.sym} 6000 -330 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 6000 -280 0 1 {name=l112 lab=vdd}
 T {drives the first
-TSPC clock} 6510 -300 0 0 0.15 0.15 {}
-N 6400 -250 6400 -220 {lab=out}
-N 6400 -220 6400 -190 {lab=out}
-N 6400 -220 6720 -220 {lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 6380 -160 0 0 {name=M34 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6400 -160 0 1 {name=l113 lab=vss}
-N 6400 -130 6400 -110 {lab=vss}
-C {lab_pin.sym} 6400 -110 0 1 {name=l114 lab=vss}
+TSPC clock} 6040 -320 0 0 0.15 0.15 {}
+N 6000 -250 6000 -205 {lab=out}
+N 6000 -205 6000 -160 {lab=out}
+N 6000 -205 6200 -205 {lab=out}
+N 6200 -205 6340 -205 {lab=out}
+C {sky130_fd_pr/nfet_01v8.sym} 5980 -130 0 0 {name=M34 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6000 -130 0 1 {name=l113 lab=vss}
+N 6000 -100 6000 -80 {lab=vss}
+C {lab_pin.sym} 6000 -80 0 1 {name=l114 lab=vss}
 T {drives the first
-TSPC clock} 6510 -150 0 0 0.15 0.15 {}
-C {capa.sym} 6620 -190 0 0 {name=C10 m=1 value=3f}
-C {lab_pin.sym} 6620 -160 0 1 {name=l115 lab=vss}
-T {wire load estimate} 6600 -120 0 0 0.15 0.15 {}
+TSPC clock} 6040 -110 0 0 0.15 0.15 {}
+C {capa.sym} 6200 -175 0 0 {name=C10 m=1 value=3f}
+C {lab_pin.sym} 6200 -145 0 1 {name=l115 lab=vss}
+T {wire load estimate} 6180 -110 0 0 0.15 0.15 {}
 
 T {output bleeders} 2160 150 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 240 0 0 {name=M35 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}

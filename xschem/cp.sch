@@ -9,7 +9,7 @@ cp.sch    current-steering charge pump with replica trim
 --------------------------------------------------------------------------} -160 -900 0 0 0.4 0.4 {}
 
 P 4 5 -120 -680 1020 -680 1020 80 -120 80 -120 -680 {dash=5}
-T {reference, vdd/4 across four filter units} -110 -670 0 0 0.3 0.3 {}
+T {reference, vref across four filter units} -110 -670 0 0 0.3 0.3 {}
 P 4 5 1040 -680 1540 -680 1540 -280 1040 -280 1040 -680 {dash=5}
 T {trim} 1050 -670 0 0 0.3 0.3 {}
 P 4 5 1560 -680 1780 -680 1780 -200 1560 -200 1560 -680 {dash=5}
@@ -37,34 +37,12 @@ C {ipin.sym} 2560 340 0 0 {name=p6 lab=irep}
 C {ipin.sym} 1200 -740 0 0 {name=p7 lab=trim1}
 C {ipin.sym} 1200 -710 0 0 {name=p8 lab=trim0}
 C {ipin.sym} 1880 400 0 0 {name=p9 lab=hold}
-C {opin.sym} 1800 -270 0 1 {name=p10 lab=vout}
+C {ipin.sym} 1620 160 0 0 {name=p10 lab=park}
+C {ipin.sym} 380 -420 0 0 {name=p11 lab=vref}
+C {opin.sym} 1800 -270 0 1 {name=p12 lab=vout}
 
 N 0 -600 4260 -600 {lab=vdd}
 C {lab_pin.sym} 0 -600 0 0 {name=l1 lab=vdd}
-
-C {sky130_fd_pr/res_high_po.sym} 0 -540 0 0 {name=R1 model=res_high_po spiceprefix=X W=0.69 L=43}
-N 0 -600 0 -570 {lab=vdd}
-C {lab_pin.sym} -20 -540 0 0 {name=l2 lab=vss}
-T {20 kOhm, 22 uA divider} 100 -555 0 0 0.18 0.18 {}
-N 0 -510 0 -480 {lab=tap3}
-C {lab_wire.sym} 0 -490 0 0 {name=l3 lab=tap3}
-C {sky130_fd_pr/res_high_po.sym} 0 -450 0 0 {name=R2 model=res_high_po spiceprefix=X W=0.69 L=43}
-C {lab_pin.sym} -20 -450 0 0 {name=l4 lab=vss}
-T {divider unit} 100 -465 0 0 0.18 0.18 {}
-N 0 -420 0 -390 {lab=vhalf}
-N 0 -405 120 -405 {lab=vhalf}
-C {lab_pin.sym} 120 -405 0 1 {name=l5 lab=vhalf}
-C {sky130_fd_pr/res_high_po.sym} 0 -360 0 0 {name=R3 model=res_high_po spiceprefix=X W=0.69 L=43}
-C {lab_pin.sym} -20 -360 0 0 {name=l6 lab=vss}
-T {divider unit} 100 -375 0 0 0.18 0.18 {}
-N 0 -330 0 -300 {lab=vquarter}
-N 0 -315 120 -315 {lab=vquarter}
-C {lab_pin.sym} 120 -315 0 1 {name=l7 lab=vquarter}
-C {sky130_fd_pr/res_high_po.sym} 0 -270 0 0 {name=R4 model=res_high_po spiceprefix=X W=0.69 L=43}
-C {lab_pin.sym} -20 -270 0 0 {name=l8 lab=vss}
-T {divider unit} 100 -285 0 0 0.18 0.18 {}
-N 0 -240 0 -220 {lab=vss}
-C {lab_pin.sym} 0 -220 0 0 {name=l9 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 340 -540 0 1 {name=M1 model=pfet_01v8 spiceprefix=X W=4 L=1 nf=1}
 N 320 -600 320 -570 {lab=vdd}
@@ -93,7 +71,7 @@ N 480 -480 480 -450 {lab=vitail}
 N 660 -480 660 -450 {lab=vitail}
 C {lab_wire.sym} 600 -480 0 0 {name=l15 lab=vitail}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -420 0 0 {name=M3 model=pfet_01v8 spiceprefix=X W=8 L=1 nf=2}
-C {lab_pin.sym} 440 -420 0 0 {name=l16 lab=vquarter}
+N 380 -420 440 -420 {lab=vref}
 N 480 -420 500 -420 {lab=vdd}
 C {lab_pin.sym} 500 -420 0 1 {name=l17 lab=vdd}
 T {input pair,
@@ -310,23 +288,22 @@ C {lab_pin.sym} 1480 20 0 0 {name=l79 lab=hold}
 N 1520 20 1540 20 {lab=vss}
 C {lab_pin.sym} 1540 20 0 1 {name=l80 lab=vss}
 T {parks vout at
-vdd/2 in hold} 1530 110 0 0 0.18 0.18 {}
+the park tap in hold} 1530 110 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 20 2 1 {name=M35 model=pfet_01v8 spiceprefix=X W=1 L=0.15 nf=1}
 C {lab_pin.sym} 1680 20 0 0 {name=l81 lab=holdb}
 N 1720 20 1740 20 {lab=vdd}
 C {lab_pin.sym} 1740 20 0 1 {name=l82 lab=vdd}
 T {parks vout at
-vdd/2 in hold} 1670 110 0 0 0.18 0.18 {}
+the park tap in hold} 1670 110 0 0 0.18 0.18 {}
 N 1520 -10 1520 -40 {lab=vout}
 N 1720 -10 1720 -40 {lab=vout}
 N 1520 -40 1720 -40 {lab=vout}
 N 1620 -40 1620 -70 {lab=vout}
 C {lab_pin.sym} 1620 -70 0 0 {name=l83 lab=vout}
-N 1520 50 1520 80 {lab=vhalf}
-N 1720 50 1720 80 {lab=vhalf}
-N 1520 80 1720 80 {lab=vhalf}
-N 1620 80 1620 100 {lab=vhalf}
-C {lab_pin.sym} 1620 100 0 0 {name=l84 lab=vhalf}
+N 1520 50 1520 80 {lab=park}
+N 1720 50 1720 80 {lab=park}
+N 1520 80 1720 80 {lab=park}
+N 1620 80 1620 160 {lab=park}
 
 N 1880 140 1940 140 {lab=up}
 C {sky130_stdcells/nand2_1.sym} 2000 160 0 0 {name=X2 VPWR=vdd VGND=vss VPB=vdd VNB=vss}

@@ -22,13 +22,14 @@ C {ipin.sym} -280 -320 0 0 {name=p3 lab=rstb}
 C {opin.sym} 1940 -200 0 0 {name=p4 lab=q}
 C {opin.sym} 1940 -40 0 0 {name=p5 lab=qb}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M2 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 20 -350 20 -330 {lab=vdd}
 C {lab_pin.sym} 20 -350 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -300 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=clk}
-T {clock gate at vdd, narrow
-to lift sample_top little} 130 -320 0 0 0.15 0.15 {}
+T {clock gate at vdd, 0.6 um lifts
+sample_top little and keeps
+the rate at ss and -40 C} 130 -320 0 0 0.15 0.15 {}
 N 20 -270 20 -230 {lab=sample_top}
 C {lab_wire.sym} 20 -250 0 1 {name=l4 lab=sample_top}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -74,13 +74,12 @@ xslave_n      slave_n      node_stub
 xslave_sense  slave_sense  node_stub
 xslave_hold   slave_hold   node_stub
 xslave_foot   slave_foot   node_stub
-xshift_p      shift_p      node_stub
-xshift_n      shift_n      node_stub
-xfollow_foot  follow_foot  node_stub
+xcouple       couple       node_stub
 xheader       header       node_stub
-xmirror       mirror       node_stub
 xconvert      convert      node_stub
 xrestore      restore      node_stub
+xdummy        dummy        node_stub
+xdummy_out    dummy_out    node_stub
 .ends prescale_stub
 
 .subckt stage_stub peak=0.9 dip=0.9

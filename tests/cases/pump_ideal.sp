@@ -8,13 +8,17 @@ pump_ideal.sp
 * own edge times: each UP window runs from the reference edge to 300 ps after
 * the later edge plus 20 ps, each DN window from the feedback edge to 300 ps
 * after the later edge. UP is 210 uA at every vout, and DN follows from the
-* UP less DN mismatch set for each start voltage below.
+* UP less DN mismatch set for each start voltage below. With hold high the
+* output is parked at vpark through 1 kOhm against a 35 kOhm leak to ground,
+* so it settles at 35/36 of vpark.
 
 .param vdd    = 1.8
 .param vstart = 0.9
 .param iup    = 210u
 .param mlow   = -12
 .param mhigh  = 6
+.param holdon = 0
+.param vpark  = 0.72
 .param mism   = {abs(vstart-0.5) < 1e-3 ? mlow : abs(vstart-1.3) < 1e-3 ? mhigh : abs(vstart-0.9) < 1e-3 ? 1.5 : abs(vstart-0.81) < 1e-3 ? 2 : abs(vstart-0.6) < 1e-3 ? 3 : -1}
 .param idn    = {iup*(200-mism)/(200+mism)}
 
@@ -50,6 +54,11 @@ Vdnw  dnw  0  PWL(0 0
 Bpump   0     vout  I = {iup}*v(upw) - {idn}*v(dnw)
 Vmeter  vout  vin   0
 Cfilter vin   0     10n
+
+* park in hold
+Vpark   park  0     {vpark}
+Rpark   vin   park  {holdon > 0.5 ? 1e3 : 1e12}
+Rleak   vin   0     {holdon > 0.5 ? 35e3 : 1e12}
 
 * R1 of 13.43 kOhm at the filter's bias
 Vrtop     rtop     0  {vstart + 0.05}
