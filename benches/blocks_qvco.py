@@ -290,7 +290,8 @@ def path_instance(name, vdd, code, vctrl, cell="path_probe", pins=None, prefix="
     """
     p = prefix
     nets = {"vdd": "vdd", "vss": "0", "vctrl": f"{p}vctrl", "ivco": f"{p}ivco",
-            "icml": f"{p}icml", "ibuf": f"{p}ibuf", "en_div": f"{p}en_div",
+            "icml": f"{p}icml", "ibuf": f"{p}ibuf", "en_bias": f"{p}en_bias",
+            "en_div": f"{p}en_div", "park": f"{p}park", "vref": f"{p}vref",
             "fb": f"{p}fb", "tap75": f"{p}tap75", "clk_i": f"{p}clk_i", "clk_q": f"{p}clk_q",
             "order_ok": f"{p}order_ok", "vdd_core": f"{p}vcore",
             "i_p": f"{p}i_p", "i_n": f"{p}i_n", "q_p": f"{p}q_p", "q_n": f"{p}q_n"}

@@ -15,8 +15,11 @@ Ivco    vdd_load  ibias_vco  100u
 Icml    vdd_load  icml       100u
 Ibuf    vdd_load  ibuf       100u
 
-* control voltage at the search voltage, 1 kOhm source
-Vtune   tune  0  {vdd/2}
+* control voltage at an offset from the park tap, 1 kOhm source
+* The park tap follows temperature and supply with the varactor taps, so every
+* run reads it from the tune_bias at its own conditions, as hold does.
+Epark   park_copy  0  park  0  1
+Vtune   tune  park_copy  0
 Xtune   tune  vctrl  0  sky130_fd_pr__res_high_po  W=0.69 L=1.0
 
 * band bits through kit drivers, code 16 at start-up
@@ -32,7 +35,8 @@ Xbit1   code1  0  0  vdd_dig  vdd_dig  b1  sky130_fd_sc_hd__buf_2
 Xbit0   code0  0  0  vdd_dig  vdd_dig  b0  sky130_fd_sc_hd__buf_2
 
 * oscillator
-Xvco    vdd_vco  0  vctrl  b4 b3 b2 b1 b0  ibias_vco  i_p i_n q_p q_n  qvco
+Xvco    vdd_vco  0  vctrl  b4 b3 b2 b1 b0  ibias_vco  vdd_vco park vref
++       i_p i_n q_p q_n  qvco
 
 * loads, divider and buffer on I, matched dummy and buffer on Q
 Xdiv    vdd_load  0  i_p  i_n  icml  vdd_dig  div_out  cml_div2
@@ -61,7 +65,7 @@ Iwanted  q_p  q_n  pwl(0 0 97.92p 0 102.92p 40m 107.92p 0)
 .nodeset v(q_p)={vdd/2}  v(q_n)={vdd/2}
 
 .options method=trap
-.save v(i_p) v(i_n) v(q_p) v(q_n) v(tune) v(vdd_dig)
+.save v(i_p) v(i_n) v(q_p) v(q_n) v(tune) v(park) v(vdd_dig)
 + v(xvco.xbanki.x0p) v(xvco.xbanki.x0n) v(xvco.xbanki.x1p) v(xvco.xbanki.x1n)
 + v(xvco.xbanki.x2p) v(xvco.xbanki.x2n) v(xvco.xbanki.x3p) v(xvco.xbanki.x3n)
 + v(xvco.xbanki.x4p) v(xvco.xbanki.x4n)
@@ -73,14 +77,16 @@ Iwanted  q_p  q_n  pwl(0 0 97.92p 0 102.92p 40m 107.92p 0)
 set num_threads=1
 
 * schedule
-* The landing run finds the band at 25 C and the corner's supply. The runs
-* after it are at the landed code, each from its operating point, because a
-* bit that turns off leaves its switch nodes near ground for tens of ns. Runs
-* 0 to 6 take the tuning curve at 25 C over seven points 0.15 V apart centred
-* on the search voltage, and runs 7 to 10 the four ends of temperature and
-* supply at the search voltage. A run's count takes six periods in its last
-* 1.6 ns, whose halves must agree within 2 MHz, and in every counted period
-* of a run or a landing step Q must lag I by 45 to 135 degrees.
+* The landing run finds the band at 25 C and the corner's supply with vctrl
+* at the park tap. The runs after it are at the landed code, each from its
+* operating point, because a bit that turns off leaves its switch nodes near
+* ground for tens of ns. Each of five conditions, 25 C at the corner's supply
+* and the four ends of temperature and supply, takes a tuning curve of seven
+* runs 0.15 V apart centred on its own park tap, and two more runs count the
+* codes on either side of the landing at 25 C. A run's count takes six
+* periods in its last 1.6 ns, whose halves must agree within 2 MHz, and in
+* every counted period of a run or a landing step Q must lag I by 45 to 135
+* degrees.
 let startup   = 4.5n
 let codewait  = 2n
 let count     = 1n
@@ -94,17 +100,27 @@ let lag_max   = 135
 let tick      = 1/(4.8e9*50)
 let f48       = 4.8e9
 let vstep     = 0.15
-let landing   = 35
+let points    = 7
+let centre    = 3
+let counted   = f48/512
 let limit     = 0.1
-let runs      = 11
+let sets      = 5
+let curves    = sets*points
+let runs      = curves + 2
 let frun      = vector(runs)*0 - 1
-let end_temp  = vector(4)*0 - 40
-let end_vdd   = vector(4)*0 + 1.71
-let end_temp[2] = 105
-let end_temp[3] = 105
-let end_vdd[1]  = 1.89
-let end_vdd[3]  = 1.89
-let kvco      = vector(6)*0
+let prun      = vector(runs)*0 - 1
+let set_temp  = vector(sets)*0 + 25
+let set_vdd   = vector(sets)*0 + 1.71
+let set_temp[1] = -40
+let set_temp[2] = -40
+let set_temp[3] = 105
+let set_temp[4] = 105
+let set_vdd[2]  = 1.89
+let set_vdd[4]  = 1.89
+let used_low  = vector(sets)*0 - 1
+let used_high = vector(sets)*0 - 1
+let used_mean = vector(sets)*0
+let kvco      = vector(points - 1)*0
 let node_high = -10
 let node_low  = 10
 let lag_low   = 360
@@ -113,23 +129,18 @@ let unsettled = 0
 let failed    = 0
 let code      = 16
 let vsup      = 0
-let vsearch   = 0
-let best_low  = -1
-let best_high = -1
-let best_span = -1
-let best_mean = 0
 let step      = 0
 let stage     = 0
 let run_index = 0
 let tnow      = startup
 set nodes = ( i_p i_n q_p q_n xvco.xbanki.x0p xvco.xbanki.x0n xvco.xbanki.x1p xvco.xbanki.x1n xvco.xbanki.x2p xvco.xbanki.x2n xvco.xbanki.x3p xvco.xbanki.x3n xvco.xbanki.x4p xvco.xbanki.x4n xvco.xbankq.x0p xvco.xbankq.x0n xvco.xbankq.x1p xvco.xbankq.x1n xvco.xbankq.x2p xvco.xbankq.x2n xvco.xbankq.x3p xvco.xbankq.x3n xvco.xbankq.x4p xvco.xbankq.x4n )
+set names = ( search cold_low cold_high hot_low hot_high )
 
 * landing run at 25 C
 option temp=25
 stop when time = $&tnow
 tran $&tick 20n 0 $&tick
 let vsup    = v(vdd_dig)[0]
-let vsearch = v(tune)[0]
 
 while failed = 0 & stage < 4 & step < 5
 
@@ -243,31 +254,47 @@ if failed = 0 & stage < 4
   let failed = 1
 end
 
+let set_vdd[0] = vsup
+
 * runs at the landed code
 * The gate feeds and bias nodes lag a vctrl step by several ns, so each point
-* of the tuning curve is a run of its own from its operating point.
+* of a tuning curve is a run of its own from its operating point.
 while failed = 0 & run_index < runs
   destroy all
   delete all
 
   * settings of this run
-  let tset = 25
-  let vset = vsup
-  let vctl = vsearch + (run_index - 3)*vstep
-  set place = "at sweep point $&run_index"
-
   * Units are spelt out, because set lowercases its value.
-  if run_index > 6
-    let tset = end_temp[run_index - 7]
-    let vset = end_vdd[run_index - 7]
-    let vctl = vsearch
-    set place = "at $&tset degrees and $&vset volts"
+  let rcode  = code
+  let offset = 0
+  let tset   = 25
+  let vset   = vsup
+  if run_index < curves
+    let condition = floor(run_index/points)
+    let offset    = (run_index - condition*points - centre)*vstep
+    let tset      = set_temp[condition]
+    let vset      = set_vdd[condition]
+    set place = "at $&tset degrees and $&vset volts, $&offset V from the park tap"
   end
-  let b4v = vset*floor(code/16)
-  let b3v = vset*(floor(code/8) - 2*floor(code/16))
-  let b2v = vset*(floor(code/4) - 2*floor(code/8))
-  let b1v = vset*(floor(code/2) - 2*floor(code/4))
-  let b0v = vset*(code - 2*floor(code/2))
+  if run_index = curves
+    let rcode = code - 1
+    if code = 0
+      let rcode = 1
+    end
+    set place = "at code $&rcode beside the landing"
+  end
+  if run_index = curves + 1
+    let rcode = code + 1
+    if code = 31
+      let rcode = 30
+    end
+    set place = "at code $&rcode beside the landing"
+  end
+  let b4v = vset*floor(rcode/16)
+  let b3v = vset*(floor(rcode/8) - 2*floor(rcode/16))
+  let b2v = vset*(floor(rcode/4) - 2*floor(rcode/8))
+  let b1v = vset*(floor(rcode/2) - 2*floor(rcode/4))
+  let b0v = vset*(rcode - 2*floor(rcode/2))
   option temp=$&tset
   alter vvco dc = $&vset
   alter vload dc = $&vset
@@ -277,7 +304,7 @@ while failed = 0 & run_index < runs
   alter vcode2 dc = $&b2v
   alter vcode1 dc = $&b1v
   alter vcode0 dc = $&b0v
-  alter vtune dc = $&vctl
+  alter vtune dc = $&offset
   tran $&tick $&endstop 0 $&tick
 
   * rising I crossings over six periods at the end of the run
@@ -345,6 +372,16 @@ while failed = 0 & run_index < runs
   end
   let frun[$&run_index] = periods/(rises[periods] - rises[0])
 
+  * park tap at this run's temperature and supply
+  let parked = -10
+  meas tran parked avg v(park) from=$&tw to=$&te
+  if parked < 0.1 | parked > vset
+    echo "error: no park voltage $place"
+    let failed = 1
+    break
+  end
+  let prun[$&run_index] = parked
+
   * steady-state node range over the counted window
   foreach node $nodes
     let top    = -10
@@ -365,74 +402,154 @@ if failed = 0 & run_index < runs
   let failed = 1
 end
 
-* sweep table for the reader
+* sweep tables for the reader
 if failed = 0
-  let fsweep = frun[0,6]
-  let fends  = frun[7,10]
-  let point  = 0
-  while point < 7
-    let vpoint = vsearch + (point - 3)*vstep
-    let fpoint = fsweep[point]/1e6
-    echo "sweep at $&vpoint V: $&fpoint MHz"
-    let point = point + 1
+  let condition = 0
+  while condition < sets
+    let tset  = set_temp[condition]
+    let vset  = set_vdd[condition]
+    let point = 0
+    while point < points
+      let vpoint = prun[condition*points + point] + (point - centre)*vstep
+      let fpoint = frun[condition*points + point]/1e6
+      echo "sweep at $&tset C and $&vset V, $&vpoint V: $&fpoint MHz"
+      let point = point + 1
+    end
+    let condition = condition + 1
   end
 end
 
-* usable control range
-* The widest range of sweep points that holds the search voltage and keeps
-* every segment's gain within 10% of the range's mean is taken.
-if failed = 0
+* used range at each condition
+* The widest range of sweep points that holds the park tap and keeps every
+* segment's gain within 10% of the range's mean is taken.
+let condition = 0
+while failed = 0 & condition < sets
+  let first = condition*points
   let point = 0
-  while point < 6
-    let kvco[$&point] = (fsweep[point + 1] - fsweep[point])/vstep
+  while point < points - 1
+    let kvco[$&point] = (frun[first + point + 1] - frun[first + point])/vstep
     let point = point + 1
   end
+  let best_span = -1
   let low = 0
-  while low < 3
-    let high = 4
-    while high < 7
+  while low < centre
+    let high = centre + 1
+    while high < points
       let mean  = mean(kvco[low,high - 1])
       let worst = vecmax(abs(kvco[low,high - 1] - mean))
       if mean > 0 & worst <= limit*mean & high - low > best_span
-        let best_low  = low
-        let best_high = high
+        let used_low[$&condition]  = low
+        let used_high[$&condition] = high
+        let used_mean[$&condition] = mean
         let best_span = high - low
-        let best_mean = mean
       end
       let high = high + 1
     end
     let low = low + 1
   end
   if best_span < 0
-    echo "error: no range around the search voltage holds its gain within 10%"
+    let tset = set_temp[condition]
+    let vset = set_vdd[condition]
+    echo "error: no range around the park tap holds its gain within 10% at $&tset degrees and $&vset volts"
     let failed = 1
+  end
+  let condition = condition + 1
+end
+
+* band step and search landing
+* The search keeps the nearer of two bracketing codes and counts to one count
+* of 512 in its window, so it lands within half the wider step beside the
+* landed code plus that count.
+if failed = 0
+  let fmid    = frun[centre]
+  let fstep   = max(abs(frun[curves] - fmid), abs(frun[curves + 1] - fmid))
+  let landing = fstep/2 + counted
+end
+
+* margin over every pair of conditions
+* A search at any condition leaves the target within the landing of that
+* condition's frequency at its park tap, and at every condition the loop must
+* reach it inside the used range, so each pair gives the nearer reach left.
+if failed = 0
+  let margin    = 1e12
+  let worst_set = -1
+  let worst_end = -1
+  let from = 0
+  while from < sets
+    let fsearch = frun[from*points + centre]
+    let to = 0
+    while to < sets
+      let ilow  = to*points + used_low[to]
+      let ihigh = to*points + used_high[to]
+      let flow  = frun[ilow]
+      let fhigh = frun[ihigh]
+      let left  = min(fsearch - landing - flow, fhigh - fsearch - landing)
+      if left < margin
+        let margin    = left
+        let worst_set = from
+        let worst_end = to
+      end
+      let to = to + 1
+    end
+    let from = from + 1
+  end
+end
+
+* drift at the park voltage of the search
+* Each end's curve is read at the 25 C park voltage by straight lines between
+* its points, which must hold that voltage.
+if failed = 0
+  let vsearch = prun[centre]
+  let fends   = vector(4)*0
+  let condition = 1
+  while condition < sets
+    let first  = condition*points
+    let origin = prun[first + centre] - centre*vstep
+    let spot   = (vsearch - origin)/vstep
+    if spot < 0 | spot > points - 1
+      let tset = set_temp[condition]
+      let vset = set_vdd[condition]
+      echo "error: the 25 C park voltage lies outside the curve at $&tset degrees and $&vset volts"
+      let failed = 1
+      break
+    end
+    let below = min(floor(spot), points - 2)
+    let slot  = condition - 1
+    let fends[$&slot] = frun[first + below] + (spot - below)*(frun[first + below + 1] - frun[first + below])
+    let condition = condition + 1
   end
 end
 
 * figures
 * The worst drift is the largest difference between any two of the four
-* ends. The margin takes the landing run at 25 C in as a fifth point, because
-* the tank's drift bows between the ends.
+* ends at the search's park voltage, and the span takes 25 C in as well,
+* because the tank's drift bows between the ends.
 if failed = 0
-  let fmid         = fsweep[3]
   let worst        = (vecmax(fends) - vecmin(fends))/1e6
   let span         = (max(vecmax(fends), fmid) - min(vecmin(fends), fmid))/1e6
   let temp_drift   = max(abs(fends[2] - fends[0]), abs(fends[3] - fends[1]))/1e6
   let supply_drift = max(abs(fends[1] - fends[0]), abs(fends[3] - fends[2]))/1e6
-  let reach_low    = (fsweep[3] - fsweep[best_low])/1e6
-  let reach_high   = (fsweep[best_high] - fsweep[3])/1e6
-  let range_low    = vsearch + (best_low - 3)*vstep
-  let range_high   = vsearch + (best_high - 3)*vstep
-  let margin       = min(reach_low, reach_high) - landing - span
+  let ilow         = used_low[0]
+  let ihigh        = used_high[0]
+  let reach_low    = (fmid - frun[ilow])/1e6
+  let reach_high   = (frun[ihigh] - fmid)/1e6
+  let range_low    = vsearch + (used_low[0] - centre)*vstep
+  let range_high   = vsearch + (used_high[0] - centre)*vstep
+  let margin_mhz   = margin/1e6
+  let landing_mhz  = landing/1e6
+  let step_mhz     = fstep/1e6
   let f_search     = fmid/1e6
   let f_cold_low   = fends[0]/1e6
   let f_cold_high  = fends[1]/1e6
   let f_hot_low    = fends[2]/1e6
   let f_hot_high   = fends[3]/1e6
-  let kvco_mean    = best_mean/1e6
+  let kvco_mean    = used_mean[0]/1e6
   let settling     = unsettled/1e6
+  let narrowest    = 1e12
   echo "drift_code = $&code"
   echo "search_v = $&vsearch"
+  echo "band_step_mhz = $&step_mhz"
+  echo "landing_mhz = $&landing_mhz"
   echo "f_search_mhz = $&f_search"
   echo "f_cold_low_mhz = $&f_cold_low"
   echo "f_cold_high_mhz = $&f_cold_high"
@@ -447,7 +564,28 @@ if failed = 0
   echo "range_high_v = $&range_high"
   echo "reach_low_mhz = $&reach_low"
   echo "reach_high_mhz = $&reach_high"
-  echo "drift_margin_mhz = $&margin"
+  let condition = 0
+  foreach name $names
+    let first   = condition*points
+    let parked  = prun[first + centre]
+    let lowest  = parked + (used_low[condition] - centre)*vstep
+    let highest = parked + (used_high[condition] - centre)*vstep
+    let gain    = used_mean[condition]/1e6
+    let ilow    = first + used_low[condition]
+    let ihigh   = first + used_high[condition]
+    let used    = (frun[ihigh] - frun[ilow])/1e6
+    let narrowest = min(narrowest, used)
+    echo "park_v_$name = $&parked"
+    echo "used_low_v_$name = $&lowest"
+    echo "used_high_v_$name = $&highest"
+    echo "kvco_mhz_per_v_$name = $&gain"
+    echo "used_span_mhz_$name = $&used"
+    let condition = condition + 1
+  end
+  echo "used_span_min_mhz = $&narrowest"
+  echo "margin_search_set = $&worst_set"
+  echo "margin_end_set = $&worst_end"
+  echo "drift_margin_mhz = $&margin_mhz"
   echo "bank_node_high_v = $&node_high"
   echo "bank_node_low_v = $&node_low"
   echo "quadrature_lag_low_deg = $&lag_low"

@@ -129,8 +129,8 @@ def fit(folder, vdd, code, preset):
     lines += [
         "* bias and oscillator path",
         "xbias vdd 0 en_bias en_vco en_div ivco icml irep ibuf bias",
-        "xpath vdd 0 vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_div",
-        "+ fb tap75 clk_i clk_q order_ok oscillator_path",
+        "xpath vdd 0 vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_bias en_div",
+        "+ park vref fb tap75 clk_i clk_q order_ok oscillator_path",
         "xirep irep irep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
         "",
         "* controls",

@@ -25,7 +25,7 @@ vbit1   b1 0 0
 vbit0   b0 0 0
 
 * oscillator
-xvco    vdd 0 vctrl b4 b3 b2 b1 b0 ivco i_p i_n q_p q_n  qvco
+xvco    vdd 0 vctrl b4 b3 b2 b1 b0 ivco vdd_dig park vref i_p i_n q_p q_n  qvco
 
 * loads, prescaler on I, its dummy on Q, order detector and both buffers
 xdiv    vdd 0 i_p i_n icml vdd_dig div_out  cml_div2

@@ -32,7 +32,8 @@ Xbit1   code1  0  0  vdd_dig  vdd_dig  b1  sky130_fd_sc_hd__buf_2
 Xbit0   code0  0  0  vdd_dig  vdd_dig  b0  sky130_fd_sc_hd__buf_2
 
 * oscillator
-Xvco    vdd_vco  0  vctrl  b4 b3 b2 b1 b0  ibias_vco  i_p i_n q_p q_n  qvco
+Xvco    vdd_vco  0  vctrl  b4 b3 b2 b1 b0  ibias_vco  vdd_vco park vref
++       i_p i_n q_p q_n  qvco
 
 * loads, divider and buffer on I, matched dummy and buffer on Q
 Xdiv    vdd_load  0  i_p  i_n  icml  vdd_dig  div_out  cml_div2
@@ -300,7 +301,7 @@ end
 * node range after start-up
 let vmax = 0
 let vmin = 10
-foreach node i_p i_n q_p q_n xvco.xvari.gph xvco.xvari.gnh xvco.xvari.gpl xvco.xvari.gnl xvco.xvarq.gph xvco.xvarq.gpl xvco.xgaini.tail xvco.xbanki.x4p xvco.xbanki.x3p xvco.xbanki.x0p xvco.xbankq.x4p
+foreach node i_p i_n q_p q_n xvco.xvari.gp3 xvco.xvari.gn3 xvco.xvari.gp0 xvco.xvari.gn0 xvco.xvarq.gp3 xvco.xvarq.gp0 xvco.xgaini.tail xvco.xbanki.x4p xvco.xbanki.x3p xvco.xbanki.x0p xvco.xbankq.x4p
   let top = -10
   let bottom = 10
   meas tran top max v($node) from=$&startup to=$&tnow

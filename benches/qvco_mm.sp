@@ -32,7 +32,7 @@ xbit1   code1  0  0  vdd_dig  vdd_dig  b1  sky130_fd_sc_hd__buf_2
 xbit0   code0  0  0  vdd_dig  vdd_dig  b0  sky130_fd_sc_hd__buf_2
 
 * oscillator
-xvco    vdd 0 vctrl b4 b3 b2 b1 b0 ivco i_p i_n q_p q_n  qvco
+xvco    vdd 0 vctrl b4 b3 b2 b1 b0 ivco vdd_dig park vref i_p i_n q_p q_n  qvco
 
 * loads, prescaler on I, its dummy on Q, order detector and both buffers
 xdiv    vdd 0 i_p i_n icml vdd_dig div_out  cml_div2

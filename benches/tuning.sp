@@ -13,8 +13,8 @@ Vbench   vbench  0  {vdd}
 
 * bias and oscillator path under its loop loads
 Xbias  vdd 0 en_bias en_vco en_div ivco icml irep ibuf  bias
-Xpath  vdd 0 vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_div
-+      fb tap75 clk_i clk_q order_ok  oscillator_path
+Xpath  vdd 0 vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_bias en_div
++      park vref fb tap75 clk_i clk_q order_ok  oscillator_path
 
 * pump replica diode estimate
 Xirep  irep irep 0 0  sky130_fd_pr__nfet_01v8  W=2 L=1

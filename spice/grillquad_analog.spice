@@ -9,8 +9,8 @@
 xbias   vdd vss en_bias en_vco en_div ivco icml irep ibuf  bias
 
 * oscillator, divider and buffers
-xpath   vdd vss vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_div
-+       fb tap75 clk_i clk_q order_ok  oscillator_path
+xpath   vdd vss vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_bias
++       en_div park vref fb tap75 clk_i clk_q order_ok  oscillator_path
 
 * detector, pump and filter
 xpfd    vdd vss ref fb up upb dn dnb  pfd

@@ -3,10 +3,11 @@
 * ----------------------------------------------------------------------------
 
 .subckt oscillator_path vdd vss vctrl band4 band3 band2 band1 band0
-+ ivco icml ibuf en_div fb tap75 clk_i clk_q order_ok
++ ivco icml ibuf en_bias en_div park vref fb tap75 clk_i clk_q order_ok
 
 * oscillator
-xvco    vdd vss vctrl band4 band3 band2 band1 band0 ivco i_p i_n q_p q_n  qvco
+xvco    vdd vss vctrl band4 band3 band2 band1 band0 ivco en_bias park vref
++       i_p i_n q_p q_n  qvco
 
 * feedback divider and its dummy on Q
 * The dummy cml_div2 and the reset-held TSPC behind it give Q the load that the

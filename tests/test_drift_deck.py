@@ -15,7 +15,9 @@ DECK = os.path.join(ROOT, "benches", "drift.sp")
 STIMULUS = os.path.join(os.path.dirname(__file__), "cases", "drift_stimulus.sp")
 
 ENDS = [(-40, 1.71), (-40, 1.89), (105, 1.71), (105, 1.89)]
-LANDING_MHZ = 35.0
+SETS = [(25, 1.8)] + ENDS
+NAMES = ["search", "cold_low", "cold_high", "hot_low", "hot_high"]
+COUNT_MHZ = 4.8e3 / 512
 
 
 # ------------------------------------------------------------ known law ---
@@ -35,14 +37,32 @@ def drift_hz(temp, supply, law):
             + law["vcoef"] * (supply - 1.8))
 
 
+def park_v(temp, supply, law):
+    return 0.9 + law.get("ptemp", 0.0) * (temp - 25) + law.get("pvdd", 0.0) * (supply - 1.8)
+
+
+def landing_mhz(code, bow=0.0):
+    steps = [abs(band_hz(code + side, bow) - band_hz(code, bow)) / 1e6 for side in (-1, 1)]
+    return max(steps) / 2 + COUNT_MHZ
+
+
 def expected(law):
-    centre = band_hz(landed_code())
-    ends = [(centre + drift_hz(t, v, law)) / 1e6 for t, v in ENDS]
+    code = landed_code()
+    centre = band_hz(code)
+    landing = landing_mhz(code)
+    parked = [(centre + drift_hz(t, v, law)) / 1e6 for t, v in SETS]
+    search = park_v(25, 1.8, law)
+    ends = [(centre + drift_hz(t, v, law)) / 1e6 + 150 * (search - park_v(t, v, law))
+            for t, v in ENDS]
     middle = centre / 1e6
     worst = max(ends) - min(ends)
     span = max(ends + [middle]) - min(ends + [middle])
-    return {
-        "drift_code": landed_code(),
+    margin = min(min(a - landing - (b - 150 * 0.45), b + 150 * 0.30 - a - landing)
+                 for a in parked for b in parked)
+    answer = {
+        "drift_code": code,
+        "band_step_mhz": (landing - COUNT_MHZ) * 2,
+        "landing_mhz": landing,
         "f_search_mhz": middle,
         "f_cold_low_mhz": ends[0],
         "f_cold_high_mhz": ends[1],
@@ -52,11 +72,18 @@ def expected(law):
         "drift_span_mhz": span,
         "reach_low_mhz": 150 * 0.45,
         "reach_high_mhz": 150 * 0.30,
-        "range_low_v": 0.45,
-        "range_high_v": 1.20,
+        "range_low_v": search - 0.45,
+        "range_high_v": search + 0.30,
         "kvco_mean_mhz_per_v": 150.0,
-        "drift_margin_mhz": 150 * 0.30 - LANDING_MHZ - span,
+        "used_span_min_mhz": 150 * 0.75,
+        "drift_margin_mhz": margin,
     }
+    for name, (t, v) in zip(NAMES, SETS):
+        answer[f"park_v_{name}"] = park_v(t, v, law)
+        answer[f"used_low_v_{name}"] = park_v(t, v, law) - 0.45
+        answer[f"used_high_v_{name}"] = park_v(t, v, law) + 0.30
+        answer[f"kvco_mhz_per_v_{name}"] = 150.0
+    return answer
 
 
 # --------------------------------------------------------------- runner ---
@@ -97,7 +124,11 @@ def check(figures, law):
     answer = expected(law)
     for name, value in answer.items():
         assert name in figures, name
-        tolerance = 1e-6 if name == "drift_code" else 0.1
+        tolerance = 0.1
+        if name == "drift_code":
+            tolerance = 1e-6
+        if name.startswith(("park_v_", "used_low_v", "used_high_v", "range_")):
+            tolerance = 2e-3
         assert figures[name] == pytest.approx(value, abs=tolerance), name
 
 
@@ -106,6 +137,8 @@ def check(figures, law):
 def test_known_law(tmp_path):
     figures, _ = run(tmp_path, LAW)
     check(figures, LAW)
+    assert figures["drift_margin_mhz"] == pytest.approx(
+        150 * 0.30 - landing_mhz(landed_code()) - figures["drift_span_mhz"], abs=0.1)
     assert figures["drift_temp_mhz"] == pytest.approx(29.0, abs=0.1)
     assert figures["drift_supply_mhz"] == pytest.approx(5.4, abs=0.1)
     assert figures["bank_node_high_v"] == pytest.approx(1.85, abs=2e-3)
@@ -132,12 +165,31 @@ def test_bow_between_the_ends_sets_the_margin(tmp_path):
     assert figures["drift_span_mhz"] > figures["drift_worst_mhz"] + 5
 
 
+@pytest.mark.parametrize("ptemp, pvdd", [(-1.85e-3, 0.02), (1.2e-3, -0.05)])
+def test_park_and_range_follow_the_taps(tmp_path, ptemp, pvdd):
+    law = dict(LAW, ptemp=ptemp, pvdd=pvdd)
+    figures, _ = run(tmp_path, law)
+    check(figures, law)
+    # The range moves with the park tap, so the margin is that of a fixed park.
+    assert figures["drift_margin_mhz"] == pytest.approx(expected(LAW)["drift_margin_mhz"], abs=0.1)
+    assert figures["park_v_cold_low"] != pytest.approx(figures["park_v_hot_high"], abs=0.05)
+
+
+def test_calibration_at_one_end_sets_the_margin(tmp_path):
+    # A supply push far above the temperature drift makes the worst pair a
+    # search at one supply and a loop at the other, not a pair with 25 C.
+    law = {"tlin": 0.0, "tquad": 0.0, "vcoef": 150e6}
+    figures, _ = run(tmp_path, law)
+    check(figures, law)
+    assert {figures["margin_search_set"], figures["margin_end_set"]} in ({1, 2}, {1, 4}, {3, 2}, {3, 4})
+
+
 def test_sweep_cancels_a_lagging_control(tmp_path):
     figures, output = run(tmp_path, dict(LAW, lag=1e-9))
     answer = expected(LAW)
     assert figures["f_search_mhz"] == pytest.approx(answer["f_search_mhz"], abs=0.3)
-    assert figures["range_low_v"] == pytest.approx(0.45, abs=1e-6)
-    assert figures["range_high_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["range_low_v"] == pytest.approx(0.45, abs=2e-3)
+    assert figures["range_high_v"] == pytest.approx(1.2, abs=2e-3)
     assert figures["reach_low_mhz"] == pytest.approx(answer["reach_low_mhz"], abs=3)
     assert figures["reach_high_mhz"] == pytest.approx(answer["reach_high_mhz"], abs=3)
 
@@ -157,6 +209,8 @@ def test_landing_on_the_nearer_code_of_a_bowed_band(tmp_path, bow):
     figures, _ = run(tmp_path, dict(LAW, bandq=bow))
     assert figures["drift_code"] == nearest
     assert figures["f_search_mhz"] == pytest.approx(band_hz(nearest, bow) / 1e6, abs=0.1)
+    # The bow makes the steps on the two sides unequal, and the wider one counts.
+    assert figures["landing_mhz"] == pytest.approx(landing_mhz(nearest, bow), abs=0.1)
 
 
 def test_missing_oscillation_fails(tmp_path):
@@ -173,8 +227,20 @@ def test_oscillator_that_dies_out_cold_fails(tmp_path):
         return text
     figures, output = run(tmp_path, LAW, edit=faded)
     assert "drift_margin_mhz" not in figures
-    assert "error: the I tank peaks at 0.04 V differential over the window" in output
-    assert "at -40 degrees and 1.71 volts, so the oscillator has stopped" in output
+    # The first cold run sits 0.45 V below the park tap, where the window's
+    # samples read the 0.04 V peak a few uV short.
+    found = re.search(r"error: the I tank peaks at (\S+) V differential over the window"
+                      r" at -40 degrees and 1.71 volts, .* so the oscillator has stopped", output)
+    assert found
+    assert float(found.group(1)) == pytest.approx(0.04, abs=1e-4)
+
+
+def test_missing_park_tap_fails(tmp_path):
+    figures, output = run(tmp_path, LAW,
+                          edit=lambda text: text.replace("Bpark   park  0", "Bpark   parx  0"))
+    assert "drift_margin_mhz" not in figures
+    assert "park_v_search" not in figures
+    assert "error:" in output
 
 
 def test_missing_bank_node_fails(tmp_path):

@@ -4,8 +4,9 @@ drift stimulus with a known frequency law
 * ----------------------------------------------------------------------------
 
 * The frequency is 1/f^2 straight in the band code, or bowed by bandq, a gain of 150 MHz/V from
-* 0.45 V below to 0.3 V above the search voltage of 0.9 V and 100 MHz/V
-* beyond, and a known law in temperature and supply. Q lags I by qlag
+* 0.45 V below to 0.3 V above the park tap and 100 MHz/V beyond, and a known
+* law in temperature and supply. The park tap sits at pbase and moves by
+* ptemp a kelvin and pvdd a volt, and the tuning curve moves with it. Q lags I by qlag
 * degrees, or by coldlag below 0 C, and above 50 C the frequency rises by
 * hottail MHz a ns. The test edits the parameters below.
 .param vdd      = 1.8
@@ -20,18 +21,25 @@ drift stimulus with a known frequency law
 .param qlag     = 90
 .param coldlag  = 90
 .param hottail  = 0
+.param pbase    = 0.9
+.param ptemp    = 0
+.param pvdd     = 0
 .temp 25
 
 * supplies and controls of the deck
 Vvco    vdd_vco   0  {vdd}
 Vload   vdd_load  0  {vdd}
 Vdig    vdd_dig   0  {vdd}
-Vtune   tune      0  {vdd/2}
+Epark   park_copy 0  park  0  1
+Vtune   tune      park_copy  0
 Vcode4  code4  0  {vdd}
 Vcode3  code3  0  0
 Vcode2  code2  0  0
 Vcode1  code1  0  0
 Vcode0  code0  0  0
+
+* park tap
+Bpark   park  0  V = pbase + ptemp*(temper - 25) + pvdd*(v(vdd_vco) - 1.8)
 
 * vctrl as the tank sees it, after the lag of the gate feeds
 Rlag    tune  tune_lag  1k
@@ -45,8 +53,8 @@ Bcode stim_code 0 V = (v(code4) > 0.5*v(vdd_dig) ? 16 : 0) + (v(code3) > 0.5*v(v
 * frequency law in MHz
 Bband stim_band 0 V = 1e-6/sqrt(1/(5.3e9*5.3e9) + v(stim_code)*(1/(4.4e9*4.4e9) - 1/(5.3e9*5.3e9))/31
 + + bandq*v(stim_code)*(v(stim_code) - 31))
-Btune stim_tune 0 V = 150*min(max(v(tune_lag) - 0.9, -0.45), 0.3)
-+ + 100*(v(tune_lag) - 0.9 - min(max(v(tune_lag) - 0.9, -0.45), 0.3))
+Btune stim_tune 0 V = 150*min(max(v(tune_lag) - v(park), -0.45), 0.3)
++ + 100*(v(tune_lag) - v(park) - min(max(v(tune_lag) - v(park), -0.45), 0.3))
 Bdrift stim_drift 0 V = (tlin*(temper - 25) + tquad*(temper - 25)*(temper - 25) + vcoef*(v(vdd_vco) - 1.8))*1e-6
 Btail stim_tail 0 V = (temper > 50 ? hottail : 0)*time*1e9
 Bfreq stim_freq 0 V = v(stim_band) + v(stim_tune) + v(stim_drift) + v(stim_tail)

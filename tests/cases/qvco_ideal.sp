@@ -52,14 +52,14 @@ bqn     q_n 0 v = 1 - swing*v(grow)*sin(2*pi*v(phase) - pi*lag/180)
 * A high and a low pulse sit on the first or the last node of the check, so
 * the range is read as the worst in both orders.
 .subckt first_varactor ground
-bgph gph ground v = time > 10n && time < 11n ? 1.2 + high_first*(node_high - 1.2) : 1.2
-bgnh gnh ground v = time > 14n && time < 15n ? 1.2 + low_first*(node_low - 1.2) : 1.2
-vgpl gpl ground 0.6
-vgnl gnl ground 0.6
+bgp3 gp3 ground v = time > 10n && time < 11n ? 1.2 + high_first*(node_high - 1.2) : 1.2
+bgn3 gn3 ground v = time > 14n && time < 15n ? 1.2 + low_first*(node_low - 1.2) : 1.2
+vgp0 gp0 ground 0.6
+vgn0 gn0 ground 0.6
 .ends
 .subckt second_varactor ground
-vgph gph ground 1.2
-vgpl gpl ground 0.6
+vgp3 gp3 ground 1.2
+vgp0 gp0 ground 0.6
 .ends
 .subckt gain ground
 vtail tail ground 0.3
