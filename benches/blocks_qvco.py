@@ -304,6 +304,10 @@ def path_instance(name, vdd, code, vctrl, cell="path_probe", pins=None, prefix="
              f"x{p}bias vdd 0 {p}en_bias {p}en_vco {p}en_div {p}ivco {p}icml {p}irep {p}ibuf bias",
              f"x{p}irep {p}irep {p}irep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
              f"{name} " + " ".join(nets[pin] for pin in pins) + f" {cell}",
+             # From an all-zero guess the tap network's first steps drive the
+             # varactor gates past the rails, where the varactor model's cosh
+             # overflows, so its mirror gate takes a nodeset.
+             f".nodeset v({name}.xvco.xtaps.pg)={vdd - 0.75:.3f}",
              f"v{p}core vdd {p}vcore 0",
              f"c{p}clki {p}clk_i 0 20f",
              f"c{p}clkq {p}clk_q 0 20f",

@@ -63,6 +63,10 @@ Cclkq   clk_q      0  20f
 Iwanted  q_p  q_n  pwl(0 0 97.92p 0 102.92p 40m 107.92p 0)
 .ic      v(i_p)=1.1      v(i_n)=0.9
 .nodeset v(q_p)={vdd/2}  v(q_n)={vdd/2}
+* The tap network's mirror gate takes a nodeset too, because from an all-zero
+* guess the first steps drive the taps and the varactor gates far past the
+* rails, where the varactor model's cosh overflows.
+.nodeset v(xvco.xtaps.pg)={vdd - 0.75}
 
 .options method=trap
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(tune) v(park) v(vdd_dig)

@@ -146,6 +146,7 @@ def fit(folder, vdd, code, preset):
         "xfb    fb    0 0 vbnch vbnch fb_load    sky130_fd_sc_hd__buf_1",
         "",
         *blocks_qvco.tank_start(vdd, "xpath."),
+        f".nodeset v(xpath.xvco.xtaps.pg)={vdd - 0.75:.3f}",
         *transient(stop, FIT_SAVED, "fit.raw", tick),
     ]
     raw = simulate(folder, "fit", "\n".join(lines) + "\n")
@@ -252,6 +253,7 @@ def transistor(folder, vdd, code, fitted):
         "* preset state",
         f".ic v(xdut.vctrl)={vlock:.4f} v(xdut.vcp)={vlock:.4f} v(xdut.xlf.zero)={vlock:.4f}",
         *blocks_qvco.tank_start(vdd, "xdut.xpath."),
+        f".nodeset v(xdut.xpath.xvco.xtaps.pg)={vdd - 0.75:.3f}",
         ".ic v(xdut.xpfd.clearb)=0",
         *transient(stop, LOOP_SAVED, "loop.raw", tick),
     ]

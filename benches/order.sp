@@ -54,6 +54,10 @@ bholdqn q_n 0   i = 3m*v(hold)*cos(2*pi*4.6e9*time)
 * A nodeset on one tank alone gave the extracted bank a spurious operating
 * point at ss, so all four tank nodes start near their common mode.
 .nodeset v(i_p)=1.0 v(i_n)=1.0 v(q_p)=1.0 v(q_n)=1.0
+* The tap network's mirror gate takes a nodeset too, because from an all-zero
+* guess the first steps drive the taps and the varactor gates far past the
+* rails, where the varactor model's cosh overflows.
+.nodeset v(xvco.xtaps.pg)={vdd - 0.75}
 
 * tank noise at the restart
 * A noiseless restart would stay at the balanced point, so each tank node

@@ -62,6 +62,10 @@ Xprobe  vdd_load  0  probe_p  probe_n  probe_cp  probe_cn  ibias_probe  gm_cell
 * extracted bank found a spurious operating point at ss.
 .ic      v(i_p)=1.1      v(i_n)=0.9
 .nodeset v(q_p)={vdd/2}  v(q_n)={vdd/2}
+* The tap network's mirror gate takes a nodeset too, because from an all-zero
+* guess the first steps drive the taps and the varactor gates far past the
+* rails, where the varactor model's cosh overflows.
+.nodeset v(xvco.xtaps.pg)={vdd - 0.75}
 
 .control
 set num_threads=1

@@ -89,6 +89,10 @@ vmismatch mismatch 0 {mc_mm_switch}
 * A nodeset at mid supply on both tanks keeps the operating point balanced,
 * since without one the extracted bank found a spurious point at ss.
 .nodeset v(i_p)={vdd/2}  v(i_n)={vdd/2}  v(q_p)={vdd/2}  v(q_n)={vdd/2}
+* The tap network's mirror gate takes a nodeset too, because from an all-zero
+* guess the first steps drive the taps and the varactor gates far past the
+* rails, where the varactor model's cosh overflows.
+.nodeset v(xvco.xtaps.pg)={vdd - 0.75}
 
 .include $ROOT/spice/qvco.spice
 

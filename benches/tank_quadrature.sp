@@ -58,6 +58,10 @@ corder  order_ok  0  5f
 * current under a raised-cosine envelope then start Q behind I, as in the
 * qvco_mm bench.
 .ic v(i_p)=1.1 v(i_n)=0.9 v(q_p)=1.0 v(q_n)=1.0
+* The tap network's mirror gate takes a nodeset too, because from an all-zero
+* guess the first steps drive the taps and the varactor gates far past the
+* rails, where the varactor model's cosh overflows.
+.nodeset v(xvco.xtaps.pg)={vdd - 0.75}
 bkickip 0   i_p i = time*4.7e9 < 5 ? 2m*sin(pi*time*4.7e9/5)**2*sin(2*pi*4.7e9*time) : 0
 bkickin i_n 0   i = time*4.7e9 < 5 ? 2m*sin(pi*time*4.7e9/5)**2*sin(2*pi*4.7e9*time) : 0
 bkickqp 0   q_p i = time*4.7e9 < 5 ? -2m*sin(pi*time*4.7e9/5)**2*cos(2*pi*4.7e9*time) : 0

@@ -55,6 +55,10 @@ Xtap75  tap75  0 0 vbench vbench  tap75_load  sky130_fd_sc_hd__buf_1
 * extracted bank found a spurious operating point at ss.
 .ic      v(xpath.i_p)=1.0      v(xpath.i_n)=0.8
 .nodeset v(xpath.q_p)={vdd/2}  v(xpath.q_n)={vdd/2}
+* The tap network's mirror gate takes a nodeset too, because from an all-zero
+* guess the first steps drive the taps and the varactor gates far past the
+* rails, where the varactor model's cosh overflows.
+.nodeset v(xpath.xvco.xtaps.pg)={vdd - 0.75}
 .options method=trap
 .save v(xpath.i_p) v(xpath.i_n) v(vctrl) v(vbench)
 

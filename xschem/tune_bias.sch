@@ -216,7 +216,7 @@ C {lab_pin.sym} 620 550 0 1 {name=l97 lab=vss}
 T {kick pulls pg down} 560 580 0 0 0.2 0.2 {}
 
 P 4 5 760 140 760 620 1440 620 1440 140 760 140 {dash=4}
-T {pump reference} 770 150 0 0 0.3 0.3 {}
+T {pump reference and park tap} 770 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 220 0 0 {name=MR model=pfet_01v8_lvt spiceprefix=X W=16 L=2 nf=4}
 C {lab_pin.sym} 920 190 0 0 {name=l100 lab=vdd}
 C {lab_pin.sym} 920 220 0 1 {name=l101 lab=vdd}
@@ -242,6 +242,20 @@ C {lab_pin.sym} 1140 440 0 0 {name=l108 lab=vss}
 T {100 kOhm and 1 pF,
 corner 1.6 MHz; drives
 a gate only} 1060 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 220 0 0 {name=MPK model=pfet_01v8_lvt spiceprefix=X W=16 L=2 nf=4}
+C {lab_pin.sym} 1320 190 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 1320 220 0 1 {name=l160 lab=vdd}
+C {lab_pin.sym} 1280 220 0 0 {name=l161 lab=pg}
+N 1320 250 1320 270 {lab=pz}
+N 1320 270 1320 290 {lab=pz}
+N 1320 270 1380 270 {lab=pz}
+C {lab_pin.sym} 1380 270 0 1 {name=l162 lab=pz}
+C {sky130_fd_pr/res_xhigh_po.sym} 1320 320 0 0 {name=RPK model=res_xhigh_po spiceprefix=X W=0.35 L=23.36}
+C {lab_pin.sym} 1300 320 0 0 {name=l163 lab=vss}
+C {lab_pin.sym} 1320 350 0 0 {name=l164 lab=vss}
+T {169 kOhm, 0.79 V that holds
+against temperature, between the
+range centres of tt and ss} 1240 380 0 0 0.2 0.2 {}
 
 P 4 5 1480 -520 1480 620 2000 620 2000 -520 1480 -520 {dash=4}
 T {tap string} 1490 -510 0 0 0.3 0.3 {}
@@ -285,16 +299,13 @@ N 1620 0 1660 0 {lab=s1}
 C {lab_pin.sym} 1660 0 0 1 {name=l124 lab=s1}
 C {sky130_fd_pr/res_xhigh_po.sym} 1620 40 0 0 {name=RS2 model=res_xhigh_po spiceprefix=X W=0.7 L=4.45}
 C {lab_pin.sym} 1600 40 0 0 {name=l125 lab=vss}
-N 1620 70 1620 80 {lab=sp}
-N 1620 80 1620 90 {lab=sp}
-N 1620 80 1660 80 {lab=sp}
-C {lab_pin.sym} 1660 80 0 1 {name=l126 lab=sp}
+N 1620 70 1620 90 {lab=sp}
+C {lab_wire.sym} 1620 80 0 1 {name=l126 sig_type=std_logic lab=sp}
 C {sky130_fd_pr/res_xhigh_po.sym} 1620 120 0 0 {name=RS1 model=res_xhigh_po spiceprefix=X W=0.7 L=4.45}
 C {lab_pin.sym} 1600 120 0 0 {name=l127 lab=vss}
 T {six alike, 13 kOhm and
-0.12 V each; the taps
-are two apart and park
-one above tap0} 1700 -120 0 0 0.2 0.2 {}
+0.12 V each, so the
+taps are 0.24 V apart} 1700 -120 0 0 0.2 0.2 {}
 N 1620 150 1620 175 {lab=s0}
 N 1620 175 1620 200 {lab=s0}
 N 1620 175 1660 175 {lab=s0}
@@ -325,10 +336,12 @@ the tank's drift} 1560 340 0 0 0.2 0.2 {}
 
 P 4 5 2060 -520 2060 620 2760 620 2760 -520 2060 -520 {dash=4}
 T {tap filters} 2070 -510 0 0 0.3 0.3 {}
-T {100 kOhm and 2 pF each,
-corner 0.8 MHz, settled
-within 1.5 us of en} 2460 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2160 -400 0 0 {name=RF3 model=res_xhigh_po spiceprefix=X W=0.35 L=13.6}
+T {400 kOhm and 2 pF each,
+corner 0.2 MHz against the
+string's mirror noise; tau
+0.8 us, settled before the
+search's later bits} 2460 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2160 -400 0 0 {name=RF3 model=res_xhigh_po spiceprefix=X W=0.35 L=54.4}
 C {lab_pin.sym} 2160 -430 0 0 {name=l140 lab=top}
 C {lab_pin.sym} 2140 -400 0 0 {name=l141 lab=vss}
 N 2160 -370 2160 -350 {lab=tap3}
@@ -337,7 +350,7 @@ N 2300 -350 2360 -350 {lab=tap3}
 C {lab_pin.sym} 2360 -350 0 1 {name=l142 lab=tap3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -320 0 0 {name=C3 model=cap_mim_m3_1 spiceprefix=X W=31.6 L=31.6 MF=1}
 C {lab_pin.sym} 2300 -290 0 0 {name=l143 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 2160 -200 0 0 {name=RF2 model=res_xhigh_po spiceprefix=X W=0.35 L=13.6}
+C {sky130_fd_pr/res_xhigh_po.sym} 2160 -200 0 0 {name=RF2 model=res_xhigh_po spiceprefix=X W=0.35 L=54.4}
 C {lab_pin.sym} 2160 -230 0 0 {name=l144 lab=s2}
 C {lab_pin.sym} 2140 -200 0 0 {name=l145 lab=vss}
 N 2160 -170 2160 -150 {lab=tap2}
@@ -346,7 +359,7 @@ N 2300 -150 2360 -150 {lab=tap2}
 C {lab_pin.sym} 2360 -150 0 1 {name=l146 lab=tap2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -120 0 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=31.6 L=31.6 MF=1}
 C {lab_pin.sym} 2300 -90 0 0 {name=l147 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 2160 0 0 0 {name=RF1 model=res_xhigh_po spiceprefix=X W=0.35 L=13.6}
+C {sky130_fd_pr/res_xhigh_po.sym} 2160 0 0 0 {name=RF1 model=res_xhigh_po spiceprefix=X W=0.35 L=54.4}
 C {lab_pin.sym} 2160 -30 0 0 {name=l148 lab=s1}
 C {lab_pin.sym} 2140 0 0 0 {name=l149 lab=vss}
 N 2160 30 2160 50 {lab=tap1}
@@ -355,8 +368,8 @@ N 2300 50 2360 50 {lab=tap1}
 C {lab_pin.sym} 2360 50 0 1 {name=l150 lab=tap1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 80 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=31.6 L=31.6 MF=1}
 C {lab_pin.sym} 2300 110 0 0 {name=l151 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 2160 200 0 0 {name=RFP model=res_xhigh_po spiceprefix=X W=0.35 L=13.6}
-C {lab_pin.sym} 2160 170 0 0 {name=l152 lab=sp}
+C {sky130_fd_pr/res_xhigh_po.sym} 2160 200 0 0 {name=RFP model=res_xhigh_po spiceprefix=X W=0.35 L=54.4}
+C {lab_pin.sym} 2160 170 0 0 {name=l152 lab=pz}
 C {lab_pin.sym} 2140 200 0 0 {name=l153 lab=vss}
 N 2160 230 2160 250 {lab=park}
 N 2160 250 2300 250 {lab=park}
@@ -364,7 +377,7 @@ N 2300 250 2360 250 {lab=park}
 C {lab_pin.sym} 2360 250 0 1 {name=l154 lab=park}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 280 0 0 {name=CP model=cap_mim_m3_1 spiceprefix=X W=31.6 L=31.6 MF=1}
 C {lab_pin.sym} 2300 310 0 0 {name=l155 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 2160 400 0 0 {name=RF0 model=res_xhigh_po spiceprefix=X W=0.35 L=13.6}
+C {sky130_fd_pr/res_xhigh_po.sym} 2160 400 0 0 {name=RF0 model=res_xhigh_po spiceprefix=X W=0.35 L=54.4}
 C {lab_pin.sym} 2160 370 0 0 {name=l156 lab=s0}
 C {lab_pin.sym} 2140 400 0 0 {name=l157 lab=vss}
 N 2160 430 2160 450 {lab=tap0}
