@@ -284,7 +284,8 @@ which put a pole near the loop bandwidth into Kvco. The feeds are 3.3 kOhm from
 an 18 kOhm divider with 0.5 pF of decoupling, and recover in 1 to 2 ns.
 
 **Narrow tuning curve.** A single gate bias peaked the gain near 1.15 V and
-spread it by about ±35%. Two varactor groups biased 0.6 V apart flatten it.
+spread it by about ±35%. Two varactor groups biased 0.6 V apart flatten it,
+and four groups 0.24 V apart now widen the flat part (section 1.16).
 
 **Tank too fast and voltage-limited.** The first tank of 1.2 nH with 2.5 mA a
 core ran at 6.5 GHz at code 0, and its nodes reached 1.83 V at tt. The coil is
@@ -338,7 +339,8 @@ mirrored eight times into a PMOS LVT diode, with its body at its source, on
 two vertical PNPs. The low tap is the PNPs' Veb at 0.78 V and falls 1.55 mV/K,
 the high tap is Veb plus the Vsg at 1.34 V and falls 2.6 mV/K, and a diode
 rather than a divider drives each. The cell draws 90 uA where the divider drew
-100 uA.
+100 uA. The stack has since left the cell, and four groups take their taps
+from the tune_bias leaf (section 1.16).
 
 **Rubber diode for the high tap (rejected).** A PNP Veb multiplier fed by a
 resistor from vdd moved its output 67 mV between 1.71 and 1.89 V at -40 °C
@@ -2144,3 +2146,152 @@ sizings of the coupling and cross devices were not simulated, the gm bench
 was not run on the parallel resistors, no mismatch samples were run on
 them, and the 30-sample run of the
 cell with qvco_mm was not made. The product's schematics are unchanged.
+
+1.16 Staggered varactor and tune bias
+-------------------------------------
+
+Each core's varactor now holds four groups of cap_var_hvt, each AC-coupled
+to the tank by its own MIM and biased through 3.3 kOhm from its own tap
+(``xschem/varactor.sch``). The taps, a park tap for hold and the pump's
+reference come from one tune_bias leaf shared by both cores
+(``xschem/tune_bias.sch``), instanced once in ``spice/qvco.spice``. The
+groups are listed below, taps at 25 °C and tt.
+
+=====  ==========  =========  =========  ========================
+Group  Varactors   MIM side   Tap, V     Tap slope, mV/K
+=====  ==========  =========  =========  ========================
+tap3   5 of 12 um  9.34 um    1.417      -1.56
+tap2   2 of 12 um  5.92 um    1.179      -1.65
+tap1   2 of 12 um  5.92 um    0.941      -1.75
+tap0   6 of 12 um  10.24 um   0.703      -1.84
+=====  ==========  =========  =========  ========================
+
+**Group choice.** A scratch deck drove one group side (MIM, feed and six
+varactors) at 0.5 V peak and 4.8 GHz from an ideal source and read its
+fundamental capacitance against the tap less vctrl at tt, ss and ff and at
+-40, 25 and 105 °C. A group is steepest at a tap less vctrl of about
+0.25 V and falls from about 95 to 45 fF a side over 0.8 V. Summed groups on a
+tank of 1 pF a side, scaled so that today's two groups read the measured
+gain, gave the used range for any set of taps and counts. Three groups
+(6, 2, 5) reached 164 to 178 MHz in that model, four groups with heavy outer
+and light inner groups 150 to 191 MHz, and the bottom tap had to stay near
+a PNP's Veb of 0.70 V while the top tap stayed low enough for its mirror
+at -40 °C and 1.71 V, which left 1.42 V. Four groups of 6, 2, 2 and 5
+with taps 0.24 V apart were kept, since the ports carry four taps.
+
+**Tune bias.** A Banba bandgap (Q1 against eight, R1 27 kOhm, R2 283 kOhm,
+an NMOS-input amplifier and a start-up that pulls the mirror gate down
+until na passes about 0.4 V) sets 4.5 uA that holds against temperature.
+Its mirror drives 0.450 V across R3 for vref, 9 uA into a string of six
+13 kOhm units on four PNPs for the taps, and 4.5 uA into 169 kOhm for the
+park tap. The PNPs set tap0 at Veb, falling 1.84 mV/K, the string sets the
+spacing, and so the taps track temperature while vref and park do not. Each
+tap and park leaves through 400 kOhm and 2 pF, vref through 100 kOhm and
+1 pF. en low holds the mirrors and the amplifier's tail off.
+
+**Park that followed the taps spent the whole tank drift (fixed).** With the
+park one string unit above tap0, falling with the taps, the drift bench
+read margins of -17.6, -48.6 and -13.7 MHz at tt, ss and ff (build/runs/
+drift_tt, drift_ss, drift_ff, first four-group cut of 10 um varactors,
+park on the string). The used range moves in vctrl with the taps, so at the
+range's own centre the frequency keeps the tank's drift at a fixed tap
+bias, 66 MHz from -40 to 105 °C at tt, while at a fixed vctrl the taps
+cancel it to 14 MHz. A park that holds against temperature sits near a
+fixed frequency, and the ranges then need to reach only half the tank's
+drift on each side. The same sweeps, read again with a park fixed against
+temperature, gave their best at 0.87 V at tt, 0.72 V at ss and 0.88 V at
+ff. The park now comes from its own mirror branch at 0.79 V.
+
+**Range moves with the process corner (open).** The used range sits about
+0.15 V lower at ss than at tt and ff at the same taps, so a park fixed in
+volts is off centre by about 0.075 V at ss and at tt. The varactors were
+widened from 10 to 12 um, which widens the range in MHz and lifts the
+margin at every corner, at a mean Kvco about 1.27 times that of the drift
+bench's first cut (253.5 against 200.2 MHz/V at tt), so the pump's current
+is to be scaled by about 0.79.
+
+**Operating point overflowed the varactor model (fixed).** From an all-zero
+guess the first Newton steps put the tap mirror gate at 0 V, its current of
+about a milliamp into the string drove the taps and the varactor gates to
+hundreds of volts, and the kit varactor's log(cosh) overflowed. ngspice
+recovered by gmin stepping, but signoff reads the error and counted the
+runs above as not measured, and in the first run at ss the tune_bias
+settled at -40 °C and 1.89 V with its park 70 mV high. Every deck with the
+QVCO now guides the tap mirror gate with a nodeset at vdd less 0.75 V, and
+the runs below have no error.
+
+**Tap noise above the filter resistor (open).** With 100 kOhm filters the
+taps carried 353 nV/rtHz at 100 kHz and 116 nV/rtHz at 1 MHz on tap3
+against the resistor's 40 nV/rtHz (tune_bias bench, tt, build/runs/
+tune_bias_tt), because the string current's mirror noise flows through up
+to 80 kOhm of string. The filters are 400 kOhm, and tap3 now reads 51
+nV/rtHz at 1 MHz. An estimate from these densities, taken as one source
+and weighted by each group's share of Kvco at the park voltage from the
+group model above (0.44, 0.23, 0.20 and 0.14 from tap0 up), gives about
+18 nV/rtHz at 1 MHz and an open-loop -110 dBc/Hz at 1 MHz from the taps at
+tt. It is not in the noise budget.
+
+**Supply push on the top tap.** At -40 °C and 1.71 V the tap mirror keeps
+only about 0.2 V, and tap3 moves 24 to 32 mV over 1.71 to 1.89 V, tap1
+8 to 11 mV, tap0 under 1 mV (tune_bias bench). At the park voltage the top
+group is near its flat end, and the drift bench's supply drift at a fixed
+vctrl stays at 3.4 to 5.8 MHz.
+
+**Drift bench.** The bench lands at 25 °C and the corner's supply with vctrl
+at the park tap, then takes a tuning curve of seven runs 0.15 V apart
+centred on the park tap at that temperature and supply for 25 °C and each
+of the four ends, and two runs on the codes beside the landing. The landing
+is half the wider of those two steps plus one count of 512 (9.375 MHz). The
+margin is the least reach left over every pair of a search condition and a
+loop condition: the loop condition's used range must hold the search
+condition's frequency at its park tap plus and minus the landing. Its
+measurement is tested on an ideal oscillator whose range moves with its
+park tap, with the worst pair in each order, a bowed band whose two steps
+differ, and a missing park tap, which must fail
+(``tests/test_drift_deck.py``).
+
+The results at each corner are listed below (schematic varactor and
+tune_bias with the extracted gain cell and bank, as the benches use them;
+drift bench, build/runs/drift2_tt, drift2_ss, drift2_ff).
+
+==============================  ===============  ===============  ===============
+Figure                          tt               ss               ff
+==============================  ===============  ===============  ===============
+code, band step D, MHz          8, 26.4          7, 31.8          12, 20.2
+landing D/2 + e, MHz            22.6             25.3             19.5
+park at 25 °C, V                0.791            0.790            0.793
+used range at 25 °C, V          0.491 to 1.241   0.340 to 1.090   0.493 to 1.243
+span at 25 °C, MHz              190.1            194.2            186.8
+mean Kvco at 25 °C, MHz/V       253.5            258.9            249.1
+least span of the ends, MHz     158.9            137.1            155.5
+drift at the park, worst, MHz   8.2              3.4              17.5
+drift with 25 °C, MHz           12.5             9.5              19.6
+drift_margin, MHz               +9.9             +6.4             +12.5
+worst pair, search to loop      25 °C to cold    cold to hot      25 °C to cold
+bank node range, V              -0.022 to 1.620  -0.027 to 1.553  -0.014 to 1.663
+==============================  ===============  ===============  ===============
+
+The least span at ss is at 105 °C and 1.71 V, where the range ends at
+1.09 V. The tune_bias bench read the following (build/runs/tune_bias2_tt,
+tune_bias2_ss, tune_bias2_ff, six ends of -40, 25 and 105 °C and 1.71 and
+1.89 V, current at the corner's own temperature and supply).
+
+==============================  ====================  ====================  ====================
+Figure                          tt                    ss                    ff
+==============================  ====================  ====================  ====================
+vref, V                         0.4490 to 0.4505      0.4481 to 0.4505      0.4483 to 0.4525
+vref spread, %                  ±0.17                 ±0.28                 ±0.46
+park, V                         0.786 to 0.792        0.786 to 0.789        0.787 to 0.798
+tap0 at -40, 25, 105 °C, V      0.819, 0.703, 0.552   0.819, 0.704, 0.552   0.818, 0.703, 0.552
+tap3 at -40, 25, 105 °C, V      1.501, 1.417, 1.286   1.501, 1.416, 1.282   1.499, 1.419, 1.292
+tap3 over supply, mV            27.2                  23.7                  31.7
+current, uA                     37.4                  31.3                  44.2
+tap1 noise at 1 MHz, nV/rtHz    16.6                  13.0                  20.7
+==============================  ====================  ====================  ====================
+
+The taps in the table are at 1.71 V.
+
+**Not run.** The tuning bench, the blocks bench (range_low, range_high,
+band_overlap, drift_hold), the loop benches, qvco_mm, order and
+tank_quadrature were not run on this varactor, and no mismatch samples
+were run on tune_bias. The tap noise has no line in the noise budget.
