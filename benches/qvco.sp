@@ -66,6 +66,13 @@ Xprobe  vdd_load  0  probe_p  probe_n  probe_cp  probe_cn  ibias_probe  gm_cell
 * guess the first steps drive the taps and the varactor gates far past the
 * rails, where the varactor model's cosh overflows.
 .nodeset v(xvco.xtaps.pg)={vdd - 0.75}
+* At ss and 105 C the gate alone left one overflow in the ac analysis's
+* operating point, so the tap string and its outputs take nodesets as well.
+.nodeset v(xvco.xtaps.na)=0.65 v(xvco.xtaps.nb)=0.65 v(xvco.xtaps.ne)=0.6
+.nodeset v(xvco.xtaps.s0)=0.70 v(xvco.xtaps.sp)=0.82 v(xvco.xtaps.s1)=0.94
+.nodeset v(xvco.xtaps.sm)=1.06 v(xvco.xtaps.s2)=1.18 v(xvco.xtaps.sn)=1.30
+.nodeset v(xvco.xtaps.top)=1.42 v(xvco.xtaps.pz)=0.79 v(xvco.xtaps.vrefu)=0.45
+.nodeset v(xvco.tap0)=0.70 v(xvco.tap1)=0.94 v(xvco.tap2)=1.18 v(xvco.tap3)=1.42
 
 .control
 set num_threads=1

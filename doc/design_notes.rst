@@ -2216,9 +2216,15 @@ about a milliamp into the string drove the taps and the varactor gates to
 hundreds of volts, and the kit varactor's log(cosh) overflowed. ngspice
 recovered by gmin stepping, but signoff reads the error and counted the
 runs above as not measured, and in the first run at ss the tune_bias
-settled at -40 °C and 1.89 V with its park 70 mV high. Every deck with the
-QVCO now guides the tap mirror gate with a nodeset at vdd less 0.75 V, and
-the runs below have no error.
+settled at -40 °C and 1.89 V with its park 70 mV high. A nodeset on the tap
+mirror gate at vdd less 0.75 V cleared the drift bench at every corner
+(build/runs/drift2_tt, drift2_ss, drift2_ff), but the qvco bench at ss and
+105 °C still overflowed once in the tap0 group (build/runs/qvco2_ss). Every
+deck with the QVCO keeps that nodeset, and the qvco deck also guides the
+tap string and its outputs, which cleared its operating point at ss in a
+scratch run. Starting the operating point with gmin stepping
+(``.options noopiter``) cleared the qvco point but overflowed in most of the
+drift bench's runs at ss (build/runs/drift3_ss, stopped), so it was dropped.
 
 **Tap noise above the filter resistor (open).** With 100 kOhm filters the
 taps carried 353 nV/rtHz at 100 kHz and 116 nV/rtHz at 1 MHz on tap3
