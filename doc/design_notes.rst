@@ -2183,7 +2183,7 @@ with taps 0.24 V apart were kept, since the ports carry four taps.
 an NMOS-input amplifier and a start-up that pulls the mirror gate down
 until na passes about 0.4 V) sets 4.5 uA that holds against temperature.
 Its mirror drives 0.450 V across R3 for vref, 9 uA into a string of six
-13 kOhm units on four PNPs for the taps, and 4.5 uA into 169 kOhm for the
+13 kOhm units on four PNPs for the taps, and 4.5 uA into 172 kOhm for the
 park tap. The PNPs set tap0 at Veb, falling 1.84 mV/K, the string sets the
 spacing, and so the taps track temperature while vref and park do not. Each
 tap and park leaves through 400 kOhm and 2 pF, vref through 100 kOhm and
@@ -2297,7 +2297,23 @@ tap1 noise at 1 MHz, nV/rtHz    16.6                  13.0                  20.7
 
 The taps in the table are at 1.71 V.
 
-**Not run.** The tuning bench, the blocks bench (range_low, range_high,
-band_overlap, drift_hold), the loop benches, qvco_mm, order and
-tank_quadrature were not run on this varactor, and no mismatch samples
-were run on tune_bias. The tap noise has no line in the noise budget.
+The qvco bench read the band from code 31 at 0.47 V to code 0 at 1.33 V
+as below (build/runs/qvco3_tt, qvco3_ss, qvco3_ff). Against the first
+four-group cut of 10 um varactors the band sits about 1.2% lower at tt
+(4.341 to 5.142 GHz, build/runs/qvco_tt). The highest node over its run is
+a tap3 varactor gate, the tap plus the gate swing, at 1.93 V at ff.
+
+==============================  ===============  ===============  ===============
+Figure                          tt               ss               ff
+==============================  ===============  ===============  ===============
+band, GHz                       4.286 to 5.081   4.218 to 5.026   4.424 to 5.124
+code and vctrl at 4.8 GHz       9, 0.936 V       6, 0.887 V       12, 0.854 V
+differential swing, V           0.925            0.817            1.016
+highest node, V                 1.837            1.696            1.926
+==============================  ===============  ===============  ===============
+
+**Not run.** The blocks bench (range_low, range_high, band_overlap,
+drift_hold), the loop benches, qvco_mm, order and tank_quadrature were not
+run on this varactor and tune_bias, and their decks' nodesets on the tap
+mirror gate are untried there. No mismatch samples were run on tune_bias,
+and the tap noise has no line in the noise budget.

@@ -253,7 +253,7 @@ C {lab_pin.sym} 1380 270 0 1 {name=l162 lab=pz}
 C {sky130_fd_pr/res_xhigh_po.sym} 1320 320 0 0 {name=RPK model=res_xhigh_po spiceprefix=X W=0.35 L=23.36}
 C {lab_pin.sym} 1300 320 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 1320 350 0 0 {name=l164 lab=vss}
-T {169 kOhm, 0.79 V that holds
+T {172 kOhm, 0.79 V that holds
 against temperature, between the
 range centres of tt and ss} 1240 380 0 0 0.2 0.2 {}
 
