@@ -290,7 +290,8 @@ def path_instance(name, vdd, code, vctrl, cell="path_probe", pins=None, prefix="
     """
     p = prefix
     nets = {"vdd": "vdd", "vss": "0", "vctrl": f"{p}vctrl", "ivco": f"{p}ivco",
-            "icml": f"{p}icml", "ibuf": f"{p}ibuf", "en_div": f"{p}en_div",
+            "icml": f"{p}icml", "ibuf": f"{p}ibuf", "en_bias": f"{p}en_bias",
+            "en_div": f"{p}en_div", "park": f"{p}park", "vref": f"{p}vref",
             "fb": f"{p}fb", "tap75": f"{p}tap75", "clk_i": f"{p}clk_i", "clk_q": f"{p}clk_q",
             "order_ok": f"{p}order_ok", "vdd_core": f"{p}vcore",
             "i_p": f"{p}i_p", "i_n": f"{p}i_n", "q_p": f"{p}q_p", "q_n": f"{p}q_n"}
@@ -303,6 +304,10 @@ def path_instance(name, vdd, code, vctrl, cell="path_probe", pins=None, prefix="
              f"x{p}bias vdd 0 {p}en_bias {p}en_vco {p}en_div {p}ivco {p}icml {p}irep {p}ibuf bias",
              f"x{p}irep {p}irep {p}irep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
              f"{name} " + " ".join(nets[pin] for pin in pins) + f" {cell}",
+             # From an all-zero guess the tap network's first steps drive the
+             # varactor gates past the rails, where the varactor model's cosh
+             # overflows, so its mirror gate takes a nodeset.
+             f".nodeset v({name}.xvco.xtaps.pg)={vdd - 0.75:.3f}",
              f"v{p}core vdd {p}vcore 0",
              f"c{p}clki {p}clk_i 0 20f",
              f"c{p}clkq {p}clk_q 0 20f",

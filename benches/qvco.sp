@@ -32,7 +32,8 @@ Xbit1   code1  0  0  vdd_dig  vdd_dig  b1  sky130_fd_sc_hd__buf_2
 Xbit0   code0  0  0  vdd_dig  vdd_dig  b0  sky130_fd_sc_hd__buf_2
 
 * oscillator
-Xvco    vdd_vco  0  vctrl  b4 b3 b2 b1 b0  ibias_vco  i_p i_n q_p q_n  qvco
+Xvco    vdd_vco  0  vctrl  b4 b3 b2 b1 b0  ibias_vco  vdd_vco park vref
++       i_p i_n q_p q_n  qvco
 
 * loads, divider and buffer on I, matched dummy and buffer on Q
 Xdiv    vdd_load  0  i_p  i_n  icml  vdd_dig  div_out  cml_div2
@@ -61,6 +62,17 @@ Xprobe  vdd_load  0  probe_p  probe_n  probe_cp  probe_cn  ibias_probe  gm_cell
 * extracted bank found a spurious operating point at ss.
 .ic      v(i_p)=1.1      v(i_n)=0.9
 .nodeset v(q_p)={vdd/2}  v(q_n)={vdd/2}
+* The tap network's mirror gate takes a nodeset too, because from an all-zero
+* guess the first steps drive the taps and the varactor gates far past the
+* rails, where the varactor model's cosh overflows.
+.nodeset v(xvco.xtaps.pg)={vdd - 0.75}
+* At ss and 105 C the gate alone left one overflow in the ac analysis's
+* operating point, so the tap string and its outputs take nodesets as well.
+.nodeset v(xvco.xtaps.na)=0.65 v(xvco.xtaps.nb)=0.65 v(xvco.xtaps.ne)=0.6
+.nodeset v(xvco.xtaps.s0)=0.70 v(xvco.xtaps.sp)=0.82 v(xvco.xtaps.s1)=0.94
+.nodeset v(xvco.xtaps.sm)=1.06 v(xvco.xtaps.s2)=1.18 v(xvco.xtaps.sn)=1.30
+.nodeset v(xvco.xtaps.top)=1.42 v(xvco.xtaps.pz)=0.79 v(xvco.xtaps.vrefu)=0.45
+.nodeset v(xvco.tap0)=0.70 v(xvco.tap1)=0.94 v(xvco.tap2)=1.18 v(xvco.tap3)=1.42
 
 .control
 set num_threads=1
@@ -300,7 +312,7 @@ end
 * node range after start-up
 let vmax = 0
 let vmin = 10
-foreach node i_p i_n q_p q_n xvco.xvari.gph xvco.xvari.gnh xvco.xvari.gpl xvco.xvari.gnl xvco.xvarq.gph xvco.xvarq.gpl xvco.xgaini.tail xvco.xbanki.x4p xvco.xbanki.x3p xvco.xbanki.x0p xvco.xbankq.x4p
+foreach node i_p i_n q_p q_n xvco.xvari.gp3 xvco.xvari.gn3 xvco.xvari.gp0 xvco.xvari.gn0 xvco.xvarq.gp3 xvco.xvarq.gp0 xvco.xgaini.tail xvco.xbanki.x4p xvco.xbanki.x3p xvco.xbanki.x0p xvco.xbankq.x4p
   let top = -10
   let bottom = 10
   meas tran top max v($node) from=$&startup to=$&tnow
