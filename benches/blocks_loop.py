@@ -19,8 +19,6 @@ PERIOD       = 1 / REFERENCE_HZ
 EDGE         = 100e-12
 SOURCE_OHM   = 50
 TRIM         = (0, 1)
-PUMP_VREF    = 0.450
-PUMP_PARK    = 0.9
 
 # detector and pump runs
 OFFSET_STEP    = 40e-12
@@ -86,10 +84,15 @@ def static(name, level, vdd, cell="sky130_fd_sc_hd__buf_1"):
             f"x{name}_drv {name}_in 0 0 vbnch vbnch {name} {cell}"]
 
 
-def pump_references():
-    """Ideal stand-ins for the tune_bias leaf's pump reference and park tap."""
-    return ["* pump reference and park tap, ideal until the tune_bias leaf is in",
-            f"vvref vref 0 {PUMP_VREF}", f"vpark park 0 {PUMP_PARK}"]
+def pump_references(vdd):
+    """The tune_bias leaf, which gives the pump its reference and park tap.
+
+    Its mirror gate takes a nodeset, as in the oscillator path, since from an
+    all-zero guess the bandgap can settle off.
+    """
+    return ["* pump reference and park tap",
+            "xtaps vdd 0 vdd tap3 tap2 tap1 tap0 park vref tune_bias",
+            f".nodeset v(xtaps.pg)={vdd - 0.75:.3f}"]
 
 
 def bias_block(enable="en_bias", loads=("ivco", "icml", "ibuf")):
@@ -450,7 +453,7 @@ def pump_deck(title, vdd, vctrl, frozen=None):
               "* pump controls through kit drivers",
               *pump_statics(vdd, 0, 0, 0), "",
               "* pump into a forced output through an ammeter",
-              *pump_references(),
+              *pump_references(vdd),
               "xcp vdd 0 up upb dn dnb irep_cp trim1 trim0 hold park vref vout cp",
               "vmeter vout vforce 0",
               f"vforce vforce 0 dc {vctrl:.4f} ac 1",
@@ -577,7 +580,7 @@ def lock_deck(title, vdd, vctrl, cload, offsets):
               "* bias, detector, pump and filter on transistors",
               *bias_block(),
               "xpfd vdd 0 ref fb up upb dn dnb pfd",
-              *pump_references(),
+              *pump_references(vdd),
               "xcp  vdd 0 up upb dn dnb irep trim1 trim0 hold park vref vcp cp",
               "vmeter vcp vin 0",
               "xlf  vdd 0 vin vctrl loop_filter", "",
@@ -977,7 +980,7 @@ def measure_bias(folder, vdd):
               *static("up", 0, vdd), *static("upb", 1, vdd), *static("dn", 0, vdd),
               *static("dnb", 1, vdd), *static("trim1", TRIM[0], vdd),
               *static("trim0", TRIM[1], vdd), *static("hold", 1, vdd),
-              *pump_references(),
+              *pump_references(vdd),
               "xcp vdd 0 up upb dn dnb irep_load trim1 trim0 hold park vref vcp cp",
               "cvcp vcp 0 1p",
               "xbuf1 vdd 0 clock_p clock_n ibuf_load buf1_out outbuf",

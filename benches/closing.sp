@@ -33,9 +33,9 @@ vtrim0 trim0 0 {vdd}
 vhold  hold  0 0
 ven    en    0 {vdd}
 
-* pump reference and park tap, ideal until the tune_bias leaf is in
-vvref  vref  0 0.450
-vpark  park  0 0.9
+* pump reference and park tap
+xtaps  vdd 0 vdd tap3 tap2 tap1 tap0 park vref tune_bias
+.nodeset v(xtaps.pg)={vdd - 0.75}
 
 * bias, detector, pump and filter on transistors
 xbias vdd 0 en en en ivco icml irep ibuf bias

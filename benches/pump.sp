@@ -16,11 +16,11 @@ Vtrim0  trim0   0  {vdd}
 Vtrim1  trim1   0  0
 Vhold   hold    0  {holdon * vdd}
 
-* The pump reference and the park tap come from the tune_bias leaf at the
-* analog top. Until that leaf is in, ideal sources stand in at its nominal
-* 0.450 V and at a park tap of 0.9 V.
-Vreference  vreference  0  0.450
-Vpark       park        0  0.9
+* pump reference and park tap
+* The tune_bias leaf's mirror gate takes a nodeset, since from an all-zero
+* guess its bandgap can settle off.
+Xtaps  vdd  0  vdd  tap3 tap2 tap1 tap0  park  vreference  tune_bias
+.nodeset v(xtaps.pg)={vdd - 0.75}
 
 * reference and feedback through kit buffers
 Vref  refsource  0  PULSE(0 {vdd} 1n 50p 50p 3.2833n 6.6667n)

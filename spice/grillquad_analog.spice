@@ -14,7 +14,7 @@ xpath   vdd vss vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_bias
 
 * detector, pump and filter
 xpfd    vdd vss ref fb up upb dn dnb  pfd
-xcp     vdd vss up upb dn dnb irep trim1 trim0 hold vcp  cp
+xcp     vdd vss up upb dn dnb irep trim1 trim0 hold park vref vcp  cp
 xlf     vdd vss vcp vctrl  loop_filter
 
 * logic clock
