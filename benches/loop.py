@@ -47,9 +47,9 @@ LEAD           = 0.2e-9
 # PRESET_TOLERANCE from the preset, or outside the usable control range, means
 # the oscillator has moved since they were read and fails the bench.
 PRESET = {
-    "tt": (12, 0.86),
-    "ss": (8,  0.78),
-    "ff": (17, 0.88),
+    "tt": (9,  0.91),
+    "ss": (8,  0.96),
+    "ff": (10, 0.84),
 }
 PRESET_TOLERANCE = 0.10
 USABLE_RANGE     = (0.5, 1.3)

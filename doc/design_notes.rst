@@ -2188,12 +2188,25 @@ sits 1.6 um above the ground and bit lines.
 straight from the tanks, which with its wider nfets and gate columns
 lowered the band by 4.7 to 7.2%, and its top reached only 4.883, 4.855 and
 4.916 GHz at tt, ss and ff (qvco bench, both extractions, section 1.10).
-The fixed MIM went from 5.8 by 5.8 um (72 fF) to 4.6 by 4.6 um (about
-46 fF), and the band then spans 4.262 to 5.042 GHz at tt, 4.184 to
-5.034 GHz at ss and 4.405 to 5.058 GHz at ff, with 4.8 GHz at codes 7, 6
-and 10 (qvco bench, both extractions, build/runs/q46_tt, q46_ss, q46_ff,
-the varactor of section 1.4). ``signoff run signoff/cap_bank.toml`` passes
-on the new plate, at 4148 um2.
+A fixed MIM of 4.6 by 4.6 um in place of 5.8 by 5.8 um (72 fF) lifted the
+band to 4.262 to 5.042 GHz at tt, 4.184 to 5.034 GHz at ss and 4.405 to
+5.058 GHz at ff with the two-group varactor (build/runs/q46_tt, q46_ss,
+q46_ff), but the four-group varactor of section 1.16 then left the top at
+4.970 and 4.963 GHz at tt and ss, with 4.8 GHz at codes 4 and 3. The plate
+is now 3.3 by 3.3 um (about 24 fF), and the band spans the following
+(qvco bench, both extractions, four-group varactor, build/runs/qvco33_tt,
+qvco33_ss, qvco33_ff).
+
+======  ===============  ================  ==============  =========
+Corner  Band, GHz        4.8 GHz at        Kvco, MHz/V     Swing, V
+======  ===============  ================  ==============  =========
+tt      4.282 to 5.109   code 9, 0.911 V   213.5           1.048
+ss      4.266 to 5.124   code 8, 0.959 V   204.6           0.732
+ff      4.398 to 5.097   code 10, 0.838 V  198.3           1.173
+======  ===============  ================  ==============  =========
+
+``signoff run signoff/cap_bank.toml`` passes on the new plate, at
+4110 um2. The loop bench's presets follow these codes.
 
 1.12 Gain cell layout
 ---------------------

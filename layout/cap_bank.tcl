@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 
 # fixed MIM, as XCF in xschem/cap_bank.sch
-set fixed_w 4.6
-set fixed_l 4.6
+set fixed_w 3.3
+set fixed_l 3.3
 
 # slice pitch and columns, um
 # The p half lies at negative x and the n half is its mirror image, so every

@@ -19,7 +19,7 @@ T {bit 1} 650 -490 0 0 0.3 0.3 {}
 T {bit 2} 1130 -490 0 0 0.3 0.3 {}
 T {bit 3} 1610 -490 0 0 0.3 0.3 {}
 T {bit 4} 2090 -490 0 0 0.3 0.3 {}
-T {46 fF, sets the top band with the
+T {24 fF, sets the top band with the
 coil and the drawn cells' wiring} 20 -220 0 0 0.2 0.2 {}
 N -100 -400 2240 -400 {lab=outp}
 N -100 0 2240 0 {lab=outn}
@@ -33,7 +33,7 @@ C {ipin.sym} -300 -140 0 0 {name=p6 lab=b0}
 C {iopin.sym} -300 -80 0 1 {name=p7 lab=vss}
 N 0 -400 0 -230 {lab=outp}
 N 0 -170 0 0 {lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=CF model=cap_mim_m3_1 spiceprefix=X W=4.6 L=4.6 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=CF model=cap_mim_m3_1 spiceprefix=X W=3.3 L=3.3 MF=1}
 T {12.5 fF unit, band step near 29 MHz} 170 -460 0 0 0.2 0.2 {}
 T {Each bit repeats the bit 0 slice of two MIMs, switch and pull-downs,
 so the steps keep their ratio at both cap corners (the MIM edge
