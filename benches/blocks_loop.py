@@ -412,9 +412,13 @@ def divider_delay(phase_at_edges, frequency_at_edges, ratio):
     """Delay from the triggering input edge to each output edge.
 
     An output edge j sits at input phase K0 + ratio j + f tau, with K0 a whole
-    number of input cycles. The slope of phase less ratio j against frequency
-    gives tau, K0 is then rounded to a whole cycle, and each edge gives its
-    own delay. The input frequency must change over the edges.
+    or half number of input cycles, since the prescaler may toggle on either
+    input edge. The slope of phase less ratio j against frequency gives a first
+    K0 at its intercept. The delay moves a little over the chirp, which biases
+    that intercept by some tenths of a cycle, so K0 is taken as the half cycle
+    near it whose delays stay the flattest over the chirp. A K0 half a cycle
+    off adds 0.5/f to each delay, which moves by 0.5 (1/f1 - 1/f2) over the
+    edges. The input frequency must change over the edges.
     """
     phase = np.asarray(phase_at_edges, dtype=float)
     frequency = np.asarray(frequency_at_edges, dtype=float)
@@ -424,15 +428,24 @@ def divider_delay(phase_at_edges, frequency_at_edges, ratio):
     spread = frequency.max() - frequency.min()
     if spread < 0.02 * frequency.mean():
         raise MeasureError("input frequency does not move enough to fix the delay")
-    slope, intercept = np.polyfit(frequency, residue, 1)
-    # the prescaler may toggle on either input edge, so K0 is a whole or half cycle
-    whole = round(2 * intercept) / 2
-    if abs(intercept - whole) > 0.15:
-        raise MeasureError(f"delay fit leaves {intercept - whole:.2f} of a cycle, not a half")
-    delays = (residue - whole) / frequency
-    if np.any(delays <= 0):
+    _, intercept = np.polyfit(frequency, residue, 1)
+
+    # half cycles about the intercept
+    nearest = round(2 * intercept) / 2
+    candidates = [nearest + step for step in (-1.0, -0.5, 0.0, 0.5, 1.0)]
+    flatness = []
+    for whole in candidates:
+        delays = (residue - whole) / frequency
+        flatness.append(np.inf if np.any(delays <= 0) else float(np.ptp(delays)))
+    order = np.argsort(flatness)
+    best, second = flatness[order[0]], flatness[order[1]]
+    if not np.isfinite(best):
         raise MeasureError("a divider delay is not positive")
-    return delays
+    if not best < 0.8 * second:
+        raise MeasureError(f"divider delay ambiguous: its spread is {best * 1e12:.1f} ps at "
+                           f"{candidates[order[0]]} cycles and {second * 1e12:.1f} ps at "
+                           f"{candidates[order[1]]}")
+    return (residue - candidates[order[0]]) / frequency
 
 
 # ---------------------------------------------------- detector and pump ---
@@ -749,10 +762,12 @@ def measure_varactor_load(folder, vdd, vctrl):
     """
     frequency = 1e6
     lines = preamble("grillquad varactor load on vctrl") + supplies(vdd)
-    lines += ["* both cores' varactors, tank nodes at mid-supply",
+    lines += ["* both cores' varactors on their taps, tank nodes at mid-supply",
               f"vtank tank 0 {vdd / 2:.4f}",
-              "xvarI tank tank vctrl vdd 0 varactor",
-              "xvarQ tank tank vctrl vdd 0 varactor",
+              "xtaps vdd 0 vdd tap3 tap2 tap1 tap0 park vref tune_bias",
+              f".nodeset v(xtaps.pg)={vdd - 0.75:.3f}",
+              "xvarI tank tank vctrl tap3 tap2 tap1 tap0 0 varactor",
+              "xvarQ tank tank vctrl tap3 tap2 tap1 tap0 0 varactor",
               f"vcontrol vctrl 0 dc {vctrl:.4f} ac 1", ""]
     body = [f"ac dec 1 {frequency:g} {10 * frequency:g}", "wrdata varactor.txt i(vcontrol)"]
     (path,) = simulate(folder, "varactor", lines + control(body), ["varactor.txt"])

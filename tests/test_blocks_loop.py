@@ -278,6 +278,17 @@ def test_divider_delay_known_answer(whole):
     assert delays == pytest.approx(tau, abs=1e-13)
 
 
+@pytest.mark.parametrize("trend", [-6.5e-21, 6.5e-21])
+def test_divider_delay_moving_delay(trend):
+    # A delay that moves by 10 ps over the chirp, either way, biases the
+    # intercept by about 0.2 of a cycle and must still give K0 = 63.5.
+    frequency = np.linspace(4.8e9, 6.4e9, 11)
+    tau = 600e-12 + trend * (frequency - 4.8e9)
+    phase = 63.5 + 32 * np.arange(11) + frequency * tau
+    delays = divider_delay(phase, frequency, 32)
+    assert delays == pytest.approx(tau, abs=1e-13)
+
+
 def test_divider_delay_needs_moving_frequency():
     frequency = np.full(8, 4.8e9)
     phase = 3 + 32 * np.arange(8) + frequency * 600e-12
