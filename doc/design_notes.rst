@@ -2312,6 +2312,12 @@ differential swing, V           0.925            0.817            1.016
 highest node, V                 1.837            1.696            1.926
 ==============================  ===============  ===============  ===============
 
+The tuning bench, which steps vctrl 0.2 V every 6.5 ns and so lags its
+settings, spanned 4.239 to 5.135 GHz at tt and 4.094 to 5.082 GHz at ss over
+0.3 to 1.5 V and all codes (build/runs/tuning_tt, tuning_ss). At code 8 at
+tt it read 159, 235, 244, 214, 199 and 186 MHz/V over the segments from
+0.3 V up.
+
 **Not run.** The blocks bench (range_low, range_high, band_overlap,
 drift_hold), the loop benches, qvco_mm, order and tank_quadrature were not
 run on this varactor and tune_bias, and their decks' nodesets on the tap
