@@ -2313,8 +2313,9 @@ highest node, V                 1.837            1.696            1.926
 ==============================  ===============  ===============  ===============
 
 The tuning bench, which steps vctrl 0.2 V every 6.5 ns and so lags its
-settings, spanned 4.239 to 5.135 GHz at tt and 4.094 to 5.082 GHz at ss over
-0.3 to 1.5 V and all codes (build/runs/tuning_tt, tuning_ss). At code 8 at
+settings, spanned 4.239 to 5.135 GHz at tt, 4.094 to 5.082 GHz at ss and 4.401 to
+5.169 GHz at ff over 0.3 to 1.5 V and all codes (build/runs/tuning_tt,
+tuning_ss, tuning_ff). At code 8 at
 tt it read 159, 235, 244, 214, 199 and 186 MHz/V over the segments from
 0.3 V up.
 
