@@ -278,6 +278,17 @@ def tank_start(vdd, prefix=""):
             f".nodeset v({prefix}q_p)={vdd / 2:.3f}  v({prefix}q_n)={vdd / 2:.3f}"]
 
 
+def tap_nodesets(prefix):
+    """Nodesets on the tap network's string and outputs at their tt values."""
+    taps = f"{prefix}.xtaps"
+    return [f".nodeset v({taps}.na)=0.65 v({taps}.nb)=0.65 v({taps}.ne)=0.6",
+            f".nodeset v({taps}.s0)=0.70 v({taps}.sp)=0.82 v({taps}.s1)=0.94",
+            f".nodeset v({taps}.sm)=1.06 v({taps}.s2)=1.18 v({taps}.sn)=1.30",
+            f".nodeset v({taps}.top)=1.42 v({taps}.pz)=0.79 v({taps}.vrefu)=0.45",
+            f".nodeset v({prefix}.tap0)=0.70 v({prefix}.tap1)=0.94 "
+            f"v({prefix}.tap2)=1.18 v({prefix}.tap3)=1.42"]
+
+
 def bits(code):
     return [(code >> bit) & 1 for bit in range(4, -1, -1)]
 
@@ -308,6 +319,10 @@ def path_instance(name, vdd, code, vctrl, cell="path_probe", pins=None, prefix="
              # varactor gates past the rails, where the varactor model's cosh
              # overflows, so its mirror gate takes a nodeset.
              f".nodeset v({name}.xvco.xtaps.pg)={vdd - 0.75:.3f}",
+             # The gate alone left the kit varactor's cosh overflowing in the
+             # operating point at tt and -40 C, so the tap string and its
+             # outputs take nodesets too, as in the qvco deck.
+             *tap_nodesets(f"{name}.xvco"),
              f"v{p}core vdd {p}vcore 0",
              f"c{p}clki {p}clk_i 0 20f",
              f"c{p}clkq {p}clk_q 0 20f",

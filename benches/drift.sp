@@ -67,6 +67,13 @@ Iwanted  q_p  q_n  pwl(0 0 97.92p 0 102.92p 40m 107.92p 0)
 * guess the first steps drive the taps and the varactor gates far past the
 * rails, where the varactor model's cosh overflows.
 .nodeset v(xvco.xtaps.pg)={vdd - 0.75}
+* The tap string and its outputs take nodesets as well, since the gate alone
+* left the varactor model's cosh overflowing in some operating points.
+.nodeset v(xvco.xtaps.na)=0.65 v(xvco.xtaps.nb)=0.65 v(xvco.xtaps.ne)=0.6
+.nodeset v(xvco.xtaps.s0)=0.70 v(xvco.xtaps.sp)=0.82 v(xvco.xtaps.s1)=0.94
+.nodeset v(xvco.xtaps.sm)=1.06 v(xvco.xtaps.s2)=1.18 v(xvco.xtaps.sn)=1.30
+.nodeset v(xvco.xtaps.top)=1.42 v(xvco.xtaps.pz)=0.79 v(xvco.xtaps.vrefu)=0.45
+.nodeset v(xvco.tap0)=0.70 v(xvco.tap1)=0.94 v(xvco.tap2)=1.18 v(xvco.tap3)=1.42
 
 .options method=trap
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(tune) v(park) v(vdd_dig)
@@ -310,6 +317,20 @@ while failed = 0 & run_index < runs
   alter vcode0 dc = $&b0v
   alter vtune dc = $&offset
   tran $&tick $&endstop 0 $&tick
+
+  * operating point off the tap network's range
+  * At tt, -40 C and 1.89 V the dynamic gmin stepping settled on a point with
+  * the bandgap's nodes hundreds of volts below ground and the park tap at the
+  * supply. Such a run is solved again by spice3 gmin and source stepping,
+  * which is too slow at ff to use for every run.
+  let park_start = v(park)[0]
+  if park_start < 0.5 | park_start > 1.1
+    echo "note: park tap starts at $&park_start V $place, solved again by gmin and source stepping"
+    destroy all
+    option gminsteps=3
+    tran $&tick $&endstop 0 $&tick
+    option gminsteps=1
+  end
 
   * rising I crossings over six periods at the end of the run
   let edges   = periods + 1

@@ -147,6 +147,7 @@ def fit(folder, vdd, code, preset):
         "",
         *blocks_qvco.tank_start(vdd, "xpath."),
         f".nodeset v(xpath.xvco.xtaps.pg)={vdd - 0.75:.3f}",
+        *blocks_qvco.tap_nodesets("xpath.xvco"),
         *transient(stop, FIT_SAVED, "fit.raw", tick),
     ]
     raw = simulate(folder, "fit", "\n".join(lines) + "\n")
@@ -254,6 +255,7 @@ def transistor(folder, vdd, code, fitted):
         f".ic v(xdut.vctrl)={vlock:.4f} v(xdut.vcp)={vlock:.4f} v(xdut.xlf.zero)={vlock:.4f}",
         *blocks_qvco.tank_start(vdd, "xdut.xpath."),
         f".nodeset v(xdut.xpath.xvco.xtaps.pg)={vdd - 0.75:.3f}",
+        *blocks_qvco.tap_nodesets("xdut.xpath.xvco"),
         ".ic v(xdut.xpfd.clearb)=0",
         *transient(stop, LOOP_SAVED, "loop.raw", tick),
     ]

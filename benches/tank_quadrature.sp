@@ -62,6 +62,13 @@ corder  order_ok  0  5f
 * guess the first steps drive the taps and the varactor gates far past the
 * rails, where the varactor model's cosh overflows.
 .nodeset v(xvco.xtaps.pg)={vdd - 0.75}
+* The tap string and its outputs take nodesets as well, since the gate alone
+* left the varactor model's cosh overflowing in some operating points.
+.nodeset v(xvco.xtaps.na)=0.65 v(xvco.xtaps.nb)=0.65 v(xvco.xtaps.ne)=0.6
+.nodeset v(xvco.xtaps.s0)=0.70 v(xvco.xtaps.sp)=0.82 v(xvco.xtaps.s1)=0.94
+.nodeset v(xvco.xtaps.sm)=1.06 v(xvco.xtaps.s2)=1.18 v(xvco.xtaps.sn)=1.30
+.nodeset v(xvco.xtaps.top)=1.42 v(xvco.xtaps.pz)=0.79 v(xvco.xtaps.vrefu)=0.45
+.nodeset v(xvco.tap0)=0.70 v(xvco.tap1)=0.94 v(xvco.tap2)=1.18 v(xvco.tap3)=1.42
 bkickip 0   i_p i = time*4.7e9 < 5 ? 2m*sin(pi*time*4.7e9/5)**2*sin(2*pi*4.7e9*time) : 0
 bkickin i_n 0   i = time*4.7e9 < 5 ? 2m*sin(pi*time*4.7e9/5)**2*sin(2*pi*4.7e9*time) : 0
 bkickqp 0   q_p i = time*4.7e9 < 5 ? -2m*sin(pi*time*4.7e9/5)**2*cos(2*pi*4.7e9*time) : 0
