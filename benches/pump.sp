@@ -163,7 +163,7 @@ end
 set parkvalue = "$&park"
 
 * designed Icp R1 from tools/loop_filter_design.py
-let icp_r1_design = 2.015
+let icp_r1_design = 1.612
 
 if $failed = 0
   let icp_ua           = $icp * 1e6

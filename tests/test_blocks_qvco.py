@@ -473,3 +473,31 @@ def test_fine_curve_of_a_tank_that_dies_out_fails():
     waves = sweep_waves(settings, fine, lambda t: np.where(t < sweep_end, 0.4, 0.4 * np.exp(-(t - sweep_end) / 1e-9)))
     with pytest.raises(MeasureError, match="fine curve at 0.3 V"):
         blocks_qvco.sweep_figures(waves, settings, fine)
+
+
+# ------------------------------------------------------------ log check ---
+
+RECOVERED_LOG = ("Error: 749.423 out of range for cosh\n"
+                 "    in line b.xtwin.xvco.xvarq.xxn0_0.bcg\n\n"
+                 "Note: Starting dynamic gmin stepping\n"
+                 "Error: -6.8938e+307, -6.66667 out of range for *\n"
+                 "    in line b.xtwin.xvco.xvarq.xxn1_0.bcg\n\n"
+                 "Note: True gmin stepping completed\n")
+
+
+def test_log_accepts_varactor_overflow_that_the_stepping_recovers():
+    assert blocks_qvco.log_failure(RECOVERED_LOG) is None
+
+
+def test_log_fails_overflow_without_a_completed_stepping():
+    log = RECOVERED_LOG.replace("Note: True gmin stepping completed\n", "")
+    assert blocks_qvco.log_failure(log) == "Error: 749.423 out of range for cosh"
+
+
+def test_log_fails_overflow_outside_the_varactor():
+    log = RECOVERED_LOG.replace("xxn0_0.bcg", "xxn0_0.bq")
+    assert blocks_qvco.log_failure(log) == "Error: 749.423 out of range for cosh"
+
+
+def test_log_fails_other_errors_after_a_recovery():
+    assert blocks_qvco.log_failure(RECOVERED_LOG + "Error: no convergence\n") == "Error: no convergence"

@@ -18,7 +18,7 @@ RESISTOR = 13.43e3
 SUPPLY   = 0.4e-3
 OVERLAP  = 300e-12
 LATE_UP  = 20e-12
-DESIGN   = 2.015
+DESIGN   = 1.612
 
 # UP less DN mismatch in percent at each start voltage, and the order of the
 # start voltages in the pump deck

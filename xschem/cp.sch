@@ -8,8 +8,8 @@ T {--------------------------------------------------------------------------
 cp.sch    current-steering charge pump with replica trim
 --------------------------------------------------------------------------} -160 -900 0 0 0.4 0.4 {}
 
-P 4 5 -120 -680 1020 -680 1020 80 -120 80 -120 -680 {dash=5}
-T {reference, vref across four filter units} -110 -670 0 0 0.3 0.3 {}
+P 4 5 -120 -680 1020 -680 1020 170 -120 170 -120 -680 {dash=5}
+T {reference, vref across five filter units} -110 -670 0 0 0.3 0.3 {}
 P 4 5 1040 -680 1540 -680 1540 -280 1040 -280 1040 -680 {dash=5}
 T {trim} 1050 -670 0 0 0.3 0.3 {}
 P 4 5 1560 -680 1780 -680 1780 -200 1560 -200 1560 -680 {dash=5}
@@ -140,8 +140,15 @@ N 920 -60 920 -30 {lab=sense3}
 C {sky130_fd_pr/res_high_po.sym} 920 0 0 0 {name=R9 model=res_high_po spiceprefix=X W=1.41 L=13.38}
 C {lab_pin.sym} 900 0 0 0 {name=l33 lab=vss}
 T {reference unit} 800 30 0 0 0.18 0.18 {}
-N 920 30 920 50 {lab=vss}
-C {lab_pin.sym} 920 50 0 1 {name=l34 lab=vss}
+N 920 30 920 60 {lab=sense4}
+C {sky130_fd_pr/res_high_po.sym} 920 90 0 0 {name=R10 model=res_high_po spiceprefix=X W=1.41 L=13.38}
+C {lab_pin.sym} 900 90 0 0 {name=l151 lab=vss}
+T {fifth unit, Icp 0.8 of four units
+for the 1.27 times Kvco of the
+four-group varactor} 760 105 0 0 0.18 0.18 {}
+N 920 120 920 140 {lab=vss}
+C {lab_pin.sym} 920 140 0 1 {name=l34 lab=vss}
+C {lab_wire.sym} 920 45 0 1 {name=l152 lab=sense4}
 C {lab_wire.sym} 920 -225 0 1 {name=l35 lab=sense1}
 C {lab_wire.sym} 920 -135 0 1 {name=l36 lab=sense2}
 C {lab_wire.sym} 920 -45 0 1 {name=l37 lab=sense3}
