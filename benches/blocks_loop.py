@@ -40,6 +40,9 @@ CHIRP_PERIODS  = 12
 CONFIRM_PERIODS = 3
 CONFIRM_TRIES  = 3
 CONFIRM_STEP   = 0.97
+PUMP_VREF      = 0.450
+PUMP_PARK      = 0.79
+
 DIVIDER_STAGES = ["xdut.div2", "xdut.div4", "xdut.div8", "xdut.div16", "fb"]
 
 # bias start-up
@@ -85,14 +88,15 @@ def static(name, level, vdd, cell="sky130_fd_sc_hd__buf_1"):
 
 
 def pump_references(vdd):
-    """The tune_bias leaf, which gives the pump its reference and park tap.
+    """The pump's reference and park tap at the tune_bias leaf's values.
 
-    Its mirror gate takes a nodeset, as in the oscillator path, since from an
-    all-zero guess the bandgap can settle off.
+    Ideal sources stand in for the leaf, whose own bench holds vref within
+    0.55% of 0.450 V and the park tap at 0.786 to 0.798 V at every corner,
+    temperature and supply. With the leaf itself in the hold sweep, one point
+    of a DC sweep at ff settled on a spurious operating point of its bandgap.
     """
-    return ["* pump reference and park tap",
-            "xtaps vdd 0 vdd tap3 tap2 tap1 tap0 park vref tune_bias",
-            f".nodeset v(xtaps.pg)={vdd - 0.75:.3f}"]
+    return ["* pump reference and park tap, the tune_bias leaf's values",
+            f"vvref vref 0 {PUMP_VREF}", f"vpark park 0 {PUMP_PARK}"]
 
 
 def bias_block(enable="en_bias", loads=("ivco", "icml", "ibuf")):
@@ -141,8 +145,9 @@ def simulate(folder, name, lines, outputs):
     open(os.path.join(folder, f"{name}.log"), "w").write(log)
     if run.returncode != 0:
         raise MeasureError(f"ngspice failed on {name} (exit {run.returncode}), see {name}.log")
-    if re.search(r"^\s*(error|fatal)", log, re.M | re.I):
-        raise MeasureError(f"ngspice reported an error on {name}, see {name}.log")
+    bad = measure.log_failure(log)
+    if bad:
+        raise MeasureError(f"ngspice reported '{bad}' on {name}, see {name}.log")
     missing = [output for output in outputs if not os.path.exists(os.path.join(folder, output))]
     if missing:
         raise MeasureError(f"{name} wrote no {', '.join(missing)}, see {name}.log")

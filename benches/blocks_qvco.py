@@ -692,26 +692,12 @@ def simulate(folder, name, text, last=None):
     raw = os.path.join(folder, last or f"{name}.raw")
     if child.returncode != 0 or not os.path.exists(raw):
         raise MeasureError(f"ngspice failed on {name} (exit {child.returncode}), see {name}.log")
-    bad = log_failure(log)
+    bad = measure.log_failure(log)
     if bad:
         raise MeasureError(f"ngspice reported '{bad}' on {name}")
     return raw, log, usage.ru_utime + usage.ru_stime
 
 
-# An overflow in the kit varactor's gate charge source while the operating
-# point is searched, followed by a stepping method that completes, is a
-# rejected Newton step and not a failed run.
-RECOVERED = re.compile(r"^Error: .* out of range for \S+\n\s+in line b\.\S*\.bcg\n\n"
-                       r"(?=(?:.*\n)*?Note: (?:Dynamic gmin|True gmin|Source) stepping completed"
-                       r"|(?:.*\n)*?Note: Transient op finished successfully)", re.M)
-
-
-def log_failure(log):
-    """The first line of an ngspice log that fails the run, or None."""
-    kept = RECOVERED.sub("", log)
-    bad = re.search(r"^\s*(Error|Fatal)\b.*$|simulation\(s\) aborted|Timestep too small",
-                    kept, re.M | re.I)
-    return bad.group(0).strip() if bad else None
 
 
 # ------------------------------------------------------------ coupling ---

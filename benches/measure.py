@@ -277,3 +277,21 @@ def quadrature_lag(first, second, start, stop):
             raise MeasureError("second clock stops inside the window")
         lags.append((later[0] - edge) / period * 360)
     return float(np.mean(lags))
+
+
+# ----------------------------------------------------------- ngspice log ---
+
+# An overflow in the kit varactor's gate charge source while the operating
+# point is searched, followed by a stepping method that completes, is a
+# rejected Newton step and not a failed run.
+RECOVERED = re.compile(r"^Error: .* out of range for \S+\n\s+in line b\.\S*\.bcg\n\n"
+                       r"(?=(?:.*\n)*?Note: (?:Dynamic gmin|True gmin|Source) stepping completed"
+                       r"|(?:.*\n)*?Note: Transient op finished successfully)", re.M)
+
+
+def log_failure(log):
+    """The first line of an ngspice log that fails the run, or None."""
+    kept = RECOVERED.sub("", log)
+    bad = re.search(r"^\s*(Error|Fatal)\b.*$|simulation\(s\) aborted|Timestep too small",
+                    kept, re.M | re.I)
+    return bad.group(0).strip() if bad else None

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 import blocks_qvco
+import measure
 from measure import MeasureError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -486,18 +487,18 @@ RECOVERED_LOG = ("Error: 749.423 out of range for cosh\n"
 
 
 def test_log_accepts_varactor_overflow_that_the_stepping_recovers():
-    assert blocks_qvco.log_failure(RECOVERED_LOG) is None
+    assert measure.log_failure(RECOVERED_LOG) is None
 
 
 def test_log_fails_overflow_without_a_completed_stepping():
     log = RECOVERED_LOG.replace("Note: True gmin stepping completed\n", "")
-    assert blocks_qvco.log_failure(log) == "Error: 749.423 out of range for cosh"
+    assert measure.log_failure(log) == "Error: 749.423 out of range for cosh"
 
 
 def test_log_fails_overflow_outside_the_varactor():
     log = RECOVERED_LOG.replace("xxn0_0.bcg", "xxn0_0.bq")
-    assert blocks_qvco.log_failure(log) == "Error: 749.423 out of range for cosh"
+    assert measure.log_failure(log) == "Error: 749.423 out of range for cosh"
 
 
 def test_log_fails_other_errors_after_a_recovery():
-    assert blocks_qvco.log_failure(RECOVERED_LOG + "Error: no convergence\n") == "Error: no convergence"
+    assert measure.log_failure(RECOVERED_LOG + "Error: no convergence\n") == "Error: no convergence"
