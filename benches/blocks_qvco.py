@@ -267,14 +267,14 @@ def preamble(title, netlist=None):
     return lines
 
 
-def tank_start(vdd, prefix=""):
+def tank_start(vdd, prefix="", kick=0.1):
     """An .ic that kicks the I tank and a nodeset that places the Q tank.
 
     The Q tank takes a nodeset rather than an .ic, so its common mode
     settles at its own operating point. With no start on the Q tank the
     extracted bank found a spurious point at ss, its plates above 100 V.
     """
-    return [f".ic      v({prefix}i_p)={vdd / 2 + 0.1:.3f}  v({prefix}i_n)={vdd / 2 - 0.1:.3f}",
+    return [f".ic      v({prefix}i_p)={vdd / 2 + kick:.3f}  v({prefix}i_n)={vdd / 2 - kick:.3f}",
             f".nodeset v({prefix}q_p)={vdd / 2:.3f}  v({prefix}q_n)={vdd / 2:.3f}"]
 
 
@@ -692,7 +692,7 @@ def simulate(folder, name, text, last=None):
     raw = os.path.join(folder, last or f"{name}.raw")
     if child.returncode != 0 or not os.path.exists(raw):
         raise MeasureError(f"ngspice failed on {name} (exit {child.returncode}), see {name}.log")
-    bad = measure.log_failure(log)
+    bad = readout.log_failure(log)
     if bad:
         raise MeasureError(f"ngspice reported '{bad}' on {name}")
     return raw, log, usage.ru_utime + usage.ru_stime

@@ -253,7 +253,10 @@ def transistor(folder, vdd, code, fitted):
         "",
         "* preset state",
         f".ic v(xdut.vctrl)={vlock:.4f} v(xdut.vcp)={vlock:.4f} v(xdut.xlf.zero)={vlock:.4f}",
-        *blocks_qvco.tank_start(vdd, "xdut.xpath."),
+        # The I tank starts near half its swing, because from the usual 0.2 V
+        # kick gain cell revision 5 takes about 1.3 ns to grow, and the slow
+        # cycles of its start put some 60 ps into the first reference cycle.
+        *blocks_qvco.tank_start(vdd, "xdut.xpath.", kick=0.25),
         f".nodeset v(xdut.xpath.xvco.xtaps.pg)={vdd - 0.75:.3f}",
         *blocks_qvco.tap_nodesets("xdut.xpath.xvco"),
         ".ic v(xdut.xpfd.clearb)=0",
