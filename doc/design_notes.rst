@@ -2917,3 +2917,62 @@ drift_hold), the loop benches, qvco_mm, order and tank_quadrature were not
 run on this varactor and tune_bias, and their decks' nodesets on the tap
 mirror gate are untried there. No mismatch samples were run on tune_bias,
 and the tap noise has no line in the noise budget.
+
+1.17 Gain cell revision 5, tune bias and pump reference together
+-----------------------------------------------------------------
+
+Revision 5 of the gain cell (section 1.10), the four-group varactor with
+its tune_bias leaf (section 1.16) and the pump that takes its reference and
+park from that leaf (section 1.3) were first run together on one tree. The
+failures met there are listed below with their causes and fixes.
+
+**Band too low for revision 5.** See the fixed MIM in section 1.11. The
+plate is now 3.3 by 3.3 um, and the band spans 4.28 to 5.11 GHz at tt.
+
+**Kvco above the pump's design.** The four groups give a mean Kvco of about
+250 MHz/V over the used range against the 200 MHz/V the pump was set for,
+and the blocks bench at tt read bandwidths of 3.22 to 3.77 MHz with the old
+pump (build/runs/blocks2_tt). The pump's reference now spans five filter
+units in place of four, so Icp falls to 0.8 of its old value and Icp·R1 is
+designed at 1.612 V (row pump_icp_r1, 0.02% at tt, build/runs/pump3_tt).
+The mismatch at 1.3 V then rose from 5.9% to 13.0% at tt, past the new
+row's ±10%, and it stands in ``signoff/pending``.
+
+**Spurious operating point of the bandgap.** At tt, -40 °C and 1.89 V the
+drift bench's run found its park tap at 1.878 V and the bandgap's nodes
+hundreds of volts below ground, after ngspice's dynamic gmin stepping, and
+no used range was found there (build/runs/drift_tt). Nodesets on the tap
+string did not move it. The spice3 gmin and source stepping find the right
+point (park 0.786 V) at tt and ss but take over 5 minutes at ff, so the
+drift bench solves a run again that way only when its park tap starts
+outside 0.5 to 1.1 V (build/scratch/op).
+
+**Varactor overflow while the operating point is searched.** The blocks
+bench's ISF deck at ff and its varactor load deck at ss logged "out of range
+for cosh" and "out of range for *" in the kit varactor's gate charge source
+during the Newton steps of the operating point, and then completed it by
+gmin stepping with the right point (pg 1.258 V, park 0.787 V, a scratch op
+of the ISF deck). The block scripts now accept such lines from a kit
+varactor when a stepping method then completes, and fail on any other error
+(``measure.log_failure``, with its tests). The tap string's nodesets are now
+in every deck with the QVCO, which removed the overflow of the blocks
+bench's drift deck at tt.
+
+**A glitch in the hold sweep.** With the tune_bias leaf in the blocks
+bench's pump decks, one point of the hold sweep at ff read 2.96 uA between
+neighbours of -0.11 and -0.19 uA, so the park crossing was counted twice
+(build/runs/blocks3_ff). The blocks bench's pump decks take the leaf's
+values from ideal sources again (0.450 V and 0.79 V), while the pump bench
+keeps the leaf itself for its rows.
+
+**Divider delay fit.** The new prescaler's delay falls by about 10 ps from
+4.8 to 6.4 GHz, which moved the linear fit's intercept 0.2 of a cycle off
+the half cycle that the check allowed (build/runs/blocks_tt). The fit now
+keeps the half cycle whose delays stay the flattest over the chirp (600 ps
+at 4.8 GHz, tt), with tests of a delay that rises and one that falls.
+
+**Start of the loop bench's transistor run.** With revision 5 the phase
+error of the transistor run rose from 221.8 to 283.9 ps over the first
+reference cycle before it fell as the model's does, and model_agreement read
+28.4% at tt (build/runs/loop_tt). The I tank now starts at 0.5 V
+differential in that run.
