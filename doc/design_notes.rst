@@ -2976,3 +2976,14 @@ error of the transistor run rose from 221.8 to 283.9 ps over the first
 reference cycle before it fell as the model's does, and model_agreement read
 28.4% at tt (build/runs/loop_tt). The I tank now starts at 0.5 V
 differential in that run.
+
+**Still failing on this tree.** The loop bench at tt still read
+model_agreement 32.8% with the larger start (build/runs/loop2_tt). Its
+transistor run's first fb edge comes 0.217 ns after the first reference
+edge from the divider's initial state, and the first full divider period is
+then 71 ps longer than a reference period, while the model's first period
+is not, so the cause lies in the new prescaler's first period after the
+operating point rather than in the oscillator's start. The drift bench at
+tt with the second solve ran past its 30 minutes on a loaded machine
+(build/runs/drift2_tt), and the blocks bench at ss and ff was stopped before
+it ended. This tree therefore did not go into the product.
