@@ -2983,7 +2983,11 @@ transistor run's first fb edge comes 0.217 ns after the first reference
 edge from the divider's initial state, and the first full divider period is
 then 71 ps longer than a reference period, while the model's first period
 is not, so the cause lies in the new prescaler's first period after the
-operating point rather than in the oscillator's start. The drift bench at
+operating point rather than in the oscillator's start. A likely cause,
+not yet checked, is the converter's self-bias, whose 50 fF and 73 kOhm
+settle in about 3.7 ns, half a reference period, so its delay still
+moves through the first period after the latch starts from its balanced
+operating point. The drift bench at
 tt with the second solve ran past its 30 minutes on a loaded machine
 (build/runs/drift2_tt), and the blocks bench at ss and ff was stopped before
 it ended. This tree therefore did not go into the product.
