@@ -2987,7 +2987,13 @@ operating point rather than in the oscillator's start. A likely cause,
 not yet checked, is the converter's self-bias, whose 50 fF and 73 kOhm
 settle in about 3.7 ns, half a reference period, so its delay still
 moves through the first period after the latch starts from its balanced
-operating point. The drift bench at
+operating point.
+With R7 and R8 cut from 10 to 2.5 um (about 18 kOhm, 0.9 ns) model_agreement
+fell from 28.4% to 21.4% at tt (build/runs/loop3_tt), which supports the
+cause, but the divider at ss and -40 °C then reached only 2.45 GHz at its
+first TSPC against 2.54 GHz (build/runs/div3_sscold), so the resistors stay
+at 10 um. A start of the converter's input at its settled level, or a
+self-bias that settles faster without loading the inverter, is next. The drift bench at
 tt with the second solve ran past its 30 minutes on a loaded machine
 (build/runs/drift2_tt), and the blocks bench at ss and ff was stopped before
 it ended. This tree therefore did not go into the product.
