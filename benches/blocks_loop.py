@@ -19,8 +19,6 @@ PERIOD       = 1 / REFERENCE_HZ
 EDGE         = 100e-12
 SOURCE_OHM   = 50
 TRIM         = (0, 1)
-PUMP_VREF    = 0.450
-PUMP_PARK    = 0.9
 
 # detector and pump runs
 OFFSET_STEP    = 40e-12
@@ -42,6 +40,9 @@ CHIRP_PERIODS  = 12
 CONFIRM_PERIODS = 3
 CONFIRM_TRIES  = 3
 CONFIRM_STEP   = 0.97
+PUMP_VREF      = 0.450
+PUMP_PARK      = 0.79
+
 DIVIDER_STAGES = ["xdut.div2", "xdut.div4", "xdut.div8", "xdut.div16", "fb"]
 
 # bias start-up
@@ -86,9 +87,15 @@ def static(name, level, vdd, cell="sky130_fd_sc_hd__buf_1"):
             f"x{name}_drv {name}_in 0 0 vbnch vbnch {name} {cell}"]
 
 
-def pump_references():
-    """Ideal stand-ins for the tune_bias leaf's pump reference and park tap."""
-    return ["* pump reference and park tap, ideal until the tune_bias leaf is in",
+def pump_references(vdd):
+    """The pump's reference and park tap at the tune_bias leaf's values.
+
+    Ideal sources stand in for the leaf, whose own bench holds vref within
+    0.55% of 0.450 V and the park tap at 0.786 to 0.798 V at every corner,
+    temperature and supply. With the leaf itself in the hold sweep, one point
+    of a DC sweep at ff settled on a spurious operating point of its bandgap.
+    """
+    return ["* pump reference and park tap, the tune_bias leaf's values",
             f"vvref vref 0 {PUMP_VREF}", f"vpark park 0 {PUMP_PARK}"]
 
 
@@ -138,8 +145,9 @@ def simulate(folder, name, lines, outputs):
     open(os.path.join(folder, f"{name}.log"), "w").write(log)
     if run.returncode != 0:
         raise MeasureError(f"ngspice failed on {name} (exit {run.returncode}), see {name}.log")
-    if re.search(r"^\s*(error|fatal)", log, re.M | re.I):
-        raise MeasureError(f"ngspice reported an error on {name}, see {name}.log")
+    bad = measure.log_failure(log)
+    if bad:
+        raise MeasureError(f"ngspice reported '{bad}' on {name}, see {name}.log")
     missing = [output for output in outputs if not os.path.exists(os.path.join(folder, output))]
     if missing:
         raise MeasureError(f"{name} wrote no {', '.join(missing)}, see {name}.log")
@@ -409,9 +417,13 @@ def divider_delay(phase_at_edges, frequency_at_edges, ratio):
     """Delay from the triggering input edge to each output edge.
 
     An output edge j sits at input phase K0 + ratio j + f tau, with K0 a whole
-    number of input cycles. The slope of phase less ratio j against frequency
-    gives tau, K0 is then rounded to a whole cycle, and each edge gives its
-    own delay. The input frequency must change over the edges.
+    or half number of input cycles, since the prescaler may toggle on either
+    input edge. The slope of phase less ratio j against frequency gives a first
+    K0 at its intercept. The delay moves a little over the chirp, which biases
+    that intercept by some tenths of a cycle, so K0 is taken as the half cycle
+    near it whose delays stay the flattest over the chirp. A K0 half a cycle
+    off adds 0.5/f to each delay, which moves by 0.5 (1/f1 - 1/f2) over the
+    edges. The input frequency must change over the edges.
     """
     phase = np.asarray(phase_at_edges, dtype=float)
     frequency = np.asarray(frequency_at_edges, dtype=float)
@@ -421,15 +433,24 @@ def divider_delay(phase_at_edges, frequency_at_edges, ratio):
     spread = frequency.max() - frequency.min()
     if spread < 0.02 * frequency.mean():
         raise MeasureError("input frequency does not move enough to fix the delay")
-    slope, intercept = np.polyfit(frequency, residue, 1)
-    # the prescaler may toggle on either input edge, so K0 is a whole or half cycle
-    whole = round(2 * intercept) / 2
-    if abs(intercept - whole) > 0.15:
-        raise MeasureError(f"delay fit leaves {intercept - whole:.2f} of a cycle, not a half")
-    delays = (residue - whole) / frequency
-    if np.any(delays <= 0):
+    _, intercept = np.polyfit(frequency, residue, 1)
+
+    # half cycles about the intercept
+    nearest = round(2 * intercept) / 2
+    candidates = [nearest + step for step in (-1.0, -0.5, 0.0, 0.5, 1.0)]
+    flatness = []
+    for whole in candidates:
+        delays = (residue - whole) / frequency
+        flatness.append(np.inf if np.any(delays <= 0) else float(np.ptp(delays)))
+    order = np.argsort(flatness)
+    best, second = flatness[order[0]], flatness[order[1]]
+    if not np.isfinite(best):
         raise MeasureError("a divider delay is not positive")
-    return delays
+    if not best < 0.8 * second:
+        raise MeasureError(f"divider delay ambiguous: its spread is {best * 1e12:.1f} ps at "
+                           f"{candidates[order[0]]} cycles and {second * 1e12:.1f} ps at "
+                           f"{candidates[order[1]]}")
+    return (residue - candidates[order[0]]) / frequency
 
 
 # ---------------------------------------------------- detector and pump ---
@@ -450,7 +471,7 @@ def pump_deck(title, vdd, vctrl, frozen=None):
               "* pump controls through kit drivers",
               *pump_statics(vdd, 0, 0, 0), "",
               "* pump into a forced output through an ammeter",
-              *pump_references(),
+              *pump_references(vdd),
               "xcp vdd 0 up upb dn dnb irep_cp trim1 trim0 hold park vref vout cp",
               "vmeter vout vforce 0",
               f"vforce vforce 0 dc {vctrl:.4f} ac 1",
@@ -577,7 +598,7 @@ def lock_deck(title, vdd, vctrl, cload, offsets):
               "* bias, detector, pump and filter on transistors",
               *bias_block(),
               "xpfd vdd 0 ref fb up upb dn dnb pfd",
-              *pump_references(),
+              *pump_references(vdd),
               "xcp  vdd 0 up upb dn dnb irep trim1 trim0 hold park vref vcp cp",
               "vmeter vcp vin 0",
               "xlf  vdd 0 vin vctrl loop_filter", "",
@@ -746,10 +767,12 @@ def measure_varactor_load(folder, vdd, vctrl):
     """
     frequency = 1e6
     lines = preamble("grillquad varactor load on vctrl") + supplies(vdd)
-    lines += ["* both cores' varactors, tank nodes at mid-supply",
+    lines += ["* both cores' varactors on their taps, tank nodes at mid-supply",
               f"vtank tank 0 {vdd / 2:.4f}",
-              "xvarI tank tank vctrl vdd 0 varactor",
-              "xvarQ tank tank vctrl vdd 0 varactor",
+              "xtaps vdd 0 vdd tap3 tap2 tap1 tap0 park vref tune_bias",
+              f".nodeset v(xtaps.pg)={vdd - 0.75:.3f}",
+              "xvarI tank tank vctrl tap3 tap2 tap1 tap0 0 varactor",
+              "xvarQ tank tank vctrl tap3 tap2 tap1 tap0 0 varactor",
               f"vcontrol vctrl 0 dc {vctrl:.4f} ac 1", ""]
     body = [f"ac dec 1 {frequency:g} {10 * frequency:g}", "wrdata varactor.txt i(vcontrol)"]
     (path,) = simulate(folder, "varactor", lines + control(body), ["varactor.txt"])
@@ -977,7 +1000,7 @@ def measure_bias(folder, vdd):
               *static("up", 0, vdd), *static("upb", 1, vdd), *static("dn", 0, vdd),
               *static("dnb", 1, vdd), *static("trim1", TRIM[0], vdd),
               *static("trim0", TRIM[1], vdd), *static("hold", 1, vdd),
-              *pump_references(),
+              *pump_references(vdd),
               "xcp vdd 0 up upb dn dnb irep_load trim1 trim0 hold park vref vcp cp",
               "cvcp vcp 0 1p",
               "xbuf1 vdd 0 clock_p clock_n ibuf_load buf1_out outbuf",

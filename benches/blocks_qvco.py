@@ -267,15 +267,26 @@ def preamble(title, netlist=None):
     return lines
 
 
-def tank_start(vdd, prefix=""):
+def tank_start(vdd, prefix="", kick=0.1):
     """An .ic that kicks the I tank and a nodeset that places the Q tank.
 
     The Q tank takes a nodeset rather than an .ic, so its common mode
     settles at its own operating point. With no start on the Q tank the
     extracted bank found a spurious point at ss, its plates above 100 V.
     """
-    return [f".ic      v({prefix}i_p)={vdd / 2 + 0.1:.3f}  v({prefix}i_n)={vdd / 2 - 0.1:.3f}",
+    return [f".ic      v({prefix}i_p)={vdd / 2 + kick:.3f}  v({prefix}i_n)={vdd / 2 - kick:.3f}",
             f".nodeset v({prefix}q_p)={vdd / 2:.3f}  v({prefix}q_n)={vdd / 2:.3f}"]
+
+
+def tap_nodesets(prefix):
+    """Nodesets on the tap network's string and outputs at their tt values."""
+    taps = f"{prefix}.xtaps"
+    return [f".nodeset v({taps}.na)=0.65 v({taps}.nb)=0.65 v({taps}.ne)=0.6",
+            f".nodeset v({taps}.s0)=0.70 v({taps}.sp)=0.82 v({taps}.s1)=0.94",
+            f".nodeset v({taps}.sm)=1.06 v({taps}.s2)=1.18 v({taps}.sn)=1.30",
+            f".nodeset v({taps}.top)=1.42 v({taps}.pz)=0.79 v({taps}.vrefu)=0.45",
+            f".nodeset v({prefix}.tap0)=0.70 v({prefix}.tap1)=0.94 "
+            f"v({prefix}.tap2)=1.18 v({prefix}.tap3)=1.42"]
 
 
 def bits(code):
@@ -290,7 +301,8 @@ def path_instance(name, vdd, code, vctrl, cell="path_probe", pins=None, prefix="
     """
     p = prefix
     nets = {"vdd": "vdd", "vss": "0", "vctrl": f"{p}vctrl", "ivco": f"{p}ivco",
-            "icml": f"{p}icml", "ibuf": f"{p}ibuf", "en_div": f"{p}en_div",
+            "icml": f"{p}icml", "ibuf": f"{p}ibuf", "en_bias": f"{p}en_bias",
+            "en_div": f"{p}en_div", "park": f"{p}park", "vref": f"{p}vref",
             "fb": f"{p}fb", "tap75": f"{p}tap75", "clk_i": f"{p}clk_i", "clk_q": f"{p}clk_q",
             "order_ok": f"{p}order_ok", "vdd_core": f"{p}vcore",
             "i_p": f"{p}i_p", "i_n": f"{p}i_n", "q_p": f"{p}q_p", "q_n": f"{p}q_n"}
@@ -303,6 +315,14 @@ def path_instance(name, vdd, code, vctrl, cell="path_probe", pins=None, prefix="
              f"x{p}bias vdd 0 {p}en_bias {p}en_vco {p}en_div {p}ivco {p}icml {p}irep {p}ibuf bias",
              f"x{p}irep {p}irep {p}irep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
              f"{name} " + " ".join(nets[pin] for pin in pins) + f" {cell}",
+             # From an all-zero guess the tap network's first steps drive the
+             # varactor gates past the rails, where the varactor model's cosh
+             # overflows, so its mirror gate takes a nodeset.
+             f".nodeset v({name}.xvco.xtaps.pg)={vdd - 0.75:.3f}",
+             # The gate alone left the kit varactor's cosh overflowing in the
+             # operating point at tt and -40 C, so the tap string and its
+             # outputs take nodesets too, as in the qvco deck.
+             *tap_nodesets(f"{name}.xvco"),
              f"v{p}core vdd {p}vcore 0",
              f"c{p}clki {p}clk_i 0 20f",
              f"c{p}clkq {p}clk_q 0 20f",
@@ -672,10 +692,12 @@ def simulate(folder, name, text, last=None):
     raw = os.path.join(folder, last or f"{name}.raw")
     if child.returncode != 0 or not os.path.exists(raw):
         raise MeasureError(f"ngspice failed on {name} (exit {child.returncode}), see {name}.log")
-    bad = re.search(r"^\s*(Error|Fatal)\b.*$|simulation\(s\) aborted|Timestep too small", log, re.M | re.I)
+    bad = readout.log_failure(log)
     if bad:
-        raise MeasureError(f"ngspice reported '{bad.group(0).strip()}' on {name}")
+        raise MeasureError(f"ngspice reported '{bad}' on {name}")
     return raw, log, usage.ru_utime + usage.ru_stime
+
+
 
 
 # ------------------------------------------------------------ coupling ---

@@ -47,9 +47,9 @@ LEAD           = 0.2e-9
 # PRESET_TOLERANCE from the preset, or outside the usable control range, means
 # the oscillator has moved since they were read and fails the bench.
 PRESET = {
-    "tt": (12, 0.86),
-    "ss": (8,  0.78),
-    "ff": (17, 0.88),
+    "tt": (9,  0.91),
+    "ss": (8,  0.96),
+    "ff": (10, 0.84),
 }
 PRESET_TOLERANCE = 0.10
 USABLE_RANGE     = (0.5, 1.3)
@@ -129,8 +129,8 @@ def fit(folder, vdd, code, preset):
     lines += [
         "* bias and oscillator path",
         "xbias vdd 0 en_bias en_vco en_div ivco icml irep ibuf bias",
-        "xpath vdd 0 vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_div",
-        "+ fb tap75 clk_i clk_q order_ok oscillator_path",
+        "xpath vdd 0 vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_bias en_div",
+        "+ park vref fb tap75 clk_i clk_q order_ok oscillator_path",
         "xirep irep irep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
         "",
         "* controls",
@@ -146,6 +146,8 @@ def fit(folder, vdd, code, preset):
         "xfb    fb    0 0 vbnch vbnch fb_load    sky130_fd_sc_hd__buf_1",
         "",
         *blocks_qvco.tank_start(vdd, "xpath."),
+        f".nodeset v(xpath.xvco.xtaps.pg)={vdd - 0.75:.3f}",
+        *blocks_qvco.tap_nodesets("xpath.xvco"),
         *transient(stop, FIT_SAVED, "fit.raw", tick),
     ]
     raw = simulate(folder, "fit", "\n".join(lines) + "\n")
@@ -251,7 +253,12 @@ def transistor(folder, vdd, code, fitted):
         "",
         "* preset state",
         f".ic v(xdut.vctrl)={vlock:.4f} v(xdut.vcp)={vlock:.4f} v(xdut.xlf.zero)={vlock:.4f}",
-        *blocks_qvco.tank_start(vdd, "xdut.xpath."),
+        # The I tank starts near half its swing, because from the usual 0.2 V
+        # kick gain cell revision 5 takes about 1.3 ns to grow, and the slow
+        # cycles of its start put some 60 ps into the first reference cycle.
+        *blocks_qvco.tank_start(vdd, "xdut.xpath.", kick=0.25),
+        f".nodeset v(xdut.xpath.xvco.xtaps.pg)={vdd - 0.75:.3f}",
+        *blocks_qvco.tap_nodesets("xdut.xpath.xvco"),
         ".ic v(xdut.xpfd.clearb)=0",
         *transient(stop, LOOP_SAVED, "loop.raw", tick),
     ]

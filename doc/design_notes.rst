@@ -419,7 +419,8 @@ which put a pole near the loop bandwidth into Kvco. The feeds are 3.3 kOhm from
 an 18 kOhm divider with 0.5 pF of decoupling, and recover in 1 to 2 ns.
 
 **Narrow tuning curve.** A single gate bias peaked the gain near 1.15 V and
-spread it by about ±35%. Two varactor groups biased 0.6 V apart flatten it.
+spread it by about ±35%. Two varactor groups biased 0.6 V apart flatten it,
+and four groups 0.24 V apart now widen the flat part (section 1.16).
 
 **Tank too fast and voltage-limited.** The first tank of 1.2 nH with 2.5 mA a
 core ran at 6.5 GHz at code 0, and its nodes reached 1.83 V at tt. The coil is
@@ -473,7 +474,8 @@ mirrored eight times into a PMOS LVT diode, with its body at its source, on
 two vertical PNPs. The low tap is the PNPs' Veb at 0.78 V and falls 1.55 mV/K,
 the high tap is Veb plus the Vsg at 1.34 V and falls 2.6 mV/K, and a diode
 rather than a divider drives each. The cell draws 90 uA where the divider drew
-100 uA.
+100 uA. The stack has since left the cell, and four groups take their taps
+from the tune_bias leaf (section 1.16).
 
 **Rubber diode for the high tap (rejected).** A PNP Veb multiplier fed by a
 resistor from vdd moved its output 67 mV between 1.71 and 1.89 V at -40 °C
@@ -2186,12 +2188,25 @@ sits 1.6 um above the ground and bit lines.
 straight from the tanks, which with its wider nfets and gate columns
 lowered the band by 4.7 to 7.2%, and its top reached only 4.883, 4.855 and
 4.916 GHz at tt, ss and ff (qvco bench, both extractions, section 1.10).
-The fixed MIM went from 5.8 by 5.8 um (72 fF) to 4.6 by 4.6 um (about
-46 fF), and the band then spans 4.262 to 5.042 GHz at tt, 4.184 to
-5.034 GHz at ss and 4.405 to 5.058 GHz at ff, with 4.8 GHz at codes 7, 6
-and 10 (qvco bench, both extractions, build/runs/q46_tt, q46_ss, q46_ff,
-the varactor of section 1.4). ``signoff run signoff/cap_bank.toml`` passes
-on the new plate, at 4148 um2.
+A fixed MIM of 4.6 by 4.6 um in place of 5.8 by 5.8 um (72 fF) lifted the
+band to 4.262 to 5.042 GHz at tt, 4.184 to 5.034 GHz at ss and 4.405 to
+5.058 GHz at ff with the two-group varactor (build/runs/q46_tt, q46_ss,
+q46_ff), but the four-group varactor of section 1.16 then left the top at
+4.970 and 4.963 GHz at tt and ss, with 4.8 GHz at codes 4 and 3. The plate
+is now 3.3 by 3.3 um (about 24 fF), and the band spans the following
+(qvco bench, both extractions, four-group varactor, build/runs/qvco33_tt,
+qvco33_ss, qvco33_ff).
+
+======  ===============  ================  ==============  =========
+Corner  Band, GHz        4.8 GHz at        Kvco, MHz/V     Swing, V
+======  ===============  ================  ==============  =========
+tt      4.282 to 5.109   code 9, 0.911 V   213.5           1.048
+ss      4.266 to 5.124   code 8, 0.959 V   204.6           0.732
+ff      4.398 to 5.097   code 10, 0.838 V  198.3           1.173
+======  ===============  ================  ==============  =========
+
+``signoff run signoff/cap_bank.toml`` passes on the new plate, at
+4110 um2. The loop bench's presets follow these codes.
 
 1.12 Gain cell layout
 ---------------------
@@ -2725,38 +2740,260 @@ was not run on the parallel resistors, no mismatch samples were run on
 them, and the 30-sample run of the
 cell with qvco_mm was not made. The product's schematics are unchanged.
 
-1.16 Integrated tree not taken into the product
------------------------------------------------
+1.16 Staggered varactor and tune bias
+-------------------------------------
 
-Five changes were designed apart and then run together in commit 80b8e5a,
-whose design notes 1.3, 1.5, 1.9, 1.10, 1.11, 1.16 and 1.17 give them in
-full. They are listed below with what each met alone.
+Each core's varactor now holds four groups of cap_var_hvt, each AC-coupled
+to the tank by its own MIM and biased through 3.3 kOhm from its own tap
+(``xschem/varactor.sch``). The taps, a park tap for hold and the pump's
+reference come from one tune_bias leaf shared by both cores
+(``xschem/tune_bias.sch``), instanced once in ``spice/qvco.spice``. The
+groups are listed below, taps at 25 °C and tt.
 
-============================================  ==============================================
-Change                                        Result alone (schematic unless named)
-============================================  ==============================================
-Gain cell revision 5, pfet gates straight     current_phase -0.41, -1.85 and +1.49° on its
-from the tank, lag on the nfet gates,         extraction, swing 1.14, 0.95 and 1.23 V at tt,
-W2/W1 0.35                                    ss and ff, 1.13 V at ss and -40 °C, 2.91 mA a
-                                              core at tt, ``signoff/gm_cell.toml`` PASS
-Four varactor groups on a tune_bias leaf      drift_margin +9.9, +6.4 and +12.5 MHz with the
-with a park tap and the pump reference        first-cut cell, vref 0.448 to 0.453 V over
-                                              every corner, temperature and supply
-Pump reference from vref, hold to park        Icp·R1 -3.96% at tt and -4.86% at ff, both at
-                                              105 °C and 1.71 V
-Prescaler converter AC-coupled to a           divides at 4.8 GHz at ss and -40 °C and at ss
-self-biased inverter, wider latch pairs       with the passives low, both crossings met
-Fixed bank MIM 3.3 by 3.3 um                  band 4.28 to 5.11 GHz at tt with revision 5
-============================================  ==============================================
+=====  ==========  =========  =========  ========================
+Group  Varactors   MIM side   Tap, V     Tap slope, mV/K
+=====  ==========  =========  =========  ========================
+tap3   5 of 12 um  9.34 um    1.417      -1.56
+tap2   2 of 12 um  5.92 um    1.179      -1.65
+tap1   2 of 12 um  5.92 um    0.941      -1.75
+tap0   6 of 12 um  10.24 um   0.703      -1.84
+=====  ==========  =========  =========  ========================
 
-Together they met every blocks row at tt (bandwidth 3.22 to 3.77 MHz,
-margin 61.9°, lock 20.3 µs, jitter 0.89 ps estimated from ISF and .noise)
-and every loop row at tt but one. model_agreement read 28.4% against its
-20%, because the new prescaler's first full period after the operating
-point is 71 ps longer than a reference period while the model's is not.
-The tune_bias leaf's bandgap also settled on a spurious operating point in
-two decks, the drift bench at tt with a second solve ran past its 30
-minutes, and the blocks bench at ss and ff did not finish. The product
-therefore keeps the first-cut gain cell, the two-group varactor, the vdd/4
-pump reference and the first prescaler, and these changes wait in that
-commit for the prescaler's first period and the bandgap's operating point.
+**Group choice.** A scratch deck drove one group side (MIM, feed and six
+varactors) at 0.5 V peak and 4.8 GHz from an ideal source and read its
+fundamental capacitance against the tap less vctrl at tt, ss and ff and at
+-40, 25 and 105 °C. A group is steepest at a tap less vctrl of about
+0.25 V and falls from about 95 to 45 fF a side over 0.8 V. Summed groups on a
+tank of 1 pF a side, scaled so that today's two groups read the measured
+gain, gave the used range for any set of taps and counts. Three groups
+(6, 2, 5) reached 164 to 178 MHz in that model, four groups with heavy outer
+and light inner groups 150 to 191 MHz, and the bottom tap had to stay near
+a PNP's Veb of 0.70 V while the top tap stayed low enough for its mirror
+at -40 °C and 1.71 V, which left 1.42 V. Four groups of 6, 2, 2 and 5
+with taps 0.24 V apart were kept, since the ports carry four taps.
+
+**Tune bias.** A Banba bandgap (Q1 against eight, R1 27 kOhm, R2 283 kOhm,
+an NMOS-input amplifier and a start-up that pulls the mirror gate down
+until na passes about 0.4 V) sets 4.5 uA that holds against temperature.
+Its mirror drives 0.450 V across R3 for vref, 9 uA into a string of six
+13 kOhm units on four PNPs for the taps, and 4.5 uA into 172 kOhm for the
+park tap. The PNPs set tap0 at Veb, falling 1.84 mV/K, the string sets the
+spacing, and so the taps track temperature while vref and park do not. Each
+tap and park leaves through 400 kOhm and 2 pF, vref through 100 kOhm and
+1 pF. en low holds the mirrors and the amplifier's tail off.
+
+**Park that followed the taps spent the whole tank drift (fixed).** With the
+park one string unit above tap0, falling with the taps, the drift bench
+read margins of -17.6, -48.6 and -13.7 MHz at tt, ss and ff (build/runs/
+drift_tt, drift_ss, drift_ff, first four-group cut of 10 um varactors,
+park on the string). The used range moves in vctrl with the taps, so at the
+range's own centre the frequency keeps the tank's drift at a fixed tap
+bias, 66 MHz from -40 to 105 °C at tt, while at a fixed vctrl the taps
+cancel it to 14 MHz. A park that holds against temperature sits near a
+fixed frequency, and the ranges then need to reach only half the tank's
+drift on each side. The same sweeps, read again with a park fixed against
+temperature, gave their best at 0.87 V at tt, 0.72 V at ss and 0.88 V at
+ff. The park now comes from its own mirror branch at 0.79 V.
+
+**Range moves with the process corner (open).** The used range sits about
+0.15 V lower at ss than at tt and ff at the same taps, so a park fixed in
+volts is off centre by about 0.075 V at ss and at tt. The varactors were
+widened from 10 to 12 um, which widens the range in MHz and lifts the
+margin at every corner, at a mean Kvco about 1.27 times that of the drift
+bench's first cut (253.5 against 200.2 MHz/V at tt), so the pump's current
+is to be scaled by about 0.79.
+
+**Operating point overflowed the varactor model (fixed).** From an all-zero
+guess the first Newton steps put the tap mirror gate at 0 V, its current of
+about a milliamp into the string drove the taps and the varactor gates to
+hundreds of volts, and the kit varactor's log(cosh) overflowed. ngspice
+recovered by gmin stepping, but signoff reads the error and counted the
+runs above as not measured, and in the first run at ss the tune_bias
+settled at -40 °C and 1.89 V with its park 70 mV high. A nodeset on the tap
+mirror gate at vdd less 0.75 V cleared the drift bench at every corner
+(build/runs/drift2_tt, drift2_ss, drift2_ff), but the qvco bench at ss and
+105 °C still overflowed once in the tap0 group (build/runs/qvco2_ss). Every
+deck with the QVCO keeps that nodeset, and the qvco deck also guides the
+tap string and its outputs, which cleared its operating point at ss in a
+scratch run. Starting the operating point with gmin stepping
+(``.options noopiter``) cleared the qvco point but overflowed in most of the
+drift bench's runs at ss (build/runs/drift3_ss, stopped), so it was dropped.
+
+**Tap noise above the filter resistor (open).** With 100 kOhm filters the
+taps carried 353 nV/rtHz at 100 kHz and 116 nV/rtHz at 1 MHz on tap3
+against the resistor's 40 nV/rtHz (tune_bias bench, tt, build/runs/
+tune_bias_tt), because the string current's mirror noise flows through up
+to 80 kOhm of string. The filters are 400 kOhm, and tap3 now reads 51
+nV/rtHz at 1 MHz. An estimate from these densities, taken as one source
+and weighted by each group's share of Kvco at the park voltage from the
+group model above (0.44, 0.23, 0.20 and 0.14 from tap0 up), gives about
+18 nV/rtHz at 1 MHz and an open-loop -110 dBc/Hz at 1 MHz from the taps at
+tt. It is not in the noise budget.
+
+**Supply push on the top tap.** At -40 °C and 1.71 V the tap mirror keeps
+only about 0.2 V, and tap3 moves 24 to 32 mV over 1.71 to 1.89 V, tap1
+8 to 11 mV, tap0 under 1 mV (tune_bias bench). At the park voltage the top
+group is near its flat end, and the drift bench's supply drift at a fixed
+vctrl stays at 3.4 to 5.8 MHz.
+
+**Drift bench.** The bench lands at 25 °C and the corner's supply with vctrl
+at the park tap, then takes a tuning curve of seven runs 0.15 V apart
+centred on the park tap at that temperature and supply for 25 °C and each
+of the four ends, and two runs on the codes beside the landing. The landing
+is half the wider of those two steps plus one count of 512 (9.375 MHz). The
+margin is the least reach left over every pair of a search condition and a
+loop condition: the loop condition's used range must hold the search
+condition's frequency at its park tap plus and minus the landing. Its
+measurement is tested on an ideal oscillator whose range moves with its
+park tap, with the worst pair in each order, a bowed band whose two steps
+differ, and a missing park tap, which must fail
+(``tests/test_drift_deck.py``).
+
+The results at each corner are listed below (schematic varactor and
+tune_bias with the extracted gain cell and bank, as the benches use them;
+drift bench, build/runs/drift2_tt, drift2_ss, drift2_ff).
+
+==============================  ===============  ===============  ===============
+Figure                          tt               ss               ff
+==============================  ===============  ===============  ===============
+code, band step D, MHz          8, 26.4          7, 31.8          12, 20.2
+landing D/2 + e, MHz            22.6             25.3             19.5
+park at 25 °C, V                0.791            0.790            0.793
+used range at 25 °C, V          0.491 to 1.241   0.340 to 1.090   0.493 to 1.243
+span at 25 °C, MHz              190.1            194.2            186.8
+mean Kvco at 25 °C, MHz/V       253.5            258.9            249.1
+least span of the ends, MHz     158.9            137.1            155.5
+drift at the park, worst, MHz   8.2              3.4              17.5
+drift with 25 °C, MHz           12.5             9.5              19.6
+drift_margin, MHz               +9.9             +6.4             +12.5
+worst pair, search to loop      25 °C to cold    cold to hot      25 °C to cold
+bank node range, V              -0.022 to 1.620  -0.027 to 1.553  -0.014 to 1.663
+==============================  ===============  ===============  ===============
+
+The least span at ss is at 105 °C and 1.71 V, where the range ends at
+1.09 V. The tune_bias bench read the following (build/runs/tune_bias2_tt,
+tune_bias2_ss, tune_bias2_ff, six ends of -40, 25 and 105 °C and 1.71 and
+1.89 V, current at the corner's own temperature and supply).
+
+==============================  ====================  ====================  ====================
+Figure                          tt                    ss                    ff
+==============================  ====================  ====================  ====================
+vref, V                         0.4490 to 0.4505      0.4481 to 0.4505      0.4483 to 0.4525
+vref spread, %                  ±0.17                 ±0.28                 ±0.46
+park, V                         0.786 to 0.792        0.786 to 0.789        0.787 to 0.798
+tap0 at -40, 25, 105 °C, V      0.819, 0.703, 0.552   0.819, 0.704, 0.552   0.818, 0.703, 0.552
+tap3 at -40, 25, 105 °C, V      1.501, 1.417, 1.286   1.501, 1.416, 1.282   1.499, 1.419, 1.292
+tap3 over supply, mV            27.2                  23.7                  31.7
+current, uA                     37.4                  31.3                  44.2
+tap1 noise at 1 MHz, nV/rtHz    16.6                  13.0                  20.7
+==============================  ====================  ====================  ====================
+
+The taps in the table are at 1.71 V.
+
+The qvco bench read the band from code 31 at 0.47 V to code 0 at 1.33 V
+as below (build/runs/qvco3_tt, qvco3_ss, qvco3_ff). Against the first
+four-group cut of 10 um varactors the band sits about 1.2% lower at tt
+(4.341 to 5.142 GHz, build/runs/qvco_tt). The highest node over its run is
+a tap3 varactor gate, the tap plus the gate swing, at 1.93 V at ff.
+
+==============================  ===============  ===============  ===============
+Figure                          tt               ss               ff
+==============================  ===============  ===============  ===============
+band, GHz                       4.286 to 5.081   4.218 to 5.026   4.424 to 5.124
+code and vctrl at 4.8 GHz       9, 0.936 V       6, 0.887 V       12, 0.854 V
+differential swing, V           0.925            0.817            1.016
+highest node, V                 1.837            1.696            1.926
+==============================  ===============  ===============  ===============
+
+The tuning bench, which steps vctrl 0.2 V every 6.5 ns and so lags its
+settings, spanned 4.239 to 5.135 GHz at tt, 4.094 to 5.082 GHz at ss and 4.401 to
+5.169 GHz at ff over 0.3 to 1.5 V and all codes (build/runs/tuning_tt,
+tuning_ss, tuning_ff). At code 8 at
+tt it read 159, 235, 244, 214, 199 and 186 MHz/V over the segments from
+0.3 V up.
+
+**Not run.** The blocks bench (range_low, range_high, band_overlap,
+drift_hold), the loop benches, qvco_mm, order and tank_quadrature were not
+run on this varactor and tune_bias, and their decks' nodesets on the tap
+mirror gate are untried there. No mismatch samples were run on tune_bias,
+and the tap noise has no line in the noise budget.
+
+1.17 Gain cell revision 5, tune bias and pump reference together
+-----------------------------------------------------------------
+
+Revision 5 of the gain cell (section 1.10), the four-group varactor with
+its tune_bias leaf (section 1.16) and the pump that takes its reference and
+park from that leaf (section 1.3) were first run together on one tree. The
+failures met there are listed below with their causes and fixes.
+
+**Band too low for revision 5.** See the fixed MIM in section 1.11. The
+plate is now 3.3 by 3.3 um, and the band spans 4.28 to 5.11 GHz at tt.
+
+**Kvco above the pump's design.** The four groups give a mean Kvco of about
+250 MHz/V over the used range against the 200 MHz/V the pump was set for,
+and the blocks bench at tt read bandwidths of 3.22 to 3.77 MHz with the old
+pump (build/runs/blocks2_tt). The pump's reference now spans five filter
+units in place of four, so Icp falls to 0.8 of its old value and Icp·R1 is
+designed at 1.612 V (row pump_icp_r1, 0.02% at tt, build/runs/pump3_tt).
+The mismatch at 1.3 V then rose from 5.9% to 13.0% at tt, past the new
+row's ±10%, and it stands in ``signoff/pending``.
+
+**Spurious operating point of the bandgap.** At tt, -40 °C and 1.89 V the
+drift bench's run found its park tap at 1.878 V and the bandgap's nodes
+hundreds of volts below ground, after ngspice's dynamic gmin stepping, and
+no used range was found there (build/runs/drift_tt). Nodesets on the tap
+string did not move it. The spice3 gmin and source stepping find the right
+point (park 0.786 V) at tt and ss but take over 5 minutes at ff, so the
+drift bench solves a run again that way only when its park tap starts
+outside 0.5 to 1.1 V (build/scratch/op).
+
+**Varactor overflow while the operating point is searched.** The blocks
+bench's ISF deck at ff and its varactor load deck at ss logged "out of range
+for cosh" and "out of range for *" in the kit varactor's gate charge source
+during the Newton steps of the operating point, and then completed it by
+gmin stepping with the right point (pg 1.258 V, park 0.787 V, a scratch op
+of the ISF deck). The block scripts now accept such lines from a kit
+varactor when a stepping method then completes, and fail on any other error
+(``measure.log_failure``, with its tests). The tap string's nodesets are now
+in every deck with the QVCO, which removed the overflow of the blocks
+bench's drift deck at tt.
+
+**A glitch in the hold sweep.** With the tune_bias leaf in the blocks
+bench's pump decks, one point of the hold sweep at ff read 2.96 uA between
+neighbours of -0.11 and -0.19 uA, so the park crossing was counted twice
+(build/runs/blocks3_ff). The blocks bench's pump decks take the leaf's
+values from ideal sources again (0.450 V and 0.79 V), while the pump bench
+keeps the leaf itself for its rows.
+
+**Divider delay fit.** The new prescaler's delay falls by about 10 ps from
+4.8 to 6.4 GHz, which moved the linear fit's intercept 0.2 of a cycle off
+the half cycle that the check allowed (build/runs/blocks_tt). The fit now
+keeps the half cycle whose delays stay the flattest over the chirp (600 ps
+at 4.8 GHz, tt), with tests of a delay that rises and one that falls.
+
+**Start of the loop bench's transistor run.** With revision 5 the phase
+error of the transistor run rose from 221.8 to 283.9 ps over the first
+reference cycle before it fell as the model's does, and model_agreement read
+28.4% at tt (build/runs/loop_tt). The I tank now starts at 0.5 V
+differential in that run.
+
+**Still failing on this tree.** The loop bench at tt still read
+model_agreement 32.8% with the larger start (build/runs/loop2_tt). Its
+transistor run's first fb edge comes 0.217 ns after the first reference
+edge from the divider's initial state, and the first full divider period is
+then 71 ps longer than a reference period, while the model's first period
+is not, so the cause lies in the new prescaler's first period after the
+operating point rather than in the oscillator's start. A likely cause,
+not yet checked, is the converter's self-bias, whose 50 fF and 73 kOhm
+settle in about 3.7 ns, half a reference period, so its delay still
+moves through the first period after the latch starts from its balanced
+operating point.
+With R7 and R8 cut from 10 to 2.5 um (about 18 kOhm, 0.9 ns) model_agreement
+fell from 28.4% to 21.4% at tt (build/runs/loop3_tt), which supports the
+cause, but the divider at ss and -40 °C then reached only 2.45 GHz at its
+first TSPC against 2.54 GHz (build/runs/div3_sscold), so the resistors stay
+at 10 um. A start of the converter's input at its settled level, or a
+self-bias that settles faster without loading the inverter, is next. The drift bench at
+tt with the second solve ran past its 30 minutes on a loaded machine
+(build/runs/drift2_tt), and the blocks bench at ss and ff was stopped before
+it ended. This tree therefore did not go into the product.

@@ -9,12 +9,12 @@
 xbias   vdd vss en_bias en_vco en_div ivco icml irep ibuf  bias
 
 * oscillator, divider and buffers
-xpath   vdd vss vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_div
-+       fb tap75 clk_i clk_q order_ok  oscillator_path
+xpath   vdd vss vctrl band4 band3 band2 band1 band0 ivco icml ibuf en_bias
++       en_div park vref fb tap75 clk_i clk_q order_ok  oscillator_path
 
 * detector, pump and filter
 xpfd    vdd vss ref fb up upb dn dnb  pfd
-xcp     vdd vss up upb dn dnb irep trim1 trim0 hold vcp  cp
+xcp     vdd vss up upb dn dnb irep trim1 trim0 hold park vref vcp  cp
 xlf     vdd vss vcp vctrl  loop_filter
 
 * logic clock
