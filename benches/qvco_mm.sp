@@ -100,6 +100,10 @@ vmismatch mismatch 0 {mc_mm_switch}
 .nodeset v(xvco.xtaps.sm)=1.06 v(xvco.xtaps.s2)=1.18 v(xvco.xtaps.sn)=1.30
 .nodeset v(xvco.xtaps.top)=1.42 v(xvco.xtaps.pz)=0.79 v(xvco.xtaps.vrefu)=0.45
 .nodeset v(xvco.tap0)=0.70 v(xvco.tap1)=0.94 v(xvco.tap2)=1.18 v(xvco.tap3)=1.42
+* The operating point skips its first plain Newton solve and starts with gmin
+* stepping, because in some mismatch samples that first solve still overflowed
+* the varactor model's cosh before stepping found the same point.
+.option noopiter
 
 .include $ROOT/spice/qvco.spice
 
