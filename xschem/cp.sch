@@ -223,13 +223,18 @@ C {lab_pin.sym} 2040 -480 0 1 {name=l58 lab=vdd}
 T {50 units, short of down so the trim
 device always adds, 3/4 of the first
 cut for the measured Kvco} 1820 -650 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 -480 0 1 {name=M37 model=pfet_01v8 spiceprefix=X W=24 L=1 nf=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -480 0 1 {name=M37 model=pfet_01v8_lvt spiceprefix=X W=24 L=1 nf=8}
 N 2220 -600 2220 -510 {lab=vdd}
 C {lab_pin.sym} 2260 -480 0 1 {name=l59 lab=upctrl}
 N 2220 -480 2200 -480 {lab=vdd}
 C {lab_pin.sym} 2200 -480 0 0 {name=l60 lab=vdd}
 T {trim device, 8 units, covers
 UP short of DN with room both ways} 2250 -650 0 0 0.18 0.18 {}
+T {LVT, so upctrl
+sits near 1.15 V,
+clear of the n
+pair's tail up to
+vout 1.4 V} 2330 -505 0 0 0.18 0.18 {}
 N 2020 -450 2020 -370 {lab=upsource}
 N 2220 -450 2220 -370 {lab=upsource}
 N 2020 -420 2220 -420 {lab=upsource}
@@ -469,16 +474,22 @@ N 3220 -270 3280 -270 {lab=dummy}
 N 3280 -270 3320 -270 {lab=dummy}
 C {lab_pin.sym} 3320 -270 0 1 {name=l124 lab=dummy}
 
-C {sky130_fd_pr/pfet_01v8.sym} 3540 -480 0 1 {name=M41 model=pfet_01v8 spiceprefix=X W=4 L=4 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3540 -480 0 1 {name=M41 model=pfet_01v8_lvt spiceprefix=X W=4 L=4 nf=1}
 N 3520 -600 3520 -510 {lab=vdd}
 N 3520 -480 3500 -480 {lab=vdd}
 C {lab_pin.sym} 3500 -480 0 0 {name=l125 lab=vdd}
-T {n pair load} 3410 -560 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 -480 0 0 {name=M42 model=pfet_01v8 spiceprefix=X W=4 L=4 nf=1}
+T {n pair load,
+LVT so eload
+near 1.08 V
+keeps the pair
+saturated to
+vout 1.4 V} 3395 -590 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 -480 0 0 {name=M42 model=pfet_01v8_lvt spiceprefix=X W=4 L=4 nf=1}
 N 3720 -600 3720 -510 {lab=vdd}
 N 3720 -480 3740 -480 {lab=vdd}
 C {lab_pin.sym} 3740 -480 0 1 {name=l126 lab=vdd}
-T {n pair load} 3730 -456 0 0 0.18 0.18 {}
+T {n pair load, LVT, drain
+near eload at upctrl} 3730 -456 0 0 0.18 0.18 {}
 N 3560 -480 3680 -480 {lab=eload}
 N 3520 -450 3520 -370 {lab=eload}
 N 3520 -420 3620 -420 {lab=eload}
