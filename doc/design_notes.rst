@@ -406,6 +406,68 @@ at ff there it read -4.4%, and the UP cascode left too little headroom at
 vout = 1.3 V. The slope therefore stays, and every case above meets ±8%, with
 2.7% to spare at ff, 105 °C and 1.71 V.
 
+**Trim amplifier out of range at the top of the used range.** With the
+reference across five units the mismatch at vout = 1.3 V read 13.0% at tt,
+against 5.9% with four. The error amplifier that trims UP works the upper
+range with its n pair M39 and M40, whose L = 4 um loads M41 and M42 drop
+1.23 V at 1.5 uA, so eload sat at 0.57 V. Above about 1.25 V the pair's tail
+rose to eload and close to upctrl (tail 0.568 V, eload 0.573 V and upctrl
+0.618 V at vout = 1.3 V), the pair left saturation and the trim lost its
+gain. In a DC operating point with both currents steered into the dummy,
+upctrl then stuck low and the trim device gave 28.9 uA against 15.7 uA at
+0.9 V. UP then exceeded DN by 10.3 uA, which the follower, itself near the
+end of its range, could not sink, and the dummy sat 155 mV above vout. During
+a pulse the extra UP current reaches vout. With four units the trim device
+gave 12.5 uA too much against 13.2 uA with five, so about the same fault
+took a larger share of the smaller Icp (scratch DC and transient copies of
+the pump deck, tt, schematic).
+
+M41 and M42 are now LVT devices of the same size, so eload sits near
+1.08 V, and the trim device M37 is LVT as well, so upctrl sits near 1.15 V,
+clear of the pair's tail and close to eload, where both loads see about the
+same drain voltage. Icp, the trim range and the UP source are unchanged. In
+the same DC operating point the dummy now stays within 0.3 to 4.8 mV of vout
+from 0.5 to 1.4 V at tt and at ss (105 °C, 1.71 V). The largest, 4.7 mV above
+vout, is at 0.5 V, where the p pair works.
+
+The options tried on scratch copies are listed in the table below as the
+mismatch at vout = 1.3 V at tt and at ff, 105 °C and 1.71 V, and the DC
+offset of the dummy from vout at 1.3 and 1.4 V at tt.
+
+=============================================  =========  ==========  ===========  ===========
+Option                                         tt %       ff, 105 °C  dummy 1.3 V  dummy 1.4 V
+                                                          1.71 V %    mV           mV
+=============================================  =========  ==========  ===========  ===========
+design before                                  13.05      3.41        +155         +173
+LVT loads M41 and M42                          1.15       -3.01       -10.4        -57.1
+LVT loads M41, M42 and follower M28, M29       -2.62      -5.64       -7.3         -27.9
+LVT loads M41, M42 and trim device M37         1.70       -1.81       +0.6         +0.5
+=============================================  =========  ==========  ===========  ===========
+
+The error amplifier's loads alone leave upctrl near 0.64 V, which meets the
+tail of M40 again from about 1.35 V, and LVT follower loads give the follower a
+systematic offset of their own, so the last option is the design.
+
+The table below gives the error of Icp·R1, the mismatch at 0.9, 0.5 and
+1.3 V and the static offset at 0.81 V before and after the change (detector
+and pump bench, schematic). The runs are build/runs/pump_base_CORNER and
+build/runs/pump_lvt_CORNER, where CORNER is tt, ss and ff, and the runs at
+tt and ff hold the case at 105 °C and 1.71 V in their own folders.
+
+==================  ========  ========  ========  ========  ========  ========  ========  ========  ==========  ==========
+Case                Icp·R1 %  Icp·R1 %  0.9 V %   0.9 V %   0.5 V %   0.5 V %   1.3 V %   1.3 V %   offset ps   offset ps
+                    before    after     before    after     before    after     before    after     before      after
+==================  ========  ========  ========  ========  ========  ========  ========  ========  ==========  ==========
+tt                  0.02      0.04      1.51      1.42      1.58      2.02      13.05     1.61      11.24       11.94
+ss                  -0.99     -0.91     -0.20     -0.18     0.88      1.34      6.02      -0.41     9.96        10.92
+ff                  -0.25     -0.31     4.83      4.58      5.31      5.79      4.06      2.71      19.14       19.66
+tt, 105 °C, 1.71 V  -3.27     -3.16     0.40      0.40      2.20      2.89      6.67      -0.83     9.53        10.72
+ff, 105 °C, 1.71 V  -4.05     -3.92     1.09      1.04      2.77      4.67      3.41      -2.15     14.31       15.77
+==================  ========  ========  ========  ========  ========  ========  ========  ========  ==========  ==========
+
+Every row of the pump bench is met in every case after the change. The
+static offset at 0.6 and 1.1 V stays within 7.7 to 19.1 ps.
+
 1.4 Quadrature VCO
 ------------------
 
@@ -2936,7 +2998,8 @@ pump (build/runs/blocks2_tt). The pump's reference now spans five filter
 units in place of four, so Icp falls to 0.8 of its old value and Icp·R1 is
 designed at 1.612 V (row pump_icp_r1, 0.02% at tt, build/runs/pump3_tt).
 The mismatch at 1.3 V then rose from 5.9% to 13.0% at tt, past the new
-row's ±10%, and it stands in ``signoff/pending``.
+row's ±10%. The trim amplifier had run out of range there, and LVT loads
+and an LVT trim device brought it to 1.6% (section 1.3).
 
 **Spurious operating point of the bandgap.** At tt, -40 °C and 1.89 V the
 drift bench's run found its park tap at 1.878 V and the bandgap's nodes
