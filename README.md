@@ -62,7 +62,7 @@ The leaf cells are listed below with their design.
 | order_det | two CML flip-flops of the divider's latch, Q sampling I and I sampling Q inverted, outputs ANDed, I and Q loaded alike |
 | tspc_div2 | 15-device TSPC divide-by-2 with an active-low reset that holds against a running clock |
 | pfd | two kit dfrtp_1 flops reset through a nand2 and one buf_1, matched true and complement outputs |
-| cp | current steering with a replica error amplifier that trims UP to DN at vout's voltage, reference of vdd/4 across four R1-type res_high_po units, Icp 150 µA, trim in four steps, hold parks vout at vdd/2 |
+| cp | current steering with a replica error amplifier on LVT loads and an LVT trim device that trims UP to DN at vout's voltage from 0.5 to 1.4 V, reference vref from tune_bias across five R1-type res_high_po units, Icp 120 µA at tt, trim in four steps, hold parks vout at the park tap |
 | loop_filter | R1 = 13.4 kΩ, C1 = 43.3 pF, C2 = 0.26 pF, R3 = 7.04 kΩ, C3 = 0.10 pF, with about 0.8 pF of varactor load on vctrl |
 | bias | beta multiplier with a capacitive start-up, PMOS LVT mirrors, en, en_vco and en_div gates |
 | outbuf | two resistor-loaded, AC-coupled LVT NMOS gain stages whose gates are held at their own stage's level, a self-biased limiting inverter and one driver into the 20 fF PHY load, sized for matched delay; the inn side ends at its second stage, which loads inn as the first side loads inp |
