@@ -468,6 +468,26 @@ ff, 105 °C, 1.71 V  -4.05     -3.92     1.09      1.04      2.77      4.67     
 Every row of the pump bench is met in every case after the change. The
 static offset at 0.6 and 1.1 V stays within 7.7 to 19.1 ps.
 
+The blocks bench at tt gives the loop rows with the pump before and after
+the change in the table below (build/runs/blocks_base_tt and
+build/runs/blocks_lvt_tt, model on schematic block runs). The highest
+output at which both pump currents stay within 10% of their value at mid
+rail rose from 1.28 to 1.67 V, and the loop rows hold.
+
+==============================  ==========  ==========
+Figure                          before      after
+==============================  ==========  ==========
+least bandwidth, MHz            2.562       2.563
+greatest bandwidth, MHz         3.012       3.013
+least phase margin, deg         64.06       64.06
+reference spur, dBc             -78.1       -79.4
+lock time, us                   21.38       21.38
+random jitter, ps               0.937       0.936
+pump output top, V              1.285       1.665
+==============================  ==========  ==========
+
+The jitter is the blocks bench's estimate from the ISF and .noise.
+
 1.4 Quadrature VCO
 ------------------
 
