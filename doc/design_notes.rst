@@ -487,6 +487,8 @@ pump output top, V              1.285       1.665
 ==============================  ==========  ==========
 
 The jitter is the blocks bench's estimate from the ISF and .noise.
+The closing bench at tt reads a settled phase error of 12.3 ps and the
+right correction sign with the changed pump (build/runs/closing_lvt_tt).
 
 1.4 Quadrature VCO
 ------------------
