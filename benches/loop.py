@@ -55,6 +55,7 @@ PRESET_TOLERANCE = 0.10
 USABLE_RANGE     = (0.5, 1.3)
 
 FIT_SAVED  = ["v(xpath.i_p)", "v(xpath.i_n)", "v(fb)", "v(vctrl)", "i(vsweep)"]
+COIL_SAVED = ["v(xpath.xvco.xcoili.pmid)", "v(xpath.xvco.ct_i)", "v(xpath.xvco.xcoili.nmid)"]
 LOOP_SAVED = ["v(ref)", "v(xdut.fb)", "v(xdut.xpath.i_p)", "v(xdut.xpath.i_n)",
               "v(clk_i)", "v(clk_q)", "v(xdut.vctrl)", "i(vsupply)"]
 
@@ -120,11 +121,21 @@ def simulate(folder, name, text):
 
 # -------------------------------------------------------------- fit run ---
 
+def divider_nodes():
+    """The fit run's name of every node inside the feedback divider."""
+    cells = cells_netlist(os.environ.get("SIGNOFF_DIR", os.getcwd()))
+    text = open(cells).read()
+    text += "".join(open(f"{ROOT}/spice/{level}.spice").read() for level in LEVELS)
+    return [f"xpath.xdiv.{node}" for node in internal_nodes(subcircuits(text), "divider")]
+
+
 def fit(folder, vdd, code, preset):
-    """Oscillator frequency at two control voltages and the first feedback edge."""
+    """Oscillator frequency at two control voltages and the divider's locked state."""
     tick = 1 / (TARGET_HZ * 50)
     switch = START + WINDOW
     stop = switch + RECOVERY + WINDOW
+    state = ["xpath.i_p", "xpath.i_n"] + divider_nodes()
+    saved = list(dict.fromkeys(FIT_SAVED + COIL_SAVED + [f"v({node})" for node in state]))
     lines = preamble("grillquad oscillator fit at the preset band") + supplies(vdd)
     lines += [
         "* bias and oscillator path",
@@ -148,10 +159,10 @@ def fit(folder, vdd, code, preset):
         *blocks_qvco.tank_start(vdd, "xpath."),
         f".nodeset v(xpath.xvco.xtaps.pg)={vdd - 0.75:.3f}",
         *blocks_qvco.tap_nodesets("xpath.xvco"),
-        *transient(stop, FIT_SAVED, "fit.raw", tick),
+        *transient(stop, saved, "fit.raw", tick),
     ]
     raw = simulate(folder, "fit", "\n".join(lines) + "\n")
-    waves = measure.read_raw(raw, ["time"] + FIT_SAVED)
+    waves = measure.read_raw(raw, ["time"] + saved)
     t = waves["time"]
     differential = waves["v(xpath.i_p)"] - waves["v(xpath.i_n)"]
     check_running(t, differential, switch - WINDOW, switch)
@@ -166,6 +177,10 @@ def fit(folder, vdd, code, preset):
     feedback = measure.crossings(t, waves["v(fb)"], vdd / 2)
     if feedback.size == 0 or feedback[0] > switch:
         raise measure.MeasureError("no feedback edge before the control step")
+    inductive = (waves["v(xpath.i_p)"] - waves["v(xpath.xvco.xcoili.pmid)"]
+                 + waves["v(xpath.xvco.ct_i)"] - waves["v(xpath.xvco.xcoili.nmid)"])
+    start = locked_start(t, inductive, feedback, {node: waves[f"v({node})"] for node in state},
+                         switch, low)
 
     # vctrl load from the charge that the control step took
     step = (t >= switch) & (t <= switch + RECOVERY)
@@ -176,7 +191,7 @@ def fit(folder, vdd, code, preset):
     vlock = preset + (TARGET_HZ - low) / kvco
     check_preset(preset, vlock)
     return {"f_low": low, "f_high": high, "kvco": kvco, "cload": charge / moved,
-            "vlock": vlock, "first_feedback": feedback[0]}
+            "vlock": vlock, "start": start}
 
 
 def check_running(time, differential, start, stop):
@@ -198,6 +213,89 @@ def check_preset(preset, vlock):
     if not USABLE_RANGE[0] <= vlock <= USABLE_RANGE[1]:
         raise measure.MeasureError(f"stale preset: the fit locks at {vlock:.3f} V, "
                                    f"outside the usable range {USABLE_RANGE}")
+
+
+# --------------------------------------------------------- locked start ---
+
+# element letters with the node count of each, for elements that are not
+# subcircuit instances
+NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "e": 4, "g": 4, "m": 4}
+
+
+def subcircuits(text):
+    """Each subcircuit's ports and element lines, by lower-case name, first definition kept."""
+    cells, body = {}, None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise measure.MeasureError(f"unnamed subcircuit: {line.strip()}")
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word == "params:":
+                    break
+                ports.append(word)
+            body = [] if words[1] not in cells else None
+            if body is not None:
+                cells[words[1]] = (ports, body)
+        elif words[0] == ".ends":
+            body = None
+        elif body is not None and not words[0].startswith("."):
+            body.append(words)
+    return cells
+
+
+def internal_nodes(cells, cell):
+    """Every node inside one subcircuit and the subcircuits it holds, with instance paths."""
+    if cell not in cells:
+        raise measure.MeasureError(f"no subcircuit {cell} in the netlist")
+    ports, body = cells[cell]
+    nodes = []
+    for words in body:
+        kind = words[0][0]
+        if kind == "x":
+            head = []
+            for word in words[1:]:
+                if "=" in word:
+                    break
+                head.append(word)
+            if len(head) < 2:
+                raise measure.MeasureError(f"instance without nodes: {' '.join(words)}")
+            connected = head[:-1]
+            if head[-1] in cells:
+                nodes += [f"{words[0]}.{node}" for node in internal_nodes(cells, head[-1])]
+        elif kind in NODE_COUNTS and len(words) > NODE_COUNTS[kind]:
+            connected = words[1:1 + NODE_COUNTS[kind]]
+        else:
+            raise measure.MeasureError(f"element not understood in {cell}: {' '.join(words)}")
+        nodes += [node for node in connected if node not in ports and node != "0"]
+    return list(dict.fromkeys(nodes))
+
+
+def locked_start(time, inductive, feedback, nodes, stop, f_low):
+    """The divider's state at the fit run's last coil-current peak before stop.
+
+    At that instant the coil carries no inductive voltage, so an operating
+    point with the tank nodes held there gives the coil the fit's own
+    current and the tank starts at its steady swing. The first feedback edge
+    after it follows from the cycles left in the count, run at the target.
+    """
+    peaks = measure.crossings(time, inductive, 0.0, rising=False)
+    peaks = peaks[peaks < stop - 1 / f_low]
+    if peaks.size == 0:
+        raise measure.MeasureError("no coil-current peak in the fit run before the control step")
+    start = peaks[-1]
+    before = feedback[feedback < start]
+    if before.size == 0:
+        raise measure.MeasureError("no feedback edge in the fit run before the start instant")
+    left = RATIO - (start - before[-1]) * f_low
+    if not 0 < left <= RATIO:
+        raise measure.MeasureError(f"{left:.3g} cycles left of a count of {RATIO}, "
+                                   "so the feedback edges are not a steady count")
+    values = {node: float(np.interp(start, time, wave)) for node, wave in nodes.items()}
+    return {"instant": start, "first_feedback": left / TARGET_HZ, "ic": values}
 
 
 # --------------------------------------------------------- settling run ---
@@ -224,9 +322,10 @@ def transistor(folder, vdd, code, fitted):
     """Ten reference cycles of the whole transistor deck, started in lock."""
     period = 1 / REFERENCE_HZ
     tick = 1 / (TARGET_HZ * 50)
-    first_reference = max(fitted["first_feedback"] - OFFSET, LEAD)
-    if fitted["first_feedback"] - first_reference < 100e-12:
-        raise measure.MeasureError(f"first feedback edge at {fitted['first_feedback']:.3g} s, too early to lead")
+    start = fitted["start"]
+    first_reference = max(start["first_feedback"] - OFFSET, LEAD)
+    if start["first_feedback"] - first_reference < 100e-12:
+        raise measure.MeasureError(f"first feedback edge at {start['first_feedback']:.3g} s, too early to lead")
     stop = first_reference + (TAIL + 1.5) * period
     vlock = fitted["vlock"]
     lines = preamble("grillquad whole loop on transistors, started in lock") + supplies(vdd)
@@ -253,10 +352,13 @@ def transistor(folder, vdd, code, fitted):
         "",
         "* preset state",
         f".ic v(xdut.vctrl)={vlock:.4f} v(xdut.vcp)={vlock:.4f} v(xdut.xlf.zero)={vlock:.4f}",
-        # The I tank starts near half its swing, because from the usual 0.2 V
-        # kick gain cell revision 5 takes about 1.3 ns to grow, and the slow
-        # cycles of its start put some 60 ps into the first reference cycle.
-        *blocks_qvco.tank_start(vdd, "xdut.xpath.", kick=0.25),
+        # The I tank and the divider start from the fit run's steady state,
+        # because from the operating point the prescaler's first edge comes
+        # early and its coupling caps hold the kick's offset, which put some
+        # 70 ps into the first reference cycle. The Q tank starts at rest,
+        # since an .ic across a coil also sets the coil's current.
+        *[f".ic v(xdut.{node})={value:.6f}" for node, value in start["ic"].items()],
+        f".nodeset v(xdut.xpath.q_p)={vdd / 2:.3f}  v(xdut.xpath.q_n)={vdd / 2:.3f}",
         f".nodeset v(xdut.xpath.xvco.xtaps.pg)={vdd - 0.75:.3f}",
         *blocks_qvco.tap_nodesets("xdut.xpath.xvco"),
         ".ic v(xdut.xpfd.clearb)=0",
