@@ -2974,26 +2974,73 @@ at 4.8 GHz, tt), with tests of a delay that rises and one that falls.
 **Start of the loop bench's transistor run.** With revision 5 the phase
 error of the transistor run rose from 221.8 to 283.9 ps over the first
 reference cycle before it fell as the model's does, and model_agreement read
-28.4% at tt (build/runs/loop_tt). The I tank now starts at 0.5 V
-differential in that run.
+28.4% at tt (build/runs/loop_tt). An I tank started at 0.5 V differential
+read 32.8% (build/runs/loop2_tt, and 32.75% again in build/runs/loop_base_tt).
+R7 and R8 cut from 10 to 2.5 um read 21.4% (build/runs/loop3_tt), but the
+divider at ss and -40 °C then reached only 2.45 GHz at its first TSPC
+against 2.54 GHz (build/runs/div3_sscold), so the resistors stay at 10 um.
 
-**Still failing on this tree.** The loop bench at tt still read
-model_agreement 32.8% with the larger start (build/runs/loop2_tt). Its
-transistor run's first fb edge comes 0.217 ns after the first reference
-edge from the divider's initial state, and the first full divider period is
-then 71 ps longer than a reference period, while the model's first period
-is not, so the cause lies in the new prescaler's first period after the
-operating point rather than in the oscillator's start. A likely cause,
-not yet checked, is the converter's self-bias, whose 50 fF and 73 kOhm
-settle in about 3.7 ns, half a reference period, so its delay still
-moves through the first period after the latch starts from its balanced
-operating point.
-With R7 and R8 cut from 10 to 2.5 um (about 18 kOhm, 0.9 ns) model_agreement
-fell from 28.4% to 21.4% at tt (build/runs/loop3_tt), which supports the
-cause, but the divider at ss and -40 °C then reached only 2.45 GHz at its
-first TSPC against 2.54 GHz (build/runs/div3_sscold), so the resistors stay
-at 10 um. A start of the converter's input at its settled level, or a
-self-bias that settles faster without loading the inverter, is next. The drift bench at
-tt with the second solve ran past its 30 minutes on a loaded machine
-(build/runs/drift2_tt), and the blocks bench at ss and ff was stopped before
-it ended. This tree therefore did not go into the product.
+**Divider started from its operating point.** A copy of the transistor deck
+with the divider's nodes saved (build/scratch/first, from
+build/runs/loop_base_tt) showed the cause. At the operating point the
+prescaler's latches sit at their balanced point, the converter at its trip
+point and every TSPC stage low. The prescaler's first output edge came
+at 95 ps, before the tank's first rising crossing at 118 ps, and rippled through
+the four low stages to an fb edge at 517 ps that counts no tank cycles at
+all. The prescaler's delay from the tank's crossing then rose from 37 ps at
+its second edge to 80 ps at its sixteenth and 84 ps once settled. It
+followed the offset that the tank's 0.5 V start left on the input coupling
+caps, clockp 0.23 V below clockn at first with a time constant of about
+2.5 ns, and the converter's input, pulled from 0.85 to 0.62 V as the slave
+outputs' mean fell from the balanced 1.55 V to 1.28 V, which settled at
+0.80 V after about 6 ns. From the first counted fb edge on, the delay from the
+tank to fb stayed within 3 ps of its settled 700.7 ps. The long first period
+is therefore the bench's start from the operating point. The product's
+divider runs 0.5 us before the band search (section 1.5), so none of this
+remains at lock, and the converter was left as drawn.
+
+**Transistor run started from the fit run's state.** The fit run now saves
+every node inside the divider and the I tank's coil. At its last
+coil-current peak before the control step the coil holds no inductive
+voltage, so an operating point with the tank held at that instant's voltages
+gives the coil the fit's own current. The transistor run takes the I tank
+and every divider node from that instant as .ic values, and places its first
+reference edge from the cycles left in that count, run at the target. The Q
+tank starts at rest, since an .ic across a coil also sets its current. The
+first fb edge now trails its tank crossing by 2.3 ps less than the later
+edges do at tt and ff. At ss it trails by 8.0 ps less, as the I swing dips
+from 0.71 to 0.49 V while the Q tank grows and the prescaler's delay follows
+it (build/scratch/first_ss). The loop bench reads as follows
+(build/runs/loop_start_tt, _ss and _ff, schematic), and every other loop row
+is met at each corner.
+
+======  ===============  ==========  ================================
+corner  model_agreement  step        first fb period less 6.667 ns
+        %                ps          transistor and model, ps
+======  ===============  ==========  ================================
+tt      8.45             287.7       -6.2 and -5.2
+ss      15.07            261.4       +8.5 and -5.1
+ff      19.37            305.0       -15.4 and -5.5
+======  ===============  ==========  ================================
+
+The circuit did not change. The divider bench reads 3.2053 GHz, the top of
+its sweep, at tt, ss and ff, at -40 °C at tt and ss, and at ss with the
+passives low (build/runs/div_tt, div_ss, div_ff and div_ss_passives_low,
+schematic).
+
+**Oscillator drift after the operating point (open).** What remains of the
+disagreement grows over the cycles. Before the first reference edge the
+transistor run's I tank runs at periods of 208.3 ps at tt, 208.6 ps at ss
+and 208.0 ps at ff, against the model's 208.33 ps at vlock. The fit deck
+held at ff's vlock ran 1.8 MHz below 4.8 GHz at 3 to 5 ns and 1.67 MHz above
+it at 37 to 39 ns from its usual start, and from 1.0 to 3.5 MHz above it
+over 3 to 15 ns from the fit's state (build/scratch/free_ff). The I bank's
+nodes taken from the fit as well moved the latter by less than 0.1 MHz. The
+ff margin therefore rests on the oscillator's settling after the operating
+point, which neither the fit line nor the model holds, and the slow node
+behind it is not yet found.
+
+**Still failing on this tree.** The drift bench at tt with the second solve
+ran past its 30 minutes on a loaded machine (build/runs/drift2_tt), and the
+blocks bench at ss and ff was stopped before it ended. This tree therefore
+did not go into the product.
