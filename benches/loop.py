@@ -121,20 +121,24 @@ def simulate(folder, name, text):
 
 # -------------------------------------------------------------- fit run ---
 
-def divider_nodes():
-    """The fit run's name of every node inside the feedback divider."""
-    cells = cells_netlist(os.environ.get("SIGNOFF_DIR", os.getcwd()))
-    text = open(cells).read()
+def state_nodes():
+    """The fit run's names of the I tank, the divider and the I varactor with its bias taps."""
+    netlist = cells_netlist(os.environ.get("SIGNOFF_DIR", os.getcwd()))
+    text = open(netlist).read()
     text += "".join(open(f"{ROOT}/spice/{level}.spice").read() for level in LEVELS)
-    return [f"xpath.xdiv.{node}" for node in internal_nodes(subcircuits(text), "divider")]
+    cells = subcircuits(text)
+    return (["xpath.i_p", "xpath.i_n"]
+            + [f"xpath.xdiv.{node}" for node in internal_nodes(cells, "divider")]
+            + [f"xpath.xvco.xvari.{node}" for node in internal_nodes(cells, "varactor")]
+            + [f"xpath.xvco.{node}" for node in instance_nodes(cells, "qvco", "xvari")])
 
 
 def fit(folder, vdd, code, preset):
-    """Oscillator frequency at two control voltages and the divider's locked state."""
+    """Oscillator frequency at two control voltages and the path's locked state."""
     tick = 1 / (TARGET_HZ * 50)
     switch = START + WINDOW
     stop = switch + RECOVERY + WINDOW
-    state = ["xpath.i_p", "xpath.i_n"] + divider_nodes()
+    state = state_nodes()
     saved = list(dict.fromkeys(FIT_SAVED + COIL_SAVED + [f"v({node})" for node in state]))
     lines = preamble("grillquad oscillator fit at the preset band") + supplies(vdd)
     lines += [
@@ -247,6 +251,30 @@ def subcircuits(text):
     return cells
 
 
+def instance_head(words):
+    """An instance line's nodes and cell name, before its parameters."""
+    head = []
+    for word in words[1:]:
+        if "=" in word:
+            break
+        head.append(word)
+    if len(head) < 2:
+        raise measure.MeasureError(f"instance without nodes: {' '.join(words)}")
+    return head[:-1], head[-1]
+
+
+def instance_nodes(cells, cell, instance):
+    """The nodes inside one subcircuit that one of its instances connects to."""
+    if cell not in cells:
+        raise measure.MeasureError(f"no subcircuit {cell} in the netlist")
+    ports, body = cells[cell]
+    for words in body:
+        if words[0] == instance:
+            connected, _ = instance_head(words)
+            return [node for node in dict.fromkeys(connected) if node not in ports and node != "0"]
+    raise measure.MeasureError(f"no instance {instance} in {cell}")
+
+
 def internal_nodes(cells, cell):
     """Every node inside one subcircuit and the subcircuits it holds, with instance paths."""
     if cell not in cells:
@@ -256,16 +284,9 @@ def internal_nodes(cells, cell):
     for words in body:
         kind = words[0][0]
         if kind == "x":
-            head = []
-            for word in words[1:]:
-                if "=" in word:
-                    break
-                head.append(word)
-            if len(head) < 2:
-                raise measure.MeasureError(f"instance without nodes: {' '.join(words)}")
-            connected = head[:-1]
-            if head[-1] in cells:
-                nodes += [f"{words[0]}.{node}" for node in internal_nodes(cells, head[-1])]
+            connected, name = instance_head(words)
+            if name in cells:
+                nodes += [f"{words[0]}.{node}" for node in internal_nodes(cells, name)]
         elif kind in NODE_COUNTS and len(words) > NODE_COUNTS[kind]:
             connected = words[1:1 + NODE_COUNTS[kind]]
         else:
@@ -275,7 +296,7 @@ def internal_nodes(cells, cell):
 
 
 def locked_start(time, inductive, feedback, nodes, stop, f_low):
-    """The divider's state at the fit run's last coil-current peak before stop.
+    """The path's state at the fit run's last coil-current peak before stop.
 
     At that instant the coil carries no inductive voltage, so an operating
     point with the tank nodes held there gives the coil the fit's own
@@ -352,11 +373,12 @@ def transistor(folder, vdd, code, fitted):
         "",
         "* preset state",
         f".ic v(xdut.vctrl)={vlock:.4f} v(xdut.vcp)={vlock:.4f} v(xdut.xlf.zero)={vlock:.4f}",
-        # The I tank and the divider start from the fit run's steady state,
-        # because from the operating point the prescaler's first edge comes
-        # early and its coupling caps hold the kick's offset, which put some
-        # 70 ps into the first reference cycle. The Q tank starts at rest,
-        # since an .ic across a coil also sets the coil's current.
+        # The I tank, the divider and the I varactor's bias start from the
+        # fit run's state, because from the operating point the prescaler's
+        # first edge comes early and its coupling caps hold the kick's
+        # offset, which put some 70 ps into the first reference cycle, and
+        # the varactor taps settle over microseconds. The Q tank starts at
+        # rest, since an .ic across a coil also sets the coil's current.
         *[f".ic v(xdut.{node})={value:.6f}" for node, value in start["ic"].items()],
         f".nodeset v(xdut.xpath.q_p)={vdd / 2:.3f}  v(xdut.xpath.q_n)={vdd / 2:.3f}",
         f".nodeset v(xdut.xpath.xvco.xtaps.pg)={vdd - 0.75:.3f}",

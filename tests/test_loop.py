@@ -70,6 +70,16 @@ def test_first_definition_is_kept():
     assert loop.internal_nodes(nested(), "leaf") == ["inner"]
 
 
+def test_nodes_an_instance_connects_inside_its_cell():
+    assert loop.instance_nodes(nested(), "top", "xsecond") == ["middle"]
+    assert loop.instance_nodes(nested(), "top", "xfirst") == ["middle"]
+
+
+def test_missing_instance_fails():
+    with pytest.raises(MeasureError, match="no instance xthird in top"):
+        loop.instance_nodes(nested(), "top", "xthird")
+
+
 def test_missing_cell_fails():
     with pytest.raises(MeasureError, match="no subcircuit divider"):
         loop.internal_nodes(nested(), "divider")
