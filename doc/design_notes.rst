@@ -3000,27 +3000,42 @@ divider runs 0.5 us before the band search (section 1.5), so none of this
 remains at lock, and the converter was left as drawn.
 
 **Transistor run started from the fit run's state.** The fit run now saves
-every node inside the divider and the I tank's coil. At its last
+the I tank's coil and every node inside the divider. At its last
 coil-current peak before the control step the coil holds no inductive
 voltage, so an operating point with the tank held at that instant's voltages
 gives the coil the fit's own current. The transistor run takes the I tank
 and every divider node from that instant as .ic values, and places its first
 reference edge from the cycles left in that count, run at the target. The Q
-tank starts at rest, since an .ic across a coil also sets its current. The
-first fb edge now trails its tank crossing by 2.3 ps less than the later
-edges do at tt and ff. At ss it trails by 8.0 ps less, as the I swing dips
-from 0.71 to 0.49 V while the Q tank grows and the prescaler's delay follows
-it (build/scratch/first_ss). The loop bench reads as follows
-(build/runs/loop_start_tt, _ss and _ff, schematic), and every other loop row
-is met at each corner.
+tank starts at rest, since an .ic across a coil also sets its current. With
+that start alone model_agreement read 8.45% at tt, 15.07% at ss and 19.37%
+at ff (build/runs/loop_start_tt, _ss and _ff, schematic).
+
+**Varactor taps after the operating point.** At ff the transistor run's
+oscillator then ran fast of the fit. The fit deck held at ff's vlock settled
+1.67 MHz above 4.8 GHz at 37 ns from its usual start, but 3.65 MHz above it
+from the new start (build/scratch/free_ff). The varactor's bias taps hold
+the difference. Once the tank swings, tap0 rises above its string node, from
+0.8191 V at the operating point to 0.8259 V at 10.6 ns and 0.8266 V at 30 ns
+against 0.8192 V at ff (fit deck), and it was still rising at 30 ns. From
+the new start the I tank's step off its operating point left tap0 at 0.8174
+V instead. The I bank's nodes taken from the fit moved the frequency by less
+than 0.1 MHz, while the I varactor's gates and the four taps taken from the
+fit gave 1.49 MHz above 4.8 GHz at 37 ns, against the usual start's 1.67
+MHz. The transistor run now takes those nodes from the fit too. The first fb
+edge then trails its tank crossing by 2.1 to 2.6 ps less than the later
+edges do at tt and ff. At ss it trails by 8.0 to 8.5 ps less, as the I swing
+dips from 0.71 to 0.49 V while the Q tank grows and the prescaler's delay
+follows it (build/scratch/first_ss, divider start only). The loop bench
+reads as follows (build/runs/loop_var_tt, _ss and _ff, schematic), and every
+other loop row is met at each corner.
 
 ======  ===============  ==========  ================================
 corner  model_agreement  step        first fb period less 6.667 ns
         %                ps          transistor and model, ps
 ======  ===============  ==========  ================================
-tt      8.45             287.7       -6.2 and -5.2
-ss      15.07            261.4       +8.5 and -5.1
-ff      19.37            305.0       -15.4 and -5.5
+tt      5.64             288.2       -5.1 and -5.2
+ss      11.26            260.9       +6.9 and -5.0
+ff      10.97            305.7       -11.9 and -5.5
 ======  ===============  ==========  ================================
 
 The circuit did not change. The divider bench reads 3.2053 GHz, the top of
@@ -3028,17 +3043,12 @@ its sweep, at tt, ss and ff, at -40 °C at tt and ss, and at ss with the
 passives low (build/runs/div_tt, div_ss, div_ff and div_ss_passives_low,
 schematic).
 
-**Oscillator drift after the operating point (open).** What remains of the
-disagreement grows over the cycles. Before the first reference edge the
-transistor run's I tank runs at periods of 208.3 ps at tt, 208.6 ps at ss
-and 208.0 ps at ff, against the model's 208.33 ps at vlock. The fit deck
-held at ff's vlock ran 1.8 MHz below 4.8 GHz at 3 to 5 ns and 1.67 MHz above
-it at 37 to 39 ns from its usual start, and from 1.0 to 3.5 MHz above it
-over 3 to 15 ns from the fit's state (build/scratch/free_ff). The I bank's
-nodes taken from the fit as well moved the latter by less than 0.1 MHz. The
-ff margin therefore rests on the oscillator's settling after the operating
-point, which neither the fit line nor the model holds, and the slow node
-behind it is not yet found.
+**Oscillator off the fit line (open).** Before the first reference edge the
+transistor run's I tank runs at periods of 208.37 ps at tt, 208.60 ps at ss
+and 208.16 ps at ff, against the 208.33 ps that the fit line gives at vlock.
+The fit measures its frequencies while the taps still move, and neither the
+line nor the model holds that settling, which is the likely source of
+what remains of the disagreement.
 
 **Still failing on this tree.** The drift bench at tt with the second solve
 ran past its 30 minutes on a loaded machine (build/runs/drift2_tt), and the
