@@ -377,8 +377,9 @@ def transistor(folder, vdd, code, fitted):
         # fit run's state, because from the operating point the prescaler's
         # first edge comes early and its coupling caps hold the kick's
         # offset, which put some 70 ps into the first reference cycle, and
-        # the varactor taps settle over microseconds. The Q tank starts at
-        # rest, since an .ic across a coil also sets the coil's current.
+        # the varactor taps keep the operating point's offset far longer
+        # than the run. The Q tank starts at rest, since an .ic across a
+        # coil also sets the coil's current.
         *[f".ic v(xdut.{node})={value:.6f}" for node, value in start["ic"].items()],
         f".nodeset v(xdut.xpath.q_p)={vdd / 2:.3f}  v(xdut.xpath.q_n)={vdd / 2:.3f}",
         f".nodeset v(xdut.xpath.xvco.xtaps.pg)={vdd - 0.75:.3f}",
