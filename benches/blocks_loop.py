@@ -9,6 +9,7 @@ import subprocess
 
 import numpy as np
 
+import blocks_qvco
 import measure
 from measure import MeasureError, RATIO, REFERENCE_HZ, TARGET_HZ
 
@@ -770,7 +771,7 @@ def measure_varactor_load(folder, vdd, vctrl):
     lines += ["* both cores' varactors on their taps, tank nodes at mid-supply",
               f"vtank tank 0 {vdd / 2:.4f}",
               "xtaps vdd 0 vdd tap3 tap2 tap1 tap0 park vref tune_bias",
-              f".nodeset v(xtaps.pg)={vdd - 0.75:.3f}",
+              *blocks_qvco.leaf_nodesets("xtaps", vdd),
               "xvarI tank tank vctrl tap3 tap2 tap1 tap0 0 varactor",
               "xvarQ tank tank vctrl tap3 tap2 tap1 tap0 0 varactor",
               f"vcontrol vctrl 0 dc {vctrl:.4f} ac 1", ""]

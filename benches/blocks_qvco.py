@@ -278,15 +278,29 @@ def tank_start(vdd, prefix="", kick=0.1):
             f".nodeset v({prefix}q_p)={vdd / 2:.3f}  v({prefix}q_n)={vdd / 2:.3f}"]
 
 
-def tap_nodesets(prefix):
-    """Nodesets on the tap network's string and outputs at their tt values."""
-    taps = f"{prefix}.xtaps"
-    return [f".nodeset v({taps}.na)=0.65 v({taps}.nb)=0.65 v({taps}.ne)=0.6",
-            f".nodeset v({taps}.s0)=0.70 v({taps}.sp)=0.82 v({taps}.s1)=0.94",
-            f".nodeset v({taps}.sm)=1.06 v({taps}.s2)=1.18 v({taps}.sn)=1.30",
-            f".nodeset v({taps}.top)=1.42 v({taps}.pz)=0.79 v({taps}.vrefu)=0.45",
-            f".nodeset v({prefix}.tap0)=0.70 v({prefix}.tap1)=0.94 "
-            f"v({prefix}.tap2)=1.18 v({prefix}.tap3)=1.42"]
+def leaf_nodesets(leaf, vdd):
+    """Nodesets on a tune_bias leaf at its -40 C operating point.
+
+    From a guess at 25 C values the bandgap's PNPs carry too little current
+    at -40 C, Newton's steps fail, and the gmin stepping after them can settle
+    with the bandgap hundreds of volts below ground, where the kit's xhigh_po
+    resistors read negative. The core, amplifier, start-up and tap string
+    therefore all take nodesets.
+    """
+    return [f".nodeset v({leaf}.pg)={vdd - 0.70:.3f} v({leaf}.d1)={vdd - 0.83:.3f}",
+            f".nodeset v({leaf}.nbias)=0.78 v({leaf}.tail)=0.23 v({leaf}.s)=0.01",
+            f".nodeset v({leaf}.na)=0.815 v({leaf}.nb)=0.817 v({leaf}.ne)=0.772",
+            f".nodeset v({leaf}.vrefu)=0.45 v({leaf}.pz)=0.79",
+            f".nodeset v({leaf}.s0)=0.82 v({leaf}.sp)=0.93 v({leaf}.s1)=1.05",
+            f".nodeset v({leaf}.sm)=1.16 v({leaf}.s2)=1.27 v({leaf}.sn)=1.38",
+            f".nodeset v({leaf}.top)=1.50"]
+
+
+def tap_nodesets(prefix, vdd):
+    """Nodesets on a QVCO's tune_bias leaf and its tap outputs."""
+    return [*leaf_nodesets(f"{prefix}.xtaps", vdd),
+            f".nodeset v({prefix}.tap0)=0.82 v({prefix}.tap1)=1.05 "
+            f"v({prefix}.tap2)=1.27 v({prefix}.tap3)=1.50"]
 
 
 def bits(code):
@@ -317,12 +331,8 @@ def path_instance(name, vdd, code, vctrl, cell="path_probe", pins=None, prefix="
              f"{name} " + " ".join(nets[pin] for pin in pins) + f" {cell}",
              # From an all-zero guess the tap network's first steps drive the
              # varactor gates past the rails, where the varactor model's cosh
-             # overflows, so its mirror gate takes a nodeset.
-             f".nodeset v({name}.xvco.xtaps.pg)={vdd - 0.75:.3f}",
-             # The gate alone left the kit varactor's cosh overflowing in the
-             # operating point at tt and -40 C, so the tap string and its
-             # outputs take nodesets too, as in the qvco deck.
-             *tap_nodesets(f"{name}.xvco"),
+             # overflows, so the tune_bias leaf takes nodesets.
+             *tap_nodesets(f"{name}.xvco", vdd),
              f"v{p}core vdd {p}vcore 0",
              f"c{p}clki {p}clk_i 0 20f",
              f"c{p}clkq {p}clk_q 0 20f",

@@ -35,7 +35,18 @@ ven    en    0 {vdd}
 
 * pump reference and park tap
 xtaps  vdd 0 vdd tap3 tap2 tap1 tap0 park vref tune_bias
-.nodeset v(xtaps.pg)={vdd - 0.75}
+* The tune_bias leaf takes nodesets at its -40 C operating point on its
+* bandgap core, amplifier, start-up and tap string. From a guess at 25 C
+* values its PNPs carry too little current at -40 C, Newton's steps fail, and
+* the gmin stepping after them can settle with the bandgap hundreds of volts
+* below ground, where the kit's xhigh_po resistors read negative.
+.nodeset v(xtaps.pg)={vdd - 0.70} v(xtaps.d1)={vdd - 0.83}
+.nodeset v(xtaps.nbias)=0.78 v(xtaps.tail)=0.23 v(xtaps.s)=0.01
+.nodeset v(xtaps.na)=0.815 v(xtaps.nb)=0.817 v(xtaps.ne)=0.772
+.nodeset v(xtaps.vrefu)=0.45 v(xtaps.pz)=0.79
+.nodeset v(xtaps.s0)=0.82 v(xtaps.sp)=0.93 v(xtaps.s1)=1.05
+.nodeset v(xtaps.sm)=1.16 v(xtaps.s2)=1.27 v(xtaps.sn)=1.38
+.nodeset v(xtaps.top)=1.50
 
 * bias, detector, pump and filter on transistors
 xbias vdd 0 en en en ivco icml irep ibuf bias

@@ -146,8 +146,7 @@ def fit(folder, vdd, code, preset):
         "xfb    fb    0 0 vbnch vbnch fb_load    sky130_fd_sc_hd__buf_1",
         "",
         *blocks_qvco.tank_start(vdd, "xpath."),
-        f".nodeset v(xpath.xvco.xtaps.pg)={vdd - 0.75:.3f}",
-        *blocks_qvco.tap_nodesets("xpath.xvco"),
+        *blocks_qvco.tap_nodesets("xpath.xvco", vdd),
         *transient(stop, FIT_SAVED, "fit.raw", tick),
     ]
     raw = simulate(folder, "fit", "\n".join(lines) + "\n")
@@ -257,8 +256,7 @@ def transistor(folder, vdd, code, fitted):
         # kick gain cell revision 5 takes about 1.3 ns to grow, and the slow
         # cycles of its start put some 60 ps into the first reference cycle.
         *blocks_qvco.tank_start(vdd, "xdut.xpath.", kick=0.25),
-        f".nodeset v(xdut.xpath.xvco.xtaps.pg)={vdd - 0.75:.3f}",
-        *blocks_qvco.tap_nodesets("xdut.xpath.xvco"),
+        *blocks_qvco.tap_nodesets("xdut.xpath.xvco", vdd),
         ".ic v(xdut.xpfd.clearb)=0",
         *transient(stop, LOOP_SAVED, "loop.raw", tick),
     ]

@@ -58,17 +58,21 @@ corder  order_ok  0  5f
 * current under a raised-cosine envelope then start Q behind I, as in the
 * qvco_mm bench.
 .ic v(i_p)=1.1 v(i_n)=0.9 v(q_p)=1.0 v(q_n)=1.0
-* The tap network's mirror gate takes a nodeset too, because from an all-zero
-* guess the first steps drive the taps and the varactor gates far past the
-* rails, where the varactor model's cosh overflows.
-.nodeset v(xvco.xtaps.pg)={vdd - 0.75}
-* The tap string and its outputs take nodesets as well, since the gate alone
-* left the varactor model's cosh overflowing in some operating points.
-.nodeset v(xvco.xtaps.na)=0.65 v(xvco.xtaps.nb)=0.65 v(xvco.xtaps.ne)=0.6
-.nodeset v(xvco.xtaps.s0)=0.70 v(xvco.xtaps.sp)=0.82 v(xvco.xtaps.s1)=0.94
-.nodeset v(xvco.xtaps.sm)=1.06 v(xvco.xtaps.s2)=1.18 v(xvco.xtaps.sn)=1.30
-.nodeset v(xvco.xtaps.top)=1.42 v(xvco.xtaps.pz)=0.79 v(xvco.xtaps.vrefu)=0.45
-.nodeset v(xvco.tap0)=0.70 v(xvco.tap1)=0.94 v(xvco.tap2)=1.18 v(xvco.tap3)=1.42
+* The tune_bias leaf takes nodesets at its -40 C operating point on its
+* bandgap core, amplifier and start-up, its tap string and its outputs. From
+* an all-zero guess its mirror drives the varactor gates past the rails, where
+* the varactor model's cosh overflows. From a guess at 25 C values its PNPs
+* carry too little current at -40 C, Newton's steps fail, and the gmin
+* stepping after them can settle with the bandgap hundreds of volts below
+* ground, where the kit's xhigh_po resistors read negative.
+.nodeset v(xvco.xtaps.pg)={vdd - 0.70} v(xvco.xtaps.d1)={vdd - 0.83}
+.nodeset v(xvco.xtaps.nbias)=0.78 v(xvco.xtaps.tail)=0.23 v(xvco.xtaps.s)=0.01
+.nodeset v(xvco.xtaps.na)=0.815 v(xvco.xtaps.nb)=0.817 v(xvco.xtaps.ne)=0.772
+.nodeset v(xvco.xtaps.vrefu)=0.45 v(xvco.xtaps.pz)=0.79
+.nodeset v(xvco.xtaps.s0)=0.82 v(xvco.xtaps.sp)=0.93 v(xvco.xtaps.s1)=1.05
+.nodeset v(xvco.xtaps.sm)=1.16 v(xvco.xtaps.s2)=1.27 v(xvco.xtaps.sn)=1.38
+.nodeset v(xvco.xtaps.top)=1.50
+.nodeset v(xvco.tap0)=0.82 v(xvco.tap1)=1.05 v(xvco.tap2)=1.27 v(xvco.tap3)=1.50
 bkickip 0   i_p i = time*4.7e9 < 5 ? 2m*sin(pi*time*4.7e9/5)**2*sin(2*pi*4.7e9*time) : 0
 bkickin i_n 0   i = time*4.7e9 < 5 ? 2m*sin(pi*time*4.7e9/5)**2*sin(2*pi*4.7e9*time) : 0
 bkickqp 0   q_p i = time*4.7e9 < 5 ? -2m*sin(pi*time*4.7e9/5)**2*cos(2*pi*4.7e9*time) : 0

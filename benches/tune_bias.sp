@@ -10,6 +10,21 @@ ven      en   0  dc {vdd} pwl(0 0 100n 0 110n {vdd})
 
 xtaps vdd 0 en tap3 tap2 tap1 tap0 park vref tune_bias
 
+* The leaf takes nodesets at its -40 C operating point on its bandgap core,
+* amplifier, start-up and tap string, as in every deck that holds it. From a
+* guess at 25 C values its PNPs carry too little current at -40 C, Newton's
+* steps fail, and the gmin stepping after them can settle with the bandgap
+* hundreds of volts below ground, where the kit's xhigh_po resistors read
+* negative.
+.nodeset v(xtaps.pg)={vdd - 0.70} v(xtaps.d1)={vdd - 0.83}
+.nodeset v(xtaps.nbias)=0.78 v(xtaps.tail)=0.23 v(xtaps.s)=0.01
+.nodeset v(xtaps.na)=0.815 v(xtaps.nb)=0.817 v(xtaps.ne)=0.772
+.nodeset v(xtaps.vrefu)=0.45 v(xtaps.pz)=0.79
+.nodeset v(xtaps.s0)=0.82 v(xtaps.sp)=0.93 v(xtaps.s1)=1.05
+.nodeset v(xtaps.sm)=1.16 v(xtaps.s2)=1.27 v(xtaps.sn)=1.38
+.nodeset v(xtaps.top)=1.50
+.nodeset v(tap0)=0.82 v(tap1)=1.05 v(tap2)=1.27 v(tap3)=1.50
+
 * gate loads of the varactor feeds and the pump's reference input
 ctap3  tap3  0  10f
 ctap2  tap2  0  10f

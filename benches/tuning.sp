@@ -55,10 +55,21 @@ Xtap75  tap75  0 0 vbench vbench  tap75_load  sky130_fd_sc_hd__buf_1
 * extracted bank found a spurious operating point at ss.
 .ic      v(xpath.i_p)=1.0      v(xpath.i_n)=0.8
 .nodeset v(xpath.q_p)={vdd/2}  v(xpath.q_n)={vdd/2}
-* The tap network's mirror gate takes a nodeset too, because from an all-zero
-* guess the first steps drive the taps and the varactor gates far past the
-* rails, where the varactor model's cosh overflows.
-.nodeset v(xpath.xvco.xtaps.pg)={vdd - 0.75}
+* The tune_bias leaf takes nodesets at its -40 C operating point on its
+* bandgap core, amplifier and start-up, its tap string and its outputs. From
+* an all-zero guess its mirror drives the varactor gates past the rails, where
+* the varactor model's cosh overflows. From a guess at 25 C values its PNPs
+* carry too little current at -40 C, Newton's steps fail, and the gmin
+* stepping after them can settle with the bandgap hundreds of volts below
+* ground, where the kit's xhigh_po resistors read negative.
+.nodeset v(xpath.xvco.xtaps.pg)={vdd - 0.70} v(xpath.xvco.xtaps.d1)={vdd - 0.83}
+.nodeset v(xpath.xvco.xtaps.nbias)=0.78 v(xpath.xvco.xtaps.tail)=0.23 v(xpath.xvco.xtaps.s)=0.01
+.nodeset v(xpath.xvco.xtaps.na)=0.815 v(xpath.xvco.xtaps.nb)=0.817 v(xpath.xvco.xtaps.ne)=0.772
+.nodeset v(xpath.xvco.xtaps.vrefu)=0.45 v(xpath.xvco.xtaps.pz)=0.79
+.nodeset v(xpath.xvco.xtaps.s0)=0.82 v(xpath.xvco.xtaps.sp)=0.93 v(xpath.xvco.xtaps.s1)=1.05
+.nodeset v(xpath.xvco.xtaps.sm)=1.16 v(xpath.xvco.xtaps.s2)=1.27 v(xpath.xvco.xtaps.sn)=1.38
+.nodeset v(xpath.xvco.xtaps.top)=1.50
+.nodeset v(xpath.xvco.tap0)=0.82 v(xpath.xvco.tap1)=1.05 v(xpath.xvco.tap2)=1.27 v(xpath.xvco.tap3)=1.50
 .options method=trap
 .save v(xpath.i_p) v(xpath.i_n) v(vctrl) v(vbench)
 
