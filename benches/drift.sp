@@ -63,17 +63,26 @@ Cclkq   clk_q      0  20f
 Iwanted  q_p  q_n  pwl(0 0 97.92p 0 102.92p 40m 107.92p 0)
 .ic      v(i_p)=1.1      v(i_n)=0.9
 .nodeset v(q_p)={vdd/2}  v(q_n)={vdd/2}
-* The tap network's mirror gate takes a nodeset too, because from an all-zero
-* guess the first steps drive the taps and the varactor gates far past the
-* rails, where the varactor model's cosh overflows.
-.nodeset v(xvco.xtaps.pg)={vdd - 0.75}
-* The tap string and its outputs take nodesets as well, since the gate alone
-* left the varactor model's cosh overflowing in some operating points.
-.nodeset v(xvco.xtaps.na)=0.65 v(xvco.xtaps.nb)=0.65 v(xvco.xtaps.ne)=0.6
-.nodeset v(xvco.xtaps.s0)=0.70 v(xvco.xtaps.sp)=0.82 v(xvco.xtaps.s1)=0.94
-.nodeset v(xvco.xtaps.sm)=1.06 v(xvco.xtaps.s2)=1.18 v(xvco.xtaps.sn)=1.30
-.nodeset v(xvco.xtaps.top)=1.42 v(xvco.xtaps.pz)=0.79 v(xvco.xtaps.vrefu)=0.45
-.nodeset v(xvco.tap0)=0.70 v(xvco.tap1)=0.94 v(xvco.tap2)=1.18 v(xvco.tap3)=1.42
+* The tune_bias leaf takes nodesets at its -40 C operating point on its
+* bandgap core, amplifier and start-up, its tap string and its outputs. From
+* an all-zero guess its mirror drives the varactor gates past the rails, where
+* the varactor model's cosh overflows. From a guess at 25 C values its PNPs
+* carry too little current at -40 C, Newton's steps fail, and the gmin
+* stepping after them can settle with the bandgap hundreds of volts below
+* ground, where the kit's xhigh_po resistors read negative.
+.nodeset v(xvco.xtaps.pg)={vdd - 0.70} v(xvco.xtaps.d1)={vdd - 0.83}
+.nodeset v(xvco.xtaps.nbias)=0.78 v(xvco.xtaps.tail)=0.23 v(xvco.xtaps.s)=0.01
+.nodeset v(xvco.xtaps.na)=0.815 v(xvco.xtaps.nb)=0.817 v(xvco.xtaps.ne)=0.772
+.nodeset v(xvco.xtaps.vrefu)=0.45 v(xvco.xtaps.pz)=0.79
+.nodeset v(xvco.xtaps.s0)=0.82 v(xvco.xtaps.sp)=0.93 v(xvco.xtaps.s1)=1.05
+.nodeset v(xvco.xtaps.sm)=1.16 v(xvco.xtaps.s2)=1.27 v(xvco.xtaps.sn)=1.38
+.nodeset v(xvco.xtaps.top)=1.50
+.nodeset v(xvco.tap0)=0.82 v(xvco.tap1)=1.05 v(xvco.tap2)=1.27 v(xvco.tap3)=1.50
+* The band bits and the bias diodes take nodesets as well, the bits at mid
+* supply for any code, since without them Newton's steps failed at -40 C and
+* 1.89 V at tt and at -40 C and 1.71 V at ss.
+.nodeset v(b4)={vdd/2} v(b3)={vdd/2} v(b2)={vdd/2} v(b1)={vdd/2} v(b0)={vdd/2}
+.nodeset v(ibias_vco)=0.85 v(icml)=0.80 v(ibuf)=0.85
 
 .options method=trap
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(tune) v(park) v(vdd_dig)
@@ -86,6 +95,15 @@ Iwanted  q_p  q_n  pwl(0 0 97.92p 0 102.92p 40m 107.92p 0)
 
 .control
 set num_threads=1
+
+* split of the runs
+* A bench that splits the runs over parallel parts sets parts and part. Each
+* part lands by itself, which is short and gives every part the same code,
+* and prints its own runs. One last pass sets given, takes every part's
+* results below the schedule and only reads them.
+let parts = 1
+let part  = 0
+let given = 0
 
 * schedule
 * The landing run finds the band at 25 C and the corner's supply with vctrl
@@ -146,8 +164,10 @@ let run_index = 0
 let tnow      = startup
 set nodes = ( i_p i_n q_p q_n xvco.xbanki.x0p xvco.xbanki.x0n xvco.xbanki.x1p xvco.xbanki.x1n xvco.xbanki.x2p xvco.xbanki.x2n xvco.xbanki.x3p xvco.xbanki.x3n xvco.xbanki.x4p xvco.xbanki.x4n xvco.xbankq.x0p xvco.xbankq.x0n xvco.xbankq.x1p xvco.xbankq.x1n xvco.xbankq.x2p xvco.xbankq.x2n xvco.xbankq.x3p xvco.xbankq.x3n xvco.xbankq.x4p xvco.xbankq.x4n )
 set names = ( search cold_low cold_high hot_low hot_high )
+* results given to the last pass
 
 * landing run at 25 C
+if given = 0
 option temp=25
 stop when time = $&tnow
 tran $&tick 20n 0 $&tick
@@ -264,13 +284,18 @@ if failed = 0 & stage < 4
   echo "error: no landing after $&step steps"
   let failed = 1
 end
+end
 
 let set_vdd[0] = vsup
 
 * runs at the landed code
 * The gate feeds and bias nodes lag a vctrl step by several ns, so each point
 * of a tuning curve is a run of its own from its operating point.
-while failed = 0 & run_index < runs
+while given = 0 & failed = 0 & run_index < runs
+  if run_index - parts*floor(run_index/parts) <> part
+    let run_index = run_index + 1
+    continue
+  end
   destroy all
   delete all
 
@@ -317,20 +342,6 @@ while failed = 0 & run_index < runs
   alter vcode0 dc = $&b0v
   alter vtune dc = $&offset
   tran $&tick $&endstop 0 $&tick
-
-  * operating point off the tap network's range
-  * At tt, -40 C and 1.89 V the dynamic gmin stepping settled on a point with
-  * the bandgap's nodes hundreds of volts below ground and the park tap at the
-  * supply. Such a run is solved again by spice3 gmin and source stepping,
-  * which is too slow at ff to use for every run.
-  let park_start = v(park)[0]
-  if park_start < 0.5 | park_start > 1.1
-    echo "note: park tap starts at $&park_start V $place, solved again by gmin and source stepping"
-    destroy all
-    option gminsteps=3
-    tran $&tick $&endstop 0 $&tick
-    option gminsteps=1
-  end
 
   * rising I crossings over six periods at the end of the run
   let edges   = periods + 1
@@ -422,9 +433,37 @@ while failed = 0 & run_index < runs
   end
   let run_index = run_index + 1
 end
-if failed = 0 & run_index < runs
+if given = 0 & failed = 0 & run_index < runs
   echo "error: only $&run_index runs of $&runs simulated"
   let failed = 1
+end
+
+* results of one part
+* A part prints its runs in full precision for the last pass and stops.
+if parts > 1 & given = 0
+  if failed = 0
+    set numdgt = 12
+    let part_code      = code
+    let part_supply    = vsup
+    let part_lag_low   = lag_low
+    let part_lag_high  = lag_high
+    let part_unsettled = unsettled
+    let part_node_high = node_high
+    let part_node_low  = node_low
+    let part_total     = runs
+    print part_total part_code part_supply part_lag_low part_lag_high part_unsettled
+    print part_node_high part_node_low
+    let index = part
+    while index < runs
+      let part_run       = index
+      let part_frequency = frun[index]
+      let part_park      = prun[index]
+      print part_run part_frequency part_park
+      let index = index + parts
+    end
+    echo "part done"
+  end
+  quit
 end
 
 * sweep tables for the reader

@@ -10,6 +10,9 @@ import subprocess
 
 import pytest
 
+import drift
+from measure import MeasureError
+
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 DECK = os.path.join(ROOT, "benches", "drift.sp")
 STIMULUS = os.path.join(os.path.dirname(__file__), "cases", "drift_stimulus.sp")
@@ -95,7 +98,7 @@ def control_section():
     return text[start + 1:end + len("\n.endc")]
 
 
-def run(tmp_path, law=None, edit=None):
+def case_text(law=None, edit=None):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     stimulus = open(STIMULUS).read()
@@ -105,8 +108,12 @@ def run(tmp_path, law=None, edit=None):
         assert count == 1, name
     if edit:
         stimulus = edit(stimulus)
+    return stimulus + "\n" + control_section() + "\n.end\n"
+
+
+def run(tmp_path, law=None, edit=None):
     path = tmp_path / "drift_case.sp"
-    path.write_text(stimulus + "\n" + control_section() + "\n.end\n")
+    path.write_text(case_text(law, edit))
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
                           capture_output=True, text=True, timeout=600)
     figures = {}
@@ -297,3 +304,97 @@ def test_unsettled_hot_end_fails(tmp_path, tail):
     assert "drift_margin_mhz" not in figures
     assert "error: frequency still moves" in output
     assert "over the window at 105 degrees and 1.71 volts" in output
+
+
+# -------------------------------------------------------- split in parts ---
+
+def split_figures(tmp_path, law=None, edit=None):
+    printed = drift.measure_split(str(tmp_path), case_text(law, edit))
+    figures = {}
+    for line in printed:
+        match = re.match(r"^(\w+) = (\S+)$", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+@pytest.mark.parametrize("law", [LAW, dict(LAW, ptemp=-1.85e-3, pvdd=0.02, bankhigh=1.99, banklow=-0.2)])
+def test_split_gives_the_figures_of_one_run(tmp_path, law):
+    single, _ = run(tmp_path, law)
+    split = split_figures(tmp_path, law)
+    assert set(split) == set(single)
+    for name, value in single.items():
+        assert split[name] == pytest.approx(value, rel=1e-6, abs=1e-6), name
+    check(split, law)
+
+
+@pytest.mark.parametrize("parts", [2, 3])
+def test_split_lag_extremes_from_either_part(tmp_path, parts):
+    law = dict(LAW, qlag=60, coldlag=110)
+    printed = drift.measure_split(str(tmp_path), case_text(law), parts=parts)
+    figures = dict(re.match(r"^(\w+) = (\S+)$", line).groups() for line in printed
+                   if re.match(r"^(\w+) = (\S+)$", line))
+    assert float(figures["quadrature_lag_low_deg"]) == pytest.approx(60, abs=0.1)
+    assert float(figures["quadrature_lag_high_deg"]) == pytest.approx(110, abs=0.1)
+
+
+def test_failed_part_fails_the_split(tmp_path):
+    def faded(text):
+        for pin in ("Bip i_p 0 V = 0.9 + swing*", "Bin i_n 0 V = 0.9 - swing*"):
+            text = text.replace(pin, pin.replace("swing*", "(temper < 0 ? 0.02 : swing)*"))
+        return text
+    # Both parts hold cold runs, and the first part's failure is reported.
+    with pytest.raises(MeasureError, match="error: the I tank peaks .* on drift_part0"):
+        drift.measure_split(str(tmp_path), case_text(LAW, faded))
+
+
+def test_missing_park_tap_fails_the_split(tmp_path):
+    edit = lambda text: text.replace("Bpark   park  0", "Bpark   parx  0")
+    with pytest.raises(MeasureError, match="drift_part0"):
+        drift.measure_split(str(tmp_path), case_text(LAW, edit))
+
+
+PART_LOG = """part_total = 5.000000000000e+00
+part_code = 1.100000000000e+01
+part_supply = 1.800000000000e+00
+part_lag_low = 8.900000000000e+01
+part_lag_high = 9.100000000000e+01
+part_unsettled = 1.000000000000e+03
+part_node_high = 1.850000000000e+00
+part_node_low = -7.000000000000e-02
+part_run = 1.000000000000e+00
+part_frequency = 4.801000000000e+09
+part_park = 9.000000000000e-01
+part_run = 3.000000000000e+00
+part_frequency = 4.803000000000e+09
+part_park = 9.100000000000e-01
+part done
+"""
+
+
+def test_part_log_is_read():
+    result = drift.read_part(PART_LOG, 1, 2)
+    assert result["code"] == 11
+    assert result["runs"] == {1: {"frequency": 4.801e9, "park": 0.9}, 3: {"frequency": 4.803e9, "park": 0.91}}
+
+
+@pytest.mark.parametrize("edit", [
+    lambda log: log.replace("part_run = 3.000000000000e+00\n", ""),
+    lambda log: log.replace("part_park = 9.100000000000e-01\n", ""),
+    lambda log: log.replace("part_code = 1.100000000000e+01\n", ""),
+    lambda log: log.replace("part done\n", ""),
+    lambda log: log.replace("part_run = 1.000000000000e+00", "part_run = 2.000000000000e+00"),
+])
+def test_garbled_part_log_fails(edit):
+    with pytest.raises(MeasureError):
+        drift.read_part(edit(PART_LOG), 1, 2)
+
+
+@pytest.mark.parametrize("name, value", [("code", 12), ("supply", 1.71), ("total", 7)])
+def test_parts_that_disagree_fail(name, value):
+    first = drift.read_part(PART_LOG, 1, 2)
+    second = dict(first, **{name: value})
+    text = case_text(LAW)
+    for pair in ([first, second], [second, first]):
+        with pytest.raises(MeasureError, match="drift: the parts"):
+            drift.combine_deck(text, pair)
