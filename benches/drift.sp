@@ -168,122 +168,122 @@ set names = ( search cold_low cold_high hot_low hot_high )
 
 * landing run at 25 C
 if given = 0
-option temp=25
-stop when time = $&tnow
-tran $&tick 20n 0 $&tick
-let vsup    = v(vdd_dig)[0]
+  option temp=25
+  stop when time = $&tnow
+  tran $&tick 20n 0 $&tick
+  let vsup    = v(vdd_dig)[0]
 
-while failed = 0 & stage < 4 & step < 5
+  while failed = 0 & stage < 4 & step < 5
 
-  * rising I crossings over three periods at the end of the window
-  set place   = "in landing step $&step"
-  let edges   = 4
-  let tw      = tnow - count
-  let te      = tnow
-  let vd      = v(i_p) - v(i_n)
-  let vq      = v(q_p) - v(q_n)
-  let rises   = vector(edges)*0 - 1
-  let edge    = 0
-  while edge < edges
-    let nth      = edge + 1
-    let crossing = -1
-    meas tran crossing when vd=0 rise=$&nth from=$&tw
-    let rises[$&edge] = crossing
-    let edge = edge + 1
-  end
-  if rises[0] < tw | vecmin(rises[1,edges - 1] - rises[0,edges - 2]) <= 0 | rises[edges - 1] > te
-    echo "error: no frequency count $place"
-    let failed = 1
-    break
-  end
-
-  * lag of Q behind I in each period
-  let edge = 0
-  while edge < edges - 1
-    let edge_time = rises[edge]
-    let crossing  = -1
-    meas tran crossing when vq=0 rise=1 from=$&edge_time
-    let lag = (crossing - rises[edge])/(rises[edge + 1] - rises[edge])*360
-    if crossing < edge_time | lag <= lag_min | lag >= lag_max
-      echo "error: Q not 45 to 135 degrees behind I $place, period $&edge"
+    * rising I crossings over three periods at the end of the window
+    set place   = "in landing step $&step"
+    let edges   = 4
+    let tw      = tnow - count
+    let te      = tnow
+    let vd      = v(i_p) - v(i_n)
+    let vq      = v(q_p) - v(q_n)
+    let rises   = vector(edges)*0 - 1
+    let edge    = 0
+    while edge < edges
+      let nth      = edge + 1
+      let crossing = -1
+      meas tran crossing when vd=0 rise=$&nth from=$&tw
+      let rises[$&edge] = crossing
+      let edge = edge + 1
+    end
+    if rises[0] < tw | vecmin(rises[1,edges - 1] - rises[0,edges - 2]) <= 0 | rises[edges - 1] > te
+      echo "error: no frequency count $place"
       let failed = 1
       break
     end
-    let lag_low  = min(lag_low, lag)
-    let lag_high = max(lag_high, lag)
-    let edge = edge + 1
-  end
-  if failed = 1
-    break
-  end
-  let fnow = (edges - 1)/(rises[edges - 1] - rises[0])
 
-  * the nearer of two codes around a straight line of 1/f^2
-  if stage = 3
-    let stage = 4
-    if abs(fnow - f48) > abs(flast - f48)
-      let code = clast
+    * lag of Q behind I in each period
+    let edge = 0
+    while edge < edges - 1
+      let edge_time = rises[edge]
+      let crossing  = -1
+      meas tran crossing when vq=0 rise=1 from=$&edge_time
+      let lag = (crossing - rises[edge])/(rises[edge + 1] - rises[edge])*360
+      if crossing < edge_time | lag <= lag_min | lag >= lag_max
+        echo "error: Q not 45 to 135 degrees behind I $place, period $&edge"
+        let failed = 1
+        break
+      end
+      let lag_low  = min(lag_low, lag)
+      let lag_high = max(lag_high, lag)
+      let edge = edge + 1
     end
-  end
-  if stage = 2
-    let slope = (1/fnow^2 - 1/fnear^2)/(code - cnear)
-    let clast = code
-    let flast = fnow
-    let code  = min(max(floor(code + (1/f48^2 - 1/fnow^2)/slope + 0.5), 0), 31)
-    let stage = 3
-    if code = clast
+    if failed = 1
+      break
+    end
+    let fnow = (edges - 1)/(rises[edges - 1] - rises[0])
+
+    * the nearer of two codes around a straight line of 1/f^2
+    if stage = 3
       let stage = 4
-    end
-  end
-  if stage = 1
-    let slope = (1/fnow^2 - 1/ffirst^2)/(code - 16)
-    let cnear = code
-    let fnear = fnow
-    let code  = min(max(floor(16 + (1/f48^2 - 1/ffirst^2)/slope + 0.5), 0), 31)
-    if abs(code - 16) < abs(code - cnear) | code = cnear
-      let cnear = 16
-      let fnear = ffirst
-    end
-    if code = 16
-      let cnear = 8
-      let fnear = fnow
-      if ffirst > f48
-        let cnear = 24
+      if abs(fnow - f48) > abs(flast - f48)
+        let code = clast
       end
     end
-    let stage = 2
-  end
-  if stage = 0
-    let ffirst = fnow
-    let code   = 8
-    if fnow > f48
-      let code = 24
+    if stage = 2
+      let slope = (1/fnow^2 - 1/fnear^2)/(code - cnear)
+      let clast = code
+      let flast = fnow
+      let code  = min(max(floor(code + (1/f48^2 - 1/fnow^2)/slope + 0.5), 0), 31)
+      let stage = 3
+      if code = clast
+        let stage = 4
+      end
     end
-    let stage = 1
-  end
+    if stage = 1
+      let slope = (1/fnow^2 - 1/ffirst^2)/(code - 16)
+      let cnear = code
+      let fnear = fnow
+      let code  = min(max(floor(16 + (1/f48^2 - 1/ffirst^2)/slope + 0.5), 0), 31)
+      if abs(code - 16) < abs(code - cnear) | code = cnear
+        let cnear = 16
+        let fnear = ffirst
+      end
+      if code = 16
+        let cnear = 8
+        let fnear = fnow
+        if ffirst > f48
+          let cnear = 24
+        end
+      end
+      let stage = 2
+    end
+    if stage = 0
+      let ffirst = fnow
+      let code   = 8
+      if fnow > f48
+        let code = 24
+      end
+      let stage = 1
+    end
 
-  * next code
-  if stage < 4
-    let b4v = vsup*floor(code/16)
-    let b3v = vsup*(floor(code/8) - 2*floor(code/16))
-    let b2v = vsup*(floor(code/4) - 2*floor(code/8))
-    let b1v = vsup*(floor(code/2) - 2*floor(code/4))
-    let b0v = vsup*(code - 2*floor(code/2))
-    alter vcode4 dc = $&b4v
-    alter vcode3 dc = $&b3v
-    alter vcode2 dc = $&b2v
-    alter vcode1 dc = $&b1v
-    alter vcode0 dc = $&b0v
-    let tnow = tnow + codewait
-    stop when time = $&tnow
-    resume
+    * next code
+    if stage < 4
+      let b4v = vsup*floor(code/16)
+      let b3v = vsup*(floor(code/8) - 2*floor(code/16))
+      let b2v = vsup*(floor(code/4) - 2*floor(code/8))
+      let b1v = vsup*(floor(code/2) - 2*floor(code/4))
+      let b0v = vsup*(code - 2*floor(code/2))
+      alter vcode4 dc = $&b4v
+      alter vcode3 dc = $&b3v
+      alter vcode2 dc = $&b2v
+      alter vcode1 dc = $&b1v
+      alter vcode0 dc = $&b0v
+      let tnow = tnow + codewait
+      stop when time = $&tnow
+      resume
+    end
+    let step = step + 1
   end
-  let step = step + 1
-end
-if failed = 0 & stage < 4
-  echo "error: no landing after $&step steps"
-  let failed = 1
-end
+  if failed = 0 & stage < 4
+    echo "error: no landing after $&step steps"
+    let failed = 1
+  end
 end
 
 let set_vdd[0] = vsup

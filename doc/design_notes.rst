@@ -2938,14 +2938,114 @@ designed at 1.612 V (row pump_icp_r1, 0.02% at tt, build/runs/pump3_tt).
 The mismatch at 1.3 V then rose from 5.9% to 13.0% at tt, past the new
 row's ±10%, and it stands in ``signoff/pending``.
 
-**Spurious operating point of the bandgap.** At tt, -40 °C and 1.89 V the
-drift bench's run found its park tap at 1.878 V and the bandgap's nodes
-hundreds of volts below ground, after ngspice's dynamic gmin stepping, and
-no used range was found there (build/runs/drift_tt). Nodesets on the tap
-string did not move it. The spice3 gmin and source stepping find the right
-point (park 0.786 V) at tt and ss but take over 5 minutes at ff, so the
-drift bench solves a run again that way only when its park tap starts
-outside 0.5 to 1.1 V (build/scratch/op).
+**Spurious operating point of the bandgap (fixed).** At tt, -40 °C and
+1.89 V the drift bench's run found its park tap at 1.878 V, the mirror gate
+at ground and nb and vrefu at -501 and -268 V, after ngspice's dynamic gmin
+stepping (build/runs/drift_tt of the integrated tree). This is not a second
+state of the circuit. The kit's xhigh_po body resistance falls with the
+voltage across it and turns negative above about 59 V in R1, and at that
+point R1, R2B and R3 read -8.4, -0.29 and -0.73 times their values, so the
+leaf's start-up is left as it is. The leaf alone reaches a point of that kind from
+an all-zero guess at tt and ss at -40 °C and 1.89 V. Scratch operating
+points of the drift bench's circuit found three reasons for the failed
+Newton steps that lead into the gmin stepping. The old nodesets, at 25 °C
+values, held the bandgap's PNPs 0.11 V below their Veb at -40 °C, where they
+carry almost no current. The kit buffers that drive the band bits failed
+from an all-zero guess at -40 °C and 1.89 V at tt, and the three bias diodes
+fed from ideal 100 uA sources at -40 °C and 1.71 V at ss (code 7). Every
+deck with the leaf now sets its core, amplifier, start-up, string and
+outputs at their -40 °C values (``blocks_qvco.leaf_nodesets`` and
+``tap_nodesets`` and each deck), and the drift deck also sets the band bits
+at mid supply for any code and the bias diodes at 0.80 to 0.85 V. The same
+scratch circuit then solved every point, code 8 at tt, 7 at ss and 12 at
+ff, at 25 °C and the four ends and at 0.15 and 0.45 V on either side of the
+park tap, in Newton's steps alone with the right park tap, and so did every
+run of the drift benches below. The second solve by spice3 gmin and source
+stepping is removed.
+
+**Drift bench run time.** The drift bench took about 20 minutes a corner
+and ran past its 30 at tt with the second solve. One of its 37 runs takes
+about 24 s on one core, 17 s of it in device evaluation and under 2 s in
+its operating point (scratch run at tt), and the runs do not depend on one
+another once the code is landed. The bench is now a command
+(``benches/drift.py``) that runs the same deck as two ngspice parts at once.
+Each part lands by itself, simulates every second run and prints its
+frequencies and park taps to 12 digits, and a last pass of the deck, given
+those results, works out every figure as a single run does. The deck still
+runs alone as one part. Its tests compare the split with a single run on the
+ideal oscillator, with the lag extremes in either part, and fail on a part
+that fails, a garbled part log, or parts that landed on different codes or
+supplies (``tests/test_drift_deck.py``).
+
+The drift bench read the figures below on this tree (schematic varactor and
+tune_bias with the extracted gain cell and bank; drift bench, build/runs/
+drift_tt, drift_ss, drift_ff). The time is the command's own, with two parts
+at once on a machine that ran four to six other simulations.
+
+==============================  ===============  ===============  ===============
+Figure                          tt               ss               ff
+==============================  ===============  ===============  ===============
+code, band step D, MHz          8, 28.9          7, 35.8          10, 19.6
+landing D/2 + e, MHz            23.8             27.3             19.2
+park at 25 °C, V                0.791            0.790            0.793
+used range at 25 °C, V          0.491 to 1.241   0.340 to 1.090   0.493 to 1.243
+span at 25 °C, MHz              204.5            233.6            195.0
+mean Kvco at 25 °C, MHz/V       272.7            311.5            260.0
+least span of the five, MHz     167.3            167.1            117.5
+drift at the park, worst, MHz   13.4             5.4              24.4
+drift with 25 °C, MHz           15.1             10.8             24.4
+drift_margin, MHz               +12.8            +13.4            +14.1
+worst pair, search to loop      25 °C to cold    hot high to      cold high to
+                                low              hot high         cold low
+bank node range, V              -0.031 to 1.629  -0.038 to 1.569  -0.022 to 1.672
+time, min                       13.1             12.2             11.7
+==============================  ===============  ===============  ===============
+
+drift_margin and bank_node_high are met at every corner, and bank_node_low
+stays pending. The tune_bias bench with the new nodesets read the same
+figures as before to the last digit shown in section 1.16 (vref 0.4490 to
+0.4505 V at tt, 0.4481 to 0.4505 V at ss, 0.4483 to 0.4525 V at ff, park
+0.786 to 0.792, 0.786 to 0.789 and 0.787 to 0.798 V, current 37.4, 31.3 and
+44.2 uA; build/runs/tune_bias_tt, tune_bias_ss, tune_bias_ff, about 5 s
+each). One of its runs at -40 °C (1.89 V at tt, 1.71 V at ff) still starts
+by gmin stepping from en low, where the nodesets do not hold, and reaches
+the right outputs.
+
+**Other decks with the leaf (partly open).** A scratch check took the first
+transient point of each deck's circuit, with the old and the new nodesets,
+at -40 °C and 1.71 and 1.89 V and at 105 °C and 1.71 V at each corner
+(build/scratch/opcheck). At tt and ff the QVCO circuits stopped in that
+check on a kit model parameter at those temperatures, though the drift
+bench runs there, so they were compared at ss only. The findings are listed
+below.
+
+==================  ==============================  ==============================
+Deck                Old nodesets                    New nodesets
+==================  ==============================  ==============================
+tune_bias           gmin stepping at most points,   Newton's steps alone at every
+                    spurious point at tt, -40 °C    point
+                    and 1.89 V
+order, ss           gmin stepping at -40 °C, a      Newton's steps alone
+                    cosh overflow at 1.71 V
+qvco_mm, ss         gmin stepping at -40 °C, a      Newton's steps alone at 1.71
+                    cosh overflow at 1.71 V         V, gmin stepping at 1.89 V
+tank_quadrature,    cosh overflow at -40 °C and     cosh overflow at -40 °C and
+ss                  1.71 V                          1.89 V
+qvco, ss            gmin stepping at -40 °C         gmin stepping and a cosh
+                                                    overflow at -40 °C
+tuning, ss          cosh overflow at -40 °C and     gmin stepping at 105 °C, its
+                    1.71 V                          bench's corner, and minutes
+                                                    with a cosh overflow at -40 °C
+                                                    and 1.89 V
+pump, closing       gmin stepping, and a wrong      the same
+                    point at tt, -40 °C and 1.89 V
+                    (nb 3.1 V, park 0.36 V)
+==================  ==============================  ==============================
+
+Every gmin stepping listed reached the right park tap except where a wrong
+point is named. The QVCO decks lack the drift deck's nodesets on the band
+bits and bias diodes, and the pump and closing decks step for their other
+blocks. None of these benches was run here.
 
 **Varactor overflow while the operating point is searched.** The blocks
 bench's ISF deck at ff and its varactor load deck at ss logged "out of range
@@ -2993,7 +3093,5 @@ fell from 28.4% to 21.4% at tt (build/runs/loop3_tt), which supports the
 cause, but the divider at ss and -40 °C then reached only 2.45 GHz at its
 first TSPC against 2.54 GHz (build/runs/div3_sscold), so the resistors stay
 at 10 um. A start of the converter's input at its settled level, or a
-self-bias that settles faster without loading the inverter, is next. The drift bench at
-tt with the second solve ran past its 30 minutes on a loaded machine
-(build/runs/drift2_tt), and the blocks bench at ss and ff was stopped before
-it ended. This tree therefore did not go into the product.
+self-bias that settles faster without loading the inverter, is next. The blocks bench
+at ss and ff was stopped before it ended. This tree therefore did not go into the product.
