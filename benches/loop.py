@@ -161,8 +161,7 @@ def fit(folder, vdd, code, preset):
         "xfb    fb    0 0 vbnch vbnch fb_load    sky130_fd_sc_hd__buf_1",
         "",
         *blocks_qvco.tank_start(vdd, "xpath."),
-        f".nodeset v(xpath.xvco.xtaps.pg)={vdd - 0.75:.3f}",
-        *blocks_qvco.tap_nodesets("xpath.xvco"),
+        *blocks_qvco.tap_nodesets("xpath.xvco", vdd),
         *transient(stop, saved, "fit.raw", tick),
     ]
     raw = simulate(folder, "fit", "\n".join(lines) + "\n")
@@ -382,8 +381,7 @@ def transistor(folder, vdd, code, fitted):
         # coil also sets the coil's current.
         *[f".ic v(xdut.{node})={value:.6f}" for node, value in start["ic"].items()],
         f".nodeset v(xdut.xpath.q_p)={vdd / 2:.3f}  v(xdut.xpath.q_n)={vdd / 2:.3f}",
-        f".nodeset v(xdut.xpath.xvco.xtaps.pg)={vdd - 0.75:.3f}",
-        *blocks_qvco.tap_nodesets("xdut.xpath.xvco"),
+        *blocks_qvco.tap_nodesets("xdut.xpath.xvco", vdd),
         ".ic v(xdut.xpfd.clearb)=0",
         *transient(stop, LOOP_SAVED, "loop.raw", tick),
     ]
