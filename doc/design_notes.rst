@@ -3165,7 +3165,6 @@ R7 and R8 cut from 10 to 2.5 um read 21.4% (build/runs/loop3_tt), but the
 divider at ss and -40 °C then reached only 2.45 GHz at its first TSPC
 against 2.54 GHz (build/runs/div3_sscold), so the resistors stay at 10 um.
 
-<<<<<<< HEAD
 **Divider started from its operating point.** A copy of the transistor deck
 with the divider's nodes saved (build/scratch/first, from
 build/runs/loop_base_tt) showed the cause. At the operating point the
@@ -3235,28 +3234,3 @@ and 208.16 ps at ff, against the 208.33 ps that the fit line gives at vlock.
 The fit measures its frequencies while the taps still move, and neither the
 line nor the model holds that settling, which is the likely source of
 what remains of the disagreement.
-
-**Still failing on this tree.** The drift bench at tt with the second solve
-ran past its 30 minutes on a loaded machine (build/runs/drift2_tt), and the
-blocks bench at ss and ff was stopped before it ended. This tree therefore
-did not go into the product.
-=======
-**Still failing on this tree.** The loop bench at tt still read
-model_agreement 32.8% with the larger start (build/runs/loop2_tt). Its
-transistor run's first fb edge comes 0.217 ns after the first reference
-edge from the divider's initial state, and the first full divider period is
-then 71 ps longer than a reference period, while the model's first period
-is not, so the cause lies in the new prescaler's first period after the
-operating point rather than in the oscillator's start. A likely cause,
-not yet checked, is the converter's self-bias, whose 50 fF and 73 kOhm
-settle in about 3.7 ns, half a reference period, so its delay still
-moves through the first period after the latch starts from its balanced
-operating point.
-With R7 and R8 cut from 10 to 2.5 um (about 18 kOhm, 0.9 ns) model_agreement
-fell from 28.4% to 21.4% at tt (build/runs/loop3_tt), which supports the
-cause, but the divider at ss and -40 °C then reached only 2.45 GHz at its
-first TSPC against 2.54 GHz (build/runs/div3_sscold), so the resistors stay
-at 10 um. A start of the converter's input at its settled level, or a
-self-bias that settles faster without loading the inverter, is next. The blocks bench
-at ss and ff was stopped before it ended. This tree therefore did not go into the product.
->>>>>>> drift
