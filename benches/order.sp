@@ -69,6 +69,10 @@ bholdqn q_n 0   i = 3m*v(hold)*cos(2*pi*4.6e9*time)
 .nodeset v(xvco.xtaps.sm)=1.16 v(xvco.xtaps.s2)=1.27 v(xvco.xtaps.sn)=1.38
 .nodeset v(xvco.xtaps.top)=1.50
 .nodeset v(xvco.tap0)=0.82 v(xvco.tap1)=1.05 v(xvco.tap2)=1.27 v(xvco.tap3)=1.50
+* The operating point runs with gmin at 1e-10 S, because at the default at ff
+* Newton's steps overflowed the varactor model's cosh before gmin stepping
+* found the same point.
+.option gmin=1e-10
 
 * tank noise at the restart
 * A noiseless restart would stay at the balanced point, so each tank node
