@@ -3002,7 +3002,8 @@ time, min                       13.1             12.2             11.7
 ==============================  ===============  ===============  ===============
 
 drift_margin and bank_node_high are met at every corner, and bank_node_low
-stays pending. The tune_bias bench with the new nodesets read the same
+stays pending. A second run at tt after the landing's lines were indented
+read every figure the same in 11.8 min (build/runs/drift2_tt). The tune_bias bench with the new nodesets read the same
 figures as before to the last digit shown in section 1.16 (vref 0.4490 to
 0.4505 V at tt, 0.4481 to 0.4505 V at ss, 0.4483 to 0.4525 V at ff, park
 0.786 to 0.792, 0.786 to 0.789 and 0.787 to 0.798 V, current 37.4, 31.3 and
