@@ -54,11 +54,12 @@ The leaf cells are listed below with their design.
 
 | Cell | Design |
 |---|---|
-| gm_cell | complementary LVT cross pairs (W1 = 30 µm n, 40 µm p) and coupling pairs (W2 = 3.8 µm n, 5.0 µm p), 35:1 tail mirror, 1.75 mA a core, drawn as common-centroid pairs |
-| cap_bank | fixed 72 fF plus 5 binary bits, bit k of 2^k unit slices, each a 12.5 fF MIM a side and an NMOS switch, one resistor bias pair a bit, drawn as 31 mirrored slices |
-| varactor | two groups of six cap_var_hvt a side, AC-coupled, biased from a PMOS LVT diode over two PNPs so that the taps follow temperature and not vdd |
+| gm_cell | complementary LVT cross pairs (W1 = 42 µm n, 40 µm p at 0.35 µm) and coupling pairs (W2 = 14.7 µm n, 14 µm p, W2/W1 = 0.35), the pfet gates straight from the tank and the nfet gates lagged through res_xhigh_po with MIMs across (0.75 and 3.1 µm by 5.73 µm, 4.2 and 2.0 µm plates), 58:1 tail mirror, 2.91 mA a core at tt, drawn as common-centroid pairs |
+| cap_bank | fixed 3.3 by 3.3 µm MIM plus 5 binary bits, bit k of 2^k unit slices, each a 2.35 µm MIM a side and an NMOS switch, one resistor bias pair a bit, drawn as 31 mirrored slices |
+| varactor | four groups of 6, 2, 2 and 5 cap_var_hvt of 12 by 0.3 µm a side, each AC-coupled by its own MIM and biased through 3.3 kΩ from its own tap, so that Kvco holds over a wider control range |
+| tune_bias | one for both cores, a Banba bandgap that sets 4.5 µA against temperature, a string on four PNPs for the staggered taps (0.70 to 1.42 V at 25 °C, falling 1.6 to 1.8 mV/K), a park tap at 0.79 V and the pump's vref at 0.450 V, each filtered (400 kΩ and 2 pF, vref 100 kΩ and 1 pF) |
 | start_kick | a one-shot on the rising core bias that pulls I and then pushes Q, so the QVCO starts in the wanted order |
-| cml_div2 | tail-less CML master-slave latches with AC-coupled LVT clock pairs and output bleeders, follower and comparator to CMOS |
+| cml_div2 | tail-less CML master-slave latches with AC-coupled LVT clock pairs, 3 µm cross pairs and output bleeders, and a converter to CMOS that takes slave_n through 50 fF into an inverter held at its own trip point by 73 kΩ, so that no thresholds stack at ss and -40 °C |
 | order_det | two CML flip-flops of the divider's latch, Q sampling I and I sampling Q inverted, outputs ANDed, I and Q loaded alike |
 | tspc_div2 | 15-device TSPC divide-by-2 with an active-low reset that holds against a running clock |
 | pfd | two kit dfrtp_1 flops reset through a nand2 and one buf_1, matched true and complement outputs |
