@@ -70,11 +70,11 @@ The leaf cells are listed below with their design.
 
 ### 1.3 Coupling ratio
 
-W2/W1 is set to tan Δφ, where Δφ is the gain cell's own delay phase at
-4.8 GHz. The qvco bench measures it on a probe gain cell whose outputs are
+The first cut set W2/W1 to tan Δφ, where Δφ is the gain cell's own delay
+phase at 4.8 GHz. The qvco bench measures it on a probe gain cell whose outputs are
 held at 1.0 V while its coupling gates are driven in antiphase, as the phase
 of the drain current drawn against the gate voltage (AC at 4.8 GHz). The
-results are listed below.
+results on the first cut are listed below.
 
 | Corner | Δφ at 4.8 GHz | tan Δφ |
 |---|---|---|
@@ -82,14 +82,16 @@ results are listed below.
 | ss | 8.61° | 0.151 |
 | ff | 5.95° | 0.104 |
 
-W2/W1 is set for tt, 0.127 on the NMOS pairs and 0.125 on the PMOS pairs. At
-this ratio the coupling is too weak to hold quadrature under mismatch. On
-large signals the coupling pairs carry more current than their width ratio,
-so the first cut's summed current leads the tank voltage by +14 to +18° at
-each corner's own swing (gm bench, extracted). A matched lag in the gate
-paths at W2/W1 = 0.4 cancels that lead, and revision 3 of it is kept in
-commit 4075b0e with its record in design notes 1.10 and its tank mismatch
-study in 1.15.
+At the first cut's W2/W1 of 0.126 the coupling was too weak to hold
+quadrature under mismatch. On large signals the coupling pairs also carry
+more current than their width ratio, so that cell's summed current led the
+tank voltage by +14 to +18° at each corner's own swing (gm bench,
+extracted). The product's gain cell, revision 5, couples at W2/W1 = 0.35 and
+lags the nfet gates through series res_xhigh_po with MIMs across, which
+cancels that lead, while the pfet gates are driven straight from the tank so
+that their large gate capacitance costs no lag loss. On its extraction its
+current phase reads -0.41, -1.85 and +1.49° at tt, ss and ff (design notes
+1.10, tank mismatch study in 1.15).
 
 ### 1.4 Start-up and order
 
