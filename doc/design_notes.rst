@@ -2292,6 +2292,23 @@ ff      4.398 to 5.097   code 10, 0.838 V  198.3           1.173
 ``signoff run signoff/cap_bank.toml`` passes on the new plate, at
 4110 um2. The loop bench's presets follow these codes.
 
+**Switch nodes below ground (open, out of reach as drawn).** An on bit holds
+its switch nodes x_p and x_n at vss through its pull-downs, with the floating
+switch between them as a virtual ground. The tank's current through the bit's
+MIMs flows in those devices' channel resistance, and its common-mode part at
+twice the carrier ripples the nodes about their mean of 0 V, so the lowest
+point is 22 to 38 mV below vss at tt, ss and ff (drift bench, extracted bank,
+build/runs/drift_tt, _ss and _ff of the drift branch's runs). A node that
+ripples about ground cannot stay above it, so the row needs a mean above vss
+by more than the ripple. The cell offers two ways to get one, and neither
+was taken. Without the pull-downs the on nodes would sit at the tank's common
+mode through the bias resistors, about 0.9 V, and the switch's overdrive would
+fall from about 1.3 V to 0.4 V, which raises its resistance about threefold
+and lowers the tank's Q at the top codes. A small positive level, some 60 mV
+held by a decoupling MIM, needs a bias port that the cell does not have and a
+redrawn layout. A drain at 38 mV below its p-well forward-biases no junction
+to any current that matters, so the row stays listed in ``signoff/pending``.
+
 1.12 Gain cell layout
 ---------------------
 
