@@ -2303,8 +2303,8 @@ ripples about ground cannot stay above it, so the row needs a mean above vss
 by more than the ripple. The cell offers two ways to get one, and neither
 was taken. Without the pull-downs the on nodes would sit at the tank's common
 mode through the bias resistors, about 0.9 V, and the switch's overdrive would
-fall from about 1.3 V to 0.4 V, which raises its resistance about threefold
-and lowers the tank's Q at the top codes. A small positive level, some 60 mV
+fall from about 1.3 V to 0.4 V, which by hand raises its resistance about
+threefold and lowers the tank's Q at the top codes (not simulated). A small positive level, some 60 mV
 held by a decoupling MIM, needs a bias port that the cell does not have and a
 redrawn layout. A drain at 38 mV below its p-well forward-biases no junction
 to any current that matters, so the row stays listed in ``signoff/pending``.
