@@ -77,6 +77,10 @@ Xprobe  vdd_load  0  probe_p  probe_n  probe_cp  probe_cn  ibias_probe  gm_cell
 .nodeset v(xvco.xtaps.sm)=1.16 v(xvco.xtaps.s2)=1.27 v(xvco.xtaps.sn)=1.38
 .nodeset v(xvco.xtaps.top)=1.50
 .nodeset v(xvco.tap0)=0.82 v(xvco.tap1)=1.05 v(xvco.tap2)=1.27 v(xvco.tap3)=1.50
+* The band bits take nodesets at mid supply for any code, since without them
+* Newton's steps through their kit drivers failed at ff, -40 °C and 1.89 V
+* after a code change, and the gmin stepping then overflowed the varactor.
+.nodeset v(b4)={vdd/2} v(b3)={vdd/2} v(b2)={vdd/2} v(b1)={vdd/2} v(b0)={vdd/2}
 
 .control
 set num_threads=1
