@@ -125,7 +125,7 @@ CROSSING_RUNS    = $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSI
 crossings: $(addsuffix /run.log,$(CROSSING_RUNS)) tools/crossing_table.py
 	$(PYTHON) tools/crossing_table.py $(CROSSING_RUNS) > doc/crossings.rst
 
-build/crossings/%/run.log: netlists packages
+build/crossings/%/run.log: | netlists packages
 	@mkdir -p $(@D)
 	signoff sim crossings/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
 	  --out $(@D)/out -j 1 > $@ 2>&1; echo "exit $$?" >> $@
