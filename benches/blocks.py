@@ -102,6 +102,12 @@ def qvco_part(folder, vdd, corner):
     return module.measure(folder, vdd, corner)
 
 
+def taps_part(folder, vdd, qvco):
+    module = importlib.import_module("blocks_taps")
+    tuning = qvco["qvco"]["tuning"]
+    return module.measure(folder, vdd, tuning["code"], tuning["vctrl_lock_v"])
+
+
 # ------------------------------------------------------------ used range ---
 
 def used_range(volts, frequencies, search, pump_low, pump_high, spread=GAIN_SPREAD):
@@ -279,6 +285,7 @@ def parameters(results, corner, vdd, temp):
             "vco":     qvco["noise_raw"]["vco"],
             "pump":    {**pump["noise_pump"], "on_time_s": spur["on_time_s"], "icp_a": icp},
             "divider": {"edge_rms_s": results["divider"]["noise_divider"]["edge_rms_s"]},
+            "taps":    results["taps"],
         },
     }
 
@@ -318,6 +325,16 @@ def jitter(params):
     if not np.isfinite(rms) or rms <= 0:
         raise blocks_loop.MeasureError(f"model jitter {rms!r} is not a positive number")
     return rms
+
+
+def taps_share(params):
+    """The taps' L at 1 MHz, their jitter and their share of the jitter's variance."""
+    loop = importlib.import_module("model.loop")
+    noise_budget = importlib.import_module("model.noise_budget")
+    rms, spectra = loop.jitter(params, params["noise"])
+    own = spectra["rms_s"]["taps"]
+    return {"l_1mhz_dbc_hz": noise_budget.at(params["noise"]["taps"], 1e6),
+            "rms_s": own, "share": (own / rms) ** 2}
 
 
 # ------------------------------------------------------------------ report ---
@@ -371,6 +388,20 @@ def report(results):
                   ("divider_at_sweep_top", divider["divider"]["at_sweep_top"]),
                   ("divider_delay_ps", divider["divider"]["delay_s"] * 1e12),
                   ("divider_edge_jitter_fs", divider["noise_divider"]["edge_rms_s"] * 1e15)]
+    if "taps" in results:
+        taps = results["taps"]
+        lines.append(f"blocks: tune_bias taps, .noise with the varactor load and gain from "
+                     f"{taps['step_v'] * 1e3:g} mV tap steps at code {taps['code']} and "
+                     f"{taps['vctrl_v']:.3f} V (schematic)")
+        at_1mhz = int(np.argmin(np.abs(np.log(np.array(taps["frequency_hz"]) / 1e6))))
+        for name, tap in taps["taps"].items():
+            lines += [(f"taps_gain_{name}_mhz_per_v", tap["gain_hz_v"] / 1e6),
+                      (f"taps_noise_1mhz_nv_{name}", tap["density_v2_hz"][at_1mhz] ** 0.5 * 1e9)]
+        # The kit's varactor also moves with its well against the substrate,
+        # so the tap gains need not sum to minus the vctrl gain.
+        total = sum(tap["gain_hz_v"] for tap in taps["taps"].values())
+        lines += [("taps_vctrl_gain_mhz_per_v", taps["vctrl_gain_hz_v"] / 1e6),
+                  ("taps_gain_sum_ratio", -total / taps["vctrl_gain_hz_v"])]
     if "bias" in results:
         lines.append("blocks: bias start-up into its consumers (schematic)")
         lines.append(("bias_startup_ns", results["bias"]["bias"]["startup_s"] * 1e9))
@@ -390,6 +421,13 @@ def report(results):
         lines.append("blocks: integrated random jitter 10 kHz to 40 MHz, estimated from ISF "
                      "and .noise, never from a noiseless transient (model)")
         lines.append(("model_jitter_ps", results["jitter"] * 1e12))
+    if "taps_share" in results:
+        share = results["taps_share"]
+        lines.append("blocks: tune_bias taps in the noise budget, open-loop L at 1 MHz and share "
+                     "of the jitter's variance, estimated from .noise and tap steps (model)")
+        lines += [("model_taps_l_1mhz_dbc_hz", share["l_1mhz_dbc_hz"]),
+                  ("model_taps_jitter_fs", share["rms_s"] * 1e15),
+                  ("model_taps_jitter_share_pct", share["share"] * 100)]
     if "drift" in results:
         drift = results["drift"]
         lines.append(f"blocks: drift at code {drift['code']} and {drift['vctrl_v']:.3f} V "
@@ -442,13 +480,15 @@ def main():
               needs=["used", "varactor", "pump"])
     parts.run("divider", lambda: blocks_loop.measure_divider(folder, vdd))
     parts.run("bias", lambda: blocks_loop.measure_bias(folder, vdd))
+    parts.run("taps", lambda: taps_part(folder, vdd, got["qvco"]), needs=["qvco"])
 
     # model parameters and the model's figures
-    blocks = ["used", "varactor", "pump", "filter", "spur", "divider", "bias"]
+    blocks = ["used", "varactor", "pump", "filter", "spur", "divider", "bias", "taps"]
     parts.run("params", lambda: build_parameters(got, folder, corner, vdd, temp), needs=blocks)
     parts.run("bandwidth", lambda: bandwidths(got["params"]), needs=["params"])
     parts.run("lock", lambda: lock_time(got["params"], folder), needs=["params"])
     parts.run("jitter", lambda: jitter(got["params"]), needs=["params"])
+    parts.run("taps_share", lambda: taps_share(got["params"]), needs=["params"])
 
     # drift at the locking code, then the model ramped over temperature
     parts.run("drift", lambda: drift_part(got, folder, vdd), needs=["params"])

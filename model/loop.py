@@ -209,6 +209,7 @@ def jitter(params, noise=None, code=None, points=2001):
         "pump":      pump * (TWO_PI / icp) ** 2 * low_pass,
         "filter":    (r1_v2 * np.abs(from_r1) ** 2 + r3_v2 * np.abs(from_r3) ** 2) * to_output,
         "vco":       density(noise, "vco", "l_dbc_hz", f) * high_pass,
+        "taps":      density(noise, "taps", "l_dbc_hz", f) * high_pass,
     }
     rms = {name: math.sqrt(np.trapezoid(spectrum, f)) / (TWO_PI * output_hz)
            for name, spectrum in spectra.items()}

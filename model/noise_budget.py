@@ -201,6 +201,33 @@ def divider(raw, reference_hz):
     return {"l_dbc_hz": [float(v) for v in _dbc(phase_density)], "carrier_hz": reference_hz}
 
 
+# ------------------------------------------------------------ tap network ---
+
+def taps(raw):
+    """Open-loop phase noise of the varactor taps, L(f) = sum K^2 S(f) / (2 f^2).
+
+    Noise on a tap moves its varactor group as vctrl moves the whole
+    varactor, so a tap of gain K in Hz/V and voltage density S in V^2/Hz
+    adds a one-sided phase density of K^2 S / f^2. The taps are taken as
+    independent, and the loop shapes their sum as it shapes the VCO's own
+    noise.
+    """
+    where = "noise_raw.taps"
+    frequency = _series(raw, "frequency_hz", where, positive=True)
+    groups = _part(raw, "taps", where)
+    if not isinstance(groups, dict) or not groups:
+        raise BudgetError("noise budget: no taps in noise_raw.taps")
+
+    phase_density = np.zeros(OFFSETS.size)
+    gains = {}
+    for name, tap in groups.items():
+        spot = f"{where}.taps.{name}"
+        gains[name] = _number(tap, "gain_hz_v", spot, positive=False)
+        voltage = _on_grid(frequency, _series(tap, "density_v2_hz", spot, frequency.size, positive=True))
+        phase_density = phase_density + gains[name] ** 2 * voltage / OFFSETS ** 2
+    return {"l_dbc_hz": [float(v) for v in _dbc(phase_density)], "gain_hz_v": gains}
+
+
 def loop_filter(params):
     where = "filter"
     values = _part(params, "filter", "params")
@@ -224,6 +251,7 @@ def sources(params):
         "divider":   divider(_part(raw, "divider", "noise_raw"), reference_hz),
         "pump":      pump(_part(raw, "pump", "noise_raw"), reference_hz),
         "filter":    loop_filter(params),
+        "taps":      taps(_part(raw, "taps", "noise_raw")),
     }
 
 
@@ -245,7 +273,7 @@ def main(argv):
         print(f"noise_budget: {error}", file=sys.stderr)
         return 1
     print(f"noise sources, {noise['basis']}")
-    for name in ("vco", "reference", "divider", "pump"):
+    for name in ("vco", "reference", "divider", "pump", "taps"):
         print(f"{name}_l_1mhz_dbc_hz = {at(noise[name], 1e6):.2f}")
     print(f"vco_flicker_corner_khz = {noise['vco']['flicker_corner_hz'] / 1e3:.4g}")
     return 0

@@ -138,7 +138,7 @@ def test_typical_bands_and_their_gain():
 PLACEHOLDER_OFFSETS = list(np.logspace(3, 8, 51))
 
 
-def placeholder_noise(vco_1mhz=-300.0, reference=-300.0, pump=0.0, r1=0.0):
+def placeholder_noise(vco_1mhz=-300.0, reference=-300.0, pump=0.0, r1=0.0, taps_1mhz=-300.0):
     """A made-up noise section for the known answers, not the budget's keys' values."""
     grid = np.array(PLACEHOLDER_OFFSETS)
     return {
@@ -148,6 +148,7 @@ def placeholder_noise(vco_1mhz=-300.0, reference=-300.0, pump=0.0, r1=0.0):
         "divider":   {"l_dbc_hz": [-300.0] * grid.size},
         "pump":      {"current_a2_hz": [pump] * grid.size},
         "filter":    {"r1_v2_hz": r1, "r3_v2_hz": 0.0},
+        "taps":      {"l_dbc_hz": list(taps_1mhz + 20 * np.log10(1e6 / grid))},
     }
 
 
@@ -180,6 +181,17 @@ def test_jitter_of_oscillator_noise_closed_form():
     assert spectra["rms_s"]["vco"] == pytest.approx(rms, rel=1e-6)
 
 
+def test_jitter_of_tap_noise_is_shaped_as_the_oscillator():
+    loaded = second_order_params()
+    alone, _ = loop.jitter(loaded, placeholder_noise(vco_1mhz=-120.0))
+    rms, spectra = loop.jitter(loaded, placeholder_noise(taps_1mhz=-120.0))
+    assert rms == pytest.approx(alone, rel=1e-6)
+    assert spectra["rms_s"]["taps"] == pytest.approx(rms, rel=1e-6)
+    both, spectra = loop.jitter(loaded, placeholder_noise(vco_1mhz=-120.0, taps_1mhz=-126.02))
+    assert both == pytest.approx(alone * np.sqrt(1.25), rel=1e-3)
+    assert spectra["rms_s"]["taps"] == pytest.approx(alone / 2, rel=1e-3)
+
+
 def test_jitter_of_reference_noise_closed_form():
     loaded = second_order_params()
     natural, zeta = natural_and_damping(loaded)
@@ -198,6 +210,14 @@ def test_jitter_missing_or_garbled_noise_fails():
     loaded = typical()
     noise = placeholder_noise()
     del noise["filter"]
+    with pytest.raises(loop.LoopError):
+        loop.jitter(loaded, noise)
+    noise = placeholder_noise()
+    del noise["taps"]
+    with pytest.raises(loop.LoopError):
+        loop.jitter(loaded, noise)
+    noise = placeholder_noise()
+    noise["taps"]["l_dbc_hz"] = ["loud"] * len(noise["taps"]["l_dbc_hz"])
     with pytest.raises(loop.LoopError):
         loop.jitter(loaded, noise)
     noise = placeholder_noise()

@@ -27,13 +27,20 @@ def vco(gamma, white, flicker):
                                    "flicker_a2": [flicker] * BIAS_POINTS}}}
 
 
-def params(vco_raw):
+def taps(gains=(100e6, -50e6), density=2.5e-15):
+    return {"frequency_hz": [1e3, 1e8],
+            "taps": {f"tap{index}": {"gain_hz_v": gain, "density_v2_hz": [density, density]}
+                     for index, gain in enumerate(gains)}}
+
+
+def params(vco_raw, taps_raw=None):
     return {"reference_hz": 150e6, "temp": 25, "source": "schematic",
             "filter": {"r1_ohm": 13.4e3, "r3_ohm": 7.04e3},
             "noise_raw": {"vco": vco_raw,
                           "pump": {"frequency_hz": [1e3, 1e8], "on_a2_hz": [1e-22, 1e-22],
                                    "off_a2_hz": [0.0, 0.0], "on_time_s": 0.5e-9, "icp_a": 100e-6},
-                          "divider": {"edge_rms_s": 1e-12}}}
+                          "divider": {"edge_rms_s": 1e-12},
+                          "taps": taps() if taps_raw is None else taps_raw}}
 
 
 # ----------------------------------------------------------- oscillator ---
@@ -92,11 +99,36 @@ def test_pump_divider_and_filter_by_hand():
     assert "estimate" in noise["basis"]
 
 
+# ------------------------------------------------------------ tap network ---
+
+def test_one_tap_by_hand():
+    # (100 MHz/V)^2 * 2.5e-15 V^2/Hz / (1 MHz)^2 = 2.5e-11 rad^2/Hz, halved
+    noise = noise_budget.sources(params(vco(np.cos, 1e-22, 0.0), taps(gains=(100e6,))))
+    assert at(noise["taps"], 1e6) == pytest.approx(-109.03, abs=0.02)
+    assert at(noise["taps"], 1e5) == pytest.approx(-89.03, abs=0.02)
+
+
+def test_taps_add_in_power_whatever_the_sign():
+    # (1e16 + 2.5e15) * 2.5e-15 / 1e12 = 3.125e-11 rad^2/Hz, halved
+    for gains in ((100e6, -50e6), (-50e6, 100e6)):
+        noise = noise_budget.sources(params(vco(np.cos, 1e-22, 0.0), taps(gains=gains)))
+        assert at(noise["taps"], 1e6) == pytest.approx(-108.06, abs=0.02)
+
+
+def test_tap_density_follows_its_table():
+    # 1e-14 V^2/Hz at 1 kHz falling to 1e-16 at 100 MHz, log-log in between,
+    # so 10^(-14 - 2 * 3/5) = 6.31e-16 at 1 MHz
+    raw = {"frequency_hz": [1e3, 1e8], "taps": {"tap0": {"gain_hz_v": 100e6,
+                                                         "density_v2_hz": [1e-14, 1e-16]}}}
+    noise = noise_budget.sources(params(vco(np.cos, 1e-22, 0.0), raw))
+    assert at(noise["taps"], 1e6) == pytest.approx(10 * np.log10(1e16 * 6.3096e-16 / 1e12 / 2), abs=0.02)
+
+
 # -------------------------------------------------------------- failures ---
 
 def test_missing_raw_part_fails():
     whole = params(vco(np.cos, 1e-22, 0.0))
-    for key in ("vco", "pump", "divider"):
+    for key in ("vco", "pump", "divider", "taps"):
         broken = copy.deepcopy(whole)
         del broken["noise_raw"][key]
         with pytest.raises(BudgetError):
@@ -117,6 +149,13 @@ def test_garbled_raw_values_fail():
         ("pump", lambda raw: raw.__setitem__("on_time_s", 1e-8)),
         ("pump", lambda raw: raw.__setitem__("on_a2_hz", [1e-22])),
         ("divider", lambda raw: raw.__setitem__("edge_rms_s", "one")),
+        ("taps", lambda raw: raw.__setitem__("taps", {})),
+        ("taps", lambda raw: raw["taps"]["tap0"].pop("gain_hz_v")),
+        ("taps", lambda raw: raw["taps"]["tap0"].__setitem__("gain_hz_v", float("nan"))),
+        ("taps", lambda raw: raw["taps"]["tap1"].__setitem__("density_v2_hz", ["noise", 1e-15])),
+        ("taps", lambda raw: raw["taps"]["tap1"].__setitem__("density_v2_hz", [-1e-15, 1e-15])),
+        ("taps", lambda raw: raw["taps"]["tap1"].__setitem__("density_v2_hz", [1e-15])),
+        ("taps", lambda raw: raw.__setitem__("frequency_hz", [0.0, 1e8])),
     ]
     for key, spoil in cases:
         broken = copy.deepcopy(whole)
