@@ -397,8 +397,8 @@ def report(results):
         for name, tap in taps["taps"].items():
             lines += [(f"taps_gain_{name}_mhz_per_v", tap["gain_hz_v"] / 1e6),
                       (f"taps_noise_1mhz_nv_{name}", tap["density_v2_hz"][at_1mhz] ** 0.5 * 1e9)]
-        # The kit's varactor also moves with its well against the substrate,
-        # so the tap gains need not sum to minus the vctrl gain.
+        # The tap gains need not sum to minus the vctrl gain, since the kit's
+        # varactor has a substrate terminal beside its well.
         total = sum(tap["gain_hz_v"] for tap in taps["taps"].values())
         lines += [("taps_vctrl_gain_mhz_per_v", taps["vctrl_gain_hz_v"] / 1e6),
                   ("taps_gain_sum_ratio", -total / taps["vctrl_gain_hz_v"])]

@@ -2912,7 +2912,40 @@ nV/rtHz at 1 MHz. An estimate from these densities, taken as one source
 and weighted by each group's share of Kvco at the park voltage from the
 group model above (0.44, 0.23, 0.20 and 0.14 from tap0 up), gives about
 18 nV/rtHz at 1 MHz and an open-loop -110 dBc/Hz at 1 MHz from the taps at
-tt. It is not in the noise budget.
+tt. The blocks bench now measures the taps at its own corner
+(benches/blocks_taps.py). One .noise run of the leaf, loaded by the
+varactor groups of both cores with the tank nets and vctrl held, gives each
+tap's density over the budget's grid. One transient of six oscillator paths
+at the locking code and vctrl, one with each tap held 25 mV above the first
+path's tap and one with vctrl 25 mV up, gives each tap's gain. The budget
+adds the taps as the sum of K^2 S / (2 f^2), shaped by the loop as the VCO's
+own noise. The table below gives the figures (build/runs/taps_blocks_tt,
+taps_blocks_ss, taps_blocks_ff, schematic blocks, model loop, estimated
+from .noise and tap steps, never from a noiseless transient).
+
+====================================  ===========  ===========  ===========
+Figure                                tt           ss           ff
+====================================  ===========  ===========  ===========
+code and vctrl                        8, 0.845 V   7, 0.815 V   10, 0.933 V
+tap0 to tap3 gain, MHz/V              -117, -74,   -27, -59,    -152, -67,
+                                      -67, -55     -108, -144   -44, -32
+tap3 noise at 1 MHz, nV/rtHz          31.1         35.7         30.4
+vctrl gain, MHz/V                     273.8        294.8        271.5
+taps' L at 1 MHz, dBc/Hz              -114.5       -107.3       -118.1
+taps' jitter, fs                      96           279          64
+taps' share of jitter variance, %     1.05         6.18         0.61
+jitter less the taps' line, ps        0.936        1.088        0.813
+jitter with the taps, ps              0.941        1.123        0.815
+====================================  ===========  ===========  ===========
+
+The varactor load lowers tap3 from 51 to 31 nV/rtHz at 1 MHz at tt. At ss
+the taps sit low at 105 °C and the top groups carry most of the gain, so
+the taps add most there. The tap gains sum to 1.09 to 1.14 times the vctrl
+gain, so a group does not follow its gate less its well alone. The kit's
+varactor has a substrate terminal beside its well, the likely cause, which
+was not looked into further. Open-loop the taps lie above the VCO's own noise below about
+1 MHz at tt (-77 against -88 dBc/Hz at 100 kHz), where the loop suppresses
+them. The noise of the varactor gates' feed resistors is not in this line.
 
 **Supply push on the top tap.** At -40 °C and 1.71 V the tap mirror keeps
 only about 0.2 V, and tap3 moves 24 to 32 mV over 1.71 to 1.89 V, tap1
@@ -2999,8 +3032,7 @@ tt it read 159, 235, 244, 214, 199 and 186 MHz/V over the segments from
 **Not run.** The blocks bench (range_low, range_high, band_overlap,
 drift_hold), the loop benches, qvco_mm, order and tank_quadrature were not
 run on this varactor and tune_bias, and their decks' nodesets on the tap
-mirror gate are untried there. No mismatch samples were run on tune_bias,
-and the tap noise has no line in the noise budget.
+mirror gate are untried there. No mismatch samples were run on tune_bias.
 
 1.17 Gain cell revision 5, tune bias and pump reference together
 -----------------------------------------------------------------

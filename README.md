@@ -171,7 +171,9 @@ temperature, and runs the model calibrated at -40 °C with the worst search
 landing, ramped to 105 °C and back, which must hold lock. `model/noise_budget.py` turns the ISF (20 charge kicks in
 one transient) and .noise at the cycle's bias points into the model's noise
 sources, so the jitter is an estimate from simulated sensitivities and device
-noise, never from a noiseless transient.
+noise, never from a noiseless transient. The tune_bias taps enter as one more
+source, from .noise of the leaf under its varactor load and the oscillator's
+gain to each tap, measured by stepping one tap at a time.
 
 ## 2 Results
 
