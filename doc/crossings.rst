@@ -111,33 +111,57 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - met on the schematic
    * - ff_hot_low
      - pump
-     - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
+     - deviation of Icp times R1 from its designed 1.612 V, which holds the loop bandwidth (detector and pump bench, schematic)
      - at least -8, at most 8
-     - -9.7672 %
-     - missed on the schematic
+     - -3.9231 %
+     - met on the schematic
    * - ff_hot_low
      - pump
      - UP less DN current over their mean at vout = 0.9 V (detector and pump bench, schematic)
      - at least -10, at most 10
-     - 0.77523 %
+     - 1.0431 %
+     - met on the schematic
+   * - ff_hot_low
+     - pump
+     - UP less DN current over their mean at vout = 0.5 V, the bottom of the used range (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 4.6702 %
+     - met on the schematic
+   * - ff_hot_low
+     - pump
+     - UP less DN current over their mean at vout = 1.3 V, the top of the used range (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - -2.1508 %
+     - met on the schematic
+   * - ff_hot_low
+     - pump
+     - deviation of Icp times R1 from its designed 1.612 V at 105 °C and 1.71 V (detector and pump bench, schematic)
+     - at least -8, at most 8
+     - -3.9231 %
+     - met on the schematic
+   * - ff_hot_low
+     - pump
+     - UP less DN current over their mean at vout = 0.9 V, 105 °C and 1.71 V (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 1.0431 %
      - met on the schematic
    * - ff_hot_low
      - pump
      - static phase offset of detector and pump with vout at 0.81 V, the lock point at tt, a share of the 50 ps settled phase error (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 13.914 ps
+     - 15.774 ps
      - met on the schematic
    * - ff_hot_low
      - pump
      - static phase offset of detector and pump with vout at 0.6 V (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 13.14 ps
+     - 15.283 ps
      - met on the schematic
    * - ff_hot_low
      - pump
      - static phase offset of detector and pump with vout at 1.1 V (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 12.457 ps
+     - 13.534 ps
      - met on the schematic
    * - ff_passives_high
      - bias
@@ -225,33 +249,57 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - met on the schematic
    * - ff_passives_high
      - pump
-     - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
+     - deviation of Icp times R1 from its designed 1.612 V, which holds the loop bandwidth (detector and pump bench, schematic)
      - at least -8, at most 8
-     - 4.9516 %
+     - -0.015349 %
      - met on the schematic
    * - ff_passives_high
      - pump
      - UP less DN current over their mean at vout = 0.9 V (detector and pump bench, schematic)
      - at least -10, at most 10
-     - 3.5459 %
+     - 2.9143 %
+     - met on the schematic
+   * - ff_passives_high
+     - pump
+     - UP less DN current over their mean at vout = 0.5 V, the bottom of the used range (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 4.2473 %
+     - met on the schematic
+   * - ff_passives_high
+     - pump
+     - UP less DN current over their mean at vout = 1.3 V, the top of the used range (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 1.7557 %
+     - met on the schematic
+   * - ff_passives_high
+     - pump
+     - deviation of Icp times R1 from its designed 1.612 V at 105 °C and 1.71 V (detector and pump bench, schematic)
+     - at least -8, at most 8
+     - -2.9734 %
+     - met on the schematic
+   * - ff_passives_high
+     - pump
+     - UP less DN current over their mean at vout = 0.9 V, 105 °C and 1.71 V (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 0.57993 %
      - met on the schematic
    * - ff_passives_high
      - pump
      - static phase offset of detector and pump with vout at 0.81 V, the lock point at tt, a share of the 50 ps settled phase error (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 18.599 ps
+     - 19.218 ps
      - met on the schematic
    * - ff_passives_high
      - pump
      - static phase offset of detector and pump with vout at 0.6 V (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 15.851 ps
+     - 18.044 ps
      - met on the schematic
    * - ff_passives_high
      - pump
      - static phase offset of detector and pump with vout at 1.1 V (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 17.584 ps
+     - 18.027 ps
      - met on the schematic
    * - ss_cold
      - bias
@@ -339,33 +387,57 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - met on the schematic
    * - ss_cold
      - pump
-     - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
+     - deviation of Icp times R1 from its designed 1.612 V, which holds the loop bandwidth (detector and pump bench, schematic)
      - at least -8, at most 8
-     - -1.5796 %
+     - 4.2083 %
      - met on the schematic
    * - ss_cold
      - pump
      - UP less DN current over their mean at vout = 0.9 V (detector and pump bench, schematic)
      - at least -10, at most 10
-     - 0.64028 %
+     - 0.84347 %
+     - met on the schematic
+   * - ss_cold
+     - pump
+     - UP less DN current over their mean at vout = 0.5 V, the bottom of the used range (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 0.90829 %
+     - met on the schematic
+   * - ss_cold
+     - pump
+     - UP less DN current over their mean at vout = 1.3 V, the top of the used range (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 0.54662 %
+     - met on the schematic
+   * - ss_cold
+     - pump
+     - deviation of Icp times R1 from its designed 1.612 V at 105 °C and 1.71 V (detector and pump bench, schematic)
+     - at least -8, at most 8
+     - -0.91185 %
+     - met on the schematic
+   * - ss_cold
+     - pump
+     - UP less DN current over their mean at vout = 0.9 V, 105 °C and 1.71 V (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - -0.18245 %
      - met on the schematic
    * - ss_cold
      - pump
      - static phase offset of detector and pump with vout at 0.81 V, the lock point at tt, a share of the 50 ps settled phase error (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 3.2234 ps
+     - 2.8644 ps
      - met on the schematic
    * - ss_cold
      - pump
      - static phase offset of detector and pump with vout at 0.6 V (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 5.0884 ps
+     - 4.2289 ps
      - met on the schematic
    * - ss_cold
      - pump
      - static phase offset of detector and pump with vout at 1.1 V (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 9.7121 ps
+     - 10.103 ps
      - met on the schematic
    * - ss_passives_low
      - bias
@@ -453,33 +525,57 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - met on the schematic
    * - ss_passives_low
      - pump
-     - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
+     - deviation of Icp times R1 from its designed 1.612 V, which holds the loop bandwidth (detector and pump bench, schematic)
      - at least -8, at most 8
-     - -6.9718 %
+     - -1.8008 %
      - met on the schematic
    * - ss_passives_low
      - pump
      - UP less DN current over their mean at vout = 0.9 V (detector and pump bench, schematic)
      - at least -10, at most 10
-     - -0.18558 %
+     - 0.10985 %
+     - met on the schematic
+   * - ss_passives_low
+     - pump
+     - UP less DN current over their mean at vout = 0.5 V, the bottom of the used range (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 3.7529 %
+     - met on the schematic
+   * - ss_passives_low
+     - pump
+     - UP less DN current over their mean at vout = 1.3 V, the top of the used range (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - -5.0831 %
+     - met on the schematic
+   * - ss_passives_low
+     - pump
+     - deviation of Icp times R1 from its designed 1.612 V at 105 °C and 1.71 V (detector and pump bench, schematic)
+     - at least -8, at most 8
+     - -1.8008 %
+     - met on the schematic
+   * - ss_passives_low
+     - pump
+     - UP less DN current over their mean at vout = 0.9 V, 105 °C and 1.71 V (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 0.10985 %
      - met on the schematic
    * - ss_passives_low
      - pump
      - static phase offset of detector and pump with vout at 0.81 V, the lock point at tt, a share of the 50 ps settled phase error (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 9.498 ps
+     - 10.117 ps
      - met on the schematic
    * - ss_passives_low
      - pump
      - static phase offset of detector and pump with vout at 0.6 V (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 12.81 ps
+     - 12.63 ps
      - met on the schematic
    * - ss_passives_low
      - pump
      - static phase offset of detector and pump with vout at 1.1 V (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 7.1079 ps
+     - 8.2322 ps
      - met on the schematic
    * - tt_passives_high
      - bias
@@ -567,33 +663,57 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - met on the schematic
    * - tt_passives_high
      - pump
-     - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
+     - deviation of Icp times R1 from its designed 1.612 V, which holds the loop bandwidth (detector and pump bench, schematic)
      - at least -8, at most 8
-     - -0.38249 %
+     - 0.29148 %
      - met on the schematic
    * - tt_passives_high
      - pump
      - UP less DN current over their mean at vout = 0.9 V (detector and pump bench, schematic)
      - at least -10, at most 10
-     - 0.98749 %
+     - 1.1641 %
+     - met on the schematic
+   * - tt_passives_high
+     - pump
+     - UP less DN current over their mean at vout = 0.5 V, the bottom of the used range (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 1.1499 %
+     - met on the schematic
+   * - tt_passives_high
+     - pump
+     - UP less DN current over their mean at vout = 1.3 V, the top of the used range (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 1.7801 %
+     - met on the schematic
+   * - tt_passives_high
+     - pump
+     - deviation of Icp times R1 from its designed 1.612 V at 105 °C and 1.71 V (detector and pump bench, schematic)
+     - at least -8, at most 8
+     - -2.7648 %
+     - met on the schematic
+   * - tt_passives_high
+     - pump
+     - UP less DN current over their mean at vout = 0.9 V, 105 °C and 1.71 V (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 0.13957 %
      - met on the schematic
    * - tt_passives_high
      - pump
      - static phase offset of detector and pump with vout at 0.81 V, the lock point at tt, a share of the 50 ps settled phase error (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 10.591 ps
+     - 12.114 ps
      - met on the schematic
    * - tt_passives_high
      - pump
      - static phase offset of detector and pump with vout at 0.6 V (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 10.239 ps
+     - 12.018 ps
      - met on the schematic
    * - tt_passives_high
      - pump
      - static phase offset of detector and pump with vout at 1.1 V (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 9.7507 ps
+     - 11.347 ps
      - met on the schematic
    * - tt_passives_low
      - bias
@@ -681,31 +801,55 @@ corners are defined in ``crossings/crossings.toml``. This file is written by
      - met on the schematic
    * - tt_passives_low
      - pump
-     - deviation of Icp times R1 from its designed 2.015 V, which holds the loop bandwidth (detector and pump bench, schematic)
+     - deviation of Icp times R1 from its designed 1.612 V, which holds the loop bandwidth (detector and pump bench, schematic)
      - at least -8, at most 8
-     - -0.94725 %
+     - -0.23691 %
      - met on the schematic
    * - tt_passives_low
      - pump
      - UP less DN current over their mean at vout = 0.9 V (detector and pump bench, schematic)
      - at least -10, at most 10
-     - 1.4933 %
+     - 1.695 %
+     - met on the schematic
+   * - tt_passives_low
+     - pump
+     - UP less DN current over their mean at vout = 0.5 V, the bottom of the used range (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 3.3592 %
+     - met on the schematic
+   * - tt_passives_low
+     - pump
+     - UP less DN current over their mean at vout = 1.3 V, the top of the used range (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 0.97113 %
+     - met on the schematic
+   * - tt_passives_low
+     - pump
+     - deviation of Icp times R1 from its designed 1.612 V at 105 °C and 1.71 V (detector and pump bench, schematic)
+     - at least -8, at most 8
+     - -3.611 %
+     - met on the schematic
+   * - tt_passives_low
+     - pump
+     - UP less DN current over their mean at vout = 0.9 V, 105 °C and 1.71 V (detector and pump bench, schematic)
+     - at least -10, at most 10
+     - 0.7296 %
      - met on the schematic
    * - tt_passives_low
      - pump
      - static phase offset of detector and pump with vout at 0.81 V, the lock point at tt, a share of the 50 ps settled phase error (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 10.132 ps
+     - 11.493 ps
      - met on the schematic
    * - tt_passives_low
      - pump
      - static phase offset of detector and pump with vout at 0.6 V (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 11.204 ps
+     - 12.113 ps
      - met on the schematic
    * - tt_passives_low
      - pump
      - static phase offset of detector and pump with vout at 1.1 V (detector and pump bench, schematic)
      - at least -40, at most 40
-     - 9.7847 ps
+     - 11.905 ps
      - met on the schematic
