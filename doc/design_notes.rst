@@ -3284,3 +3284,57 @@ and 208.16 ps at ff, against the 208.33 ps that the fit line gives at vlock.
 The fit measures its frequencies while the taps still move, and neither the
 line nor the model holds that settling, which is the likely source of
 what remains of the disagreement.
+
+**Varactor overflow in the mismatch and order decks (fixed).** With the
+tree in the product, qvco_mm at tt logged the kit varactor's "out of range
+for cosh" in the operating point of 3 of its 10 samples, and at ff in 2,
+and the order bench at ff in its one run (build/runs/q_qvco_mm_tt,
+q_qvco_mm_ff and q_order_ff of the integration tree). signoff takes no value
+from a run whose log carries an error, so these samples gave no figure
+although each operating point was then found by gmin stepping. Starting the
+operating point with gmin stepping (``.option noopiter``) cleared the tt
+samples but not those at ff, where the stepping itself overflowed. The
+leaf's nodesets at their -40 °C values cleared all but one, and gmin at
+1e-10 S in place of 1e-12 S cleared that one with the operating point
+unchanged to 0.1 mV on the tanks (scratch operating points of the failed
+samples). A sample at ff and -40 °C then failed again after the bench's
+code change, where the kit drivers of the band bits failed Newton's steps.
+The qvco_mm and order decks now run with gmin at 1e-10 S, and the qvco_mm,
+qvco and tank_quadrature decks set the band bits at mid supply, as the drift
+deck does.
+
+**Quadrature on 30 samples (met in the first ten).** ``make quadrature``
+ran 30 samples a corner on the tree of commit 6bd9ea1 (build/quadrature/tt,
+ss and ff). Its first ten samples at each corner are those of CI. The
+figures are listed below.
+
+======================================  =====================  =====================  =====================
+Figure                                  tt                     ss                     ff
+======================================  =====================  =====================  =====================
+error at clk_i and clk_q, deg           -1.64 to +2.10,        -2.20 to +2.49,        -1.21 to +1.63,
+                                        σ 0.97                 σ 1.06                 σ 0.68
+error at the tanks, deg                 -0.91 to +1.82,        -1.48 to +2.50,        -0.56 to +1.18,
+                                        σ 0.74                 σ 0.97                 σ 0.50
+buffer skew, ps                         -0.85 to +1.04,        -0.78 to +0.85,        -0.67 to +0.76,
+                                        σ 0.38                 σ 0.39                 σ 0.29
+samples outside ±2.5°                   0 of 29                0 of 30                0 of 30
+first ten samples, deg                  -1.64 to +1.72         -1.27 to +2.49         -0.95 to +0.85
+======================================  =====================  =====================  =====================
+
+At tt sample 11 again logged the varactor overflow in its operating point,
+before gmin stepping found the point, so signoff took no value from it. It
+read +0.003°, and the tt column leaves it out. That sample's bandgap sits at
+0.491 V against 0.450 V nominal. A scratch operating point of it with gmin
+at 1e-9 S solved in Newton's steps alone, and the deck was left at 1e-10 S
+because the ten samples of CI were run at that value. The quadrature_3sigma
+stretch row reads 3.43° at ss on the 30 samples, with the tanks' σ of 0.97°
+above the 0.5° that architecture.md section 4 gives the QVCO. Sample 2
+carries the largest tank error at tt and ss, +1.73° and +2.50°.
+
+**Crossings.** The bias, pump, divider, output buffer and order benches ran
+at the six crossings of ``crossings/crossings.toml`` on the circuits of
+commit 6bd9ea1 (``doc/crossings.rst``). Every row is met there but the
+divider's and the buffers' node ranges, which stand in
+``signoff/pending``. The divider reaches the top of its sweep, 3.2053 GHz,
+everywhere but at ss with the passives low at -40 °C, where it reads
+2.892 GHz, and Icp·R1 reads -3.92% at ff, 105 °C and 1.71 V.
