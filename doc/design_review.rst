@@ -171,17 +171,16 @@ shown by a run.
        a quadrature lag of 86.9° to 91.5°, σ = 2.2°. Adding 0.5% to one
        tank's capacitance moved it 3.6°.
      - Serious
-     - Open. On the channel currents the first cut's current leads by 14 to
-       18° at each corner's own swing, so m = 0.5 on resonance needs about
-       43° of lag. A series gate resistor lags the gate at a loss of
-       ωC sin θ cos θ to the tank. Revision 3 of the lagged cell (m = 0.4,
-       regular-Vt pfets, xhigh_po resistors with MIMs across, 90:1 tail)
-       reads +0.16, +1.07 and -1.11° of current phase on its extraction, but
-       swings 0.59 V at ss, stops at ss and -40 °C and misses the drift
-       margin, so the first cut stays (design notes 1.10). On the first cut
-       the CI run's tanks spread 1.47, 1.90 and 1.12° σ at tt, ss and ff.
-     - Row quadrature on 10 samples a corner, and the gain cell's
-       current_phase row on its extraction (both pending).
+     - Closed. Gain cell revision 5 couples at W2/W1 = 0.35 and lags the nfet
+       gates through res_xhigh_po with MIMs across, while the pfet gates take
+       the tank directly. Its current phase reads -0.41, -1.85 and +1.49° on
+       its extraction at each corner's own swing. On ten samples a corner with
+       both cells extracted the quadrature error reads -1.64 to +1.72° at tt,
+       -1.27 to +2.49° at ss and -0.95 to +0.85° at ff, and on 30 samples no
+       sample leaves ±2.5° (design notes 1.10 and 1.17, make quadrature on
+       commit 6bd9ea1).
+     - Row quadrature on 10 samples a corner, and the gain cell's current_phase
+       row on its extraction.
    * - R13
      - The leaf schematics were written by a program from tables, so a
        clean build regenerated them and the tables were the real source.
@@ -250,13 +249,13 @@ and the plan, who worked the cases by hand.
        matched to 0.3 ps σ add 0.52°, 0.87° in all. Thirty fixed samples
        would fail about 17% of the time.
      - Serious
-     - Open. On the extracted first cut and the matched buffers the qvco_mm
-       bench, 10 samples a corner, gives a tank error of σ = 1.47°, 1.90°
-       and 1.12° and a buffer skew of σ = 0.33, 0.37 and 0.24 ps at tt, ss
-       and ff, and 7 of 30 samples miss 2.5° (CI run). The buffers are near
-       their aim, and the tanks need the stronger coupling of R12.
-     - Bench qvco_mm, errors at the tanks and at the buffers apart (row
-       quadrature pending).
+     - Closed for the row. With revision 5 the 30-sample runs give a tank error
+       of σ 0.74, 0.97 and 0.50° and a buffer skew of σ 0.38, 0.39 and 0.29 ps
+       at tt, ss and ff, and no sample misses 2.5°. The stretch row
+       quadrature_3sigma reads 3.43° at ss, because the tanks stay above the
+       0.5° share of the plan (design notes 1.15 and 1.17).
+     - Bench qvco_mm, errors at the tanks and at the buffers apart, and make
+       quadrature.
    * - R19
      - A single order flip-flop clocked by Q and sampling I loaded I with
        about 4 fF more than Q, some 0.6° of systematic error.
@@ -319,23 +318,25 @@ benches, notes and pending list were read. The findings are listed below.
        1.16 ps σ on ten samples a corner, and the outputs missed ±2.5° at
        tt and ss.
      - Serious
-     - The buffer is now two resistor-loaded, AC-coupled NMOS gain stages,
-       a self-biased limiting inverter and one driver, each gate held at its
-       own stage's level so that a threshold mismatch moves only the bias.
-       On the buffer pair bench the skew is 0.33 and 0.31 ps σ on rising
-       and falling edges at tt (30 samples), 0.45 and 0.36 ps at ss and
-       0.27 and 0.26 ps at ff (10 samples), at 6.10 mA for both buffers at
-       tt, against the 0.3 ps aim (design notes 1.2). Open, with the
-       quadrature row.
+     - The buffer is now two resistor-loaded, AC-coupled NMOS gain stages, a
+       self-biased limiting inverter and one driver, each gate held at its own
+       stage's level so that a threshold mismatch moves only the bias. On the
+       buffer pair bench the skew is 0.33 and 0.31 ps σ on rising and falling
+       edges at tt (30 samples), 0.45 and 0.36 ps at ss and 0.27 and 0.26 ps at
+       ff (10 samples), at 6.10 mA for both buffers at tt, against the 0.3 ps
+       aim (design notes 1.2). In qvco_mm on 30 samples the skew is 0.38, 0.39
+       and 0.29 ps σ, and the quadrature row is met. Open against the 0.3 ps
+       aim at tt and ss.
      - Bench ``outbuf_pair`` (no row) and bench ``qvco_mm``, which prints
        the skew apart.
    * - R24
      - The lagged gain cell swung 0.58 V at ss and started slowly.
      - Serious
-     - Open. Revision 3 with a 90:1 tail holds 3.0 mA a core at tt and swings
-       0.59 V at ss, because its tail sits in triode at 0.1 V. In the loop
-       benches it stopped at ss and -40 °C and missed drift_margin at tt and
-       ff, so the first cut stays in the product (design notes 1.10).
+     - Closed. Revision 5 swings 1.14, 0.95 and 1.23 V differential at tt, ss
+       and ff and 1.13 V at ss and -40 °C, and starts there, at 2.91 mA a core
+       at tt. It is in the product, and the blocks, drift, order, loop and
+       qvco_mm benches meet their rows at every corner on both extractions
+       (design notes 1.10 and 1.17).
      - Benches ``blocks``, ``drift``, ``order`` and ``qvco_mm`` on the
        extracted cells at every corner.
    * - R25
@@ -347,8 +348,14 @@ benches, notes and pending list were read. The findings are listed below.
    * - R26
      - The divider gives no feedback edge at ss and -40 °C.
      - Serious
-     - Open, listed in ``signoff/pending``.
-     - Crossing record (``make crossings``).
+     - Closed. The prescaler's converter takes slave_n through 50 fF into an
+       inverter held at its own trip point, so no thresholds stack, and the
+       latches' cross pairs are 3 um. The divider reaches the top of its sweep,
+       3.2053 GHz, at -40 °C at tt and ss in CI and at every crossing but ss
+       with the passives low at -40 °C, 2.892 GHz (design notes 1.5,
+       doc/crossings.rst).
+     - Rows divider_cold_tt and divider_cold_ss at -40 °C, and the crossing
+       record.
    * - R27
      - At ss and -40 °C a 0.2 V input did not toggle the output buffer.
      - Moderate
@@ -358,16 +365,21 @@ benches, notes and pending list were read. The findings are listed below.
    * - R28
      - The model calibrated at -40 °C rails when warmed at ss.
      - Serious
-     - The model holds at every corner since the search counts both tap
-       edges (R20). The staggered varactor and park tap were designed and
-       met drift_margin at every corner with the first-cut cell, but are
-       not in the product (design notes 1.16).
+     - Closed. The varactor is four staggered groups on a tune_bias leaf whose
+       taps fall with temperature, and hold parks vctrl at a park tap held
+       against temperature. drift_margin reads +12.8, +13.4 and +14.1 MHz at
+       tt, ss and ff on the drift bench, and the model calibrated at -40 °C
+       holds lock to 105 °C at every corner (design notes 1.16 and 1.17).
      - Rows drift_margin and drift_hold.
    * - R29
      - Icp·R1 falls 9.8% at ff, 105 °C and 1.71 V.
      - Minor
-     - Open, listed as a crossing.
-     - Crossing record.
+     - Closed. The pump sets Icp from the leaf's vref across five filter-type
+       resistor units, so Icp·R1 tracks the filter. Icp·R1 reads -3.16% at tt
+       and -3.92% at ff at 105 °C and 1.71 V, and the match holds within 2.9%
+       at both ends of the used range there (design notes 1.3).
+     - Rows pump_icp_r1_hot_low and pump_mismatch_hot_low at 105 °C and 1.71 V,
+       and the crossing record.
    * - R30
      - The locked flag comes about 13 µs after lock.
      - Minor
@@ -400,16 +412,20 @@ and the plan. Its findings are listed below.
      - The wider tuning range was sized at a Kvco that the loop no longer
        has.
      - Serious
-     - Open, with the staggered varactor.
+     - Closed. The four groups give a Kvco of about 250 MHz/V, and the pump's
+       reference spans five units in place of four, so Icp falls to 0.8 of its
+       old value and the bandwidth stays at 2.56 to 3.01 MHz at tt, 2.68 to
+       3.06 MHz at ss and 2.36 to 2.98 MHz at ff (blocks bench, design notes
+       1.17).
      - Rows drift_margin, drift_hold and the bandwidth rows.
    * - R33
      - The lag was set by atan(W2/W1), which is not the on-resonance
        condition.
      - Serious
-     - The gain cell bench drives the cell at the QVCO's own swing at each
-       corner, from the qvco bench. Revision 3 read +0.16, +1.07 and -1.11°
-       there on its extraction. The first cut in the product reads
-       +14 to +18° (pending).
+     - Closed. The gain cell bench drives the cell at the QVCO's own swing at
+       each corner, from the qvco bench. Revision 5, in the product, reads
+       -0.41, -1.85 and +1.49° there on its extraction, and
+       signoff/gm_cell.toml passes.
      - Row current_phase of ``signoff/gm_cell.toml``.
    * - R34
      - CI was given 75 minutes where the specification aims at 30.
@@ -440,8 +456,10 @@ The findings below were measured on the tree after the review.
    * - R35
      - Thirty samples put the lagged tanks at σ 0.49°, not 0.31°.
      - Serious
-     - Open. The devices that carry the tanks' error are studied by
-       sensitivity in design notes 1.15.
+     - Open. The devices that carry the tanks' error are studied by sensitivity
+       in design notes 1.15. With revision 5 the tanks spread σ 0.74, 0.97 and
+       0.50° on 30 samples at tt, ss and ff, against the 0.5° share of the
+       plan, while the quadrature row is met (design notes 1.17).
      - Bench ``qvco_mm`` and ``make quadrature``.
    * - R36
      - An initial condition on the I tank alone gave the Q tank a spurious
