@@ -180,8 +180,8 @@ gain to each tap, measured by stepping one tap at a time.
 
 ## 2 Results
 
-The figures of sections 2.1 and 2.2 come from the CI runs of commits 8cb9f42
-and 30d4fda on clean clones with an empty HOME, which gave the same figures. The gain cell and the bank enter every
+The figures of sections 2.1 and 2.2 come from the CI run of commit 6bd9ea1
+on a clean clone with an empty HOME. The gain cell and the bank enter every
 bench as their capacitance-only extractions, and the other cells as
 transistor schematics with kit junction areas and estimated wire loads.
 Model figures come from the real-number model fitted to those runs. The
@@ -194,26 +194,26 @@ The rows of the specification are listed below with their figures.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest frequency of the bank | ≤ 4.70 GHz | 4.35 GHz | 4.17 GHz | 4.53 GHz | extracted cells, blocks |
-| Highest frequency of the bank | ≥ 4.90 GHz | 5.18 GHz | 5.10 GHz | 5.26 GHz | extracted cells, blocks |
-| Smallest overlap of adjacent bands | ≥ 1 MHz | 107.5 MHz | 87.0 MHz | 92.0 MHz | extracted cells, blocks |
-| Reference spur at the highest-gain band | ≤ -42 dBc | -76.1 dBc | -74.8 dBc | -79.2 dBc | extracted cells, blocks |
-| Least bandwidth over the bands | ≥ 2 MHz | 2.54 MHz | 2.42 MHz | 3.27 MHz | model, blocks |
-| Greatest bandwidth over the bands | ≤ 4 MHz | 3.00 MHz | 2.71 MHz | 3.48 MHz | model, blocks |
-| Least phase margin over the bands | ≥ 55° | 65.0° | 67.1° | 62.0° | model, blocks |
-| Lock from reset, band search included | ≤ 30 µs | 21.3 µs | 21.0 µs | 20.6 µs | model, blocks |
-| Integrated jitter, 10 kHz to 40 MHz, estimate | ≤ 1.5 ps at tt | 0.85 ps | | | model from ISF and .noise, blocks |
-| Settled phase error at the detector | ≤ 50 ps | 12.1 ps | 8.3 ps | 12.1 ps | extracted cells, loop (settling run) |
-| Drift over the last ten reference cycles | ≤ 10 ps | 0.016 ps | 0.021 ps | 0.009 ps | extracted cells, loop (settling run) |
+| Lowest frequency of the bank | ≤ 4.70 GHz | 4.26 GHz | 4.13 GHz | 4.40 GHz | extracted cells, blocks |
+| Highest frequency of the bank | ≥ 4.90 GHz | 5.11 GHz | 5.10 GHz | 5.14 GHz | extracted cells, blocks |
+| Smallest overlap of adjacent bands | ≥ 1 MHz | 124.9 MHz | 90.4 MHz | 126.5 MHz | extracted cells, blocks |
+| Reference spur at the highest-gain band | ≤ -42 dBc | -79.4 dBc | -74.6 dBc | -79.9 dBc | extracted cells, blocks |
+| Least bandwidth over the bands | ≥ 2 MHz | 2.56 MHz | 2.68 MHz | 2.36 MHz | model, blocks |
+| Greatest bandwidth over the bands | ≤ 4 MHz | 3.01 MHz | 3.06 MHz | 2.98 MHz | model, blocks |
+| Least phase margin over the bands | ≥ 55° | 64.1° | 65.3° | 62.9° | model, blocks |
+| Lock from reset, band search included | ≤ 30 µs | 21.4 µs | 19.9 µs | 20.7 µs | model, blocks |
+| Integrated jitter, 10 kHz to 40 MHz, estimate | ≤ 1.5 ps at tt | 0.94 ps | | | model from ISF and .noise, blocks |
+| Settled phase error at the detector | ≤ 50 ps | 12.4 ps | 10.9 ps | 12.2 ps | extracted cells, loop (settling run) |
+| Drift over the last ten reference cycles | ≤ 10 ps | 0.096 ps | 0.038 ps | 0.013 ps | extracted cells, loop (settling run) |
 | Oscillator cycles a reference cycle, less 32 | 0 | 0 | 0 | 0 | extracted cells, loop (transistor run) |
 | Correction of the right sign | 1 | 1 | 1 | 1 | extracted cells, loop (transistor run) |
-| Model against transistors on a phase step | ≤ 20% | 13.6% | 15.2% | 6.9% | model and extracted cells, loop |
-| Power of the locked synthesizer | ≤ 35 mW at tt | 27.8 mW | | | extracted cells, loop (transistor run) |
+| Model against transistors on a phase step | ≤ 20% | 5.3% | 11.5% | 10.6% | model and extracted cells, loop |
+| Power of the locked synthesizer | ≤ 35 mW at tt | 31.2 mW | | | extracted cells, loop (transistor run) |
 | Logic bench failures | 0 | 0 | | | model, logic |
 | Monitor detection of a ±0.5% error | ≤ 4,096 cycles | 3,329 | | | model, logic |
 | Monitor flags in lock | 0 | 0 | | | model, logic |
 | Unknown outputs after reset | 0 | 0 | | | Icarus, reset |
-| Quadrature error under mismatch, 10 samples | ±2.5° | -3.50 to +1.44° | -4.47 to +2.42° | -2.70 to +1.24° | extracted cells, qvco_mm (missed) |
+| Quadrature error under mismatch, 10 samples | ±2.5° | -1.64 to +1.72° | -1.27 to +2.49° | -0.95 to +0.85° | extracted cells, qvco_mm |
 
 The settling run starts in lock after 50 cycles of a 0.5 ns step and runs 225
 reference cycles, with the oscillator and divider behavioural and fitted at
@@ -224,37 +224,35 @@ with a phase step of 267 to 312 ps. The model runs the same step from the
 loop bench's own fit, pump, filter and divider runs. The quadrature row, the
 OpenROAD flow rows and every row that `signoff/pending` lists are not met.
 The bank's range and overlap and the bands that can lock are read over the
-used control range, 0.70 to 1.29 V at tt, 0.30 to 1.10 V at ss and 0.70 to
-1.10 V at ff. The jitter is an estimate from the oscillator's impulse
+used control range that the blocks bench finds at each corner. The jitter is an estimate from the oscillator's impulse
 sensitivity function and the devices' .noise at the cycle's bias points,
 never from a noiseless transient. It also meets the stretch limit of 1.2 ps.
 
-The quadrature samples miss because the tanks at the first cut's coupling
-spread too far. The qvco_mm bench prints the error at the tanks and the
-skew of the Q buffer less the I buffer apart, as listed below (10 samples a
-corner, CI run).
+With gain cell revision 5 every sample meets the quadrature row. The
+qvco_mm bench prints the error at the tanks and the skew of the Q buffer
+less the I buffer apart, as listed below (10 samples a corner, CI run).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| error at clk_i and clk_q | -3.50 to +1.44°, σ 1.90° | -4.47 to +2.42°, σ 2.41° | -2.70 to +1.24°, σ 1.42° |
-| error at the tanks | -2.77 to +1.27°, σ 1.47° | -3.88 to +1.56°, σ 1.90° | -2.07 to +1.41°, σ 1.12° |
-| buffer skew | -0.70 to +0.43 ps, σ 0.33 ps | -0.80 to +0.49 ps, σ 0.37 ps | -0.50 to +0.28 ps, σ 0.24 ps |
-| samples outside ±2.5° | 2 of 10 | 4 of 10 | 1 of 10 |
+| error at clk_i and clk_q | -1.64 to +1.72°, σ 1.01° | -1.27 to +2.49°, σ 1.16° | -0.95 to +0.85°, σ 0.60° |
+| error at the tanks | -0.34 to +1.82°, σ 0.78° | -0.55 to +2.50°, σ 1.11° | -0.16 to +1.16°, σ 0.45° |
+| buffer skew | -0.75 to +0.48 ps, σ 0.35 ps | -0.53 to +0.53 ps, σ 0.38 ps | -0.55 to +0.35 ps, σ 0.25 ps |
+| samples outside ±2.5° | 0 of 10 | 0 of 10 | 0 of 10 |
 
-Every sample toggled the margin buffer fed with half the I swing. `make
-quadrature`, 30 samples a corner on commit 9735144, gave the figures below,
-and its first ten samples at each corner are those of the CI run.
+`make quadrature`, 30 samples a corner on commit 6bd9ea1, gave the figures
+below, and its first ten samples at each corner are those of the CI run. At
+tt sample 11 logged a varactor overflow in its operating point, so signoff
+took no value from it, and the column leaves it out (design notes 1.17).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| error at clk_i and clk_q | -3.50 to +3.08°, σ 1.61° | -4.47 to +3.50°, σ 2.06° | -2.70 to +2.32°, σ 1.21° |
-| error at the tanks | -2.77 to +2.36°, σ 1.35° | -3.88 to +2.71°, σ 1.79° | -2.07 to +2.17°, σ 1.02° |
-| buffer skew | -0.86 to +0.53 ps, σ 0.33 ps | -1.03 to +0.59 ps, σ 0.39 ps | -0.66 to +0.38 ps, σ 0.24 ps |
-| samples outside ±2.5° | 4 of 30 | 7 of 30 | 1 of 30 |
- The
-nominal run, which alone also starts from the reversed order, reads -0.18°
-at ss, 0.02° of it at the tanks (qvco_mm, `--samples 0`, outside CI,
-build/int/qvco_mm_ss_nom).
+| error at clk_i and clk_q | -1.64 to +2.10°, σ 0.97° | -2.20 to +2.49°, σ 1.06° | -1.21 to +1.63°, σ 0.68° |
+| error at the tanks | -0.91 to +1.82°, σ 0.74° | -1.48 to +2.50°, σ 0.97° | -0.56 to +1.18°, σ 0.50° |
+| buffer skew | -0.85 to +1.04 ps, σ 0.38 ps | -0.78 to +0.85 ps, σ 0.39 ps | -0.67 to +0.76 ps, σ 0.29 ps |
+| samples outside ±2.5° | 0 of 29 | 0 of 30 | 0 of 30 |
+
+The stretch row quadrature_3sigma is missed, at 3.43° on the 30 samples at
+ss.
 
 ### 2.2 Project rows
 
@@ -262,20 +260,22 @@ The project's own rows are listed below.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| pump_icp_r1, Icp·R1 from its design of 2.015 V | ±8% | -0.6% | -6.1% | +4.7% | pump |
-| pump_mismatch, UP less DN at 0.9 V | ±10% | +1.2% | -0.4% | +5.1% | pump |
-| pump_offset, static offset at 0.81 V | ±40 ps | 10.4 ps | 9.3 ps | 18.4 ps | pump |
-| settling_settled, change of the settled error | ±0.2 ps | 0.019 ps | 0.024 ps | 0.010 ps | loop |
-| loop_bandwidth_typical, model at the preset band | 2 to 4 MHz | 3.23 MHz | | | loopgain |
-| divider_rate, highest first-TSPC rate | 2.68, 2.54, 2.85 GHz | ≥ 3.21 GHz | 2.70 GHz | ≥ 3.21 GHz | divider |
+| pump_icp_r1, Icp·R1 from its design of 1.612 V | ±8% | +0.04% | -0.91% | -0.31% | pump |
+| pump_mismatch, UP less DN at 0.9 V | ±10% | +1.4% | -0.2% | +4.6% | pump |
+| pump_mismatch_low and pump_mismatch_high, at 0.5 and 1.3 V | ±10% | +2.0%, +1.6% | +1.3%, -0.4% | +5.8%, +2.7% | pump |
+| pump_icp_r1_hot_low and pump_mismatch_hot_low, 105 °C and 1.71 V | ±8%, ±10% | -3.2%, +0.4% | | -3.9%, +1.0% | pump |
+| pump_offset, static offset at 0.81 V | ±40 ps | 11.9 ps | 10.9 ps | 19.7 ps | pump |
+| settling_settled, change of the settled error | ±0.2 ps | -0.007 ps | 0.044 ps | -0.016 ps | loop |
+| loop_bandwidth_typical, model at the preset band | 2 to 4 MHz | 3.09 MHz | | | loopgain |
+| divider_rate, highest first-TSPC rate, and at -40 °C at tt and ss | 2.68, 2.54, 2.85 GHz | ≥ 3.21 GHz | ≥ 3.21 GHz | ≥ 3.21 GHz | divider |
 | bias_startup and bias_restart | 1 | 1 | 1 | 1 | bias |
 | order_detect and order_start | 1 | 1 | 1 | 1 | order |
 | clock_levels | 1 | 1 | 1 | 1 | loop |
-| clock_quadrature, no mismatch | ±2.5° | -0.16° | -0.14° | -0.15° | loop |
-| drift_margin, reach left after landing and drift | ≥ 0 MHz | +5.6 MHz | +9.4 MHz | +0.08 MHz | drift |
+| clock_quadrature, no mismatch | ±2.5° | -0.10° | -0.10° | -0.11° | loop |
+| drift_margin, reach left after landing and drift | ≥ 0 MHz | +12.8 MHz | +13.4 MHz | +14.1 MHz | drift |
 | drift_hold, model holds lock from -40 to 105 °C | 1 | 1 | 1 | 1 | blocks |
-| bank_node_high and bank_node_low | 0 to 1.95 V | -0.021 to 1.62 V | -0.031 to 1.54 V | -0.016 to 1.67 V | drift |
-| divider_node_high and divider_node_low | 0 to 1.95 V | -0.22 to 1.95 V | -0.34 to 1.85 V | -0.24 to 2.04 V | divider |
+| bank_node_high and bank_node_low | 0 to 1.95 V | -0.031 to 1.63 V | -0.038 to 1.57 V | -0.022 to 1.67 V | drift |
+| divider_node_high and divider_node_low | 0 to 1.95 V | -0.22 to 1.95 V | -0.20 to 1.85 V | -0.25 to 2.03 V | divider |
 | outbuf_node_high and outbuf_node_low | 0 to 1.95 V | -0.055 to 1.92 V | -0.052 to 1.83 V | -0.052 to 2.01 V | outbuf |
 | outbuf_cold_levels, both outputs pass 10% and 90% of vdd at -40 °C, 0.2 V input | 1 | 1 | 1 | | outbuf |
 
@@ -301,22 +301,19 @@ run on their capacitance-only extractions. Their figures are listed below.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Gain cell current phase at 4.8 GHz, at the corner's own swing | ±5° | +16.3° | +14.2° | +18.2° | extracted, gm (missed) |
-| Bank step linearity, worst of 31 steps | ≤ 0.5 LSB | 0.250 LSB | 0.239 LSB | 0.268 LSB | extracted, bank |
-| Gain cell area | reported | 1,604 µm² | | | layout |
-| Bank area | reported | 4,183 µm² | | | layout |
+| Gain cell current phase at 4.8 GHz, at the corner's own swing | ±5° | -0.41° | -1.85° | +1.49° | extracted, gm |
+| Bank step linearity, worst of 31 steps | ≤ 0.5 LSB | 0.252 LSB | 0.240 LSB | 0.270 LSB | extracted, bank |
+| Gain cell area | reported | 2,694 µm² | | | layout |
+| Bank area | reported | 4,110 µm² | | | layout |
 
-The first-cut gain cell misses its current phase because its coupling current
-leads with no lag to cancel it. The gain cell bench drives it at half the
-QVCO's differential swing at each corner, 0.99, 0.89 and 1.06 V at tt, ss
-and ff (qvco bench, extracted cells). The bank's LSB is 4.59 fF at tt on its
-extraction, against 5.21 fF on its schematic. Its fixed MIM is 5.8 µm a
-side, because the two cells' extracted wiring adds about 88 fF to each tank
-(design notes 1.14). The fault `bank_plate_via_one_side` drops the via from
-each n-side plate to its strap, and LVS catches it. The drawn cells are
-shown below.
+Gain cell revision 5 meets its current phase on its extraction. The gain
+cell bench drives it at half the QVCO's differential swing at each corner,
+from the qvco bench. The bank's fixed MIM is 3.3 µm a side, set for
+revision 5's extracted wiring and the four-group varactor (design notes
+1.11). The fault `bank_plate_via_one_side` drops the via from each n-side
+plate to its strap, and LVS catches it. The drawn cells are shown below.
 
-![Gain cell layout, first cut](doc/gm_cell_layout.png)
+![Gain cell layout, revision 5](doc/gm_cell_layout.png)
 ![Band bank layout](doc/cap_bank_layout.png)
 
 ### 2.4 Other figures
