@@ -3304,7 +3304,7 @@ qvco and tank_quadrature decks set the band bits at mid supply, as the drift
 deck does.
 
 **Quadrature on 30 samples (met in the first ten).** ``make quadrature``
-ran 30 samples a corner on the tree of commit 6bd9ea1 (build/quadrature/tt,
+ran 30 samples a corner on commit 4d00957 (build/quadrature/tt,
 ss and ff). Its first ten samples at each corner are those of CI. The
 figures are listed below.
 

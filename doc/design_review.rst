@@ -178,7 +178,7 @@ shown by a run.
        both cells extracted the quadrature error reads -1.64 to +1.72° at tt,
        -1.27 to +2.49° at ss and -0.95 to +0.85° at ff, and on 30 samples no
        sample leaves ±2.5° (design notes 1.10 and 1.17, make quadrature on
-       commit 6bd9ea1).
+       commit 4d00957).
      - Row quadrature on 10 samples a corner, and the gain cell's current_phase
        row on its extraction.
    * - R13

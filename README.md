@@ -239,7 +239,7 @@ less the I buffer apart, as listed below (10 samples a corner, CI run).
 | buffer skew | -0.75 to +0.48 ps, σ 0.35 ps | -0.53 to +0.53 ps, σ 0.38 ps | -0.55 to +0.35 ps, σ 0.25 ps |
 | samples outside ±2.5° | 0 of 10 | 0 of 10 | 0 of 10 |
 
-`make quadrature`, 30 samples a corner on commit 6bd9ea1, gave the figures
+`make quadrature`, 30 samples a corner on commit 4d00957, gave the figures
 below, and its first ten samples at each corner are those of the CI run. At
 tt sample 11 logged a varactor overflow in its operating point, so signoff
 took no value from it, and the column leaves it out (design notes 1.17).
