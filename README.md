@@ -332,28 +332,27 @@ and the transistor run starts in lock with a step of 298 ps.
 ![Settling run at tt](doc/lock_settling.png)
 ![Transistor run at tt](doc/lock_transistor.png)
 
-The wall time of each bench in the CI run of commit 30d4fda is listed below,
-with seven benches at once on eight cores. The loop bench runs three
-simulations at once after its fit, and the blocks bench two for a part of
-its QVCO runs.
+The wall time of each bench in the CI run of commit 6bd9ea1 is listed below,
+read from its run folders' file times, with seven benches at once on eight
+cores. The loop bench runs three simulations at once after its fit, the
+drift bench two parts at once, and the blocks bench two for a part of its
+QVCO runs.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| order | 6.1 min | 5.6 min | 6.2 min |
-| blocks | 5.8 min | 5.6 min | 5.9 min |
-| loop | 4.2 min | 4.2 min | 4.2 min |
-| drift | 3.8 min | 3.4 min | 4.4 min |
-| qvco_mm, 10 samples, each | 0.8 to 2.0 min | | |
-| divider | 1.4 min | 1.3 min | 1.3 min |
-| pump | 0.6 min | 0.6 min | 0.7 min |
-| logic | 2.0 min | | |
-| loopgain | 0.8 min | | |
+| blocks | 15.0 min | 15.5 min | 16.5 min |
+| drift | 16.0 min | 15.8 min | 15.9 min |
+| order | 14.5 min | 14.1 min | 14.9 min |
+| loop | 5.7 min | 5.2 min | 7.1 min |
+| qvco_mm, 10 samples, each | 2.2 to 3.8 min | 2.1 to 2.8 min | 2.0 to 2.7 min |
+| divider, each run | 1.3 min | 1.3 min | 1.2 min |
+| pump, each run | 0.9 min | 1.1 min | 0.9 min |
+| logic | 1.6 min | | |
+| loopgain | 1.5 min | | |
 | outbuf, bias, reset | under 0.5 min each | | |
 
-The 30 qvco_mm samples took 39 minutes in all. The whole of `.ci/run` took
-20.9 minutes, the tests 2.3 minutes of it and the faults 1.5 minutes. The
-benches add up to about 130 CPU minutes, so a machine of two cores would
-need about 70 minutes.
+The whole of `.ci/run` took 43.0 minutes. The CPU time of each bench was
+not measured.
 
 ## 3 Use
 
