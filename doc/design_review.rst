@@ -30,9 +30,10 @@ is named, and its row stands in ``signoff/pending``.
      - Serious
      - TRIM is a register written once from the pump bench and never follows
        the band code.
-     - Rows bandwidth_low and bandwidth_high over every band that covers 4.70
-       to 4.90 GHz (model, blocks bench), over the used control range where
-       Kvco holds ±10%. Met at tt, ss and ff, 2.26 to 3.52 MHz.
+     - Rows bandwidth_low and bandwidth_high over every band that locks at
+       4.8 GHz inside the used control range, where Kvco holds ±10% (model,
+       blocks bench). Met at tt, ss and ff, 2.36 to 3.06 MHz. A manual band
+       must lock inside that range (README section 2.1).
    * - R2
      - A beta-multiplier current as pump reference moves Icp·R1 by +29% at ss
        and -23% at ff, a bandwidth of 4.36 and 1.77 MHz.
