@@ -230,10 +230,10 @@ read over the used control range that the blocks bench finds at each corner
 (section 1.6), and they hold for the bands that lock at 4.8 GHz inside it. The
 band search parks vctrl at the park tap, 0.79 V, and keeps the band nearest
 4.8 GHz there, band 7 at tt and ss and band 8 at ff in the model, each one
-of these bands. In the model's drift case,
-calibrated at -40 °C and ramped to 105 °C and back, vctrl stays inside the
-range at every corner. The range and its bands at each corner are listed
-below (blocks bench, extracted gain cell and bank).
+of these bands. In the model's drift case, calibrated at -40 °C and ramped
+to 105 °C and back, vctrl stays inside the range at every corner. The range
+and its bands at each corner are listed below (blocks bench, extracted gain
+cell and bank).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -248,7 +248,7 @@ at a lower Kvco and a lower bandwidth. At ss band 10 locks at 1.32 V with
 1.68 MHz, both below the row (model over the band table's 0.47 to 1.33 V).
 These figures come from the blocks bench run again at each corner on commit
 28eef45, whose circuits and benches are those of 6bd9ea1, and which repeated
-every blocks figure of the table above.
+every blocks figure of the specification rows above.
 
 With gain cell revision 5 every sample meets the quadrature row. The
 qvco_mm bench prints the error at the tanks and the skew of the Q buffer
